@@ -1,0 +1,29 @@
+// Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
+// form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order.
+module pump5v_ctrl(EN, CK1, SKIP, HOLD, DIS);
+  input EN;
+  wire EN;
+  input CK1;
+  wire CK1;
+  input SKIP;
+  wire SKIP;
+  output HOLD;
+  wire HOLD;
+  output DIS;
+  wire DIS;
+  wire q;
+  sky130_fd_sc_hd__dfxtp_1 ff (
+    .Q(q),
+    .D(EN),
+    .CLK(CK1)
+  );
+  sky130_fd_sc_hd__inv_2 inv (
+    .Y(DIS),
+    .A(q)
+  );
+  sky130_fd_sc_hd__or2_1 g (
+    .X(HOLD),
+    .B(SKIP),
+    .A(DIS)
+  );
+endmodule
