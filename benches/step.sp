@@ -1,0 +1,20 @@
+* step: pump5v regulating at 5 uA, stepped to 50 uA with a 1 ns edge at 1.0 us (rows step_min,
+* step_back, well_forward_step). Preset near the working levels (.ic, design-review R6); 2.5 us in
+* all. Figures from benches/loopmeas.py (signoff post): vout_min, t_back_us, well_fwd_max.
+.include $ROOT/cells/pump5v.spice
+.include $ROOT/benches/loop_sources.inc
+Ven ens 0 pwl(0 0 50n {vdd})
+Ren ens en 1k
+* the load step of the specification: 5 uA, then 50 uA from 1.0 us with a 1 ns edge
+Iload vout 0 pwl(0 5u 1u 5u 1.001u 50u)
+.include $ROOT/benches/loop_ic.inc
+.include $ROOT/benches/loop_save.inc
+.tran 50p 2.5u uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat all
+quit
+.endc
+.end

@@ -1,0 +1,163 @@
+"""Known-answer tests of the loop benches' measurement (benches/loopmeas.py)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sizing"))
+import loopmeas  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+T = np.arange(0, 3e-6, 0.1e-9)
+
+
+def square(t, period, high_from, high_to, lo=0.0, hi=VDD):
+    ph = np.mod(t, period)
+    return np.where((ph >= high_from) & (ph < high_to), hi, lo)
+
+
+def base(t=T):
+    """A regulating loop: HOLD released for one CK1 period every 500 ns, VOUT a sawtooth."""
+    w = {"time": t, "vdd": np.full_like(t, VDD), "vdd#branch": np.full_like(t, -0.5e-3),
+         "ck1": square(t, 20e-9, 0, 9.55e-9), "dis": np.zeros_like(t), "en": np.full_like(t, VDD)}
+    # HOLD low from 3 ns to 23 ns of every 500 ns (edges inside CK1-high, 6.55 ns before it falls)
+    w["hold"] = VDD - square(t, 500e-9, 3e-9, 23e-9)
+    # sawtooth: 4.9 V rising to 5.1 V during the first 40 ns of each cycle, then a linear droop
+    ph = np.mod(t, 500e-9)
+    w["vout"] = np.where(ph < 40e-9, 4.9 + 0.2 * ph / 40e-9, 5.1 - 0.2 * (ph - 40e-9) / 460e-9)
+    w["p1"] = square(t, 20e-9, 0.05e-9, 9.55e-9)
+    w["p2"] = square(t, 20e-9, 10.05e-9, 19.55e-9)
+    for k in range(1, 5):
+        vi = VDD + 0.8 * (k - 1)
+        w[f"xcore.xs{k}.a"] = np.full_like(t, vi + 0.5)
+        w[f"xcore.xs{k}.b"] = np.full_like(t, vi + 0.2)
+        w[f"xcore.xs{k}.w"] = np.full_like(t, vi + 1.0)
+        if k < 4:
+            w[f"xcore.v{k}"] = np.full_like(t, vi + 0.8)
+    return w
+
+
+def test_reg_known_answer():
+    got = loopmeas.reg(base())
+    assert got["vout_mean"] == pytest.approx(5.0, abs=2e-3)     # a symmetric sawtooth: mean 5.0
+    assert got["ripple_pp"] == pytest.approx(0.2, abs=2e-3)
+    assert got["idd_ma"] == pytest.approx(0.5, rel=1e-6)        # sign: drawn from the supply
+    assert got["cycles"] == 3
+    assert got["hold_margin_ns"] == pytest.approx(6.55, abs=0.1)
+    assert got["hold_edges_outside"] == 0
+    assert got["nonoverlap_ns"] == pytest.approx(0.5, abs=0.05)
+    assert got["well_fwd_max"] == pytest.approx(-0.1, abs=1e-9)   # VOUT 5.1 V, well 5.2 V
+
+
+def test_reg_mean_is_over_whole_cycles_not_the_window():
+    w = base()
+    # the window runs 1.0 to 3.0 us; whole cycles are 1.003 to 2.503 us. A mean over the raw
+    # window would include a partial cycle and differ; this checks the span, not just the value.
+    got = loopmeas.reg(w)
+    assert got["span_us"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_reg_supply_sign_error_fails():
+    w = base()
+    w["vdd#branch"] = -w["vdd#branch"]
+    with pytest.raises(MeasureError):
+        loopmeas.reg(w)
+
+
+@pytest.mark.parametrize("which", ["drain", "pwell"])
+def test_well_forward_picks_the_worst_in_both_orders(which):
+    w = base()
+    t = w["time"]
+    spike = np.where((t > 2.0e-6) & (t < 2.001e-6), 1.0, 0.0)
+    if which == "drain":      # stage 4's a 0.7 V above its well
+        w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.7 * spike
+        w["xcore.xs2.a"] = w["xcore.xs2.a"] - 0.9 * spike   # 0.4 V below its p-well (VI = v1)
+        want = 0.7
+    else:
+        w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.3 * spike
+        w["xcore.xs2.a"] = w["xcore.xs2.a"] - 1.1 * spike   # 0.6 V below its p-well
+        want = 0.6
+    assert loopmeas.reg(w)["well_fwd_max"] == pytest.approx(want, abs=1e-6)
+
+
+def test_well_forward_ignores_disabled_samples():
+    w = base()
+    t = w["time"]
+    off = (t > 1.5e-6) & (t < 1.6e-6)
+    w["dis"] = np.where(off, VDD, 0.0)
+    w["xcore.xs1.a"] = np.where(off, 0.0, w["xcore.xs1.a"])   # VI - a = 1.8 V, but disabled
+    on, dis = loopmeas.masks(w)
+    assert loopmeas.well_forward(w, on) == pytest.approx(-0.1, abs=1e-9)
+    assert loopmeas.well_forward(w, dis) == pytest.approx(1.8, abs=1e-9)
+
+
+def test_step_known_answer_and_bound():
+    t = np.arange(0, 2.5e-6, 0.1e-9)
+    w = base(t)
+    # dips to 4.75 V at 1.1 us, back above 4.85 V at 1.3 us
+    w["vout"] = np.where((t > 1.0e-6) & (t < 1.3e-6), 4.75 + np.abs(t - 1.1e-6) * 0.5e6, 5.0)
+    w["vout"] = np.minimum(w["vout"], 5.0)
+    got, notes = loopmeas.step(w)
+    assert got["vout_min"] == pytest.approx(4.75, abs=1e-3)
+    assert got["t_back_us"] == pytest.approx(0.3, abs=2e-3)
+    assert not notes
+    w["vout"] = np.where(t > 1.0e-6, 4.8, 5.0)          # never back: the run's span, flagged
+    got, notes = loopmeas.step(w)
+    assert got["t_back_us"] == pytest.approx(1.5, abs=1e-3) and notes
+
+
+def test_start_known_answer_and_unreached():
+    t = np.arange(0, 7.8e-6, 0.1e-9)
+    w = base(t)
+    w["en"] = np.where((t > 0.3e-6) & (t < 5.8e-6) | (t > 6.8e-6), VDD, 0.0)
+    w["vout"] = np.clip((t - 0.3e-6) * 1.25e6, 0, 5.2)      # 4.85 V at 0.3 + 3.88 us
+    got, notes = loopmeas.start(w)
+    assert got["t_reach_us"] == pytest.approx(3.88, abs=1e-3)
+    assert got["vout_peak"] == pytest.approx(5.2, abs=1e-6)
+    assert got["vout_before_en"] == pytest.approx(0.0, abs=1e-3)
+    w["vout"] = np.clip((t - 0.3e-6) * 0.5e6, 0, 5.2)        # would need 9.7 us: not reached
+    got, notes = loopmeas.start(w)
+    assert got["t_reach_us"] == pytest.approx(5.5, abs=1e-3) and notes
+
+
+def write_wrdata(path, w, names):
+    cols = ["time"] + names
+    a = np.column_stack([w["time"]] + [w[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(["time"] + [f"v({n})" for n in names]) + "\n")
+        np.savetxt(f, a, fmt="%.9e")
+    return cols
+
+
+def test_load_reads_named_columns(tmp_path):
+    w = base(np.arange(0, 1e-6, 1e-9))
+    w["xdut.hold"] = w["hold"]
+    write_wrdata(tmp_path / "loop.dat", w, ["vout", "xdut.hold"])
+    got = loopmeas.load(tmp_path / "loop.dat")
+    assert np.allclose(got["vout"], w["vout"]) and "xdut.hold" in got
+
+
+def test_load_fails_on_missing_garbled_or_short(tmp_path):
+    with pytest.raises(MeasureError):
+        loopmeas.load(tmp_path / "none.dat")
+    p = tmp_path / "bad.dat"
+    p.write_text("time v(vout)\n" + "0 1\n" * 200 + "1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        loopmeas.load(p)
+    p.write_text("time v(vout)\n0 1\n1e-9 1\n")
+    with pytest.raises(MeasureError):
+        loopmeas.load(p)
+    p.write_text("0 1\n" * 200)
+    with pytest.raises(MeasureError):
+        loopmeas.load(p)
+
+
+def test_missing_vector_fails():
+    w = base()
+    del w["xcore.xs3.w"]
+    with pytest.raises(MeasureError):
+        loopmeas.reg(w)
