@@ -15,7 +15,8 @@ or the architecture page defines is measured here as written there:
   enabled (DIS low, supply up): a - w, b - w, VO - w, VI - w (p-well to deep n-well), VI - a and
   VI - b (a switch's n+ drain to its p-well), -w (deep n-well to substrate), and -VOUT (the
   discharge NMOS's drain to substrate) (architecture.md, "Well rule"); well_fwd_dis is the same
-  while disabled, printed only.
+  while disabled, printed only; start's well_fwd_reen is well_fwd_max after the re-enable alone
+  (a second review's case: re-enable 1 us after a disable).
 - t_reach_us, vout_peak (start), vout_min, t_back_us (step): as in the specification's rows. A
   time that is not reached inside the run is printed as the run's span, a lower bound that fails
   its row, with a 'note' line saying so.
@@ -222,6 +223,8 @@ def start(w):
         out["t_reach2_us"] = (tr2 - t_en2) * 1e6
     on, off = masks(w)
     out["well_fwd_max"] = well_forward(w, on)
+    if rises.size >= 2:
+        out["well_fwd_reen"] = well_forward(w, on & (t >= t_en2))
     if np.any(off & (t > 0.1e-6)):
         out["well_fwd_dis"] = well_forward(w, off & (t > 0.1e-6))
     return out, notes

@@ -78,7 +78,7 @@ def run(corner, fo, tmp):
     sp = Path(tmp) / f"inv_{corner['name']}_fo{fo}.sp"
     data = Path(tmp) / f"inv_{corner['name']}_fo{fo}.dat"
     sp.write_text(deck(corner, fo, data))
-    r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["ngspice", "-b", str(sp)], cwd=tmp, capture_output=True, text=True, timeout=600)
     if r.returncode != 0:
         raise measure.MeasureError(f"ngspice failed: {sp}\n{r.stderr[-2000:]}")
     t, v = read_wrdata(data, 3)

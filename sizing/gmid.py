@@ -75,7 +75,7 @@ def deck(corner):
 def run_corner(corner, workdir):
     path = Path(workdir) / f"gmid_{corner['name']}.sp"
     path.write_text(deck(corner))
-    r = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=1800)
+    r = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True, timeout=1800)
     if r.returncode != 0:
         raise measure.MeasureError(f"ngspice failed at {corner['name']}:\n{r.stderr[-2000:]}")
     return r.stdout

@@ -119,6 +119,12 @@ def test_start_known_answer_and_unreached():
     assert got["t_reach_us"] == pytest.approx(3.88, abs=1e-3)
     assert got["vout_peak"] == pytest.approx(5.2, abs=1e-6)
     assert got["vout_before_en"] == pytest.approx(0.0, abs=1e-3)
+    assert got["well_fwd_reen"] == pytest.approx(0.0, abs=1e-9)   # VOUT 5.2 V on a 5.2 V well
+    spike = (t > 7.0e-6) & (t < 7.001e-6)                         # after the re-enable only
+    w["xcore.xs4.b"] = np.where(spike, w["xcore.xs4.w"] + 0.8, w["xcore.xs4.b"])
+    got, _ = loopmeas.start(w)
+    assert got["well_fwd_reen"] == pytest.approx(0.8, abs=1e-9)
+    assert got["well_fwd_max"] == pytest.approx(0.8, abs=1e-9)
     w["vout"] = np.clip((t - 0.3e-6) * 0.5e6, 0, 5.2)        # would need 9.7 us: not reached
     got, notes = loopmeas.start(w)
     assert got["t_reach_us"] == pytest.approx(5.5, abs=1e-3) and notes

@@ -1,0 +1,130 @@
+* blk_clkdrv: pump5v_clkdrv alone, into four MIM bottom plates a phase, with one HOLD pulse
+* Clocks per architecture.md: 50 MHz, 0..{vdd} through 1 kOhm, 100 ps edges, 0.5 ns non-overlap
+* (50 % to 50 %). CK1 rises (50 %) at 20.05 ns + k*20 ns; CK2 rises 10 ns later.
+* HOLD, through 1 kOhm, rises at 124 ns and falls at 204 ns, both while CK1 is high (periods 5
+* and 9): periods 2, 3, 4 and 9 pump, 5 to 8 are frozen, so the supply-current window 60-220 ns
+* is whole periods with the pump running half the time.
+* Prints: p1_rise_ns p1_fall_ns p2_rise_ns p2_fall_ns (10-90 %, period 3), no_50a_ns (P1 falling
+* to P2 rising, 50 %), no_50b_ns (P2 falling to P1 rising, 50 %), nonoverlap_ns (worst of the
+* two), no_10a_ns, no_10b_ns, nonoverlap10_ns (the same at the 10 % level), ckc_delay_ns,
+* idd_ma (average supply current, whole periods), idd_plates_ma (the part that charges the MIMs),
+* idd_own_ma (the rest: chains, shoot-through, bottom-plate parasitic and wire), runt_pulses
+* (1 if P1 dips or P2 lifts while HOLD is high, or the first P2 pulse after HOLD is short).
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Vss vss 0 0
+Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
+Rck1 ck1s ck1 1k
+Vck2 ck2s 0 pulse(0 {vdd} 29.95n 100p 100p 9.4n 20n)
+Rck2 ck2s ck2 1k
+Vhold holds 0 pwl(0 0 123.95n 0 124.05n {vdd} 203.95n {vdd} 204.05n 0)
+Rhold holds hold 1k
+
+Xdut ck1 ck2 hold p1 p2 ckc vdd vss pump5v_clkdrv
+
+* ---- plate loads, one set a phase: ammeter, MIMs (top plates on a stiff DC node), parasitics
+Vtop vtop 0 {vdd}
+Vm1 p1 p1c 0
+XC1a vtop p1c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1b vtop p1c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1c vtop p1c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1d vtop p1c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* wire-load estimate, from the kit's layer capacitances: met3 bottom plate of 35x35 um to
+* substrate plus fringe, about 0.2 pF a plate, four plates; goes when the core is drawn
+Cbp1 p1 0 0.8p
+* wire-load estimate, from the kit's layer capacitances: driver to plates, about 50 fF; goes when drawn
+Cw1 p1 0 50f
+Vm2 p2 p2c 0
+XC2a vtop p2c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2b vtop p2c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2c vtop p2c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2d vtop p2c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* wire-load estimate, from the kit's layer capacitances: bottom plates, 4 x 0.2 pF; goes when drawn
+Cbp2 p2 0 0.8p
+* wire-load estimate, from the kit's layer capacitances: driver to plates, about 50 fF; goes when drawn
+Cw2 p2 0 50f
+
+* ---- CKC load: the comparator's clocked gates (StrongARM tail and reset devices, about 20 fF)
+XLn1 vss ckc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLp1 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLp2 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire-load estimate, from the kit's layer capacitances: CKC route to the comparator, about 10 fF; goes when drawn
+Cwc ckc 0 10f
+
+.save v(p1) v(p2) v(ck1) v(ck2) v(ckc) v(hold) v(vdd) i(vdd) i(vm1) i(vm2)
+.tran 10p 240n 0 20p uic
+.control
+run
+meas tran vd find v(vdd) at=50n
+let v10 = 0.1*vd
+let v50 = 0.5*vd
+let v90 = 0.9*vd
+* edges, period 3 (CK1 rises at 80.05 ns)
+meas tran tr1 trig v(p1) val=$&v10 rise=1 td=78n targ v(p1) val=$&v90 rise=1 td=78n
+meas tran tf1 trig v(p1) val=$&v90 fall=1 td=78n targ v(p1) val=$&v10 fall=1 td=78n
+meas tran tr2 trig v(p2) val=$&v10 rise=1 td=78n targ v(p2) val=$&v90 rise=1 td=78n
+meas tran tf2 trig v(p2) val=$&v90 fall=1 td=78n targ v(p2) val=$&v10 fall=1 td=78n
+* non-overlap: P1 falls (~90 ns) then P2 rises; P2 falls (~100 ns) then P1 rises (~100 ns)
+meas tran noa trig v(p1) val=$&v50 fall=1 td=85n targ v(p2) val=$&v50 rise=1 td=85n
+meas tran nob trig v(p2) val=$&v50 fall=1 td=95n targ v(p1) val=$&v50 rise=1 td=95n
+meas tran noa10 trig v(p1) val=$&v10 fall=1 td=85n targ v(p2) val=$&v10 rise=1 td=85n
+meas tran nob10 trig v(p2) val=$&v10 fall=1 td=95n targ v(p1) val=$&v10 rise=1 td=95n
+meas tran tckc trig v(ck1) val=$&v50 rise=1 td=78n targ v(ckc) val=$&v50 rise=1 td=78n
+* CK1 rise to P1 rise and CK2 rise to P2 rise (50 %), for matching
+meas tran dp1 trig v(ck1) val=$&v50 rise=1 td=78n targ v(p1) val=$&v50 rise=1 td=78n
+meas tran dp2 trig v(ck2) val=$&v50 rise=1 td=88n targ v(p2) val=$&v50 rise=1 td=88n
+* supply current over 8 whole periods (60.05 to 220.05 ns), 4 pumping, 4 frozen
+meas tran iddavg avg i(vdd) from=60.05n to=220.05n
+let iam = abs(i(vm1)) + abs(i(vm2))
+meas tran iplavg avg iam from=60.05n to=220.05n
+* runt check: while HOLD is high P1 stays high and P2 low; the first P2 pulse after is whole
+meas tran p1min min v(p1) from=126n to=209n
+meas tran p2max max v(p2) from=124n to=209.9n
+meas tran p2after max v(p2) from=210n to=229n
+meas tran p2w0 trig v(p2) val=$&v50 rise=1 td=85n targ v(p2) val=$&v50 fall=1 td=85n
+meas tran p2w trig v(p2) val=$&v50 rise=1 td=205n targ v(p2) val=$&v50 fall=1 td=205n
+let runt = (p1min lt v90) or (p2max gt v10) or (p2after lt v90) or (abs(p2w - p2w0) gt 0.2e-9)
+let p1r = tr1*1e9
+let p1f = tf1*1e9
+let p2r = tr2*1e9
+let p2f = tf2*1e9
+let na = noa*1e9
+let nb = nob*1e9
+let nw = na
+if nb < na
+  let nw = nb
+end
+let na10 = noa10*1e9
+let nb10 = nob10*1e9
+let nw10 = na10
+if nb10 < na10
+  let nw10 = nb10
+end
+let ckd = tckc*1e9
+let d1 = dp1*1e9
+let d2 = dp2*1e9
+let idd = -iddavg*1e3
+let ipl = 0.5*iplavg*1e3
+let iown = idd - ipl
+let p2wn = p2w*1e9
+echo "p1_rise_ns = $&p1r"
+echo "p1_fall_ns = $&p1f"
+echo "p2_rise_ns = $&p2r"
+echo "p2_fall_ns = $&p2f"
+echo "no_50a_ns = $&na"
+echo "no_50b_ns = $&nb"
+echo "nonoverlap_ns = $&nw"
+echo "no_10a_ns = $&na10"
+echo "no_10b_ns = $&nb10"
+echo "nonoverlap10_ns = $&nw10"
+echo "ckc_delay_ns = $&ckd"
+echo "p1_delay_ns = $&d1"
+echo "p2_delay_ns = $&d2"
+echo "idd_ma = $&idd"
+echo "idd_plates_ma = $&ipl"
+echo "idd_own_ma = $&iown"
+echo "hold_p1_min_v = $&p1min"
+echo "hold_p2_max_v = $&p2max"
+echo "p2_first_width_ns = $&p2wn"
+echo "runt_pulses = $&runt"
+.endc
+.end

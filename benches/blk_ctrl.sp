@@ -1,0 +1,98 @@
+* blk_ctrl: the synthesised pump5v_ctrl (kit cells as transistors) with pump5v_clkdrv and plates
+* EN (through 1 kOhm) low through the supply ramp and 3 clock periods, high at 85 ns, low again
+* at 225 ns; SKIP (through 1 kOhm, standing in for the comparator's latch) high at 143 ns and low
+* at 183 ns, both at CKC time (3 ns into CK1-high). CK1 rises (50 %) at 20.05 ns + k*20 ns.
+* (The supply ramp leaves the flops in any state: EN low for two CK1 periods resets them.)
+* Expected: DIS = HOLD = 1 before enable; both fall just after the second CK1 rise after EN
+* rises (120.05 ns); HOLD follows SKIP (143 to 183 ns); both rise just after the second CK1 rise
+* after EN falls (260.05 ns). Every HOLD move lies inside CK1-high (0 to 9.5 ns after its rise).
+* Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates).
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Vss vss 0 0
+Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
+Rck1 ck1s ck1 1k
+Vck2 ck2s 0 pulse(0 {vdd} 29.95n 100p 100p 9.4n 20n)
+Rck2 ck2s ck2 1k
+Ven ens 0 pwl(0 0 84.95n 0 85.05n {vdd} 224.95n {vdd} 225.05n 0)
+Ren ens en 1k
+Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 182.95n {vdd} 183.05n 0)
+Rskip skips skip 1k
+
+Xctrl ck1 en skip hold dis vdd vss pump5v_ctrl
+Xdrv ck1 ck2 hold p1 p2 ckc vdd vss pump5v_clkdrv
+
+* DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
+XLdis vss dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+* CKC load: the comparator's clocked gates, about 20 fF
+XLn1 vss ckc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLp1 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* plates (top plates on a stiff DC node)
+Vtop vtop 0 {vdd}
+XC1a vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1b vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1c vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1d vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2a vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2b vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2c vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2d vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
+Cbp1 p1 0 0.85p
+* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
+Cbp2 p2 0 0.85p
+* wire-load estimate, from the kit's layer capacitances: CKC route, about 10 fF; goes when drawn
+Cwc ckc 0 10f
+
+.save v(ck1) v(en) v(skip) v(hold) v(dis) v(p1) v(p2) v(vdd)
+.tran 10p 290n 0 20p uic
+.control
+run
+meas tran vd find v(vdd) at=50n
+let v10 = 0.1*vd
+let v50 = 0.5*vd
+let v90 = 0.9*vd
+meas tran dis_pre find v(dis) at=84n
+meas tran hold_pre find v(hold) at=84n
+meas tran p1_pre find v(p1) at=84n
+meas tran p2_premax max v(p2) from=45n to=120n
+meas tran tdisf when v(dis)=$&v50 fall=1 td=100n
+meas tran tholdf1 when v(hold)=$&v50 fall=1 td=100n
+meas tran tholdr1 when v(hold)=$&v50 rise=1 td=130n
+meas tran tholdf2 when v(hold)=$&v50 fall=1 td=170n
+meas tran tholdr2 when v(hold)=$&v50 rise=1 td=200n
+meas tran tdisr when v(dis)=$&v50 rise=1 td=200n
+meas tran p2_frozen max v(p2) from=144n to=189.9n
+meas tran p1_frozen min v(p1) from=146n to=189n
+meas tran p2_post max v(p2) from=262n to=290n
+meas tran p1_post min v(p1) from=264n to=290n
+* times after the CK1 rise that moved them (CK1 50 % rises at 20.05 + 20k ns)
+let dis_fall_ns = (tdisf - 120.05e-9)*1e9
+let hold_fall_ns = (tholdf1 - 120.05e-9)*1e9
+let skip_hold_rise_ns = (tholdr1 - 143e-9)*1e9
+let skip_hold_fall_ns = (tholdf2 - 183e-9)*1e9
+let hold_rise_off_ns = (tholdr2 - 260.05e-9)*1e9
+let dis_rise_off_ns = (tdisr - 260.05e-9)*1e9
+* every HOLD move inside CK1-high: its phase after the last CK1 rise, 0 to 9.5 ns
+let ph1 = (tholdf1 - 20.05e-9) - 20e-9*floor((tholdf1 - 20.05e-9)/20e-9)
+let ph2 = (tholdr1 - 20.05e-9) - 20e-9*floor((tholdr1 - 20.05e-9)/20e-9)
+let ph3 = (tholdf2 - 20.05e-9) - 20e-9*floor((tholdf2 - 20.05e-9)/20e-9)
+let ph4 = (tholdr2 - 20.05e-9) - 20e-9*floor((tholdr2 - 20.05e-9)/20e-9)
+let bad = (ph1 gt 9.5e-9) + (ph2 gt 9.5e-9) + (ph3 gt 9.5e-9) + (ph4 gt 9.5e-9)
+let bad = bad + (ph1 lt 0) + (ph2 lt 0) + (ph3 lt 0) + (ph4 lt 0)
+let bad = bad + (dis_pre lt v90) + (hold_pre lt v90) + (p2_frozen gt v10) + (p1_frozen lt v90)
+let bad = bad + (p2_post gt v10) + (p1_post lt v90) + (p2_premax gt v10)
+let bad = bad + (abs(dis_fall_ns) gt 5) + (abs(dis_rise_off_ns) gt 5)
+echo "dis_pre_en_v = $&dis_pre"
+echo "hold_pre_en_v = $&hold_pre"
+echo "dis_fall_after_ck1_ns = $&dis_fall_ns"
+echo "hold_fall_after_ck1_ns = $&hold_fall_ns"
+echo "skip_to_hold_rise_ns = $&skip_hold_rise_ns"
+echo "skip_to_hold_fall_ns = $&skip_hold_fall_ns"
+echo "hold_rise_after_ck1_off_ns = $&hold_rise_off_ns"
+echo "dis_rise_after_ck1_off_ns = $&dis_rise_off_ns"
+echo "p2_max_while_skip_v = $&p2_frozen"
+echo "p1_min_while_skip_v = $&p1_frozen"
+echo "p2_max_after_disable_v = $&p2_post"
+echo "ctrl_failures = $&bad"
+.endc
+.end
