@@ -107,13 +107,13 @@ let en_ceil = enw
 let en_dis = enwd
 let worst = -10
 foreach c core core0 ceil dis
-  let f1 = stf(v(vdd), v(x$c.v1), v(x$c.xs1.a), v(x$c.xs1.b), v(x$c.xs1.w))
-  let f2 = stf(v(x$c.v1), v(x$c.v2), v(x$c.xs2.a), v(x$c.xs2.b), v(x$c.xs2.w))
-  let f3 = stf(v(x$c.v2), v(x$c.v3), v(x$c.xs3.a), v(x$c.xs3.b), v(x$c.xs3.w))
-  let f4 = stf(v(x$c.v3), v(vo_$c), v(x$c.xs4.a), v(x$c.xs4.b), v(x$c.xs4.w))
-  let fc = mx(mx(mx(f1, f2), mx(f3, f4)), -v(vo_$c))
-  let m = vecmax(fc*en_$c - 10*(1 - en_$c))
-  echo "wf_$c = $&m"
+  let f1 = stf(v(vdd), v(x{$c}.v1), v(x{$c}.xs1.a), v(x{$c}.xs1.b), v(x{$c}.xs1.w))
+  let f2 = stf(v(x{$c}.v1), v(x{$c}.v2), v(x{$c}.xs2.a), v(x{$c}.xs2.b), v(x{$c}.xs2.w))
+  let f3 = stf(v(x{$c}.v2), v(x{$c}.v3), v(x{$c}.xs3.a), v(x{$c}.xs3.b), v(x{$c}.xs3.w))
+  let f4 = stf(v(x{$c}.v3), v(vo_{$c}), v(x{$c}.xs4.a), v(x{$c}.xs4.b), v(x{$c}.xs4.w))
+  let fc = mx(mx(mx(f1, f2), mx(f3, f4)), -v(vo_{$c}))
+  let m = vecmax(fc*en_{$c} - 10*(1 - en_{$c}))
+  echo "wf_{$c} = $&m"
   let worst = mx(worst, m)
 end
 * fc is xdis's (the last copy of the loop): the disabled window, and re-enable alone

@@ -4,11 +4,15 @@
 * in 1.5 us (0.64 mV of VFB a period), CKC at 50 MHz through a kit inverter pair (the clock driver's
 * last stages: CK1-like source through 1 kOhm, inv_1, inv_2), 100 ps source edges.
 * Prints:
-*   offset_mv    VFB - {vref} at the decision where SKIP flips, mean of the up and the down crossing
-*                (cancels the ramp's half step); referred to the ideal reference, so any VREF dip or
-*                VFB kick that the 10 kOhm and the divider leave at the decision counts (R1)
-*   offset_pin_mv  the same against the VREF pin (after 10 kOhm and the 2 pF), for comparison
-*   hyst_mv      half the difference of the up and down trip points (ramp step + memory)
+*   offset_mv    where the comparator trips, as the loop sees it: the average of VFB over the
+*                period before the deciding CKC rise, minus {vref} (the ideal reference), mean of the
+*                up and the down crossing (cancels the ramp's step). No gate draws DC current, so a
+*                period's average of VFB is k*VOUT untouched by kickback, and the divider's ratio
+*                mismatch stays out; what the kicks leave at the decision instant on VFB and on the
+*                VREF pin (10 kOhm, 2 pF) counts, as does the pair's mismatch (R1)
+*   offset_pin_mv  VFB - VREF pin at the deciding CKC rise, the comparator's own offset
+*   hyst_mv      half the difference of the up and down trip points of offset_mv (ramp step +
+*                decision-dependent kickback)
 *   vref_dip_mv  worst drop of the VREF pin below {vref} after settling (at the decisions)
 *   t_dec_ns     CKC rise (50 %) to SKIP settled (90 % rising / 10 % falling) at the two flips,
 *                the worst; the input there is below one ramp step (< 0.64 mV), the slowest case
@@ -25,7 +29,8 @@ Rref  vrefs vref 10k
 Vout  vout 0 pwl(0 0 200n 4.9 400n 4.9 1.9u 5.1 3.4u 4.9)
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
-* the logic's input on SKIP: one kit gate input plus wire (wire-load estimate, ~20 um met1, goes when drawn)
+* the logic's input on SKIP: one kit gate input plus wire
+* (wire-load estimate, from the kit's layer capacitances: ~20 um of met1, goes when drawn)
 Xld   skip 0 0 vdd vdd skipb sky130_fd_sc_hd__inv_1
 Cskw  skip 0 3f
 .save v(vdd) v(ckc) v(vfb) v(vref) v(vrefs) v(skip)
@@ -43,6 +48,8 @@ meas tran tup when v(skip)=$&vh rise=1 td=500n
 let kup = floor((tup - tck)/20n + 1e-3)
 let tdu = tck + kup*20n
 meas tran vfbu find v(vfb) at=$&tdu
+let tau = tdu - 20n
+meas tran vfau avg v(vfb) from=$&tau to=$&tdu
 meas tran vrpu find v(vref) at=$&tdu
 meas tran tsu when v(skip)=$&v9 rise=1 td=$&tdu
 * down crossing: first SKIP fall after the top of the ramp (1.9 us)
@@ -50,12 +57,14 @@ meas tran tdn when v(skip)=$&vh fall=1 td=1.9u
 let kdn = floor((tdn - tck)/20n + 1e-3)
 let tdd = tck + kdn*20n
 meas tran vfbd find v(vfb) at=$&tdd
+let tad = tdd - 20n
+meas tran vfad avg v(vfb) from=$&tad to=$&tdd
 meas tran vrpd find v(vref) at=$&tdd
 meas tran tsd when v(skip)=$&v1 fall=1 td=$&tdd
 meas tran vrmin min v(vref) from=400n to=3.4u
-let off = ((vfbu + vfbd)/2 - vr)*1000
+let off = ((vfau + vfad)/2 - vr)*1000
 let offp = ((vfbu - vrpu + vfbd - vrpd)/2)*1000
-let hyst = (vfbu - vfbd)/2*1000
+let hyst = (vfau - vfad)/2*1000
 let dip = (vr - vrmin)*1000
 let tdecu = (tsu - tdu)*1e9
 let tdecd = (tsd - tdd)*1e9

@@ -1,0 +1,85 @@
+* pump5v_core: four-stage Pelliconi charge pump and output discharge (hand-written).
+* architecture.md "The pump core"; well selector per the second review (issue 4, case 1).
+*
+*   VIN   stage-1 input, VDD at the top      VOUT  pumped output (50 pF, 0..50 uA outside)
+*   P1    clock of every stage's node a       P2    clock of every stage's node b
+*   DIS   discharge gate, 0..VDD (1.8 V logic); high = VOUT pulled to VSS
+*
+* Sizing (sw5 = nfet/pfet_g5v0d10v5, L = 0.5 = minimum):
+*  Vth of the switches, constant current 100 nA*W/L at |Vds| = 0.1 V, Vsb = 0 (ngspice dc run of
+*  build/dev/core/vth.sp through signoff sim): nfet 0.93 / pfet 1.15 V at ss_cold,
+*  0.78 / 0.98 V at tt, 0.65 / 0.82 V at ff_hot.
+*  Strength line (design-review R5), ss_cold, f = 50 MHz, Vclk = 1.62 V:
+*    need  Io + Idiv + Cout*4.85 V/t_start = 50u + 5u + 50p*4.85/4u = 115.6 uA (target 120 uA)
+*    alpha = Cp/(Cp+Cs) = 3.77/(3.77+0.12) = 0.97  ->  alpha*Vclk = 1.58 V
+*    nfet (refill) overdrive  1.58 - 0.93 = 0.65 V -> Cp >= 120u/(2*50M*0.65) = 1.8 pF
+*    pfet (deliver) overdrive 1.58 - 1.15 = 0.43 V -> Cp >= 120u/(2*50M*0.43) = 2.8 pF
+*    Both switches see the same gate drive |a-b|, so the pfet's line binds: about 3 pF and more.
+*    Measured (blk_core, xceil: VOUT held at 4.85 V, ss_cold): 72 uA with a 37 x 37 um MIM
+*    (2.44 pF), 108 uA with 46 x 46 um (and wider switches).  Cp = MIM 46 x 46 um:
+*    ss_cold (cap low, 1.778 fF/um2, dw -0.055 um) 3.77 pF; tt 4.24 pF; ff_hot 4.76 pF.
+*    Still under the 120 uA target at ss_cold (open problem: more Cp costs ripple at ff_hot).
+*  Switches: packet at the strength line 120u/(2f) = 1.2 pC; it must move within about a third
+*    of the 10 ns half period, tau = R*Cp/2 <= 2 ns -> R <= 1 kOhm at about 0.4-0.6 V overdrive,
+*    ss_cold.  nfet W = 14 (about 0.5 kOhm there), pfet W = 30 (holes about 1/3 the mobility
+*    of electrons: about 0.7 kOhm).  The pfet width is worth ceiling at ss_cold: W = 20 gave
+*    92 uA, W = 30 gives 108 uA (both with the 46 x 46 MIM); the well figures at ff_hot were
+*    alike (0.6 to 0.8 V, see the bench).
+*  Cs per pumped node: gates of the other side's switches (14+30)*0.5*3.0 fF/um2 = 66 fF (part
+*    of it, Cgs to the opposite node), drain junctions of an nfet, a pfet and a selector (model,
+*    from ad/pd), and the 15 fF wire load below: about 0.12 pF, alpha about 0.97.
+.subckt pump5v_stage VI VO PA PB VSS
+* cross-coupled switches: NMOS in a p-well tied to VI (no body effect) inside the deep n-well w
+XMN1 a b VI VI sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
+XMN2 b a VI VI sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
+* PMOS in the n-well w (one net with the deep n-well)
+XMP1 VO b a w sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=15 as=15 pd=61 ps=61
+XMP2 VO a b w sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=15 as=15 pd=61 ps=61
+* well selector: w follows the boosted node, the highest of the stage (max of a and b), so no
+* p+ drain, the output nor the p-well (VI) sits above w, also when VOUT is discharged while VI
+* stays high (re-enable after disable).  W = 6: charges the well's ~0.3 pF within an edge
+* (W = 2 left a-w at 0.3 V and the well lagging); adds about 8 fF to Cs.
+XMS1 w b a w sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=3 as=3 pd=13 ps=13
+XMS2 w a b w sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=3 as=3 pd=13 ps=13
+* Open: the selectors only pull w up, so while a and b are both low (the both-low gap and its
+* edges) the pfets' drain/gate coupling pulls w down about 1 V (ff_hot: w 7.63..8.64 V) and
+* VO-w reaches 0.64 V at ff_hot, 0.40 at tt (blk_core).  A 14 x 14 MIM from w to VO was tried:
+* 0.57 V at ff_hot, but 0.86 V at tt while disabled (VO discharged drags w down); left out.
+* pump capacitors: top plate (c0, capm) on the pumped node, bottom plate (c1, met3) on the clock
+XCA a PA sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+XCB b PB sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+* Cs wire-load estimate, from the kit's layer capacitances (magic sky130A.tech, aF/um2, aF/um):
+* met4 strap 40 x 1.6 um (64*8.42 + 83*36.68 aF = 3.6 fF, plus about 2 fF side to the other
+* node's strap), met1/met2 at the switches (about 5 fF), capm side fringe (about 2 fF);
+* 15 fF per node.  Estimate, goes when drawn.
+Cwa a VSS 15f
+Cwb b VSS 15f
+* Bottom-plate parasitic, wire-load estimate, from the kit's layer capacitances: met3 plate
+* 46.3 x 46.3 um over field, 2144 um2 * 12.37 aF/um2 = 26.5 fF + 185 um * 40.99 aF/um = 7.6 fF,
+* clock trunk share about 2.9 fF: 37 fF from each clock to VSS.  Estimate, goes when drawn.
+Cpa PA VSS 37f
+Cpb PB VSS 37f
+* Well junctions, areas from a rough floor plan (estimates, go when drawn):
+* p-well of the two nfets with its tap ring 14 x 8 um inside the deep n-well (VI to w): about
+* 40 fF reverse-biased (the kit's diode_pw2dn, 100 um2 / 40 um, read 39 fF at 1 V in an ngspice
+* ac run).  Written as a plain C estimate, not the kit's diode: any kit diode from VI (anode) to w
+* stalled ngspice 45's time step at about 10 fs within 3 ns, here reverse-biased by 0.9 to 2.8 V
+* (the same diode reversed, and diode_ps2dn to VSS, run normally; cause not found).  The bench
+* still prints VI-w in well_fwd_max.  Estimate, goes when drawn (extraction gives the diode).
+Cpw VI w 40f
+* deep n-well 20 x 14 um plus the PMOS n-well 24 x 10 um, to substrate (VSS to w).
+XDDN VSS w sky130_fd_pr__model__parasitic__diode_ps2dn area=520 perim=116
+.ends pump5v_stage
+
+.subckt pump5v_core VIN VOUT P1 P2 DIS VSS
+Xs1 VIN v1 P1 P2 VSS pump5v_stage
+Xs2 v1 v2 P1 P2 VSS pump5v_stage
+Xs3 v2 v3 P1 P2 VSS pump5v_stage
+Xs4 v3 VOUT P1 P2 VSS pump5v_stage
+* Output discharge, in the substrate.  50 pF from 5 V in 1 us at ss_cold (Vgs = 1.62 V,
+* Vth 0.93 V, overdrive 0.69 V): aim at 0.5 mA in saturation, about 0.5*k'*(W/L)*Vov^2 with
+* k' about 80 uA/V2 -> W/L >= 26; W = 20, L = 0.5 (W/L = 40) leaves margin for the linear tail
+* (Ron about 0.5 kOhm, tau = 25 ns) and the 50 uA sink pulling VOUT below ground while on
+* (-25 mV).  Off at ff_hot it leaks nA against 50 uA of load.
+XMDIS VOUT DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=10 as=10 pd=41 ps=41
+.ends pump5v_core
