@@ -20,3 +20,44 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   pull-up makes ss_cold's pulses narrower; the check, not the circuit, was wrong. Fix: compare with
   a normal P2 pulse of the same run.
 - ngspice parsed `<` and `|` in a `let` as redirection. Fix: `lt` and `or`.
+
+## Pump core (pump5v_core)
+- Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),
+  diode_pw2dn, its _defet variant or diode_pw2nd_05v5, made ngspice 45's time step collapse to
+  about 10 fs within 3 ns although reverse-biased by 0.9 to 2.8 V; the first whole-loop run
+  reached 3.3 ns in 10 minutes. Cause not found (diode_ps2dn from VSS to the same well runs
+  normally). Fix: the p-well to deep n-well junction is a 40 fF capacitor estimate until the core
+  is drawn and extracted; its forward bias VI - w is still measured in well_fwd_max.
+- With the first Cp (MIM 37 x 37 um, 2.44 pF at ss_cold) the current ceiling at 4.85 V was only
+  72 uA at ss_cold against about 120 uA. Cause: both switches see the same gate drive |a - b|, so
+  the pfet's higher threshold (1.15 V at ss_cold) sets the strength line, not the nfet's. Fix:
+  MIM 46 x 46 um and pfets of W = 30 um: 108 uA (benches/blk_core.sp), still short of 120 uA.
+- The well selector of the second review (pfets from a and b to the well, each gated by the other
+  node) only pulls the well up: while a and b are both low, coupling pulls w about 1 V down and
+  VO - w reaches 0.64 V at ff_hot. A 14 x 14 um MIM from w to VO cut that to 0.57 V but gave
+  0.86 V at tt while disabled; it was taken out. Still open (signoff/pending).
+
+## Comparator and divider (pump5v_cmp, pump5v_div)
+- 8.5 mV of hysteresis at the trip point, which also kept SKIP from toggling for inputs within
+  5 mV. Cause: the StrongARM's outputs drove the NAND latch directly, whose input capacitance
+  depends on the latch state (about 1 fF of imbalance). Fix: two small inverters on each output
+  before the latch; hysteresis one ramp step (0.24 mV), offset mean from +4.6 to -1.5 mV.
+- The first offset definition took VFB at the decision instant, which folds VFB's own kick into
+  the figure. Fix: VFB averaged over the period before the deciding edge.
+- The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
+  distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
+  Ctop halves it at the cost of more capacitance on VFB than on VREF.
+
+## Whole loop
+- The step run overshot to 6.48 V in its first 0.4 us and the reg run at 0 uA would have
+  judged a discharging output. Cause: with `uic` the divider's tap started at 0 V and its
+  speed-up capacitors held it low for about 0.3 us, so the comparator saw a low output and the
+  pump ran every period. Fix: the presets (benches/loop_ic.inc) include VFB and VREF at 1.2 V.
+- The first drivers, sized into a stiff plate load, made 0.09 to 0.3 ns plate edges in the loop
+  (a plate sees Cp in series with the small top-node capacitance while the switches are off),
+  with 1.0 ns of non-overlap: each pumped node fell about 0.9 V below its stage input before the
+  other plate rose, and the nfet's n+ drain forward-biased its p-well by 0.75 V at tt (reg).
+  Fix: slew-controlled output stages (a Miller MIM from each plate to its output device's gate,
+  fed by a weak predriver): 1.29 to 1.76 ns edges, 0.36 ns non-overlap, well_fwd_max 0.47 V at
+  tt. Still open: 0.74 ns rising edges and a 0.17 ns overlap at ss_cold, 2.5 ns edges and
+  0.66 V at ff_hot (signoff/pending).
