@@ -12,7 +12,7 @@ or the architecture page defines is measured here as written there:
 - ripple_pp: VOUT's highest minus lowest value over the same span.
 - idd_ma: the supply's average current over the same span.
 - well_fwd_max: the worst forward bias of any well junction of the four stages while the pump is
-  enabled (DIS low, supply up): a - w, b - w, VO - w, VI - w (p-well to deep n-well), VI - a and
+  enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w, VO - w, VI - w (p-well to deep n-well), VI - a and
   VI - b (a switch's n+ drain to its p-well), -w (deep n-well to substrate), and -VOUT (the
   discharge NMOS's drain to substrate) (architecture.md, "Well rule"); well_fwd_dis is the same
   while disabled, printed only; start's well_fwd_reen is well_fwd_max after the re-enable alone
@@ -103,10 +103,21 @@ def well_forward(w, mask):
 
 
 def masks(w):
-    """Samples with the pump enabled (DIS low, supply above 90 % of its final value) and the rest."""
-    vdd = col(w, "vdd")
-    up = vdd > 0.9 * float(np.max(vdd))
-    en = up & (col(w, "dis") < 0.5 * vdd)
+    """Samples with the pump enabled and the rest. Enabled: DIS low, the supply above 90 % of its
+    final value, and the logic's reset over, i.e. from the second CK1 rising edge after the
+    supply is up (architecture.md, "The logic": EN low for two CK1 periods is the reset; before
+    it the flops hold whatever they powered up in, with EN low)."""
+    t, vdd = w["time"], col(w, "vdd")
+    vmax = float(np.max(vdd))
+    up = vdd > 0.9 * vmax
+    if not np.any(up):
+        raise MeasureError("the supply never comes up")
+    t_up = float(t[np.argmax(up)])
+    rises = crossings(t, col(w, "ck1"), 0.5 * vmax, "rise")
+    rises = rises[rises >= t_up]
+    if rises.size < 2:
+        raise MeasureError("fewer than two CK1 edges after the supply is up")
+    en = up & (t >= rises[1]) & (col(w, "dis") < 0.5 * vdd)
     return en, ~en
 
 

@@ -167,3 +167,21 @@ def test_missing_vector_fails():
     del w["xcore.xs3.w"]
     with pytest.raises(MeasureError):
         loopmeas.reg(w)
+
+
+def test_enabled_mask_starts_after_supply_and_two_clock_edges():
+    t = np.arange(0, 1e-6, 0.1e-9)
+    w = base(t)
+    w["vdd"] = np.clip(t / 50e-9, 0, 1) * VDD            # supply ramps over 50 ns
+    on, off = loopmeas.masks(w)
+    # CK1 rises at 60 and 80 ns after the supply is up at 45 ns: enabled from 80 ns on
+    first_on = t[np.argmax(on)]
+    assert first_on == pytest.approx(80e-9, abs=0.2e-9)
+    assert not np.any(on & (t < 79e-9)) and np.all(off[t < 79e-9])
+
+
+def test_enabled_mask_fails_without_clock():
+    w = base(np.arange(0, 1e-6, 0.1e-9))
+    w["ck1"] = np.zeros_like(w["ck1"])
+    with pytest.raises(MeasureError):
+        loopmeas.masks(w)
