@@ -1,0 +1,90 @@
+# pump5v: regulated 5.0 V bias pump in SKY130
+
+pump5v makes a regulated 5.0 V rail on chip from the 1.8 V core supply (1.62 to 1.98 V, −40 to
+85 °C), in SKY130, for the photodiode bias of an imaging sensor whose pixel array draws its bias
+in bursts (0 to 50 µA, 50 pF on the rail). A four-stage Pelliconi charge pump (cross-coupled
+NMOS/PMOS switches, no threshold drop per stage) is held at 5.0 V by frozen-phase pulse skipping:
+a StrongARM comparator compares a res_high_po divider's tap with a 1.2 V reference once a clock
+period, and while the output is high enough the logic freezes the pump in its CK1 state, a legal
+half-cycle in which no switch conducts backwards. The clocks never stop and no phase is cut short.
+Disabled, the output is discharged to ground.
+
+This is the first cut (the whole loop on transistors, regulating at typical); the corners,
+mismatch, the drawn core, the behavioural model, READY and the rest of the logic follow.
+
+## Block diagram
+
+```
+ CK1 ──────┬───────────────────────┐                         VOUT (5.0 V, 50 pF, 0-50 uA)
+ CK2 ──────┼─────┐                 │                            ▲
+           │  ┌──▼─────────────────▼┐ P1,P2 ┌────────────────┐    │
+           │  │ pump5v_clkdrv       │──────▶│ pump5v_core    │────┤
+           │  │ gating, slew-limited│       │ 4 stages, well │    │
+           │  │ chains, CKC         │ DIS ─▶│ selectors, DIS │    │
+           │  └──▲──────────┬───────┘       └────────────────┘ ┌──▼──────────┐
+           │     │ HOLD     │ CKC (CK1+3ns)                     │ pump5v_div  │
+           │  ┌──┴──────────┴┐  SKIP ┌──────────────────┐ VFB  │ res_high_po │
+ EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────│ + speed-up C│
+           └─▶│ synthesised  │  CKC ▶│ StrongARM, latch,│      └─────────────┘
+              │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
+              └──────────────┘       └──────────────────┘
+```
+
+| Block | File | What it is |
+|---|---|---|
+| `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS` |
+| `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns |
+| `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages on cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS |
+| `pump5v_div` | cells/pump5v_div.spice | 25 unit res_high_po (19 over 6, k = 0.24, 0.8 MΩ) with a MIM speed-up pair |
+| `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
+| `pump5v_ctrl` | rtl/pump5v_ctrl.sv → cells/pump5v_ctrl.spice | two-flop EN synchroniser on CK1; HOLD = NOT en_sync OR SKIP, DIS = NOT en_sync; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+
+Each cell's sizes are argued in comments beside its devices. Sizing tables (gm/ID, ID/W, fT,
+gds against Vgs for the four transistor types at tt, ss_cold and ff_hot; inverter delay against
+fan-out) are in sizing/tables/, written by sizing/gmid.py and sizing/delay.py.
+
+## Results
+
+Figures are on the schematic (no block is drawn yet) with estimated wire loads.
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## Set up and run
+
+On a fresh machine of this project's kind (ngspice, Yosys, the sky130A kit under `$PDK_ROOT` and
+the `signoff` command on PATH), from the repository's root:
+
+    bash .ci/install && make          # set up, then the main job: build the logic's netlist and the sizing tables
+    make check                        # the tests: pytest, then the whole sign-off run
+
+`bash .ci/run` does both on a clean clone; it is what CI runs. `make sim BENCH=reg CORNER=tt`
+runs one bench at one corner while designing.
+
+## Sign-off
+
+The project needs the `signoff` command (installed on the machine, `signoff help`): it is the
+project's sign-off. `make check` runs `signoff run signoff/pump5v.toml` whole; its last line is
+the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
+failed is on the pending list (signoff/pending), which holds every row not met yet, with its
+best figure and reason, and every part of the specification not built yet.
+
+signoff/pump5v.limits.toml is an unchanged copy of the specification's locked limits;
+signoff/pump5v.toml includes it and adds the cells, benches, the project's own rows (the well
+rule) and the rebuilt-file checks.
+
+## Files
+
+- cells/: one block a file, hand-written SPICE (pump5v_ctrl.spice is generated, and says so)
+- benches/: one plain ngspice deck a bench (reg, start, step, open, comp, blk_*), the loop
+  benches' shared stimulus and presets, and benches/loopmeas.py, which measures the loop figures
+- rtl/: the logic, its synthesis script, and the script that types its SPICE
+- sizing/: table generators, their measurement code and the committed tables
+- tests/: pytest cases (tests/cases/ holds the project's own inputs)
+- docs/: failures.md (design failures, cause and fix), review.md (each design-review finding and
+  the run that guards it), results.py (types the table above)
+
+## CI
+
+`.ci/run`: installs what it uses, builds from source, runs pytest and the whole sign-off.
+Wall time of the last whole run: see below.
