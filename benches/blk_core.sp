@@ -12,7 +12,8 @@
 *                                                  re-enable part inside well_fwd_max
 * well_fwd_max: worst forward bias, every stage of every copy, t > 0.3 us (after the supply ramp
 * and the preset start), outside xdis's disabled window, of a-w, b-w (p+ drains to n-well),
-* VO-w (p+ source), VI-w (p-well to deep n-well), VI-a, VI-b (p-well to n+ drains), -w (substrate
+* VO-w (p+ source), VI-w and pw-w (p-well to deep n-well), pw-a, pw-b, pw-VI (the p-well pw, held
+* at the lower pumped node by its selector, to the n+ drains and sources), -w (substrate
 * to deep n-well) and -VOUT (substrate to the discharge NMOS's n+ drain).
 .param iload=50u
 .param pre={0.75*vdd}
@@ -77,6 +78,12 @@ Ild vo_dis 0 50u
 .ic v(xdis.xs3.a)=3.8 v(xdis.xs3.b)=3.8 v(xdis.xs3.w)=4.2
 .ic v(xdis.xs4.a)=4.6 v(xdis.xs4.b)=4.6 v(xdis.xs4.w)=5.0
 
+* p-wells preset at their stage inputs
+.ic v(xcore.xs1.pw)={vdd} v(xcore.xs2.pw)={vdd+pre} v(xcore.xs3.pw)={vdd+2*pre} v(xcore.xs4.pw)={vdd+3*pre}
+.ic v(xcore0.xs1.pw)={vdd} v(xcore0.xs2.pw)={vdd+pre0} v(xcore0.xs3.pw)={vdd+2*pre0} v(xcore0.xs4.pw)={vdd+3*pre0}
+.ic v(xceil.xs1.pw)={vdd} v(xceil.xs2.pw)=2.6 v(xceil.xs3.pw)=3.4 v(xceil.xs4.pw)=4.2
+.ic v(xdis.xs1.pw)={vdd} v(xdis.xs2.pw)=2.6 v(xdis.xs3.pw)=3.4 v(xdis.xs4.pw)=4.2
+
 .save v(vdd) v(vo_core) v(vo_core0) v(vo_ceil) v(vo_dis) v(disd) i(vceil)
 .save v(xcore.v1) v(xcore.v2) v(xcore.v3) v(xcore0.v1) v(xcore0.v2) v(xcore0.v3)
 .save v(xceil.v1) v(xceil.v2) v(xceil.v3) v(xdis.v1) v(xdis.v2) v(xdis.v3)
@@ -89,13 +96,16 @@ Ild vo_dis 0 50u
 .save v(xdis.xs1.a) v(xdis.xs1.b) v(xdis.xs1.w) v(xdis.xs2.a) v(xdis.xs2.b) v(xdis.xs2.w)
 .save v(xdis.xs3.a) v(xdis.xs3.b) v(xdis.xs3.w) v(xdis.xs4.a) v(xdis.xs4.b) v(xdis.xs4.w)
 
+.save v(xcore.xs1.pw) v(xcore.xs2.pw) v(xcore.xs3.pw) v(xcore.xs4.pw) v(xcore0.xs1.pw) v(xcore0.xs2.pw) v(xcore0.xs3.pw) v(xcore0.xs4.pw)
+.save v(xceil.xs1.pw) v(xceil.xs2.pw) v(xceil.xs3.pw) v(xceil.xs4.pw) v(xdis.xs1.pw) v(xdis.xs2.pw) v(xdis.xs3.pw) v(xdis.xs4.pw)
+
 .tran 50p 3.5u uic
 
 .control
 run
 * worst forward bias of one stage's junctions (elementwise max as (x+y+|x-y|)/2)
 define mx(x, y) 0.5*(x + y + mag(x - y))
-define stf(vi, vo, a, b, w) mx(mx(mx(a - w, b - w), mx(vo - w, vi - w)), mx(mx(vi - a, vi - b), -w))
+define stf(vi, vo, a, b, w, pw) mx(mx(mx(a - w, b - w), mx(vo - w, vi - w)), mx(mx(mx(pw - a, pw - b), mx(pw - vi, pw - w)), -w))
 let t = time
 let enw = t gt 300n
 * xdis: enabled before 502 ns and from 1502 ns; the disabled window itself is reported apart
@@ -107,10 +117,10 @@ let en_ceil = enw
 let en_dis = enwd
 let worst = -10
 foreach c core core0 ceil dis
-  let f1 = stf(v(vdd), v(x{$c}.v1), v(x{$c}.xs1.a), v(x{$c}.xs1.b), v(x{$c}.xs1.w))
-  let f2 = stf(v(x{$c}.v1), v(x{$c}.v2), v(x{$c}.xs2.a), v(x{$c}.xs2.b), v(x{$c}.xs2.w))
-  let f3 = stf(v(x{$c}.v2), v(x{$c}.v3), v(x{$c}.xs3.a), v(x{$c}.xs3.b), v(x{$c}.xs3.w))
-  let f4 = stf(v(x{$c}.v3), v(vo_{$c}), v(x{$c}.xs4.a), v(x{$c}.xs4.b), v(x{$c}.xs4.w))
+  let f1 = stf(v(vdd), v(x{$c}.v1), v(x{$c}.xs1.a), v(x{$c}.xs1.b), v(x{$c}.xs1.w), v(x{$c}.xs1.pw))
+  let f2 = stf(v(x{$c}.v1), v(x{$c}.v2), v(x{$c}.xs2.a), v(x{$c}.xs2.b), v(x{$c}.xs2.w), v(x{$c}.xs2.pw))
+  let f3 = stf(v(x{$c}.v2), v(x{$c}.v3), v(x{$c}.xs3.a), v(x{$c}.xs3.b), v(x{$c}.xs3.w), v(x{$c}.xs3.pw))
+  let f4 = stf(v(x{$c}.v3), v(vo_{$c}), v(x{$c}.xs4.a), v(x{$c}.xs4.b), v(x{$c}.xs4.w), v(x{$c}.xs4.pw))
   let fc = mx(mx(mx(f1, f2), mx(f3, f4)), -v(vo_{$c}))
   let m = vecmax(fc*en_{$c} - 10*(1 - en_{$c}))
   echo "wf_{$c} = $&m"

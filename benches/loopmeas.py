@@ -12,9 +12,11 @@ or the architecture page defines is measured here as written there:
 - ripple_pp: VOUT's highest minus lowest value over the same span.
 - idd_ma: the supply's average current over the same span.
 - well_fwd_max: the worst forward bias of any well junction of the four stages while the pump is
-  enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w, VO - w, VI - w (p-well to deep n-well), VI - a and
-  VI - b (a switch's n+ drain to its p-well), -w (deep n-well to substrate), and -VOUT (the
-  discharge NMOS's drain to substrate) (architecture.md, "Well rule"); well_fwd_dis is the same
+  enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w and
+  VO - w (p+ in the n-well w), pw - a, pw - b and pw - VI (n+ in the p-well pw, which follows the
+  stage's lower pumped node, cells/pump5v_core.spice), pw - w (p-well to deep n-well), -w (deep
+  n-well to substrate), and -VOUT (the discharge NMOS's drain to substrate) (architecture.md,
+  "Well rule"); well_fwd_dis is the same
   while disabled, printed only; start's well_fwd_reen is well_fwd_max after the re-enable alone
   (a second review's case: re-enable 1 us after a disable).
 - t_reach_us, vout_peak (start), vout_min, t_back_us (step): as in the specification's rows. A
@@ -94,9 +96,9 @@ def well_forward(w, mask):
     vi = col(w, "vdd")
     worst = -col(w, "vout")
     for k in range(1, STAGES + 1):
-        a, b, wl = (col(w, f"xcore.xs{k}.{n}") for n in ("a", "b", "w"))
+        a, b, wl, pw = (col(w, f"xcore.xs{k}.{n}") for n in ("a", "b", "w", "pw"))
         vo = col(w, "vout") if k == STAGES else col(w, f"xcore.v{k}")
-        for j in (a - wl, b - wl, vo - wl, vi - wl, vi - a, vi - b, -wl):
+        for j in (a - wl, b - wl, vo - wl, pw - a, pw - b, pw - vi, pw - wl, -wl):
             worst = np.maximum(worst, j)
         vi = vo
     return float(np.max(worst[mask]))

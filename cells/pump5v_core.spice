@@ -29,14 +29,28 @@
 *    of it, Cgs to the opposite node), drain junctions of an nfet, a pfet and a selector (model,
 *    from ad/pd), and the 15 fF wire load below: about 0.12 pF, alpha about 0.97.
 .subckt pump5v_stage VI VO PA PB VSS
-* cross-coupled switches: NMOS in a p-well tied to VI (no body effect) inside the deep n-well w
-XMN1 a b VI VI sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
-XMN2 b a VI VI sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
+* cross-coupled switches: NMOS in a p-well pw inside the deep n-well w.  pw is no longer tied to
+* VI: in the both-low gap (P1 falling before P2 rises, and at the first periods from enable) node
+* a falls with its plate while b is still low, and MN1 only turns on about Vtn (0.65 V ff_hot,
+* 0.78 tt) plus the overdrive for Cp*dV/dt below VI: with pw = VI that n+ drain forward-biased
+* 0.66 V (reg, ff_hot) and 0.85 V (start, tt).  VI and a are both n+ in pw, so "VI - a" is a
+* channel, not a junction; the junctions are pw-a, pw-b, pw-VI and pw-w.
+XMN1 a b VI pw sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
+XMN2 b a VI pw sky130_fd_pr__nfet_g5v0d10v5 W=14 L=0.5 ad=7 as=7 pd=29 ps=29
 * PMOS in the n-well w (one net with the deep n-well)
 XMP1 VO b a w sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=15 as=15 pd=61 ps=61
 XMP2 VO a b w sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=15 as=15 pd=61 ps=61
+* p-well selector, the mirror of the n-well one: MQ1 ties pw to a while b is above it by a Vtn
+* (a is the low node), MQ2 to b; pw then sits at the lower pumped node (about VI after each
+* refill, so MN1/MN2 see little body effect while refilling).  In the gap pw floats and is
+* carried down with a by its coupling (MN2's gate and MN1's drain on a, 40 fF to w) and the
+* selector tops it up: pw-a stays at 0.39-0.41 V where VI-a read 0.73 (reg, ff_hot).
+* W = 1, L = 1: pw carries about 0.1 pF (40 fF to w, the switches' junctions and gates), a
+* weak tie is enough, and it adds about 2 fF to each pumped node's Cs (only size tried).
+XMQ1 a b pw pw sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.5 as=0.5 pd=4 ps=4
+XMQ2 b a pw pw sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.5 as=0.5 pd=4 ps=4
 * well selector: w follows the boosted node, the highest of the stage (max of a and b), so no
-* p+ drain, the output nor the p-well (VI) sits above w, also when VOUT is discharged while VI
+* p+ drain, the output nor the p-well (pw) sits above w, also when VOUT is discharged while VI
 * stays high (re-enable after disable).  W = 6: charges the well's ~0.3 pF within an edge
 * (W = 2 left a-w at 0.3 V and the well lagging); adds about 8 fF to Cs.
 XMS1 w b a w sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=3 as=3 pd=13 ps=13
@@ -45,6 +59,11 @@ XMS2 w a b w sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=3 as=3 pd=13 ps=13
 * edges) the pfets' drain/gate coupling pulls w down about 1 V (ff_hot: w 7.63..8.64 V) and
 * VO-w reaches 0.64 V at ff_hot, 0.40 at tt (blk_core).  A 14 x 14 MIM from w to VO was tried:
 * 0.57 V at ff_hot, but 0.86 V at tt while disabled (VO discharged drags w down); left out.
+* Also tried (loop reg, ff_hot, 50 uA): selectors W = 2, L = 1 with a 25 x 25 MIM from w to VI
+* as a held peak: b-w rose to 0.62 V (stage 2), since VI itself (the previous stage's output,
+* no storage cap) drops 0.5 V in the both-low gap and the cap carries w down with it; dropped.
+* In the loop with the p-well selector above, the n-well junctions stayed under 0.40 V
+* (reg ff_hot/tt, start tt), so W = 6 stays.
 * pump capacitors: top plate (c0, capm) on the pumped node, bottom plate (c1, met3) on the clock
 XCA a PA sky130_fd_pr__cap_mim_m3_1 W=46 L=46
 XCB b PB sky130_fd_pr__cap_mim_m3_1 W=46 L=46
@@ -60,13 +79,13 @@ Cwb b VSS 15f
 Cpa PA VSS 37f
 Cpb PB VSS 37f
 * Well junctions, areas from a rough floor plan (estimates, go when drawn):
-* p-well of the two nfets with its tap ring 14 x 8 um inside the deep n-well (VI to w): about
+* p-well of the two nfets with its tap ring 14 x 8 um inside the deep n-well (pw to w): about
 * 40 fF reverse-biased (the kit's diode_pw2dn, 100 um2 / 40 um, read 39 fF at 1 V in an ngspice
 * ac run).  Written as a plain C estimate, not the kit's diode: any kit diode from VI (anode) to w
 * stalled ngspice 45's time step at about 10 fs within 3 ns, here reverse-biased by 0.9 to 2.8 V
-* (the same diode reversed, and diode_ps2dn to VSS, run normally; cause not found).  The bench
-* still prints VI-w in well_fwd_max.  Estimate, goes when drawn (extraction gives the diode).
-Cpw VI w 40f
+* (the same diode reversed, and diode_ps2dn to VSS, run normally; cause not found).  The p-well
+* has no tap to VI now (no p+ tie): its tap ring is the selectors' body contact only.  Estimate, goes when drawn (extraction gives the diode).
+Cpw pw w 40f
 * deep n-well 20 x 14 um plus the PMOS n-well 24 x 10 um, to substrate (VSS to w).
 XDDN VSS w sky130_fd_pr__model__parasitic__diode_ps2dn area=520 perim=116
 .ends pump5v_stage

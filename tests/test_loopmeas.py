@@ -36,6 +36,7 @@ def base(t=T):
         w[f"xcore.xs{k}.a"] = np.full_like(t, vi + 0.5)
         w[f"xcore.xs{k}.b"] = np.full_like(t, vi + 0.2)
         w[f"xcore.xs{k}.w"] = np.full_like(t, vi + 1.0)
+        w[f"xcore.xs{k}.pw"] = np.full_like(t, vi - 0.1)
         if k < 4:
             w[f"xcore.v{k}"] = np.full_like(t, vi + 0.8)
     return w
@@ -75,11 +76,11 @@ def test_well_forward_picks_the_worst_in_both_orders(which):
     spike = np.where((t > 2.0e-6) & (t < 2.001e-6), 1.0, 0.0)
     if which == "drain":      # stage 4's a 0.7 V above its well
         w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.7 * spike
-        w["xcore.xs2.a"] = w["xcore.xs2.a"] - 0.9 * spike   # 0.4 V below its p-well (VI = v1)
+        w["xcore.xs2.a"] = w["xcore.xs2.pw"] - 0.4 * spike  # 0.4 V below its p-well
         want = 0.7
     else:
         w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.3 * spike
-        w["xcore.xs2.a"] = w["xcore.xs2.a"] - 1.1 * spike   # 0.6 V below its p-well
+        w["xcore.xs2.a"] = np.where(spike > 0, w["xcore.xs2.pw"] - 0.6, w["xcore.xs2.a"])
         want = 0.6
     assert loopmeas.reg(w)["well_fwd_max"] == pytest.approx(want, abs=1e-6)
 
@@ -89,10 +90,10 @@ def test_well_forward_ignores_disabled_samples():
     t = w["time"]
     off = (t > 1.5e-6) & (t < 1.6e-6)
     w["dis"] = np.where(off, VDD, 0.0)
-    w["xcore.xs1.a"] = np.where(off, 0.0, w["xcore.xs1.a"])   # VI - a = 1.8 V, but disabled
+    w["xcore.xs1.a"] = np.where(off, 0.0, w["xcore.xs1.a"])   # pw - a = 1.7 V, but disabled
     on, dis = loopmeas.masks(w)
     assert loopmeas.well_forward(w, on) == pytest.approx(-0.1, abs=1e-9)
-    assert loopmeas.well_forward(w, dis) == pytest.approx(1.8, abs=1e-9)
+    assert loopmeas.well_forward(w, dis) == pytest.approx(1.7, abs=1e-9)
 
 
 def test_step_known_answer_and_bound():
