@@ -7,26 +7,22 @@
 * Load. In the loop a bottom plate sees Cp (4.2 pF) in series with its pumped node's Cs (about
 * 0.12 pF) while that stage's switches are off, plus 37 fF of bottom-plate parasitic: about
 * 0.16 pF a plate, 0.65 pF a phase. Once a switch conducts the plate sees nearly all of Cp: up to
-* about 17 pF a phase. A plain inverter (the first cut: 28/90 um, 1.35 ns into a stiff 10.85 pF)
-* gave 0.09 to 0.6 ns in the loop and the well rule failed (well_fwd_max 0.75 V at tt).
-* Slew control, load-independent: the output devices stay strong (they must carry the packets)
-* but each is driven by its own weak, long-L predriver with a Miller MIM from the plate back to
-* its gate. During an edge the gate sits on a plateau near the device's threshold and the plate
-* slews at dV/dt = I_pre/C_M whatever the load; C_M = 10 x 10 um MIM (about 0.2 pF), and the
-* weak predriver devices set I_pre. The NMOS and PMOS gates are split, each predriver with one
-* strong device that turns its output device OFF fast and one weak device that turns it ON
-* slowly, so the output stage breaks before it makes (no shoot-through at the slow gate).
-* Aim: 10-90 % 1.3 to 1.75 ns in the loop at tt (1 to 2 ns at every corner), 50 % non-overlap
-* about 0.2 to 0.6 ns, so one plate rises while the other falls and the cross-coupled switches
-* hand over without a deep both-low dip (architecture.md "Well rule", design-review R3).
-* The plateau costs delay: the weak device first brings the gate to threshold (about Vth/(dV/dt)
-* plus the gate charge), so CK1 -> P1 (50 %) is about 1.2 ns at tt, inside the 1.2 to 2.2 ns
-* window before CKC (about 3 ns).
-* Non-overlap: the clocks give 0.5 ns; a plate rising edge needs the PMOS gate to fall by about
-* 0.9 V to its plateau and a falling edge the NMOS gate to rise by about 0.6 V, so falling edges
-* start later; I1's slightly weak pull-up (4/0.3) adds a small skew to the rising edges back.
-* Supply current beyond the plate charge: the Miller caps (about 0.2 pF x 1.8 V an edge), the
-* predrivers and output gates; shoot-through is small (break-before-make).
+* about 17 pF a phase.
+* Slew control: each output device's gate has a Miller MIM (10 x 10 um, about 0.2 pF) from the
+* plate and is turned ON through a res_high_po resistor in series with a strong switch, and OFF
+* by a strong device (break before make). While the load is light the gate sits on a plateau and
+* the plate slews at (VDD - Vplateau)/(R C_M); in the heavy part the gate charges through R.
+* Resistors in place of the weak long-L MOSFETs of the last cut: a MOSFET's current moved by a
+* factor of about 2 over the corners, the resistor's by -18 % (ss_cold, low res corner, cold)
+* to +19 % (ff_hot, high res corner, hot), which works against the hot output devices' lost
+* drive. Measured in the loop (reg, 50 uA): 10-90 % edges 1.0-1.2 ns ss_cold, 1.2-1.4 ns tt,
+* 1.35-1.85 ns ff_hot; 50 % non-overlap 0.18 / 0.15 / 0.09 ns.
+* Non-overlap: the clocks give 0.5 ns. A stage's nfet drain (node A) falls with its plate; its
+* refill switch (gate B) needs about Vtn plus overdrive below the stage input to carry
+* Cp dV/dt unless the other plate is already rising (architecture.md "Well rule", design-review
+* R3). So the rising edges are made early: the rising-edge resistor (the output PMOS gate's
+* pull-down, 1.5 um, about 0.8 kOhm) is half the falling-edge one (3 um, about 1.6 kOhm), I1's
+* pull-up is strong and its pull-down weak; 50 % non-overlap is then 0.1-0.2 ns, still positive.
 * Junction areas: single-finger formula (ad=as=0.29*W, pd=ps=2*(W+0.29)); wide devices are
 * repeated unit instances (no m=), which over-states their drain perimeter: conservative.
 .subckt pump5v_clkdrv CK1 CK2 HOLD P1 P2 CKC VDD VSS
@@ -36,76 +32,107 @@
 XHn HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ==== P1 path ===================================================================================
+* ==== P1 path ================================================================================
 * NOR2(CK1, HOLD) -> x1 = NOT P1. Parallel NMOS 1.4 each; series PMOS 5.6 each (2 in series x
 * mobility ratio about 2: 4 x the NMOS for the same drive both ways). Drives I1 (about 3 um2).
 XG1n1 x1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XG1n2 x1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XG1p1 g1m HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XG1p2 x1 CK1 g1m VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
-* I1: x1 -> a1 (= P1). NMOS 2.6 fast (a plate FALLING edge starts at once); PMOS 4/0.3 a little
-* weak (a plate RISING edge held back by about 0.15 ns: tunes the 50 % non-overlap to 0.3-0.4 ns;
-* 3/0.7 gave 0.9 ns and the well rule failed, 6/0.15 gave 0.1 ns). Drives the two predrivers
-* (about 7 um2 of gate, 50 fF).
-XA1n a1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XA1p a1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Predriver of the output NMOS gate bn1: NMOS 3 strong (turns the output NMOS off fast, before
-* the plate rises); PMOS 9/0.5 weak, it sets the falling slew: about 0.25 mA into the Miller MIM
-* plus the output NMOS gate (7.5 gave 1.6 to 1.9 ns falls, 9 gives 1.3 to 1.7 ns at tt).
+* I1: x1 -> a1 (= P1). PMOS 8 strong: a1 rises at once, so the plate RISING edge starts early;
+* NMOS 0.8 weak: the plate FALLING edge starts about 0.1 ns later (with the resistor split
+* below this sets the 50 % non-overlap to 0.1-0.2 ns; 2.6/6 gave 0.23-0.38 ns and the well rule
+* failed by more at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+XA1n a1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XA1p a1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Output NMOS gate bn1: NMOS 3 strong (turns the output NMOS off before the plate rises);
+* PMOS switch 6 (about 0.3 kOhm, small beside R) in series with res_high_po 0.69 x 3 um
+* (about 1.6 kOhm at tt): sets the plate FALLING edge (4 um gave 2.0 ns at tt, 8 um 2.9 ns).
 XBn1n bn1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBn1p bn1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* Predriver of the output PMOS gate bp1: PMOS 6 strong (turns the output PMOS off fast); NMOS
-* 2.8/0.5 weak, it sets the rising slew (2.3 gave 1.5 to 2.0 ns rises, 2.8 gives 1.3 to 1.75 ns).
+XBn1s rn1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRn1 rn1 bn1 VSS sky130_fd_pr__res_high_po w=0.69 l=3
+* Output PMOS gate bp1: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 (about
+* 0.3 kOhm) in series with res_high_po 0.69 x 1.5 um (about 0.8 kOhm): sets the plate RISING
+* edge, half the falling-edge R so the rise starts early (2.5 um gave 0.38 ns non-overlap).
 XBp1p bp1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBp1n bp1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* Miller MIMs, 10 x 10 um (about 0.2 pF each): top plate (capm) on the gate, bottom plate (met3)
-* on the plate line, whose parasitic the strong output then drives. dV/dt = I_pre / C_M.
+XBp1s rp1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRp1 bp1 rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
+* Miller MIMs, 10 x 10 um (about 0.2 pF each): top plate (capm) on the gate, bottom plate
+* (met3) on the plate line.
 XMn1 bn1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp1 bp1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Output stage: NMOS 20 (4 x 5), PMOS 60 (6 x 10), strong enough to follow the slew into the
-* conducting load (a packet of up to about 1.5 pC a stage, 6 pC a phase, in about 1.5 ns: 4 mA at
-* ss_cold). Smaller than the first cut's 28/90: less gate to bring to the plateau (delay).
+* Output stage: NMOS 40 (8 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
+* an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
+* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak); 40/100 1.6-1.9 ns.
 XC1n0 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n1 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n2 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n3 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n4 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n5 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n6 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n7 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1p0 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p1 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p2 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p3 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p4 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p5 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1p6 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1p7 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1p8 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1p9 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ==== P2 path (I1, predrivers, Miller MIMs and output stage the same as in P1's path) ==========
+* ==== P2 path ================================================================================
 * NAND2(CK2, HOLDB) -> x2 = NOT P2. Series NMOS 2.8 each (= 1.4 alone, the NOR's NMOS),
 * parallel PMOS 2.8 each (one alone = half the NOR's series pair of 5.6: the same drive).
 XG2n1 x2 CK2 g2m VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2n2 g2m HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2p1 x2 CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2p2 x2 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* I1 (4/0.3 pull-up, as in P1's path)
-XA2n a2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XA2p a2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* predriver of the output NMOS gate (strong pull-down, weak 9/0.5 pull-up)
+* I1: x2 -> a2 (= P2). PMOS 8 strong: a2 rises at once, so the plate RISING edge starts early;
+* NMOS 0.8 weak: the plate FALLING edge starts about 0.1 ns later (with the resistor split
+* below this sets the 50 % non-overlap to 0.1-0.2 ns; 2.6/6 gave 0.23-0.38 ns and the well rule
+* failed by more at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+XA2n a2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XA2p a2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Output NMOS gate bn2: NMOS 3 strong (turns the output NMOS off before the plate rises);
+* PMOS switch 6 (about 0.3 kOhm, small beside R) in series with res_high_po 0.69 x 3 um
+* (about 1.6 kOhm at tt): sets the plate FALLING edge (4 um gave 2.0 ns at tt, 8 um 2.9 ns).
 XBn2n bn2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XBn2p bn2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* predriver of the output PMOS gate (strong pull-up, weak 2.8/0.5 pull-down)
+XBn2s rn2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRn2 rn2 bn2 VSS sky130_fd_pr__res_high_po w=0.69 l=3
+* Output PMOS gate bp2: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 (about
+* 0.3 kOhm) in series with res_high_po 0.69 x 1.5 um (about 0.8 kOhm): sets the plate RISING
+* edge, half the falling-edge R so the rise starts early (2.5 um gave 0.38 ns non-overlap).
 XBp2p bp2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBp2n bp2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* Miller MIMs, 10 x 10 um
+XBp2s rp2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRp2 bp2 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
+* Miller MIMs, 10 x 10 um (about 0.2 pF each): top plate (capm) on the gate, bottom plate
+* (met3) on the plate line.
 XMn2 bn2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp2 bp2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* output stage: NMOS 20 (4 x 5), PMOS 60 (6 x 10)
+* Output stage: NMOS 40 (8 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
+* an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
+* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak); 40/100 1.6-1.9 ns.
 XC2n0 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n1 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n2 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n3 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n4 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n5 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n6 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n7 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2p0 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p1 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p2 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p3 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p4 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p5 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC2p6 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC2p7 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC2p8 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC2p9 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ==== CKC: CK1 delayed about 3 ns ===============================================================
 * Two long-L inverters make the delay: each drives the next one's long gate (about 3.3 um2,

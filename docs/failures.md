@@ -37,6 +37,17 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   VO - w reaches 0.64 V at ff_hot. A 14 x 14 um MIM from w to VO cut that to 0.57 V but gave
   0.86 V at tt while disabled; it was taken out. Still open (signoff/pending).
 
+- With the p-well tied to the stage input (the plan), each pumped node falls in the both-low gap
+  until its nfet turns on, a threshold plus overdrive below the input, and the nfet's n+ drain
+  forward-biased its p-well: 0.66 V in reg at ff_hot, 0.85 V in start at tt. Fix: the p-well
+  follows the stage's lower pumped node through two small nfets (from a and b to the p-well, each
+  gated by the other node), the mirror of the n-well selector; the input is then an n+ terminal
+  in that p-well and VI - a a channel, not a junction. reg at ff_hot: worst real junction 0.41 V.
+- Tried and dropped: an n-well held as a peak (weak selectors, W = 2, L = 1, and a 25 x 25 um MIM
+  from the well to the stage input). Cause of failure: the stage input itself is no steady
+  reference (it dips 0.5 V in the both-low gap, when the previous stage's pfet conducts backwards),
+  and the capacitor carried the well down with it: reg at ff_hot 0.66 V, stage 2 b - w 0.62 V.
+
 ## Comparator and divider (pump5v_cmp, pump5v_div)
 - 8.5 mV of hysteresis at the trip point, which also kept SKIP from toggling for inputs within
   5 mV. Cause: the StrongARM's outputs drove the NAND latch directly, whose input capacitance
