@@ -15,14 +15,15 @@
 * Resistors in place of the weak long-L MOSFETs of the last cut: a MOSFET's current moved by a
 * factor of about 2 over the corners, the resistor's by -18 % (ss_cold, low res corner, cold)
 * to +19 % (ff_hot, high res corner, hot), which works against the hot output devices' lost
-* drive. Measured in the loop (reg, 50 uA): 10-90 % edges 1.0-1.2 ns ss_cold, 1.2-1.4 ns tt,
-* 1.35-1.85 ns ff_hot; 50 % non-overlap 0.18 / 0.15 / 0.09 ns.
+* drive. Measured in the loop (reg, 50 uA): 10-90 % edges 0.98-1.29 ns ss_cold, 1.15-1.54 ns tt,
+* 1.49-1.77 ns ff_hot; 50 % non-overlap 0.28 / 0.22 / 0.15 ns; CK1 -> P1 rising (50 %) 0.86 to
+* 1.17 ns, inside the window before CKC (3.0 ns at tt).
 * Non-overlap: the clocks give 0.5 ns. A stage's nfet drain (node A) falls with its plate; its
 * refill switch (gate B) needs about Vtn plus overdrive below the stage input to carry
 * Cp dV/dt unless the other plate is already rising (architecture.md "Well rule", design-review
 * R3). So the rising edges are made early: the rising-edge resistor (the output PMOS gate's
-* pull-down, 1.5 um, about 0.8 kOhm) is half the falling-edge one (3 um, about 1.6 kOhm), I1's
-* pull-up is strong and its pull-down weak; 50 % non-overlap is then 0.1-0.2 ns, still positive.
+* pull-down, 0.69 x 1.9 um) is about half the falling-edge one (0.69 x 3.4 um), and I1's pull-up
+* is strong; 50 % non-overlap is then 0.15-0.3 ns, still positive.
 * Junction areas: single-finger formula (ad=as=0.29*W, pd=ps=2*(W+0.29)); wide devices are
 * repeated unit instances (no m=), which over-states their drain perimeter: conservative.
 .subckt pump5v_clkdrv CK1 CK2 HOLD P1 P2 CKC VDD VSS
@@ -39,31 +40,31 @@ XG1n1 x1 CK1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3
 XG1n2 x1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XG1p1 g1m HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XG1p2 x1 CK1 g1m VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
-* I1: x1 -> a1 (= P1). PMOS 8 strong: a1 rises at once, so the plate RISING edge starts early;
-* NMOS 0.8 weak: the plate FALLING edge starts about 0.1 ns later (with the resistor split
-* below this sets the 50 % non-overlap to 0.1-0.2 ns; 2.6/6 gave 0.23-0.38 ns and the well rule
-* failed by more at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
-XA1n a1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* I1: x1 -> a1 (= P1). PMOS 8 strong, NMOS 1.4: a1 rises a little faster than it falls, so
+* the plate RISING edge starts early (part of the non-overlap trim; 2.6/6 gave 0.23-0.38 ns of
+* non-overlap at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+XA1n a1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XA1p a1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Output NMOS gate bn1: NMOS 3 strong (turns the output NMOS off before the plate rises);
-* PMOS switch 6 (about 0.3 kOhm, small beside R) in series with res_high_po 0.69 x 3 um
-* (about 1.6 kOhm at tt): sets the plate FALLING edge (4 um gave 2.0 ns at tt, 8 um 2.9 ns).
+* PMOS switch 6 (a few hundred ohm, small beside R) in series with res_high_po 0.69 x 3.4 um:
+* sets the plate FALLING edge (0.69 x 8 gave 2.6-3.2 ns at tt, 0.69 x 3 1.6-1.8 ns at ff_hot).
 XBn1n bn1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBn1s rn1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRn1 rn1 bn1 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-* Output PMOS gate bp1: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 (about
-* 0.3 kOhm) in series with res_high_po 0.69 x 1.5 um (about 0.8 kOhm): sets the plate RISING
-* edge, half the falling-edge R so the rise starts early (2.5 um gave 0.38 ns non-overlap).
+XRn1 rn1 bn1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+* Output PMOS gate bp1: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 in
+* series with res_high_po 0.69 x 1.9 um: sets the plate RISING edge, about half the falling
+* edge's R, so the rise starts early (0.69 x 1.5 gave 0.06 ns of non-overlap at ff_hot).
 XBp1p bp1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp1s rp1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRp1 bp1 rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
+XRp1 bp1 rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
 * Miller MIMs, 10 x 10 um (about 0.2 pF each): top plate (capm) on the gate, bottom plate
 * (met3) on the plate line.
 XMn1 bn1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp1 bp1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Output stage: NMOS 40 (8 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
+* Output stage: NMOS 50 (10 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
 * an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
-* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak); 40/100 1.6-1.9 ns.
+* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak), 40/100 1.35-1.85 ns;
+* 50 for the NMOS brings the falls (slower at ff_hot) towards the rises.
 XC1n0 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n1 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n2 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -72,6 +73,8 @@ XC1n4 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 XC1n5 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n6 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n7 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n8 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC1n9 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1p0 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p1 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC1p2 P1 bp1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -90,31 +93,31 @@ XG2n1 x2 CK2 g2m VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6
 XG2n2 g2m HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2p1 x2 CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2p2 x2 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* I1: x2 -> a2 (= P2). PMOS 8 strong: a2 rises at once, so the plate RISING edge starts early;
-* NMOS 0.8 weak: the plate FALLING edge starts about 0.1 ns later (with the resistor split
-* below this sets the 50 % non-overlap to 0.1-0.2 ns; 2.6/6 gave 0.23-0.38 ns and the well rule
-* failed by more at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
-XA2n a2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* I1: x2 -> a2 (= P2). PMOS 8 strong, NMOS 1.4: a2 rises a little faster than it falls, so
+* the plate RISING edge starts early (part of the non-overlap trim; 2.6/6 gave 0.23-0.38 ns of
+* non-overlap at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+XA2n a2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XA2p a2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Output NMOS gate bn2: NMOS 3 strong (turns the output NMOS off before the plate rises);
-* PMOS switch 6 (about 0.3 kOhm, small beside R) in series with res_high_po 0.69 x 3 um
-* (about 1.6 kOhm at tt): sets the plate FALLING edge (4 um gave 2.0 ns at tt, 8 um 2.9 ns).
+* PMOS switch 6 (a few hundred ohm, small beside R) in series with res_high_po 0.69 x 3.4 um:
+* sets the plate FALLING edge (0.69 x 8 gave 2.6-3.2 ns at tt, 0.69 x 3 1.6-1.8 ns at ff_hot).
 XBn2n bn2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBn2s rn2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRn2 rn2 bn2 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-* Output PMOS gate bp2: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 (about
-* 0.3 kOhm) in series with res_high_po 0.69 x 1.5 um (about 0.8 kOhm): sets the plate RISING
-* edge, half the falling-edge R so the rise starts early (2.5 um gave 0.38 ns non-overlap).
+XRn2 rn2 bn2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+* Output PMOS gate bp2: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 in
+* series with res_high_po 0.69 x 1.9 um: sets the plate RISING edge, about half the falling
+* edge's R, so the rise starts early (0.69 x 1.5 gave 0.06 ns of non-overlap at ff_hot).
 XBp2p bp2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp2s rp2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRp2 bp2 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.5
+XRp2 bp2 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
 * Miller MIMs, 10 x 10 um (about 0.2 pF each): top plate (capm) on the gate, bottom plate
 * (met3) on the plate line.
 XMn2 bn2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp2 bp2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Output stage: NMOS 40 (8 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
+* Output stage: NMOS 50 (10 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
 * an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
-* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak); 40/100 1.6-1.9 ns.
+* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak), 40/100 1.35-1.85 ns;
+* 50 for the NMOS brings the falls (slower at ff_hot) towards the rises.
 XC2n0 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n1 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n2 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -123,6 +126,8 @@ XC2n4 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 XC2n5 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n6 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n7 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n8 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XC2n9 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2p0 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p1 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XC2p2 P2 bp2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -72,3 +72,13 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   fed by a weak predriver): 1.29 to 1.76 ns edges, 0.36 ns non-overlap, well_fwd_max 0.47 V at
   tt. Still open: 0.74 ns rising edges and a 0.17 ns overlap at ss_cold, 2.5 ns edges and
   0.66 V at ff_hot (signoff/pending).
+- The slew-controlled drivers' weak predriver MOSFETs made the plate slew follow mobility:
+  0.74 ns rises and a 0.17 ns overlap at ss_cold, 2.5 ns edges at ff_hot. Fix: each output gate
+  is turned on through a res_high_po resistor in series with a strong switch (the resistor moves
+  -18 % / +19 % over the corners, against about 2x for a MOSFET), with larger output devices
+  (N 50 / P 100 um) because the heavy part of an edge runs before the gate reaches full drive.
+  Tried and dropped on the way: resistors alone with the old output devices (3.1 to 4.1 ns at
+  ff_hot), faster edges with the p-well still tied to the input (the refill nfet must carry
+  Cp dV/dt, 0.6 V), and rising-edge resistors that left 0.06 ns of non-overlap at ff_hot.
+  Result (reg, 50 uA): edges 0.98 to 1.77 ns, non-overlap 0.15 to 0.28 ns, well_fwd_max 0.18 V
+  (ss_cold), 0.34 V (tt), 0.43 V (ff_hot).
