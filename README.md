@@ -48,7 +48,45 @@ fan-out) are in sizing/tables/, written by sizing/gmid.py and sizing/delay.py.
 Figures are on the schematic (no block is drawn yet) with estimated wire loads.
 
 <!-- results:begin -->
+Typed by docs/results.py from signoff's table of the whole sign-off run `signoff run signoff/pump5v.toml -v` on 2026-12-25 (8 cores, 11 min), at the commit that added this table. Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst.
+
+| Row | Limit | Worst | Unit | Where | State |
+|---|---|---|---|---|---|
+| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 5.0583 | V | tt iload=0 | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 5.1707 | V | ff_hot iload=0 | missed on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 5.2136 | V | ff_hot iload=0 sample 5 | missed on the schematic |
+| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1596 | V | ss_cold iload=5e-05 | met on the schematic |
+| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7638 | us | ss_cold iload=5e-05 | met on the schematic |
+| Highest output from enable at 50 uA | at most 5.4 | 5.142 | V | ff_hot iload=5e-05 | met on the schematic |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.965 | V | tt | met on the schematic |
+| Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0.20275 | us | ff_hot | met on the schematic |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36049 | mA | tt iload=5e-05 | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.18232 | V | ff_hot iload=5e-05 | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.11885 | V | tt iload=5e-05 | missed on the schematic (stretch) |
+| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.0059 | mV | tt, sigma of 30 samples | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | not measured |
+| Self-checking bench of the logic around the model, failures | at most 0 |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  |  |  | not measured |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43336 | V | ff_hot iload=5e-05 | met on the schematic |
+| Worst well forward bias from enable, and after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.55541 | V | ss_cold iload=5e-05 | missed on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.46932 | V | ff_hot | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.49415 | V | ff_hot iload=5e-05 | met on the schematic |
+
+A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open, regulate, vout_mismatch, well_forward_start (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
 <!-- results:end -->
+
+![start at tt](docs/img/start_tt.png)
+![reg at tt](docs/img/reg_tt.png)
+
+The plots are drawn by docs/plots.py from the same run's waveforms: the output from enable at
+50 uA (with the 1 us disable and the re-enable of the start bench), and three limit cycles while
+regulating at 50 uA, with HOLD and the two bottom-plate clocks.
+
+docs/review.md names, for each finding of the design review, the run that guards it and what it
+showed; docs/failures.md keeps each design failure met on the way, with its cause and fix.
 
 ## Set up and run
 
@@ -82,7 +120,7 @@ rule) and the rebuilt-file checks.
 - sizing/: table generators, their measurement code and the committed tables
 - tests/: pytest cases (tests/cases/ holds the project's own inputs)
 - docs/: failures.md (design failures, cause and fix), review.md (each design-review finding and
-  the run that guards it), results.py (types the table above)
+  the run that guards it), results.py (types the table above), plots.py and img/ (the plots)
 
 ## CI
 
