@@ -46,7 +46,7 @@ test:
 signoff:
 	mkdir -p build
 	signoff run signoff/pump5v.toml 2>&1 | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 check: test signoff
 

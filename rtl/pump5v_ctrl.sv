@@ -20,7 +20,8 @@
 module pump5v_ctrl (
     input  logic CK1,   // pump clock phase 1 (50 MHz); HOLD/DIS move just after its rising edge
     input  logic EN,    // asynchronous enable, low through power-up
-    input  logic SKIP,  // comparator latch output, settles >= 2 ns before CK1 falls
+    input  logic SKIP,  // comparator latch output, meant to settle >= 2 ns before CK1 falls
+                        // (missed at ss_cold, 0 uA: signoff/pending, skip_settle)
     output logic HOLD,  // 1: freeze the pump in its CK1 state
     output logic DIS    // 1: discharge VOUT to VSS
 );
