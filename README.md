@@ -126,4 +126,4 @@ rule) and the rebuilt-file checks.
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
 whole sign-off. Wall time of the last whole run (`bash .ci/run` on a clean clone with an empty
-HOME, 8 cores, 2026-12-25): 11 min, of which the sign-off's benches took 640 s.
+HOME, 8 cores, 2026-12-25): 11 min, of which the sign-off's benches took 662 s.
