@@ -20,15 +20,12 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 
 def pending_rows():
-    out = {}
+    """Names of the rows that signoff/pending lists (keys pump5v:spec:ROW)."""
+    out = []
     for line in PENDING.read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key, _, reason = line.partition(" ")
-        m = re.fullmatch(r"pump5v:spec:(\w+)", key)
+        m = re.match(r"pump5v:spec:(\w+)\s", line.strip() + " ")
         if m:
-            out[m.group(1)] = reason.strip()
+            out.append(m.group(1))
     return out
 
 
