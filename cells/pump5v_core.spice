@@ -65,29 +65,14 @@ XMS2 w a b w sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=3 as=3 pd=13 ps=13
 * In the loop with the p-well selector above, the n-well junctions stayed under 0.40 V
 * (reg ff_hot/tt, start tt), so W = 6 stays.
 * pump capacitors: top plate (c0, capm) on the pumped node, bottom plate (c1, met3) on the clock
-XCA a PA sky130_fd_pr__cap_mim_m3_1 W=46 L=46
-XCB b PB sky130_fd_pr__cap_mim_m3_1 W=46 L=46
-* Cs wire-load estimate, from the kit's layer capacitances (magic sky130A.tech, aF/um2, aF/um):
-* met4 strap 40 x 1.6 um (64*8.42 + 83*36.68 aF = 3.6 fF, plus about 2 fF side to the other
-* node's strap), met1/met2 at the switches (about 5 fF), capm side fringe (about 2 fF);
-* 15 fF per node.  Estimate, goes when drawn.
-Cwa a VSS 15f
-Cwb b VSS 15f
-* Bottom-plate parasitic, wire-load estimate, from the kit's layer capacitances: met3 plate
-* 46.3 x 46.3 um over field, 2144 um2 * 12.37 aF/um2 = 26.5 fF + 185 um * 40.99 aF/um = 7.6 fF,
-* clock trunk share about 2.9 fF: 37 fF from each clock to VSS.  Estimate, goes when drawn.
-Cpa PA VSS 37f
-Cpb PB VSS 37f
-* Well junctions, areas from a rough floor plan (estimates, go when drawn):
-* p-well of the two nfets with its tap ring 14 x 8 um inside the deep n-well (pw to w): about
-* 40 fF reverse-biased (the kit's diode_pw2dn, 100 um2 / 40 um, read 39 fF at 1 V in an ngspice
-* ac run).  Written as a plain C estimate, not the kit's diode: any kit diode from VI (anode) to w
-* stalled ngspice 45's time step at about 10 fs within 3 ns, here reverse-biased by 0.9 to 2.8 V
-* (the same diode reversed, and diode_ps2dn to VSS, run normally; cause not found).  The p-well
-* has no tap to VI now (no p+ tie): its tap ring is the selectors' body contact only.  Estimate, goes when drawn (extraction gives the diode).
-Cpw pw w 40f
-* deep n-well 20 x 14 um plus the PMOS n-well 24 x 10 um, to substrate (VSS to w).
-XDDN VSS w sky130_fd_pr__model__parasitic__diode_ps2dn area=520 perim=116
+XCA1 a PA sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCA2 a PA sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCA3 a PA sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCA4 a PA sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCB1 b PB sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCB2 b PB sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCB3 b PB sky130_fd_pr__cap_mim_m3_1 W=23 L=23
+XCB4 b PB sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 .ends pump5v_stage
 
 .subckt pump5v_core VIN VOUT P1 P2 DIS VSS
