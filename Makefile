@@ -3,6 +3,8 @@
 #   make            build from source into build/: the logic's netlist and the sizing tables
 #   make ctrl       synthesise rtl/pump5v_ctrl.sv, type build/ctrl/pump5v_ctrl.spice from it
 #   make tables     gm/ID and inverter-delay tables into build/tables/ (ngspice)
+#   make layout     the drawn core: kit device cells (Magic), placed and wired (gdstk) into
+#                   build/layout/pump5v_core.gds
 #   make update     copy what was built over the committed cells/pump5v_ctrl.spice and
 #                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
@@ -16,9 +18,9 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables update sim test signoff check clean
+.PHONY: all ctrl tables layout update sim test signoff check clean
 
-all: ctrl tables
+all: ctrl tables layout
 
 build/ctrl/pump5v_ctrl.v: rtl/pump5v_ctrl.sv rtl/synth.tcl
 	mkdir -p build/ctrl
@@ -32,6 +34,19 @@ ctrl: build/ctrl/pump5v_ctrl.spice
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
 	$(PYTHON) sizing/delay.py --out build/tables
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/devices.gds: layout/devices.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
+	test -s $@
+
+build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
+	$(PYTHON) layout/pump5v_core.py build/layout/devices.gds $@
+
+layout: build/layout/pump5v_core.gds
 
 update: ctrl tables
 	cp build/ctrl/pump5v_ctrl.spice cells/pump5v_ctrl.spice

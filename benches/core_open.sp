@@ -1,0 +1,39 @@
+* core_open: the drawn core's open-loop output at {iload} (row core_open). The extracted core
+* (signoff simulates the layout's netlist of the [[cell]] pump5v_core) is driven by the schematic
+* clock drivers with HOLD and DIS low through 1 kOhm, so the pump runs every period, and loaded as
+* in the loop: the divider, the comparator's input and clock, 50 pF and the sink.
+* benches/open.sp is its schematic twin. The stage nodes are preset near their open-loop levels at
+* ss_cold, 50 uA (7.16 V on the schematic, about 1.39 V a stage above 1.62 V); the run lasts 5 us
+* and benches/loopmeas.py prints vout (mean of the last 0.5 us) and vout_drift_mv_us (its change
+* against the 0.5 us before, to show that the figure is settled).
+Vdd vdd 0 pwl(0 0 50n {vdd})
+Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
+Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
+Rck1 ck1s ck1 1k
+Rck2 ck2s ck2 1k
+Rhold hold 0 1k
+Rdis dis 0 1k
+Xdrv ck1 ck2 hold p1 p2 ckc vdd 0 pump5v_clkdrv
+Xcore vdd vout p1 p2 dis 0 pump5v_core
+Xdiv vout vfb 0 pump5v_div
+Rvref vrefs vref 10k
+Vref vrefs 0 {vref}
+Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
+Cload vout 0 50p
+Iload vout 0 {iload}
+* presets: each pumped node and p-well at its stage input, each n-well at its stage output
+.ic v(vout)=7.1 v(xcore.v1)=3.0 v(xcore.v2)=4.4 v(xcore.v3)=5.75
++ v(xcore.xs1.a)=1.62 v(xcore.xs1.b)=1.62 v(xcore.xs1.w)=3.0 v(xcore.xs1.pw)=1.62
++ v(xcore.xs2.a)=3.0 v(xcore.xs2.b)=3.0 v(xcore.xs2.w)=4.4 v(xcore.xs2.pw)=3.0
++ v(xcore.xs3.a)=4.4 v(xcore.xs3.b)=4.4 v(xcore.xs3.w)=5.75 v(xcore.xs3.pw)=4.4
++ v(xcore.xs4.a)=5.75 v(xcore.xs4.b)=5.75 v(xcore.xs4.w)=7.1 v(xcore.xs4.pw)=5.75
+.save v(vout) v(vdd) i(vdd)
+.tran 50p 5u uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat all
+quit
+.endc
+.end

@@ -1,0 +1,35 @@
+"""Draws docs/img/core_layout.png, a picture of the drawn core (after `make layout`).
+
+    $PYTHON_EXE layout/plot_layout.py [build/layout/pump5v_core.gds] [docs/img/core_layout.png]
+
+$PYTHON_EXE is a Python with the klayout module. Shows the wells, diffusion, poly, the four
+metals and the MIM layer (contacts and vias left out), flat, in KLayout's own renderer.
+"""
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pump5v_core.gds"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "docs/img/core_layout.png"
+LAYERS = [  # (layer, datatype, name, colour)
+    (64, 18, "dnwell", 0x8080ff), (64, 20, "nwell", 0x40a040), (65, 20, "diff", 0x00c000),
+    (65, 44, "tap", 0x008000), (66, 20, "poly", 0xff0000), (67, 20, "li", 0xa000a0),
+    (68, 20, "met1", 0x0000ff), (69, 20, "met2", 0xff00ff), (70, 20, "met3", 0x00c0c0),
+    (89, 44, "capm", 0xc08000), (71, 20, "met4", 0x606060)]
+
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.clear_layers()
+for layer, dt, name, colour in LAYERS:
+    p = lay.LayerPropertiesNode()
+    p.source = f"{layer}/{dt}@1"
+    p.name = name
+    p.fill_color = p.frame_color = colour
+    p.dither_pattern = 5
+    view.insert_layer(view.end_layers(), p)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(PNG, 1400, 200)
+print(f"wrote {PNG}")
