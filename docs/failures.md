@@ -48,6 +48,27 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   reference (it dips 0.5 V in the both-low gap, when the previous stage's pfet conducts backwards),
   and the capacitor carried the well down with it: reg at ff_hot 0.66 V, stage 2 b - w 0.62 V.
 
+- The n-well selectors at W = 2 um (pfets from a and b to the well) left a - w at 0.3 V and the
+  well lagging the boosted node: the well's 0.3 pF did not charge within an edge. Fix: W = 6 um
+  (blk_core), about 8 fF more on each pumped node.
+- With the 46 x 46 um MIM, pfets of W = 20 um gave a ceiling of 92 uA at ss_cold, W = 30 um 108 uA
+  (blk_core, VOUT held at 4.85 V); the well figures at ff_hot were alike (0.6 to 0.8 V).
+- Drawn core, first DRC run: 12 KLayout and 16 Magic n-well spacing errors and every deep n-well
+  without its n-well ring. Cause: the n-well polygon (ring minus the p-well hole) was made with
+  gdstk.boolean's layer and datatype passed by position, where the call takes the precision first,
+  so the n-well went to another layer and only the pfets' own n-well islands remained. Fix: layer
+  and datatype by name; DRC clean (signoff run signoff/pump5v_core.toml --only drawn).
+- Drawn core, first LVS run: the p-well selectors, the n-well selectors and the discharge NMOS
+  "reach the rest of their net only through the well or substrate": each source was tied only to
+  its own tap ring, and the two rings met only through the well. Fix: the two selectors' rings
+  joined in li across the stage's centre line, and the discharge NMOS's ring strapped in li to
+  the substrate ring; LVS matched (65 devices).
+- Wire-load and junction estimates of the schematic (15 fF a pumped node, 37 fF a plate, 40 fF
+  p-well to deep n-well, a deep n-well diode to the substrate) were taken out when the core was
+  drawn: the extracted netlist carries the wiring and the wells as capacitances. Its diodes do
+  not conduct there (no junction is extracted as a diode), so a forward-biased well is seen only
+  as the voltage that well_fwd_max reads.
+
 ## Comparator and divider (pump5v_cmp, pump5v_div)
 - 8.5 mV of hysteresis at the trip point, which also kept SKIP from toggling for inputs within
   5 mV. Cause: the StrongARM's outputs drove the NAND latch directly, whose input capacitance
