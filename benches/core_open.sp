@@ -6,6 +6,11 @@
 * ss_cold, 50 uA (7.16 V on the schematic, about 1.39 V a stage above 1.62 V); the run lasts 5 us
 * and benches/loopmeas.py prints vout (mean of the last 0.5 us) and vout_drift_mv_us (its change
 * against the 0.5 us before, to show that the figure is settled).
+* The blocks around the core are not drawn: their schematics, included here (the configuration
+* signoff/pump5v_core.toml lists the core alone, so the row judges the core's layout).
+.include $ROOT/cells/pump5v_clkdrv.spice
+.include $ROOT/cells/pump5v_div.spice
+.include $ROOT/cells/pump5v_cmp.spice
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
