@@ -2,35 +2,63 @@
 * the measure of Cs (alpha = Cp/(Cp+Cs)), on the extracted core at one corner.
 * Every node is preset (.ic, uic) to a state where no switch conducts: pumped nodes and p-wells at
 * their stage input, stage steps of 0.5 V (under every |Vth|, so the pfets stay off too), n-wells
-* 1.5 V above their stage input (reverse-biased as while pumping). Then P1 and P2 rise by 0.1 V in
-* 1 ns, one after the other, each while the other plate is still; alpha is the step of each node
-* over the plate's step. Cs holds the gates and junctions at that bias (switches off: their gate
-* capacitance is the off one, lower than while a switch conducts), the wiring and the wells.
+* 1.5 V above their stage input (reverse-biased as while pumping). Two copies: in xca P1 rises by
+* 0.1 V in 1 ns, in xcb P2, the other plate still; alpha is the step of each node over its plate's
+* step (one step a copy: a second step in the same copy read 1 % lower, whichever node came second).
+* Cs holds the gates and junctions at that bias (switches off: their gate capacitance is the off
+* one, lower than while a switch conducts), the wiring and the wells.
 Vvin vin 0 {vdd}
-Vp1 p1 0 pwl(0 0 2n 0 3n 0.1)
-Vp2 p2 0 pwl(0 0 6n 0 7n 0.1)
+Vstep ps 0 pwl(0 0 2n 0 3n 0.1)
 Vdis dis 0 0
-Xcore vin vout p1 p2 dis 0 pump5v_core
-Cload vout 0 50p
-.ic v(vout)={vdd+2.0} v(xcore.v1)={vdd+0.5} v(xcore.v2)={vdd+1.0} v(xcore.v3)={vdd+1.5}
-+ v(xcore.xs1.a)={vdd} v(xcore.xs1.b)={vdd} v(xcore.xs1.pw)={vdd} v(xcore.xs1.w)={vdd+1.5}
-+ v(xcore.xs2.a)={vdd+0.5} v(xcore.xs2.b)={vdd+0.5} v(xcore.xs2.pw)={vdd+0.5} v(xcore.xs2.w)={vdd+2.0}
-+ v(xcore.xs3.a)={vdd+1.0} v(xcore.xs3.b)={vdd+1.0} v(xcore.xs3.pw)={vdd+1.0} v(xcore.xs3.w)={vdd+2.5}
-+ v(xcore.xs4.a)={vdd+1.5} v(xcore.xs4.b)={vdd+1.5} v(xcore.xs4.pw)={vdd+1.5} v(xcore.xs4.w)={vdd+3.0}
-.save v(p1) v(p2) v(xcore.xs1.a) v(xcore.xs1.b) v(xcore.xs2.a) v(xcore.xs2.b)
-+ v(xcore.xs3.a) v(xcore.xs3.b) v(xcore.xs4.a) v(xcore.xs4.b)
-.tran 10p 8n uic
+Xca vin vouta ps 0 dis 0 pump5v_core
+Xcb vin voutb 0 ps dis 0 pump5v_core
+Cla vouta 0 50p
+Clb voutb 0 50p
+.ic v(vouta)={vdd+2.0} v(xca.v1)={vdd+0.5} v(xca.v2)={vdd+1.0} v(xca.v3)={vdd+1.5}
++ v(xca.xs1.a)={vdd+0.0} v(xca.xs1.b)={vdd+0.0} v(xca.xs1.pw)={vdd+0.0} v(xca.xs1.w)={vdd+1.5}
++ v(xca.xs2.a)={vdd+0.5} v(xca.xs2.b)={vdd+0.5} v(xca.xs2.pw)={vdd+0.5} v(xca.xs2.w)={vdd+2.0}
++ v(xca.xs3.a)={vdd+1.0} v(xca.xs3.b)={vdd+1.0} v(xca.xs3.pw)={vdd+1.0} v(xca.xs3.w)={vdd+2.5}
++ v(xca.xs4.a)={vdd+1.5} v(xca.xs4.b)={vdd+1.5} v(xca.xs4.pw)={vdd+1.5} v(xca.xs4.w)={vdd+3.0}
+.ic v(voutb)={vdd+2.0} v(xcb.v1)={vdd+0.5} v(xcb.v2)={vdd+1.0} v(xcb.v3)={vdd+1.5}
++ v(xcb.xs1.a)={vdd+0.0} v(xcb.xs1.b)={vdd+0.0} v(xcb.xs1.pw)={vdd+0.0} v(xcb.xs1.w)={vdd+1.5}
++ v(xcb.xs2.a)={vdd+0.5} v(xcb.xs2.b)={vdd+0.5} v(xcb.xs2.pw)={vdd+0.5} v(xcb.xs2.w)={vdd+2.0}
++ v(xcb.xs3.a)={vdd+1.0} v(xcb.xs3.b)={vdd+1.0} v(xcb.xs3.pw)={vdd+1.0} v(xcb.xs3.w)={vdd+2.5}
++ v(xcb.xs4.a)={vdd+1.5} v(xcb.xs4.b)={vdd+1.5} v(xcb.xs4.pw)={vdd+1.5} v(xcb.xs4.w)={vdd+3.0}
+.save v(xca.xs1.a) v(xcb.xs1.b) v(xca.xs2.a) v(xcb.xs2.b) v(xca.xs3.a) v(xcb.xs3.b) v(xca.xs4.a) v(xcb.xs4.b)
+.tran 10p 5n uic
 .control
 run
-foreach k 1 2 3 4
-  meas tran a0 find v(xcore.xs{$k}.a) at=1.9n
-  meas tran a1 find v(xcore.xs{$k}.a) at=4n
-  meas tran b0 find v(xcore.xs{$k}.b) at=5.9n
-  meas tran b1 find v(xcore.xs{$k}.b) at=8n
-  let alpha_a = (a1 - a0)/0.1
-  let alpha_b = (b1 - b0)/0.1
-  echo "alpha_s{$k}a = $&alpha_a"
-  echo "alpha_s{$k}b = $&alpha_b"
-end
+meas tran v0 find v(xca.xs1.a) at=1.9n
+meas tran v1 find v(xca.xs1.a) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s1a = $&alpha"
+meas tran v0 find v(xcb.xs1.b) at=1.9n
+meas tran v1 find v(xcb.xs1.b) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s1b = $&alpha"
+meas tran v0 find v(xca.xs2.a) at=1.9n
+meas tran v1 find v(xca.xs2.a) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s2a = $&alpha"
+meas tran v0 find v(xcb.xs2.b) at=1.9n
+meas tran v1 find v(xcb.xs2.b) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s2b = $&alpha"
+meas tran v0 find v(xca.xs3.a) at=1.9n
+meas tran v1 find v(xca.xs3.a) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s3a = $&alpha"
+meas tran v0 find v(xcb.xs3.b) at=1.9n
+meas tran v1 find v(xcb.xs3.b) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s3b = $&alpha"
+meas tran v0 find v(xca.xs4.a) at=1.9n
+meas tran v1 find v(xca.xs4.a) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s4a = $&alpha"
+meas tran v0 find v(xcb.xs4.b) at=1.9n
+meas tran v1 find v(xcb.xs4.b) at=4n
+let alpha = (v1 - v0)/0.1
+echo "alpha_s4b = $&alpha"
 .endc
 .end
