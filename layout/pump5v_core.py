@@ -84,18 +84,20 @@ def hbar(layer, x0, x1, y, h=0.4):
     rect(layer, x0, y - h / 2, x1, y + h / 2)
 
 
+def tap_strip(x0, y0, x1, y1):
+    """Substrate tap (p+ tap, li, met1) over the rectangle, contacts every 2 um along it."""
+    rect("tap", x0, y0, x1, y1); rect("li", x0, y0, x1, y1); rect("m1", x0, y0, x1, y1)
+    rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horiz = (x1 - x0) > (y1 - y0)
+    for i in range(1, int(((x1 - x0) if horiz else (y1 - y0)) // 2.0)):
+        cx = x0 + 2.0 * i if horiz else (x0 + x1) / 2
+        cy = (y0 + y1) / 2 if horiz else y0 + 2.0 * i
+        box("licon", cx, cy, 0.17, 0.17); box("mcon", cx, cy, 0.17, 0.17)
+
+
 def tap_ring(x0, y0, x1, y1, w=0.6):
-    """Substrate tap ring (p+ tap, li, met1) on the rectangle's edges, contacts every 2 um."""
-    for (a0, b0, a1, b1) in [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
-                             (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]:
-        rect("tap", a0, b0, a1, b1); rect("li", a0, b0, a1, b1); rect("m1", a0, b0, a1, b1)
-        rect("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
-        horiz = (a1 - a0) > (b1 - b0)
-        n = int(((a1 - a0) if horiz else (b1 - b0)) // 2.0)
-        for i in range(1, n):
-            cx = a0 + 2.0 * i if horiz else (a0 + a1) / 2
-            cy = (b0 + b1) / 2 if horiz else b0 + 2.0 * i
-            box("licon", cx, cy, 0.17, 0.17); box("mcon", cx, cy, 0.17, 0.17)
+    tap_strip(x0, y0, x1, y0 + w); tap_strip(x0, y1 - w, x1, y1)
+    tap_strip(x0, y0 + w, x0 + w, y1 - w); tap_strip(x1 - w, y0 + w, x1, y1 - w)
 
 
 # ---- geometry of one stage, in its own coordinates (x = 0 on its centre line) ----
@@ -128,7 +130,7 @@ def stage(k, xc):
     rect("hvi", dnw[0] - 1.0, dnw[1] - 1.0, dnw[2] + 1.0, dnw[3] + 1.0)
 
     for side in (-1, 1):
-        mine, other = ("a", "b") if side < 0 else ("b", "a")
+        mine = "a" if side < 0 else "b"
         # --- nfet row: MN (drain = inner strip = own node, sources = VI), MQ (drain own node,
         # source = p-well through its tap ring) ---
         xn, xq, yq = sx(XN, side), sx(XQ, side), YN - 1.5
@@ -219,7 +221,6 @@ drops = [stage(k + 1, PITCH * k) for k in range(4)]
 xl, xr = -PITCH / 2, PITCH * 3 + PITCH / 2
 # channel: VIN, v1..v3, VOUT
 xdis = xr + 8.0
-ends = [xl + 2.0] + [d[1] for d in drops[:3]] + [drops[3][1]]
 starts = [d[0] for d in drops]
 names = ["VIN", "v1", "v2", "v3"]
 for i in range(4):
@@ -257,7 +258,7 @@ yb, yt = -36.0, 36.0
 tap_ring(xl - 3.0, yb, xdis + 6.0, yt)
 for k in range(1, 5):
     x = PITCH * k - PITCH / 2
-    tap_ring(x - 0.3, yb, x + 0.3, yt, w=0.6)
+    tap_strip(x - 0.3, yb + 0.6, x + 0.3, yt - 0.6)
 label("m1", "VSS", xl - 2.7, 0.0)
 
 lib.write_gds(OUT)
