@@ -11,7 +11,9 @@
 *  at ff_hot.
 *  Strength line, ss_cold, f = 50 MHz, Vclk = 1.62 V:
 *    need  Io + Idiv + Cout*4.85 V/t_start = 50u + 5u + 50p*4.85/4u = 115.6 uA (target 120 uA)
-*    alpha = Cp/(Cp+Cs) = 3.77/(3.77+0.12) = 0.97  ->  alpha*Vclk = 1.58 V
+*    alpha = Cp/(Cp+Cs) = 0.97 was the estimate (Cs 0.12 pF); the drawn core reads 0.990 at
+*    ss_cold (layout/core_alpha.sp, extracted, switches off, so gates at their off capacitance)
+*    ->  alpha*Vclk = 1.58 to 1.60 V
 *    pfet (deliver) overdrive 1.58 - 1.15 = 0.43 V -> Cp >= 120u/(2*50M*0.43) = 2.8 pF; the nfet's
 *    line (0.65 V) is lower, and both see the same gate drive |a-b|, so the pfet's line binds.
 *    Cp = 2116 um2 of MIM (4 units of 23 x 23 um, the kit's generator draws at most 30 x 30):
