@@ -1,4 +1,5 @@
-"""Draws docs/img/core_layout.png, a picture of the drawn core (after `make layout`).
+"""Draws docs/img/core_layout.png, a picture of the drawn core (after `make layout`): the whole
+row (VIN end left, VOUT end and the discharge NMOS right) above stage 1 alone.
 
     $PYTHON_EXE layout/plot_layout.py [build/layout/pump5v_core.gds] [docs/img/core_layout.png]
 
@@ -28,8 +29,18 @@ for layer, dt, name, colour in LAYERS:
     p.dither_pattern = 5
     view.insert_layer(view.end_layers(), p)
 view.max_hier()
-view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(PNG, 1400, 200)
+W = 1400
+view.zoom_fit()
+row = view.get_pixels(W, 200)
+view.zoom_box(db.DBox(-69, -37, 69, 37))           # stage 1, its substrate ring included
+stage = view.get_pixels(W, 750)
+out = lay.PixelBuffer(W, row.height() + stage.height())
+out.fill(0xffffffff)
+for buf, y0 in ((row, 0), (stage, row.height())):
+    for y in range(buf.height()):
+        for x in range(W):
+            out.set_pixel(x, y0 + y, buf.pixel(x, y))
+out.write_png(PNG)
 print(f"wrote {PNG}")
