@@ -9,7 +9,8 @@
 #                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
 #   make test       pytest: the measurement code and the netlist script
-#   make signoff    the whole sign-off run of signoff/pump5v.toml
+#   make signoff    the whole sign-off run of each configuration in signoff/: pump5v.toml (the
+#                   loop, on the extracted core) and pump5v_core.toml (the drawn core alone)
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
 PYTHON ?= python3
 BENCH ?= reg
@@ -58,10 +59,18 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration runs, even after one fails; the target fails if any verdict is not PASS or
+# OPEN (a missing verdict line fails too).
 signoff:
 	mkdir -p build
-	signoff run signoff/pump5v.toml 2>&1 | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	rc=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/signoff.$$n.log || true; \
+	  tail -n 1 build/signoff.$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+	    || { echo "make signoff: $$c did not end in SIGNOFF PASS or OPEN" >&2; rc=1; }; \
+	done; exit $$rc
 
 check: test signoff
 
