@@ -6,7 +6,8 @@
 * is whole periods with the pump running half the time.
 * Prints: p1_rise_ns p1_fall_ns p2_rise_ns p2_fall_ns (10-90 %, period 3), no_50a_ns (P1 falling
 * to P2 rising, 50 %), no_50b_ns (P2 falling to P1 rising, 50 %), nonoverlap_ns (worst of the
-* two), no_10a_ns, no_10b_ns, nonoverlap10_ns (the same at the 10 % level), ckc_delay_ns,
+* two), no_10a_ns, no_10b_ns, nonoverlap10_ns (the same at the 10 % level), ckc_delay_ns and
+* ckw_delay_ns (CK1 rise to CKC and to CKW rise, 50 %), ckw_after_ckc_ns, ckw_to_ck1_fall_ns,
 * idd_ma (average supply current, whole periods), idd_plates_ma (the part that charges the MIMs),
 * idd_own_ma (the rest: chains, shoot-through, bottom-plate parasitic and wire), runt_pulses
 * (1 if P1 dips or P2 lifts while HOLD is high, or the first P2 pulse after HOLD is short).
@@ -19,7 +20,7 @@ Rck2 ck2s ck2 1k
 Vhold holds 0 pwl(0 0 123.95n 0 124.05n {vdd} 203.95n {vdd} 204.05n 0)
 Rhold holds hold 1k
 
-Xdut ck1 ck2 hold p1 p2 ckc vdd vss pump5v_clkdrv
+Xdut ck1 ck2 hold p1 p2 ckc ckw vdd vss pump5v_clkdrv
 
 * ---- plate loads, one set a phase: ammeter, MIMs (top plates on a stiff DC node), parasitics
 Vtop vtop 0 {vdd}
@@ -49,8 +50,12 @@ XLp1 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XLp2 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire-load estimate, from the kit's layer capacitances: CKC route to the comparator, about 10 fF; goes when drawn
 Cwc ckc 0 10f
+* ---- CKW load: the logic's window flop (its clock pin), and the route to it
+Xffw vss ckw vss vss vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+* wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
+Cww ckw 0 10f
 
-.save v(p1) v(p2) v(ck1) v(ck2) v(ckc) v(hold) v(vdd) i(vdd) i(vm1) i(vm2)
+.save v(p1) v(p2) v(ck1) v(ck2) v(ckc) v(ckw) v(hold) v(vdd) i(vdd) i(vm1) i(vm2)
 .tran 10p 240n 0 20p uic
 .control
 run
@@ -69,6 +74,9 @@ meas tran nob trig v(p2) val=$&v50 fall=1 td=95n targ v(p1) val=$&v50 rise=1 td=
 meas tran noa10 trig v(p1) val=$&v10 fall=1 td=85n targ v(p2) val=$&v10 rise=1 td=85n
 meas tran nob10 trig v(p2) val=$&v10 fall=1 td=95n targ v(p1) val=$&v10 rise=1 td=95n
 meas tran tckc trig v(ck1) val=$&v50 rise=1 td=78n targ v(ckc) val=$&v50 rise=1 td=78n
+meas tran tckw trig v(ck1) val=$&v50 rise=1 td=78n targ v(ckw) val=$&v50 rise=1 td=78n
+* CKW's rise to CK1's fall (50 %): what is left of CK1-high after the window clock
+meas tran tckwf trig v(ckw) val=$&v50 rise=1 td=78n targ v(ck1) val=$&v50 fall=1 td=78n
 * CK1 rise to P1 rise and CK2 rise to P2 rise (50 %), for matching
 meas tran dp1 trig v(ck1) val=$&v50 rise=1 td=78n targ v(p1) val=$&v50 rise=1 td=78n
 meas tran dp2 trig v(ck2) val=$&v50 rise=1 td=88n targ v(p2) val=$&v50 rise=1 td=88n
@@ -100,6 +108,9 @@ if nb10 < na10
   let nw10 = nb10
 end
 let ckd = tckc*1e9
+let ckwd = tckw*1e9
+let ckwc = (tckw - tckc)*1e9
+let ckwf = tckwf*1e9
 let d1 = dp1*1e9
 let d2 = dp2*1e9
 let idd = -iddavg*1e3
@@ -117,6 +128,9 @@ echo "no_10a_ns = $&na10"
 echo "no_10b_ns = $&nb10"
 echo "nonoverlap10_ns = $&nw10"
 echo "ckc_delay_ns = $&ckd"
+echo "ckw_delay_ns = $&ckwd"
+echo "ckw_after_ckc_ns = $&ckwc"
+echo "ckw_to_ck1_fall_ns = $&ckwf"
 echo "p1_delay_ns = $&d1"
 echo "p2_delay_ns = $&d2"
 echo "idd_ma = $&idd"

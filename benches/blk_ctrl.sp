@@ -1,12 +1,17 @@
 * blk_ctrl: the synthesised pump5v_ctrl (kit cells as transistors) with pump5v_clkdrv and plates
 * EN (through 1 kOhm) low through the supply ramp and 3 clock periods, high at 85 ns, low again
-* at 225 ns; SKIP (through 1 kOhm, standing in for the comparator's latch) high at 143 ns and low
-* at 183 ns, both at CKC time (3 ns into CK1-high). CK1 rises (50 %) at 20.05 ns + k*20 ns.
+* at 225 ns. SKIP (through 1 kOhm, standing in for the comparator's latch) rises at 143 ns, 3 ns
+* into CK1-high (a prompt decision at CKC), and falls at 189 ns, 8.95 ns into CK1-high: a decision
+* later than CKW, which must wait a period. CK1 rises (50 %) at 20.05 ns + k*20 ns.
 * (The supply ramp leaves the flops in any state: EN low for two CK1 periods resets them.)
 * Expected: DIS = HOLD = 1 before enable; both fall just after the second CK1 rise after EN
-* rises (120.05 ns); HOLD follows SKIP (143 to 183 ns); both rise just after the second CK1 rise
-* after EN falls (260.05 ns). Every HOLD move lies inside CK1-high (0 to 9.5 ns after its rise).
-* Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates).
+* rises (120.05 ns); HOLD rises at CKW of the 140.05 ns period (skip_w), stays high through the
+* 180.05 ns period (SKIP fell after that period's CKW) and falls at CKW of the 200.05 ns period;
+* HOLD and DIS rise just after the second CK1 rise after EN falls (260.05 ns). Every HOLD move
+* lies inside CK1-high; hold_margin_ns is the smallest time from a HOLD edge to the next CK1 fall.
+* Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates). The frozen
+* state after the disable is judged from 265 ns, once the last P2 pulse (falling about 261 ns
+* plus its 1 to 2 ns edge) is down.
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vss vss 0 0
 Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
@@ -15,11 +20,11 @@ Vck2 ck2s 0 pulse(0 {vdd} 29.95n 100p 100p 9.4n 20n)
 Rck2 ck2s ck2 1k
 Ven ens 0 pwl(0 0 84.95n 0 85.05n {vdd} 224.95n {vdd} 225.05n 0)
 Ren ens en 1k
-Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 182.95n {vdd} 183.05n 0)
+Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 188.95n {vdd} 189.05n 0)
 Rskip skips skip 1k
 
-Xctrl ck1 en skip hold dis vdd vss pump5v_ctrl
-Xdrv ck1 ck2 hold p1 p2 ckc vdd vss pump5v_clkdrv
+Xctrl ck1 ckw en skip hold dis vdd vss pump5v_ctrl
+Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vss pump5v_clkdrv
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis vss dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
@@ -42,8 +47,10 @@ Cbp1 p1 0 0.85p
 Cbp2 p2 0 0.85p
 * wire-load estimate, from the kit's layer capacitances: CKC route, about 10 fF; goes when drawn
 Cwc ckc 0 10f
+* wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
+Cww ckw 0 10f
 
-.save v(ck1) v(en) v(skip) v(hold) v(dis) v(p1) v(p2) v(vdd)
+.save v(ck1) v(ckw) v(en) v(skip) v(hold) v(dis) v(p1) v(p2) v(vdd)
 .tran 10p 290n 0 20p uic
 .control
 run
@@ -59,17 +66,21 @@ meas tran tdisf when v(dis)=$&v50 fall=1 td=100n
 meas tran tholdf1 when v(hold)=$&v50 fall=1 td=100n
 meas tran tholdr1 when v(hold)=$&v50 rise=1 td=130n
 meas tran tholdf2 when v(hold)=$&v50 fall=1 td=170n
-meas tran tholdr2 when v(hold)=$&v50 rise=1 td=200n
-meas tran tdisr when v(dis)=$&v50 rise=1 td=200n
-meas tran p2_frozen max v(p2) from=144n to=189.9n
-meas tran p1_frozen min v(p1) from=146n to=189n
-meas tran p2_post max v(p2) from=262n to=290n
-meas tran p1_post min v(p1) from=264n to=290n
+meas tran tholdr2 when v(hold)=$&v50 rise=1 td=220n
+meas tran tdisr when v(dis)=$&v50 rise=1 td=220n
+meas tran tckw3 when v(ckw)=$&v50 rise=1 td=140.05n
+meas tran tckw5 when v(ckw)=$&v50 rise=1 td=200.05n
+meas tran p2_frozen max v(p2) from=148n to=209.9n
+meas tran p1_frozen min v(p1) from=150n to=209n
+meas tran p2_post max v(p2) from=265n to=290n
+meas tran p1_post min v(p1) from=265n to=290n
 * times after the CK1 rise that moved them (CK1 50 % rises at 20.05 + 20k ns)
 let dis_fall_ns = (tdisf - 120.05e-9)*1e9
 let hold_fall_ns = (tholdf1 - 120.05e-9)*1e9
-let skip_hold_rise_ns = (tholdr1 - 143e-9)*1e9
-let skip_hold_fall_ns = (tholdf2 - 183e-9)*1e9
+let skip_hold_rise_ns = (tholdr1 - 140.05e-9)*1e9
+let skip_hold_fall_ns = (tholdf2 - 200.05e-9)*1e9
+let ckw_hold_rise_ns = (tholdr1 - tckw3)*1e9
+let ckw_hold_fall_ns = (tholdf2 - tckw5)*1e9
 let hold_rise_off_ns = (tholdr2 - 260.05e-9)*1e9
 let dis_rise_off_ns = (tdisr - 260.05e-9)*1e9
 * every HOLD move inside CK1-high: its phase after the last CK1 rise, 0 to 9.5 ns
@@ -77,17 +88,35 @@ let ph1 = (tholdf1 - 20.05e-9) - 20e-9*floor((tholdf1 - 20.05e-9)/20e-9)
 let ph2 = (tholdr1 - 20.05e-9) - 20e-9*floor((tholdr1 - 20.05e-9)/20e-9)
 let ph3 = (tholdf2 - 20.05e-9) - 20e-9*floor((tholdf2 - 20.05e-9)/20e-9)
 let ph4 = (tholdr2 - 20.05e-9) - 20e-9*floor((tholdr2 - 20.05e-9)/20e-9)
+* the smallest time from a HOLD edge to the CK1 fall (50 %) that follows it (9.5 ns after the rise)
+let margin = 9.5e-9 - ph1
+if (9.5e-9 - ph2) < margin
+  let margin = 9.5e-9 - ph2
+end
+if (9.5e-9 - ph3) < margin
+  let margin = 9.5e-9 - ph3
+end
+if (9.5e-9 - ph4) < margin
+  let margin = 9.5e-9 - ph4
+end
+let hold_margin_ns = margin*1e9
 let bad = (ph1 gt 9.5e-9) + (ph2 gt 9.5e-9) + (ph3 gt 9.5e-9) + (ph4 gt 9.5e-9)
 let bad = bad + (ph1 lt 0) + (ph2 lt 0) + (ph3 lt 0) + (ph4 lt 0)
 let bad = bad + (dis_pre lt v90) + (hold_pre lt v90) + (p2_frozen gt v10) + (p1_frozen lt v90)
 let bad = bad + (p2_post gt v10) + (p1_post lt v90) + (p2_premax gt v10)
 let bad = bad + (abs(dis_fall_ns) gt 5) + (abs(dis_rise_off_ns) gt 5)
+* the prompt SKIP moves HOLD in its own period, the late one a period later, at CKW both times
+let bad = bad + (skip_hold_rise_ns gt 9.5) + (skip_hold_fall_ns gt 9.5)
+let bad = bad + (ckw_hold_rise_ns lt 0) + (ckw_hold_fall_ns lt 0)
 echo "dis_pre_en_v = $&dis_pre"
 echo "hold_pre_en_v = $&hold_pre"
 echo "dis_fall_after_ck1_ns = $&dis_fall_ns"
 echo "hold_fall_after_ck1_ns = $&hold_fall_ns"
-echo "skip_to_hold_rise_ns = $&skip_hold_rise_ns"
-echo "skip_to_hold_fall_ns = $&skip_hold_fall_ns"
+echo "hold_rise_after_ck1_ns = $&skip_hold_rise_ns"
+echo "hold_fall_after_ck1_ns2 = $&skip_hold_fall_ns"
+echo "ckw_to_hold_rise_ns = $&ckw_hold_rise_ns"
+echo "ckw_to_hold_fall_ns = $&ckw_hold_fall_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
 echo "hold_rise_after_ck1_off_ns = $&hold_rise_off_ns"
 echo "dis_rise_after_ck1_off_ns = $&dis_rise_off_ns"
 echo "p2_max_while_skip_v = $&p2_frozen"

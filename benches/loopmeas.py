@@ -5,12 +5,15 @@ vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns
 'name = number' lines, which signoff judges against the rows. Everything that the specification
 or the architecture page defines is measured here as written there:
 
-- vout_mean: the time average of VOUT over whole limit cycles, from the first to the last release
-  (a falling edge of HOLD) in the window (architecture.md, "Benches"; design-review, lesser
-  findings). With fewer than two releases the loop is not cycling (the pump runs every period,
-  or never), and the mean is taken over the whole window; `cycles` says which.
+- vout_mean: the time average of VOUT over whole limit cycles only, from the first to the last
+  release (a falling edge of HOLD) after the presets have settled (T_SETTLE), and only over at
+  least MIN_CYCLES = 2 whole cycles (three releases). `cycles` (whole cycles in the span) is
+  always printed; with fewer, vout_mean, ripple_pp and idd_ma are not printed (so their rows
+  fail) and a note says why: a mean over part of a cycle is not the regulated level.
 - ripple_pp: VOUT's highest minus lowest value over the same span.
 - idd_ma: the supply's average current over the same span.
+- hold_margin_ns: the smallest time from a HOLD edge to the next CK1 fall, over every HOLD edge
+  after T_SETTLE; hold_edges_outside counts HOLD edges that fell while CK1 was low.
 - well_fwd_max: the worst forward bias of any well junction of the four stages while the pump is
   enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w and
   VO - w (p+ in the n-well w), pw - a, pw - b and pw - VI (n+ in the p-well pw, which follows the
@@ -23,7 +26,7 @@ or the architecture page defines is measured here as written there:
   time that is not reached inside the run is printed as the run's span, a lower bound that fails
   its row, with a 'note' line saying so.
 
-    python3 benches/loopmeas.py reg|start|step|open [FILE]
+    python3 benches/loopmeas.py reg|start|step|open|tie [FILE]
 """
 import math
 import os
@@ -36,7 +39,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 from measure import MeasureError, crossings  # noqa: E402
 
 WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specification's rows
-T_SETTLE = 1.0e-6                     # reg: the loop is judged from 1 us on (after the presets)
+T_SETTLE = 0.3e-6                     # reg: the loop is judged from 0.3 us on (after the presets)
+MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
+T_TIE = 0.3e-6                        # tie: HOLD and SKIP are judged from 0.3 us on (benches/tie.sp)
 T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
 STAGES = 4
 
@@ -124,7 +129,9 @@ def masks(w):
 
 
 def cycle_span(t, hold, vdd, t0, t1):
-    """(ta, tb, n): from the first to the last release (HOLD falling) in [t0, t1]."""
+    """(ta, tb, n): from the first to the last release (HOLD falling) in [t0, t1], and the number
+    n of whole limit cycles between them (releases less one; 0 with fewer than two releases, and
+    then the span is [t0, t1])."""
     rel = crossings(t, hold, 0.5 * vdd, "fall")
     rel = rel[(rel >= t0) & (rel <= t1)]
     if rel.size < 2:
@@ -162,7 +169,9 @@ def nonoverlap(t, p1, p2, vdd, pair_ns=5.0):
 def hold_timing(t, ck1, hold, vdd, ta, tb):
     """(margin_ns, outside): HOLD's edges against the CK1-high half period that holds them:
     the smallest time from a HOLD edge to the next CK1 fall, and how many edges fell while CK1 was
-    low (architecture.md, "Timing in one period")."""
+    low (architecture.md, "Timing in one period"). An edge while CK1 is low counts with a negative
+    margin, the time since CK1 fell, so a HOLD that moves late fails a minimum of the margin rather
+    than dropping out of it. None when no HOLD edge lies in [ta, tb]."""
     h = 0.5 * vdd
     ck_r, ck_f = crossings(t, ck1, h, "rise"), crossings(t, ck1, h, "fall")
     he = np.concatenate([crossings(t, hold, h, "rise"), crossings(t, hold, h, "fall")])
@@ -176,6 +185,8 @@ def hold_timing(t, ck1, hold, vdd, ta, tb):
                 margins.append((nxt[0] - e) * 1e9)
         else:
             outside += 1
+            if f.size:
+                margins.append((f[-1] - e) * 1e9)
     return (min(margins) if margins else None), outside
 
 
@@ -186,18 +197,27 @@ def first_time_at_or_above(t, v, level, t0, t1):
 
 def reg(w):
     t, vout, vdd = w["time"], col(w, "vout"), float(np.max(col(w, "vdd")))
-    ta, tb, n = cycle_span(t, col(w, "hold"), vdd, T_SETTLE, float(t[-1]))
-    m = (t >= ta) & (t <= tb)
-    idd = -time_mean(t, col(w, "vdd#branch"), ta, tb)
-    if idd <= 0:
-        raise MeasureError(f"supply current {idd} A is not drawn from the supply")
+    hold = col(w, "hold")
+    ta, tb, n = cycle_span(t, hold, vdd, T_SETTLE, float(t[-1]))
     en, _ = masks(w)
-    out = {"vout_mean": time_mean(t, vout, ta, tb),
-           "ripple_pp": float(np.ptp(vout[m])),
-           "idd_ma": idd * 1e3,
-           "well_fwd_max": well_forward(w, en & (t >= T_SETTLE)),
-           "cycles": n, "span_us": (tb - ta) * 1e6}
-    margin, outside = hold_timing(t, col(w, "ck1"), col(w, "hold"), vdd, ta, tb)
+    out, notes = {"cycles": n}, []
+    if n >= MIN_CYCLES:
+        m = (t >= ta) & (t <= tb)
+        idd = -time_mean(t, col(w, "vdd#branch"), ta, tb)
+        if idd <= 0:
+            raise MeasureError(f"supply current {idd} A is not drawn from the supply")
+        out.update({"vout_mean": time_mean(t, vout, ta, tb),
+                    "ripple_pp": float(np.ptp(vout[m])),
+                    "idd_ma": idd * 1e3,
+                    "span_us": (tb - ta) * 1e6})
+    else:
+        m = t >= T_SETTLE
+        notes.append(f"{n} whole limit cycle(s) after {T_SETTLE * 1e6:g} us (at least {MIN_CYCLES}, "
+                     f"{MIN_CYCLES + 1} releases, are needed): vout_mean, ripple_pp and idd_ma are "
+                     "not measured; the run is too short for its limit cycle, or the loop is not "
+                     "cycling")
+    out["well_fwd_max"] = well_forward(w, en & (t >= T_SETTLE))
+    margin, outside = hold_timing(t, col(w, "ck1"), hold, vdd, T_SETTLE, float(t[-1]))
     if margin is not None:
         out["hold_margin_ns"] = margin
     out["hold_edges_outside"] = outside
@@ -208,7 +228,50 @@ def reg(w):
     if e:
         out["plate_edge_min_ns"] = min(e) * 1e9
         out["plate_edge_max_ns"] = max(e) * 1e9
-    return out
+    return out, notes
+
+
+def tie(w):
+    """Figures of benches/tie.sp: HOLD's window at near-tie decisions of the comparator."""
+    t, vdd = w["time"], float(np.max(col(w, "vdd")))
+    h = 0.5 * vdd
+    t1 = float(t[-1])
+    hold, skip = col(w, "hold"), col(w, "skip")
+    margin, outside = hold_timing(t, col(w, "ck1"), hold, vdd, T_TIE, t1)
+    if margin is None:
+        raise MeasureError("no HOLD edge inside CK1-high after the settling time")
+    se = np.sort(np.concatenate([crossings(t, skip, h, "rise"), crossings(t, skip, h, "fall")]))
+    se = se[se >= T_TIE]
+    if se.size == 0:
+        raise MeasureError("SKIP never moves: the ramp did not cross the comparator's trip point")
+    ckc = crossings(t, col(w, "ckc"), h, "rise")
+    ckw = crossings(t, col(w, "ckw"), h, "rise")
+    ckc = ckc[(ckc >= T_TIE) & (ckc <= t1 - 5e-9)]
+    if ckc.size == 0:
+        raise MeasureError("no CKC edge after the settling time")
+    split = np.abs(col(w, "xcmp.om") - col(w, "xcmp.op"))
+    dec, gaps = [], []
+    for c in ckc:
+        later = (t > c) & (t <= c + 9e-9) & (split > h)
+        if not np.any(later):
+            raise MeasureError(f"the comparator did not decide within 9 ns of CKC at {c:.4g} s")
+        dec.append(float(t[np.argmax(later)] - c))
+        nw = ckw[ckw > c]
+        if nw.size:
+            gaps.append(float(nw[0] - c))
+    skip_d, late = [], 0
+    for e in se:
+        c = ckc[ckc <= e]
+        if not c.size:
+            continue
+        skip_d.append(float(e - c[-1]))
+        nw = ckw[ckw > c[-1]]
+        if nw.size and e > nw[0]:
+            late += 1
+    return {"hold_margin_ns": margin, "hold_edges_outside": outside,
+            "skip_edges": int(se.size), "dec_max_ns": max(dec) * 1e9,
+            "skip_max_ns": (max(skip_d) * 1e9) if skip_d else float("nan"),
+            "ckw_after_ckc_ns": min(gaps) * 1e9, "late_decisions": late}
 
 
 def start(w):
@@ -272,11 +335,13 @@ def open_loop(w):
 
 def figures(bench, w):
     if bench == "reg":
-        return reg(w), []
+        return reg(w)
     if bench == "start":
         return start(w)
     if bench == "step":
         return step(w)
+    if bench == "tie":
+        return tie(w), []
     if bench == "open":
         return open_loop(w), []
     raise MeasureError(f"unknown bench {bench!r}")

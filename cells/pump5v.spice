@@ -1,20 +1,22 @@
 * pump5v: top cell of the regulated 5.0 V photodiode bias pump (hand-written wiring only).
-* Ports as in the architecture page (architecture.md, "Block diagram"): READY is added in the third
-* milestone. Benches .include this file; every block below is a [[cell]] of signoff/pump5v.toml.
+* READY is to be added with the overload hiccup. Benches .include this file; every block below
+* is a [[cell]] of signoff/pump5v.toml.
 *
 *   CK1, CK2  two-phase 50 MHz clocks from the chip (bench: through 1 kOhm, 100 ps edges)
 *   EN        asynchronous enable; low for two CK1 periods is the logic's reset
 *   VREF      1.2 V reference (bench: through 10 kOhm); decoupled inside pump5v_cmp
 *   VOUT      regulated 5.0 V rail, 50 pF and 0 to 50 uA of photodiode bias load outside
 .subckt pump5v VOUT VREF CK1 CK2 EN VDD VSS
-* drivers: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, tapered chains into the bottom plates; CKC = CK1 + ~3 ns
-Xdrv  CK1 CK2 HOLD P1 P2 CKC VDD VSS pump5v_clkdrv
+* drivers: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, tapered chains into the bottom plates;
+* CKC = CK1 + ~3 ns (the comparator's clock), CKW = CKC + ~2.1 ns by a matched chain (the window)
+Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS pump5v_clkdrv
 * four Pelliconi stages from VDD, discharge NMOS on DIS
 Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
 * res_high_po divider, VFB = k*VOUT, k about 0.24
 Xdiv  VOUT VFB VSS pump5v_div
 * StrongARM comparator clocked by CKC: SKIP = 1 when VFB > VREF
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
-* logic (synthesised onto sky130_fd_sc_hd): HOLD = NOT en_sync OR SKIP, DIS = NOT en_sync
-Xctrl CK1 EN SKIP HOLD DIS VDD VSS pump5v_ctrl
+* logic (synthesised onto sky130_fd_sc_hd): skip_w = SKIP taken at CKW's rise,
+* HOLD = NOT en_sync OR skip_w, DIS = NOT en_sync
+Xctrl CK1 CKW EN SKIP HOLD DIS VDD VSS pump5v_ctrl
 .ends pump5v

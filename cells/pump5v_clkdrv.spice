@@ -26,7 +26,7 @@
 * is strong; 50 % non-overlap is then 0.15-0.3 ns, still positive.
 * Junction areas: single-finger formula (ad=as=0.29*W, pd=ps=2*(W+0.29)); wide devices are
 * repeated unit instances (no m=), which over-states their drain perimeter: conservative.
-.subckt pump5v_clkdrv CK1 CK2 HOLD P1 P2 CKC VDD VSS
+.subckt pump5v_clkdrv CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS
 
 * ---- HOLDB = NOT HOLD for the P2 gate. Not in a clock path: HOLD moves just after CK1 rises
 * ---- and HOLDB has 9.5 ns to settle before CK2 rises. Minimum size.
@@ -154,4 +154,21 @@ XD3n d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.9
 XD3p d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XD4n CKC d3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD4p CKC d3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ==== CKW: CKC delayed by a matched chain, the logic's window clock ============================
+* A copy of CKC's chain, so that it spreads over the corners as CKC does: its own copy of D4
+* (W0, 0.7/1.7 from d3, in phase with CKC, so the comparator's clock carries no extra load),
+* then two long-L inverters (0.42/1.9, 1/1.9) each driving the next one's gate as D1/D2 do, with
+* the same edge senses (the first pulls down with its NMOS on CKC's rise, the second up), and two
+* short ones; the last drives the window flop's clock pin (about 2 fF) and about 10 fF of wire.
+XW0n w0 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XW0p w0 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XW1n w1 w0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XW1p w1 w0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW2n w2 w1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XW2p w2 w1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW3n w3 w2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XW3p w3 w2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XW4n CKW w3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XW4p CKW w3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 .ends pump5v_clkdrv

@@ -6,7 +6,7 @@
 Reads the flat structural Verilog that rtl/synth.tcl writes (one module, kit cells
 sky130_fd_sc_hd__* with named port connections) and writes
 
-    .subckt pump5v_ctrl CK1 EN SKIP HOLD DIS VDD VSS
+    .subckt pump5v_ctrl CK1 CKW EN SKIP HOLD DIS VDD VSS
 
 with one X line per kit cell, its pins in the kit cell's SPICE port order (read from the kit's
 sky130_fd_sc_hd.spice), VPWR/VPB on VDD and VGND/VNB on VSS. It fails loudly (non-zero exit, no
@@ -19,7 +19,7 @@ import re
 import sys
 
 SUBCKT = "pump5v_ctrl"
-PORTS = ["CK1", "EN", "SKIP", "HOLD", "DIS"]
+PORTS = ["CK1", "CKW", "EN", "SKIP", "HOLD", "DIS"]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 PREFIX = "sky130_fd_sc_hd__"
 

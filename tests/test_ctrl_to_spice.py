@@ -56,7 +56,7 @@ GARBLED = {
     "undeclared net": TINY.replace(".A(q)", ".A(qq)"),
     "truncated": TINY[: TINY.index("sky130_fd_sc_hd__or2_1")],
     "bus": TINY.replace("wire q;", "wire [1:0] q;"),
-    "positional": TINY.replace(".X(HOLD),\n    .B(SKIP),\n    .A(DIS)", "HOLD, SKIP, DIS"),
+    "positional": TINY.replace(".X(HOLD),\n    .B(s),\n    .A(DIS)", "HOLD, s, DIS"),
     "wrong pin": TINY.replace(".A(q)", ".B(q)"),
 }
 

@@ -43,11 +43,13 @@ def base(t=T):
 
 
 def test_reg_known_answer():
-    got = loopmeas.reg(base())
+    got, notes = loopmeas.reg(base())
+    assert not notes
     assert got["vout_mean"] == pytest.approx(5.0, abs=2e-3)     # a symmetric sawtooth: mean 5.0
     assert got["ripple_pp"] == pytest.approx(0.2, abs=2e-3)
     assert got["idd_ma"] == pytest.approx(0.5, rel=1e-6)        # sign: drawn from the supply
-    assert got["cycles"] == 3
+    # releases at 0.503, 1.003, ..., 2.503 us after the 0.3 us settling: 5 releases, 4 cycles
+    assert got["cycles"] == 4
     assert got["hold_margin_ns"] == pytest.approx(6.55, abs=0.1)
     assert got["hold_edges_outside"] == 0
     assert got["nonoverlap_ns"] == pytest.approx(0.5, abs=0.05)
@@ -56,10 +58,61 @@ def test_reg_known_answer():
 
 def test_reg_mean_is_over_whole_cycles_not_the_window():
     w = base()
-    # the window runs 1.0 to 3.0 us; whole cycles are 1.003 to 2.503 us. A mean over the raw
+    # the window runs 0.3 to 3.0 us; whole cycles are 0.503 to 2.503 us. A mean over the raw
     # window would include a partial cycle and differ; this checks the span, not just the value.
-    got = loopmeas.reg(w)
-    assert got["span_us"] == pytest.approx(1.5, abs=1e-3)
+    got, _ = loopmeas.reg(w)
+    assert got["span_us"] == pytest.approx(2.0, abs=1e-3)
+    # a droop-only tail after the last release must not pull the mean: cut VOUT low after it
+    w["vout"] = np.where(w["time"] > 2.6e-6, 4.0, w["vout"])
+    got2, _ = loopmeas.reg(w)
+    assert got2["vout_mean"] == pytest.approx(got["vout_mean"], abs=1e-9)
+
+
+def releases_at(t, times_ns):
+    """HOLD high except for one CK1 period from each given time (ns): one release each."""
+    hold = np.full_like(t, VDD)
+    for x in times_ns:
+        hold = np.where((t >= x * 1e-9) & (t < (x + 20) * 1e-9), 0.0, hold)
+    return hold
+
+
+@pytest.mark.parametrize("n_rel, cycles", [(0, 0), (1, 0), (2, 1)])
+def test_reg_fewer_than_three_releases_gives_no_mean(n_rel, cycles):
+    w = base()
+    w["hold"] = releases_at(w["time"], [603, 1803][:n_rel])
+    got, notes = loopmeas.reg(w)
+    assert got["cycles"] == cycles
+    for k in ("vout_mean", "ripple_pp", "idd_ma"):
+        assert k not in got
+    assert notes and "not measured" in notes[0]
+
+
+def test_reg_three_releases_give_a_mean_over_two_cycles():
+    w = base()
+    # releases at 0.6, 1.4 and 2.6 us: two unequal whole cycles, the span 0.6 to 2.6 us
+    w["hold"] = releases_at(w["time"], [600, 1400, 2600])
+    t = w["time"]
+    w["vout"] = np.where(t < 1.4e-6, 5.0, 5.1)          # 0.8 us at 5.0 V, 1.2 us at 5.1 V
+    got, notes = loopmeas.reg(w)
+    assert got["cycles"] == 2 and not notes
+    assert got["span_us"] == pytest.approx(2.0, abs=1e-3)
+    assert got["vout_mean"] == pytest.approx((0.8 * 5.0 + 1.2 * 5.1) / 2.0, abs=1e-3)
+    assert got["ripple_pp"] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_reg_releases_before_settling_are_not_counted():
+    w = base()
+    # two releases inside the presets' settling time, one after: one release counts, no cycle
+    w["hold"] = releases_at(w["time"], [100, 200, 1500])
+    got, notes = loopmeas.reg(w)
+    assert got["cycles"] == 0 and "vout_mean" not in got and notes
+
+
+def test_reg_figures_carry_cycles_and_the_note_when_short():
+    w = base()
+    w["hold"] = releases_at(w["time"], [603, 1803])
+    out, notes = loopmeas.figures("reg", w)
+    assert out["cycles"] == 1 and "vout_mean" not in out and notes
 
 
 def test_reg_supply_sign_error_fails():
@@ -82,7 +135,7 @@ def test_well_forward_picks_the_worst_in_both_orders(which):
         w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.3 * spike
         w["xcore.xs2.a"] = np.where(spike > 0, w["xcore.xs2.pw"] - 0.6, w["xcore.xs2.a"])
         want = 0.6
-    assert loopmeas.reg(w)["well_fwd_max"] == pytest.approx(want, abs=1e-6)
+    assert loopmeas.reg(w)[0]["well_fwd_max"] == pytest.approx(want, abs=1e-6)
 
 
 def test_well_forward_ignores_disabled_samples():
@@ -186,3 +239,65 @@ def test_enabled_mask_fails_without_clock():
     w["ck1"] = np.zeros_like(w["ck1"])
     with pytest.raises(MeasureError):
         loopmeas.masks(w)
+
+
+def test_hold_timing_known_margins_and_a_late_edge():
+    t = np.arange(0, 200e-9, 0.01e-9)
+    ck1 = square(t, 20e-9, 0, 9.5e-9)
+    # HOLD rises 6 ns into CK1-high (3.5 ns before the fall), falls 7.5 ns into the next one
+    hold = np.where((t >= 46e-9) & (t < 87.5e-9), VDD, 0.0)
+    m, out = loopmeas.hold_timing(t, ck1, hold, VDD, 0, 200e-9)
+    assert m == pytest.approx(2.0, abs=0.02) and out == 0
+    # the same edges in the other order of size: the rise is now the later one
+    hold = np.where((t >= 48.5e-9) & (t < 84e-9), VDD, 0.0)
+    m, out = loopmeas.hold_timing(t, ck1, hold, VDD, 0, 200e-9)
+    assert m == pytest.approx(1.0, abs=0.02) and out == 0
+    # a HOLD edge 1.5 ns after CK1 fell: outside, and a negative margin, not a missing one
+    hold = np.where((t >= 46e-9) & (t < 111e-9), VDD, 0.0)
+    m, out = loopmeas.hold_timing(t, ck1, hold, VDD, 0, 200e-9)
+    assert m == pytest.approx(-1.5, abs=0.02) and out == 1
+    # no HOLD edge at all: no margin
+    m, out = loopmeas.hold_timing(t, ck1, np.zeros_like(t), VDD, 0, 200e-9)
+    assert m is None and out == 0
+
+
+def tie_waves(skip_at_ns, hold_at_ns, t_end=1.0e-6):
+    """A tie run: CKC 3 ns and CKW 5.5 ns into CK1-high; the StrongARM's outputs split 1.2 ns
+    after each CKC rise; SKIP and HOLD step at the given times."""
+    t = np.arange(0, t_end, 0.01e-9)
+    w = {"time": t, "vdd": np.full_like(t, VDD), "ck1": square(t, 20e-9, 0, 9.5e-9),
+         "ckc": square(t, 20e-9, 3e-9, 13e-9), "ckw": square(t, 20e-9, 5.5e-9, 15.5e-9)}
+    ph = np.mod(t, 20e-9)
+    w["xcmp.om"] = np.where((ph >= 4.2e-9) & (ph < 13e-9), 0.0, VDD)
+    w["xcmp.op"] = np.full_like(t, VDD)
+    w["skip"] = np.where(t >= skip_at_ns * 1e-9, VDD, 0.0)
+    w["hold"] = np.where(t >= hold_at_ns * 1e-9, VDD, 0.0)
+    return w
+
+
+def test_tie_known_answer():
+    # SKIP settles 1.8 ns after the CKC rise at 603 ns, HOLD follows at 606.5 ns (CKW + 1 ns)
+    got = loopmeas.tie(tie_waves(604.8, 606.5))
+    assert got["hold_margin_ns"] == pytest.approx(3.0, abs=0.02)
+    assert got["hold_edges_outside"] == 0 and got["skip_edges"] == 1
+    assert got["dec_max_ns"] == pytest.approx(1.2, abs=0.02)
+    assert got["skip_max_ns"] == pytest.approx(1.8, abs=0.02)
+    assert got["ckw_after_ckc_ns"] == pytest.approx(2.5, abs=0.02)
+    assert got["late_decisions"] == 0
+
+
+def test_tie_late_decision_and_late_hold():
+    # SKIP after CKW (a late decision); HOLD 1 ns after CK1 fell: negative margin
+    got = loopmeas.tie(tie_waves(606.0, 610.5))
+    assert got["late_decisions"] == 1
+    assert got["hold_margin_ns"] == pytest.approx(-1.0, abs=0.02)
+    assert got["hold_edges_outside"] == 1
+
+
+def test_tie_fails_without_a_skip_edge_or_a_decision():
+    with pytest.raises(MeasureError):
+        loopmeas.tie(tie_waves(2000, 606.5))            # the ramp never crossed the trip point
+    w = tie_waves(604.8, 606.5)
+    w["xcmp.om"] = np.full_like(w["time"], VDD)         # the StrongARM never splits
+    with pytest.raises(MeasureError):
+        loopmeas.tie(w)

@@ -1,5 +1,6 @@
-.subckt pump5v_ctrl CK1 EN SKIP HOLD DIS VDD VSS
+.subckt pump5v_ctrl CK1 CKW EN SKIP HOLD DIS VDD VSS
 Xff CK1 EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfxtp_1
+Xfs CKW SKIP VSS VSS VDD VDD s sky130_fd_sc_hd__dfxtp_1
 Xinv q VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_2
-Xg DIS SKIP VSS VSS VDD VDD HOLD sky130_fd_sc_hd__or2_1
+Xg DIS s VSS VSS VDD VDD HOLD sky130_fd_sc_hd__or2_1
 .ends pump5v_ctrl

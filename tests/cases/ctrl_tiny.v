@@ -1,10 +1,12 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
 // form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order.
-module pump5v_ctrl(EN, CK1, SKIP, HOLD, DIS);
+module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
   input EN;
   wire EN;
   input CK1;
   wire CK1;
+  input CKW;
+  wire CKW;
   input SKIP;
   wire SKIP;
   output HOLD;
@@ -17,13 +19,19 @@ module pump5v_ctrl(EN, CK1, SKIP, HOLD, DIS);
     .D(EN),
     .CLK(CK1)
   );
+  wire s;
+  sky130_fd_sc_hd__dfxtp_1 fs (
+    .Q(s),
+    .D(SKIP),
+    .CLK(CKW)
+  );
   sky130_fd_sc_hd__inv_2 inv (
     .Y(DIS),
     .A(q)
   );
   sky130_fd_sc_hd__or2_1 g (
     .X(HOLD),
-    .B(SKIP),
+    .B(s),
     .A(DIS)
   );
 endmodule

@@ -1,0 +1,73 @@
+* tie: the HOLD window at near-tie decisions (row hold_window). The blocks of the loop's control
+* path, pump5v_clkdrv, pump5v_cmp, pump5v_div and pump5v_ctrl, without the pump core: VOUT is a
+* source ramping so slowly that VFB, through the divider's own impedance, crosses the comparator's
+* trip point by 0.1 mV a clock period (VREF = {vref} through 10 kOhm as in the loop), so the
+* decisions next to the trip point are within 0.05 mV of a tie and resolve late.
+* VOUT: from 0 with the supply to the start level in 50 ns (the speed-up pair keeps VFB at k*VOUT
+* from a consistent all-zero start), held until 0.4 us, then
+* VFB = k*VOUT from VREF - 4 mV to VREF + 2 mV in 1.2 us (60 periods, 0.1 mV each).
+* The comparator's offset without mismatch is about -1.5 mV, inside that range; a ramp that
+* misses the trip point (no SKIP edge) fails the run.
+* Plates, DIS and the clock lines are loaded as in benches/blk_ctrl.sp.
+* Prints (benches/loopmeas.py tie, the post):
+*   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), after 0.3 us
+*   hold_edges_outside  HOLD edges while CK1 is low (must be 0)
+*   skip_edges          SKIP edges after 0.3 us (at least one: the ramp crossed the trip point)
+*   dec_max_ns          slowest decision: CKC rise (50 %) until the StrongARM outputs differ by VDD/2
+*   skip_max_ns         CKC rise to a SKIP edge, the slowest
+*   ckw_after_ckc_ns    CKW rise minus CKC rise (50 %), the smallest: the comparator's time
+*   late_decisions      SKIP edges after the CKW rise of their period (each waits a period)
+.param kdiv = {6/25}
+.param vstart = {(vref - 4m)/kdiv}
+.param vstop = {(vref + 2m)/kdiv}
+Vdd vdd 0 pwl(0 0 50n {vdd})
+* two-phase 50 MHz clocks as in the loop benches, each through 1 kOhm
+Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
+Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
+Rck1 ck1s ck1 1k
+Rck2 ck2s ck2 1k
+Vref vrefs 0 {vref}
+Rref vrefs vref 10k
+Ven ens 0 pwl(0 0 50n {vdd})
+Ren ens en 1k
+Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
+
+Xdrv  ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
+Xdiv  vout vfb 0 pump5v_div
+Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
+Xctrl ck1 ckw en skip hold dis vdd 0 pump5v_ctrl
+
+* DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
+XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+* plates (top plates on a stiff DC node)
+Vtop vtop 0 {vdd}
+XC1a vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1b vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1c vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC1d vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2a vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2b vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2c vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XC2d vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
+Cbp1 p1 0 0.85p
+* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
+Cbp2 p2 0 0.85p
+* wire-load estimate, from the kit's layer capacitances: CKC route, about 10 fF; goes when drawn
+Cwc ckc 0 10f
+* wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
+Cww ckw 0 10f
+* wire-load estimate, from the kit's layer capacitances: SKIP route to the logic, about 20 um of met1; goes when drawn
+Cskw skip 0 3f
+
+.ic v(vref)={vref}
+.save v(vdd) v(ck1) v(ckc) v(ckw) v(hold) v(skip) v(xcmp.om) v(xcmp.op) v(vfb)
+.tran 20p 1.6u uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat all
+quit
+.endc
+.end
