@@ -1,5 +1,5 @@
 * blk_clkdrv: pump5v_clkdrv alone, into four MIM bottom plates a phase, with one HOLD pulse
-* Clocks per architecture.md: 50 MHz, 0..{vdd} through 1 kOhm, 100 ps edges, 0.5 ns non-overlap
+* Clocks as in the loop benches: 50 MHz, 0..{vdd} through 1 kOhm, 100 ps edges, 0.5 ns non-overlap
 * (50 % to 50 %). CK1 rises (50 %) at 20.05 ns + k*20 ns; CK2 rises 10 ns later.
 * HOLD, through 1 kOhm, rises at 124 ns and falls at 204 ns, both while CK1 is high (periods 5
 * and 9): periods 2, 3, 4 and 9 pump, 5 to 8 are frozen, so the supply-current window 60-220 ns

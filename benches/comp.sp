@@ -9,7 +9,7 @@
 *                up and the down crossing (cancels the ramp's step). No gate draws DC current, so a
 *                period's average of VFB is k*VOUT untouched by kickback, and the divider's ratio
 *                mismatch stays out; what the kicks leave at the decision instant on VFB and on the
-*                VREF pin (10 kOhm, 2 pF) counts, as does the pair's mismatch (R1)
+*                VREF pin (10 kOhm, 2 pF) counts, as does the pair's mismatch
 *   offset_pin_mv  VFB - VREF pin at the deciding CKC rise, the comparator's own offset
 *   hyst_mv      half the difference of the up and down trip points of offset_mv (ramp step +
 *                decision-dependent kickback)

@@ -6,7 +6,9 @@ vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns
 or the architecture page defines is measured here as written there:
 
 - vout_mean: the time average of VOUT over whole limit cycles only, from the first to the last
-  release (a falling edge of HOLD) after the presets have settled (T_SETTLE), and only over at
+  release (a falling edge of HOLD) after the supply's ramp (T_RELEASE: the presets of
+  benches/loop_ic.inc put VOUT just under the trip point, so the first release is the first
+  decision after the logic's reset), and only over at
   least MIN_CYCLES = 2 whole cycles (three releases). `cycles` (whole cycles in the span) is
   always printed; with fewer, vout_mean, ripple_pp and idd_ma are not printed (so their rows
   fail) and a note says why: a mean over part of a cycle is not the regulated level.
@@ -39,7 +41,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 from measure import MeasureError, crossings  # noqa: E402
 
 WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specification's rows
-T_SETTLE = 0.3e-6                     # reg: the loop is judged from 0.3 us on (after the presets)
+T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0.3 us (after the presets)
+T_RELEASE = 0.05e-6                   # reg: releases counted from the supply's ramp on (benches/loop_ic.inc)
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
 T_TIE = 0.3e-6                        # tie: HOLD and SKIP are judged from 0.3 us on (benches/tie.sp)
 T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
@@ -169,7 +172,7 @@ def nonoverlap(t, p1, p2, vdd, pair_ns=5.0):
 def hold_timing(t, ck1, hold, vdd, ta, tb):
     """(margin_ns, outside): HOLD's edges against the CK1-high half period that holds them:
     the smallest time from a HOLD edge to the next CK1 fall, and how many edges fell while CK1 was
-    low (architecture.md, "Timing in one period"). An edge while CK1 is low counts with a negative
+    low (docs/design.md, "Timing in one period"). An edge while CK1 is low counts with a negative
     margin, the time since CK1 fell, so a HOLD that moves late fails a minimum of the margin rather
     than dropping out of it. None when no HOLD edge lies in [ta, tb]."""
     h = 0.5 * vdd
@@ -198,7 +201,7 @@ def first_time_at_or_above(t, v, level, t0, t1):
 def reg(w):
     t, vout, vdd = w["time"], col(w, "vout"), float(np.max(col(w, "vdd")))
     hold = col(w, "hold")
-    ta, tb, n = cycle_span(t, hold, vdd, T_SETTLE, float(t[-1]))
+    ta, tb, n = cycle_span(t, hold, vdd, T_RELEASE, float(t[-1]))
     en, _ = masks(w)
     out, notes = {"cycles": n}, []
     if n >= MIN_CYCLES:
@@ -212,7 +215,7 @@ def reg(w):
                     "span_us": (tb - ta) * 1e6})
     else:
         m = t >= T_SETTLE
-        notes.append(f"{n} whole limit cycle(s) after {T_SETTLE * 1e6:g} us (at least {MIN_CYCLES}, "
+        notes.append(f"{n} whole limit cycle(s) after {T_RELEASE * 1e6:g} us (at least {MIN_CYCLES}, "
                      f"{MIN_CYCLES + 1} releases, are needed): vout_mean, ripple_pp and idd_ma are "
                      "not measured; the run is too short for its limit cycle, or the loop is not "
                      "cycling")

@@ -1,8 +1,10 @@
 * reg: pump5v regulating at {iload} (rows regulate_tt, regulate, vout_mismatch, supply_current,
-* ripple, ripple_tt, well_forward_reg). Stage nodes and VOUT are preset near their working levels
-* (.ic, design-review R6), EN is high from the start, and the loop is judged over 1 to 3 us.
-* Figures come from benches/loopmeas.py (signoff post): vout_mean over whole limit cycles,
-* ripple_pp, idd_ma, well_fwd_max, and the timing margins hold_margin_ns and nonoverlap_ns.
+* ripple, ripple_tt, well_forward_reg, reg_cycles, hold_window_reg). Stage nodes and VOUT are
+* preset at their measured working levels (benches/loop_ic.inc), VOUT just under the trip point, EN
+* is high from the start, and the loop is judged from its first release on.
+* Figures come from benches/loopmeas.py (signoff post): cycles, and over whole limit cycles only
+* (at least two) vout_mean, ripple_pp, idd_ma; well_fwd_max, and the timing margins
+* hold_margin_ns and nonoverlap_ns.
 .include $ROOT/cells/pump5v.spice
 .include $ROOT/benches/loop_sources.inc
 * enable through 1 kOhm, high from the start (the synchroniser passes it after two CK1 edges)
@@ -12,7 +14,11 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-.tran 50p 3u uic
+* run length: three releases (two whole cycles) at every corner. At 0 uA only the divider
+* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2 us (ff_hot); at 50 uA a cycle is about
+* 0.1 us, and 1.5 us holds more than ten.
+.param tstop = {iload < 1u ? 5u : 1.5u}
+.tran 50p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

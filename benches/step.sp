@@ -1,5 +1,5 @@
 * step: pump5v regulating at 5 uA, stepped to 50 uA with a 1 ns edge at 1.0 us (rows step_min,
-* step_back, well_forward_step). Preset near the working levels (.ic, design-review R6); 2.5 us in
+* step_back, well_forward_step). Preset at the measured working levels (benches/loop_ic.inc); 2.5 us in
 * all. Figures from benches/loopmeas.py (signoff post): vout_min, t_back_us, well_fwd_max.
 .include $ROOT/cells/pump5v.spice
 .include $ROOT/benches/loop_sources.inc
@@ -7,6 +7,8 @@ Ven ens 0 pwl(0 0 50n {vdd})
 Ren ens en 1k
 * the load step of the specification: 5 uA, then 50 uA from 1.0 us with a 1 ns edge
 Iload vout 0 pwl(0 5u 1u 5u 1.001u 50u)
+* the load the presets of benches/loop_ic.inc are taken at
+.param iload = 5u
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
 .tran 50p 2.5u uic

@@ -2,7 +2,9 @@
 *   P1  = CK1 OR HOLD       : NOR2(CK1, HOLD)   -> I1 -> predrivers -> output stage -> four plates
 *   P2  = CK2 AND NOT HOLD  : NAND2(CK2, HOLDB) -> I1 -> predrivers -> output stage -> four plates
 *   CKC = CK1 delayed about 3 ns by four inverters (two long-L): the comparator's clock
+*   CKW = CKC delayed about 2.1 ns by a matched chain: the logic's window clock
 * 1.8 V devices only (the plates swing 0..VDD). Both paths have the same topology and sizes.
+* The sizes' trial history is in docs/failures.md, "Clock drivers".
 *
 * Load. In the loop a bottom plate sees Cp (4.2 pF) in series with its pumped node's Cs (about
 * 0.12 pF) while that stage's switches are off, plus 37 fF of bottom-plate parasitic: about
@@ -12,18 +14,19 @@
 * plate and is turned ON through a res_high_po resistor in series with a strong switch, and OFF
 * by a strong device (break before make). While the load is light the gate sits on a plateau and
 * the plate slews at (VDD - Vplateau)/(R C_M); in the heavy part the gate charges through R.
-* Resistors in place of the weak long-L MOSFETs of the last cut: a MOSFET's current moved by a
-* factor of about 2 over the corners, the resistor's by -18 % (ss_cold, low res corner, cold)
-* to +19 % (ff_hot, high res corner, hot), which works against the hot output devices' lost
-* drive. Measured in the loop (reg, 50 uA): 10-90 % edges 0.98-1.29 ns ss_cold, 1.15-1.54 ns tt,
-* 1.49-1.77 ns ff_hot; 50 % non-overlap 0.28 / 0.22 / 0.15 ns; CK1 -> P1 rising (50 %) 0.86 to
-* 1.17 ns, inside the window before CKC (3.0 ns at tt).
+* A resistor, not a weak MOSFET, sets the slew: its value moves -18 % (ss_cold, low res corner,
+* cold) to +19 % (ff_hot, high res corner, hot) over the corners, a MOSFET's current about 2x,
+* and the resistor's rise when hot works against the hot output devices' lost drive.
+* Measured in the loop (reg, 50 uA, `signoff sim signoff/pump5v.toml reg --corner C --samples 0
+* --at iload=5e-5`): 10-90 % edges 0.98-1.29 ns ss_cold, 1.15-1.54 ns tt, 1.49-1.77 ns ff_hot;
+* 50 % non-overlap 0.28 / 0.22 / 0.15 ns.
 * Non-overlap: the clocks give 0.5 ns. A stage's nfet drain (node A) falls with its plate; its
 * refill switch (gate B) needs about Vtn plus overdrive below the stage input to carry
-* Cp dV/dt unless the other plate is already rising (architecture.md "Well rule", design-review
-* R3). So the rising edges are made early: the rising-edge resistor (the output PMOS gate's
-* pull-down, 0.69 x 1.9 um) is about half the falling-edge one (0.69 x 3.4 um), and I1's pull-up
-* is strong; 50 % non-overlap is then 0.15-0.3 ns, still positive.
+* Cp dV/dt unless the other plate is already rising, and the nfet's drain junction to its p-well
+* must stay under 0.5 V of forward bias (docs/design.md, "The pump core"). So the rising edges
+* are made early: the rising-edge resistor (the output PMOS gate's pull-down, 0.69 x 1.9 um) is
+* about half the falling-edge one (0.69 x 3.4 um), and I1's pull-up is strong; 50 % non-overlap
+* is then 0.15-0.3 ns, still positive.
 * Junction areas: single-finger formula (ad=as=0.29*W, pd=ps=2*(W+0.29)); wide devices are
 * repeated unit instances (no m=), which over-states their drain perimeter: conservative.
 .subckt pump5v_clkdrv CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS
@@ -41,19 +44,19 @@ XG1n2 x1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=
 XG1p1 g1m HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XG1p2 x1 CK1 g1m VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 * I1: x1 -> a1 (= P1). PMOS 8 strong, NMOS 1.4: a1 rises a little faster than it falls, so
-* the plate RISING edge starts early (part of the non-overlap trim; 2.6/6 gave 0.23-0.38 ns of
-* non-overlap at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+* the plate RISING edge starts early (part of the non-overlap trim). Drives the four predriver
+* gates (about 12 um2, 0.1 pF).
 XA1n a1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XA1p a1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Output NMOS gate bn1: NMOS 3 strong (turns the output NMOS off before the plate rises);
 * PMOS switch 6 (a few hundred ohm, small beside R) in series with res_high_po 0.69 x 3.4 um:
-* sets the plate FALLING edge (0.69 x 8 gave 2.6-3.2 ns at tt, 0.69 x 3 1.6-1.8 ns at ff_hot).
+* sets the plate FALLING edge, 1.2 to 1.8 ns over the corners.
 XBn1n bn1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBn1s rn1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRn1 rn1 bn1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
 * Output PMOS gate bp1: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 in
 * series with res_high_po 0.69 x 1.9 um: sets the plate RISING edge, about half the falling
-* edge's R, so the rise starts early (0.69 x 1.5 gave 0.06 ns of non-overlap at ff_hot).
+* edge's R, so the rise starts early.
 XBp1p bp1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp1s rp1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRp1 bp1 rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
@@ -63,8 +66,8 @@ XMn1 bn1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp1 bp1 P1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Output stage: NMOS 50 (10 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
 * an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
-* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak), 40/100 1.35-1.85 ns;
-* 50 for the NMOS brings the falls (slower at ff_hot) towards the rises.
+* carried at partial drive and the devices are sized for ff_hot (hot, weakest); NMOS 50 brings
+* the falls (slower at ff_hot) towards the rises.
 XC1n0 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n1 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC1n2 P1 bn1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -94,19 +97,19 @@ XG2n2 g2m HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 p
 XG2p1 x2 CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XG2p2 x2 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * I1: x2 -> a2 (= P2). PMOS 8 strong, NMOS 1.4: a2 rises a little faster than it falls, so
-* the plate RISING edge starts early (part of the non-overlap trim; 2.6/6 gave 0.23-0.38 ns of
-* non-overlap at ff_hot). Drives the four predriver gates (about 12 um2, 0.1 pF).
+* the plate RISING edge starts early (part of the non-overlap trim). Drives the four predriver
+* gates (about 12 um2, 0.1 pF).
 XA2n a2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XA2p a2 x2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Output NMOS gate bn2: NMOS 3 strong (turns the output NMOS off before the plate rises);
 * PMOS switch 6 (a few hundred ohm, small beside R) in series with res_high_po 0.69 x 3.4 um:
-* sets the plate FALLING edge (0.69 x 8 gave 2.6-3.2 ns at tt, 0.69 x 3 1.6-1.8 ns at ff_hot).
+* sets the plate FALLING edge, 1.2 to 1.8 ns over the corners.
 XBn2n bn2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBn2s rn2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRn2 rn2 bn2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
 * Output PMOS gate bp2: PMOS 6 strong (turns the output PMOS off fast); NMOS switch 3 in
 * series with res_high_po 0.69 x 1.9 um: sets the plate RISING edge, about half the falling
-* edge's R, so the rise starts early (0.69 x 1.5 gave 0.06 ns of non-overlap at ff_hot).
+* edge's R, so the rise starts early.
 XBp2p bp2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp2s rp2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRp2 bp2 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
@@ -116,8 +119,8 @@ XMn2 bn2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMp2 bp2 P2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Output stage: NMOS 50 (10 x 5), PMOS 100 (10 x 10). The gate only reaches full drive late in
 * an edge (RC through R), so the heavy part of the edge (switches conducting, up to 17 pF) is
-* carried at partial drive: 20/60 gave 2.4-3.2 ns at ff_hot (hot, weak), 40/100 1.35-1.85 ns;
-* 50 for the NMOS brings the falls (slower at ff_hot) towards the rises.
+* carried at partial drive and the devices are sized for ff_hot (hot, weakest); NMOS 50 brings
+* the falls (slower at ff_hot) towards the rises.
 XC2n0 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n1 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XC2n2 P2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -161,6 +164,11 @@ XD4p CKC d3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 * then two long-L inverters (0.42/1.9, 1/1.9) each driving the next one's gate as D1/D2 do, with
 * the same edge senses (the first pulls down with its NMOS on CKC's rise, the second up), and two
 * short ones; the last drives the window flop's clock pin (about 2 fF) and about 10 fF of wire.
+* LW = 1.9 um sets the window: HOLD moves at CKW plus the flop and a gate (0.25 ns at ff_hot,
+* 0.55 ns at ss_cold) and must move at least 2 ns before CK1 falls, while the comparator needs
+* CKW - CKC for its decision. benches/blk_clkdrv.sp (`signoff sim signoff/pump5v.toml blk_clkdrv
+* --corner C --samples 0`): CK1 to CKW 5.20 ns tt, 6.60 ns ss_cold, 4.48 ns ff_hot; CKW - CKC
+* 2.14 / 2.74 / 1.84 ns. benches/blk_ctrl.sp: HOLD 4.00 / 2.37 / 4.80 ns before CK1 falls.
 XW0n w0 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XW0p w0 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XW1n w1 w0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -16,7 +16,7 @@
 * overlap, inside the ~20 fF the driver is sized for.
 .subckt pump5v_cmp CKC VFB VREF SKIP VDD VSS
 
-* --- VREF decoupling (design-review R1) ---
+* --- VREF decoupling ---
 * 2.0 pF MIM (31.6 x 31.6 um at ~2 fF/um2): with the 10 kOhm source, the tail's kick at the CKC
 * edge dips VREF about 8 mV (comp bench, vref_dip_mv) instead of hundreds; 2.0 pF also matches
 * the ~2.0 pF (Ctop + Cbot) that the divider's speed-up pair puts on VFB, so both gates see alike

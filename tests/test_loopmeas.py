@@ -48,7 +48,7 @@ def test_reg_known_answer():
     assert got["vout_mean"] == pytest.approx(5.0, abs=2e-3)     # a symmetric sawtooth: mean 5.0
     assert got["ripple_pp"] == pytest.approx(0.2, abs=2e-3)
     assert got["idd_ma"] == pytest.approx(0.5, rel=1e-6)        # sign: drawn from the supply
-    # releases at 0.503, 1.003, ..., 2.503 us after the 0.3 us settling: 5 releases, 4 cycles
+    # releases at 0.503, 1.003, ..., 2.503 us (the one at 3 ns is before 0.05 us): 4 cycles
     assert got["cycles"] == 4
     assert got["hold_margin_ns"] == pytest.approx(6.55, abs=0.1)
     assert got["hold_edges_outside"] == 0
@@ -58,7 +58,7 @@ def test_reg_known_answer():
 
 def test_reg_mean_is_over_whole_cycles_not_the_window():
     w = base()
-    # the window runs 0.3 to 3.0 us; whole cycles are 0.503 to 2.503 us. A mean over the raw
+    # releases count from 0.05 us; whole cycles are 0.503 to 2.503 us. A mean over the raw
     # window would include a partial cycle and differ; this checks the span, not just the value.
     got, _ = loopmeas.reg(w)
     assert got["span_us"] == pytest.approx(2.0, abs=1e-3)
@@ -102,8 +102,8 @@ def test_reg_three_releases_give_a_mean_over_two_cycles():
 
 def test_reg_releases_before_settling_are_not_counted():
     w = base()
-    # two releases inside the presets' settling time, one after: one release counts, no cycle
-    w["hold"] = releases_at(w["time"], [100, 200, 1500])
+    # two releases inside the supply's ramp (before 0.05 us), one after: one counts, no cycle
+    w["hold"] = releases_at(w["time"], [10, 30, 1500])
     got, notes = loopmeas.reg(w)
     assert got["cycles"] == 0 and "vout_mean" not in got and notes
 
