@@ -7,16 +7,22 @@
 * 1.98 V), linear in the load between 0 and 50 uA (fl = iload / 50 uA). Frozen, each stage's A
 * node has delivered to its output (a = the level measured, v1..v3 the stage outputs), its B
 * node has refilled to its input, each n-well sits at A and each p-well at B.
-* With `uic` the supply and every plate start at 0 V: the A nodes, whose P1 plates then rise with
-* the supply (HOLD high), start lower by alpha*VDD (alpha = Cp/(Cp + Cs) = 0.97, Cs from
-* cells/pump5v_clkdrv.spice's load estimate). A wrong preset costs more than settling time: at
+* With `uic` every plate starts at 0 V (the supply is on from t = 0, benches/loop_sources_on.inc):
+* the A nodes, whose P1 plates rise in the first nanoseconds (CK1 rises at t = 0), start lower by
+* alpha*VDD (alpha = Cp/(Cp + Cs) = 0.97, Cs from cells/pump5v_clkdrv.spice's load estimate). A wrong preset costs more than settling time: at
 * 0 uA the pump runs one period in about a hundred, and the first cut's presets (every node at its
 * stage input) made the first release carry VOUT 0.4 V above the trip point at ff_hot.
-* VOUT: just under the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), so the first decision
-* releases the pump; the divider's tap starts at k*VOUT and the reference at VREF (without them
-* the speed-up capacitors would hold VFB near 0 V for about 0.3 us and the loop would pump high).
+* VOUT: 40 mV above the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), more than 3 sigma of
+* the comparator's offset and the ratio's mismatch at the output, so the pump starts frozen and
+* the first release comes when VOUT has drooped to the trip point: within about 0.1 us at 50 uA,
+* 0.2 to 0.9 us at 0 uA. The divider's tap starts at k*VOUT and the reference at VREF (without
+* them the speed-up capacitors would hold VFB near 0 V for about 0.3 us).
+* The logic's flops start in whatever state the uic start leaves them, and a synchroniser that
+* starts at 0 holds DIS high for up to two periods: the output's discharge NMOS then took VOUT
+* from 4.93 to 2.8 V in 30 ns (ff_hot, 50 uA). So a bench switch (outside the IP, 1 Ohm) holds
+* VOUT at its preset for the first 55 ns, while EN (high from t = 0) passes the synchroniser.
 .param fl = {iload/50u}
-.param vo0 = {4.94}
+.param vo0 = {4.99}
 .param alpha = {0.97}
 .param v1p = {vdd < 1.71 ? 2.656 + (2.362 - 2.656)*fl : (vdd > 1.89 ? 2.914 + (2.817 - 2.914)*fl : 2.768 + (2.705 - 2.768)*fl)}
 .param v2p = {vdd < 1.71 ? 3.487 + (3.276 - 3.487)*fl : (vdd > 1.89 ? 3.736 + (3.528 - 3.736)*fl : 3.618 + (3.473 - 3.618)*fl)}
@@ -32,3 +38,18 @@
 + v(xdut.xcore.xs3.a)={a3p - alpha*vdd} v(xdut.xcore.xs3.b)={v2p} v(xdut.xcore.xs3.w)={a3p}
 + v(xdut.xcore.xs4.a)={a4p - alpha*vdd} v(xdut.xcore.xs4.b)={v3p} v(xdut.xcore.xs4.w)={a4p}
 .ic v(xdut.xcore.xs1.pw)={vdd} v(xdut.xcore.xs2.pw)={v1p} v(xdut.xcore.xs3.pw)={v2p} v(xdut.xcore.xs4.pw)={v3p}
+* the divider's string (cells/pump5v_div.spice: 25 units VOUT..T1..VFB, 8 units VFB..B7..VSS) at
+* its DC levels: left at 0 V by uic, its nodes drained the tap 45 mV low within 5 ns (tt) and the
+* loop pumped VOUT 0.26 V above its preset before the tap recovered (the string's RC, ~0.3 us).
+.ic v(xdut.xdiv.t1)={vo0*(8 + 1)/33} v(xdut.xdiv.t2)={vo0*(8 + 2)/33} v(xdut.xdiv.t3)={vo0*(8 + 3)/33} v(xdut.xdiv.t4)={vo0*(8 + 4)/33}
++ v(xdut.xdiv.t5)={vo0*(8 + 5)/33} v(xdut.xdiv.t6)={vo0*(8 + 6)/33} v(xdut.xdiv.t7)={vo0*(8 + 7)/33} v(xdut.xdiv.t8)={vo0*(8 + 8)/33}
++ v(xdut.xdiv.t9)={vo0*(8 + 9)/33} v(xdut.xdiv.t10)={vo0*(8 + 10)/33} v(xdut.xdiv.t11)={vo0*(8 + 11)/33} v(xdut.xdiv.t12)={vo0*(8 + 12)/33}
++ v(xdut.xdiv.t13)={vo0*(8 + 13)/33} v(xdut.xdiv.t14)={vo0*(8 + 14)/33} v(xdut.xdiv.t15)={vo0*(8 + 15)/33} v(xdut.xdiv.t16)={vo0*(8 + 16)/33}
++ v(xdut.xdiv.t17)={vo0*(8 + 17)/33} v(xdut.xdiv.t18)={vo0*(8 + 18)/33} v(xdut.xdiv.t19)={vo0*(8 + 19)/33} v(xdut.xdiv.t20)={vo0*(8 + 20)/33}
++ v(xdut.xdiv.t21)={vo0*(8 + 21)/33} v(xdut.xdiv.t22)={vo0*(8 + 22)/33} v(xdut.xdiv.t23)={vo0*(8 + 23)/33} v(xdut.xdiv.t24)={vo0*(8 + 24)/33}
++ v(xdut.xdiv.b1)={vo0*1/33} v(xdut.xdiv.b2)={vo0*2/33} v(xdut.xdiv.b3)={vo0*3/33} v(xdut.xdiv.b4)={vo0*4/33}
++ v(xdut.xdiv.b5)={vo0*5/33} v(xdut.xdiv.b6)={vo0*6/33} v(xdut.xdiv.b7)={vo0*7/33}
+Vpre vpre 0 {vo0}
+Vpre_on pre_on 0 pwl(0 1 55n 1 56n 0)
+Spre vout vpre pre_on 0 swpre
+.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -1,7 +1,7 @@
-* Common stimulus of the loop benches reg, start and step (docs/design.md, "Benches"): the chip's
-* clocks, reference and supply, each through its source impedance, and the output's
-* 50 pF. The enable and the load sink are each deck's own. Included by benches/reg.sp, start.sp,
-* step.sp.
+* Common stimulus of the loop benches (docs/design.md, "Benches"): the chip's clocks, reference
+* and supply, each through its source impedance, and the output's 50 pF. The enable and the load
+* sink are each deck's own. Included by benches/start.sp; benches/reg.sp and step.sp, which start
+* from presets, include loop_sources_on.inc, the same with the supply on from t = 0.
 *
 * Supply: ramps from 0 in 50 ns (decks run with uic: the pump's floating nodes have no DC solution).
 Vdd vdd 0 pwl(0 0 50n {vdd})

@@ -6,18 +6,18 @@
 * (at least two) vout_mean, ripple_pp, idd_ma; well_fwd_max, and the timing margins
 * hold_margin_ns and nonoverlap_ns.
 .include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources.inc
-* enable through 1 kOhm, high from the start (the synchroniser passes it after two CK1 edges)
-Ven ens 0 pwl(0 0 50n {vdd})
+.include $ROOT/benches/loop_sources_on.inc
+* enable through 1 kOhm, high from t = 0 (the synchroniser passes it after two CK1 edges)
+Ven ens 0 {vdd}
 Ren ens en 1k
 * photodiode bias load
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
 * run length: three releases (two whole cycles) at every corner. At 0 uA only the divider
-* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2 us (ff_hot); at 50 uA a cycle is about
-* 0.1 us, and 1.5 us holds more than ten.
-.param tstop = {iload < 1u ? 5u : 1.5u}
+* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2.2 us (ff_hot), and the first release
+* comes 0.2 to 0.9 us in (benches/loop_ic.inc); at 50 uA a cycle is about 0.1 to 0.2 us.
+.param tstop = {iload < 1u ? 5.5u : 1.5u}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

@@ -2,8 +2,8 @@
 * step_back, well_forward_step). Preset at the measured working levels (benches/loop_ic.inc); 2.5 us in
 * all. Figures from benches/loopmeas.py (signoff post): vout_min, t_back_us, well_fwd_max.
 .include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources.inc
-Ven ens 0 pwl(0 0 50n {vdd})
+.include $ROOT/benches/loop_sources_on.inc
+Ven ens 0 {vdd}
 Ren ens en 1k
 * the load step of the specification: 5 uA, then 50 uA from 1.0 us with a 1 ns edge
 Iload vout 0 pwl(0 5u 1u 5u 1.001u 50u)

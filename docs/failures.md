@@ -9,7 +9,15 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - A `.ys` script cannot read PDK_ROOT. Fix: the synthesis script is Tcl (rtl/synth.tcl).
 - The ss_cold run of benches/blk_ctrl.sp saw HOLD move during the supply ramp. Cause: the flops
   power up in either state; EN low for two CK1 periods is the reset, by design. Fix: the bench
-  judges HOLD and DIS only after that reset (architecture.md, "The logic").
+  judges HOLD and DIS only after that reset (docs/design.md, "The logic").
+- HOLD followed the comparator's latch directly (HOLD = NOT en_sync OR SKIP): a near-tie decision
+  that resolved late moved HOLD only 0.36 ns before CK1 fell (first cut's reg, ss_cold, 0 uA).
+  Cause: nothing closed the window but the comparator's speed. Fix: SKIP is taken by a flop on
+  the rising edge of CKW, a window clock from the drivers matched to CKC's chain; a decision later
+  than CKW acts a period later. benches/tie.sp holds VFB within 0.1 mV of the trip point.
+- benches/blk_ctrl.sp's frozen-after-disable check saw P2 at 0.39 V at 262 ns (tt): the last P2
+  pulse's falling edge (1 to 2 ns since the resistor-set drivers) was still under way. The check,
+  not the circuit, was wrong: it now starts at 265 ns.
 
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
@@ -20,6 +28,23 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   pull-up makes ss_cold's pulses narrower; the check, not the circuit, was wrong. Fix: compare with
   a normal P2 pulse of the same run.
 - ngspice parsed `<` and `|` in a `let` as redirection. Fix: `lt` and `or`.
+- Sizes tried and dropped on the way to the resistor-set drivers (moved here from the cell's
+  comments; loop or block runs of their time): I1 at 2.6/6 um (N/P) gave 0.23 to 0.38 ns of
+  non-overlap at ff_hot, 1.4/8 starts the rising plate edge earlier; the falling-edge resistor at
+  0.69 x 8 um gave 2.6 to 3.2 ns edges at tt, 0.69 x 3 um 1.6 to 1.8 ns at ff_hot (0.69 x 3.4
+  kept); the rising-edge resistor at 0.69 x 1.5 um left 0.06 ns of non-overlap at ff_hot
+  (0.69 x 1.9 kept); output devices 20/60 um gave 2.4 to 3.2 ns edges at ff_hot, 40/100 um 1.35
+  to 1.85 ns (NMOS 50 kept, to bring the falls towards the rises).
+- The first window-clock chain (a short inverter on CKC, then two long-L inverters, then one
+  short) had its long pair switching in the other sense from CKC's (the PMOS charging the long
+  gate on CKC's rise): CKW - CKC grew 1.45x from tt to ss_cold against CKC's own 1.26x, and with
+  L = 2.35 um CKW rose 0.48 ns after CK1 fell at ss_cold (benches/blk_clkdrv.sp). Fix: a copy of
+  CKC's chain with the same edge senses, fed from d3 by its own copy of the last inverter, so
+  the comparator's clock carries no extra load. Its long-L length: L = 2.1 um gave CK1 to CKW
+  5.59 / 7.07 / 4.82 ns (tt / ss_cold / ff_hot), but the flop and gate add 0.55 ns at ss_cold, and
+  HOLD came only 1.91 ns before CK1 fell there (benches/blk_ctrl.sp); L = 1.9 um gives 5.20 /
+  6.60 / 4.48 ns and 2.37 ns of margin at ss_cold, with CKW - CKC 2.14 / 2.74 / 1.84 ns for the
+  comparator's decision.
 
 ## Pump core (pump5v_core)
 - Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),
@@ -55,6 +80,13 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   before the latch; hysteresis one ramp step (0.24 mV), offset mean from +4.6 to -1.5 mV.
 - The first offset definition took VFB at the decision instant, which folds VFB's own kick into
   the figure. Fix: VFB averaged over the period before the deciding edge.
+- The divider's first ratio, k = 6/25, put the trip point on 5.0 V, but the loop's mean over whole
+  limit cycles sits above the trip point by the ripple shift: 5.021 to 5.091 V at 0 uA and
+  4.996 to 5.063 V at 50 uA over the three corners (reg with CKW, schematic, no mismatch; 8 us at
+  0 uA, 3 us at 50 uA), 5.091 V at ff_hot, 0 uA, too close to 5.15 V for the 3-sigma offset and
+  ratio terms (about 40 mV). Fix: k = 8/33 (25 top, 8 bottom, 33 units of 25 kOhm, 0.83 MOhm),
+  which lowers the output by 1 %, with Cbot re-sized to 27.3 um for the new capacitive ratio
+  (the minimax of benches/blk_div.sp over 27.0 to 28.0 um).
 - The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
   distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
   Ctop halves it at the cost of more capacitance on VFB than on VREF.
