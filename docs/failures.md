@@ -114,3 +114,22 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   Cp dV/dt, 0.6 V), and rising-edge resistors that left 0.06 ns of non-overlap at ff_hot.
   Result (reg, 50 uA): edges 0.98 to 1.77 ns, non-overlap 0.15 to 0.28 ns, well_fwd_max 0.18 V
   (ss_cold), 0.34 V (tt), 0.43 V (ff_hot).
+- The first cut judged `reg` over a fixed window (1 to 3 us) and took the mean over the window
+  when it held fewer than two releases: at ff_hot, 0 uA it held none, and 5.171 V was the mean of
+  one droop after the presets' first packets. Cause: a 0 uA limit cycle lasts about 2.2 us at
+  ff_hot (only the divider's 5 uA discharges 50 pF). Fix: vout_mean, ripple_pp and idd_ma only
+  over whole cycles and at least two of them (three releases), else not printed, with `cycles`
+  always printed (row reg_cycles); 0 uA runs last 5.5 us, 50 uA runs 1.5 us.
+- Shortening the runs showed that the presets did not hold the regulating state: the first
+  release carried VOUT 0.25 to 0.4 V above the trip point (tt and ff_hot, 0 uA), a droop of
+  2.5 to 4 us before the first whole cycle. Three causes, found one after the other: (1) every
+  pumped node was preset at its stage input, so the first P1 edge pushed each A node a whole
+  plate swing above its output; (2) the supply ramped from 0 in 50 ns, and while the plates were
+  low VOUT flowed back into the last stage, and the logic's flops, starting in any state, held DIS
+  high for up to two periods (VOUT 4.93 to 2.8 V in 30 ns at ff_hot, 50 uA); (3) the divider's
+  string nodes started at 0 V and drained the tap 45 mV low within 5 ns, so the comparator saw a
+  low output for the string's 0.3 us time constant. Fix (benches/loop_ic.inc,
+  loop_sources_on.inc): the frozen state measured 2 ns before a release in long runs, A nodes
+  less alpha*VDD for the plates that start low; the supply and EN on from t = 0 with VOUT held by
+  a 1 Ohm bench switch for the first 55 ns; every string node at its DC level. VOUT is preset
+  40 mV above the trip point so the pump starts frozen and the first release is a real one.
