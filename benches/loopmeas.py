@@ -44,7 +44,7 @@ WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specificatio
 T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0.3 us (after the presets)
 T_RELEASE = 0.05e-6                   # reg: releases counted from the supply's ramp on (benches/loop_ic.inc)
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
-T_TIE = 0.3e-6                        # tie: HOLD and SKIP are judged from 0.3 us on (benches/tie.sp)
+T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
 T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
 STAGES = 4
 

@@ -10,14 +10,15 @@
 * misses the trip point (no SKIP edge) fails the run.
 * Plates, DIS and the clock lines are loaded as in benches/blk_ctrl.sp.
 * Prints (benches/loopmeas.py tie, the post):
-*   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), after 0.3 us
+*   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), on the ramp
 *   hold_edges_outside  HOLD edges while CK1 is low (must be 0)
-*   skip_edges          SKIP edges after 0.3 us (at least one: the ramp crossed the trip point)
+*   skip_edges          SKIP edges on the ramp (at least one: the ramp crossed the trip point)
 *   dec_max_ns          slowest decision: CKC rise (50 %) until the StrongARM outputs differ by VDD/2
 *   skip_max_ns         CKC rise to a SKIP edge, the slowest
 *   ckw_after_ckc_ns    CKW rise minus CKC rise (50 %), the smallest: the comparator's time
 *   late_decisions      SKIP edges after the CKW rise of their period (each waits a period)
-.param kdiv = {6/25}
+* the divider's ratio, cells/pump5v_div.spice (25 top, 8 bottom units)
+.param kdiv = {8/33}
 .param vstart = {(vref - 4m)/kdiv}
 .param vstop = {(vref + 2m)/kdiv}
 Vdd vdd 0 pwl(0 0 50n {vdd})
