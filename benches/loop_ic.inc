@@ -12,10 +12,11 @@
 * alpha*VDD (alpha = Cp/(Cp + Cs) = 0.97, Cs from cells/pump5v_clkdrv.spice's load estimate). A wrong preset costs more than settling time: at
 * 0 uA the pump runs one period in about a hundred, and the first cut's presets (every node at its
 * stage input) made the first release carry VOUT 0.4 V above the trip point at ff_hot.
-* VOUT: 40 mV above the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), more than 3 sigma of
-* the comparator's offset and the ratio's mismatch at the output, so the pump starts frozen and
-* the first release comes when VOUT has drooped to the trip point: within about 0.1 us at 50 uA,
-* 0.2 to 0.9 us at 0 uA. The divider's tap starts at k*VOUT and the reference at VREF (without
+* VOUT: 4.99 V, about 45 mV above the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), more
+* than 3 sigma of the comparator's offset and the ratio's mismatch at the output, so the pump
+* starts frozen and the first release comes when VOUT has drooped to the trip point: at 0.43 us
+* (ss_cold), 0.51 us (tt), 0.61 us (ff_hot) at 0 uA without mismatch, up to about 0.4 us later
+* for a 3-sigma sample; within about 0.1 us at 50 uA. The divider's tap starts at k*VOUT and the reference at VREF (without
 * them the speed-up capacitors would hold VFB near 0 V for about 0.3 us).
 * The logic's flops start in whatever state the uic start leaves them, and a synchroniser that
 * starts at 0 holds DIS high for up to two periods: the output's discharge NMOS then took VOUT

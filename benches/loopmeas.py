@@ -45,6 +45,7 @@ T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0
 T_RELEASE = 0.05e-6                   # reg: releases counted from the supply's ramp on (benches/loop_ic.inc)
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
 T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
+TIE_FAR_PERIODS = 10                  # tie: 10 periods of the 0.1 mV-a-period ramp = 1 mV of input
 T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
 STAGES = 4
 
@@ -252,29 +253,45 @@ def tie(w):
     ckc = ckc[(ckc >= T_TIE) & (ckc <= t1 - 5e-9)]
     if ckc.size == 0:
         raise MeasureError("no CKC edge after the settling time")
-    split = np.abs(col(w, "xcmp.om") - col(w, "xcmp.op"))
+    # the decision reaches the SR latch when the first of its active-low inputs SN, RN (the
+    # StrongARM's outputs through two inverters) falls below VDD/2
+    low = np.minimum(col(w, "xcmp.sn"), col(w, "xcmp.rn"))
     dec, gaps = [], []
     for c in ckc:
-        later = (t > c) & (t <= c + 9e-9) & (split > h)
+        later = (t > c) & (t <= c + 9e-9) & (low < h)
         if not np.any(later):
             raise MeasureError(f"the comparator did not decide within 9 ns of CKC at {c:.4g} s")
         dec.append(float(t[np.argmax(later)] - c))
         nw = ckw[ckw > c]
         if nw.size:
             gaps.append(float(nw[0] - c))
-    skip_d, late = [], 0
+    skip_d, latch, late = [], [], 0
     for e in se:
-        c = ckc[ckc <= e]
-        if not c.size:
+        k = np.nonzero(ckc <= e)[0]
+        if not k.size:
             continue
-        skip_d.append(float(e - c[-1]))
-        nw = ckw[ckw > c[-1]]
+        c = ckc[k[-1]]
+        skip_d.append(float(e - c))
+        latch.append(float(e - c) - dec[k[-1]])
+        nw = ckw[ckw > c]
         if nw.size and e > nw[0]:
             late += 1
-    return {"hold_margin_ns": margin, "hold_edges_outside": outside,
-            "skip_edges": int(se.size), "dec_max_ns": max(dec) * 1e9,
-            "skip_max_ns": (max(skip_d) * 1e9) if skip_d else float("nan"),
-            "ckw_after_ckc_ns": min(gaps) * 1e9, "late_decisions": late}
+    if not skip_d:
+        raise MeasureError("no SKIP edge follows a CKC rise on the ramp")
+    # decisions at least TIE_FAR_PERIODS periods (1 mV at the ramp's 0.1 mV a period) from every
+    # SKIP edge: the slowest of them is the decision at about 1 mV of input
+    period = float(np.median(np.diff(ckc))) if ckc.size > 1 else 20e-9
+    far = [d for c, d in zip(ckc, dec) if np.min(np.abs(se - c)) >= (TIE_FAR_PERIODS - 0.5) * period]
+    if not far:
+        raise MeasureError("no decision 1 mV or more from the trip point on the ramp")
+    out = {"hold_margin_ns": margin, "hold_edges_outside": outside,
+           "skip_edges": int(se.size), "dec_max_ns": max(dec) * 1e9,
+           "skip_max_ns": max(skip_d) * 1e9, "latch_ns": max(latch) * 1e9,
+           "dec_1mv_ns": max(far) * 1e9, "ckw_after_ckc_ns": min(gaps) * 1e9,
+           "late_decisions": late}
+    out["skip_1mv_ns"] = out["dec_1mv_ns"] + out["latch_ns"]
+    out["skip_1mv_slack_ns"] = out["ckw_after_ckc_ns"] - 0.5 - out["skip_1mv_ns"]
+    return out
 
 
 def start(w):

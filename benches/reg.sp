@@ -15,8 +15,10 @@ Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
 * run length: three releases (two whole cycles) at every corner. At 0 uA only the divider
-* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2.2 us (ff_hot), and the first release
-* comes 0.2 to 0.9 us in (benches/loop_ic.inc); at 50 uA a cycle is about 0.1 to 0.2 us.
+* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2.1 us (ff_hot), and the first release
+* comes 0.4 to 1.0 us in (benches/loop_ic.inc): releases at 0.61, 2.65 and 4.71 us at ff_hot, 0 uA
+* without mismatch. At 50 uA a cycle is about 0.1 to 0.2 us. Run time on one core of a busy
+* machine: about 200 s at 0 uA, 55 s at 50 uA.
 .param tstop = {iload < 1u ? 5.5u : 1.5u}
 .tran 50p {tstop} uic
 .control

@@ -13,8 +13,15 @@
 *   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), on the ramp
 *   hold_edges_outside  HOLD edges while CK1 is low (must be 0)
 *   skip_edges          SKIP edges on the ramp (at least one: the ramp crossed the trip point)
-*   dec_max_ns          slowest decision: CKC rise (50 %) until the StrongARM outputs differ by VDD/2
-*   skip_max_ns         CKC rise to a SKIP edge, the slowest
+*   dec_max_ns          slowest decision: CKC rise (50 %) until the first of the SR latch's
+*                       active-low inputs SN, RN (the StrongARM's outputs through two inverters)
+*                       falls below VDD/2
+*   skip_max_ns         CKC rise to a SKIP edge, the slowest (the near ties)
+*   latch_ns            a SKIP edge after its decision: the latch and buffer, the slowest
+*   dec_1mv_ns          the slowest of the decisions 10 periods (1 mV) or more from a SKIP edge,
+*                       i.e. at about 1 mV of input
+*   skip_1mv_ns         dec_1mv_ns + latch_ns: CKC to SKIP at 1 mV of input
+*   skip_1mv_slack_ns   CKW - CKC - 0.5 ns - skip_1mv_ns (at least 0: a 1 mV decision is in time)
 *   ckw_after_ckc_ns    CKW rise minus CKC rise (50 %), the smallest: the comparator's time
 *   late_decisions      SKIP edges after the CKW rise of their period (each waits a period)
 * the divider's ratio, cells/pump5v_div.spice (25 top, 8 bottom units)
@@ -62,7 +69,7 @@ Cww ckw 0 10f
 Cskw skip 0 3f
 
 .ic v(vref)={vref}
-.save v(vdd) v(ck1) v(ckc) v(ckw) v(hold) v(skip) v(xcmp.om) v(xcmp.op) v(vfb)
+.save v(vdd) v(ck1) v(ckc) v(ckw) v(hold) v(skip) v(xcmp.sn) v(xcmp.rn) v(vfb)
 .tran 20p 1.6u uic
 .control
 set wr_singlescale

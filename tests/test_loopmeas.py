@@ -262,14 +262,14 @@ def test_hold_timing_known_margins_and_a_late_edge():
 
 
 def tie_waves(skip_at_ns, hold_at_ns, t_end=1.0e-6):
-    """A tie run: CKC 3 ns and CKW 5.5 ns into CK1-high; the StrongARM's outputs split 1.2 ns
+    """A tie run: CKC 3 ns and CKW 5.5 ns into CK1-high; the latch's input SN falls 1.2 ns
     after each CKC rise; SKIP and HOLD step at the given times."""
     t = np.arange(0, t_end, 0.01e-9)
     w = {"time": t, "vdd": np.full_like(t, VDD), "ck1": square(t, 20e-9, 0, 9.5e-9),
          "ckc": square(t, 20e-9, 3e-9, 13e-9), "ckw": square(t, 20e-9, 5.5e-9, 15.5e-9)}
     ph = np.mod(t, 20e-9)
-    w["xcmp.om"] = np.where((ph >= 4.2e-9) & (ph < 13e-9), 0.0, VDD)
-    w["xcmp.op"] = np.full_like(t, VDD)
+    w["xcmp.sn"] = np.where((ph >= 4.2e-9) & (ph < 13e-9), 0.0, VDD)
+    w["xcmp.rn"] = np.full_like(t, VDD)
     w["skip"] = np.where(t >= skip_at_ns * 1e-9, VDD, 0.0)
     w["hold"] = np.where(t >= hold_at_ns * 1e-9, VDD, 0.0)
     return w
@@ -284,6 +284,27 @@ def test_tie_known_answer():
     assert got["skip_max_ns"] == pytest.approx(1.8, abs=0.02)
     assert got["ckw_after_ckc_ns"] == pytest.approx(2.5, abs=0.02)
     assert got["late_decisions"] == 0
+    assert got["latch_ns"] == pytest.approx(0.6, abs=0.02)     # SKIP 0.6 ns after SN falls
+    assert got["dec_1mv_ns"] == pytest.approx(1.2, abs=0.02)
+    assert got["skip_1mv_ns"] == pytest.approx(1.8, abs=0.02)
+    assert got["skip_1mv_slack_ns"] == pytest.approx(2.5 - 0.5 - 1.8, abs=0.03)
+
+
+def test_tie_decision_at_1mv_is_the_slowest_far_from_the_trip_point():
+    w = tie_waves(604.8, 606.5)
+    t = w["time"]
+    ph = np.mod(t, 20e-9)
+    # the decision 12 periods (1.2 mV) after the flip splits late, at 2.0 ns; the one 5 periods
+    # away (0.5 mV) later still, at 2.5 ns, but it is nearer than 1 mV and does not count
+    slow12 = (t >= 840e-9) & (t < 860e-9)
+    slow5 = (t >= 700e-9) & (t < 720e-9)
+    sn = w["xcmp.sn"]
+    sn = np.where(slow12, np.where((ph >= 5.0e-9) & (ph < 13e-9), 0.0, VDD), sn)
+    sn = np.where(slow5, np.where((ph >= 5.5e-9) & (ph < 13e-9), 0.0, VDD), sn)
+    w["xcmp.sn"] = sn
+    got = loopmeas.tie(w)
+    assert got["dec_1mv_ns"] == pytest.approx(2.0, abs=0.02)
+    assert got["dec_max_ns"] == pytest.approx(2.5, abs=0.02)
 
 
 def test_tie_late_decision_and_late_hold():
@@ -298,6 +319,6 @@ def test_tie_fails_without_a_skip_edge_or_a_decision():
     with pytest.raises(MeasureError):
         loopmeas.tie(tie_waves(2000, 606.5))            # the ramp never crossed the trip point
     w = tie_waves(604.8, 606.5)
-    w["xcmp.om"] = np.full_like(w["time"], VDD)         # the StrongARM never splits
+    w["xcmp.sn"] = np.full_like(w["time"], VDD)         # the comparator never decides
     with pytest.raises(MeasureError):
         loopmeas.tie(w)
