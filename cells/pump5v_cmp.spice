@@ -32,8 +32,10 @@ XMT  TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58
 * --- input pair ---
 * 10/0.5 each (5 um2): sets the input-referred offset sigma (Pelgrom, Vth mismatch ~ 1/sqrt(WL));
 * L=0.5 keeps it out of short-channel Vth roll-off, whose L-edge variation adds mismatch.
-* comp bench, 30 samples at tt: sigma 3.0 mV (row < 4 mV met; the 2.5 mV target wants ~1.45x the
-* area, 10/0.75, at the cost of more kick). Drawn symmetric (common centroid).
+* comp bench, 30 samples at tt: sigma 3.0 mV; at ss_cold 3.54 mV (mean -0.75 mV), at ff_hot
+* 3.61 mV (mean -0.67 mV) (`signoff sim signoff/pump5v.toml comp --corner C --samples 30`). Row
+* < 4 mV met; the 2.5 mV target wants about twice the area (10/1.0), at the cost of more kick and
+* a slower decision. Drawn symmetric (common centroid).
 XMIP XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMIM XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
