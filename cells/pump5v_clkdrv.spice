@@ -164,11 +164,13 @@ XD4p CKC d3 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 * then two long-L inverters (0.42/1.9, 1/1.9) each driving the next one's gate as D1/D2 do, with
 * the same edge senses (the first pulls down with its NMOS on CKC's rise, the second up), and two
 * short ones; the last drives the window flop's clock pin (about 2 fF) and about 10 fF of wire.
-* LW = 1.9 um sets the window: HOLD moves at CKW plus the flop and a gate (0.25 ns at ff_hot,
-* 0.55 ns at ss_cold) and must move at least 2 ns before CK1 falls, while the comparator needs
-* CKW - CKC for its decision. benches/blk_clkdrv.sp (`signoff sim signoff/pump5v.toml blk_clkdrv
-* --corner C --samples 0`): CK1 to CKW 5.20 ns tt, 6.60 ns ss_cold, 4.48 ns ff_hot; CKW - CKC
-* 2.14 / 2.74 / 1.84 ns. benches/blk_ctrl.sp: HOLD 4.00 / 2.37 / 4.80 ns before CK1 falls.
+* The long pair's L = 1.9 um sets the window: HOLD moves at CKW plus the flop and a gate (0.25 ns
+* at ff_hot, 0.55 ns at ss_cold) and must move at least 2 ns before CK1 falls, while the
+* comparator needs CKW - CKC for its decision. benches/blk_clkdrv.sp (`signoff sim
+* signoff/pump5v.toml blk_clkdrv --corner C --samples 0`): CK1 to CKW 5.20 ns tt, 6.60 ns ss_cold,
+* 4.48 ns ff_hot; CKW - CKC 2.14 / 2.74 / 1.84 ns. benches/blk_ctrl.sp: HOLD 4.00 / 2.37 / 4.80 ns
+* before CK1 falls. benches/tie.sp (near ties): HOLD 3.97 / 2.34 / 4.77 ns before CK1 falls; CKC
+* to SKIP at 1 mV 0.89 / 0.86 / 0.62 ns, 0.77 / 1.39 / 0.73 ns inside CKW - CKC - 0.5 ns.
 XW0n w0 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XW0p w0 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XW1n w1 w0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
