@@ -14,12 +14,15 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-* run length: three releases (two whole cycles) at every corner. At 0 uA only the divider
-* (5 to 7.4 uA) discharges 50 pF, a cycle of up to about 2.1 us (ff_hot), and the first release
-* comes 0.4 to 1.0 us in (benches/loop_ic.inc): releases at 0.61, 2.65 and 4.71 us at ff_hot, 0 uA
-* without mismatch. At 50 uA a cycle is about 0.1 to 0.2 us. Run time on one core of a busy
-* machine: about 200 s at 0 uA, 55 s at 50 uA.
-.param tstop = {iload < 1u ? 5.5u : 1.5u}
+* run length: three releases (two whole cycles) at every corner, and no longer. At 0 uA only the
+* divider (5 to 7.4 uA) discharges 50 pF: a cycle lasts about 0.45 us at ss_cold, 1.1 us at tt,
+* 2.1 us at ff_hot, and the first release comes 0.4 to 1.0 us in (benches/loop_ic.inc): releases
+* at 0.43, 0.85, 1.31 us (ss_cold), 0.51, 1.59, 2.71 us (tt), 0.61, 2.65, 4.71 us (ff_hot) at
+* 0 uA without mismatch, so 2.5, 4.0 and 5.5 us by the corner's supply. At 50 uA a cycle is about
+* 0.1 to 0.2 us: 1.5 us. Run time on one core of a busy machine: about 190 s for 5.5 us, 55 s for
+* 1.5 us (36 runs of the whole reg bench, 3 corners x 2 loads x (1 + 5 samples), 18.7 min on
+* 4 cores with the 5.5 us run at every corner).
+.param tstop = {iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 5.5u : 4.0u)) : 1.5u}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale
