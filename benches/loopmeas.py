@@ -3,7 +3,7 @@
 signoff runs this after each run of a loop deck (the bench's post); the deck writes every saved
 vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns). It prints
 'name = number' lines, which signoff judges against the rows. Everything that the specification
-or the architecture page defines is measured here as written there:
+or docs/design.md defines is measured here as written there:
 
 - vout_mean: the time average of VOUT over whole limit cycles only, from the first to the last
   release (a falling edge of HOLD) after the supply's ramp (T_RELEASE: the presets of

@@ -21,7 +21,7 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
-  well rule needs (design-review R3). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
+  well rule needs (docs/design.md, "Well rule"). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
   phase. Fix: N 28 / P 90 um, P/N 3.2 for equal edges (1.26 to 1.80 ns over the three corners,
   benches/blk_clkdrv.sp).
 - A runt check with a fixed P2 width tripped at ss_cold. Cause: the rising-edge skew of the long-L
