@@ -87,6 +87,13 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   ratio terms (about 40 mV). Fix: k = 8/33 (25 top, 8 bottom, 33 units of 25 kOhm, 0.83 MOhm),
   which lowers the output by 1 %, with Cbot re-sized to 27.3 um for the new capacitive ratio
   (the minimax of benches/blk_div.sp over 27.0 to 28.0 um).
+- The offset's 2.5 mV sigma target is missed: 3.0 mV at tt, 3.54 mV at ss_cold, 3.61 mV at
+  ff_hot (comp, 30 samples each). Tried and dropped: twice the input pair's area (10/1.0 in place
+  of 10/0.5): 2.94 mV at ss_cold, only 17 % less, with the mean from -0.75 to -1.87 mV and the
+  VREF dip at the decision from 8.1 to 14.4 mV (`signoff sim signoff/pump5v.toml comp --corner
+  ss_cold --samples 30`, on a scratch copy). The pair is not the only term (the latch's own
+  mismatch and the kick it leaves on VFB and VREF are the rest); the mean's error budget holds
+  with 3.61 mV (docs/design.md's error budget), and the row (4 mV) is met at all three corners.
 - The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
   distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
   Ctop halves it at the cost of more capacitance on VFB than on VREF.
