@@ -1,18 +1,29 @@
 * reg: pump5v regulating at {iload} (rows regulate_tt, regulate, vout_mismatch, supply_current,
-* ripple, ripple_tt, well_forward_reg). Stage nodes and VOUT are preset near their working levels
-* (.ic, design-review R6), EN is high from the start, and the loop is judged over 1 to 3 us.
-* Figures come from benches/loopmeas.py (signoff post): vout_mean over whole limit cycles,
-* ripple_pp, idd_ma, well_fwd_max, and the timing margins hold_margin_ns and nonoverlap_ns.
+* ripple, ripple_tt, well_forward_reg, reg_cycles, hold_window_reg). Stage nodes and VOUT are
+* preset at their measured working levels (benches/loop_ic.inc), VOUT just under the trip point, EN
+* is high from the start, and the loop is judged from its first release on.
+* Figures come from benches/loopmeas.py (signoff post): cycles, and over whole limit cycles only
+* (at least two) vout_mean, ripple_pp, idd_ma; well_fwd_max, and the timing margins
+* hold_margin_ns and nonoverlap_ns.
 .include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources.inc
-* enable through 1 kOhm, high from the start (the synchroniser passes it after two CK1 edges)
-Ven ens 0 pwl(0 0 50n {vdd})
+.include $ROOT/benches/loop_sources_on.inc
+* enable through 1 kOhm, high from t = 0 (the synchroniser passes it after two CK1 edges)
+Ven ens 0 {vdd}
 Ren ens en 1k
 * photodiode bias load
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-.tran 50p 3u uic
+* run length: three releases (two whole cycles) at every corner, and no longer. At 0 uA only the
+* divider (5 to 7.4 uA) discharges 50 pF: a cycle lasts about 0.45 us at ss_cold, 1.1 us at tt,
+* 2.1 us at ff_hot, and the first release comes 0.4 to 1.0 us in (benches/loop_ic.inc): releases
+* at 0.43, 0.85, 1.31 us (ss_cold), 0.51, 1.59, 2.71 us (tt), 0.61, 2.65, 4.71 us (ff_hot) at
+* 0 uA without mismatch, so 2.5, 4.0 and 5.5 us by the corner's supply. At 50 uA a cycle is about
+* 0.1 to 0.2 us: 1.5 us. Run time on one core of a busy machine: about 190 s for 5.5 us, 55 s for
+* 1.5 us (36 runs of the whole reg bench, 3 corners x 2 loads x (1 + 5 samples), 18.7 min on
+* 4 cores with the 5.5 us run at every corner).
+.param tstop = {iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 5.5u : 4.0u)) : 1.5u}
+.tran 50p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,17 +9,42 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - A `.ys` script cannot read PDK_ROOT. Fix: the synthesis script is Tcl (rtl/synth.tcl).
 - The ss_cold run of benches/blk_ctrl.sp saw HOLD move during the supply ramp. Cause: the flops
   power up in either state; EN low for two CK1 periods is the reset, by design. Fix: the bench
-  judges HOLD and DIS only after that reset (architecture.md, "The logic").
+  judges HOLD and DIS only after that reset (docs/design.md, "The logic").
+- HOLD followed the comparator's latch directly (HOLD = NOT en_sync OR SKIP): a near-tie decision
+  that resolved late moved HOLD only 0.36 ns before CK1 fell (first cut's reg, ss_cold, 0 uA).
+  Cause: nothing closed the window but the comparator's speed. Fix: SKIP is taken by a flop on
+  the rising edge of CKW, a window clock from the drivers matched to CKC's chain; a decision later
+  than CKW acts a period later. benches/tie.sp holds VFB within 0.1 mV of the trip point.
+- benches/blk_ctrl.sp's frozen-after-disable check saw P2 at 0.39 V at 262 ns (tt): the last P2
+  pulse's falling edge (1 to 2 ns since the resistor-set drivers) was still under way. The check,
+  not the circuit, was wrong: it now starts at 265 ns.
 
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
-  well rule needs (design-review R3). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
+  well rule needs (docs/design.md, "Well rule"). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
   phase. Fix: N 28 / P 90 um, P/N 3.2 for equal edges (1.26 to 1.80 ns over the three corners,
   benches/blk_clkdrv.sp).
 - A runt check with a fixed P2 width tripped at ss_cold. Cause: the rising-edge skew of the long-L
   pull-up makes ss_cold's pulses narrower; the check, not the circuit, was wrong. Fix: compare with
   a normal P2 pulse of the same run.
 - ngspice parsed `<` and `|` in a `let` as redirection. Fix: `lt` and `or`.
+- Sizes tried and dropped on the way to the resistor-set drivers (moved here from the cell's
+  comments; loop or block runs of their time): I1 at 2.6/6 um (N/P) gave 0.23 to 0.38 ns of
+  non-overlap at ff_hot, 1.4/8 starts the rising plate edge earlier; the falling-edge resistor at
+  0.69 x 8 um gave 2.6 to 3.2 ns edges at tt, 0.69 x 3 um 1.6 to 1.8 ns at ff_hot (0.69 x 3.4
+  kept); the rising-edge resistor at 0.69 x 1.5 um left 0.06 ns of non-overlap at ff_hot
+  (0.69 x 1.9 kept); output devices 20/60 um gave 2.4 to 3.2 ns edges at ff_hot, 40/100 um 1.35
+  to 1.85 ns (NMOS 50 kept, to bring the falls towards the rises).
+- The first window-clock chain (a short inverter on CKC, then two long-L inverters, then one
+  short) had its long pair switching in the other sense from CKC's (the PMOS charging the long
+  gate on CKC's rise): CKW - CKC grew 1.45x from tt to ss_cold against CKC's own 1.26x, and with
+  L = 2.35 um CKW rose 0.48 ns after CK1 fell at ss_cold (benches/blk_clkdrv.sp). Fix: a copy of
+  CKC's chain with the same edge senses, fed from d3 by its own copy of the last inverter, so
+  the comparator's clock carries no extra load. Its long-L length: L = 2.1 um gave CK1 to CKW
+  5.59 / 7.07 / 4.82 ns (tt / ss_cold / ff_hot), but the flop and gate add 0.55 ns at ss_cold, and
+  HOLD came only 1.91 ns before CK1 fell there (benches/blk_ctrl.sp); L = 1.9 um gives 5.20 /
+  6.60 / 4.48 ns and 2.37 ns of margin at ss_cold, with CKW - CKC 2.14 / 2.74 / 1.84 ns for the
+  comparator's decision.
 
 ## Pump core (pump5v_core)
 - Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),
@@ -76,6 +101,20 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   before the latch; hysteresis one ramp step (0.24 mV), offset mean from +4.6 to -1.5 mV.
 - The first offset definition took VFB at the decision instant, which folds VFB's own kick into
   the figure. Fix: VFB averaged over the period before the deciding edge.
+- The divider's first ratio, k = 6/25, put the trip point on 5.0 V, but the loop's mean over whole
+  limit cycles sits above the trip point by the ripple shift: 5.021 to 5.091 V at 0 uA and
+  4.996 to 5.063 V at 50 uA over the three corners (reg with CKW, schematic, no mismatch; 8 us at
+  0 uA, 3 us at 50 uA), 5.091 V at ff_hot, 0 uA, too close to 5.15 V for the 3-sigma offset and
+  ratio terms (about 40 mV). Fix: k = 8/33 (25 top, 8 bottom, 33 units of 25 kOhm, 0.83 MOhm),
+  which lowers the output by 1 %, with Cbot re-sized to 27.3 um for the new capacitive ratio
+  (the minimax of benches/blk_div.sp over 27.0 to 28.0 um).
+- The offset's 2.5 mV sigma target is missed: 3.0 mV at tt, 3.54 mV at ss_cold, 3.61 mV at
+  ff_hot (comp, 30 samples each). Tried and dropped: twice the input pair's area (10/1.0 in place
+  of 10/0.5): 2.94 mV at ss_cold, only 17 % less, with the mean from -0.75 to -1.87 mV and the
+  VREF dip at the decision from 8.1 to 14.4 mV (`signoff sim signoff/pump5v.toml comp --corner
+  ss_cold --samples 30`, on a scratch copy). The pair is not the only term (the latch's own
+  mismatch and the kick it leaves on VFB and VREF are the rest); the mean's error budget holds
+  with 3.61 mV (docs/design.md's error budget), and the row (4 mV) is met at all three corners.
 - The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
   distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
   Ctop halves it at the cost of more capacitance on VFB than on VREF.
@@ -103,3 +142,22 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   Cp dV/dt, 0.6 V), and rising-edge resistors that left 0.06 ns of non-overlap at ff_hot.
   Result (reg, 50 uA): edges 0.98 to 1.77 ns, non-overlap 0.15 to 0.28 ns, well_fwd_max 0.18 V
   (ss_cold), 0.34 V (tt), 0.43 V (ff_hot).
+- The first cut judged `reg` over a fixed window (1 to 3 us) and took the mean over the window
+  when it held fewer than two releases: at ff_hot, 0 uA it held none, and 5.171 V was the mean of
+  one droop after the presets' first packets. Cause: a 0 uA limit cycle lasts about 2.2 us at
+  ff_hot (only the divider's 5 uA discharges 50 pF). Fix: vout_mean, ripple_pp and idd_ma only
+  over whole cycles and at least two of them (three releases), else not printed, with `cycles`
+  always printed (row reg_cycles); 0 uA runs last 5.5 us, 50 uA runs 1.5 us.
+- Shortening the runs showed that the presets did not hold the regulating state: the first
+  release carried VOUT 0.25 to 0.4 V above the trip point (tt and ff_hot, 0 uA), a droop of
+  2.5 to 4 us before the first whole cycle. Three causes, found one after the other: (1) every
+  pumped node was preset at its stage input, so the first P1 edge pushed each A node a whole
+  plate swing above its output; (2) the supply ramped from 0 in 50 ns, and while the plates were
+  low VOUT flowed back into the last stage, and the logic's flops, starting in any state, held DIS
+  high for up to two periods (VOUT 4.93 to 2.8 V in 30 ns at ff_hot, 50 uA); (3) the divider's
+  string nodes started at 0 V and drained the tap 45 mV low within 5 ns, so the comparator saw a
+  low output for the string's 0.3 us time constant. Fix (benches/loop_ic.inc,
+  loop_sources_on.inc): the frozen state measured 2 ns before a release in long runs, A nodes
+  less alpha*VDD for the plates that start low; the supply and EN on from t = 0 with VOUT held by
+  a 1 Ohm bench switch for the first 55 ns; every string node at its DC level. VOUT is preset
+  40 mV above the trip point so the pump starts frozen and the first release is a real one.
