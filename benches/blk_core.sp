@@ -58,46 +58,46 @@ Ild vo_dis 0 50u
 * presets: loaded copies step {pre} a stage, the unloaded one {pre0}; xceil and xdis at the
 * regulated levels 2.6 / 3.4 / 4.2 (/ 5.0) V.  Pumped nodes midway, wells at the stage output.
 .ic v(xcore.v1)={vdd+pre} v(xcore.v2)={vdd+2*pre} v(xcore.v3)={vdd+3*pre} v(vo_core)={vdd+4*pre}
-.ic v(xcore.xs1.a)={vdd+0.5*pre} v(xcore.xs1.b)={vdd+0.5*pre} v(xcore.xs1.w)={vdd+pre}
-.ic v(xcore.xs2.a)={vdd+1.5*pre} v(xcore.xs2.b)={vdd+1.5*pre} v(xcore.xs2.w)={vdd+2*pre}
-.ic v(xcore.xs3.a)={vdd+2.5*pre} v(xcore.xs3.b)={vdd+2.5*pre} v(xcore.xs3.w)={vdd+3*pre}
-.ic v(xcore.xs4.a)={vdd+3.5*pre} v(xcore.xs4.b)={vdd+3.5*pre} v(xcore.xs4.w)={vdd+4*pre}
+.ic v(xcore.xs1_a)={vdd+0.5*pre} v(xcore.xs1_b)={vdd+0.5*pre} v(xcore.xs1_w)={vdd+pre}
+.ic v(xcore.xs2_a)={vdd+1.5*pre} v(xcore.xs2_b)={vdd+1.5*pre} v(xcore.xs2_w)={vdd+2*pre}
+.ic v(xcore.xs3_a)={vdd+2.5*pre} v(xcore.xs3_b)={vdd+2.5*pre} v(xcore.xs3_w)={vdd+3*pre}
+.ic v(xcore.xs4_a)={vdd+3.5*pre} v(xcore.xs4_b)={vdd+3.5*pre} v(xcore.xs4_w)={vdd+4*pre}
 .ic v(xcore0.v1)={vdd+pre0} v(xcore0.v2)={vdd+2*pre0} v(xcore0.v3)={vdd+3*pre0} v(vo_core0)={vdd+4*pre0}
-.ic v(xcore0.xs1.a)={vdd+0.5*pre0} v(xcore0.xs1.b)={vdd+0.5*pre0} v(xcore0.xs1.w)={vdd+pre0}
-.ic v(xcore0.xs2.a)={vdd+1.5*pre0} v(xcore0.xs2.b)={vdd+1.5*pre0} v(xcore0.xs2.w)={vdd+2*pre0}
-.ic v(xcore0.xs3.a)={vdd+2.5*pre0} v(xcore0.xs3.b)={vdd+2.5*pre0} v(xcore0.xs3.w)={vdd+3*pre0}
-.ic v(xcore0.xs4.a)={vdd+3.5*pre0} v(xcore0.xs4.b)={vdd+3.5*pre0} v(xcore0.xs4.w)={vdd+4*pre0}
+.ic v(xcore0.xs1_a)={vdd+0.5*pre0} v(xcore0.xs1_b)={vdd+0.5*pre0} v(xcore0.xs1_w)={vdd+pre0}
+.ic v(xcore0.xs2_a)={vdd+1.5*pre0} v(xcore0.xs2_b)={vdd+1.5*pre0} v(xcore0.xs2_w)={vdd+2*pre0}
+.ic v(xcore0.xs3_a)={vdd+2.5*pre0} v(xcore0.xs3_b)={vdd+2.5*pre0} v(xcore0.xs3_w)={vdd+3*pre0}
+.ic v(xcore0.xs4_a)={vdd+3.5*pre0} v(xcore0.xs4_b)={vdd+3.5*pre0} v(xcore0.xs4_w)={vdd+4*pre0}
 .ic v(xceil.v1)=2.6 v(xceil.v2)=3.4 v(xceil.v3)=4.2
-.ic v(xceil.xs1.a)=2.2 v(xceil.xs1.b)=2.2 v(xceil.xs1.w)=2.6
-.ic v(xceil.xs2.a)=3.0 v(xceil.xs2.b)=3.0 v(xceil.xs2.w)=3.4
-.ic v(xceil.xs3.a)=3.8 v(xceil.xs3.b)=3.8 v(xceil.xs3.w)=4.2
-.ic v(xceil.xs4.a)=4.5 v(xceil.xs4.b)=4.5 v(xceil.xs4.w)=4.85
+.ic v(xceil.xs1_a)=2.2 v(xceil.xs1_b)=2.2 v(xceil.xs1_w)=2.6
+.ic v(xceil.xs2_a)=3.0 v(xceil.xs2_b)=3.0 v(xceil.xs2_w)=3.4
+.ic v(xceil.xs3_a)=3.8 v(xceil.xs3_b)=3.8 v(xceil.xs3_w)=4.2
+.ic v(xceil.xs4_a)=4.5 v(xceil.xs4_b)=4.5 v(xceil.xs4_w)=4.85
 .ic v(xdis.v1)=2.6 v(xdis.v2)=3.4 v(xdis.v3)=4.2 v(vo_dis)=5.0
-.ic v(xdis.xs1.a)=2.2 v(xdis.xs1.b)=2.2 v(xdis.xs1.w)=2.6
-.ic v(xdis.xs2.a)=3.0 v(xdis.xs2.b)=3.0 v(xdis.xs2.w)=3.4
-.ic v(xdis.xs3.a)=3.8 v(xdis.xs3.b)=3.8 v(xdis.xs3.w)=4.2
-.ic v(xdis.xs4.a)=4.6 v(xdis.xs4.b)=4.6 v(xdis.xs4.w)=5.0
+.ic v(xdis.xs1_a)=2.2 v(xdis.xs1_b)=2.2 v(xdis.xs1_w)=2.6
+.ic v(xdis.xs2_a)=3.0 v(xdis.xs2_b)=3.0 v(xdis.xs2_w)=3.4
+.ic v(xdis.xs3_a)=3.8 v(xdis.xs3_b)=3.8 v(xdis.xs3_w)=4.2
+.ic v(xdis.xs4_a)=4.6 v(xdis.xs4_b)=4.6 v(xdis.xs4_w)=5.0
 
 * p-wells preset at their stage inputs
-.ic v(xcore.xs1.pw)={vdd} v(xcore.xs2.pw)={vdd+pre} v(xcore.xs3.pw)={vdd+2*pre} v(xcore.xs4.pw)={vdd+3*pre}
-.ic v(xcore0.xs1.pw)={vdd} v(xcore0.xs2.pw)={vdd+pre0} v(xcore0.xs3.pw)={vdd+2*pre0} v(xcore0.xs4.pw)={vdd+3*pre0}
-.ic v(xceil.xs1.pw)={vdd} v(xceil.xs2.pw)=2.6 v(xceil.xs3.pw)=3.4 v(xceil.xs4.pw)=4.2
-.ic v(xdis.xs1.pw)={vdd} v(xdis.xs2.pw)=2.6 v(xdis.xs3.pw)=3.4 v(xdis.xs4.pw)=4.2
+.ic v(xcore.xs1_pw)={vdd} v(xcore.xs2_pw)={vdd+pre} v(xcore.xs3_pw)={vdd+2*pre} v(xcore.xs4_pw)={vdd+3*pre}
+.ic v(xcore0.xs1_pw)={vdd} v(xcore0.xs2_pw)={vdd+pre0} v(xcore0.xs3_pw)={vdd+2*pre0} v(xcore0.xs4_pw)={vdd+3*pre0}
+.ic v(xceil.xs1_pw)={vdd} v(xceil.xs2_pw)=2.6 v(xceil.xs3_pw)=3.4 v(xceil.xs4_pw)=4.2
+.ic v(xdis.xs1_pw)={vdd} v(xdis.xs2_pw)=2.6 v(xdis.xs3_pw)=3.4 v(xdis.xs4_pw)=4.2
 
 .save v(vdd) v(vo_core) v(vo_core0) v(vo_ceil) v(vo_dis) v(disd) i(vceil)
 .save v(xcore.v1) v(xcore.v2) v(xcore.v3) v(xcore0.v1) v(xcore0.v2) v(xcore0.v3)
 .save v(xceil.v1) v(xceil.v2) v(xceil.v3) v(xdis.v1) v(xdis.v2) v(xdis.v3)
-.save v(xcore.xs1.a) v(xcore.xs1.b) v(xcore.xs1.w) v(xcore.xs2.a) v(xcore.xs2.b) v(xcore.xs2.w)
-.save v(xcore.xs3.a) v(xcore.xs3.b) v(xcore.xs3.w) v(xcore.xs4.a) v(xcore.xs4.b) v(xcore.xs4.w)
-.save v(xcore0.xs1.a) v(xcore0.xs1.b) v(xcore0.xs1.w) v(xcore0.xs2.a) v(xcore0.xs2.b) v(xcore0.xs2.w)
-.save v(xcore0.xs3.a) v(xcore0.xs3.b) v(xcore0.xs3.w) v(xcore0.xs4.a) v(xcore0.xs4.b) v(xcore0.xs4.w)
-.save v(xceil.xs1.a) v(xceil.xs1.b) v(xceil.xs1.w) v(xceil.xs2.a) v(xceil.xs2.b) v(xceil.xs2.w)
-.save v(xceil.xs3.a) v(xceil.xs3.b) v(xceil.xs3.w) v(xceil.xs4.a) v(xceil.xs4.b) v(xceil.xs4.w)
-.save v(xdis.xs1.a) v(xdis.xs1.b) v(xdis.xs1.w) v(xdis.xs2.a) v(xdis.xs2.b) v(xdis.xs2.w)
-.save v(xdis.xs3.a) v(xdis.xs3.b) v(xdis.xs3.w) v(xdis.xs4.a) v(xdis.xs4.b) v(xdis.xs4.w)
+.save v(xcore.xs1_a) v(xcore.xs1_b) v(xcore.xs1_w) v(xcore.xs2_a) v(xcore.xs2_b) v(xcore.xs2_w)
+.save v(xcore.xs3_a) v(xcore.xs3_b) v(xcore.xs3_w) v(xcore.xs4_a) v(xcore.xs4_b) v(xcore.xs4_w)
+.save v(xcore0.xs1_a) v(xcore0.xs1_b) v(xcore0.xs1_w) v(xcore0.xs2_a) v(xcore0.xs2_b) v(xcore0.xs2_w)
+.save v(xcore0.xs3_a) v(xcore0.xs3_b) v(xcore0.xs3_w) v(xcore0.xs4_a) v(xcore0.xs4_b) v(xcore0.xs4_w)
+.save v(xceil.xs1_a) v(xceil.xs1_b) v(xceil.xs1_w) v(xceil.xs2_a) v(xceil.xs2_b) v(xceil.xs2_w)
+.save v(xceil.xs3_a) v(xceil.xs3_b) v(xceil.xs3_w) v(xceil.xs4_a) v(xceil.xs4_b) v(xceil.xs4_w)
+.save v(xdis.xs1_a) v(xdis.xs1_b) v(xdis.xs1_w) v(xdis.xs2_a) v(xdis.xs2_b) v(xdis.xs2_w)
+.save v(xdis.xs3_a) v(xdis.xs3_b) v(xdis.xs3_w) v(xdis.xs4_a) v(xdis.xs4_b) v(xdis.xs4_w)
 
-.save v(xcore.xs1.pw) v(xcore.xs2.pw) v(xcore.xs3.pw) v(xcore.xs4.pw) v(xcore0.xs1.pw) v(xcore0.xs2.pw) v(xcore0.xs3.pw) v(xcore0.xs4.pw)
-.save v(xceil.xs1.pw) v(xceil.xs2.pw) v(xceil.xs3.pw) v(xceil.xs4.pw) v(xdis.xs1.pw) v(xdis.xs2.pw) v(xdis.xs3.pw) v(xdis.xs4.pw)
+.save v(xcore.xs1_pw) v(xcore.xs2_pw) v(xcore.xs3_pw) v(xcore.xs4_pw) v(xcore0.xs1_pw) v(xcore0.xs2_pw) v(xcore0.xs3_pw) v(xcore0.xs4_pw)
+.save v(xceil.xs1_pw) v(xceil.xs2_pw) v(xceil.xs3_pw) v(xceil.xs4_pw) v(xdis.xs1_pw) v(xdis.xs2_pw) v(xdis.xs3_pw) v(xdis.xs4_pw)
 
 .tran 50p 3.5u uic
 
@@ -117,10 +117,10 @@ let en_ceil = enw
 let en_dis = enwd
 let worst = -10
 foreach c core core0 ceil dis
-  let f1 = stf(v(vdd), v(x{$c}.v1), v(x{$c}.xs1.a), v(x{$c}.xs1.b), v(x{$c}.xs1.w), v(x{$c}.xs1.pw))
-  let f2 = stf(v(x{$c}.v1), v(x{$c}.v2), v(x{$c}.xs2.a), v(x{$c}.xs2.b), v(x{$c}.xs2.w), v(x{$c}.xs2.pw))
-  let f3 = stf(v(x{$c}.v2), v(x{$c}.v3), v(x{$c}.xs3.a), v(x{$c}.xs3.b), v(x{$c}.xs3.w), v(x{$c}.xs3.pw))
-  let f4 = stf(v(x{$c}.v3), v(vo_{$c}), v(x{$c}.xs4.a), v(x{$c}.xs4.b), v(x{$c}.xs4.w), v(x{$c}.xs4.pw))
+  let f1 = stf(v(vdd), v(x{$c}.v1), v(x{$c}.xs1_a), v(x{$c}.xs1_b), v(x{$c}.xs1_w), v(x{$c}.xs1_pw))
+  let f2 = stf(v(x{$c}.v1), v(x{$c}.v2), v(x{$c}.xs2_a), v(x{$c}.xs2_b), v(x{$c}.xs2_w), v(x{$c}.xs2_pw))
+  let f3 = stf(v(x{$c}.v2), v(x{$c}.v3), v(x{$c}.xs3_a), v(x{$c}.xs3_b), v(x{$c}.xs3_w), v(x{$c}.xs3_pw))
+  let f4 = stf(v(x{$c}.v3), v(vo_{$c}), v(x{$c}.xs4_a), v(x{$c}.xs4_b), v(x{$c}.xs4_w), v(x{$c}.xs4_pw))
   let fc = mx(mx(mx(f1, f2), mx(f3, f4)), -v(vo_{$c}))
   let m = vecmax(fc*en_{$c} - 10*(1 - en_{$c}))
   echo "wf_{$c} = $&m"

@@ -28,10 +28,10 @@ Cload vout 0 50p
 Iload vout 0 {iload}
 * presets: each pumped node and p-well at its stage input, each n-well at its stage output
 .ic v(vout)=7.1 v(xcore.v1)=3.0 v(xcore.v2)=4.4 v(xcore.v3)=5.75
-+ v(xcore.xs1.a)=1.62 v(xcore.xs1.b)=1.62 v(xcore.xs1.w)=3.0 v(xcore.xs1.pw)=1.62
-+ v(xcore.xs2.a)=3.0 v(xcore.xs2.b)=3.0 v(xcore.xs2.w)=4.4 v(xcore.xs2.pw)=3.0
-+ v(xcore.xs3.a)=4.4 v(xcore.xs3.b)=4.4 v(xcore.xs3.w)=5.75 v(xcore.xs3.pw)=4.4
-+ v(xcore.xs4.a)=5.75 v(xcore.xs4.b)=5.75 v(xcore.xs4.w)=7.1 v(xcore.xs4.pw)=5.75
++ v(xcore.xs1_a)=1.62 v(xcore.xs1_b)=1.62 v(xcore.xs1_w)=3.0 v(xcore.xs1_pw)=1.62
++ v(xcore.xs2_a)=3.0 v(xcore.xs2_b)=3.0 v(xcore.xs2_w)=4.4 v(xcore.xs2_pw)=3.0
++ v(xcore.xs3_a)=4.4 v(xcore.xs3_b)=4.4 v(xcore.xs3_w)=5.75 v(xcore.xs3_pw)=4.4
++ v(xcore.xs4_a)=5.75 v(xcore.xs4_b)=5.75 v(xcore.xs4_w)=7.1 v(xcore.xs4_pw)=5.75
 .save v(vout) v(vdd) i(vdd)
 .tran 50p 5u uic
 .control

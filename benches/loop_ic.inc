@@ -34,11 +34,11 @@
 .param a4p = {vdd < 1.71 ? 5.556 + (5.406 - 5.556)*fl : (vdd > 1.89 ? 5.130 + (5.125 - 5.130)*fl : 5.319 + (5.327 - 5.319)*fl)}
 .ic v(vout)={vo0} v(xdut.vfb)={vo0*8/33} v(vref)={vref}
 + v(xdut.xcore.v1)={v1p} v(xdut.xcore.v2)={v2p} v(xdut.xcore.v3)={v3p}
-+ v(xdut.xcore.xs1.a)={a1p - alpha*vdd} v(xdut.xcore.xs1.b)={vdd} v(xdut.xcore.xs1.w)={a1p}
-+ v(xdut.xcore.xs2.a)={a2p - alpha*vdd} v(xdut.xcore.xs2.b)={v1p} v(xdut.xcore.xs2.w)={a2p}
-+ v(xdut.xcore.xs3.a)={a3p - alpha*vdd} v(xdut.xcore.xs3.b)={v2p} v(xdut.xcore.xs3.w)={a3p}
-+ v(xdut.xcore.xs4.a)={a4p - alpha*vdd} v(xdut.xcore.xs4.b)={v3p} v(xdut.xcore.xs4.w)={a4p}
-.ic v(xdut.xcore.xs1.pw)={vdd} v(xdut.xcore.xs2.pw)={v1p} v(xdut.xcore.xs3.pw)={v2p} v(xdut.xcore.xs4.pw)={v3p}
++ v(xdut.xcore.xs1_a)={a1p - alpha*vdd} v(xdut.xcore.xs1_b)={vdd} v(xdut.xcore.xs1_w)={a1p}
++ v(xdut.xcore.xs2_a)={a2p - alpha*vdd} v(xdut.xcore.xs2_b)={v1p} v(xdut.xcore.xs2_w)={a2p}
++ v(xdut.xcore.xs3_a)={a3p - alpha*vdd} v(xdut.xcore.xs3_b)={v2p} v(xdut.xcore.xs3_w)={a3p}
++ v(xdut.xcore.xs4_a)={a4p - alpha*vdd} v(xdut.xcore.xs4_b)={v3p} v(xdut.xcore.xs4_w)={a4p}
+.ic v(xdut.xcore.xs1_pw)={vdd} v(xdut.xcore.xs2_pw)={v1p} v(xdut.xcore.xs3_pw)={v2p} v(xdut.xcore.xs4_pw)={v3p}
 * the divider's string (cells/pump5v_div.spice: 25 units VOUT..T1..VFB, 8 units VFB..B7..VSS) at
 * its DC levels: left at 0 V by uic, its nodes drained the tap 45 mV low within 5 ns (tt) and the
 * loop pumped VOUT 0.26 V above its preset before the tap recovered (the string's RC, ~0.3 us).

@@ -105,7 +105,7 @@ def well_forward(w, mask):
     vi = col(w, "vdd")
     worst = -col(w, "vout")
     for k in range(1, STAGES + 1):
-        a, b, wl, pw = (col(w, f"xcore.xs{k}.{n}") for n in ("a", "b", "w", "pw"))
+        a, b, wl, pw = (col(w, f"xcore.xs{k}_{n}") for n in ("a", "b", "w", "pw"))
         vo = col(w, "vout") if k == STAGES else col(w, f"xcore.v{k}")
         for j in (a - wl, b - wl, vo - wl, pw - a, pw - b, pw - vi, pw - wl, -wl):
             worst = np.maximum(worst, j)

@@ -35,7 +35,7 @@
 * shows only as the voltage that well_fwd_max measures, never as current (nor as the vertical
 * bipolars' substrate current, which ngspice does not model either).  The schematic has no well
 * capacitances at all.
-.subckt pump5v_stage VI VO PA PB VSS
+.subckt pump5v_stage VI VO PA PB VSS a b w pw
 * cross-coupled switches: NMOS in a p-well pw inside the deep n-well w (one DNW a stage).  pw
 * follows the lower pumped node (selectors below), so VI and a are both n+ in pw and "VI - a" is
 * a channel, not a junction; the junctions are pw-a, pw-b, pw-VI and pw-w.
@@ -73,10 +73,10 @@ XCB4 b PB sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 .ends pump5v_stage
 
 .subckt pump5v_core VIN VOUT P1 P2 DIS VSS
-Xs1 VIN v1 P1 P2 VSS pump5v_stage
-Xs2 v1 v2 P1 P2 VSS pump5v_stage
-Xs3 v2 v3 P1 P2 VSS pump5v_stage
-Xs4 v3 VOUT P1 P2 VSS pump5v_stage
+Xs1 VIN v1 P1 P2 VSS xs1_a xs1_b xs1_w xs1_pw pump5v_stage
+Xs2 v1 v2 P1 P2 VSS xs2_a xs2_b xs2_w xs2_pw pump5v_stage
+Xs3 v2 v3 P1 P2 VSS xs3_a xs3_b xs3_w xs3_pw pump5v_stage
+Xs4 v3 VOUT P1 P2 VSS xs4_a xs4_b xs4_w xs4_pw pump5v_stage
 * Output discharge, in the substrate.  50 pF from 5 V in 1 us at ss_cold (Vgs = 1.62 V,
 * Vth 0.93 V, overdrive 0.69 V): aim at 0.5 mA in saturation, about 0.5*k'*(W/L)*Vov^2 with
 * k' about 80 uA/V2 -> W/L >= 26; W = 20, L = 0.5 (W/L = 40) leaves margin for the linear tail

@@ -15,49 +15,49 @@ Xcb vin voutb 0 ps dis 0 pump5v_core
 Cla vouta 0 50p
 Clb voutb 0 50p
 .ic v(vouta)={vdd+2.0} v(xca.v1)={vdd+0.5} v(xca.v2)={vdd+1.0} v(xca.v3)={vdd+1.5}
-+ v(xca.xs1.a)={vdd+0.0} v(xca.xs1.b)={vdd+0.0} v(xca.xs1.pw)={vdd+0.0} v(xca.xs1.w)={vdd+1.5}
-+ v(xca.xs2.a)={vdd+0.5} v(xca.xs2.b)={vdd+0.5} v(xca.xs2.pw)={vdd+0.5} v(xca.xs2.w)={vdd+2.0}
-+ v(xca.xs3.a)={vdd+1.0} v(xca.xs3.b)={vdd+1.0} v(xca.xs3.pw)={vdd+1.0} v(xca.xs3.w)={vdd+2.5}
-+ v(xca.xs4.a)={vdd+1.5} v(xca.xs4.b)={vdd+1.5} v(xca.xs4.pw)={vdd+1.5} v(xca.xs4.w)={vdd+3.0}
++ v(xca.xs1_a)={vdd+0.0} v(xca.xs1_b)={vdd+0.0} v(xca.xs1_pw)={vdd+0.0} v(xca.xs1_w)={vdd+1.5}
++ v(xca.xs2_a)={vdd+0.5} v(xca.xs2_b)={vdd+0.5} v(xca.xs2_pw)={vdd+0.5} v(xca.xs2_w)={vdd+2.0}
++ v(xca.xs3_a)={vdd+1.0} v(xca.xs3_b)={vdd+1.0} v(xca.xs3_pw)={vdd+1.0} v(xca.xs3_w)={vdd+2.5}
++ v(xca.xs4_a)={vdd+1.5} v(xca.xs4_b)={vdd+1.5} v(xca.xs4_pw)={vdd+1.5} v(xca.xs4_w)={vdd+3.0}
 .ic v(voutb)={vdd+2.0} v(xcb.v1)={vdd+0.5} v(xcb.v2)={vdd+1.0} v(xcb.v3)={vdd+1.5}
-+ v(xcb.xs1.a)={vdd+0.0} v(xcb.xs1.b)={vdd+0.0} v(xcb.xs1.pw)={vdd+0.0} v(xcb.xs1.w)={vdd+1.5}
-+ v(xcb.xs2.a)={vdd+0.5} v(xcb.xs2.b)={vdd+0.5} v(xcb.xs2.pw)={vdd+0.5} v(xcb.xs2.w)={vdd+2.0}
-+ v(xcb.xs3.a)={vdd+1.0} v(xcb.xs3.b)={vdd+1.0} v(xcb.xs3.pw)={vdd+1.0} v(xcb.xs3.w)={vdd+2.5}
-+ v(xcb.xs4.a)={vdd+1.5} v(xcb.xs4.b)={vdd+1.5} v(xcb.xs4.pw)={vdd+1.5} v(xcb.xs4.w)={vdd+3.0}
-.save v(xca.xs1.a) v(xcb.xs1.b) v(xca.xs2.a) v(xcb.xs2.b) v(xca.xs3.a) v(xcb.xs3.b) v(xca.xs4.a) v(xcb.xs4.b)
++ v(xcb.xs1_a)={vdd+0.0} v(xcb.xs1_b)={vdd+0.0} v(xcb.xs1_pw)={vdd+0.0} v(xcb.xs1_w)={vdd+1.5}
++ v(xcb.xs2_a)={vdd+0.5} v(xcb.xs2_b)={vdd+0.5} v(xcb.xs2_pw)={vdd+0.5} v(xcb.xs2_w)={vdd+2.0}
++ v(xcb.xs3_a)={vdd+1.0} v(xcb.xs3_b)={vdd+1.0} v(xcb.xs3_pw)={vdd+1.0} v(xcb.xs3_w)={vdd+2.5}
++ v(xcb.xs4_a)={vdd+1.5} v(xcb.xs4_b)={vdd+1.5} v(xcb.xs4_pw)={vdd+1.5} v(xcb.xs4_w)={vdd+3.0}
+.save v(xca.xs1_a) v(xcb.xs1_b) v(xca.xs2_a) v(xcb.xs2_b) v(xca.xs3_a) v(xcb.xs3_b) v(xca.xs4_a) v(xcb.xs4_b)
 .tran 10p 5n uic
 .control
 run
-meas tran v0 find v(xca.xs1.a) at=1.9n
-meas tran v1 find v(xca.xs1.a) at=4n
+meas tran v0 find v(xca.xs1_a) at=1.9n
+meas tran v1 find v(xca.xs1_a) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s1a = $&alpha"
-meas tran v0 find v(xcb.xs1.b) at=1.9n
-meas tran v1 find v(xcb.xs1.b) at=4n
+meas tran v0 find v(xcb.xs1_b) at=1.9n
+meas tran v1 find v(xcb.xs1_b) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s1b = $&alpha"
-meas tran v0 find v(xca.xs2.a) at=1.9n
-meas tran v1 find v(xca.xs2.a) at=4n
+meas tran v0 find v(xca.xs2_a) at=1.9n
+meas tran v1 find v(xca.xs2_a) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s2a = $&alpha"
-meas tran v0 find v(xcb.xs2.b) at=1.9n
-meas tran v1 find v(xcb.xs2.b) at=4n
+meas tran v0 find v(xcb.xs2_b) at=1.9n
+meas tran v1 find v(xcb.xs2_b) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s2b = $&alpha"
-meas tran v0 find v(xca.xs3.a) at=1.9n
-meas tran v1 find v(xca.xs3.a) at=4n
+meas tran v0 find v(xca.xs3_a) at=1.9n
+meas tran v1 find v(xca.xs3_a) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s3a = $&alpha"
-meas tran v0 find v(xcb.xs3.b) at=1.9n
-meas tran v1 find v(xcb.xs3.b) at=4n
+meas tran v0 find v(xcb.xs3_b) at=1.9n
+meas tran v1 find v(xcb.xs3_b) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s3b = $&alpha"
-meas tran v0 find v(xca.xs4.a) at=1.9n
-meas tran v1 find v(xca.xs4.a) at=4n
+meas tran v0 find v(xca.xs4_a) at=1.9n
+meas tran v1 find v(xca.xs4_a) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s4a = $&alpha"
-meas tran v0 find v(xcb.xs4.b) at=1.9n
-meas tran v1 find v(xcb.xs4.b) at=4n
+meas tran v0 find v(xcb.xs4_b) at=1.9n
+meas tran v1 find v(xcb.xs4_b) at=4n
 let alpha = (v1 - v0)/0.1
 echo "alpha_s4b = $&alpha"
 .endc

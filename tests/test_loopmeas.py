@@ -33,10 +33,10 @@ def base(t=T):
     w["p2"] = square(t, 20e-9, 10.05e-9, 19.55e-9)
     for k in range(1, 5):
         vi = VDD + 0.8 * (k - 1)
-        w[f"xcore.xs{k}.a"] = np.full_like(t, vi + 0.5)
-        w[f"xcore.xs{k}.b"] = np.full_like(t, vi + 0.2)
-        w[f"xcore.xs{k}.w"] = np.full_like(t, vi + 1.0)
-        w[f"xcore.xs{k}.pw"] = np.full_like(t, vi - 0.1)
+        w[f"xcore.xs{k}_a"] = np.full_like(t, vi + 0.5)
+        w[f"xcore.xs{k}_b"] = np.full_like(t, vi + 0.2)
+        w[f"xcore.xs{k}_w"] = np.full_like(t, vi + 1.0)
+        w[f"xcore.xs{k}_pw"] = np.full_like(t, vi - 0.1)
         if k < 4:
             w[f"xcore.v{k}"] = np.full_like(t, vi + 0.8)
     return w
@@ -128,12 +128,12 @@ def test_well_forward_picks_the_worst_in_both_orders(which):
     t = w["time"]
     spike = np.where((t > 2.0e-6) & (t < 2.001e-6), 1.0, 0.0)
     if which == "drain":      # stage 4's a 0.7 V above its well
-        w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.7 * spike
-        w["xcore.xs2.a"] = w["xcore.xs2.pw"] - 0.4 * spike  # 0.4 V below its p-well
+        w["xcore.xs4_a"] = w["xcore.xs4_w"] + 0.7 * spike
+        w["xcore.xs2_a"] = w["xcore.xs2_pw"] - 0.4 * spike  # 0.4 V below its p-well
         want = 0.7
     else:
-        w["xcore.xs4.a"] = w["xcore.xs4.w"] + 0.3 * spike
-        w["xcore.xs2.a"] = np.where(spike > 0, w["xcore.xs2.pw"] - 0.6, w["xcore.xs2.a"])
+        w["xcore.xs4_a"] = w["xcore.xs4_w"] + 0.3 * spike
+        w["xcore.xs2_a"] = np.where(spike > 0, w["xcore.xs2_pw"] - 0.6, w["xcore.xs2_a"])
         want = 0.6
     assert loopmeas.reg(w)[0]["well_fwd_max"] == pytest.approx(want, abs=1e-6)
 
@@ -143,7 +143,7 @@ def test_well_forward_ignores_disabled_samples():
     t = w["time"]
     off = (t > 1.5e-6) & (t < 1.6e-6)
     w["dis"] = np.where(off, VDD, 0.0)
-    w["xcore.xs1.a"] = np.where(off, 0.0, w["xcore.xs1.a"])   # pw - a = 1.7 V, but disabled
+    w["xcore.xs1_a"] = np.where(off, 0.0, w["xcore.xs1_a"])   # pw - a = 1.7 V, but disabled
     on, dis = loopmeas.masks(w)
     assert loopmeas.well_forward(w, on) == pytest.approx(-0.1, abs=1e-9)
     assert loopmeas.well_forward(w, dis) == pytest.approx(1.7, abs=1e-9)
@@ -175,7 +175,7 @@ def test_start_known_answer_and_unreached():
     assert got["vout_before_en"] == pytest.approx(0.0, abs=1e-3)
     assert got["well_fwd_reen"] == pytest.approx(0.0, abs=1e-9)   # VOUT 5.2 V on a 5.2 V well
     spike = (t > 7.0e-6) & (t < 7.001e-6)                         # after the re-enable only
-    w["xcore.xs4.b"] = np.where(spike, w["xcore.xs4.w"] + 0.8, w["xcore.xs4.b"])
+    w["xcore.xs4_b"] = np.where(spike, w["xcore.xs4_w"] + 0.8, w["xcore.xs4_b"])
     got, _ = loopmeas.start(w)
     assert got["well_fwd_reen"] == pytest.approx(0.8, abs=1e-9)
     assert got["well_fwd_max"] == pytest.approx(0.8, abs=1e-9)
@@ -218,7 +218,7 @@ def test_load_fails_on_missing_garbled_or_short(tmp_path):
 
 def test_missing_vector_fails():
     w = base()
-    del w["xcore.xs3.w"]
+    del w["xcore.xs3_w"]
     with pytest.raises(MeasureError):
         loopmeas.reg(w)
 
