@@ -18,7 +18,7 @@ Rck1 ck1s ck1 1k
 Rck2 ck2s ck2 1k
 Rhold hold 0 1k
 Rdis dis 0 1k
-Xdrv ck1 ck2 hold p1 p2 ckc vdd 0 pump5v_clkdrv
+Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
 Xcore vdd vout p1 p2 dis 0 pump5v_core
 Xdiv vout vfb 0 pump5v_div
 Rvref vrefs vref 10k
