@@ -1,13 +1,12 @@
-"""Figures of the loop benches (reg, start, step, open) from the waveforms a deck wrote.
+"""Figures of the loop benches (reg, start, step, open, reenable) from the waveforms a deck wrote.
 
 signoff runs this after each run of a loop deck (the bench's post); the deck writes every saved
 vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns). It prints
 'name = number' lines, which signoff judges against the rows. Everything that the specification
-or the architecture page defines is measured here as written there:
+or the project's design notes (docs/design.md) define is measured here as written there:
 
 - vout_mean: the time average of VOUT over whole limit cycles, from the first to the last release
-  (a falling edge of HOLD) in the window (architecture.md, "Benches"; design-review, lesser
-  findings). With fewer than two releases the loop is not cycling (the pump runs every period,
+  (a falling edge of HOLD) in the window (docs/design.md, "Benches"). With fewer than two releases the loop is not cycling (the pump runs every period,
   or never), and the mean is taken over the whole window; `cycles` says which.
 - ripple_pp: VOUT's highest minus lowest value over the same span.
 - idd_ma: the supply's average current over the same span.
@@ -15,15 +14,19 @@ or the architecture page defines is measured here as written there:
   enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w and
   VO - w (p+ in the n-well w), pw - a, pw - b and pw - VI (n+ in the p-well pw, which follows the
   stage's lower pumped node, cells/pump5v_core.spice), pw - w (p-well to deep n-well), -w (deep
-  n-well to substrate), and -VOUT (the discharge NMOS's drain to substrate) (architecture.md,
-  "Well rule"); well_fwd_dis is the same
-  while disabled, printed only; start's well_fwd_reen is well_fwd_max after the re-enable alone
-  (a second review's case: re-enable 1 us after a disable).
+  n-well to substrate), and -VOUT (the discharge NMOS's drain to substrate) (docs/design.md,
+  "The pump core", the well rule); well_fwd_dis is the same while disabled, printed only.
+- reenable: well_fwd_max only after the re-enable (EN's second rise), well_fwd_t_us when its
+  worst falls (after the re-enable), vout_dis_end VOUT at the re-enable, well_fwd_dis while
+  disabled (the re-enable case: EN low for 1 us while regulating, then high again).
 - t_reach_us, vout_peak (start), vout_min, t_back_us (step): as in the specification's rows. A
   time that is not reached inside the run is printed as the run's span, a lower bound that fails
   its row, with a 'note' line saying so.
+- vout, vout_drift_mv_us (open): the mean of the last 0.5 us, and the drift over the last 1 us:
+  the mean of its second half minus the mean of its first half, per 0.5 us between their centres,
+  in mV/us (a straight ramp gives its slope; whole clock periods in each half cancel the ripple).
 
-    python3 benches/loopmeas.py reg|start|step|open [FILE]
+    python3 benches/loopmeas.py reg|start|step|open|reenable [FILE]
 """
 import math
 import os
@@ -38,6 +41,7 @@ from measure import MeasureError, crossings  # noqa: E402
 WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specification's rows
 T_SETTLE = 1.0e-6                     # reg: the loop is judged from 1 us on (after the presets)
 T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
+REENABLE_MIN = 0.2e-6                 # reenable: the run goes on at least this long after EN rises
 STAGES = 4
 
 
@@ -91,6 +95,11 @@ def value_at(t, v, tx):
 
 def well_forward(w, mask):
     """Worst forward bias (V) of the stages' well junctions over the samples in mask."""
+    return well_forward_at(w, mask)[0]
+
+
+def well_forward_at(w, mask):
+    """(worst forward bias in V, its time in s) of the stages' well junctions over mask."""
     if not np.any(mask):
         raise MeasureError("no samples in the span of the well check")
     vi = col(w, "vdd")
@@ -101,13 +110,14 @@ def well_forward(w, mask):
         for j in (a - wl, b - wl, vo - wl, pw - a, pw - b, pw - vi, pw - wl, -wl):
             worst = np.maximum(worst, j)
         vi = vo
-    return float(np.max(worst[mask]))
+    i = np.nonzero(mask)[0][np.argmax(worst[mask])]
+    return float(worst[i]), float(w["time"][i])
 
 
 def masks(w):
     """Samples with the pump enabled and the rest. Enabled: DIS low, the supply above 90 % of its
     final value, and the logic's reset over, i.e. from the second CK1 rising edge after the
-    supply is up (architecture.md, "The logic": EN low for two CK1 periods is the reset; before
+    supply is up (docs/design.md, "The logic": EN low for two CK1 periods is the reset; before
     it the flops hold whatever they powered up in, with EN low)."""
     t, vdd = w["time"], col(w, "vdd")
     vmax = float(np.max(vdd))
@@ -226,18 +236,8 @@ def start(w):
         notes.append(f"VOUT did not reach {WINDOW_LO} V before EN fell: t_reach_us is a lower bound")
     out["t_reach_us"] = (tr - t_en) * 1e6
     out["vout_peak"] = float(np.max(vout[t >= t_en]))
-    if rises.size >= 2:
-        t_en2 = float(rises[1])
-        out["vout_dis_end"] = value_at(t, vout, t_en2)
-        tr2 = first_time_at_or_above(t, vout, WINDOW_LO, t_en2, float(t[-1]))
-        if tr2 is None:
-            tr2 = float(t[-1])
-            notes.append("VOUT did not reach the window after the re-enable: t_reach2_us is a bound")
-        out["t_reach2_us"] = (tr2 - t_en2) * 1e6
     on, off = masks(w)
     out["well_fwd_max"] = well_forward(w, on)
-    if rises.size >= 2:
-        out["well_fwd_reen"] = well_forward(w, on & (t >= t_en2))
     if np.any(off & (t > 0.1e-6)):
         out["well_fwd_dis"] = well_forward(w, off & (t > 0.1e-6))
     return out, notes
@@ -262,9 +262,35 @@ def step(w):
     return out, notes
 
 
+def reenable(w):
+    """The re-enable case: EN high, low (the disable), high again."""
+    t, vout, vdd = w["time"], col(w, "vout"), float(np.max(col(w, "vdd")))
+    en = col(w, "en")
+    falls = crossings(t, en, 0.5 * vdd, "fall")
+    if falls.size < 1:
+        raise MeasureError("EN never falls in the re-enable run")
+    t_off = float(falls[0])
+    rises = crossings(t, en, 0.5 * vdd, "rise")
+    rises = rises[rises > t_off]
+    if rises.size < 1:
+        raise MeasureError("EN never rises again after the disable")
+    t_en2 = float(rises[0])
+    if t[-1] - t_en2 < REENABLE_MIN:
+        raise MeasureError(f"the run ends {(t[-1] - t_en2) * 1e6:.3g} us after the re-enable")
+    on, off = masks(w)
+    worst, when = well_forward_at(w, on & (t >= t_en2))
+    out = {"well_fwd_max": worst, "well_fwd_t_us": (when - t_en2) * 1e6,
+           "vout_dis_end": value_at(t, vout, t_en2)}
+    if np.any(off & (t >= t_off)):
+        out["well_fwd_dis"] = well_forward(w, off & (t >= t_off))
+    return out
+
+
 def open_loop(w):
     t, vout = w["time"], col(w, "vout")
     t1 = float(t[-1])
+    if t1 - float(t[0]) < 1.0e-6:
+        raise MeasureError("the open-loop run is shorter than the 1 us of its drift")
     last = time_mean(t, vout, t1 - 0.5e-6, t1)
     prev = time_mean(t, vout, t1 - 1.0e-6, t1 - 0.5e-6)
     return {"vout": last, "vout_drift_mv_us": (last - prev) / 0.5 * 1e3}
@@ -279,6 +305,8 @@ def figures(bench, w):
         return step(w)
     if bench == "open":
         return open_loop(w), []
+    if bench == "reenable":
+        return reenable(w), []
     raise MeasureError(f"unknown bench {bench!r}")
 
 

@@ -112,23 +112,115 @@ def test_step_known_answer_and_bound():
 
 
 def test_start_known_answer_and_unreached():
-    t = np.arange(0, 7.8e-6, 0.1e-9)
+    t = np.arange(0, 6e-6, 0.1e-9)
     w = base(t)
-    w["en"] = np.where((t > 0.3e-6) & (t < 5.8e-6) | (t > 6.8e-6), VDD, 0.0)
+    w["en"] = np.where(t > 0.3e-6, VDD, 0.0)
     w["vout"] = np.clip((t - 0.3e-6) * 1.25e6, 0, 5.2)      # 4.85 V at 0.3 + 3.88 us
     got, notes = loopmeas.start(w)
     assert got["t_reach_us"] == pytest.approx(3.88, abs=1e-3)
     assert got["vout_peak"] == pytest.approx(5.2, abs=1e-6)
     assert got["vout_before_en"] == pytest.approx(0.0, abs=1e-3)
-    assert got["well_fwd_reen"] == pytest.approx(0.0, abs=1e-9)   # VOUT 5.2 V on a 5.2 V well
-    spike = (t > 7.0e-6) & (t < 7.001e-6)                         # after the re-enable only
+    assert got["well_fwd_max"] == pytest.approx(0.0, abs=1e-9)    # VOUT 5.2 V on a 5.2 V well
+    assert not notes
+    assert not any(k in got for k in ("well_fwd_reen", "vout_dis_end", "t_reach2_us"))
+    spike = (t > 5.0e-6) & (t < 5.001e-6)
     w["xcore.xs4.b"] = np.where(spike, w["xcore.xs4.w"] + 0.8, w["xcore.xs4.b"])
     got, _ = loopmeas.start(w)
-    assert got["well_fwd_reen"] == pytest.approx(0.8, abs=1e-9)
     assert got["well_fwd_max"] == pytest.approx(0.8, abs=1e-9)
     w["vout"] = np.clip((t - 0.3e-6) * 0.5e6, 0, 5.2)        # would need 9.7 us: not reached
     got, notes = loopmeas.start(w)
-    assert got["t_reach_us"] == pytest.approx(5.5, abs=1e-3) and notes
+    assert got["t_reach_us"] == pytest.approx(5.7, abs=1e-3) and notes   # a bound above 5 us
+
+
+def reenable_case():
+    """Regulating, EN low from 0.3 to 1.3 us (DIS follows 40 ns later), run to 1.8 us."""
+    t = np.arange(0, 1.8e-6, 0.1e-9)
+    w = base(t)
+    w["en"] = np.where((t > 0.3e-6) & (t < 1.3e-6), 0.0, VDD)
+    w["dis"] = np.where((t > 0.34e-6) & (t < 1.34e-6), VDD, 0.0)
+    w["vout"] = np.where((t > 0.34e-6) & (t < 1.34e-6), -0.01, w["vout"])
+    return t, w
+
+
+def spike_at(w, t, at, node, above):
+    """Node xcore.xs*.<node> lifted `above` volts over its stage's n-well for 1 ns from `at`."""
+    s = (t > at) & (t < at + 1e-9)
+    w[node] = np.where(s, w[node.rsplit(".", 1)[0] + ".w"] + above, w[node])
+
+
+def test_reenable_known_answer():
+    t, w = reenable_case()
+    got, notes = loopmeas.figures("reenable", w)
+    assert not notes
+    assert got["vout_dis_end"] == pytest.approx(-0.01, abs=1e-6)
+    assert got["well_fwd_max"] == pytest.approx(-0.1, abs=1e-9)   # VOUT 5.1 V, well 5.2 V
+    spike_at(w, t, 1.40e-6, "xcore.xs4.b", 0.45)                  # after the re-enable
+    got, _ = loopmeas.figures("reenable", w)
+    assert got["well_fwd_max"] == pytest.approx(0.45, abs=1e-9)
+    assert got["well_fwd_t_us"] == pytest.approx(0.1, abs=2e-3)
+
+
+@pytest.mark.parametrize("first", ["before", "after"])
+def test_reenable_counts_only_after_the_reenable(first):
+    # a larger spike while enabled before the disable, and one while disabled, must not count in
+    # well_fwd_max; the one while disabled is well_fwd_dis. Both orders of size.
+    t, w = reenable_case()
+    big, small = 0.7, 0.35
+    before, after = (big, small) if first == "before" else (small, big)
+    spike_at(w, t, 0.20e-6, "xcore.xs3.a", before)        # enabled, before the disable
+    spike_at(w, t, 0.80e-6, "xcore.xs2.a", 0.9)           # disabled
+    spike_at(w, t, 1.50e-6, "xcore.xs4.a", after)         # after the re-enable
+    got = loopmeas.reenable(w)
+    assert got["well_fwd_max"] == pytest.approx(after, abs=1e-9)
+    assert got["well_fwd_t_us"] == pytest.approx(0.2, abs=2e-3)
+    assert got["well_fwd_dis"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_reenable_fails_without_a_second_rise_or_a_short_tail():
+    t, w = reenable_case()
+    w["en"] = np.where(t > 0.3e-6, 0.0, VDD)               # never enabled again
+    with pytest.raises(MeasureError):
+        loopmeas.reenable(w)
+    t, w = reenable_case()
+    w["en"] = np.full_like(t, VDD)                          # never disabled
+    with pytest.raises(MeasureError):
+        loopmeas.reenable(w)
+    t, w = reenable_case()
+    w["en"] = np.where((t > 0.3e-6) & (t < 1.7e-6), 0.0, VDD)   # 0.1 us left after the rise
+    with pytest.raises(MeasureError):
+        loopmeas.reenable(w)
+
+
+def open_case(slope_mv_us, t_end=4e-6, bend=None):
+    """VOUT at 7.0 V with 50 MHz, 100 mV ripple and a straight drift of slope_mv_us (from bend on,
+    flat before it, if bend is given)."""
+    t = np.arange(0, t_end, 0.05e-9)
+    ramp = t if bend is None else np.maximum(t - bend, 0.0)
+    v = 7.0 + slope_mv_us * 1e-3 * ramp * 1e6 + 0.05 * np.sin(2 * np.pi * 50e6 * t)
+    return {"time": t, "vout": v}
+
+
+@pytest.mark.parametrize("slope", [5.0, -5.0, 25.0])
+def test_open_drift_is_the_slope_in_mv_per_us(slope):
+    got = loopmeas.open_loop(open_case(slope))
+    assert got["vout_drift_mv_us"] == pytest.approx(slope, abs=0.05)   # sign and scale
+    assert got["vout"] == pytest.approx(7.0 + slope * 1e-3 * 3.75, abs=2e-3)
+
+
+def test_open_drift_is_over_the_last_microsecond():
+    # flat until 3 us, then 10 mV/us: over the last 1 us the drift is 10 (a fit over the last
+    # 2 us would give about half)
+    got = loopmeas.open_loop(open_case(10.0, bend=3e-6))
+    assert got["vout_drift_mv_us"] == pytest.approx(10.0, abs=0.05)
+    # drifting until 3 us, then flat: settled over the last 1 us
+    w = open_case(10.0)
+    w["vout"] = np.where(w["time"] > 3e-6, 7.03, w["vout"])
+    assert loopmeas.open_loop(w)["vout_drift_mv_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_open_fails_on_a_short_run():
+    with pytest.raises(MeasureError):
+        loopmeas.open_loop(open_case(5.0, t_end=0.8e-6))
 
 
 def write_wrdata(path, w, names):
