@@ -4,8 +4,9 @@
 * 1.3 us. While EN is low, DIS discharges VOUT to ground against the sink and the frozen stages keep
 * their charge, so after the re-enable stage 4's input sits about 4 V above its output: the case
 * where a well that follows the wrong node forward-biases (docs/design.md, "The pump core").
-* The run stops RUN_AFTER after the re-enable, once the well transient is over (docs/design.md,
-* "CI budget"). Figures from benches/loopmeas.py (signoff post): well_fwd_max (after the
+* The run stops 0.3 us after the re-enable: the worst well bias after it came 51 ns after EN rose,
+* in the first periods after DIS fell, and had decayed by 0.1 us (a 1 us tail, tt and ss_cold,
+* docs/review.md, "The re-enable case"). Figures from benches/loopmeas.py (signoff post): well_fwd_max (after the
 * re-enable only), well_fwd_t_us (when, after the re-enable), vout_dis_end (VOUT at the re-enable),
 * well_fwd_dis (while disabled, printed only).
 .include $ROOT/cells/pump5v.spice
@@ -15,7 +16,7 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-.tran 50p 2.3u uic
+.tran 50p 1.6u uic
 .control
 set wr_singlescale
 set wr_vecnames

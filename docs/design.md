@@ -1,0 +1,346 @@
+# pump5v design notes
+
+What pump5v is, how it works, and the numbers it is designed to. The limits are the
+specification's (signoff/pump5v.limits.toml, an unchanged copy of the locked limits); the targets
+below sit inside them. Each figure names the run that made it. "Hand estimate" marks a number
+worked out on paper that a bench has yet to confirm. "The first cut's whole run" is the sign-off
+run whose table is in README.md, "Results" (`signoff run signoff/pump5v.toml -v`, 2026-12-25,
+schematic with estimated wire loads). docs/review.md lists each failure case found in review with
+the run that guards it; docs/failures.md keeps each design failure met on the way.
+
+## What pump5v is
+
+A regulated 5.0 V rail on chip, from the 1.8 V core supply (1.62 to 1.98 V, -40 to 85 C), in
+SKY130, for the photodiode bias of an imaging sensor whose pixel array draws in bursts (0 to 50 uA,
+50 pF on the rail). A four-stage Pelliconi charge pump is held at 5.0 V by frozen-phase pulse
+skipping: once a clock period a clocked comparator looks at a divided copy of the output and, while
+the output is high enough, the logic freezes the pump in a legal half-cycle. Disabled, the output
+is discharged to ground.
+
+## Blocks and ports
+
+```
+ CK1 ──────┬───────────────────────┐                         VOUT (5.0 V, 50 pF, 0-50 uA)
+ CK2 ──────┼─────┐                 │                            ▲
+           │  ┌──▼─────────────────▼┐ P1,P2 ┌────────────────┐    │
+           │  │ pump5v_clkdrv       │──────▶│ pump5v_core    │────┤
+           │  │ gating, slew-limited│       │ 4 stages, well │    │
+           │  │ chains, CKC, CKW    │ DIS ─▶│ selectors, DIS │    │
+           │  └──▲────────┬──┬─────┘       └────────────────┘ ┌──▼──────────┐
+           │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
+           │     │    CKW │  └──────────────┐                  │ res_high_po │
+           │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
+ EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ synthesised  │       │ StrongARM, latch,│
+     CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
+              └──────────────┘       └──────────────────┘
+```
+
+Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS` (READY comes with the
+third milestone). It only wires the blocks; benches `.include` it. One block a file, its sizes
+argued in comments beside the devices.
+
+| Block | Ports | What it does |
+|---|---|---|
+| `pump5v_clkdrv` | CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS | `P1 = CK1 OR HOLD`, `P2 = CK2 AND NOT HOLD`, each through slew-limited output stages (1.8 V devices) into the four bottom plates of its phase: 10-90 % edges of 1 to 2 ns at the plates, the non-overlap positive there at every corner. CKC = CK1 delayed about 3 ns by inverters, the comparator's clock. CKW = CKC delayed by a matched inverter chain, the logic's window clock (targets: CK1 to CKW about 5.5 ns at tt, 7.0 ns at ss_cold, 4.8 ns at ff_hot) |
+| `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
+| `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k about 0.24, from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
+| `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
+| `pump5v_ctrl` | CK1 CKW EN SKIP HOLD DIS VDD VSS | SystemVerilog (rtl/pump5v_ctrl.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_ctrl.spice), which the loop simulates as the kit cells' transistors. Takes SKIP at CKW |
+
+The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
+source, VREF is dipped by the StrongARM's tail at every decision (tau = 10 kOhm x 35 fF, longer
+than the decision; hand estimate: tens to hundreds of mV) while VFB is held by the divider's
+speed-up pair, and the loop would regulate low. With 2.0 pF on VREF the dip is 7.8 mV (the `comp`
+bench's `vref_dip_mv`, tt, in the first cut's whole run).
+
+## The technique: frozen-phase pulse skipping
+
+A Pelliconi stage must never rest with both clocks low (both PMOS then conduct backwards from the
+output) nor both high. So a skip never stops the clocks. HOLD freezes the pump in its CK1 state:
+every a high and delivering, every b low and refilling, a legal half-cycle in which no switch
+conducts backwards and the output droops by its load alone. HOLD changes only while CK1 is high and
+CK2 is low, when P1 is already high and P2 already low: no phase is cut short and no runt pulse
+reaches the output stages. Off (EN low) is the same frozen state with the output discharged.
+
+The comparator evaluates at CKC, about 3 ns into CK1-high, once the packet launched by CK1's edge
+has landed, so each decision sees all the charge delivered so far (sampling at CK1's own edge would
+decide at the noisiest instant); its SR latch moves only then.
+
+HOLD's window holds by construction, not by the comparator being quick. A near-tie decision
+resolves late: in the first cut, where the logic passed SKIP straight to HOLD, SKIP settled only
+0.36 ns before CK1 fell (`reg` at ss_cold, 0 uA, `hold_margin_ns`, first cut's whole run). A delay
+made in the logic from CK1 alone would spread like CKC (about 2.6 / 3.0 / 3.8 ns over the corners),
+so a window closing at 7 ns at tt would close at about 8.9 ns at ss_cold (hand estimate). Hence
+CKW: the drivers delay CKC by a chain matched to CKC's own, and the logic takes SKIP at CKW's
+rising edge (the flop skip_w). HOLD then moves at CKW plus a gate delay, at least 2 ns before CK1
+falls at every corner, and a decision later than CKW waits a period: a late decision costs one
+period of latency, never a cut phase. The comparator has CKW - CKC for its decision: 3.2 ns at
+ss_cold, 2.2 ns at ff_hot (targets of the chain).
+
+## Timing in one period (T = 20 ns)
+
+| t (ns) | event |
+|---|---|
+| 0 | CK1 rises: P1 rises (second packet of the last release, or nothing if frozen) |
+| about 3 | CKC rises: the comparator decides |
+| about 5.5 (7.0 at ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
+| 9.5 | CK1 falls: P1 falls unless HOLD |
+| 10 | CK2 rises: P2 rises unless HOLD: first packet |
+| 19.5 | CK2 falls (both clocks low for 0.5 ns: a brief transient, costed by `reg`) |
+
+A release gives two packets (t = 10 and 20); the next decision (t = 23) sees both. The benches'
+clocks are 0 to {vdd}, 100 ps edges, 0.5 ns between 50 % points: CK1 high 0 to 9.55 ns, CK2 high
+10.05 to 19.55 ns (benches/loop_sources.inc).
+
+## The logic
+
+EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes both of its edges, so HOLD
+and DIS move only just after a CK1 rising edge, inside the safe window, on enable and on disable
+alike (a synchroniser with an asynchronous clear would move HOLD at any phase). There is no
+asynchronous clear: EN low for two CK1 periods is the reset, and EN stays low through power-up.
+`HOLD = NOT en_sync OR skip_w`, `DIS = NOT en_sync`, skip_w being SKIP taken at CKW.
+
+Third milestone: READY rises at the first SKIP after enable and falls when EN falls or the hiccup
+starts. A counter of periods without a SKIP is armed at every enable and every retry, whatever
+READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than any legal start;
+the start bench's limit is 5 us), after it 64 periods. Reaching the limit (an overload, a shorted
+output, an open divider, VREF too high) starts the hiccup: HOLD and DIS forced for 1024 periods,
+then a retry as from enable, again and again while the fault lasts. DIS is high during the hiccup
+(`DIS = NOT en_sync OR hiccup`, from the register that forces HOLD), so the load can't drag the
+frozen output below ground. The overload and lost-feedback cases this answers: a shorted output
+would otherwise be pumped into every period; with the divider's top open or VREF above about 1.3 V
+the output would climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the
+photodiodes' rating. The datasheet will state the absolute maximum ratings and the open-feedback
+hazard; an over-voltage stop independent of VFB is a later mode.
+
+## The pump core
+
+Stage k (k = 1..4) has input v(k-1) (v0 = VIN = VDD) and output vk (v4 = VOUT). Devices: MN1 (a to
+input, gate b), MN2 (b to input, gate a), MP1 (a to output, gate b), MP2 (b to output, gate a); CA
+from a to P1, CB from b to P2. The switches are nfet/pfet_g5v0d10v5: within a stage terminal pairs
+see up to about 2.9 V (hand estimate in regulation). Each cap is cap_mim_m3_1 with its top plate
+(c0, capm) on the pumped node and its bottom plate (c1, met3) on the clock, so the bottom-plate
+parasitic loads the driver, not the charge transfer. Cp is 46 x 46 um of MIM: 3.77 pF at ss_cold
+(low cap), 4.24 pF at tt, 4.76 pF at ff_hot (the kit's MIM parameters, cells/pump5v_core.spice).
+Cs is what a pumped node carries besides Cp: top-plate fringe, switch junctions and gates, the
+selectors, wiring; until the core is drawn it is a hand estimate from the kit's layer capacitances
+(about 0.12 pF, alpha = Cp/(Cp+Cs) about 0.97), and the bottom-plate parasitic 37 fF a plate, both
+written as wire loads that extraction replaces ("Drawn core" below).
+
+The wells follow the pumped nodes, not a fixed tie. The NMOS pair sits in its own p-well inside a
+deep n-well, one deep n-well a stage:
+- the n-well (one net with the deep n-well) is pulled to the higher pumped node by two small pfets
+  from a and from b, each gated by the other node;
+- the p-well is pulled to the lower pumped node by the mirror pair of small nfets; the stage input
+  is then a channel terminal in that p-well, not a junction.
+
+A fixed tie forward-biases: at start-up from 0 V every stage input is above its output, so a deep
+n-well tied to the output sits below its p-well; in the both-low gap a pumped node falls with its
+plate until its nfet turns on, and with the p-well tied to the input the nfet's n+ drain
+forward-biased its p-well (0.66 V in `reg` at ff_hot, docs/failures.md); and after a re-enable
+with the output discharged (the re-enable case below).
+
+Off (DIS high), the g5v0d10v5 NMOS discharges VOUT to VSS: a defined off state that the pixel load
+can't drag below ground. Without it, a disabled pump floats and 50 uA on 50 pF falls 1 V/us, past
+0 V within microseconds, forward-biasing the output's well into the substrate before the pump is
+even enabled. The start bench holds the 50 uA sink on from the supply ramp: VOUT stayed at -9.3
+to -9.6 mV before EN at all three corners (first cut's whole run, `vout_before_en`).
+
+**The well rule.** In every bench, no junction of a well (p-well to deep n-well, deep n-well or
+n-well to substrate, a switch's drain to its well) is forward-biased by more than 0.5 V while the
+pump is enabled; a transient at disable is shown and bounded. In silicon such current goes to the
+substrate through the vertical bipolars, which ngspice does not model, so a bench can pass while
+the chip injects into the imager. Besides the selectors, the fast case is a boosted node: it starts
+alpha Vclk minus the stage step, about 1.1 V at ff_hot (hand estimate), above its output, and only
+the switch's channel keeps the drain junction under 0.5 V: bottom-plate edges of 1 to 2 ns and
+switches wide enough to carry the packet. Benches print `well_fwd_max`, the worst forward bias of
+a - w, b - w, VO - w, pw - a, pw - b, pw - VI, pw - w, -w and -VOUT (benches/loopmeas.py); the
+project rows well_forward_reg, _start, _step and _reenable judge it.
+
+**The re-enable case.** EN low for 1 us while regulating: DIS discharges VOUT while the inner
+stages keep their charge, so at the re-enable stage 4's input sits about 4 V above its output.
+With the n-well pulled by a cross-coupled pair from the stage's input and output, the well of
+stage 4 forward-biased by 1.03 V after the re-enable (`blk_core` at tt, its disable copy, on the
+core patched by tests/cases/review_case1_plan_selector.patch); with the selectors from a and b it
+was 0.62 V in the same bench with ideal 1.5 ns plates, and 0.49 V at ff_hot in the loop (first
+cut's whole run). The bench is benches/reenable.sp, row well_forward_reenable (see "Benches").
+
+## The design equation and its current ceiling
+
+Vo = VDD + N (alpha Vclk - Io / (2 f (Cp + Cs))), Rout = N / (2 f (Cp + Cs)), N = 4, f = 50 MHz,
+Vclk the drivers' swing at the plates, alpha = Cp / (Cp + Cs).
+
+The equation ignores a ceiling. A switch's gate drive at the end of a half-period is
+a - b = alpha Vclk - dQ/Cp, so a packet carries at most Cp (alpha Vclk - Vth), and the pump
+delivers at most
+
+    I_max = 2 f Cp (alpha Vclk - Vth)
+
+whatever its output. Both switches of a stage see the same gate drive |a - b|, so the pfet's higher
+threshold binds: 1.15 V at ss_cold against the nfet's 0.93 V (constant-current Vth of the
+g5v0d10v5 devices, a dc run noted in cells/pump5v_core.spice). Cp is sized from that strength line
+at ss_cold, for the start-up:
+
+    2 f Cp (alpha Vclk - Vth) >= Io + Idiv + Cout 4.85 V / t_start
+                               = 50 uA + 5 uA + 50 pF x 4.85 V / 4 us = 116 uA (target 120 uA)
+
+With alpha Vclk = 0.97 x 1.62 = 1.58 V and the pfet's 1.15 V: Cp >= 120 uA / (2 x 50 MHz x
+0.43 V) = 2.8 pF (hand estimate). Sized instead to the open-loop output target alone (about 1.7 pF)
+the climb would take 7 to 12 us against the 5 us limit; sized for a 2 us start, the ripple at
+ff_hot would reach 176 to 212 mV against 200 mV (hand estimates). Start-up and ripple pull Cp
+opposite ways. Measured: 72 uA with a 37 x 37 um MIM (2.44 pF at ss_cold), 108 uA with
+46 x 46 um and W = 30 um pfets (`blk_core`, its xceil copy with VOUT held at 4.85 V, ss_cold),
+still short of the 120 uA target; start_time 3.76 us at ss_cold (first cut's whole run, limit 5,
+target 4).
+
+## Stability and start-up
+
+There is no linear feedback amplifier and no self-biased block: the loop is a clocked bang-bang
+loop, bounded by construction, whose limit cycle the ripple and step rows show and whose start-up
+the start rows show. At 0 uA only the divider's current (at least 5 uA) discharges the 50 pF, so
+the limit cycle is long: about 2 us at ff_hot (5.2 uA, 0.10 V/us against a 0.2 V release; hand
+estimate). A later clock-amplitude regulator would be a linear loop and bring its own stability row
+(phase margin over corners) and start-up run.
+
+## Benches
+
+One deck a bench in benches/, plain ngspice, run by `signoff` (signoff/pump5v.toml). The loop
+benches feed CK1 and CK2 at 50 MHz, 0 to {vdd}, non-overlapping by 0.5 ns, 100 ps edges, each
+through 1 kOhm; VREF = {vref} through 10 kOhm; EN through 1 kOhm; a 50 pF load and a sink {iload}
+(benches/loop_sources.inc). Decks start from a supply ramp with `uic` (the pump's floating nodes
+have no DC solution); `reg`, `step`, `open` and `reenable` preset VOUT and the stage nodes near
+their working levels with `.ic`, so that only `start` climbs from zero. The supply current comes
+from the transient. The time step is 50 ps at most: coarser steps do not resolve the comparator
+and the slew-limited plates (`reg` at tt, 50 uA: 5.203 V and 427 mV with 1 ns, against 5.026 V and
+119 mV with 50 ps). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
+
+| Bench | Holds | Prints | Simulated time |
+|---|---|---|---|
+| `reg` | top, regulating from the presets | `vout_mean` (over whole limit cycles), `cycles`, `ripple_pp`, `idd_ma`, `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 3 us (first cut) |
+| `start` | top, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en` | 6 us |
+| `step` | top, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max` | 2.5 us |
+| `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.8 us |
+| `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
+| `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
+| `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
+| `model` | command: the real-number model against transistor runs (third milestone) | `open_error_pct` | |
+| `logic`, `reset`, `flow` | commands (no corners): Verilator bench, Icarus reset test, OpenROAD flow (third milestone) | `failures`, `unknown_outputs`, slack, `violations` | |
+
+A time not reached inside its run is printed as the run's span, a lower bound that fails its row,
+with a note: `start` lasts 6 us so that a start slower than the 5 us limit prints at least 5.7 us.
+The open-loop figure is judged settled when it drifts by at most 5 mV/us over the last 1 us.
+
+## Budgets
+
+Design targets inside the locked limits.
+
+| Quantity | Limit | Target | Set by |
+|---|---|---|---|
+| Current ceiling 2 f Cp (alpha Vclk - Vth), ss_cold | (start row) | >= 120 uA | Cp, switch Vth |
+| From EN to 4.85 V, 50 uA, from 0 V | <= 5 us | <= 4 us at ss_cold | the ceiling |
+| Open-loop output, 50 uA, ss_cold | >= 5.6 V | >= 6.0 V | Cp, switch widths, swing |
+| Ripple, 50 uA | <= 200 mV | <= 150 mV at ff_hot | packet size, decision timing |
+| Ripple at typical (stretch) | <= 100 mV | try | packet size |
+| Peak from EN | <= 5.4 V | <= 5.25 V | packets after the crossing |
+| Load step: minimum / back in window | >= 4.70 V / <= 1 us | >= 4.85 V / <= 0.2 us | loop delay |
+| Mean error, 3 sigma plus corner spread | +-150 mV | +-100 mV | ratio, offset, ripple shift |
+| Comparator offset sigma / its mean | < 4 mV / - | <= 2.5 mV / <= 2 mV | pair area; VREF decoupling |
+| Divider ratio sigma | - | <= 0.2 % | unit resistor area |
+| Well forward bias, any bench | - | <= 0.5 V | edges, switch width, selectors |
+| Supply current, tt, 50 uA | <= 1.2 mA | <= 0.5 mA | ideal 5 x 55 uA = 0.275 mA, drivers 0.1, rest 0.1 |
+| Model against transistors | <= 3 % | <= 1.5 % | parameters per corner |
+| HOLD edge to the next CK1 fall | - | >= 2 ns, every corner and crossing | the CKW chain |
+| Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (2.7 ns at ss_cold) | StrongARM |
+| Whole limit cycles in each `reg` judgement | - | >= 2 (three releases), every corner and load | run length, presets |
+| Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
+| Whole CI on 8 cores | - | <= 30 min | short runs: a 3 us loop run about 80 s of one core |
+
+Where the mean comes from: `vout_mean` is the time average over whole limit cycles only, from the
+first to the last release (a fall of HOLD) in the run: a mean over a window that is not whole
+cycles leans to wherever the window cuts the sawtooth. Every `reg` judgement must hold at least two
+whole cycles (three releases), shown as the figure `cycles`; a 0 uA run then lasts about 6 us, or
+about 4.5 us with VOUT preset just under the trip point (hand estimates from the 2 us cycle at
+ff_hot). In the first cut's 2 us window, the ff_hot, 0 uA run held no release at all, and its
+5.171 V was the mean of one droop, not of cycles.
+
+## Error budget
+
+Vout = (VREF + Vos) / k + ripple shift. 4 mV of offset is 17 mV at the output; 0.2 % of ratio is
+10 mV. The ripple shift runs from about -10 mV (ss, 50 uA) to +55 mV (ff, 0 uA) (hand estimates),
+so k is centred on the simulated shifts, a ratio finer than 6/25 if needed.
+
+Not filled yet: each term (the simulated means at every corner and both loads, the comparator's
+offset sigma at tt, ss_cold and ff_hot, the ratio's mismatch) with its run, and the total against
+4.85 to 5.15 V, come from the corner work and are written here at merge time.
+
+## Drawn core
+
+pump5v_core is drawn by one short gdstk script (layout/), from devices made by the kit's own Magic
+generators. The generator draws a cap_mim_m3_1 of at most 30 x 30 um, so each Cp is a 2 x 2 array
+of identical units (about 23 x 23 um, the same 2116 um2 as 46 x 46), repeated as four instances in
+the schematic. Floor plan: the four stages in a row, VDD end to VOUT end; each stage its two MIM
+arrays side by side with the switch cluster between them, mirror-symmetric about the stage's centre
+line, so a and b carry the same Cs and the same bottom-plate parasitic. P1 and P2 run as two met3
+trunks along the bottom plates, the same length to every stage. Every net a bench presets or probes
+(v1 to v3, each stage's a, b, w, pw) is labelled in the top cell, so the benches still reach them
+under a layout fault (a fault "caught" by a lost probe is no catch). Checks are signoff's: Magic and
+KLayout DRC, netgen LVS, capacitance extraction; signoff/pump5v_core.toml judges the drawn core
+alone (row core_open, at least 5.6 V at 50 uA on the slow corner).
+
+Not filled yet: Cs per pumped node, alpha = Cp / (Cp + Cs) at each corner and the bottom-plate
+parasitic per plate from the extraction, against the estimates above (Cs about 0.12 pF, alpha
+0.97, 37 fF a plate), come from the layout work and are written here at merge time.
+
+## Corners, crossings and mismatch
+
+CI runs three corners: tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, low res and cap: the weakest
+pump); ff_hot (ff, 1.98 V, 85 C, high res and cap: the largest packets, most ripple and overshoot,
+the slowest divider), with fixed-seed mismatch: `vout_mismatch` (5 samples a corner and load),
+`comp` (30 samples at tt). At most five corners ever run in CI.
+
+The crossings run once outside CI (`make crossings`, configuration crossings/crossings.toml,
+results with their failures in docs/crossings.md): each block's bench (benches/blk_*.sp) at ff,
+1.62 V, 85 C (fast and hot at low supply); ff, 1.98 V, -40 C (largest packets); ss, 1.62 V, 85 C;
+sf and fs at 1.62 V, -40 C (NMOS against PMOS); ss, 1.62 V, -40 C with high res and cap, and ff,
+1.98 V, 85 C with low res and cap (passives against transistors). A block that fails there is
+mended and the case kept as a row, or listed.
+
+## CI budget
+
+Core-seconds by bench, for the whole sign-off on 8 cores within 30 min. Runs of the loop benches
+(one core each, `signoff sim ... --corner CORNER --samples 0`, this machine, 2026-12-25):
+
+| Bench | Runs in CI | Core-seconds a run | Run named |
+|---|---|---|---|
+| `reenable` | 3 (50 uA) | to be filled | see docs/review.md, "The re-enable case" |
+| `open` | 1 (ss_cold, 50 uA) | to be filled | |
+| `start` | 3 (50 uA) | to be filled | |
+| `reg` | 6 + 30 mismatch samples | about 80 (3 us, tt, first cut) | |
+| `step` | 3 | to be filled | |
+| `comp` | 30 | to be filled | |
+
+Not filled yet: the whole table (the `reg` and `step` run lengths change with the corner work) and
+the total; the lead fills it from the whole run at merge time. The first cut's whole run took
+11 min on 8 cores.
+
+## The model
+
+A real-number SystemVerilog model (third milestone), run in Verilator, reads like the design
+equation: each half-period moves charge Cp (alpha Vclk - dV) / (1 + R terms) through each stage,
+with Cs, the switch resistance, the drivers' swing and the comparator delay taken per corner from
+CI's own block runs. It runs what CI can't: long records, load bursts, the hiccup, a lost feedback
+path. Its main figure against the transistors is the open-loop output at 50 uA at each corner
+(`model.open_error_pct`, at most 3 %, target 1.5 %); a transistor figure that still drifts is no
+reference, hence the settled `open` bench. The open-loop transistor runs reach about 7.7 V (tt) and
+8.3 V (ff_hot) at 50 uA (`blk_core`), past the MIM model's 5 V: simulation only, and the datasheet
+will say so.
+
+## Milestones
+
+1. The whole loop on first-cut transistors with the logic it needs, regulating at typical; a bench
+   for every transistor row; gm/ID and delay tables. (Done: the first cut.)
+2. Corners and fixed-seed mismatch closed, crossings run; the core drawn, checked, extracted and
+   put back in the loop; planted circuit and layout faults.
+3. The real-number model and its agreement, READY, the hiccup and the rest of the logic with its
+   bench, reset test and flow, the error budget and the datasheet; planted model and logic faults.
