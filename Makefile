@@ -9,6 +9,8 @@
 #   make test       pytest: the measurement code and the netlist script
 #   make signoff    the whole sign-off run of signoff/pump5v.toml
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
+#   make crossings  each block's bench at the crossing corners (crossings/crossings.toml), outside
+#                   CI, two runs at a time; writes docs/crossings.md (about CROSS_MIN min)
 PYTHON ?= python3
 BENCH ?= reg
 CORNER ?= tt
@@ -16,7 +18,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables update sim test signoff check clean
+.PHONY: all ctrl tables update sim test signoff check crossings clean
 
 all: ctrl tables
 
@@ -49,6 +51,9 @@ signoff:
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 check: test signoff
+
+crossings:
+	$(PYTHON) crossings/run.py --jobs 2
 
 clean:
 	rm -rf build

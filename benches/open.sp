@@ -1,8 +1,15 @@
 * open: the pump open-loop at {iload} (row vout_open): drivers and core with HOLD held low and DIS
-* low, the divider loading the output as in the loop, 50 pF and the sink. The stage nodes are preset
-* near the open-loop levels (.ic, design-review R6) and the run lasts 4 us; benches/loopmeas.py
-* prints vout (mean of the last 0.5 us) and vout_drift_mv_us (its change against the 0.5 us
-* before, to show the figure is settled).
+* low, the divider loading the output as in the loop, 50 pF and the sink. benches/loopmeas.py prints
+* vout (mean of the last 0.5 us) and vout_drift_mv_us (its drift over the last 1 us, which must be
+* at most 5 mV/us for the figure to count as settled: docs/design.md, "Budgets").
+* Presets (.ic) at the settled open-loop levels, so a 4 us run settles: each stage adds the same
+* step s, the stage nodes a and b start at their stage's input (both plates are low at t = 0), each
+* n-well at its stage's output, each p-well at its stage's input, VFB at 6/25 of VOUT (the divider's
+* ratio) and VREF at {vref}. The step is a straight line through the settled steps of 14 us runs
+* at 50 uA (this deck with .tran 50p 14u, `signoff sim ... --corner C --samples 0 --at iload=5e-5`,
+* 2026-12-25): 1.3877 V at ss_cold (VOUT 7.1706 V), 1.5613 V at tt (8.0451 V), 1.7174 V at ff_hot
+* (8.8497 V); the line is within 6 mV a stage of all three.
+.param s_open = {0.9158*vdd - 0.0930}
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
@@ -20,11 +27,16 @@ Vref vrefs 0 {vref}
 Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
 Cload vout 0 50p
 Iload vout 0 {iload}
-.ic v(vout)=6.0 v(xcore.v1)=2.8 v(xcore.v2)=3.9 v(xcore.v3)=4.9
-+ v(xcore.xs1.a)=1.8 v(xcore.xs1.b)=1.8 v(xcore.xs1.w)=2.8
-+ v(xcore.xs2.a)=2.8 v(xcore.xs2.b)=2.8 v(xcore.xs2.w)=3.9
-+ v(xcore.xs3.a)=3.9 v(xcore.xs3.b)=3.9 v(xcore.xs3.w)=4.9
-+ v(xcore.xs4.a)=4.9 v(xcore.xs4.b)=4.9 v(xcore.xs4.w)=6.0
+.ic v(vout)={vdd+4*s_open} v(vfb)={0.24*(vdd+4*s_open)} v(vref)={vref}
++ v(xcore.v1)={vdd+s_open} v(xcore.v2)={vdd+2*s_open} v(xcore.v3)={vdd+3*s_open}
++ v(xcore.xs1.a)={vdd} v(xcore.xs1.b)={vdd}
++ v(xcore.xs1.w)={vdd+s_open} v(xcore.xs1.pw)={vdd}
++ v(xcore.xs2.a)={vdd+s_open} v(xcore.xs2.b)={vdd+s_open}
++ v(xcore.xs2.w)={vdd+2*s_open} v(xcore.xs2.pw)={vdd+s_open}
++ v(xcore.xs3.a)={vdd+2*s_open} v(xcore.xs3.b)={vdd+2*s_open}
++ v(xcore.xs3.w)={vdd+3*s_open} v(xcore.xs3.pw)={vdd+2*s_open}
++ v(xcore.xs4.a)={vdd+3*s_open} v(xcore.xs4.b)={vdd+3*s_open}
++ v(xcore.xs4.w)={vdd+4*s_open} v(xcore.xs4.pw)={vdd+3*s_open}
 .save v(vout) v(vdd) i(vdd)
 .tran 50p 4u uic
 .control
