@@ -3,9 +3,8 @@
     python3 docs/plots.py
 
 Reads the loop.dat files that the start and reg benches wrote at tt in
-build/signoff/pump5v/spec/ and writes docs/img/start_tt.png (VOUT from enable at 50 uA, with the
-disable and re-enable) and docs/img/reg_tt.png (VOUT, HOLD and the plates over 300 ns while
-regulating at 50 uA). It fails if a run's waveforms are missing. Needs matplotlib.
+build/signoff/pump5v/spec/ and writes docs/img/start_tt.png (VOUT from enable at 50 uA) and
+docs/img/reg_tt.png (VOUT, HOLD and the plates over 300 ns while regulating at 50 uA). It fails if a run's waveforms are missing. Needs matplotlib.
 """
 import sys
 from pathlib import Path
@@ -33,7 +32,7 @@ def start_plot():
     ax.axhspan(4.85, 5.15, color="0.9", label="4.85 to 5.15 V")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("start at tt, 50 uA: enable, disable for 1 us, re-enable", fontsize=9)
+    ax.set_title("start at tt, 50 uA: from enable", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     fig.savefig(OUT / "start_tt.png")

@@ -11,6 +11,8 @@ Disabled, the output is discharged to ground.
 
 This is the first cut (the whole loop on transistors, regulating at typical); the corners,
 mismatch, the drawn core, the behavioural model, READY and the rest of the logic follow.
+docs/design.md is the design: blocks and ports, the technique and its timing, the pump core and
+its well rule, the design equation and its current ceiling, the benches, budgets and corners.
 
 ## Block diagram
 
@@ -20,24 +22,25 @@ mismatch, the drawn core, the behavioural model, READY and the rest of the logic
            │  ┌──▼─────────────────▼┐ P1,P2 ┌────────────────┐    │
            │  │ pump5v_clkdrv       │──────▶│ pump5v_core    │────┤
            │  │ gating, slew-limited│       │ 4 stages, well │    │
-           │  │ chains, CKC         │ DIS ─▶│ selectors, DIS │    │
-           │  └──▲──────────┬───────┘       └────────────────┘ ┌──▼──────────┐
-           │     │ HOLD     │ CKC (CK1+3ns)                     │ pump5v_div  │
-           │  ┌──┴──────────┴┐  SKIP ┌──────────────────┐ VFB  │ res_high_po │
- EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────│ + speed-up C│
-           └─▶│ synthesised  │  CKC ▶│ StrongARM, latch,│      └─────────────┘
-              │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
+           │  │ chains, CKC, CKW    │ DIS ─▶│ selectors, DIS │    │
+           │  └──▲────────┬──┬─────┘       └────────────────┘ ┌──▼──────────┐
+           │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
+           │     │    CKW │  └──────────────┐                  │ res_high_po │
+           │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
+ EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ synthesised  │       │ StrongARM, latch,│
+     CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
               └──────────────┘       └──────────────────┘
 ```
 
 | Block | File | What it is |
 |---|---|---|
 | `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS` |
-| `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns |
+| `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a matched chain, the logic's window clock |
 | `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages on cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS |
 | `pump5v_div` | cells/pump5v_div.spice | 25 unit res_high_po (19 over 6, k = 0.24, 0.8 MΩ) with a MIM speed-up pair |
 | `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
-| `pump5v_ctrl` | rtl/pump5v_ctrl.sv → cells/pump5v_ctrl.spice | two-flop EN synchroniser on CK1; HOLD = NOT en_sync OR SKIP, DIS = NOT en_sync; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+| `pump5v_ctrl` | rtl/pump5v_ctrl.sv → cells/pump5v_ctrl.spice | two-flop EN synchroniser on CK1; SKIP taken at CKW (skip_w); HOLD = NOT en_sync OR skip_w, DIS = NOT en_sync; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
 
 Each cell's sizes are argued in comments beside its devices. Sizing tables (gm/ID, ID/W, fT,
 gds against Vgs for the four transistor types at tt, ss_cold and ff_hot; inverter delay against
@@ -82,11 +85,12 @@ A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, lo
 ![reg at tt](docs/img/reg_tt.png)
 
 The plots are drawn by docs/plots.py from the same run's waveforms: the output from enable at
-50 uA (with the 1 us disable and the re-enable of the start bench), and three limit cycles while
-regulating at 50 uA, with HOLD and the two bottom-plate clocks.
+50 uA (the start bench), and three limit cycles while regulating at 50 uA, with HOLD and the two
+bottom-plate clocks.
 
-docs/review.md names, for each finding of the design review, the run that guards it and what it
-showed; docs/failures.md keeps each design failure met on the way, with its cause and fix.
+docs/review.md names each failure case found in review, the run that guards it and what it
+showed; docs/failures.md keeps each design failure met on the way, with its cause and fix;
+docs/crossings.md holds the crossings' run (`make crossings`, outside CI).
 
 ## Set up and run
 
@@ -98,6 +102,11 @@ the `signoff` command on PATH), from the repository's root:
 
 `bash .ci/run` does both on a clean clone; it is what CI runs. `make sim BENCH=reg CORNER=tt`
 runs one bench at one corner while designing.
+
+The decks in benches/ are not stand-alone ngspice decks: they need what `signoff` supplies to
+each run, the corner's parameters `{vdd}`, `{iload}` (the row's load, where a deck uses it) and
+`{vref}`, `$ROOT` (the project's root, for `.include`), the kit's device models of the corner,
+the temperature and the cells' netlists. Run them through `signoff sim` (or `make sim`).
 
 ## Sign-off
 
@@ -114,13 +123,18 @@ rule) and the rebuilt-file checks.
 ## Files
 
 - cells/: one block a file, hand-written SPICE (pump5v_ctrl.spice is generated, and says so)
-- benches/: one plain ngspice deck a bench (reg, start, step, open, comp, blk_*), the loop
-  benches' shared stimulus and presets, and benches/loopmeas.py, which measures the loop figures
+- benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, comp, blk_*), the
+  loop benches' shared stimulus and presets, and benches/loopmeas.py, which measures the loop
+  figures
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
 - sizing/: table generators, their measurement code and the committed tables
 - tests/: pytest cases (tests/cases/ holds the project's own inputs)
-- docs/: failures.md (design failures, cause and fix), review.md (each design-review finding and
-  the run that guards it), results.py (types the table above), plots.py and img/ (the plots)
+- docs/: design.md (the design notes), failures.md (design failures, cause and fix), review.md
+  (each case found in review and the run that guards it), crossings.md (the crossings' run,
+  generated), results.py (types the table above), plots.py and img/ (the plots)
+- crossings/: the crossings' configuration (outside signoff/, so CI does not run it), targets,
+  notes and the script that runs them and writes docs/crossings.md
+- LICENSE: Apache License 2.0
 
 ## CI
 
