@@ -4,11 +4,13 @@
 * 1.3 us. While EN is low, DIS discharges VOUT to ground against the sink and the frozen stages keep
 * their charge, so after the re-enable stage 4's input sits about 4 V above its output: the case
 * where a well that follows the wrong node forward-biases (docs/design.md, "The pump core").
-* The run stops 0.3 us after the re-enable: the worst well bias after it came 51 ns after EN rose,
-* in the first periods after DIS fell, and had decayed by 0.1 us (a 1 us tail, tt and ss_cold,
-* docs/review.md, "The re-enable case"). Figures from benches/loopmeas.py (signoff post): well_fwd_max (after the
-* re-enable only), well_fwd_t_us (when, after the re-enable), vout_dis_end (VOUT at the re-enable),
-* well_fwd_dis (while disabled, printed only).
+* The run stops 0.3 us after the re-enable. In 1 us tails (this deck with .tran 50p 2.3u, 50 uA,
+* tt, ss_cold and ff_hot, 2026-12-25) the worst well bias after the re-enable came 51 ns after EN
+* rose, in the first periods after DIS fell, and in each later 0.1 us it stayed under 0.30 V until
+* the output reached its window (ff_hot: 0.45 V at the first release, 0.93 us after the re-enable,
+* which the reg bench covers). Figures from benches/loopmeas.py (signoff post): well_fwd_max (after
+* the re-enable only), well_fwd_t_us (when, after the re-enable), vout_dis_end (VOUT at the
+* re-enable), well_fwd_dis (while disabled, printed only).
 .include $ROOT/cells/pump5v.spice
 .include $ROOT/benches/loop_sources.inc
 Ven ens 0 pwl(0 0 50n {vdd} 300n {vdd} 300.1n 0 1.3u 0 1.3001u {vdd})

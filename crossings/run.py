@@ -2,7 +2,8 @@
 
     python3 crossings/run.py [--jobs 2]            (make crossings)
 
-Runs every block bench of crossings/crossings.toml at every corner there, once each, through
+Runs every block bench of crossings/crossings.toml at every corner there (the crossings, and the
+three CI corners for reference, named ci_*), once each, through
 `signoff sim CONFIG BENCH --corner C --samples 0 --out build/crossings/BENCH/C`, at most --jobs
 at a time (one ngspice thread each). Reads the figures each run printed ("BENCH CORNER: a=1,
 b=2"), judges those that crossings/targets.toml names against their targets, and writes
@@ -30,17 +31,20 @@ NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 
 
 def parse_figures(text, bench, corner):
-    """The figures of the line 'BENCH CORNER...: a=1, b=2' in signoff's output, as a dict."""
+    """The figures of the line 'BENCH CORNER...: a=1, b=2..3' in signoff's output, as a dict of
+    (least, greatest): signoff prints 'lo..hi' where a run printed a name more than once."""
     for line in text.splitlines():
         head, sep, rest = line.partition(": ")
         words = head.split()
         if sep and len(words) >= 2 and words[0] == bench and words[1] == corner:
             out = {}
             for item in rest.split(","):
-                m = re.fullmatch(rf"\s*(\w+)=({NUM})\s*", item)
+                m = re.fullmatch(rf"\s*(\w+)=({NUM})(?:\.\.({NUM}))?\s*", item)
                 if not m:
                     raise ValueError(f"unparsed figure {item.strip()!r} in {line!r}")
-                out[m.group(1)] = float(m.group(2))
+                lo = float(m.group(2))
+                hi = float(m.group(3)) if m.group(3) is not None else lo
+                out[m.group(1)] = (min(lo, hi), max(lo, hi))
             if not out:
                 raise ValueError(f"no figures in {line!r}")
             return out
@@ -48,14 +52,16 @@ def parse_figures(text, bench, corner):
 
 
 def judge(value, target):
-    """(ok, how far off) of a figure against {min, max}; off is positive, in the figure's unit."""
-    if value is None or value != value:          # missing or nan
+    """(ok, how far off) of a figure (least, greatest) against {min, max}: the least is held to
+    the min, the greatest to the max; off is positive, in the figure's unit."""
+    if value is None or any(v != v for v in value):          # missing or nan
         return False, None
+    least, greatest = value
     lo, hi = target.get("min"), target.get("max")
-    if lo is not None and value < lo:
-        return False, lo - value
-    if hi is not None and value > hi:
-        return False, value - hi
+    if lo is not None and least < lo:
+        return False, lo - least
+    if hi is not None and greatest > hi:
+        return False, greatest - hi
     return True, 0.0
 
 
@@ -91,11 +97,17 @@ def commits():
     return head, blocks, dirty
 
 
+def is_reference(corner):
+    return corner.startswith("ci_")
+
+
 def fmt(v):
-    return "" if v is None else f"{v:.4g}"
+    if v is None:
+        return ""
+    return f"{v[0]:.4g}" if v[0] == v[1] else f"{v[0]:.4g}..{v[1]:.4g}"
 
 
-def write_doc(cfg, targets, results, started, wall, jobs):
+def write_doc(cfg, targets, results, started, wall, jobs, out=OUT):
     corners = [c["name"] for c in cfg["corner"]]
     cdesc = {c["name"]: f"{c['process']}, {c['vdd']:g} V, {c['temp']:g} C"
              + (f", {c['res']} res and {c['cap']} cap" if "res" in c else "") for c in cfg["corner"]}
@@ -149,18 +161,29 @@ def write_doc(cfg, targets, results, started, wall, jobs):
         for c in corners:
             if results[(bench, c)][3]:
                 failed.append((bench, c, results[(bench, c)][3]))
-    L += ["", "## What is off", ""]
+    L += ["", "## What is off", "",
+          "Each figure off its target, with the crossings where it is off and by how much, then the",
+          "same at the CI corners (ci_*): a figure off there too is the block's, not the crossing's.",
+          ""]
     if not off and not failed:
-        L.append("Nothing: every target figure is met at every crossing.")
+        L.append("Nothing: every target figure is met at every corner.")
     for bench, c, err in failed:
         L.append(f"- {bench} at {c}: the run failed ({err}).")
-    for bench, k, c, v, by, t in off:
-        if v is None or by is None:
-            L.append(f"- {bench} at {c}: {k} is missing or not a number (target {bound(t)}).")
-        else:
-            L.append(f"- {bench} at {c}: {k} = {v:.4g}, off its target {bound(t)} by {by:.3g} "
-                     f"({t['why']}).")
-    OUT.write_text("\n".join(L) + "\n")
+    keys = []
+    for bench, k, *_ in off:
+        if (bench, k) not in keys:
+            keys.append((bench, k))
+    for bench, k in keys:
+        t = targets[bench][k]
+        parts = {True: [], False: []}
+        for b2, k2, c, v, by, _ in off:
+            if (b2, k2) == (bench, k):
+                what = f"{c} missing" if by is None else f"{c} {fmt(v)} (by {by:.3g})"
+                parts[is_reference(c)].append(what)
+        L.append(f"- {bench} {k}, target {bound(t)} ({t['why']}): off at the crossings "
+                 f"{', '.join(parts[False]) or 'nowhere'}; at the CI corners "
+                 f"{', '.join(parts[True]) or 'nowhere'}.")
+    out.write_text("\n".join(L) + "\n")
 
 
 def main(argv=None):

@@ -70,8 +70,9 @@ decide at the noisiest instant); its SR latch moves only then.
 HOLD's window holds by construction, not by the comparator being quick. A near-tie decision
 resolves late: in the first cut, where the logic passed SKIP straight to HOLD, SKIP settled only
 0.36 ns before CK1 fell (`reg` at ss_cold, 0 uA, `hold_margin_ns`, first cut's whole run). A delay
-made in the logic from CK1 alone would spread like CKC (about 2.6 / 3.0 / 3.8 ns over the corners),
-so a window closing at 7 ns at tt would close at about 8.9 ns at ss_cold (hand estimate). Hence
+made in the logic from CK1 alone would spread like CKC's own delay (about 2.6 ns at ff_hot, 3.0 at
+tt, 3.8 at ss_cold, as read in review from the first cut's drivers; 3.01 ns at tt in the loop), so
+a window closing at 7 ns at tt would close at about 8.9 ns at ss_cold (hand estimate). Hence
 CKW: the drivers delay CKC by a chain matched to CKC's own, and the logic takes SKIP at CKW's
 rising edge (the flop skip_w). HOLD then moves at CKW plus a gate delay, at least 2 ns before CK1
 falls at every corner, and a decision later than CKW waits a period: a late decision costs one
@@ -212,15 +213,15 @@ through 1 kOhm; VREF = {vref} through 10 kOhm; EN through 1 kOhm; a 50 pF load a
 have no DC solution); `reg`, `step`, `open` and `reenable` preset VOUT and the stage nodes near
 their working levels with `.ic`, so that only `start` climbs from zero. The supply current comes
 from the transient. The time step is 50 ps at most: coarser steps do not resolve the comparator
-and the slew-limited plates (`reg` at tt, 50 uA: 5.203 V and 427 mV with 1 ns, against 5.026 V and
-119 mV with 50 ps). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
+and the slew-limited plates (`reg` at tt, 50 uA, first cut: 5.203 V and 427 mV of ripple with
+`.tran 1n`, 5.175 V and 257 mV with 200p, against 5.026 V and 119 mV with 50p). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
 | `reg` | top, regulating from the presets | `vout_mean` (over whole limit cycles), `cycles`, `ripple_pp`, `idd_ma`, `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 3 us (first cut) |
 | `start` | top, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en` | 6 us |
 | `step` | top, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max` | 2.5 us |
-| `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.8 us |
+| `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
@@ -229,7 +230,12 @@ and the slew-limited plates (`reg` at tt, 50 uA: 5.203 V and 427 mV with 1 ns, a
 
 A time not reached inside its run is printed as the run's span, a lower bound that fails its row,
 with a note: `start` lasts 6 us so that a start slower than the 5 us limit prints at least 5.7 us.
-The open-loop figure is judged settled when it drifts by at most 5 mV/us over the last 1 us.
+The open-loop figure is judged settled when it drifts by at most 5 mV/us over the last 1 us. Its
+presets are the settled levels of 14 us runs of the same deck at each CI corner, written as a
+straight line in {vdd} for the stage step (benches/open.sp); the 4 us run then drifts by 0.44 mV/us
+at ss_cold, 0.27 at tt and 0.10 at ff_hot (`signoff sim signoff/pump5v.toml open --corner C
+--samples 0 --at iload=5e-5`, 2026-12-25), where the first cut's presets left 22, 7.7 and
+4.3 mV/us.
 
 ## Budgets
 
@@ -332,9 +338,9 @@ with Cs, the switch resistance, the drivers' swing and the comparator delay take
 CI's own block runs. It runs what CI can't: long records, load bursts, the hiccup, a lost feedback
 path. Its main figure against the transistors is the open-loop output at 50 uA at each corner
 (`model.open_error_pct`, at most 3 %, target 1.5 %); a transistor figure that still drifts is no
-reference, hence the settled `open` bench. The open-loop transistor runs reach about 7.7 V (tt) and
-8.3 V (ff_hot) at 50 uA (`blk_core`), past the MIM model's 5 V: simulation only, and the datasheet
-will say so.
+reference, hence the settled `open` bench. The open-loop transistor runs reach 8.05 V (tt) and
+8.85 V (ff_hot) at 50 uA (`open`, the runs above; 7.7 and 8.3 V in `blk_core` with ideal
+plates), past the MIM model's 5 V: simulation only, and the datasheet will say so.
 
 ## Milestones
 
