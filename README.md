@@ -11,7 +11,7 @@ Disabled, the output is discharged to ground.
 
 This is the first cut (the whole loop on transistors, regulating at typical); the corners,
 mismatch, the drawn core, the behavioural model, READY and the rest of the logic follow.
-docs/design.md is the design: blocks and ports, the technique and its timing, the pump core and
+[docs/design.md](docs/design.md) holds the design notes: blocks and ports, the technique and its timing, the pump core and
 its well rule, the design equation and its current ceiling, the benches, budgets and corners.
 
 ## Block diagram
@@ -101,7 +101,8 @@ the `signoff` command on PATH), from the repository's root:
     make check                        # the tests: pytest, then the whole sign-off run
 
 `bash .ci/run` does both on a clean clone; it is what CI runs. `make sim BENCH=reg CORNER=tt`
-runs one bench at one corner while designing.
+runs one bench at one corner while designing. `make crossings` runs each block's bench at the
+crossing corners, outside CI, and writes docs/crossings.md.
 
 The decks in benches/ are not stand-alone ngspice decks: they need what `signoff` supplies to
 each run, the corner's parameters `{vdd}`, `{iload}` (the row's load, where a deck uses it) and

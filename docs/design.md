@@ -314,21 +314,24 @@ mended and the case kept as a row, or listed.
 
 ## CI budget
 
-Core-seconds by bench, for the whole sign-off on 8 cores within 30 min. Runs of the loop benches
-(one core each, `signoff sim ... --corner CORNER --samples 0`, this machine, 2026-12-25):
+Core-seconds by bench, for the whole sign-off on 8 cores within 30 min (14,400 core-seconds at
+most, less what does not parallelise). Each run takes one core (`signoff sim
+signoff/pump5v.toml BENCH --corner C --samples 0 --at iload=5e-5`, this machine, 2026-12-25, the
+first cut's blocks):
 
-| Bench | Runs in CI | Core-seconds a run | Run named |
+| Bench | Runs in CI | Core-seconds a run | Core-seconds in all |
 |---|---|---|---|
-| `reenable` | 3 (50 uA) | to be filled | see docs/review.md, "The re-enable case" |
-| `open` | 1 (ss_cold, 50 uA) | to be filled | |
-| `start` | 3 (50 uA) | to be filled | |
-| `reg` | 6 + 30 mismatch samples | about 80 (3 us, tt, first cut) | |
-| `step` | 3 | to be filled | |
-| `comp` | 30 | to be filled | |
+| `start` (6 us) | 3 | 160 to 163 | about 485 |
+| `reenable` (1.6 us) | 3 | 43 to 44 | about 130 |
+| `open` (4 us) | 1 (ss_cold) | 73 | 73 |
+| `reg` | 6, and 30 mismatch samples | about 80 (3 us, tt, 50 uA, first cut) | to be filled |
+| `step` | 3 | to be filled | to be filled |
+| `comp` | 30 | to be filled | to be filled |
 
-Not filled yet: the whole table (the `reg` and `step` run lengths change with the corner work) and
-the total; the lead fills it from the whole run at merge time. The first cut's whole run took
-11 min on 8 cores.
+Not filled yet: `reg`, `step` and `comp` (their run lengths change with the corner work) and the
+total; the lead fills them from the whole run at merge time. The first cut's whole run took
+11 min on 8 cores. The crossings (`make crossings`) are outside CI: docs/crossings.md gives their
+time.
 
 ## The model
 
