@@ -146,7 +146,9 @@ Off (DIS high), the g5v0d10v5 NMOS discharges VOUT to VSS: a defined off state t
 can't drag below ground. Without it, a disabled pump floats and 50 uA on 50 pF falls 1 V/us, past
 0 V within microseconds, forward-biasing the output's well into the substrate before the pump is
 even enabled. The start bench holds the 50 uA sink on from the supply ramp: VOUT stayed at -9.3
-to -9.6 mV before EN at all three corners (first cut's whole run, `vout_before_en`).
+to -9.6 mV before EN at all three corners (`vout_before_en`, the first cut's whole run and the
+6 us start runs of 2026-12-25), and at -9.5 to -9.6 mV at the end of the `reenable` bench's 1 us
+disable (`vout_dis_end`).
 
 **The well rule.** In every bench, no junction of a well (p-well to deep n-well, deep n-well or
 n-well to substrate, a switch's drain to its well) is forward-biased by more than 0.5 V while the
@@ -164,8 +166,10 @@ stages keep their charge, so at the re-enable stage 4's input sits about 4 V abo
 With the n-well pulled by a cross-coupled pair from the stage's input and output, the well of
 stage 4 forward-biased by 1.03 V after the re-enable (`blk_core` at tt, its disable copy, on the
 core patched by tests/cases/review_case1_plan_selector.patch); with the selectors from a and b it
-was 0.62 V in the same bench with ideal 1.5 ns plates, and 0.49 V at ff_hot in the loop (first
-cut's whole run). The bench is benches/reenable.sp, row well_forward_reenable (see "Benches").
+was 0.62 V in the same bench with ideal 1.5 ns plates. In the loop, with the slew-limited drivers,
+the `reenable` bench gives 0.499 V at tt, 0.364 V at ss_cold and 0.496 V at ff_hot, each 51 ns after
+EN rose (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`,
+2026-12-25): met, with almost no margin at tt and ff_hot. Row well_forward_reenable.
 
 ## The design equation and its current ceiling
 
