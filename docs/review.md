@@ -53,7 +53,7 @@ Lesser findings of the same review:
 | 0 uA means over whole cycles: a `reg` window of 2 us held no whole cycle at 0 uA, and the ff_hot, 0 uA figure was one droop; the `reg_cycles` row was missing | `vout_mean` only over two or more whole cycles, `cycles` always printed, the project row `reg_cycles` (figure reg.cycles at least 2, both loads, every corner), with known-answer cases in tests/test_loopmeas.py | To be filled from the whole run. |
 | The packet at ff_hot and centring: the big ff_hot packets leave the 0 uA limit cycle about 0.2 V above the trip point (5.171 V, regulate missed), and k = 6/25 was not centred on the simulated ripple shift | the rows regulate and vout_mismatch at every corner and both loads; the divider's ratio centred on the simulated means (docs/design.md, "Error budget") | To be filled from the whole run. |
 | HOLD's window and CKW, with a near-tie bench | as "HOLD window without a closing edge" above | To be filled from the whole run. |
-| The standalone files: files cited design documents outside the project, reviews by number and issues | a `git grep` over the project for those citations (outside documents by file name, review and issue numbers, paths outside the repository); docs/design.md holds the project's own design notes; LICENSE (Apache-2.0) | On this branch (2026-12-25) the grep, run with -I over every tracked text file, lists 25 lines after the change, none in the design notes, this table, README.md, signoff/pump5v.toml, benches/start.sp, open.sp, reenable.sp or crossings/; all are in files changed in parallel work (cells, rtl, the other benches, docs/failures.md, signoff/pending, tests/cases/review_case1_plan_selector.patch), to be cleared at the merge: to be filled from the merged tree. |
+| The standalone files: files cited design documents outside the project, reviews by number and issues | a `git grep` over the project for those citations (outside documents by file name, review and issue numbers, paths outside the repository); docs/design.md holds the project's own design notes; LICENSE (Apache-2.0) | On this branch (2026-12-25) the grep, run with -I over every tracked text file, lists 25 lines after the change, none in the design notes, this table, README.md, signoff/pump5v.toml, benches/start.sp, open.sp, reenable.sp or crossings/; all are in files changed in parallel work (cells, rtl, the other benches, hold_timing() in benches/loopmeas.py, docs/failures.md, signoff/pending, tests/cases/review_case1_plan_selector.patch), to be cleared at the merge: to be filled from the merged tree. |
 | Start's length and the re-enable bench: `start` ran 7.8 us because it carried the re-enable case | `start` cut to 6 us (EN at 0.3 us, no disable); the re-enable case in its own short bench `reenable` (see "The re-enable case") | `signoff sim signoff/pump5v.toml start --corner C --samples 0 --at iload=5e-5` (2026-12-25, 6 us runs): start_time 3.764 us at ss_cold, 1.412 at tt, 0.856 at ff_hot (the same 3.764 us as the 7.8 us run at ss_cold); start_peak 5.022, 5.086 and 5.134 V; well_fwd_max 0.555 V at ss_cold (still missed, pending: stage 1 in the first enabled period), 0.405 at tt, 0.463 at ff_hot; VOUT before EN -9.3 to -9.6 mV; 160 to 163 s of one core a run. With the re-enable now in `reenable` (43 to 44 s a run), the two benches together cost about 205 s a corner, about what the 7.8 us start cost (about 210 s, scaled from these runs by its length; not rerun). |
 | CI's time | the whole run's time on 8 cores against 30 min (docs/design.md, "CI budget") | To be filled from the whole run. |
 | The open-loop drift: `open` still rose by about 25 mV/us in its last microsecond (7.16 V at ss_cold), so it was no settled reference | `open` prints `vout_drift_mv_us` over the last 1 us (known-answer cases in tests/test_loopmeas.py); presets at the settled open-loop levels | `signoff sim signoff/pump5v.toml open --corner C --samples 0 --at iload=5e-5` (2026-12-25), the presets from 14 us runs of the same deck: vout 7.1704 V at ss_cold, 8.0450 V at tt, 8.8497 V at ff_hot, drift over the last 1 us 0.44, 0.27 and 0.10 mV/us (target 5), in the same 4 us as before, 73 to 76 s of one core a run. The 14 us runs settled at 7.1706, 8.0451 and 8.8497 V; with the first cut's presets they drifted 21.9, 7.7 and 4.3 mV/us over the 1 us before 4 us. Not run: the open-loop figure on the merged blocks (new divider ratio, CKW drivers, drawn core). |
