@@ -5,12 +5,17 @@
 Runs every block bench of crossings/crossings.toml at every corner there (the crossings, and the
 three CI corners for reference, named ci_*), once each, through
 `signoff sim CONFIG BENCH --corner C --samples 0 --out build/crossings/BENCH/C`, at most --jobs
-at a time (one ngspice thread each). Reads the figures each run printed ("BENCH CORNER: a=1,
-b=2"), judges those that crossings/targets.toml names against their targets, and writes
+at a time (one ngspice thread each). Reads the figures each run printed, as 'name = number' lines
+of its run.log (signoff's own summary line cuts long lists short), the least and the greatest
+where a name was printed more than once, judges those that crossings/targets.toml names against
+their targets, and writes
 docs/crossings.md: the run (date, command, commit of the blocks), a table a bench (figures by
 corner), and a list of what is off and by how much. crossings/notes.md, if present, is copied in
 as the notes on the run. A run that fails or prints no figures, or a target figure that is
 missing, is listed as a failure, never skipped.
+
+    python3 crossings/run.py --from-logs           write the doc again from the last run's logs
+                                                   (build/crossings/), running nothing
 """
 import argparse
 import concurrent.futures as cf
@@ -51,6 +56,21 @@ def parse_figures(text, bench, corner):
     raise ValueError(f"no line of figures for {bench} at {corner}")
 
 
+def parse_log(text):
+    """Every 'name = number' line of a run's log (ngspice's meas lines too), as a dict of
+    (least, greatest) over the times a name was printed."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(rf"^(\w+)\s*=\s*({NUM})(?:\s|$)", line)
+        if m:
+            v = float(m.group(2))
+            lo, hi = out.get(m.group(1), (v, v))
+            out[m.group(1)] = (min(lo, v), max(hi, v))
+    if not out:
+        raise ValueError("no 'name = number' line in the run's log")
+    return out
+
+
 def judge(value, target):
     """(ok, how far off) of a figure (least, greatest) against {min, max}: the least is held to
     the min, the greatest to the max; off is positive, in the figure's unit."""
@@ -72,20 +92,52 @@ def bound(target):
     return f">= {lo:g}" if lo is not None else f"<= {hi:g}"
 
 
+def run_dir(bench, corner):
+    return Path("build") / "crossings" / bench / corner
+
+
+def read_run(bench, corner, code, text):
+    """(figures, error) of one run: signoff's exit code and its summary line for the bench at the
+    corner must be there (a run it voided has none), and the figures come from the run's log."""
+    try:
+        if code != 0:
+            raise ValueError(f"signoff exited {code}")
+        parse_figures(text, bench, corner)
+    except ValueError as e:
+        if "unparsed figure" not in str(e) or " more" not in str(e):   # a cut-short list is fine
+            return {}, f"{e}; last output: {' '.join(text.split()[-30:])}"
+    log = ROOT / run_dir(bench, corner) / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        return {}, f"no run log {log.relative_to(ROOT)}"
+    try:
+        return parse_log(log.read_text(errors="replace")), None
+    except ValueError as e:
+        return {}, f"{e} ({log.relative_to(ROOT)})"
+
+
 def run_one(bench, corner):
-    out = Path("build") / "crossings" / bench / corner
+    out = run_dir(bench, corner)
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     t0 = time.monotonic()
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     secs = time.monotonic() - t0
     text = p.stdout + p.stderr
-    try:
-        if p.returncode != 0:
-            raise ValueError(f"signoff exited {p.returncode}")
-        figs, err = parse_figures(text, bench, corner), None
-    except ValueError as e:
-        figs, err = {}, f"{e}; last output: {' '.join(text.split()[-30:])}"
+    (ROOT / out / "signoff.out").write_text(f"exit {p.returncode} seconds {secs:.1f}\n{text}")
+    figs, err = read_run(bench, corner, p.returncode, text)
     return bench, corner, figs, err, secs
+
+
+def reread_one(bench, corner):
+    """The same as run_one, from the files a run left (build/crossings/BENCH/CORNER/signoff.out)."""
+    f = ROOT / run_dir(bench, corner) / "signoff.out"
+    if not f.is_file():
+        return bench, corner, {}, f"no {f.relative_to(ROOT)}", 0.0
+    head, _, text = f.read_text().partition("\n")
+    m = re.fullmatch(r"exit (-?\d+) seconds ([\d.]+)", head)
+    if not m:
+        return bench, corner, {}, f"garbled {f.relative_to(ROOT)}", 0.0
+    figs, err = read_run(bench, corner, int(m.group(1)), text)
+    return bench, corner, figs, err, float(m.group(2))
 
 
 def commits():
@@ -189,6 +241,8 @@ def write_doc(cfg, targets, results, started, wall, jobs, out=OUT):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--from-logs", action="store_true",
+                    help="write the doc again from the last run's files, running nothing")
     a = ap.parse_args(argv)
     cfg = tomllib.loads((ROOT / CONFIG).read_text())
     targets = tomllib.loads(TARGETS.read_text())
@@ -197,19 +251,29 @@ def main(argv=None):
         if b not in benches:
             raise SystemExit(f"{TARGETS}: {b} is not a bench of {CONFIG}")
     corners = [c["name"] for c in cfg["corner"]]
-    # the longest bench first, so the runs end together
-    order = sorted(benches, key=lambda b: b != "blk_core")
-    started = datetime.datetime.now(datetime.timezone.utc)
-    t0 = time.monotonic()
-    results = {}
-    with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        futs = [ex.submit(run_one, b, c) for b in order for c in corners]
-        for f in cf.as_completed(futs):
-            b, c, figs, err, secs = f.result()
-            results[(b, c)] = (b, c, figs, err, secs)
-            print(f"{b} {c}: {'failed: ' + err if err else f'{len(figs)} figures'} ({secs:.0f} s)",
-                  flush=True)
-    write_doc(cfg, targets, results, started, time.monotonic() - t0, a.jobs)
+    # the longest benches first, so the runs end together
+    order = sorted(benches, key=lambda b: {"blk_cmp": 0, "blk_core": 1}.get(b, 2))
+    stamp = ROOT / "build" / "crossings" / "started"
+    if a.from_logs:
+        if not stamp.is_file():
+            raise SystemExit(f"no {stamp.relative_to(ROOT)}: no run to read")
+        started_s, wall_s = stamp.read_text().split()
+        started, wall = datetime.datetime.fromisoformat(started_s), float(wall_s)
+        results = {(b, c): reread_one(b, c) for b in order for c in corners}
+    else:
+        started = datetime.datetime.now(datetime.timezone.utc)
+        t0 = time.monotonic()
+        results = {}
+        with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            futs = [ex.submit(run_one, b, c) for b in order for c in corners]
+            for f in cf.as_completed(futs):
+                b, c, figs, err, secs = f.result()
+                results[(b, c)] = (b, c, figs, err, secs)
+                print(f"{b} {c}: {'failed: ' + err if err else f'{len(figs)} figures'} "
+                      f"({secs:.0f} s)", flush=True)
+        wall = time.monotonic() - t0
+        stamp.write_text(f"{started.isoformat()} {wall:.1f}\n")
+    write_doc(cfg, targets, results, started, wall, a.jobs)
     print(f"wrote {OUT.relative_to(ROOT)}")
     return 1 if any(r[3] for r in results.values()) else 0
 

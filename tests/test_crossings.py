@@ -76,3 +76,36 @@ def test_doc_lists_what_is_off_by_how_much_and_failed_runs(tmp_path):
     # runt_pulses missing from a run that did not fail is off, not skipped
     assert "runt_pulses, target <= 0 (runts): off at the crossings ff_1v98_m40c missing" in text
     assert "blk_clkdrv at ss_1v62_m40c_hirc: the run failed (signoff exited 1)" in text
+
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+vout                =  7.661078e+00 from=  3.000000e-06 to=  3.500000e-06
+tr1                 =  2.025530e-09 targ=  8.296817e-08 trig=  8.094264e-08
+vout = 7.66108
+p1_rise_ns = 2.02553
+vout = 7.7
+runt_pulses = 0
+nonoverlap10_ns = -1.4058
+"""
+
+
+def test_log_gives_every_printed_figure_with_its_range():
+    got = run.parse_log(LOG)
+    assert got["vout"] == pytest.approx((7.66108, 7.7))            # printed three times
+    assert got["p1_rise_ns"] == (2.02553, 2.02553)
+    assert got["tr1"] == pytest.approx((2.02553e-09, 2.02553e-09))
+    assert got["runt_pulses"] == (0, 0)
+    assert got["nonoverlap10_ns"] == (-1.4058, -1.4058)            # the sign is kept
+    assert "Doing" not in got and "TEMP" not in got
+
+
+def test_log_without_figures_fails():
+    with pytest.raises(ValueError):
+        run.parse_log("Doing analysis at TEMP = 27\nx = oops\n")
+
+
+def test_read_run_fails_on_an_exit_code_or_a_voided_run():
+    figs, err = run.read_run("blk_div", "ci_tt", 1, "blk_div ci_tt: ratio=0.24\n")
+    assert not figs and "exited 1" in err
+    figs, err = run.read_run("blk_div", "ci_tt", 0, "nothing printed\n")
+    assert not figs and "no line of figures" in err
