@@ -10,7 +10,7 @@
 #   make signoff    the whole sign-off run of signoff/pump5v.toml
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
 #   make crossings  each block's bench at the crossing corners (crossings/crossings.toml), outside
-#                   CI, two runs at a time; writes docs/crossings.md (about CROSS_MIN min)
+#                   CI, two runs at a time; writes docs/crossings.md (about 16 min, 1,900 core-seconds)
 PYTHON ?= python3
 BENCH ?= reg
 CORNER ?= tt

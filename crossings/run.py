@@ -156,7 +156,8 @@ def is_reference(corner):
 def fmt(v):
     if v is None:
         return ""
-    return f"{v[0]:.4g}" if v[0] == v[1] else f"{v[0]:.4g}..{v[1]:.4g}"
+    lo, hi = f"{v[0]:.4g}", f"{v[1]:.4g}"
+    return lo if lo == hi else f"{lo}..{hi}"
 
 
 def write_doc(cfg, targets, results, started, wall, jobs, out=OUT):
