@@ -314,7 +314,11 @@ results with their failures in docs/crossings.md): each block's bench (benches/b
 1.62 V, 85 C (fast and hot at low supply); ff, 1.98 V, -40 C (largest packets); ss, 1.62 V, 85 C;
 sf and fs at 1.62 V, -40 C (NMOS against PMOS); ss, 1.62 V, -40 C with high res and cap, and ff,
 1.98 V, 85 C with low res and cap (passives against transistors). A block that fails there is
-mended and the case kept as a row, or listed.
+mended and the case kept as a row, or listed. The first crossings' run (2026-12-25, first-cut
+blocks) found: the re-enable case missed at the two fast high-supply crossings (0.573 and 0.545 V
+against 0.5 V, the `reenable` bench run there); CKC's delay longest at ss, 1.62 V, 85 C (4.76 ns,
+3.83 at ss_cold), the corner where CKW's window is tightest; the current ceiling lowest at sf,
+1.62 V, -40 C (100 uA); the rest as in docs/crossings.md.
 
 ## CI budget
 

@@ -39,10 +39,10 @@ Lesser findings of the same review:
 
 | Case | Guarding test or run | What it showed |
 |---|---|---|
-| The re-enable case: re-enabling 1 us after a disable forward-biases stage 4's well (docs/design.md, "The pump core") | `reenable` (benches/reenable.sp, row well_forward_reenable, figure reenable.well_fwd_max): regulating from the presets, EN low from 0.3 to 1.3 us, the run ending 0.3 us after the re-enable; the shortest run of the case: `blk_core` at tt, whose disable copy holds the output at 0 V for 1 us with the stages charged, once on the committed core and once on a copy patched with the cross-coupled selector from the stage's input and output (tests/cases/review_case1_plan_selector.patch, applied to the core of commit 433b93e) | With the selector from input and output: 1.03 V after the re-enable (`blk_core`, tt); with the selectors from a and b: 0.62 V in the same bench with ideal 1.5 ns plates. In the loop with the slew-limited drivers (first cut's whole run, then inside `start`): worst 0.49 V at ff_hot. The `reenable` bench (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`, 2026-12-25, this branch's blocks): well_fwd_max after the re-enable 0.499 V at tt, 0.364 V at ss_cold, 0.496 V at ff_hot (met, with little margin at tt and ff_hot), each 51 ns after EN rose, at the first P2 rise after DIS fell (stage 4 b - w at tt and ss_cold, stage 4 pw - a at ff_hot, read from the runs' waveforms); VOUT at the re-enable -9.5 to -9.6 mV; well_fwd_dis 0.20 to 0.28 V; 43 to 44 s of one core a run. In 1 us tails (the same deck run to 2.3 us) nothing later after the re-enable came near: at most 0.30 V until the output reached its window. |
+| The re-enable case: re-enabling 1 us after a disable forward-biases stage 4's well (docs/design.md, "The pump core") | `reenable` (benches/reenable.sp, row well_forward_reenable, figure reenable.well_fwd_max): regulating from the presets, EN low from 0.3 to 1.3 us, the run ending 0.3 us after the re-enable; the shortest run of the case: `blk_core` at tt, whose disable copy holds the output at 0 V for 1 us with the stages charged, once on the committed core and once on a copy patched with the cross-coupled selector from the stage's input and output (tests/cases/review_case1_plan_selector.patch, applied to the core of commit 433b93e) | With the selector from input and output: 1.03 V after the re-enable (`blk_core`, tt); with the selectors from a and b: 0.62 V in the same bench with ideal 1.5 ns plates. In the loop with the slew-limited drivers (first cut's whole run, then inside `start`): worst 0.49 V at ff_hot. The `reenable` bench (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`, 2026-12-25, this branch's blocks): well_fwd_max after the re-enable 0.499 V at tt, 0.364 V at ss_cold, 0.496 V at ff_hot (met, with little margin at tt and ff_hot), each 51 ns after EN rose, at the first P2 rise after DIS fell (stage 4 b - w at tt and ss_cold, stage 4 pw - a at ff_hot, read from the runs' waveforms); VOUT at the re-enable -9.5 to -9.6 mV; well_fwd_dis 0.20 to 0.28 V; 43 to 44 s of one core a run. In 1 us tails (the same deck run to 2.3 us) nothing later after the re-enable came near: at most 0.30 V until the output reached its window. At two crossings (docs/crossings.md, notes) the row is missed: 0.573 V at ff, 1.98 V, -40 C and 0.545 V at ff, 1.98 V, 85 C with low res and cap; open, for the lead to decide. |
 | The overload hiccup leaves VOUT unclamped | the logic bench's hiccup case | The hiccup is not built (third milestone). The rule is in rtl/pump5v_ctrl.sv's description (DIS = NOT en_sync OR hiccup, from the register that forces HOLD) and on the pending list (`ready`). |
 | The hiccup fired at most once, or on every slow start: READY fell after 64 periods without a SKIP and a retry left READY low; a counter armed from enable instead trips a 188-period start (docs/design.md, "The logic") | logic-bench cases: a short at enable, a short held through three hiccups, an open divider, a 188-period start that must not trip | Not built (third milestone); to be filled from the whole run once the logic bench exists. |
-| HOLD window without a closing edge: the logic sees only CK1, and an inverter-made delay spreads like CKC, so HOLD could move 0.1 ns before CK1 falls at ss_cold (docs/design.md, "The technique") | CKW from the drivers, SKIP taken at CKW; the near-tie bench `tie` at ss_cold (VFB within 0.1 mV of VREF), the hold-window row (HOLD edge to the next CK1 fall at least 2 ns, every corner), and the crossings | To be filled from the whole run. The crossings' run (docs/crossings.md) did not hold CKW: its drivers and logic were the first cut's. |
+| HOLD window without a closing edge: the logic sees only CK1, and an inverter-made delay spreads like CKC, so HOLD could move 0.1 ns before CK1 falls at ss_cold (docs/design.md, "The technique") | CKW from the drivers, SKIP taken at CKW; the near-tie bench `tie` at ss_cold (VFB within 0.1 mV of VREF), the hold-window row (HOLD edge to the next CK1 fall at least 2 ns, every corner), and the crossings | To be filled from the whole run. The crossings' run (docs/crossings.md, 2026-12-25 10:09 UTC) did not hold CKW: its drivers and logic were the first cut's. It found CKC's delay longest at ss, 1.62 V, 85 C (4.76 ns, against 3.83 ns at ss_cold, `blk_clkdrv`): a CKW chain matched to CKC would put HOLD under 1 ns before CK1 falls there (hand estimate); the near-tie bench and the hold-window row are to be run at that crossing too. |
 | A 46 x 46 um MIM the generator does not draw, and probes lost under a layout fault: the kit's generator clamps a MIM at 30 x 30 um (43 % of Cp, a ceiling of about 46 uA against 55 uA of load, hand estimate); inner nets not labelled in the top cell can't be preset or probed under a layout fault, so a fault would be "caught" by a lost probe (docs/design.md, "Drawn core") | each Cp a 2 x 2 array of identical units in layout and schematic; every preset or probed net labelled in the top cell; netgen LVS, the core_open row on the extracted core, and the planted layout fault | To be filled from the whole run. |
 | Two whole limit cycles in a 0 uA reg: 5.2 uA discharges 50 pF at 0.10 V/us against a 0.2 V release, a 2 us cycle at ff_hot, so two cycles need about 4 us after the first release (docs/design.md, "Budgets") | `cycles` counts whole cycles (three releases for two) and the mean is not printed below two; the project row `reg_cycles`; CI's time | To be filled from the whole run. |
 
