@@ -12,6 +12,8 @@
 #   make signoff    the whole sign-off run of each configuration in signoff/: pump5v.toml (the
 #                   loop, on the extracted core) and pump5v_core.toml (the drawn core alone)
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
+#   make crossings  each block's bench at the crossing corners (crossings/crossings.toml), outside
+#                   CI, two runs at a time; writes docs/crossings.md (about 16 min, 1,900 core-seconds)
 PYTHON ?= python3
 BENCH ?= reg
 CORNER ?= tt
@@ -19,7 +21,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables layout update sim test signoff check clean
+.PHONY: all ctrl tables layout update sim test signoff check crossings clean
 
 all: ctrl tables layout
 
@@ -73,6 +75,9 @@ signoff:
 	done; exit $$rc
 
 check: test signoff
+
+crossings:
+	$(PYTHON) crossings/run.py --jobs 2
 
 clean:
 	rm -rf build
