@@ -1,6 +1,6 @@
 * reenable: pump5v disabled for 1 us while regulating at {iload}, then enabled again (project row
 * well_forward_reenable). The stage nodes and VOUT start at the regulating levels (.ic, the same
-* presets as benches/reg.sp); EN is high from the supply ramp, falls at 0.3 us and rises again at
+* presets and the supply on from t = 0 as benches/reg.sp); EN is high from t = 0, falls at 0.3 us and rises again at
 * 1.3 us. While EN is low, DIS discharges VOUT to ground against the sink and the frozen stages keep
 * their charge, so after the re-enable stage 4's input sits about 4 V above its output: the case
 * where a well that follows the wrong node forward-biases (docs/design.md, "The pump core").
@@ -12,8 +12,8 @@
 * the re-enable only), well_fwd_t_us (when, after the re-enable), vout_dis_end (VOUT at the
 * re-enable), well_fwd_dis (while disabled, printed only).
 .include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources.inc
-Ven ens 0 pwl(0 0 50n {vdd} 300n {vdd} 300.1n 0 1.3u 0 1.3001u {vdd})
+.include $ROOT/benches/loop_sources_on.inc
+Ven ens 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 1.3u 0 1.3001u {vdd})
 Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc

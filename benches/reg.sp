@@ -14,15 +14,16 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-* run length: three releases (two whole cycles) at every corner, and no longer. At 0 uA only the
-* divider (5 to 7.4 uA) discharges 50 pF: a cycle lasts about 0.45 us at ss_cold, 1.1 us at tt,
-* 2.1 us at ff_hot, and the first release comes 0.4 to 1.0 us in (benches/loop_ic.inc): releases
-* at 0.43, 0.85, 1.31 us (ss_cold), 0.51, 1.59, 2.71 us (tt), 0.61, 2.65, 4.71 us (ff_hot) at
-* 0 uA without mismatch, so 2.5, 4.0 and 5.5 us by the corner's supply. At 50 uA a cycle is about
-* 0.1 to 0.2 us: 1.5 us. Run time on one core of a busy machine: about 190 s for 5.5 us, 55 s for
-* 1.5 us (36 runs of the whole reg bench, 3 corners x 2 loads x (1 + 5 samples), 18.7 min on
-* 4 cores with the 5.5 us run at every corner).
-.param tstop = {iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 5.5u : 4.0u)) : 1.5u}
+* run length: three releases (two whole cycles) at every corner and mismatch sample, and no longer.
+* At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF: a cycle lasts about 0.45 us at ss_cold,
+* 1.1 us at tt, 2.1 us at ff_hot, and the first release comes 0.4 to 1.0 us in (benches/loop_ic.inc;
+* a 3-sigma offset sample moves it about 0.45 us later): releases at 0.43, 0.85, 1.31 us (ss_cold),
+* 0.51, 1.59, 2.71 us (tt), 0.61, 2.65, 4.71 us (ff_hot) at 0 uA on the schematic core without
+* mismatch. The extracted core's cycles are a little longer (two whole cycles spanned 2.34 us at tt
+* and 4.3 us at ff_hot, `signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25), so 2.5, 4.5
+* and 6.0 us by the corner's supply. At 50 uA a cycle is about 0.1 to 0.2 us: 1.5 us. Run time on
+* one core: about 330 s for 5.5 us of the extracted core at ff_hot, 55 to 90 s for 1.5 us.
+.param tstop = {iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 6.0u : 4.5u)) : 1.5u}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

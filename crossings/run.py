@@ -32,6 +32,8 @@ CONFIG = "crossings/crossings.toml"
 TARGETS = ROOT / "crossings" / "targets.toml"
 NOTES = ROOT / "crossings" / "notes.md"
 OUT = ROOT / "docs" / "crossings.md"
+# Loop benches take the load of their row in signoff/pump5v.toml (well_forward_reenable: 50 uA).
+AT = {"reenable": "iload=5e-5"}
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 
 
@@ -118,6 +120,8 @@ def read_run(bench, corner, code, text):
 def run_one(bench, corner):
     out = run_dir(bench, corner)
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    if bench in AT:
+        cmd += ["--at", AT[bench]]
     t0 = time.monotonic()
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     secs = time.monotonic() - t0
@@ -173,7 +177,7 @@ def write_doc(cfg, targets, results, started, wall, jobs, out=OUT, at=None):
          f"- Date: {started:%Y-%m-%d %H:%M} UTC; wall time {wall / 60:.1f} min, {jobs} runs at a time, "
          f"one ngspice thread each; {sum(r[4] for r in results.values()):.0f} core-seconds in all.",
          f"- Command: `make crossings` (python3 crossings/run.py --jobs {jobs}), each run "
-         "`signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0`.",
+         "`signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` (`--at iload=5e-5` for reenable).",
          f"- Commit: {head}; the blocks (cells/) last changed at {blocks}."
          + (f" Uncommitted changes to cells/ or benches/ at the run: {dirty!r}." if dirty else
             " No uncommitted change to cells/ or benches/ at the run."), "",

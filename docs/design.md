@@ -165,7 +165,7 @@ project rows well_forward_reg, _start, _step and _reenable judge it.
 stages keep their charge, so at the re-enable stage 4's input sits about 4 V above its output.
 With the n-well pulled by a cross-coupled pair from the stage's input and output, the well of
 stage 4 forward-biased by 1.03 V after the re-enable (`blk_core` at tt, its disable copy, on the
-core patched by tests/cases/review_case1_plan_selector.patch); with the selectors from a and b it
+core patched by tests/cases/well_selector_from_input_output.patch); with the selectors from a and b it
 was 0.62 V in the same bench with ideal 1.5 ns plates. In the loop, with the slew-limited drivers,
 the `reenable` bench gives 0.499 V at tt, 0.364 V at ss_cold and 0.496 V at ff_hot, each 51 ns after
 EN rose (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`,

@@ -57,12 +57,12 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   72 uA at ss_cold against about 120 uA. Cause: both switches see the same gate drive |a - b|, so
   the pfet's higher threshold (1.15 V at ss_cold) sets the strength line, not the nfet's. Fix:
   MIM 46 x 46 um and pfets of W = 30 um: 108 uA (benches/blk_core.sp), still short of 120 uA.
-- The well selector of the second review (pfets from a and b to the well, each gated by the other
+- The n-well selector (pfets from a and b to the well, each gated by the other
   node) only pulls the well up: while a and b are both low, coupling pulls w about 1 V down and
   VO - w reaches 0.64 V at ff_hot. A 14 x 14 um MIM from w to VO cut that to 0.57 V but gave
   0.86 V at tt while disabled; it was taken out. Still open (signoff/pending).
 
-- With the p-well tied to the stage input (the plan), each pumped node falls in the both-low gap
+- With the p-well tied to the stage input (the first layout of the stage), each pumped node falls in the both-low gap
   until its nfet turns on, a threshold plus overdrive below the input, and the nfet's n+ drain
   forward-biased its p-well: 0.66 V in reg at ff_hot, 0.85 V in start at tt. Fix: the p-well
   follows the stage's lower pumped node through two small nfets (from a and b to the p-well, each
