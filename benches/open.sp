@@ -4,7 +4,7 @@
 * at most 5 mV/us for the figure to count as settled: docs/design.md, "Budgets").
 * Presets (.ic) at the settled open-loop levels, so a 4 us run settles: each stage adds the same
 * step s, the stage nodes a and b start at their stage's input (both plates are low at t = 0), each
-* n-well at its stage's output, each p-well at its stage's input, VFB at 6/25 of VOUT (the divider's
+* n-well at its stage's output, each p-well at its stage's input, VFB at 8/33 of VOUT (the divider's
 * ratio) and VREF at {vref}. The step is a straight line through the settled steps of 14 us runs
 * at 50 uA (this deck with .tran 50p 14u, `signoff sim ... --corner C --samples 0 --at iload=5e-5`,
 * 2026-12-25): 1.3877 V at ss_cold (VOUT 7.1706 V), 1.5613 V at tt (8.0451 V), 1.7174 V at ff_hot

@@ -12,7 +12,7 @@
 Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS pump5v_clkdrv
 * four Pelliconi stages from VDD, discharge NMOS on DIS
 Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
-* res_high_po divider, VFB = k*VOUT, k about 0.24
+* res_high_po divider, VFB = k*VOUT, k = 8/33
 Xdiv  VOUT VFB VSS pump5v_div
 * StrongARM comparator clocked by CKC: SKIP = 1 when VFB > VREF
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp

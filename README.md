@@ -9,8 +9,10 @@ period, and while the output is high enough the logic freezes the pump in its CK
 half-cycle in which no switch conducts backwards. The clocks never stop and no phase is cut short.
 Disabled, the output is discharged to ground.
 
-This is the first cut (the whole loop on transistors, regulating at typical); the corners,
-mismatch, the drawn core, the behavioural model, READY and the rest of the logic follow.
+The loop is closed on transistors at the three corners with fixed-seed mismatch, and the pump core
+is drawn (a gdstk script placing the kit's Magic-generated devices), checked (DRC, LVS) and
+extracted: every loop bench simulates the extracted core. The behavioural model, READY and the
+overload hiccup, the logic's own bench, reset test and flow, and the datasheet follow.
 [docs/design.md](docs/design.md) holds the design notes: blocks and ports, the technique and its timing, the pump core and
 its well rule, the design equation and its current ceiling, the benches, budgets and corners.
 
@@ -37,8 +39,8 @@ its well rule, the design equation and its current ceiling, the benches, budgets
 |---|---|---|
 | `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS` |
 | `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a matched chain, the logic's window clock |
-| `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages on cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS |
-| `pump5v_div` | cells/pump5v_div.spice | 25 unit res_high_po (19 over 6, k = 0.24, 0.8 MΩ) with a MIM speed-up pair |
+| `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS; drawn by layout/pump5v_core.py (`make layout`) |
+| `pump5v_div` | cells/pump5v_div.spice | 33 unit res_high_po (25 over 8, k = 8/33, 0.83 MΩ) with a MIM speed-up pair |
 | `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
 | `pump5v_ctrl` | rtl/pump5v_ctrl.sv → cells/pump5v_ctrl.spice | two-flop EN synchroniser on CK1; SKIP taken at CKW (skip_w); HOLD = NOT en_sync OR skip_w, DIS = NOT en_sync; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
 
@@ -48,7 +50,9 @@ fan-out) are in sizing/tables/, written by sizing/gmid.py and sizing/delay.py.
 
 ## Results
 
-Figures are on the schematic (no block is drawn yet) with estimated wire loads.
+Figures of the loop benches are on the extracted core (capacitance extraction of the drawn
+pump5v_core) with the other blocks as schematics; the core's own configuration
+(signoff/pump5v_core.toml) judges the drawn core alone: DRC, LVS and its open-loop row.
 
 <!-- results:begin -->
 Typed by docs/results.py from signoff's table of the whole sign-off run `signoff run signoff/pump5v.toml -v` on 2026-12-25 (8 cores, 11 min), at the commit that added this table. Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst.
@@ -81,6 +85,12 @@ Typed by docs/results.py from signoff's table of the whole sign-off run `signoff
 A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open, regulate, vout_mismatch, well_forward_start (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
 <!-- results:end -->
 
+![the drawn core](docs/img/core_layout.png)
+
+The drawn pump core (layout/plot_layout.py from build/layout/pump5v_core.gds): four stages in a
+row from the VDD end, each its two 2 x 2 MIM arrays with the switch cluster (deep n-well, p-well
+and n-well with their selectors) between them, the P1 and P2 trunks along the bottom plates.
+
 ![start at tt](docs/img/start_tt.png)
 ![reg at tt](docs/img/reg_tt.png)
 
@@ -94,10 +104,10 @@ docs/crossings.md holds the crossings' run (`make crossings`, outside CI).
 
 ## Set up and run
 
-On a fresh machine of this project's kind (ngspice, Yosys, the sky130A kit under `$PDK_ROOT` and
-the `signoff` command on PATH), from the repository's root:
+On a fresh machine of this project's kind (ngspice, Yosys, Magic, netgen, KLayout, the sky130A
+kit under `$PDK_ROOT` and the `signoff` command on PATH), from the repository's root:
 
-    bash .ci/install && make          # set up, then the main job: build the logic's netlist and the sizing tables
+    bash .ci/install && make          # set up, then the main job: the logic's netlist, the sizing tables, the core's layout
     make check                        # the tests: pytest, then the whole sign-off run
 
 `bash .ci/run` does both on a clean clone; it is what CI runs. `make sim BENCH=reg CORNER=tt`
@@ -112,14 +122,18 @@ the temperature and the cells' netlists. Run them through `signoff sim` (or `mak
 ## Sign-off
 
 The project needs the `signoff` command (installed on the machine, `signoff help`): it is the
-project's sign-off. `make check` runs `signoff run signoff/pump5v.toml` whole; its last line is
-the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
+project's sign-off. `make check` runs `signoff run` whole on each configuration in signoff/
+(pump5v.toml, the loop on the extracted core; pump5v_core.toml, the drawn core alone); the last
+line of each is its verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is on the pending list (signoff/pending), which holds every row not met yet, with its
 best figure and reason, and every part of the specification not built yet.
 
 signoff/pump5v.limits.toml is an unchanged copy of the specification's locked limits;
-signoff/pump5v.toml includes it and adds the cells, benches, the project's own rows (the well
-rule) and the rebuilt-file checks.
+signoff/pump5v.toml includes it and adds the cells (the core with its layout), benches, the
+project's own rows (the well rule, whole limit cycles, the HOLD window), the planted circuit fault
+and the rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
+locked limits; signoff/pump5v_core.toml includes it and adds the drawn core, its bench core_open
+and the planted layout fault.
 
 ## Files
 
@@ -128,8 +142,11 @@ rule) and the rebuilt-file checks.
   loop benches' shared stimulus and presets, and benches/loopmeas.py, which measures the loop
   figures
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
+- layout/: the core's layout script (gdstk), the Magic script that writes the kit's device cells,
+  the picture's script and a deck that measures alpha on the extracted core
 - sizing/: table generators, their measurement code and the committed tables
-- tests/: pytest cases (tests/cases/ holds the project's own inputs)
+- tests/: pytest cases (tests/cases/ holds the project's own inputs; tests/faults/ the planted
+  faults, each a patch whose first lines say it is a deliberate test bug)
 - docs/: design.md (the design notes), failures.md (design failures, cause and fix), review.md
   (each case found in review and the run that guards it), crossings.md (the crossings' run,
   generated), results.py (types the table above), plots.py and img/ (the plots)
@@ -140,5 +157,5 @@ rule) and the rebuilt-file checks.
 ## CI
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
-whole sign-off. Wall time of the last whole run (`bash .ci/run` on a clean clone with an empty
+whole sign-off of both configurations. Wall time of the last whole run (`bash .ci/run` on a clean clone with an empty
 HOME, 8 cores, 2026-12-25): 11 min, of which the sign-off's benches took 662 s.

@@ -44,7 +44,7 @@ argued in comments beside the devices.
 |---|---|---|
 | `pump5v_clkdrv` | CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS | `P1 = CK1 OR HOLD`, `P2 = CK2 AND NOT HOLD`, each through slew-limited output stages (1.8 V devices) into the four bottom plates of its phase: 10-90 % edges of 1 to 2 ns at the plates, the non-overlap positive there at every corner. CKC = CK1 delayed about 3 ns by inverters, the comparator's clock. CKW = CKC delayed by a matched inverter chain, the logic's window clock (targets: CK1 to CKW about 5.5 ns at tt, 7.0 ns at ss_cold, 4.8 ns at ff_hot) |
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
-| `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k about 0.24, from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
+| `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 8/33 (25 units over 8), from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
 | `pump5v_ctrl` | CK1 CKW EN SKIP HOLD DIS VDD VSS | SystemVerilog (rtl/pump5v_ctrl.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_ctrl.spice), which the loop simulates as the kit cells' transistors. Takes SKIP at CKW |
 
@@ -122,12 +122,13 @@ input, gate b), MN2 (b to input, gate a), MP1 (a to output, gate b), MP2 (b to o
 from a to P1, CB from b to P2. The switches are nfet/pfet_g5v0d10v5: within a stage terminal pairs
 see up to about 2.9 V (hand estimate in regulation). Each cap is cap_mim_m3_1 with its top plate
 (c0, capm) on the pumped node and its bottom plate (c1, met3) on the clock, so the bottom-plate
-parasitic loads the driver, not the charge transfer. Cp is 46 x 46 um of MIM: 3.77 pF at ss_cold
-(low cap), 4.24 pF at tt, 4.76 pF at ff_hot (the kit's MIM parameters, cells/pump5v_core.spice).
-Cs is what a pumped node carries besides Cp: top-plate fringe, switch junctions and gates, the
-selectors, wiring; until the core is drawn it is a hand estimate from the kit's layer capacitances
-(about 0.12 pF, alpha = Cp/(Cp+Cs) about 0.97), and the bottom-plate parasitic 37 fF a plate, both
-written as wire loads that extraction replaces ("Drawn core" below).
+parasitic loads the driver, not the charge transfer. Cp is 2 x 2 units of 23 x 23 um of MIM a node (2116 um2, the
+46 x 46 um the strength line below asked for): 3.77 pF at ss_cold (low cap), 4.24 pF at tt,
+4.76 pF at ff_hot (the kit's MIM parameters). Cs is what a pumped node carries besides Cp:
+top-plate fringe, switch junctions and gates, the selectors, wiring. The first cut estimated it
+from the kit's layer capacitances (about 0.12 pF, alpha = Cp/(Cp+Cs) about 0.97) and wrote it as
+wire loads; the drawn core's extraction replaced them (about 31 to 42 fF, alpha 0.990 to 0.994,
+"Drawn core" below), and the loop benches now simulate the extracted core.
 
 The wells follow the pumped nodes, not a fixed tie. The NMOS pair sits in its own p-well inside a
 deep n-well, one deep n-well a stage:
@@ -167,9 +168,10 @@ With the n-well pulled by a cross-coupled pair from the stage's input and output
 stage 4 forward-biased by 1.03 V after the re-enable (`blk_core` at tt, its disable copy, on the
 core patched by tests/cases/well_selector_from_input_output.patch); with the selectors from a and b it
 was 0.62 V in the same bench with ideal 1.5 ns plates. In the loop, with the slew-limited drivers,
-the `reenable` bench gives 0.499 V at tt, 0.364 V at ss_cold and 0.496 V at ff_hot, each 51 ns after
-EN rose (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`,
-2026-12-25): met, with almost no margin at tt and ff_hot. Row well_forward_reenable.
+the `reenable` bench gave 0.499 V at tt, 0.364 V at ss_cold and 0.496 V at ff_hot on the first
+cut's blocks (schematic core); on the merged blocks with the extracted core (`signoff sim
+signoff/pump5v.toml reenable --samples 0 --at iload=5e-5`, 2026-12-25) 0.407 V at tt, 0.390 V at
+ss_cold and 0.438 V at ff_hot, each 51 ns after EN rose. Row well_forward_reenable.
 
 ## The design equation and its current ceiling
 
@@ -196,7 +198,9 @@ the climb would take 7 to 12 us against the 5 us limit; sized for a 2 us start, 
 ff_hot would reach 176 to 212 mV against 200 mV (hand estimates). Start-up and ripple pull Cp
 opposite ways. Measured: 72 uA with a 37 x 37 um MIM (2.44 pF at ss_cold), 108 uA with
 46 x 46 um and W = 30 um pfets (`blk_core`, its xceil copy with VOUT held at 4.85 V, ss_cold),
-still short of the 120 uA target; start_time 3.76 us at ss_cold (first cut's whole run, limit 5,
+still short of the 120 uA target (113 uA on the extracted core, `blk_core` at ss_cold); start_time
+3.76 us at ss_cold in the first cut's whole run, 3.42 us on the extracted core (`signoff sim
+signoff/pump5v.toml start --samples 0 --at iload=5e-5`, 2026-12-25; limit 5,
 target 4).
 
 ## Stability and start-up
@@ -276,13 +280,39 @@ ff_hot). In the first cut's 2 us window, the ff_hot, 0 uA run held no release at
 
 ## Error budget
 
-Vout = (VREF + Vos) / k + ripple shift. 4 mV of offset is 17 mV at the output; 0.2 % of ratio is
-10 mV. The ripple shift runs from about -10 mV (ss, 50 uA) to +55 mV (ff, 0 uA) (hand estimates),
-so k is centred on the simulated shifts, a ratio finer than 6/25 if needed.
+Vout = (VREF + Vos) / k + ripple shift, with k = 8/33 = 0.2424 (cells/pump5v_div.spice): the trip
+point is 1.2 V / k = 4.95 V, set 50 mV under 5.0 V because the simulated means sit above the trip
+point by the ripple shift and the comparator's mean offset. The first cut's k = 6/25 put the means
+at 4.996 to about 5.17 V (first cut's whole run), too close to the top of the window at ff_hot.
 
-Not filled yet: each term (the simulated means at every corner and both loads, the comparator's
-offset sigma at tt, ss_cold and ff_hot, the ratio's mismatch) with its run, and the total against
-4.85 to 5.15 V, come from the corner work and are written here at merge time.
+The simulated means (`signoff sim signoff/pump5v.toml reg -j 4`, schematic core with the drawn
+junction areas, every corner, 0 and 50 uA, nominal and 5 mismatch samples each, 2026-12-25, every
+run holding at least two whole limit cycles) carry the systematic terms: the comparator's mean
+offset, the ripple shift and the divider's dynamic ratio error (at most 2.6 % from 1 kHz to
+100 MHz, `blk_div` at ff_hot):
+
+| Corner, load | vout_mean (V) | ripple_pp (mV) | whole cycles |
+|---|---|---|---|
+| tt, 0 uA | 5.0036 | 123 | 4 |
+| tt, 50 uA | 4.9717 | 114 | 12 |
+| ss_cold, 0 uA | 4.9713 | 64 | 11 |
+| ss_cold, 50 uA | 4.9431 | 65 | 26 |
+| ff_hot, 0 uA | 5.0393 | 190 | 2 |
+| ff_hot, 50 uA | 4.9997 | 168 | 7 |
+
+The random terms, 3 sigma at the output:
+
+| Term | Sigma | 3 sigma at the output | Run |
+|---|---|---|---|
+| Comparator offset | 3.0 mV (tt), 3.54 mV (ss_cold), 3.61 mV (ff_hot) | 3 x 3.61 mV / 0.2424 = 44.7 mV | `comp`, 30 fixed-seed samples a corner (`signoff sim signoff/pump5v.toml comp --corner C`, tt in the first cut's whole run) |
+| Divider ratio | 0.11 % (Pelgrom estimate from the unit area, cells/pump5v_div.spice) | 0.33 % x 4.99 V = 16.5 mV | hand estimate; no mismatch run of the ratio alone yet |
+| Both, root sum of squares | | 47.6 mV | |
+
+Total: 4.9431 - 0.0476 = 4.896 V to 5.0393 + 0.0476 = 5.087 V, inside 4.85 to 5.15 V with 46 mV
+to spare at the bottom and 63 mV at the top. The 30 mismatch samples of the same `reg` run lay
+between 4.932 V (ss_cold, 50 uA) and 5.050 V (ff_hot, 0 uA). Not in the budget yet: the
+comparator's input noise (an estimate from .noise, third milestone). The means on the extracted
+core are the README's results table (the whole CI run).
 
 ## Drawn core
 
@@ -298,9 +328,31 @@ under a layout fault (a fault "caught" by a lost probe is no catch). Checks are 
 KLayout DRC, netgen LVS, capacitance extraction; signoff/pump5v_core.toml judges the drawn core
 alone (row core_open, at least 5.6 V at 50 uA on the slow corner).
 
-Not filled yet: Cs per pumped node, alpha = Cp / (Cp + Cs) at each corner and the bottom-plate
-parasitic per plate from the extraction, against the estimates above (Cs about 0.12 pF, alpha
-0.97, 37 fF a plate), come from the layout work and are written here at merge time.
+From the extraction (`signoff run signoff/pump5v_core.toml`, parasitics = "c"; the bench
+layout/core_alpha.sp, run with `signoff sim signoff/pump5v_core.toml core_alpha --corner C`,
+steps P1 or P2 by 0.1 V with the switches off and each pumped node at its stage input, 2026-12-25):
+
+| Corner | alpha, a | alpha, b | Cs a node | First-cut estimate |
+|---|---|---|---|---|
+| tt | 0.9921 | 0.9919 | 34 to 36 fF | alpha 0.97, Cs 0.12 pF |
+| ss_cold | 0.9896 | 0.9894 | 40 to 42 fF | |
+| ff_hot | 0.9936 | 0.9934 | 31 to 32 fF | |
+
+All four stages agree within 0.05 %, and a with b within 0.03 % (the mirror symmetry). About 31 fF
+(a) and 32 fF (b) of Cs is wiring; the rest is the switches' and selectors' junctions and gates,
+taken here with the switches off (while a switch conducts, Cs is higher). The estimate of 0.12 pF
+counted the other side's gates in full. A pumped node also has about 197 fF of extracted wiring to
+its own clock beyond the MIM device (top-plate straps over the bottom plate; it may count part of
+the MIM's edge twice), which acts as about 4.6 % more Cp. Bottom-plate parasitic: the whole P1 net
+carries 214 fF to VSS and P2 217 fF (four plates, trunk and straps); the trunk is about 62 fF by
+the kit's layer capacitances, leaving about 38 fF a plate against the 37 fF estimate. P1 to P2:
+7.1 fF. P1 couples about 2.1 fF to each of v1 to v3 (the CA straps cross the met2 channel), P2
+about 0.35 fF.
+
+What extraction does not give: the wells' junctions come out as linear capacitances (p-well to deep
+n-well about 29 fF, deep n-well and n-well to substrate about 80 fF a stage), never as diodes that
+conduct, so a forward-biased well shows only as the voltage that `well_fwd_max` measures (and the
+vertical bipolars' substrate current is modelled by neither). Area 561 x 72 um, 40,550 um2.
 
 ## Corners, crossings and mismatch
 

@@ -60,7 +60,9 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - The n-well selector (pfets from a and b to the well, each gated by the other
   node) only pulls the well up: while a and b are both low, coupling pulls w about 1 V down and
   VO - w reaches 0.64 V at ff_hot. A 14 x 14 um MIM from w to VO cut that to 0.57 V but gave
-  0.86 V at tt while disabled; it was taken out. Still open (signoff/pending).
+  0.86 V at tt while disabled; it was taken out. The p-well selector that followed (below) and
+  the resistor-set plate drivers brought the loop's worst to 0.44 V at ff_hot in `reg` on the
+  extracted core (2026-12-25).
 
 - With the p-well tied to the stage input (the first layout of the stage), each pumped node falls in the both-low gap
   until its nfet turns on, a threshold plus overdrive below the input, and the nfet's n+ drain
@@ -130,8 +132,8 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   other plate rose, and the nfet's n+ drain forward-biased its p-well by 0.75 V at tt (reg).
   Fix: slew-controlled output stages (a Miller MIM from each plate to its output device's gate,
   fed by a weak predriver): 1.29 to 1.76 ns edges, 0.36 ns non-overlap, well_fwd_max 0.47 V at
-  tt. Still open: 0.74 ns rising edges and a 0.17 ns overlap at ss_cold, 2.5 ns edges and
-  0.66 V at ff_hot (signoff/pending).
+  tt. Left open then: 0.74 ns rising edges and a 0.17 ns overlap at ss_cold, 2.5 ns edges and
+  0.66 V at ff_hot (mended by the next entry).
 - The slew-controlled drivers' weak predriver MOSFETs made the plate slew follow mobility:
   0.74 ns rises and a 0.17 ns overlap at ss_cold, 2.5 ns edges at ff_hot. Fix: each output gate
   is turned on through a res_high_po resistor in series with a strong switch (the resistor moves
@@ -161,3 +163,18 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   less alpha*VDD for the plates that start low; the supply and EN on from t = 0 with VOUT held by
   a 1 Ohm bench switch for the first 55 ns; every string node at its DC level. VOUT is preset
   40 mV above the trip point so the pump starts frozen and the first release is a real one.
+
+## The start row's well bias (well_forward_start)
+
+- The start row's well bias stayed over 0.5 V at ss_cold through three attempts on the first cut
+  (1.17 V, then the slew-limited drivers, the p-well follower and the resistor-set slew: 0.555 V,
+  stage 1 b - w in the first enabled period, the n-well lagging its boosted node). What the runs
+  show of its cause: the figure moves with the wells' capacitances. With the first cut's estimates
+  (40 fF p-well to deep n-well, a 520 um2 deep n-well diode) it was 0.555 V; with none (the
+  schematic once the estimates were taken out) 0.375 V; with the drawn core's extracted ones
+  (29 fF p-well to deep n-well, about 80 fF deep n-well and n-well to substrate a stage, smaller
+  drawn junctions) 0.491 V at ss_cold, 0.386 V at tt and 0.439 V at ff_hot (`signoff sim
+  signoff/pump5v.toml start --samples 0 --at iload=5e-5`, 2026-12-25, the start bench of 6 us;
+  the 0.375 V run was the 7.8 us bench of the first cut on the schematic without well capacitance).
+  Change: none made for this row; the extracted core replaced the estimates. Effect: met, by 9 mV
+  at ss_cold; a later change that slows the n-well's follow of its boosted node will show here.
