@@ -4,7 +4,8 @@
 
 Reads the loop.dat files that the start and reg benches wrote at tt in
 build/signoff/pump5v/spec/ and writes docs/img/start_tt.png (VOUT from enable at 50 uA) and
-docs/img/reg_tt.png (VOUT, HOLD and the plates over 300 ns while regulating at 50 uA). It fails if a run's waveforms are missing. Needs matplotlib.
+docs/img/reg_tt.png (VOUT, HOLD and the plates over the run's last 300 ns while regulating at
+50 uA). It fails if a run's waveforms are missing. Needs matplotlib.
 """
 import sys
 from pathlib import Path
@@ -41,8 +42,11 @@ def start_plot():
 def reg_plot():
     w = loopmeas.load(RUNS / "reg" / "tt_iload_5e-05" / "loop.dat")
     t = w["time"]
-    m = (t >= 2.0e-6) & (t <= 2.3e-6)
-    tn = (t[m] - 2.0e-6) * 1e9
+    t0 = float(t[-1]) - 0.3e-6          # the run's last 300 ns
+    if t0 < 0.3e-6:
+        raise SystemExit("the reg run is shorter than 0.6 us")
+    m = t >= t0
+    tn = (t[m] - t0) * 1e9
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     a1.plot(tn, loopmeas.col(w, "vout")[m], lw=0.8)
     a1.set_ylabel("VOUT (V)")
@@ -50,7 +54,7 @@ def reg_plot():
     a2.plot(tn, loopmeas.col(w, "p1")[m], lw=0.7, label="P1")
     a2.plot(tn, loopmeas.col(w, "p2")[m], lw=0.7, label="P2")
     a2.plot(tn, loopmeas.col(w, "hold")[m] + 2.2, lw=0.7, label="HOLD (+2.2 V)")
-    a2.set_xlabel("time from 2.0 us (ns)")
+    a2.set_xlabel(f"time from {t0 * 1e6:.1f} us (ns)")
     a2.set_ylabel("V")
     a2.legend(fontsize=7, loc="upper right", ncol=3)
     fig.tight_layout()

@@ -2,18 +2,27 @@
 
     python3 docs/results.py "RUN NAME"   (after `make signoff`)
 
-Reads signoff's table of the last whole run (build/signoff/pump5v/spec/table.md) and the
-project's pending list (signoff/pending), and rewrites the block between the results markers of
-README.md: one line per row with its limit, worst figure, unit, where it was worst, and its state
-as signoff printed it, and the names of the pending rows. It fails if
-the table or a marker is missing, or a row of the table has an unexpected shape.
+Reads signoff's tables of the last whole run of each configuration (build/signoff/pump5v/spec/
+table.md and build/signoff/pump5v_core/spec/table.md) and the project's pending list
+(signoff/pending), and rewrites the block between the results markers of README.md: one line per
+row with its limit, worst figure, unit, where it was worst, the netlist its bench simulates, and
+its state as signoff printed it, and the names of the pending rows. The netlist is read from the
+bench's deck: a deck that includes the top (cells/pump5v.spice) or instantiates pump5v_core
+simulates the drawn core, extracted (signoff/pump5v.toml names its layout), with the other blocks
+as schematics; any other deck holds schematics only. signoff's own state says "on the schematic"
+while any block of a run is a schematic. It fails if a table or a marker is missing, a row of a
+table has an unexpected shape, or a row's bench can't be found.
 """
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build" / "signoff" / "pump5v" / "spec" / "table.md"
+CORE_TABLE = ROOT / "build" / "signoff" / "pump5v_core" / "spec" / "table.md"
+CONFIGS = [ROOT / "signoff" / n for n in ("pump5v.limits.toml", "pump5v.toml",
+                                          "pump5v_core.limits.toml", "pump5v_core.toml")]
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
@@ -26,6 +35,34 @@ def pending_rows():
         m = re.match(r"pump5v:spec:(\w+)\s", line.strip() + " ")
         if m:
             out.append(m.group(1))
+    return out
+
+
+def deck_netlist(deck_text):
+    """What a deck simulates: the drawn core extracted, or schematics only."""
+    if re.search(r"cells/pump5v\.spice|\bpump5v_core\b", deck_text):
+        return "extracted core, other blocks schematic"
+    return "schematic"
+
+
+def netlists():
+    """{row's about text: netlist words} from the configurations' rows, benches and decks."""
+    specs, decks = [], {}
+    for c in CONFIGS:
+        cfg = tomllib.loads(c.read_text())
+        specs += cfg.get("spec", [])
+        for b in cfg.get("bench", []):
+            decks[b["name"]] = b.get("deck")
+    out = {}
+    for sp in specs:
+        bench = sp["figure"].split(".")[0]
+        deck = decks.get(bench)
+        if bench not in decks:
+            out[sp["about"]] = "not built"
+        elif deck is None:
+            out[sp["about"]] = "command"
+        else:
+            out[sp["about"]] = deck_netlist((ROOT / deck).read_text())
     return out
 
 
@@ -56,15 +93,23 @@ def main(argv):
     if BEGIN not in text or END not in text:
         raise SystemExit("README.md has no results markers")
     pend = pending_rows()
+    nets = netlists()
     lines = [BEGIN,
-             f"Typed by docs/results.py from signoff's table of {run}. Worst: the worst figure over "
-             "the row's corners, loads and samples; Where: the corner (and load) where it was worst.",
+             f"Typed by docs/results.py from signoff's tables of {run}. Worst: the worst figure over "
+             "the row's corners, loads and samples; Where: the corner (and load) where it was worst; "
+             "Netlist: what the row's bench simulates (signoff's State says \"on the schematic\" "
+             "while any block of a run is a schematic).",
              "",
-             "| Row | Limit | Worst | Unit | Where | State |",
-             "|---|---|---|---|---|---|"]
-    for r in rows(TABLE.read_text()):
-        lines.append(f"| {r['Row']} | {r['Limit']} | {r['Worst']} | {r['Unit']} | {r['Where']} | "
-                     f"{r['Status']} |")
+             "| Row | Limit | Worst | Unit | Where | Netlist | State |",
+             "|---|---|---|---|---|---|---|"]
+    for table in (TABLE, CORE_TABLE):
+        if not table.is_file():
+            raise SystemExit(f"no {table}: run `make signoff` first")
+        for r in rows(table.read_text()):
+            if r["Row"] not in nets:
+                raise SystemExit(f"{table}: row {r['Row']!r} is in no configuration")
+            lines.append(f"| {r['Row']} | {r['Limit']} | {r['Worst']} | {r['Unit']} | {r['Where']} | "
+                         f"{nets[r['Row']]} | {r['Status']} |")
     lines.append("")
     lines.append("A missed row is pending: " + ", ".join(sorted(pend)) + " (signoff/pending holds "
                  "each one's best figure and reason, and every CI run prints the list).")

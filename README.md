@@ -55,34 +55,39 @@ pump5v_core) with the other blocks as schematics; the core's own configuration
 (signoff/pump5v_core.toml) judges the drawn core alone: DRC, LVS and its open-loop row.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's table of the whole sign-off run `signoff run signoff/pump5v.toml -v` on 2026-12-25 (8 cores, 11 min), at the commit that added this table. Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst.
+Typed by docs/results.py from signoff's tables of the whole CI run `bash .ci/run` on a clean clone of commit ef1dddd (`signoff run` of signoff/pump5v.toml and signoff/pump5v_core.toml, 2026-12-25, 8 cores, 26 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
-| Row | Limit | Worst | Unit | Where | State |
-|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 5.0583 | V | tt iload=0 | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 5.1707 | V | ff_hot iload=0 | missed on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 5.2136 | V | ff_hot iload=0 sample 5 | missed on the schematic |
-| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1596 | V | ss_cold iload=5e-05 | met on the schematic |
-| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7638 | us | ss_cold iload=5e-05 | met on the schematic |
-| Highest output from enable at 50 uA | at most 5.4 | 5.142 | V | ff_hot iload=5e-05 | met on the schematic |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.965 | V | tt | met on the schematic |
-| Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0.20275 | us | ff_hot | met on the schematic |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36049 | mA | tt iload=5e-05 | met on the schematic |
-| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.18232 | V | ff_hot iload=5e-05 | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.11885 | V | tt iload=5e-05 | missed on the schematic (stretch) |
-| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.0059 | mV | tt, sigma of 30 samples | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | not measured |
-| Self-checking bench of the logic around the model, failures | at most 0 |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  |  |  | not measured |
-| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43336 | V | ff_hot iload=5e-05 | met on the schematic |
-| Worst well forward bias from enable, and after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.55541 | V | ss_cold iload=5e-05 | missed on the schematic |
-| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.46932 | V | ff_hot | met on the schematic |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.49415 | V | ff_hot iload=5e-05 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist | State |
+|---|---|---|---|---|---|---|
+| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 4.9741 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 4.9444 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9135 | V | ss_cold iload=5e-05 sample 2 | extracted core, other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1966 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Time from enable to 4.85 V at 50 uA | at most 5 | 3.4231 | us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Highest output from enable at 50 uA | at most 5.4 | 5.09 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9116 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, other blocks schematic | met on the schematic |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36802 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.17075 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.12344 | V | tt iload=5e-05 | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.593 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | not built | not measured |
+| Self-checking bench of the logic around the model, failures | at most 0 |  |  |  | not built | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  | not built | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not built | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not built | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  |  |  | not built | not measured |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43758 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.49056 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.42928 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.43779 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 2 |  | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 2.3414 | ns | ss_cold | schematic | met on the schematic |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 2.4215 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1968 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
+| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.33958 | mV/us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
 
-A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open, regulate, vout_mismatch, well_forward_start (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
+A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
 <!-- results:end -->
 
 ![the drawn core](docs/img/core_layout.png)
@@ -94,9 +99,9 @@ and n-well with their selectors) between them, the P1 and P2 trunks along the bo
 ![start at tt](docs/img/start_tt.png)
 ![reg at tt](docs/img/reg_tt.png)
 
-The plots are drawn by docs/plots.py from the same run's waveforms: the output from enable at
-50 uA (the start bench), and three limit cycles while regulating at 50 uA, with HOLD and the two
-bottom-plate clocks.
+The plots are drawn by docs/plots.py from the same run's waveforms (the whole CI run named above,
+extracted core): the output from enable at 50 uA at tt (the start bench), and the last 300 ns of
+`reg` at tt, 50 uA, two limit cycles with HOLD and the two bottom-plate clocks.
 
 docs/review.md names each failure case found in review, the run that guards it and what it
 showed; docs/failures.md keeps each design failure met on the way, with its cause and fix;
@@ -157,5 +162,7 @@ and the planted layout fault.
 ## CI
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
-whole sign-off of both configurations. Wall time of the last whole run (`bash .ci/run` on a clean clone with an empty
-HOME, 8 cores, 2026-12-25): 11 min, of which the sign-off's benches took 662 s.
+whole sign-off of both configurations. Wall time of the last whole run (`bash .ci/run` on a clean
+clone of commit ef1dddd with an empty HOME, 8 cores, 2026-12-25): 26 min, of which the loop
+configuration took 23 min (its benches 9,370 core-seconds) and the drawn core's 3 min;
+docs/design.md, "CI budget", has the core-seconds by bench.

@@ -4,8 +4,10 @@ What pump5v is, how it works, and the numbers it is designed to. The limits are 
 specification's (signoff/pump5v.limits.toml, an unchanged copy of the locked limits); the targets
 below sit inside them. Each figure names the run that made it. "Hand estimate" marks a number
 worked out on paper that a bench has yet to confirm. "The first cut's whole run" is the sign-off
-run whose table is in README.md, "Results" (`signoff run signoff/pump5v.toml -v`, 2026-12-25,
-schematic with estimated wire loads). docs/review.md lists each failure case found in review with
+run whose table README.md, "Results", held at commit d16f495 (`signoff run signoff/pump5v.toml
+-v`, 2026-12-25, schematic with estimated wire loads); "the whole CI run" is `bash .ci/run` on a
+clean clone of commit ef1dddd (2026-12-25, the loop benches on the extracted core), whose table
+README.md, "Results", now holds. docs/review.md lists each failure case found in review with
 the run that guards it; docs/failures.md keeps each design failure met on the way.
 
 ## What pump5v is
@@ -76,8 +78,11 @@ a window closing at 7 ns at tt would close at about 8.9 ns at ss_cold (hand esti
 CKW: the drivers delay CKC by a chain matched to CKC's own, and the logic takes SKIP at CKW's
 rising edge (the flop skip_w). HOLD then moves at CKW plus a gate delay, at least 2 ns before CK1
 falls at every corner, and a decision later than CKW waits a period: a late decision costs one
-period of latency, never a cut phase. The comparator has CKW - CKC for its decision: 3.2 ns at
-ss_cold, 2.2 ns at ff_hot (targets of the chain).
+period of latency, never a cut phase. The comparator has CKW - CKC for its decision: 2.75 ns at
+ss_cold, 2.15 ns at tt, 1.85 ns at ff_hot, with CKW 6.6, 5.2 and 4.5 ns after CK1 (`blk_clkdrv`
+and `tie`, `signoff sim signoff/pump5v.toml tie --samples 0`, 2026-12-25); HOLD then moved 2.34,
+3.97 and 4.77 ns before CK1 fell (`tie` hold_margin_ns). At the crossing ss, 1.62 V, 85 C the
+chains are slowest and that margin is 0.80 ns (docs/crossings.md; listed in signoff/pending).
 
 ## Timing in one period (T = 20 ns)
 
@@ -85,7 +90,7 @@ ss_cold, 2.2 ns at ff_hot (targets of the chain).
 |---|---|
 | 0 | CK1 rises: P1 rises (second packet of the last release, or nothing if frozen) |
 | about 3 | CKC rises: the comparator decides |
-| about 5.5 (7.0 at ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
+| about 5.2 (6.6 at ss_cold, 4.5 at ff_hot) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
 | 9.5 | CK1 falls: P1 falls unless HOLD |
 | 10 | CK2 rises: P2 rises unless HOLD: first packet |
 | 19.5 | CK2 falls (both clocks low for 0.5 ns: a brief transient, costed by `reg`) |
@@ -226,15 +231,20 @@ and the slew-limited plates (`reg` at tt, 50 uA, first cut: 5.203 V and 427 mV o
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | top, regulating from the presets | `vout_mean` (over whole limit cycles), `cycles`, `ripple_pp`, `idd_ma`, `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 3 us (first cut) |
+| `reg` | top, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
 | `start` | top, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en` | 6 us |
 | `step` | top, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max` | 2.5 us |
 | `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
+| `tie` | drivers, divider, comparator and logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
 | `model` | command: the real-number model against transistor runs (third milestone) | `open_error_pct` | |
 | `logic`, `reset`, `flow` | commands (no corners): Verilator bench, Icarus reset test, OpenROAD flow (third milestone) | `failures`, `unknown_outputs`, slack, `violations` | |
+
+The rows reg_cycles (at least two whole cycles in every `reg` run), hold_window (`tie`) and
+hold_window_reg (`reg`, both loads; at least 2 ns from a HOLD edge to the next CK1 fall) are the
+project's own, beside the well rows.
 
 A time not reached inside its run is printed as the run's span, a lower bound that fails its row,
 with a note: `start` lasts 6 us so that a start slower than the 5 us limit prints at least 5.7 us.
@@ -285,34 +295,34 @@ point is 1.2 V / k = 4.95 V, set 50 mV under 5.0 V because the simulated means s
 point by the ripple shift and the comparator's mean offset. The first cut's k = 6/25 put the means
 at 4.996 to about 5.17 V (first cut's whole run), too close to the top of the window at ff_hot.
 
-The simulated means (`signoff sim signoff/pump5v.toml reg -j 4`, schematic core with the drawn
-junction areas, every corner, 0 and 50 uA, nominal and 5 mismatch samples each, 2026-12-25, every
-run holding at least two whole limit cycles) carry the systematic terms: the comparator's mean
-offset, the ripple shift and the divider's dynamic ratio error (at most 2.6 % from 1 kHz to
-100 MHz, `blk_div` at ff_hot):
+The simulated means carry the systematic terms: the comparator's mean offset, the ripple shift and
+the divider's dynamic ratio error (at most 2.6 % from 1 kHz to 100 MHz, `blk_div` at ff_hot). The
+whole CI run on commit ef1dddd (2026-12-25, extracted core, each mean over at least two whole limit
+cycles), beside the schematic run that centred k (`signoff sim signoff/pump5v.toml reg -j 4`,
+schematic core with the drawn junction areas, 2026-12-25):
 
-| Corner, load | vout_mean (V) | ripple_pp (mV) | whole cycles |
-|---|---|---|---|
-| tt, 0 uA | 5.0036 | 123 | 4 |
-| tt, 50 uA | 4.9717 | 114 | 12 |
-| ss_cold, 0 uA | 4.9713 | 64 | 11 |
-| ss_cold, 50 uA | 4.9431 | 65 | 26 |
-| ff_hot, 0 uA | 5.0393 | 190 | 2 |
-| ff_hot, 50 uA | 4.9997 | 168 | 7 |
+| Corner, load | vout_mean, extracted (V) | whole cycles | vout_mean, schematic (V) | ripple_pp, extracted (mV) |
+|---|---|---|---|---|
+| tt, 0 uA | 5.0066 | 3 | 5.0036 | (0 uA: not a row) |
+| tt, 50 uA | 4.9741 | 11 | 4.9717 | 123 |
+| ss_cold, 0 uA | 4.9731 | 4 | 4.9713 | |
+| ss_cold, 50 uA | 4.9444 | 24 | 4.9431 | 69 |
+| ff_hot, 0 uA | 5.0432 | 2 | 5.0393 | |
+| ff_hot, 50 uA | 5.0075 | 7 | 4.9997 | 171 |
 
 The random terms, 3 sigma at the output:
 
 | Term | Sigma | 3 sigma at the output | Run |
 |---|---|---|---|
-| Comparator offset | 3.0 mV (tt), 3.54 mV (ss_cold), 3.61 mV (ff_hot) | 3 x 3.61 mV / 0.2424 = 44.7 mV | `comp`, 30 fixed-seed samples a corner (`signoff sim signoff/pump5v.toml comp --corner C`, tt in the first cut's whole run) |
-| Divider ratio | 0.11 % (Pelgrom estimate from the unit area, cells/pump5v_div.spice) | 0.33 % x 4.99 V = 16.5 mV | hand estimate; no mismatch run of the ratio alone yet |
+| Comparator offset | 3.59 mV (tt), 3.54 mV (ss_cold), 3.61 mV (ff_hot) | 3 x 3.61 mV / 0.2424 = 44.7 mV | `comp`, 30 fixed-seed samples a corner: tt in the whole CI run, ss_cold and ff_hot by `signoff sim signoff/pump5v.toml comp --corner C` (2026-12-25) |
+| Divider ratio | 0.11 % (Pelgrom estimate from the unit area, cells/pump5v_div.spice) | 0.33 % x 4.99 V = 16.5 mV | hand estimate; no mismatch run of the ratio alone yet (signoff/pending, error_budget) |
 | Both, root sum of squares | | 47.6 mV | |
 
-Total: 4.9431 - 0.0476 = 4.896 V to 5.0393 + 0.0476 = 5.087 V, inside 4.85 to 5.15 V with 46 mV
-to spare at the bottom and 63 mV at the top. The 30 mismatch samples of the same `reg` run lay
-between 4.932 V (ss_cold, 50 uA) and 5.050 V (ff_hot, 0 uA). Not in the budget yet: the
-comparator's input noise (an estimate from .noise, third milestone). The means on the extracted
-core are the README's results table (the whole CI run).
+Total on the extracted core: 4.9444 - 0.0476 = 4.897 V to 5.0432 + 0.0476 = 5.091 V, inside
+4.85 to 5.15 V with 47 mV to spare at the bottom and 59 mV at the top (target +-100 mV about
+5.0 V: 4.90 to 5.10 V, met). The 30 mismatch samples of the same CI run (comparator and divider
+together, 5 a corner and load) lay between 4.9135 V (ss_cold, 50 uA) and 5.0653 V (ff_hot, 0 uA).
+Not in the budget yet: the comparator's input noise (an estimate from .noise, third milestone).
 
 ## Drawn core
 
@@ -374,24 +384,30 @@ against 0.5 V, the `reenable` bench run there); CKC's delay longest at ss, 1.62 
 
 ## CI budget
 
-Core-seconds by bench, for the whole sign-off on 8 cores within 30 min (14,400 core-seconds at
-most, less what does not parallelise). Each run takes one core (`signoff sim
-signoff/pump5v.toml BENCH --corner C --samples 0 --at iload=5e-5`, this machine, 2026-12-25, the
-first cut's blocks):
+Core-seconds by bench, for the whole CI within 30 min on 8 cores (14,400 core-seconds at most,
+less what does not parallelise). Measured in the whole CI run on a clean clone of commit ef1dddd
+(`bash .ci/run`, 2026-12-25, 8 cores, 26 min wall), each run's time read as the time between its
+deck's and its last output file's time stamps in build/signoff/pump5v/spec/ (one ngspice thread a
+run, eight runs at a time, so each is slower than alone: a 1.5 us `reg` took 55 s alone and 71 to
+90 s here). The loop benches simulate the extracted core.
 
-| Bench | Runs in CI | Core-seconds a run | Core-seconds in all |
-|---|---|---|---|
-| `start` (6 us) | 3 | 160 to 163 | about 485 |
-| `reenable` (1.6 us) | 3 | 43 to 44 | about 130 |
-| `open` (4 us) | 1 (ss_cold) | 73 | 73 |
-| `reg` | 6, and 30 mismatch samples | about 80 (3 us, tt, 50 uA, first cut) | to be filled |
-| `step` | 3 | to be filled | to be filled |
-| `comp` | 30 | to be filled | to be filled |
+| Bench | Runs in CI | Simulated time | Core-seconds a run | Core-seconds in all |
+|---|---|---|---|---|
+| `reg` | 6, and 30 mismatch samples | 1.5 us at 50 uA; 2.5, 4.5, 6.0 us at 0 uA | 71 to 373 | 5,775 |
+| `start` | 3 | 6 us | 334 to 343 | 1,014 |
+| `comp` | 30 (tt) | short | 42 to 53 | 1,419 |
+| `step` | 3 | 2.5 us | 132 to 139 | 408 |
+| `tie` | 3 | short | 117 to 126 | 366 |
+| `reenable` | 3 | 1.6 us | 79 to 85 | 243 |
+| `open` | 1 (ss_cold) | 4 us | 145 | 145 |
+| all of signoff/pump5v.toml's spec | 79 | | | 9,370 (1,234 s wall) |
+| the planted circuit fault (`tie` again at 3 corners) | 3 | | | about 370 (141 s wall) |
+| signoff/pump5v_core.toml: DRC, LVS, extraction, `core_open` | 1 run | 4 us | | about 200 (172 s wall for the run) |
 
-Not filled yet: `reg`, `step` and `comp` (their run lengths change with the corner work) and the
-total; the lead fills them from the whole run at merge time. The first cut's whole run took
-11 min on 8 cores. The crossings (`make crossings`) are outside CI: docs/crossings.md gives their
-time.
+The whole CI took 26 min wall: install and build (the logic's synthesis, the sizing tables, the
+core's layout) about 1 min, pytest seconds, the loop configuration 23 min, the core's
+configuration 3 min. The critical path is the 6.0 us `reg` runs at ff_hot, 0 uA (about 370 s
+each). The crossings (`make crossings`) are outside CI: docs/crossings.md gives their time.
 
 ## The model
 

@@ -5,11 +5,12 @@ what that run showed. Three reviews: the design review of the first written desi
 circuit), a review of the updated design after the first cut, and the review of the first cut's
 files and figures. The fixes are written into docs/design.md, in the section each row names.
 
-"The first cut's whole run" is the sign-off run whose table is in README.md, "Results" (`signoff
-run signoff/pump5v.toml -v`, 2026-12-25, 11 min on 8 cores); its per-run logs were read from
+"The first cut's whole run" is the sign-off run whose table README.md, "Results", held at commit
+d16f495 (`signoff run signoff/pump5v.toml -v`, 2026-12-25, 11 min on 8 cores); its per-run logs were read from
 build/signoff/pump5v/spec/. Block figures name their own runs. All figures are on the schematic
-with estimated wire loads; no block was drawn then. "To be filled from the whole run" marks a row
-whose guarding run belongs to the next whole sign-off run (the lead fills it at merge).
+with estimated wire loads; no block was drawn then. Rows of the later reviews name the whole CI run of 2026-12-25
+(`bash .ci/run` on a clean clone of commit ef1dddd), whose loop benches simulate the extracted
+core.
 
 ## Design review of the first written design
 
@@ -39,21 +40,21 @@ Lesser findings of the same review:
 
 | Case | Guarding test or run | What it showed |
 |---|---|---|
-| The re-enable case: re-enabling 1 us after a disable forward-biases stage 4's well (docs/design.md, "The pump core") | `reenable` (benches/reenable.sp, row well_forward_reenable, figure reenable.well_fwd_max): regulating from the presets, EN low from 0.3 to 1.3 us, the run ending 0.3 us after the re-enable; the shortest run of the case: `blk_core` at tt, whose disable copy holds the output at 0 V for 1 us with the stages charged, once on the committed core and once on a copy patched with the cross-coupled selector from the stage's input and output (tests/cases/well_selector_from_input_output.patch, applied to the core of commit 433b93e) | With the selector from input and output: 1.03 V after the re-enable (`blk_core`, tt); with the selectors from a and b: 0.62 V in the same bench with ideal 1.5 ns plates. In the loop with the slew-limited drivers (first cut's whole run, then inside `start`): worst 0.49 V at ff_hot. The `reenable` bench (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`, 2026-12-25, this branch's blocks): well_fwd_max after the re-enable 0.499 V at tt, 0.364 V at ss_cold, 0.496 V at ff_hot (met, with little margin at tt and ff_hot), each 51 ns after EN rose, at the first P2 rise after DIS fell (stage 4 b - w at tt and ss_cold, stage 4 pw - a at ff_hot, read from the runs' waveforms); VOUT at the re-enable -9.5 to -9.6 mV; well_fwd_dis 0.20 to 0.28 V; 43 to 44 s of one core a run. In 1 us tails (the same deck run to 2.3 us) nothing later after the re-enable came near: at most 0.30 V until the output reached its window. At two crossings (docs/crossings.md, notes) the row is missed: 0.573 V at ff, 1.98 V, -40 C and 0.545 V at ff, 1.98 V, 85 C with low res and cap; open, for the lead to decide. |
+| The re-enable case: re-enabling 1 us after a disable forward-biases stage 4's well (docs/design.md, "The pump core") | `reenable` (benches/reenable.sp, row well_forward_reenable, figure reenable.well_fwd_max): regulating from the presets, EN low from 0.3 to 1.3 us, the run ending 0.3 us after the re-enable; the shortest run of the case: `blk_core` at tt, whose disable copy holds the output at 0 V for 1 us with the stages charged, once on the committed core and once on a copy patched with the cross-coupled selector from the stage's input and output (tests/cases/well_selector_from_input_output.patch, applied to the core of commit 433b93e) | With the selector from input and output: 1.03 V after the re-enable (`blk_core`, tt); with the selectors from a and b: 0.62 V in the same bench with ideal 1.5 ns plates. The `reenable` bench on the first cut's blocks (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`, 2026-12-25): 0.499 V at tt, 0.364 V at ss_cold, 0.496 V at ff_hot. In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): 0.407 V at tt, 0.390 V at ss_cold, 0.438 V at ff_hot (row met), each 51 ns after EN rose, at the first P2 rise after DIS fell; VOUT at the re-enable -9.4 to -9.6 mV. In 1 us tails (the same deck run to 2.3 us, first cut's blocks) nothing later after the re-enable came near. At the crossings (docs/crossings.md): 0.509 V at ff, 1.98 V, 85 C with low res and cap, listed in signoff/pending (crossing_reenable_well); 0.31 to 0.39 V at the other crossings. |
 | The overload hiccup leaves VOUT unclamped | the logic bench's hiccup case | The hiccup is not built (third milestone). The rule is in rtl/pump5v_ctrl.sv's description (DIS = NOT en_sync OR hiccup, from the register that forces HOLD) and on the pending list (`ready`). |
-| The hiccup fired at most once, or on every slow start: READY fell after 64 periods without a SKIP and a retry left READY low; a counter armed from enable instead trips a 188-period start (docs/design.md, "The logic") | logic-bench cases: a short at enable, a short held through three hiccups, an open divider, a 188-period start that must not trip | Not built (third milestone); to be filled from the whole run once the logic bench exists. |
-| HOLD window without a closing edge: the logic sees only CK1, and an inverter-made delay spreads like CKC, so HOLD could move 0.1 ns before CK1 falls at ss_cold (docs/design.md, "The technique") | CKW from the drivers, SKIP taken at CKW; the near-tie bench `tie` at ss_cold (VFB within 0.1 mV of VREF), the hold-window row (HOLD edge to the next CK1 fall at least 2 ns, every corner), and the crossings | To be filled from the whole run. The crossings' run (docs/crossings.md, 2026-12-25 10:09 UTC) did not hold CKW: its drivers and logic were the first cut's. It found CKC's delay longest at ss, 1.62 V, 85 C (4.76 ns, against 3.83 ns at ss_cold, `blk_clkdrv`): a CKW chain matched to CKC would put HOLD under 1 ns before CK1 falls there (hand estimate); the near-tie bench and the hold-window row are to be run at that crossing too. |
-| A 46 x 46 um MIM the generator does not draw, and probes lost under a layout fault: the kit's generator clamps a MIM at 30 x 30 um (43 % of Cp, a ceiling of about 46 uA against 55 uA of load, hand estimate); inner nets not labelled in the top cell can't be preset or probed under a layout fault, so a fault would be "caught" by a lost probe (docs/design.md, "Drawn core") | each Cp a 2 x 2 array of identical units in layout and schematic; every preset or probed net labelled in the top cell; netgen LVS, the core_open row on the extracted core, and the planted layout fault | To be filled from the whole run. |
-| Two whole limit cycles in a 0 uA reg: 5.2 uA discharges 50 pF at 0.10 V/us against a 0.2 V release, a 2 us cycle at ff_hot, so two cycles need about 4 us after the first release (docs/design.md, "Budgets") | `cycles` counts whole cycles (three releases for two) and the mean is not printed below two; the project row `reg_cycles`; CI's time | To be filled from the whole run. |
+| The hiccup fired at most once, or on every slow start: READY fell after 64 periods without a SKIP and a retry left READY low; a counter armed from enable instead trips a 188-period start (docs/design.md, "The logic") | logic-bench cases: a short at enable, a short held through three hiccups, an open divider, a 188-period start that must not trip | Not built (third milestone): signoff/pending, `ready` and `logic_bench`. |
+| HOLD window without a closing edge: the logic sees only CK1, and an inverter-made delay spreads like CKC, so HOLD could move 0.1 ns before CK1 falls at ss_cold (docs/design.md, "The technique") | CKW from the drivers, SKIP taken at CKW; the near-tie bench `tie` at ss_cold (VFB within 0.1 mV of VREF), the hold-window row (HOLD edge to the next CK1 fall at least 2 ns, every corner), and the crossings | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): `tie` hold_margin_ns 3.97 ns at tt, 2.34 ns at ss_cold, 4.77 ns at ff_hot (row hold_window met), `reg` 2.42 to 4.79 ns at both loads (row hold_window_reg met), no HOLD edge outside CK1-high; CKW 5.2, 6.6 and 4.5 ns after CK1. The planted fault tests/faults/ckw_early_tap.patch (CKW tapped one inverter early) failed hold_window in the same run (faults 1 of 1). At the crossings (docs/crossings.md, merged blocks): 0.80 ns at ss, 1.62 V, 85 C, where the chains are slowest, every HOLD edge still inside CK1-high: listed in signoff/pending (crossing_hold_window); 2.3 ns and more at the other crossings. |
+| A 46 x 46 um MIM the generator does not draw, and probes lost under a layout fault: the kit's generator clamps a MIM at 30 x 30 um (43 % of Cp, a ceiling of about 46 uA against 55 uA of load, hand estimate); inner nets not labelled in the top cell can't be preset or probed under a layout fault, so a fault would be "caught" by a lost probe (docs/design.md, "Drawn core") | each Cp a 2 x 2 array of identical units in layout and schematic; every preset or probed net labelled in the top cell; netgen LVS, the core_open row on the extracted core, and the planted layout fault | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core) (signoff/pump5v_core.toml): DRC clean in Magic and KLayout, LVS match (65 devices, each Cp four 23 x 23 um units in layout and schematic), extraction; core_open 7.197 V at ss_cold, 50 uA (limit 5.6 V), drift 0.34 mV/us; the planted layout fault tests/faults/cb_strap_short.patch (the CB straps stop short of the P2 trunk) failed LVS. Every preset or probed inner net (v1 to v3, each stage's a, b, w, pw as xsK_a ...) is labelled on metal in the top cell and is a port of pump5v_stage, so the loop benches preset and probe the extracted core by the schematic's names. Not run: a layout fault that removes a label (no entry plants one). |
+| Two whole limit cycles in a 0 uA reg: 5.2 uA discharges 50 pF at 0.10 V/us against a 0.2 V release, a 2 us cycle at ff_hot, so two cycles need about 4 us after the first release (docs/design.md, "Budgets") | `cycles` counts whole cycles (three releases for two) and the mean is not printed below two; the project row `reg_cycles`; CI's time | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): reg_cycles met everywhere, 2 whole cycles at ff_hot, 0 uA (6.0 us run), 3 at tt, 0 uA (4.5 us), 4 at ss_cold, 0 uA (2.5 us), 7 to 24 at 50 uA (1.5 us); every mismatch sample printed a mean (vout_mismatch met on 30 of 30). The 0 uA runs of ff_hot are the CI's critical path, about 370 s each. |
 
 ## Review of the first cut
 
 | Finding | Guarding test or run | What it showed |
 |---|---|---|
-| 0 uA means over whole cycles: a `reg` window of 2 us held no whole cycle at 0 uA, and the ff_hot, 0 uA figure was one droop; the `reg_cycles` row was missing | `vout_mean` only over two or more whole cycles, `cycles` always printed, the project row `reg_cycles` (figure reg.cycles at least 2, both loads, every corner), with known-answer cases in tests/test_loopmeas.py | To be filled from the whole run. |
-| The packet at ff_hot and centring: the big ff_hot packets leave the 0 uA limit cycle about 0.2 V above the trip point (5.171 V, regulate missed), and k = 6/25 was not centred on the simulated ripple shift | the rows regulate and vout_mismatch at every corner and both loads; the divider's ratio centred on the simulated means (docs/design.md, "Error budget") | To be filled from the whole run. |
-| HOLD's window and CKW, with a near-tie bench | as "HOLD window without a closing edge" above | To be filled from the whole run. |
-| The standalone files: files cited design documents outside the project, reviews by number and issues | a `git grep` over the project for those citations (outside documents by file name, review and issue numbers, paths outside the repository); docs/design.md holds the project's own design notes; LICENSE (Apache-2.0) | On this branch (2026-12-25) the grep, run with -I over every tracked text file, lists 25 lines after the change, none in the design notes, this table, README.md, signoff/pump5v.toml, benches/start.sp, open.sp, reenable.sp or crossings/; all are in files changed in parallel work (cells, rtl, the other benches, hold_timing() in benches/loopmeas.py, docs/failures.md, signoff/pending, tests/cases/well_selector_from_input_output.patch), to be cleared at the merge: to be filled from the merged tree. |
+| 0 uA means over whole cycles: a `reg` window of 2 us held no whole cycle at 0 uA, and the ff_hot, 0 uA figure was one droop; the `reg_cycles` row was missing | `vout_mean` only over two or more whole cycles, `cycles` always printed, the project row `reg_cycles` (figure reg.cycles at least 2, both loads, every corner), with known-answer cases in tests/test_loopmeas.py | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): as the row above; regulate_tt 4.974 V (50 uA) and 5.007 V (0 uA), means over 11 and 3 whole cycles. |
+| The packet at ff_hot and centring: the big ff_hot packets leave the 0 uA limit cycle about 0.2 V above the trip point (5.171 V, regulate missed), and k = 6/25 was not centred on the simulated ripple shift | the rows regulate and vout_mismatch at every corner and both loads; the divider's ratio centred on the simulated means (docs/design.md, "Error budget") | k = 8/33 (cells/pump5v_div.spice), centred on the schematic means (docs/design.md, "Error budget"); no packet cut was needed. In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): regulate met, means 4.944 V (ss_cold, 50 uA) to 5.043 V (ff_hot, 0 uA); vout_mismatch met, 4.914 to 5.065 V over 30 samples; ripple at ff_hot 171 mV (limit 200, target 150 missed); with 3 sigma of offset and ratio the total is 4.897 to 5.091 V. |
+| HOLD's window and CKW, with a near-tie bench | as "HOLD window without a closing edge" above | As "HOLD window without a closing edge" above. |
+| The standalone files: files cited design documents outside the project, reviews by number and issues | a `git grep` over the project for those citations (outside documents by file name, review and issue numbers, paths outside the repository); docs/design.md holds the project's own design notes; LICENSE (Apache-2.0) | On the merged tree (2026-12-25, before the whole CI run) `git grep -nIE 'architecture\.md|design-review|\bissue [0-9]|\bthe plan\b|\.\./shared|\bR[1-6]\b|\bS[1-4]\b|second review'` lists no line; the considered well selector's patch is named by what it is (tests/cases/well_selector_from_input_output.patch); docs/design.md holds the design notes, LICENSE the Apache-2.0 text. |
 | Start's length and the re-enable bench: `start` ran 7.8 us because it carried the re-enable case | `start` cut to 6 us (EN at 0.3 us, no disable); the re-enable case in its own short bench `reenable` (see "The re-enable case") | `signoff sim signoff/pump5v.toml start --corner C --samples 0 --at iload=5e-5` (2026-12-25, 6 us runs): start_time 3.764 us at ss_cold, 1.412 at tt, 0.856 at ff_hot (the same 3.764 us as the 7.8 us run at ss_cold); start_peak 5.022, 5.086 and 5.134 V; well_fwd_max 0.555 V at ss_cold (still missed, pending: stage 1 in the first enabled period), 0.405 at tt, 0.463 at ff_hot; VOUT before EN -9.3 to -9.6 mV; 160 to 163 s of one core a run. With the re-enable now in `reenable` (43 to 44 s a run), the two benches together cost about 205 s a corner, about what the 7.8 us start cost (about 210 s, scaled from these runs by its length; not rerun). |
-| CI's time | the whole run's time on 8 cores against 30 min (docs/design.md, "CI budget") | To be filled from the whole run. |
+| CI's time | the whole run's time on 8 cores against 30 min (docs/design.md, "CI budget") | The whole CI run on a clean clone of commit ef1dddd took 26 min on 8 cores (2026-12-25): the loop configuration 23 min (9,370 core-seconds of benches: `reg` 5,775, `comp` 1,419, `start` 1,014, `step` 408, `tie` 366, `reenable` 243, `open` 145), the core's configuration 3 min (docs/design.md, "CI budget"). |
 | The open-loop drift: `open` still rose by about 25 mV/us in its last microsecond (7.16 V at ss_cold), so it was no settled reference | `open` prints `vout_drift_mv_us` over the last 1 us (known-answer cases in tests/test_loopmeas.py); presets at the settled open-loop levels | `signoff sim signoff/pump5v.toml open --corner C --samples 0 --at iload=5e-5` (2026-12-25), the presets from 14 us runs of the same deck: vout 7.1704 V at ss_cold, 8.0450 V at tt, 8.8497 V at ff_hot, drift over the last 1 us 0.44, 0.27 and 0.10 mV/us (target 5), in the same 4 us as before, 73 to 76 s of one core a run. The 14 us runs settled at 7.1706, 8.0451 and 8.8497 V; with the first cut's presets they drifted 21.9, 7.7 and 4.3 mV/us over the 1 us before 4 us. Not run: the open-loop figure on the merged blocks (new divider ratio, CKW drivers, drawn core). |
