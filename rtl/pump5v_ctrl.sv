@@ -10,8 +10,8 @@
 //     through power-up.
 //   - SKIP (the comparator's latch, decided at CKC, about 3 ns into CK1-high) is taken by a flop
 //     on CKW's rising edge (skip_w). CKW is CKC delayed by an inverter chain in pump5v_clkdrv
-//     matched to CKC's own, so it tracks the corners: about 5.5 ns after CK1 rises at tt, 7 ns at
-//     ss_cold, 4.8 ns at ff_hot. HOLD then moves at CKW plus a flop and a gate delay, at least
+//     matched to CKC's own, so it tracks the corners: 5.2 ns after CK1 rises at tt, 6.6 ns at
+//     ss_cold, 4.5 ns at ff_hot (blk_clkdrv). HOLD then moves at CKW plus a flop and a gate delay, at least
 //     2 ns before CK1 falls at every corner, however late a near-tie decision resolves: a
 //     decision that misses CKW acts one period later, and never cuts a phase.
 //   - HOLD = ~en_sync | skip_w  (skip_w = 1: VFB > VREF, freeze the pump in its CK1 state)
@@ -25,7 +25,7 @@
 // load cannot drag VOUT below ground.
 module pump5v_ctrl (
     input  logic CK1,   // pump clock phase 1 (50 MHz); the synchroniser's clock
-    input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed about 5.5 ns at tt
+    input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
     input  logic EN,    // asynchronous enable, low through power-up
     input  logic SKIP,  // comparator latch output, held from one CKC decision to the next
     output logic HOLD,  // 1: freeze the pump in its CK1 state
