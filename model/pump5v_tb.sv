@@ -1,0 +1,112 @@
+// pump5v_tb: drives pump5v_model (model/pump5v.sv) from a stimulus file and writes a trace.
+//
+//   +stim=FILE    stimulus: lines "t_ns vdd iload gshort en div_open open_loop" ('#' comments);
+//                 vdd and iload move linearly from one line to the next, the logic values step
+//                 at their line's time; the last line holds to the end
+//   +trace=FILE   trace: "t_ns vout vfb hold dis skip ready en iload" every +sample_ps (1000)
+//   +t_end_ns=N   run length (ns)   +vref=V (1.2)
+// Clocks as the transistor benches' (benches/loop_sources.inc), at their 50 % points: CK1 high
+// from 0.05 to 9.55 ns, CK2 from 10.05 to 19.55 ns, period 20 ns.
+// Model parameters pass through as plusargs (model/pump5v.sv).
+`timescale 1ps/1ps
+module pump5v_tb;
+  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, div_open = 1'b0, open_loop = 1'b0;
+  real  vdd = 0.0, vref = 1.2, iload = 0.0, gshort = 0.0;
+  real  vout, vfb;
+  logic skip, ckc, ckw, hold, dis, ready;
+
+  pump5v_model dut (.ck1, .ck2, .en, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
+                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .ready);
+
+  // ---- stimulus table ----
+  localparam int MAXP = 100000;
+  real  st_t [0:MAXP-1];
+  real  st_vdd [0:MAXP-1];
+  real  st_il [0:MAXP-1];
+  real  st_gs [0:MAXP-1];
+  bit   st_en [0:MAXP-1];
+  bit   st_do [0:MAXP-1];
+  bit   st_ol [0:MAXP-1];
+  int   np = 0;
+  real  t_end_ns = 1000.0;
+  int   sample_ps = 1000;
+  int   fd_trace;
+
+  initial begin
+    string stim, trace, line;
+    int fd, n;
+    real t, vd, il, gs;
+    int e, d, o;
+    if (!$value$plusargs("stim=%s", stim)) begin $display("pump5v_tb: no +stim"); $fatal(1); end
+    if (!$value$plusargs("trace=%s", trace)) begin $display("pump5v_tb: no +trace"); $fatal(1); end
+    void'($value$plusargs("t_end_ns=%f", t_end_ns));
+    void'($value$plusargs("vref=%f", vref));
+    void'($value$plusargs("sample_ps=%d", sample_ps));
+    fd = $fopen(stim, "r");
+    if (fd == 0) begin $display("pump5v_tb: cannot open %s", stim); $fatal(1); end
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      n = $sscanf(line, "%f %f %f %f %d %d %d", t, vd, il, gs, e, d, o);
+      if (n != 7) begin $display("pump5v_tb: bad stimulus line: %s", line); $fatal(1); end
+      if (np >= MAXP) begin $display("pump5v_tb: stimulus too long"); $fatal(1); end
+      if (np > 0 && t < st_t[np-1]) begin $display("pump5v_tb: stimulus times go back: %s", line); $fatal(1); end
+      st_t[np] = t * 1000.0; st_vdd[np] = vd; st_il[np] = il; st_gs[np] = gs;
+      st_en[np] = e[0]; st_do[np] = d[0]; st_ol[np] = o[0];
+      np++;
+    end
+    $fclose(fd);
+    if (np == 0) begin $display("pump5v_tb: empty stimulus"); $fatal(1); end
+    fd_trace = $fopen(trace, "w");
+    if (fd_trace == 0) begin $display("pump5v_tb: cannot write %s", trace); $fatal(1); end
+    $fwrite(fd_trace, "t_ns vout vfb hold dis skip ready en iload\n");
+    apply(0.0);
+  end
+
+  // the stimulus at time t (ps): vdd and iload interpolated, the rest from the last line passed
+  int ip = 0;
+  task automatic apply(real t);
+    real s;
+    while (ip + 1 < np && st_t[ip+1] <= t) ip++;
+    if (t < st_t[0]) begin
+      vdd = st_vdd[0]; iload = st_il[0];
+    end else if (ip + 1 < np) begin
+      s = (t - st_t[ip]) / (st_t[ip+1] - st_t[ip]);
+      vdd = st_vdd[ip] + s * (st_vdd[ip+1] - st_vdd[ip]);
+      iload = st_il[ip] + s * (st_il[ip+1] - st_il[ip]);
+    end else begin
+      vdd = st_vdd[ip]; iload = st_il[ip];
+    end
+    gshort = st_gs[ip]; en = st_en[ip]; div_open = st_do[ip]; open_loop = st_ol[ip];
+  endtask
+
+  // stimulus every 100 ps (iload's 1 ns edges and vdd's ramps are resolved)
+  initial begin
+    forever begin #100; apply($realtime); end
+  end
+
+  // clocks
+  initial begin
+    #50;
+    forever begin
+      ck1 = 1'b1; #9500; ck1 = 1'b0; #500; ck2 = 1'b1; #9500; ck2 = 1'b0; #500;
+    end
+  end
+
+  // trace and end
+  initial begin
+    #1;
+    forever begin
+      $fwrite(fd_trace, "%.3f %.6f %.6f %0d %0d %0d %0d %0d %.6e\n", $realtime / 1000.0, vout, vfb,
+              hold, dis, skip, ready, en, iload);
+      #(sample_ps);
+    end
+  end
+  initial begin
+    #1;
+    #(t_end_ns * 1000.0);
+    $fclose(fd_trace);
+    $finish;
+  end
+endmodule
