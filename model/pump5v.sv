@@ -43,8 +43,9 @@
 // mean a step), so the short RC of those nodes cannot go unstable.
 //
 // Parameters enter at run time as plusargs (+cp=4.3e-12 ...), seconds, farads, volts, amps;
-// times in ps. The defaults are tt's, from the model bench's block runs at tt
-// (`signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25; benches/model.py).
+// times in ps. The defaults are tt's, from the model bench's block runs at tt (benches/model.py,
+// `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25, commit fb5897e's
+// benches on the extracted core), except those marked as hand estimates.
 `timescale 1ps/1ps
 module pump5v_model (
   input  logic ck1, ck2,    // two-phase clock from the bench (50 MHz, 0.5 ns non-overlap)
@@ -62,35 +63,39 @@ module pump5v_model (
   localparam int N = 4;     // stages
 
   // ---- parameters (tt defaults; see the header) -------------------------------------------
-  // core
-  real cp       = 4.45e-12;   // pump capacitor a node, MIM plus the node's own strap coupling to its plate (F)
-  real cs       = 0.034e-12;  // the rest of a pumped node's capacitance, to ground (F)
-  real cv       = 0.10e-12;   // an inter-stage node v1..v3: switch junctions and wiring (F)
-  real cout     = 50.4e-12;   // VOUT: the 50 pF load and the divider's speed-up pair in series (F)
-  real beta_n   = 3.0e-3;     // switch nfet (W 14, L 0.5) square-law factor (A/V^2)
-  real vth_n    = 0.75;       // its threshold (V)
-  real beta_p   = 1.5e-3;     // switch pfet (W 30, L 0.5) (A/V^2)
-  real vth_p    = 0.95;       // (V)
-  real beta_dis = 4.0e-3;     // discharge nfet (W 20, L 0.5) (A/V^2)
-  real vth_dis  = 0.75;       // (V)
-  real vj       = 0.6;        // VOUT's floor below ground: the discharge NMOS's drain junction (V)
-  // drivers
-  real vclk_ratio = 1.0;      // plate swing / vdd
-  real t_p1r = 1200.0, t_p1f = 1200.0;   // CK1 edge (50 %) to P1's 50 % point, rise / fall (ps)
-  real t_p2r = 1200.0, t_p2f = 1200.0;   // CK2 to P2 (ps)
-  real tr_plate = 1700.0;     // a plate's whole rising ramp (its 10-90 % edge / 0.8) (ps)
-  real tf_plate = 1700.0;     // falling ramp (ps)
-  real t_ckc = 3000.0;        // CK1 rise to CKC rise (ps)
-  real t_ckw = 5200.0;        // CK1 rise to CKW rise (ps)
-  // comparator
-  real t0_cmp  = 500.0;       // decision delay at |vin| = v1_cmp (ps)
-  real tau_cmp = 60.0;        // regeneration time constant (ps)
+  // core (cp, cs: the cap run on the extracted core; beta, vth: the switches' DC run)
+  real cp       = 4.639e-12;  // a pumped node's coupling to its plate: MIM and its straps (F)
+  real cs       = 0.0371e-12; // the rest of a pumped node's capacitance, to ground (F)
+  real cv       = 0.10e-12;   // v1..v3: about 48 fF of extracted wiring and about 50 fF of the four
+                              // switches' junctions (hand estimate from their ad/as/pd/ps) (F)
+  real cout     = 50.4e-12;   // VOUT: the 50 pF load and the divider's speed-up pair in series,
+                              // 0.5 pF over 1.5 pF (hand estimate from the MIM sizes) (F)
+  real beta_n   = 2.893e-3;   // switch nfet (W 14, L 0.5): square-law factor (A/V^2)
+  real vth_n    = 0.568;      // its threshold, extrapolated from the triode line (V)
+  real beta_p   = 2.121e-3;   // switch pfet (W 30, L 0.5) (A/V^2)
+  real vth_p    = 0.817;      // (V)
+  real beta_dis = 4.058e-3;   // discharge nfet (W 20, L 0.5) (A/V^2)
+  real vth_dis  = 0.562;      // (V)
+  real vj       = 0.6;        // VOUT's floor below ground: the discharge NMOS's drain junction
+                              // (hand estimate of a forward junction) (V)
+  // drivers (the drv run: the drivers into the extracted core, open-loop presets)
+  real vclk_ratio = 0.9978;   // plate swing / vdd
+  real t_p1r = 992.5, t_p1f = 1264.1;   // CK1 edge (50 %) to P1's 50 % point, rise / fall (ps)
+  real t_p2r = 976.4, t_p2f = 1264.9;   // CK2 to P2 (ps)
+  real tr_plate = 998.1;      // a plate's whole rising ramp (its 10-90 % edge / 0.8) (ps)
+  real tf_plate = 1229.4;     // falling ramp (ps)
+  real t_ckc = 3033.6;        // CK1 rise to CKC rise (ps)
+  real t_ckw = 5158.9;        // CK1 rise to CKW rise (ps)
+  // comparator (the cmp run: CKC to SKIP at 2, 5 and 50 mV)
+  real t0_cmp  = 476.7;       // decision delay at |vin| = v1_cmp (ps)
+  real tau_cmp = 37.7;        // regeneration time constant (ps)
   real v1_cmp  = 0.01;        // (V)
-  real vos     = 0.0;         // input offset: SKIP = 1 when VFB > VREF + vos (V)
-  real t_eval  = 9500.0;      // CKC's high time: a decision later than this is lost (ps)
-  // divider
-  real k_div = 8.0 / 33.0;    // VFB / VOUT
-  real r_div = 0.83e6;        // VOUT to VSS through the string (Ohm)
+  real vos     = 0.0;         // input offset: SKIP = 1 when VFB > VREF + vos; 0 here, the comp
+                              // bench's mean is under 1 mV (docs/design.md, "Error budget") (V)
+  real t_eval  = 9500.0;      // CKC's high time (CK1's): a decision later than this is lost (ps)
+  // divider (the div run: DC at VOUT = 5 V)
+  real k_div = 0.242424;      // VFB / VOUT
+  real r_div = 0.8255e6;      // VOUT to VSS through the string (Ohm)
   // numerics
   int  dt_ps = 20;            // integration step (ps)
 
