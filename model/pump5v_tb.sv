@@ -103,6 +103,27 @@ module pump5v_tb;
       #(sample_ps);
     end
   end
+  // +nodes=FILE: the core's nodes every 100 ps for two periods from +nodes_from_ns (for comparing
+  // waveforms with a transistor run)
+  initial begin
+    string nodes;
+    int fdn;
+    real t0;
+    t0 = 0.0;
+    if ($value$plusargs("nodes=%s", nodes)) begin
+      void'($value$plusargs("nodes_from_ns=%f", t0));
+      fdn = $fopen(nodes, "w");
+      $fwrite(fdn, "t_ns p1 p2 a1 b1 a2 b2 a3 b3 a4 b4 v1 v2 v3 vout\n");
+      #(t0 * 1000.0);
+      repeat (400) begin
+        $fwrite(fdn, "%.3f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f %.5f\n",
+                $realtime / 1000.0, dut.vp1, dut.vp2, dut.a[1], dut.b[1], dut.a[2], dut.b[2],
+                dut.a[3], dut.b[3], dut.a[4], dut.b[4], dut.v[1], dut.v[2], dut.v[3], dut.v[4]);
+        #100;
+      end
+      $fclose(fdn);
+    end
+  end
   initial begin
     #1;
     #(t_end_ns * 1000.0);
