@@ -12,7 +12,8 @@ SIGNOFF_DIR: no results are shared with other benches and nothing is cached.
 
 Block runs (each its own short ngspice deck, one thread), and what they give the model:
 - cap: the extracted core with every switch off. A 0.1 V step of P1 (one copy) and of P2 (the
-  other) gives alpha = Cp/(Cp+Cs) of every pumped node (as layout/core_alpha.sp does); a charge
+  other) gives alpha = Cp/(Cp+Cs) of every pumped node (as layout/core_alpha.sp does), and the
+  P1 step's pull on each b the coupling cab between a stage's two nodes (cap_params); a charge
   step into VOUT, once with stage 4's node b joined to it through MP2 (a held low) and once with
   every switch off, gives that node's whole capacitance C = Cp + Cs from the difference (a 1 pF
   reference capacitor on VOUT in both copies keeps the steps alike). cp = alpha C, cs = C - cp.
@@ -174,9 +175,9 @@ def open_error_pct(vout_model, vout_transistors):
     return abs(vout_model - vout_transistors) / vout_transistors * 100.0
 
 
-def design_equation(vdd, alpha, vclk, cp, cs, iload, r_div, f=50e6, n=4):
-    """Vo = VDD + N (alpha Vclk - (Io + Vo/Rdiv) / (2 f (Cp + Cs))), solved for Vo."""
-    rs = 1.0 / (2 * f * (cp + cs))
+def design_equation(vdd, alpha, vclk, c_node, iload, r_div, f=50e6, n=4):
+    """Vo = VDD + N (alpha Vclk - (Io + Vo/Rdiv) / (2 f C)), C = Cp + Cs, solved for Vo."""
+    rs = 1.0 / (2 * f * c_node)
     return (vdd + n * (alpha * vclk - iload * rs)) / (1 + n * rs / r_div)
 
 
@@ -306,12 +307,18 @@ Crefoff voutoff 0 1p""")
         lines.append(f"+ v({c}.xs4_a)={lo} v({c}.xs4_b)={hi} v({c}.xs4_pw)={lo} v({c}.xs4_w)={hi}")
     saves = " ".join(f"v(xca.{n}) v(xcb.{n})" for n in nodes)
     lines.append(f".save {saves} v(vouton) v(voutoff) v(xcon.xs4_b)")
+    # (both copies save every pumped node: the P1 step's pull on each b gives the a-b coupling)
     lines.append(".tran 10p 30n uic")
     lines.append(".control\nrun")
     for n in nodes:
         c = "xca" if n.endswith("_a") else "xcb"
         lines.append(f"meas tran x0 find v({c}.{n}) at=1.9n\nmeas tran x1 find v({c}.{n}) at=4n\n"
                      f"let al = (x1 - x0)/0.1\necho \"alpha_{n} = $&al\"")
+    for k in range(1, 5):
+        # in xca (P1 steps, P2 still) stage k's b moves by Cab/C of a's move
+        lines.append(f"meas tran x0 find v(xca.xs{k}_b) at=1.9n\nmeas tran x1 find v(xca.xs{k}_b) at=4n\n"
+                     f"meas tran y0 find v(xca.xs{k}_a) at=1.9n\nmeas tran y1 find v(xca.xs{k}_a) at=4n\n"
+                     f"let r = (x1 - x0)/(y1 - y0)\necho \"cross_xs{k} = $&r\"")
     lines.append("""meas tran on0 find v(vouton) at=1.9n
 meas tran on1 find v(vouton) at=28n
 meas tran b0 find v(xcon.xs4_b) at=1.9n
@@ -332,18 +339,34 @@ CAP_Q = 10e-6 * 20e-9      # the charge step's charge (C)
 
 
 def cap_params(fig):
-    """alpha, C = Cp + Cs, cp, cs from the cap run's figures."""
+    """alpha, C, cp, cs, cab from the cap run's figures.
+
+    A pumped node's whole capacitance C = cp + cs + cab: cp to its plate, cs to ground, cab to the
+    other pumped node of its stage (wiring and the cross-coupled switches' gate overlaps). With the
+    switches off, a step of one plate moves its node by alpha = C cp / (C^2 - cab^2) and the other
+    node by cab/C of that (cross); the charge step gives C. Hence cab = cross C and
+    cp = alpha (C^2 - cab^2) / C. In the pump both plates move at once, in opposite senses, so
+    cab works against the boost: the node moves by cp/(C + cab) of the plate, not by alpha.
+    C comes from the charge step with the node's pfet on (the state in which it delivers), alpha
+    and cab with every switch off; the model needs only C, cp and cab (cs = C - cp - cab is not
+    used, and is not formed from these two states).
+    """
     alphas = [fig[f"alpha_xs{k}_{s}"] for k in range(1, 5) for s in "ab"]
     alpha = float(np.mean(alphas))
     if not all(0.5 < a < 1.0 for a in alphas):
         raise BenchError(f"alpha out of range: {alphas}")
+    cross = [fig[f"cross_xs{k}"] for k in range(1, 5)]
+    if not all(0.0 <= r < 0.2 for r in cross):
+        raise BenchError(f"a-b coupling out of range: {cross}")
     if abs(fig["dv_on"] - fig["dv_b4"]) > 0.2 * abs(fig["dv_on"]):
         raise BenchError(f"stage 4's b did not follow VOUT in the charge step ({fig['dv_on']:.4g} "
                          f"against {fig['dv_b4']:.4g} V): MP2 was not on")
     if not (0 < fig["dv_on"] < fig["dv_off"]):
         raise BenchError(f"charge steps not ordered: {fig['dv_on']:.4g}, {fig['dv_off']:.4g} V")
     c = CAP_Q / fig["dv_on"] - CAP_Q / fig["dv_off"]
-    return alpha, c, alpha * c, (1 - alpha) * c
+    cab = float(np.mean(cross)) * c
+    cp = alpha * (c * c - cab * cab) / c
+    return alpha, c, cp, c - cp - cab, cab
 
 
 VDS_SW = 0.05
@@ -497,10 +520,10 @@ def block_params(run):
     p, figs = {}, {}
     f = parse_figures(run.spice("cap", deck_cap()),
                       [f"alpha_xs{k}_{s}" for k in range(1, 5) for s in "ab"]
-                      + ["dv_on", "dv_b4", "dv_off"])
-    alpha, c, cp, cs = cap_params(f)
-    p.update(cp=cp, cs=cs)
-    figs.update(alpha=alpha, c_node_pf=c * 1e12, cp_pf=cp * 1e12, cs_ff=cs * 1e15)
+                      + [f"cross_xs{k}" for k in range(1, 5)] + ["dv_on", "dv_b4", "dv_off"])
+    alpha, c, cp, cs, cab = cap_params(f)
+    p.update(cnode=c, cp=cp, cab=cab)
+    figs.update(alpha=alpha, c_node_pf=c * 1e12, cp_pf=cp * 1e12, cab_ff=cab * 1e15)
 
     f = parse_figures(run.spice("sw", deck_sw(cell_sizes())),
                       ["i_n1", "i_n2", "i_p1", "i_p2", "i_q1", "i_q2", "g1", "g2"])
@@ -615,7 +638,7 @@ def main(argv=None):
     if abs(drift_model) > MAX_DRIFT_MV_US:
         raise BenchError(f"the model's open-loop output drifts {drift_model:.3g} mV/us")
     out["vout_equation"] = design_equation(run.vdd, out["alpha"], params["vclk_ratio"] * run.vdd,
-                                           params["cp"], params["cs"], IOPEN, params["r_div"])
+                                           params["cnode"], IOPEN, params["r_div"])
     for il in LOADS:
         mean, ripple, cycles = model_loop(run, exe, params, il)
         tag = f"{int(round(il * 1e6))}ua"

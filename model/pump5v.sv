@@ -11,9 +11,11 @@
 //    t_ckw (the logic's window clock).
 //
 //  Core (pump5v_core), stage k = 1..4 with input v[k-1] (v[0] = VIN = vdd) and output v[k]
-//    (v[4] = VOUT). Each pumped node (a on P1, b on P2) has Cp to its plate and Cs to ground:
-//      (Cp + Cs) dV = Cp dVplate + (sum of its switch currents) dt
-//    so a plate's move shifts the node by alpha dVplate, alpha = Cp/(Cp+Cs). Four switches a
+//    (v[4] = VOUT). Each pumped node (a on P1, b on P2) has Cp to its plate, Cs to ground and Cab
+//    to the stage's other node (wiring, the cross-coupled gates' overlaps), C = Cp + Cs + Cab:
+//      C dVa = Cp dVp1 + Cab dVb + (sum of its switch currents) dt, and so for b,
+//    so a plate's move alone shifts its node by alpha dVplate, alpha = C Cp/(C^2 - Cab^2), and the
+//    two plates' opposite moves at a phase change by (Cp - Cab)/C dVplate. Four switches a
 //    stage: MN1 a-VI (gate b), MN2 b-VI (gate a), MP1 a-VO (gate b), MP2 b-VO (gate a). A switch
 //    carries the square-law current of its gate drive over Vth (beta (Vov Vds - Vds^2/2) in
 //    triode, beta Vov^2 / 2 beyond), and none when the drive is under Vth: the current ceiling of
@@ -63,9 +65,11 @@ module pump5v_model (
   localparam int N = 4;     // stages
 
   // ---- parameters (tt defaults; see the header) -------------------------------------------
-  // core (cp, cs: the cap run on the extracted core; beta, vth: the switches' DC run)
-  real cp       = 4.639e-12;  // a pumped node's coupling to its plate: MIM and its straps (F)
-  real cs       = 0.0371e-12; // the rest of a pumped node's capacitance, to ground (F)
+  // core (cnode, cp, cab: the cap run on the extracted core; beta, vth: the switches' DC run)
+  real cp       = 4.638e-12;  // a pumped node's coupling to its plate: MIM and its straps (F)
+  real cnode    = 4.676e-12;  // a pumped node's whole capacitance C, to its plate, its partner
+                              // and ground (the charge step, with its pfet on) (F)
+  real cab      = 57.2e-15;   // between a stage's a and b: wiring and the cross-coupled gates (F)
   real cv       = 0.10e-12;   // v1..v3: about 48 fF of extracted wiring and about 50 fF of the four
                               // switches' junctions (hand estimate from their ad/as/pd/ps) (F)
   real cout     = 50.4e-12;   // VOUT: the 50 pF load and the divider's speed-up pair in series,
@@ -129,7 +133,8 @@ module pump5v_model (
   initial begin
     real x;
     if ($value$plusargs("cp=%f", x)) cp = x;
-    if ($value$plusargs("cs=%f", x)) cs = x;
+    if ($value$plusargs("cnode=%f", x)) cnode = x;
+    if ($value$plusargs("cab=%f", x)) cab = x;
     if ($value$plusargs("cv=%f", x)) cv = x;
     if ($value$plusargs("cout=%f", x)) cout = x;
     if ($value$plusargs("beta_n=%f", x)) beta_n = x;
@@ -240,9 +245,19 @@ module pump5v_model (
     end
   end
 
+  // ---- a stage's two pumped nodes take charges qa and qb (C) ---------------------------
+  // c dVa - cab dVb = qa, c dVb - cab dVa = qb, c = cnode (= Cp + Cs + Cab)
+  task automatic share(int k, real qa, real qb);
+    real c, d;
+    c = cnode;
+    d = c * c - cab * cab;
+    a[k] += (c * qa + cab * qb) / d;
+    b[k] += (c * qb + cab * qa) / d;
+  endtask
+
   // ---- core and output: one integration step ---------------------------------------------
   task automatic step(real h);     // h: step (s)
-    real t, up1, up2, np1, np2, dp1, dp2, c, cvh, gs, gx, g;
+    real t, up1, up2, np1, np2, dp1, dp2, cvh, gs, gx, g;
     real iout, idiv, idis, vgdis;
     t   = $realtime;
     if (!started) begin
@@ -251,18 +266,15 @@ module pump5v_model (
       vp1 = 0.0; vp2 = 0.0;
       started = 1'b1;
     end
-    c = cp + cs;
-    // plates, and each pumped node's share alpha of its plate's move
+    // plates, and each pumped node's share of its plate's move (alpha of it with the other plate
+    // still; with both moving in opposite senses, (cp - cab)/c)
     up1 = ramp(u1_from, u1_to, t1_mid, dur1, t);
     up2 = ramp(u2_from, u2_to, t2_mid, dur2, t);
     np1 = up1 * vclk_ratio * vdd;
     np2 = up2 * vclk_ratio * vdd;
     dp1 = np1 - vp1;  dp2 = np2 - vp2;
     vp1 = np1;  vp2 = np2;
-    for (int k = 1; k <= N; k++) begin
-      a[k] += cp / c * dp1;
-      b[k] += cp / c * dp2;
-    end
+    for (int k = 1; k <= N; k++) share(k, cp * dp1, cp * dp2);
     v[0] = vdd;
     // inter-stage nodes: implicit, cv v_new = cv v_old + sum g (x - v_new) h
     cvh = cv / h;
@@ -289,8 +301,7 @@ module pump5v_model (
       imp2 = i_pfet(a[k], b[k], v[k], beta_p, vth_p);         // MP2: b to VO
       ia -= imp1;  ib -= imp2;
       if (k == N) iout = imp1 + imp2;
-      a[k] += ia * h / c;
-      b[k] += ib * h / c;
+      share(k, ia * h, ib * h);
     end
     // output node
     idiv  = div_open ? 0.0 : v[N] / r_div;

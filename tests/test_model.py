@@ -151,34 +151,49 @@ def test_open_error_pct_both_orders():
 
 def test_design_equation_known_answer():
     # no divider current (r_div huge): VDD + N (alpha Vclk - I / (2 f C))
-    v = model.design_equation(1.8, 0.99, 1.8, 4.6e-12, 0.04e-12, 50e-6, 1e18)
+    v = model.design_equation(1.8, 0.99, 1.8, 4.64e-12, 50e-6, 1e18)
     assert v == pytest.approx(1.8 + 4 * (0.99 * 1.8 - 50e-6 / (2 * 50e6 * 4.64e-12)), rel=1e-9)
     # the divider's current lowers it, and it satisfies its own equation
-    vd = model.design_equation(1.8, 0.99, 1.8, 4.6e-12, 0.04e-12, 50e-6, 0.8e6)
+    vd = model.design_equation(1.8, 0.99, 1.8, 4.64e-12, 50e-6, 0.8e6)
     assert vd < v
     rs = 1 / (2 * 50e6 * 4.64e-12)
     assert vd == pytest.approx(1.8 + 4 * (0.99 * 1.8 - (50e-6 + vd / 0.8e6) * rs), rel=1e-9)
 
 
-def test_cap_params_known_answer():
-    fig = {f"alpha_xs{k}_{s}": 0.99 for k in range(1, 5) for s in "ab"}
-    c_node, c_par, c_ref = 4.6e-12, 0.2e-12, 1e-12
+def cap_figures(c_node, cp, cab, c_par=0.2e-12, c_ref=1e-12):
+    """The cap run's figures for a node of whole capacitance c_node (cp to its plate, cab to the
+    other node): alpha = C cp / (C^2 - cab^2), cross = cab / C, and the two charge steps."""
+    fig = {f"alpha_xs{k}_{s}": c_node * cp / (c_node ** 2 - cab ** 2) for k in range(1, 5) for s in "ab"}
+    fig.update({f"cross_xs{k}": cab / c_node for k in range(1, 5)})
     fig["dv_on"] = model.CAP_Q / (c_node + c_par + c_ref)
     fig["dv_b4"] = fig["dv_on"]
     fig["dv_off"] = model.CAP_Q / (c_par + c_ref)
-    alpha, c, cp, cs = model.cap_params(fig)
-    assert alpha == pytest.approx(0.99)
+    return fig
+
+
+def test_cap_params_known_answer():
+    c_node, cp, cab = 4.6e-12, 4.55e-12, 0.02e-12
+    alpha, c, cp_, cs_, cab_ = model.cap_params(cap_figures(c_node, cp, cab))
+    assert alpha == pytest.approx(c_node * cp / (c_node ** 2 - cab ** 2))
     assert c == pytest.approx(c_node, rel=1e-9)
-    assert cp == pytest.approx(0.99 * c_node, rel=1e-9)
-    assert cs == pytest.approx(0.01 * c_node, rel=1e-9)
+    assert cp_ == pytest.approx(cp, rel=1e-9)
+    assert cab_ == pytest.approx(cab, rel=1e-9)
+    assert cs_ == pytest.approx(c_node - cp - cab, rel=1e-6)
+    # no coupling: cp = alpha C, cs the rest
+    alpha, c, cp_, cs_, cab_ = model.cap_params(cap_figures(c_node, cp, 0.0))
+    assert cab_ == 0.0 and cp_ == pytest.approx(cp, rel=1e-9)
 
 
 def test_cap_params_rejects_a_node_that_did_not_follow():
-    fig = {f"alpha_xs{k}_{s}": 0.99 for k in range(1, 5) for s in "ab"}
+    fig = cap_figures(4.6e-12, 4.55e-12, 0.02e-12)
     fig.update(dv_on=0.04, dv_b4=0.001, dv_off=0.2)
     with pytest.raises(BenchError, match="MP2"):
         model.cap_params(fig)
     fig.update(dv_b4=0.04, dv_off=0.02)                 # steps swapped
+    with pytest.raises(BenchError):
+        model.cap_params(fig)
+    fig = cap_figures(4.6e-12, 4.55e-12, 0.02e-12)
+    fig["cross_xs2"] = -0.01                            # b moved against a
     with pytest.raises(BenchError):
         model.cap_params(fig)
 
