@@ -23,7 +23,8 @@ Ren ens en 1k
 Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 188.95n {vdd} 189.05n 0)
 Rskip skips skip 1k
 
-Xctrl ck1 ckw en skip hold dis vdd vss pump5v_ctrl
+Xctrl ck1 ckw en skip hold dis ready vdd vss pump5v_ctrl
+Cready ready vss 5f
 Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vss pump5v_clkdrv
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)

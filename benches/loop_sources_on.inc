@@ -21,4 +21,6 @@ Rref vrefs vref 10k
 * Output load capacitor of the specification (every row holds with 50 pF)
 Cload vout 0 50p
 * The IP
-Xdut vout vref ck1 ck2 en vdd 0 pump5v
+Xdut vout vref ck1 ck2 en vdd 0 ready pump5v
+* READY's load: one logic input of the chip (about 5 fF with its wire)
+Cready ready 0 5f

@@ -43,7 +43,8 @@ Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
 Xdrv  ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
-Xctrl ck1 ckw en skip hold dis vdd 0 pump5v_ctrl
+Xctrl ck1 ckw en skip hold dis ready vdd 0 pump5v_ctrl
+Cready ready 0 5f
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11

@@ -1,12 +1,13 @@
 * pump5v: top cell of the regulated 5.0 V photodiode bias pump (hand-written wiring only).
-* READY is to be added with the overload hiccup. Benches .include this file; every block below
-* is a [[cell]] of signoff/pump5v.toml.
+* Benches .include this file; every block below is a [[cell]] of signoff/pump5v.toml.
 *
 *   CK1, CK2  two-phase 50 MHz clocks from the chip (bench: through 1 kOhm, 100 ps edges)
 *   EN        asynchronous enable; low for two CK1 periods is the logic's reset
 *   VREF      1.2 V reference (bench: through 10 kOhm); decoupled inside pump5v_cmp
 *   VOUT      regulated 5.0 V rail, 50 pF and 0 to 50 uA of photodiode bias load outside
-.subckt pump5v VOUT VREF CK1 CK2 EN VDD VSS
+*   READY     1 once the output has reached regulation (the first SKIP after enable or a retry);
+*             0 while disabled and through the overload hiccup. A report only: nothing reads it.
+.subckt pump5v VOUT VREF CK1 CK2 EN VDD VSS READY
 * drivers: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, tapered chains into the bottom plates;
 * CKC = CK1 + ~3 ns (the comparator's clock), CKW = CKC + ~2.1 ns by a matched chain (the window)
 Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS pump5v_clkdrv
@@ -17,6 +18,6 @@ Xdiv  VOUT VFB VSS pump5v_div
 * StrongARM comparator clocked by CKC: SKIP = 1 when VFB > VREF
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
 * logic (synthesised onto sky130_fd_sc_hd): skip_w = SKIP taken at CKW's rise,
-* HOLD = NOT en_sync OR skip_w, DIS = NOT en_sync
-Xctrl CK1 CKW EN SKIP HOLD DIS VDD VSS pump5v_ctrl
+* HOLD = NOT en_sync OR skip_w OR hiccup, DIS = NOT en_sync OR hiccup, READY
+Xctrl CK1 CKW EN SKIP HOLD DIS READY VDD VSS pump5v_ctrl
 .ends pump5v

@@ -14,7 +14,7 @@ hierarchy -check -top pump5v_ctrl
 synth -top pump5v_ctrl -flatten
 # flops first, then the combinational logic through abc onto the same library
 dfflibmap -liberty $lib
-abc -liberty $lib
+abc -liberty $lib -dont_use *lpflow*
 opt_clean -purge
 # no constant drivers and no assign statements in the netlist: ctrl_to_spice.py rejects both
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -1,6 +1,6 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
 // form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order.
-module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
+module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS, READY);
   input EN;
   wire EN;
   input CK1;
@@ -13,6 +13,8 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
   wire HOLD;
   output DIS;
   wire DIS;
+  output READY;
+  wire READY;
   wire q;
   sky130_fd_sc_hd__dfxtp_1 ff (
     .Q(q),
@@ -33,5 +35,15 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
     .X(HOLD),
     .B(s),
     .A(DIS)
+  );
+  wire \cnt[0] ;
+  sky130_fd_sc_hd__dfxtp_1 \cnt_reg[0]  (
+    .Q(\cnt[0] ),
+    .D(q),
+    .CLK(CK1)
+  );
+  sky130_fd_sc_hd__buf_1 rb (
+    .X(READY),
+    .A(\cnt[0] )
   );
 endmodule
