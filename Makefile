@@ -1,11 +1,13 @@
 # pump5v: build, simulate and sign off. Run from the repository's root.
 #
 #   make            build from source into build/: the logic's netlist and the sizing tables
-#   make ctrl       synthesise rtl/pump5v_ctrl.sv, type build/ctrl/pump5v_ctrl.spice from it
+#   make ctrl       synthesise the logic (rtl/), type build/ctrl/pump5v_gate.spice and
+#                   build/ctrl/pump5v_sup.spice from it
 #   make tables     gm/ID and inverter-delay tables into build/tables/ (ngspice)
 #   make layout     the drawn core: kit device cells (Magic), placed and wired (gdstk) into
 #                   build/layout/pump5v_core.gds
-#   make update     copy what was built over the committed cells/pump5v_ctrl.spice and
+#   make update     copy what was built over the committed cells/pump5v_gate.spice,
+#                   cells/pump5v_sup.spice and
 #                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
 #   make test       pytest: the measurement code and the netlist script
@@ -25,14 +27,17 @@ SHELL := /bin/bash
 
 all: ctrl tables layout
 
-build/ctrl/pump5v_ctrl.v: rtl/pump5v_ctrl.sv rtl/synth.tcl
+RTL := rtl/pump5v_gate.sv rtl/pump5v_sup.sv rtl/pump5v_ctrl.sv
+LOGIC := pump5v_gate pump5v_sup
+
+build/ctrl/pump5v_gate.v build/ctrl/pump5v_sup.v &: $(RTL) rtl/synth.tcl
 	mkdir -p build/ctrl
 	yosys -q -c rtl/synth.tcl -l build/ctrl/synth.log
 
-build/ctrl/pump5v_ctrl.spice: build/ctrl/pump5v_ctrl.v rtl/ctrl_to_spice.py
-	$(PYTHON) rtl/ctrl_to_spice.py build/ctrl/pump5v_ctrl.v build/ctrl/pump5v_ctrl.spice
+build/ctrl/%.spice: build/ctrl/%.v rtl/ctrl_to_spice.py
+	$(PYTHON) rtl/ctrl_to_spice.py $< $@
 
-ctrl: build/ctrl/pump5v_ctrl.spice
+ctrl: $(LOGIC:%=build/ctrl/%.spice)
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
@@ -52,7 +57,7 @@ build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
 layout: build/layout/pump5v_core.gds
 
 update: ctrl tables
-	cp build/ctrl/pump5v_ctrl.spice cells/pump5v_ctrl.spice
+	cp $(LOGIC:%=build/ctrl/%.spice) cells/
 	cp build/tables/*.csv sizing/tables/
 
 sim:

@@ -1,4 +1,5 @@
-* blk_ctrl: the synthesised pump5v_ctrl (kit cells as transistors) with pump5v_clkdrv and plates
+* blk_ctrl: the synthesised regulation path of the logic, pump5v_gate (kit cells as transistors),
+* with pump5v_clkdrv and plates
 * EN (through 1 kOhm) low through the supply ramp and 3 clock periods, high at 85 ns, low again
 * at 225 ns. SKIP (through 1 kOhm, standing in for the comparator's latch) rises at 143 ns, 3 ns
 * into CK1-high (a prompt decision at CKC), and falls at 189 ns, 8.95 ns into CK1-high: a decision
@@ -23,8 +24,11 @@ Ren ens en 1k
 Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 188.95n {vdd} 189.05n 0)
 Rskip skips skip 1k
 
-Xctrl ck1 ckw en skip hold dis ready vdd vss pump5v_ctrl
-Cready ready vss 5f
+Xgate ck1 ckw en skip hic hold dis run skw vdd vss pump5v_gate
+* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
+Rhic hic vss 1k
+Csup_run run vss 10f
+Csup_skw skw vss 5f
 Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vss pump5v_clkdrv
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)

@@ -7,7 +7,7 @@
 * 1.98 V), linear in the load between 0 and 50 uA (fl = iload / 50 uA). Frozen, each stage's A
 * node has delivered to its output (a = the level measured, v1..v3 the stage outputs), its B
 * node has refilled to its input, each n-well sits at A and each p-well at B.
-* With `uic` every plate starts at 0 V (the supply is on from t = 0, benches/loop_sources_on.inc):
+* With `uic` every plate starts at 0 V (the supply is on from t = 0 in the decks that include this file):
 * the A nodes, whose P1 plates rise in the first nanoseconds (CK1 rises at t = 0), start lower by
 * alpha*VDD (alpha = Cp/(Cp + Cs) = 0.97, Cs from cells/pump5v_clkdrv.spice's load estimate). A wrong preset costs more than settling time: at
 * 0 uA the pump runs one period in about a hundred, and the first cut's presets (every node at its

@@ -28,6 +28,13 @@ or docs/design.md defines is measured here as written there:
 - t_reach_us, vout_peak (start), vout_min, t_back_us (step): as in the specification's rows. A
   time that is not reached inside the run is printed as the run's span, a lower bound that fails
   its row, with a 'note' line saying so.
+- skip_periods, noskip_max (start, reg, step): what the overload supervisor pump5v_sup would
+  count (docs/design.md, "The logic"), read at each CK1 rising edge (the values 1 ns before it, as
+  its registers take them): over the edges at which RUN is high, skip_periods is the number of
+  edges with SKW low before the first with SKW high (its limit before the first SKIP is 512
+  periods), and noskip_max the longest run of consecutive edges with SKW low after it (its limit
+  then is 64). The loop benches hold the supervisor's output low (benches/loop_dut.inc), so these
+  show that it would not have acted. skip_periods is not printed when no SKIP comes.
 - vout, vout_drift_mv_us (open): the mean of the last 0.5 us, and the drift over the last 1 us:
   the mean of its second half minus the mean of its first half, per 0.5 us between their centres,
   in mV/us (a straight ramp gives its slope; whole clock periods in each half cancel the ripple).
@@ -205,6 +212,36 @@ def hold_timing(t, ck1, hold, vdd, ta, tb):
     return (min(margins) if margins else None), outside
 
 
+def supervisor_counts(t, ck1, run, skw, vdd):
+    """(skip_periods, noskip_max) as docs above: skip_periods None when no edge with RUN high has
+    SKW high; noskip_max 0 then, and 0 with no run after the first SKIP."""
+    edges = crossings(t, ck1, 0.5 * vdd, "rise")
+    edges = edges[edges - 1e-9 >= t[0]]
+    if edges.size == 0:
+        raise MeasureError("no CK1 rising edge in the run")
+    r = np.interp(edges - 1e-9, t, run) > 0.5 * vdd
+    s = np.interp(edges - 1e-9, t, skw) > 0.5 * vdd
+    s = s[r]
+    if not np.any(s):
+        return None, 0
+    first = int(np.argmax(s))
+    longest = cur = 0
+    for x in s[first:]:
+        cur = 0 if x else cur + 1
+        longest = max(longest, cur)
+    return first, longest
+
+
+def add_supervisor(out, w, notes):
+    vdd = float(np.max(col(w, "vdd")))
+    first, longest = supervisor_counts(w["time"], col(w, "ck1"), col(w, "run"), col(w, "skw"), vdd)
+    if first is None:
+        notes.append("no SKIP while RUN was high: skip_periods is not measured")
+    else:
+        out["skip_periods"] = first
+    out["noskip_max"] = longest
+
+
 def first_time_at_or_above(t, v, level, t0, t1):
     m = np.nonzero((t >= t0) & (t <= t1) & (v >= level))[0]
     return float(t[m[0]]) if m.size else None
@@ -243,6 +280,7 @@ def reg(w):
     if e:
         out["plate_edge_min_ns"] = min(e) * 1e9
         out["plate_edge_max_ns"] = max(e) * 1e9
+    add_supervisor(out, w, notes)
     return out, notes
 
 
@@ -324,6 +362,7 @@ def start(w):
     out["well_fwd_max"] = well_forward(w, on)
     if np.any(off & (t > 0.1e-6)):
         out["well_fwd_dis"] = well_forward(w, off & (t > 0.1e-6))
+    add_supervisor(out, w, notes)
     return out, notes
 
 
@@ -343,6 +382,7 @@ def step(w):
         out["t_back_us"] = (t[bad[-1] + 1] - T_STEP) * 1e6
     en, _ = masks(w)
     out["well_fwd_max"] = well_forward(w, en & (t >= 0.2e-6))
+    add_supervisor(out, w, notes)
     return out, notes
 
 

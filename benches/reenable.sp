@@ -11,8 +11,14 @@
 * which the reg bench covers). Figures from benches/loopmeas.py (signoff post): well_fwd_max (after
 * the re-enable only), well_fwd_t_us (when, after the re-enable), vout_dis_end (VOUT at the
 * re-enable), well_fwd_dis (while disabled, printed only).
-.include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources_on.inc
+.include $ROOT/benches/loop_dut.inc
+.include $ROOT/benches/loop_sources.inc
+* Supply: at its full value from t = 0 (decks run with uic: the pump's floating nodes have no DC
+* solution, and the logic's nodes start at 0 V and settle within the first clock edge). A supply
+* ramping from 0 undoes the presets of benches/loop_ic.inc: for the 50 ns of a ramp the plates
+* stay low and VOUT flowed back into the last stage (4.94 to 4.58 V at ff_hot, 0 uA), so the loop
+* started with a recovery and an overshoot instead of its limit cycle.
+Vdd vdd 0 {vdd}
 Ven ens 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 1.3u 0 1.3001u {vdd})
 Ren ens en 1k
 Iload vout 0 {iload}

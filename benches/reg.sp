@@ -5,8 +5,14 @@
 * Figures come from benches/loopmeas.py (signoff post): cycles, and over whole limit cycles only
 * (at least two) vout_mean, ripple_pp, idd_ma; well_fwd_max, and the timing margins
 * hold_margin_ns and nonoverlap_ns.
-.include $ROOT/cells/pump5v.spice
-.include $ROOT/benches/loop_sources_on.inc
+.include $ROOT/benches/loop_dut.inc
+.include $ROOT/benches/loop_sources.inc
+* Supply: at its full value from t = 0 (decks run with uic: the pump's floating nodes have no DC
+* solution, and the logic's nodes start at 0 V and settle within the first clock edge). A supply
+* ramping from 0 undoes the presets of benches/loop_ic.inc: for the 50 ns of a ramp the plates
+* stay low and VOUT flowed back into the last stage (4.94 to 4.58 V at ff_hot, 0 uA), so the loop
+* started with a recovery and an overshoot instead of its limit cycle.
+Vdd vdd 0 {vdd}
 * enable through 1 kOhm, high from t = 0 (the synchroniser passes it after two CK1 edges)
 Ven ens 0 {vdd}
 Ren ens en 1k

@@ -5,8 +5,10 @@
 * fails its row; the re-enable case has its own short bench (benches/reenable.sp).
 * Figures from benches/loopmeas.py (signoff post): t_reach_us, vout_peak, well_fwd_max,
 * vout_before_en, well_fwd_dis (before EN, printed only).
-.include $ROOT/cells/pump5v.spice
+.include $ROOT/benches/loop_dut.inc
 .include $ROOT/benches/loop_sources.inc
+* Supply: ramps from 0 in 50 ns (decks run with uic: the pump's floating nodes have no DC solution).
+Vdd vdd 0 pwl(0 0 50n {vdd})
 Ven ens 0 pwl(0 0 300n 0 300.1n {vdd})
 Ren ens en 1k
 Iload vout 0 {iload}

@@ -1,5 +1,5 @@
 * tie: the HOLD window at near-tie decisions (row hold_window). The blocks of the loop's control
-* path, pump5v_clkdrv, pump5v_cmp, pump5v_div and pump5v_ctrl, without the pump core: VOUT is a
+* path, pump5v_clkdrv, pump5v_cmp, pump5v_div and pump5v_gate (the supervisor held quiet), without the pump core: VOUT is a
 * source ramping so slowly that VFB, through the divider's own impedance, crosses the comparator's
 * trip point by 0.1 mV a clock period (VREF = {vref} through 10 kOhm as in the loop), so the
 * decisions next to the trip point are within 0.05 mV of a tie and resolve late.
@@ -43,8 +43,11 @@ Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
 Xdrv  ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
-Xctrl ck1 ckw en skip hold dis ready vdd 0 pump5v_ctrl
-Cready ready 0 5f
+Xgate ck1 ckw en skip hic hold dis run skw vdd 0 pump5v_gate
+* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
+Rhic hic 0 1k
+Csup_run run 0 10f
+Csup_skw skw 0 5f
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11

@@ -17,7 +17,9 @@ Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
 Xdiv  VOUT VFB VSS pump5v_div
 * StrongARM comparator clocked by CKC: SKIP = 1 when VFB > VREF
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
-* logic (synthesised onto sky130_fd_sc_hd): skip_w = SKIP taken at CKW's rise,
-* HOLD = NOT en_sync OR skip_w OR hiccup, DIS = NOT en_sync OR hiccup, READY
-Xctrl CK1 CKW EN SKIP HOLD DIS READY VDD VSS pump5v_ctrl
+* logic (rtl/pump5v_ctrl.sv, synthesised onto sky130_fd_sc_hd as two cells): the regulation path,
+* skip_w = SKIP taken at CKW's rise, HOLD = NOT en_sync OR skip_w OR HIC, DIS = NOT en_sync OR HIC;
+* and the overload supervisor, HIC (the hiccup) and READY, counting periods without a SKIP
+Xgate CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS pump5v_gate
+Xsup  CK1 RUN SKW HIC READY VDD VSS pump5v_sup
 .ends pump5v

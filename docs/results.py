@@ -40,7 +40,7 @@ def pending_rows():
 
 def deck_netlist(deck_text):
     """What a deck simulates: the drawn core extracted, or schematics only."""
-    if re.search(r"cells/pump5v\.spice|\bpump5v_core\b", deck_text):
+    if re.search(r"cells/pump5v\.spice|benches/loop_dut\.inc|\bpump5v_core\b", deck_text):
         return "extracted core, other blocks schematic"
     return "schematic"
 

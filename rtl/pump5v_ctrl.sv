@@ -1,92 +1,25 @@
-// pump5v_ctrl: enable synchroniser, pulse-skip gating, READY and the overload hiccup of the
-// pump5v charge pump (docs/design.md, "The logic").
+// pump5v_ctrl: the logic of pump5v, as the top cell cells/pump5v.spice wires it: the regulation
+// path pump5v_gate (synchroniser, SKIP at the window clock, HOLD and DIS) and the overload
+// supervisor pump5v_sup (READY and the hiccup). docs/design.md, "The logic".
 //
-//   - EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes BOTH of its edges,
-//     so HOLD and DIS move only just after a CK1 rising edge, while CK1 is high and CK2 is low:
-//     P1 is already high and P2 already low, no phase is cut short, no runt pulse reaches the
-//     driver chains (docs/design.md, "The technique").
-//   - There is NO asynchronous clear. EN low for two CK1 periods is the reset: after the second
-//     CK1 edge en_meta and en_sync hold 0, and every other register of the CK1 domain is cleared
-//     at that edge (the clear reads en_meta, already 0 after the first edge). EN stays low
-//     through power-up.
-//   - SKIP (the comparator's latch, decided at CKC, about 3 ns into CK1-high) is taken by a flop
-//     on CKW's rising edge (skip_w). CKW is CKC delayed by an inverter chain in pump5v_clkdrv
-//     matched to CKC's own, so it tracks the corners: 5.2 ns after CK1 rises at tt, 6.6 ns at
-//     ss_cold, 4.5 ns at ff_hot (blk_clkdrv). HOLD then moves at CKW plus a flop and a gate
-//     delay, at least 2 ns before CK1 falls at every corner, however late a near-tie decision
-//     resolves: a decision that misses CKW acts one period later, and never cuts a phase.
-//     skip_w has no reset: it is known after the first CKW edge, and HOLD is 1 until then anyway.
-//   - The overload hiccup. A counter of CK1 periods without a SKIP (skip_w = 0 at the CK1 edge)
-//     is armed at every enable and every retry, whatever READY says. Its limit is 512 periods
-//     (10.2 us) until the first SKIP, longer than any legal start (188 periods at ss_cold, 250
-//     allowed), and 64 periods after it. Reaching the limit (overload, a shorted output, an open
-//     divider, VREF too high) starts the hiccup: HOLD and DIS forced for 1024 periods, then a
-//     retry as from enable (limit 512 again), again and again while the fault lasts. DIS during
-//     the hiccup clamps the frozen output to VSS, so the load can't drag it below ground.
-//     One 10-bit counter serves both: the no-SKIP count, and the hiccup's length.
-//   - READY rises at the first SKIP after enable (or after a retry) and falls when EN falls
-//     (with en_sync) or when the hiccup starts. It only reports: nothing inside reads it.
-//   - HOLD = ~en_sync | skip_w | hiccup   (freeze the pump in its CK1 state)
-//   - DIS  = ~en_sync | hiccup            (turn on the core's output discharge NMOS)
-//   hiccup, ready and the counter change only on CK1 rising, so HOLD and DIS stay inside the
-//   window that the synchroniser already uses.
+//   HOLD  = ~en_sync | skip_w | hiccup
+//   DIS   = ~en_sync | hiccup
+//   READY = a SKIP since enable or retry (falls with EN and when the hiccup starts)
+//
+// The two are synthesised as two cells (rtl/synth.tcl), so that the loop benches that regulate
+// can hold the gating path with the supervisor's output held low (docs/design.md, "Benches");
+// this module is what the logic's own checks (the model's bench, the reset test, the flow) take.
 module pump5v_ctrl (
-    input  logic CK1,   // pump clock phase 1 (50 MHz); the synchroniser's and counter's clock
+    input  logic CK1,   // pump clock phase 1 (50 MHz)
     input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
     input  logic EN,    // asynchronous enable, low through power-up
-    input  logic SKIP,  // comparator latch output, held from one CKC decision to the next
+    input  logic SKIP,  // comparator latch output
     output logic HOLD,  // 1: freeze the pump in its CK1 state
     output logic DIS,   // 1: discharge VOUT to VSS
-    output logic READY  // 1: the output has reached regulation (a SKIP since enable or retry)
+    output logic READY  // 1: the output has reached regulation
 );
-  localparam int unsigned LIMIT_START = 512;   // periods without a SKIP before the first SKIP
-  localparam int unsigned LIMIT_RUN   = 64;    // periods without a SKIP after it
-  localparam int unsigned HICCUP      = 1024;  // periods of HOLD and DIS forced
+  logic hic, run, skw;
 
-  logic       en_meta;   // first synchroniser flop (may go metastable; resolves within a period)
-  logic       en_sync;   // second synchroniser flop
-  logic       skip_w;    // SKIP taken at CKW
-  logic [9:0] count;     // periods without a SKIP, or periods of the hiccup so far
-  logic       hiccup;    // 1: HOLD and DIS forced
-  logic       seen;      // a SKIP since enable or retry: the limit is LIMIT_RUN, and READY is 1
-
-  always_ff @(posedge CK1) begin
-    en_meta <= EN;
-    en_sync <= en_meta;
-  end
-
-  always_ff @(posedge CKW) begin
-    skip_w <= SKIP;
-  end
-
-  always_ff @(posedge CK1) begin
-    if (!(en_meta && en_sync)) begin
-      // disabled, or the period in which en_sync rises: armed from zero
-      count  <= '0;
-      hiccup <= 1'b0;
-      seen   <= 1'b0;
-    end else if (hiccup) begin
-      if (count == 10'(HICCUP - 1)) begin
-        // the 1024th forced period: retry as from enable
-        count  <= '0;
-        hiccup <= 1'b0;
-      end else begin
-        count <= count + 10'd1;
-      end
-    end else if (skip_w) begin
-      count <= '0;
-      seen  <= 1'b1;
-    end else if (count == (seen ? 10'(LIMIT_RUN - 1) : 10'(LIMIT_START - 1))) begin
-      // the limit's period without a SKIP: start the hiccup
-      count  <= '0;
-      hiccup <= 1'b1;
-      seen   <= 1'b0;
-    end else begin
-      count <= count + 10'd1;
-    end
-  end
-
-  assign HOLD  = ~en_sync | skip_w | hiccup;
-  assign DIS   = ~en_sync | hiccup;
-  assign READY = seen;
+  pump5v_gate u_gate (.CK1, .CKW, .EN, .SKIP, .HIC(hic), .HOLD, .DIS, .RUN(run), .SKW(skw));
+  pump5v_sup  u_sup  (.CK1, .RUN(run), .SKW(skw), .HIC(hic), .READY);
 endmodule

@@ -58,6 +58,8 @@ GARBLED = {
     "bus": TINY.replace("wire q;", "wire [1:0] q;"),
     "positional": TINY.replace(".X(HOLD),\n    .B(s),\n    .A(DIS)", "HOLD, s, DIS"),
     "wrong pin": TINY.replace(".A(q)", ".B(q)"),
+    "unknown module": TINY.replace("module pump5v_gate(", "module pump5v_nokit("),
+    "ports of another cell": TINY.replace("SKIP, HIC, HOLD", "SKIP, HOLD"),
     "split-name collision": TINY.replace("  wire q;", "  wire q;\n  wire cnt_0;")
                                 .replace(".A(\\cnt[0] )", ".A(cnt_0)"),
 }

@@ -29,6 +29,9 @@ def base(t=T):
     # sawtooth: 4.9 V rising to 5.1 V during the first 40 ns of each cycle, then a linear droop
     ph = np.mod(t, 500e-9)
     w["vout"] = np.where(ph < 40e-9, 4.9 + 0.2 * ph / 40e-9, 5.1 - 0.2 * (ph - 40e-9) / 460e-9)
+    # what the supervisor counts: RUN high from 30 ns, SKW low in the released period (as HOLD)
+    w["run"] = np.where(t >= 30e-9, VDD, 0.0)
+    w["skw"] = w["hold"].copy()
     w["p1"] = square(t, 20e-9, 0.05e-9, 9.55e-9)
     w["p2"] = square(t, 20e-9, 10.05e-9, 19.55e-9)
     for k in range(1, 5):
@@ -54,6 +57,9 @@ def test_reg_known_answer():
     assert got["hold_edges_outside"] == 0
     assert got["nonoverlap_ns"] == pytest.approx(0.5, abs=0.05)
     assert got["well_fwd_max"] == pytest.approx(-0.1, abs=1e-9)   # VOUT 5.1 V, well 5.2 V
+    # the first edge with RUN high (40 ns) has SKW high; then one SKW-low edge every 500 ns
+    assert got["skip_periods"] == 0
+    assert got["noskip_max"] == 1
 
 
 def test_reg_mean_is_over_whole_cycles_not_the_window():
@@ -414,3 +420,53 @@ def test_tie_fails_without_a_skip_edge_or_a_decision():
     w["xcmp.sn"] = np.full_like(w["time"], VDD)         # the comparator never decides
     with pytest.raises(MeasureError):
         loopmeas.tie(w)
+
+
+def supervisor_case(t):
+    """RUN high from 0.1 us; SKW low until 2 us, then high but for two low stretches."""
+    ck1 = square(t, 20e-9, 0, 9.55e-9)
+    run = np.where(t >= 0.1e-6, VDD, 0.0)
+    skw = np.where(t >= 2.0e-6, VDD, 0.0)
+    return ck1, run, skw
+
+
+def low(skw, t, t0, t1):
+    return np.where((t >= t0) & (t < t1), 0.0, skw)
+
+
+@pytest.mark.parametrize("order", ["long first", "short first"])
+def test_supervisor_counts_known_answer_in_both_orders(order):
+    t = np.arange(0, 4e-6, 0.1e-9)
+    ck1, run, skw = supervisor_case(t)
+    # edges are sampled 1 ns before each CK1 rise: RUN is first high at the 120 ns edge, SKW
+    # first high at the 2020 ns edge: edges 120 ... 2000 ns, 95 of them, without a SKIP
+    a, b = (2.5e-6, 2.6e-6), (3.0e-6, 3.04e-6)          # 5 edges and 2 edges without a SKIP
+    if order == "short first":
+        a, b = (2.5e-6, 2.54e-6), (3.0e-6, 3.1e-6)
+    skw = low(low(skw, t, *a), t, *b)
+    first, longest = loopmeas.supervisor_counts(t, ck1, run, skw, VDD)
+    assert first == 95
+    assert longest == 5
+
+
+def test_supervisor_counts_without_a_skip_or_run():
+    t = np.arange(0, 1e-6, 0.1e-9)
+    ck1, run, _ = supervisor_case(t)
+    assert loopmeas.supervisor_counts(t, ck1, run, np.zeros_like(t), VDD) == (None, 0)
+    # SKW high only while RUN is low does not count
+    skw = np.where(t < 0.1e-6, VDD, 0.0)
+    assert loopmeas.supervisor_counts(t, ck1, run, skw, VDD) == (None, 0)
+    with pytest.raises(MeasureError):
+        loopmeas.supervisor_counts(t, np.zeros_like(t), run, skw, VDD)
+
+
+def test_supervisor_figures_need_their_vectors():
+    w = base()
+    del w["skw"]
+    with pytest.raises(MeasureError):
+        loopmeas.reg(w)
+    w = base()
+    w["skw"] = np.zeros_like(w["time"])
+    got, notes = loopmeas.reg(w)
+    assert "skip_periods" not in got and got["noskip_max"] == 0
+    assert any("skip_periods" in n for n in notes)

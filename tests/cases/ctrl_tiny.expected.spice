@@ -1,8 +1,9 @@
-.subckt pump5v_ctrl CK1 CKW EN SKIP HOLD DIS READY VDD VSS
+.subckt pump5v_gate CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS
 Xff CK1 EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfxtp_1
 Xfs CKW SKIP VSS VSS VDD VDD s sky130_fd_sc_hd__dfxtp_1
 Xinv q VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_2
 Xg DIS s VSS VSS VDD VDD HOLD sky130_fd_sc_hd__or2_1
 Xcnt_reg_0 CK1 q VSS VSS VDD VDD cnt_0 sky130_fd_sc_hd__dfxtp_1
-Xrb cnt_0 VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_1
-.ends pump5v_ctrl
+Xrb cnt_0 VSS VSS VDD VDD RUN sky130_fd_sc_hd__buf_1
+Xsb HIC VSS VSS VDD VDD SKW sky130_fd_sc_hd__buf_1
+.ends pump5v_gate

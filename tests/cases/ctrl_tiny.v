@@ -1,6 +1,7 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
-// form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order.
-module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS, READY);
+// form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order
+// and one bit of a bus that Yosys split into an escaped name. It is not the logic of the cell.
+module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW);
   input EN;
   wire EN;
   input CK1;
@@ -9,12 +10,16 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS, READY);
   wire CKW;
   input SKIP;
   wire SKIP;
+  input HIC;
+  wire HIC;
   output HOLD;
   wire HOLD;
   output DIS;
   wire DIS;
-  output READY;
-  wire READY;
+  output RUN;
+  wire RUN;
+  output SKW;
+  wire SKW;
   wire q;
   sky130_fd_sc_hd__dfxtp_1 ff (
     .Q(q),
@@ -43,7 +48,11 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS, READY);
     .CLK(CK1)
   );
   sky130_fd_sc_hd__buf_1 rb (
-    .X(READY),
+    .X(RUN),
     .A(\cnt[0] )
+  );
+  sky130_fd_sc_hd__buf_1 sb (
+    .X(SKW),
+    .A(HIC)
   );
 endmodule

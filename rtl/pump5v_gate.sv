@@ -1,0 +1,53 @@
+// pump5v_gate: the regulation path of pump5v's logic: the enable synchroniser, SKIP taken at the
+// window clock, and the gating outputs HOLD and DIS (docs/design.md, "The logic").
+//
+//   - EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes BOTH of its edges,
+//     so HOLD and DIS move only just after a CK1 rising edge, while CK1 is high and CK2 is low:
+//     P1 is already high and P2 already low, no phase is cut short, no runt pulse reaches the
+//     driver chains (docs/design.md, "The technique").
+//   - There is NO asynchronous clear. EN low for two CK1 periods is the reset: both flops then
+//     hold 0, so HOLD = DIS = 1 (pump frozen in its CK1 state, output discharged). EN stays low
+//     through power-up.
+//   - SKIP (the comparator's latch, decided at CKC, about 3 ns into CK1-high) is taken by a flop
+//     on CKW's rising edge (skip_w). CKW is CKC delayed by an inverter chain in pump5v_clkdrv
+//     matched to CKC's own, so it tracks the corners: 5.2 ns after CK1 rises at tt, 6.6 ns at
+//     ss_cold, 4.5 ns at ff_hot (blk_clkdrv). HOLD then moves at CKW plus a flop and a gate
+//     delay, at least 2 ns before CK1 falls at every corner, however late a near-tie decision
+//     resolves: a decision that misses CKW acts one period later, and never cuts a phase.
+//     skip_w has no reset: it is known after the first CKW edge, and HOLD is 1 until then anyway.
+//   - HIC, the overload hiccup from pump5v_sup, forces HOLD and DIS; it changes only on CK1
+//     rising, inside the same window as en_sync.
+//       HOLD = ~en_sync | skip_w | HIC   (freeze the pump in its CK1 state)
+//       DIS  = ~en_sync | HIC            (turn on the core's output discharge NMOS)
+//   - RUN and SKW are what pump5v_sup counts with: RUN = en_meta & en_sync (enabled, and not in
+//     the period in which en_sync rises or falls, so the supervisor's registers clear at the
+//     same CK1 edge as en_sync moves, and after the second CK1 edge of the reset), SKW = skip_w.
+module pump5v_gate (
+    input  logic CK1,   // pump clock phase 1 (50 MHz); the synchroniser's clock
+    input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
+    input  logic EN,    // asynchronous enable, low through power-up
+    input  logic SKIP,  // comparator latch output, held from one CKC decision to the next
+    input  logic HIC,   // overload hiccup from pump5v_sup
+    output logic HOLD,  // 1: freeze the pump in its CK1 state
+    output logic DIS,   // 1: discharge VOUT to VSS
+    output logic RUN,   // to pump5v_sup: enabled (en_meta & en_sync)
+    output logic SKW    // to pump5v_sup: SKIP taken at CKW
+);
+  logic en_meta;   // first synchroniser flop (may go metastable; resolves within a period)
+  logic en_sync;   // second synchroniser flop
+  logic skip_w;    // SKIP taken at CKW
+
+  always_ff @(posedge CK1) begin
+    en_meta <= EN;
+    en_sync <= en_meta;
+  end
+
+  always_ff @(posedge CKW) begin
+    skip_w <= SKIP;
+  end
+
+  assign HOLD = ~en_sync | skip_w | HIC;
+  assign DIS  = ~en_sync | HIC;
+  assign RUN  = en_meta & en_sync;
+  assign SKW  = skip_w;
+endmodule

@@ -32,15 +32,17 @@ is discharged to ground.
            │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
- EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ synthesised  │       │ StrongARM, latch,│
+ EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
      CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              └──────────────┘       └──────────────────┘
+              └──────┬───────┘       └──────────────────┘
+                     └──▶ READY
 ```
 
-Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS` (READY comes with the
-third milestone). It only wires the blocks; benches `.include` it. One block a file, its sizes
-argued in comments beside the devices.
+Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS READY`. It only wires
+the blocks. One block a file, its sizes argued in comments beside the devices. The logic,
+rtl/pump5v_ctrl.sv, is two synthesised cells: the regulation path pump5v_gate and the overload
+supervisor pump5v_sup (the reason is under "Benches").
 
 | Block | Ports | What it does |
 |---|---|---|
@@ -48,7 +50,8 @@ argued in comments beside the devices.
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
 | `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 8/33 (25 units over 8), from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_ctrl` | CK1 CKW EN SKIP HOLD DIS VDD VSS | SystemVerilog (rtl/pump5v_ctrl.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_ctrl.spice), which the loop simulates as the kit cells' transistors. Takes SKIP at CKW |
+| `pump5v_gate` | CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), HOLD and DIS; RUN = enabled, for the supervisor |
+| `pump5v_sup` | CK1 RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
 The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
 source, VREF is dipped by the StrongARM's tail at every decision (tau = 10 kOhm x 35 fF, longer
@@ -229,16 +232,29 @@ from the transient. The time step is 50 ps at most: coarser steps do not resolve
 and the slew-limited plates (`reg` at tt, 50 uA, first cut: 5.203 V and 427 mV of ripple with
 `.tran 1n`, 5.175 V and 257 mV with 200p, against 5.026 V and 119 mV with 50p). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
 
+The loop benches `start`, `reg`, `step` and `reenable` hold benches/loop_dut.inc: the top cell's
+blocks wired as cells/pump5v.spice wires them (tests/test_loop_dut.py holds the two equal) less
+the overload supervisor pump5v_sup, whose output HIC is held low through 1 kOhm there. The
+supervisor is about two thirds of the loop's transistors (51 kit cells, about 550 transistors),
+and with it every loop run took 2.9 times as long, past the 30 min of CI (docs/failures.md,
+"Logic"). It never acts in a loop run, and each run shows it: the benches print what it would
+have counted at each CK1 edge, `skip_periods` (periods from enable to the first SKIP, against its
+limit of 512) and `noskip_max` (the longest run of periods without a SKIP after the first, against
+64), under the rows supervisor_start and supervisor_quiet_*. Its own transistors run alone in
+`blk_sup` at every corner (rows supervisor_limit, supervisor_ready_rise, supervisor_ready_fall),
+and its whole behaviour, the 512 and 1024 periods included, in the logic's bench on the RTL.
+
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | top, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
-| `start` | top, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en` | 6 us |
-| `step` | top, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max` | 2.5 us |
-| `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
+| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 6 us |
+| `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
+| `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
-| `tie` | drivers, divider, comparator and logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
+| `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
+| `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
 | `model` | command: the real-number model against transistor runs (third milestone) | `open_error_pct` | |
 | `logic`, `reset`, `flow` | commands (no corners): Verilator bench, Icarus reset test, OpenROAD flow (third milestone) | `failures`, `unknown_outputs`, slack, `violations` | |
 

@@ -2,7 +2,7 @@
 
 Each entry: what failed, its cause, its fix. Newest at the bottom of each block's list.
 
-## Logic (pump5v_ctrl) and its synthesis
+## Logic (pump5v_gate, pump5v_sup) and its synthesis
 - Yosys's `check -assert` reported HOLD and DIS undriven. Cause: the kit cells were read as
   blackboxes without port directions. Fix: `read_liberty -lib` of the tt Liberty before the RTL
   (rtl/synth.tcl).
@@ -18,6 +18,26 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - benches/blk_ctrl.sp's frozen-after-disable check saw P2 at 0.39 V at 262 ns (tt): the last P2
   pulse's falling edge (1 to 2 ns since the resistor-set drivers) was still under way. The check,
   not the circuit, was wrong: it now starts at 265 ns.
+- READY and the overload hiccup, synthesised into the one cell pump5v_ctrl (15 flops, 57 kit
+  cells, 635 transistors against 81 before), made every loop run 2.9 times as long: a 0.3 us
+  `reg` run at tt took 34.0 s against 11.7 s with the same 6,400 time points and 21,500
+  iterations; ngspice's device load time (21.4 s against 8.3 s) and its matrix factor and solve
+  grew with the transistor count (`option bypass` and KLU: 34.1 and 31.2 s). The loop's CI runs
+  would have taken about 24,000 core-seconds against the 14,400 of 30 min on 8 cores. Cause: the
+  supervisor's ten-bit counter and its state are about two thirds of the loop's transistors, in
+  every run, though it never acts in one. Change: the logic is two synthesised cells, the
+  regulation path pump5v_gate (3 flops, 6 cells) and the supervisor pump5v_sup (12 flops, 51
+  cells), wired in the top cell; the loop benches hold the top's wiring less the supervisor
+  (benches/loop_dut.inc, its output held low) and print what it would have counted (rows
+  supervisor_start and supervisor_quiet_*); pump5v_sup runs as transistors alone in blk_sup at
+  every corner. Effect: a 1.5 us `reg` at tt, 50 uA, took 72 s (55 to 82 s before), with the same
+  figures within 0.2 ns of HOLD margin (`signoff sim signoff/pump5v.toml reg --corner tt`,
+  2026-12-25).
+- The split netlist had a bus (the counter): Yosys's splitnets writes its bits as escaped names
+  (`\count[3] `), which rtl/ctrl_to_spice.py refused as a bus declaration. Fix: such bits are
+  written as plain nets (count_3), and a name that would collide fails.
+- abc mapped two gates onto the kit's lpflow isolation cells (power-gating cells). Fix: abc runs
+  with `-dont_use *lpflow*` (rtl/synth.tcl).
 
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
