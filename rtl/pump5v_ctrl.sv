@@ -15,7 +15,7 @@
 //     ss_cold, 4.5 ns at ff_hot (blk_clkdrv). HOLD then moves at CKW plus a flop and a gate
 //     delay, at least 2 ns before CK1 falls at every corner, however late a near-tie decision
 //     resolves: a decision that misses CKW acts one period later, and never cuts a phase.
-//     skip_w has no reset: it is known after the first CKW edge, and HOLD is 1 until then anyway.
+//     hold_w has no reset: after EN has been low for two CK1 periods it is 1 from the next CKW.
 //   - The overload hiccup. A counter of CK1 periods without a SKIP (skip_w = 0 at the CK1 edge)
 //     is armed at every enable and every retry, whatever READY says. Its limit is 512 periods
 //     (10.2 us) until the first SKIP, longer than any legal start (188 periods at ss_cold, 250
@@ -26,10 +26,16 @@
 //     One 10-bit counter serves both: the no-SKIP count, and the hiccup's length.
 //   - READY rises at the first SKIP after enable (or after a retry) and falls when EN falls
 //     (with en_sync) or when the hiccup starts. It only reports: nothing inside reads it.
-//   - HOLD = ~en_sync | skip_w | hiccup   (freeze the pump in its CK1 state)
+//   - HOLD = ~en_sync | skip_w | hiccup   (freeze the pump in its CK1 state), registered: the
+//     flop hold_w takes ~en_sync | SKIP | hiccup at CKW, so HOLD is a flop's output with no gate
+//     after it (a gate after skip_w left HOLD 1.4 ns before CK1 fell at the kit's slow Liberty,
+//     short of the 2 ns window: docs/failures.md). en_sync and hiccup move at CK1 rising, before
+//     CKW, so HOLD follows them at CKW of the same period, still while CK1 is high. skip_w is
+//     hold_w read where en_sync was 1 and hiccup 0 (one flop takes SKIP, so a decision landing
+//     at CKW can't be read two ways).
 //   - DIS  = ~en_sync | hiccup            (turn on the core's output discharge NMOS)
-//   hiccup, ready and the counter change only on CK1 rising, so HOLD and DIS stay inside the
-//   window that the synchroniser already uses.
+//   hiccup, ready and the counter change only on CK1 rising, HOLD only on CKW rising, so HOLD
+//   and DIS stay inside the window that the synchroniser already uses.
 module pump5v_ctrl (
     input  logic CK1,   // pump clock phase 1 (50 MHz); the synchroniser's and counter's clock
     input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
@@ -45,7 +51,8 @@ module pump5v_ctrl (
 
   logic       en_meta;   // first synchroniser flop (may go metastable; resolves within a period)
   logic       en_sync;   // second synchroniser flop
-  logic       skip_w;    // SKIP taken at CKW
+  logic       hold_w;    // HOLD, taken at CKW: ~en_sync | SKIP | hiccup
+  logic       skip_w;    // SKIP taken at CKW, where the counter reads it (en_sync 1, hiccup 0)
   logic [9:0] count;     // periods without a SKIP, or periods of the hiccup so far
   logic       hiccup;    // 1: HOLD and DIS forced
   logic       seen;      // a SKIP since enable or retry: the limit is LIMIT_RUN, and READY is 1
@@ -56,8 +63,13 @@ module pump5v_ctrl (
   end
 
   always_ff @(posedge CKW) begin
-    skip_w <= SKIP;
+    hold_w <= ~en_sync | SKIP | hiccup;
   end
+  // The counter reads skip_w only at a CK1 edge with en_meta, en_sync 1 and hiccup 0 (its third
+  // branch), and then en_sync was 1 and hiccup 0 at the CKW before it too (en_sync rises at an
+  // edge where the counter is armed from zero; hiccup falls at an edge taken by the hiccup
+  // branch): there hold_w is SKIP as taken at CKW.
+  assign skip_w = hold_w;
 
   always_ff @(posedge CK1) begin
     if (!(en_meta && en_sync)) begin
@@ -86,7 +98,7 @@ module pump5v_ctrl (
     end
   end
 
-  assign HOLD  = ~en_sync | skip_w | hiccup;
+  assign HOLD  = hold_w;
   assign DIS   = ~en_sync | hiccup;
   assign READY = seen;
 endmodule
