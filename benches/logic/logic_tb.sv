@@ -1,0 +1,323 @@
+// logic_tb: the self-checking bench of the logic (rtl/pump5v_ctrl.sv) around the real-number
+// model of pump5v (model/pump5v.sv, which holds the RTL itself). docs/design.md, "The logic".
+//
+// One case a run, from power-up, chosen by +case=NAME (benches/logic/logic.py runs them all and
+// passes each its model plusargs). Each run prints its checks as
+//   check NAME: ok|FAIL <what was seen>
+// and, last, "case NAME: pass" or "case NAME: FAIL". A case that can't be judged (the pump never
+// came up, say) fails too. EN is low through the first 5 periods (the reset), 1.8 V, VREF 1.2 V.
+//
+// Clocks as the transistor benches' (benches/loop_sources.inc) at their 50 % points: CK1 high
+// from 0.05 to 9.55 ns each 20 ns, CK2 from 10.05 to 19.55 ns. Periods are counted at CK1 rising
+// edges. EN moves 0.1 ns after a CK1 rising edge (the latest phase for the synchroniser: its
+// first flop takes the change a whole period later).
+//
+// Every case also watches the window (docs/design.md, "The technique"): HOLD and DIS never move
+// while CK1 is low or within 2 ns of CK1 falling.
+//
+// READY is read at the RTL inside the model (dut.u_ctrl.READY): the logic is what this bench
+// judges.
+`timescale 1ps/1ps
+module logic_tb;
+  localparam int  T      = 20000;    // period (ps)
+  localparam int  T_HIGH = 9500;     // CK1 high (ps)
+  localparam real WINDOW = 2000.0;   // HOLD and DIS settle at least this long before CK1 falls (ps)
+
+  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, div_open = 1'b0, open_loop = 1'b0;
+  real  vdd = 1.8, vref = 1.2, iload = 0.0, gshort = 0.0;
+  real  vout, vfb;
+  logic skip, ckc, ckw, hold, dis, ready_port;
+  logic ready;
+
+  pump5v_model dut (.ck1, .ck2, .en, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
+                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .ready(ready_port));
+  assign ready = dut.u_ctrl.READY;
+
+  // ---- clocks, the period count and the window watch ------------------------------------
+  int  period = 0;          // CK1 rising edges so far
+  real t_rise = -1.0e9;     // the last CK1 rising edge (ps)
+  int  window_misses = 0;
+  string window_first = "";
+
+  initial begin
+    #50;
+    forever begin
+      t_rise = $realtime; period++; ck1 = 1'b1;
+      #(T_HIGH); ck1 = 1'b0; #500; ck2 = 1'b1; #(T_HIGH); ck2 = 1'b0; #500;
+    end
+  end
+
+  always @(hold or dis) begin
+    if ($realtime > 0.0 && !(ck1 === 1'b1 && $realtime - t_rise <= T_HIGH - WINDOW)) begin
+      window_misses++;
+      if (window_first == "")
+        window_first = $sformatf("HOLD %b DIS %b moved %.2f ns after CK1 rose (CK1 %b)",
+                                 hold, dis, ($realtime - t_rise) / 1000.0, ck1);
+    end
+  end
+
+  // ---- events: the first SKIP taken, hiccup starts and ends, READY's edges --------------
+  // A hiccup start is DIS rising while EN is high and en_sync has been high.
+  int  skips = 0;               // CKW edges at which SKIP was 1, since the last enable
+  int  first_skip_period = -1;  // the period of the first SKIP taken at CKW since enable
+  int  last_skip_period = -1;
+  int  hic_start [$];           // periods at which DIS rose with EN high
+  int  hic_end [$];             // periods at which DIS fell
+  int  ready_rise [$], ready_fall [$];
+  real vout_max = -1.0e9;
+
+  always @(posedge ckw) if (en && skip === 1'b1) begin
+    skips++; last_skip_period = period;
+    if (first_skip_period < 0) first_skip_period = period;
+  end
+  always @(posedge dis) if (en && period > 0) hic_start.push_back(period);
+  always @(negedge dis) if (period > 0) hic_end.push_back(period);
+  always @(posedge ready) ready_rise.push_back(period);
+  always @(negedge ready) if (period > 0) ready_fall.push_back(period);
+  always #100 if (vout > vout_max) vout_max = vout;
+  // decisions that landed after CKW in CK1-high (SKIP moving then): they wait a period
+  int  late_moves = 0;
+  always @(skip) if (ck1 === 1'b1 && ckw === 1'b1) late_moves++;
+  // HOLD with DIS: the pump never pumps into its own discharge (CK1 falling is where it would)
+  int  dis_without_hold = 0;
+  always @(negedge ck1) if (dis === 1'b1 && hold !== 1'b1) dis_without_hold++;
+
+  // ---- helpers -----------------------------------------------------------------------------
+  int fails = 0;
+
+  task automatic check(string name, bit ok, string seen);
+    string verdict;
+    verdict = "ok";
+    if (!ok) begin fails++; verdict = "FAIL"; end
+    $display("check %s: %s %s", name, verdict, seen);
+  endtask
+
+  task automatic periods(int n);
+    repeat (n) @(posedge ck1);
+  endtask
+
+  // EN moves 0.1 ns after a CK1 rising edge
+  task automatic set_en(logic v);
+    @(posedge ck1); #100; en = v;
+    if (v) begin skips = 0; first_skip_period = -1; end
+  endtask
+
+  // the mean of VOUT over n periods, sampled every 100 ps
+  task automatic mean_vout(int n, output real m);
+    real s; int k;
+    s = 0.0; k = 0;
+    repeat (n * T / 100) begin #100; s += vout; k++; end
+    m = s / k;
+  endtask
+
+  // wait (at most n periods) for VOUT to reach v; returns the periods taken, -1 if not reached
+  task automatic reach(real v, int n, output int took);
+    int p0;
+    p0 = period; took = -1;
+    while (period - p0 < n) begin
+      #100;
+      if (vout >= v) begin took = period - p0; return; end
+    end
+  endtask
+
+  // enable, reach 4.85 V and regulate 4.85 to 5.15 V (mean over 60 periods)
+  task automatic up_and_regulate(string tag, int limit);
+    int took; real m;
+    set_en(1'b1);
+    reach(4.85, limit, took);
+    check({tag, "_reaches_4v85"}, took >= 0, $sformatf("in %0d periods (at most %0d)", took, limit));
+    periods(40);
+    mean_vout(60, m);
+    check({tag, "_regulates"}, m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+  endtask
+
+  // EN falls: DIS high by the second CK1 edge after, HOLD high before that period's CK1 falls
+  // (HOLD is taken at CKW: docs/design.md, "The logic"; the pump is frozen from that CK1 fall
+  // in either order)
+  task automatic disable_and_check(string tag);
+    int p0;
+    set_en(1'b0);
+    p0 = period;
+    periods(2);
+    #1;
+    check({tag, "_dis_2_periods"}, dis === 1'b1, $sformatf("DIS %b at the 2nd CK1 edge", dis));
+    #(T_HIGH - WINDOW - 1);
+    check({tag, "_hold_2_periods"}, hold === 1'b1,
+          $sformatf("HOLD %b 2 ns before that period's CK1 fall", hold));
+  endtask
+
+  // ---- cases ---------------------------------------------------------------------------------
+  string name;
+  int hs0, he0, rr0, rf0;
+
+  initial begin
+    int took, p_en, p_short, n;
+    real m, v0, v1, vmax;
+    if (!$value$plusargs("case=%s", name)) begin $display("logic_tb: no +case"); $fatal(1); end
+    periods(5);
+
+    case (name)
+      // enable, disable and re-enable at 50 uA
+      "enable": begin
+        iload = 50e-6;
+        up_and_regulate("enable", 400);
+        disable_and_check("disable");
+        periods(50);                                         // 1 us
+        check("disable_discharges", vout < 0.1, $sformatf("VOUT %.3f V 1 us after", vout));
+        up_and_regulate("reenable", 400);
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // near ties: a slow regeneration (tau_cmp by plusarg) spreads decisions across CKW, and
+      // late ones wait a period; the window watch judges HOLD
+      "near_tie": begin
+        iload = 50e-6;
+        up_and_regulate("tie", 400);
+        periods(300);
+        check("late_decisions_seen", late_moves > 0, $sformatf("%0d SKIP moves after CKW", late_moves));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // every decision lands after CKW (t0_cmp by plusarg): each acts a period late
+      "late_decision": begin
+        iload = 50e-6;
+        up_and_regulate("late", 400);
+        periods(300);
+        check("late_decisions_seen", late_moves > 0, $sformatf("%0d SKIP moves after CKW", late_moves));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // a slow start by load: the first SKIP after at least 188 periods, no hiccup, READY rises
+      "slow_start": begin
+        iload = 0.0;
+        void'($value$plusargs("start_iload=%f", iload));
+        set_en(1'b1);
+        p_en = period;
+        periods(600);
+        check("start_is_slow", first_skip_period - p_en >= 188,
+              $sformatf("first SKIP %0d periods after enable", first_skip_period - p_en));
+        check("ready_rises", ready_rise.size() == 1, $sformatf("%0d READY rises", ready_rise.size()));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // a short at enable: hiccup after 512 periods, HOLD and DIS high for 1024, then a retry;
+      // held through three hiccups, DIS high all through each and a retry between them. Counted
+      // from the edge where en_sync rises (or the retry's edge), where the count is armed from 0:
+      // the hiccup starts 512 edges later and lasts 1024.
+      "short_enable", "short_three": begin
+        gshort = 0.01;
+        set_en(1'b1);
+        p_en = period + 2;                                     // en_sync rises at the 2nd edge
+        n = (name == "short_enable") ? 1 : 3;
+        periods(n * (512 + 1024) + 20);
+        check("hiccups", hic_start.size() >= n, $sformatf("%0d hiccups", hic_start.size()));
+        if (hic_start.size() >= 1)
+          check("first_after_512", hic_start[0] - p_en == 512,
+                $sformatf("hiccup %0d periods after en_sync rose", hic_start[0] - p_en));
+        for (int i = 0; i < n && i < hic_start.size(); i++) begin
+          int len;
+          // hic_end[0] is DIS falling at the enable; hic_end[i + 1] ends hiccup i
+          len = (hic_end.size() > i + 1) ? hic_end[i + 1] - hic_start[i] : -1;
+          check($sformatf("hiccup%0d_1024", i + 1), len == 1024,
+                $sformatf("DIS high %0d periods", len));
+          if (i + 1 < hic_start.size())
+            check($sformatf("retry%0d_512", i + 1),
+                  hic_start[i + 1] - hic_end[i + 1] == 512,
+                  $sformatf("retry of %0d periods", hic_start[i + 1] - hic_end[i + 1]));
+        end
+        check("ready_stays_low", ready_rise.size() == 0, $sformatf("%0d READY rises", ready_rise.size()));
+      end
+
+      // the divider's top open: VFB 0, no SKIP, so a hiccup after 512 periods; VOUT bounded by
+      // the pump's ideal (N+1) VDD
+      "open_divider": begin
+        div_open = 1'b1;
+        iload = 0.0;
+        set_en(1'b1);
+        p_en = period + 2;
+        periods(600);
+        check("hiccup", hic_start.size() >= 1 && hic_start[0] - p_en == 512,
+              hic_start.size() ? $sformatf("hiccup %0d periods after enable", hic_start[0] - p_en) : "none");
+        check("vout_bounded", vout_max <= 5.0 * vdd, $sformatf("VOUT max %.3f V", vout_max));
+        periods(100);
+        check("hiccup_discharges", vout < 0.1, $sformatf("VOUT %.3f V in the hiccup", vout));
+      end
+
+      // VREF lost while regulating: at 0 V every decision is SKIP, the pump freezes and VOUT falls
+      // by its load, with no over-voltage and no hiccup
+      "vref_zero": begin
+        iload = 50e-6;
+        up_and_regulate("vref0", 400);
+        vref = 0.0;
+        periods(2);
+        v0 = vout; vout_max = vout;
+        n = 0;
+        for (int i = 0; i < 100; i++) begin @(negedge ck1); if (!hold) n++; end
+        check("pump_frozen", n == 0, $sformatf("%0d periods pumped after VREF fell", n));
+        check("vout_falls", vout < v0 - 1.0, $sformatf("VOUT %.3f V from %.3f V in 2 us", vout, v0));
+        check("no_overvoltage", vout_max <= 5.15, $sformatf("VOUT max %.3f V", vout_max));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // VREF too high (2.5 V: VFB can't reach it): no SKIP, a hiccup after 512 periods, VOUT
+      // bounded
+      "vref_high": begin
+        vref = 2.5;
+        set_en(1'b1);
+        p_en = period + 2;
+        periods(600);
+        check("hiccup", hic_start.size() >= 1 && hic_start[0] - p_en == 512,
+              hic_start.size() ? $sformatf("hiccup %0d periods after enable", hic_start[0] - p_en) : "none");
+        check("vout_bounded", vout_max <= 5.0 * vdd, $sformatf("VOUT max %.3f V", vout_max));
+      end
+
+      // READY: rises at the first SKIP after enable, falls when EN falls; then, regulating again,
+      // a short: 64 periods without a SKIP start the hiccup (the last SKIP, taken at CKW in period
+      // q, clears the count at edge q + 1; the hiccup starts at edge q + 65), and READY falls
+      // with it
+      "ready": begin
+        iload = 50e-6;
+        set_en(1'b1);
+        p_en = period;
+        reach(4.85, 400, took);
+        periods(20);
+        check("ready_rise_once", ready_rise.size() == 1, $sformatf("%0d READY rises", ready_rise.size()));
+        if (ready_rise.size() >= 1)
+          check("ready_at_first_skip", first_skip_period >= 0 && ready_rise[0] == first_skip_period + 1,
+                $sformatf("READY rose at period %0d, first SKIP taken in period %0d",
+                          ready_rise[0], first_skip_period));
+        disable_and_check("ready_disable");
+        check("ready_falls_with_en", ready_fall.size() == 1 && ready === 1'b0,
+              $sformatf("%0d READY falls, READY %b", ready_fall.size(), ready));
+        rr0 = ready_rise.size(); rf0 = ready_fall.size();
+        periods(10);
+        up_and_regulate("ready_again", 400);
+        check("ready_rises_again", ready_rise.size() == rr0 + 1 && ready === 1'b1,
+              $sformatf("READY %b", ready));
+        hs0 = hic_start.size();
+        gshort = 0.01;
+        p_short = period;
+        periods(120);
+        check("hiccup_64_after_last_skip", hic_start.size() == hs0 + 1
+              && hic_start[hs0] - last_skip_period == 65,
+              hic_start.size() > hs0 ? $sformatf("hiccup %0d periods after the last SKIP",
+                                                 hic_start[hs0] - last_skip_period) : "none");
+        check("ready_falls_with_hiccup", ready_fall.size() == rf0 + 1 && hic_start.size() > hs0
+              && ready_fall[rf0] == hic_start[hs0],
+              ready_fall.size() > rf0 && hic_start.size() > hs0
+                ? $sformatf("READY fell at period %0d, hiccup at %0d", ready_fall[rf0], hic_start[hs0])
+                : $sformatf("%0d READY falls", ready_fall.size() - rf0));
+      end
+
+      default: begin $display("logic_tb: unknown case %s", name); $fatal(1); end
+    endcase
+
+    check("hold_with_dis", dis_without_hold == 0,
+          $sformatf("%0d CK1 falls with DIS high and HOLD low", dis_without_hold));
+    check("window", window_misses == 0,
+          window_misses ? $sformatf("%0d moves, first: %s", window_misses, window_first) : "");
+    if (fails) $display("case %s: FAIL", name);
+    else $display("case %s: pass", name);
+    $finish;
+  end
+endmodule
