@@ -9,6 +9,7 @@
 #                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
 #   make test       pytest: the measurement code and the netlist script
+#   make reset / make logic / make flow   the logic's own benches, through signoff (not a sign-off)
 #   make signoff    the whole sign-off run of each configuration in signoff/: pump5v.toml (the
 #                   loop, on the extracted core) and pump5v_core.toml (the drawn core alone)
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
@@ -21,7 +22,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables layout update sim test signoff check crossings clean
+.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow
 
 all: ctrl tables layout
 
@@ -57,6 +58,9 @@ update: ctrl tables
 
 sim:
 	signoff sim signoff/pump5v.toml $(BENCH) --corner $(CORNER)
+
+reset logic flow:
+	signoff sim signoff/pump5v.toml $@ --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -195,7 +195,8 @@ module logic_tb;
         p_en = period;
         periods(600);
         check("start_is_slow", first_skip_period - p_en >= 188,
-              $sformatf("first SKIP %0d periods after enable", first_skip_period - p_en));
+              first_skip_period < 0 ? "no SKIP"
+                : $sformatf("first SKIP %0d periods after enable", first_skip_period - p_en));
         check("ready_rises", ready_rise.size() == 1, $sformatf("%0d READY rises", ready_rise.size()));
         check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
       end

@@ -102,23 +102,59 @@ clocks are 0 to {vdd}, 100 ps edges, 0.5 ns between 50 % points: CK1 high 0 to 9
 ## The logic
 
 EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes both of its edges, so HOLD
-and DIS move only just after a CK1 rising edge, inside the safe window, on enable and on disable
-alike (a synchroniser with an asynchronous clear would move HOLD at any phase). There is no
-asynchronous clear: EN low for two CK1 periods is the reset, and EN stays low through power-up.
-`HOLD = NOT en_sync OR skip_w`, `DIS = NOT en_sync`, skip_w being SKIP taken at CKW.
+and DIS move only inside the safe window, on enable and on disable alike (a synchroniser with an
+asynchronous clear would move HOLD at any phase). There is no asynchronous clear: EN low for two
+CK1 periods is the reset, and EN stays low through power-up. DIS = NOT en_sync OR hiccup moves just
+after CK1 rises. HOLD = NOT en_sync OR skip_w OR hiccup is registered: the flop hold_w takes
+NOT en_sync OR SKIP OR hiccup at CKW, so HOLD is a flop's output with no gate after it, and moves
+at CKW (the window's timing at the kit's slow Liberty needs it: docs/failures.md, "The logic's
+window at the kit's slow Liberty"). en_sync and hiccup move at CK1 rising, before CKW, so HOLD
+follows them at CKW of the same period, while CK1 is still high: on a disable DIS turns on at the
+second CK1 edge and HOLD about 5 ns later, and the pump is frozen at that period's CK1 fall either
+way. The counter reads the same flop as skip_w (where en_sync is 1 and hiccup 0 it is SKIP as
+taken at CKW), so one flop takes SKIP and a decision landing at CKW can't be read two ways.
 
-Third milestone: READY rises at the first SKIP after enable and falls when EN falls or the hiccup
-starts. A counter of periods without a SKIP is armed at every enable and every retry, whatever
-READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than any legal start;
-the start bench's limit is 5 us), after it 64 periods. Reaching the limit (an overload, a shorted
-output, an open divider, VREF too high) starts the hiccup: HOLD and DIS forced for 1024 periods,
-then a retry as from enable, again and again while the fault lasts. DIS is high during the hiccup
-(`DIS = NOT en_sync OR hiccup`, from the register that forces HOLD), so the load can't drag the
-frozen output below ground. The overload and lost-feedback cases this answers: a shorted output
-would otherwise be pumped into every period; with the divider's top open or VREF above about 1.3 V
-the output would climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the
-photodiodes' rating. The datasheet will state the absolute maximum ratings and the open-feedback
-hazard; an over-voltage stop independent of VFB is a later mode.
+READY rises at the first SKIP after enable (or after a retry) and falls when EN falls or the hiccup
+starts; it only reports. A counter of periods without a SKIP is armed at every enable and every
+retry, whatever READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than
+any legal start, 188 periods at ss_cold; the start bench's limit is 5 us), after it 64 periods.
+Reaching the limit (an overload, a shorted output, an open divider, VREF too high) starts the
+hiccup: HOLD and DIS forced for 1024 periods, then a retry as from enable, again and again while
+the fault lasts. DIS is high during the hiccup, so the load can't drag the frozen output below
+ground. The overload and lost-feedback cases this answers: a shorted output would otherwise be
+pumped into every period; with the divider's top open or VREF above about 1.3 V the output would
+climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the photodiodes'
+rating. The datasheet will state the absolute maximum ratings and the open-feedback hazard; an
+over-voltage stop independent of VFB is a later mode.
+
+The logic's own checks (command benches in signoff/pump5v.toml, one run each, no corner):
+
+- `reset` (benches/reset/): Icarus runs the RTL from power-up, every register X, EN low for two
+  CK1 periods with CKW running and SKIP driven, then counts the outputs and register bits (read
+  hierarchically) still X or Z: `unknown_outputs = 0` (`signoff sim signoff/pump5v.toml reset`,
+  2026-12-25). It fails if the typed netlist has a flop the test does not check.
+- `logic` (benches/logic/): a self-checking bench around the real-number model (which holds the
+  RTL), built with Verilator each run, ten cases from power-up at tt: enable, disable and
+  re-enable at 50 uA; near ties (regeneration slowed to 600 ps) and late decisions (every one
+  2.6 ns after CKC, after CKW); a slow start by a 280 uA load (first SKIP 258 periods after
+  enable: READY rises, no hiccup); a short at enable (hiccup 512 periods after en_sync rises,
+  DIS and HOLD high 1024 periods); a short through three hiccups with the 512-period retries
+  between; an open divider (hiccup, VOUT at most 8.63 V against the ideal 9 V); VREF at 0 V while
+  regulating (the pump frozen, VOUT falling, no over-voltage, no hiccup) and at 2.5 V (hiccup,
+  VOUT bounded); READY's edges, and the 64-period limit after the last SKIP (the hiccup 65 CK1
+  edges after the period of the last SKIP taken). Every case also checks that HOLD and DIS never
+  move while CK1 is low or within 2 ns of CK1 falling, and that DIS is never high at a CK1 fall
+  with HOLD low. `failures = 0` (`signoff sim signoff/pump5v.toml logic`, 2026-12-25, 25 s wall with the build).
+  The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails six
+  cases (slow_start, short_enable, short_three, open_divider, vref_high, ready).
+- `flow` (flow/): the stock OpenROAD flow (flow/config.mk, sky130hd, a 40 x 40 um core, both the
+  kit's slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty, no port buffers), then OpenSTA on the
+  routed netlist and its SPEF one corner at a time (flow/sta.tcl) with the 5 % derate and that
+  corner's driver delays (CKC 3.8 and CKW 6.6 ns at slow, as ss_cold; 2.6 and 4.5 ns at fast, as
+  ff_hot; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a false path into the
+  synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS and READY 2 ns before CK1 falls. Setup slack
+  +0.019 ns (slow: CKW to HOLD), hold +0.227 ns (fast), 0 route DRC and antenna violations; the
+  flow took 63 to 68 s wall with NUM_CORES=2 (70 s for the whole bench) (`signoff sim signoff/pump5v.toml flow`, 2026-12-25).
 
 ## The pump core
 

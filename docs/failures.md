@@ -178,3 +178,18 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   the 0.375 V run was the 7.8 us bench of the first cut on the schematic without well capacitance).
   Change: none made for this row; the extracted core replaced the estimates. Effect: met, by 9 mV
   at ss_cold; a later change that slows the n-well's follow of its boosted node will show here.
+
+## The logic's window at the kit's slow Liberty (flow_setup)
+
+- HOLD settled 1.37 ns before CK1 fell at the kit's slow Liberty, short of the 2 ns window. Cause:
+  HOLD was `~en_sync | skip_w | hiccup`, an OR gate after the flop that takes SKIP at CKW; with
+  CKW 6.6 ns after CK1 (the drivers at ss_cold) the flop (0.62 ns), the OR (0.59 ns) and the
+  flow's port buffer (0.29 ns) left HOLD at 8.13 ns against 7.5 ns (setup slack -0.63 ns, the
+  stock flow's 6_finish report on sky130_fd_sc_hd__ss_n40C_1v60 with the 5 % derate, a first,
+  uncommitted flow/config.mk with the flow's port buffers, 2026-12-25). Change (rtl/pump5v_ctrl.sv): HOLD registered, the flop
+  hold_w taking `~en_sync | SKIP | hiccup` at CKW, its output the port with no gate after it, and
+  the counter reading the same flop as skip_w (one flop takes SKIP); no port buffers in the flow
+  (DONT_BUFFER_PORTS, as in the typed netlist the loop simulates). Effect: setup slack +0.019 ns
+  at slow, +0.667 ns at fast; hold +0.227 ns (`signoff sim signoff/pump5v.toml flow`,
+  2026-12-25): met, by 19 ps. HOLD now moves at CKW on enable, disable and the hiccup too (it used
+  to move just after CK1 rose): still inside CK1-high, and the pump is frozen at the same CK1 fall.
