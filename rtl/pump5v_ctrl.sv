@@ -2,7 +2,7 @@
 // path pump5v_gate (synchroniser, SKIP at the window clock, HOLD and DIS) and the overload
 // supervisor pump5v_sup (READY and the hiccup). docs/design.md, "The logic".
 //
-//   HOLD  = ~en_sync | skip_w | hiccup
+//   HOLD  = ~en_sync | skip_w | hiccup   (registered at CKW)
 //   DIS   = ~en_sync | hiccup
 //   READY = a SKIP since enable or retry (falls with EN and when the hiccup starts)
 //

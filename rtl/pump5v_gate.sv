@@ -14,14 +14,22 @@
 //     ss_cold, 4.5 ns at ff_hot (blk_clkdrv). HOLD then moves at CKW plus a flop and a gate
 //     delay, at least 2 ns before CK1 falls at every corner, however late a near-tie decision
 //     resolves: a decision that misses CKW acts one period later, and never cuts a phase.
-//     skip_w has no reset: it is known after the first CKW edge, and HOLD is 1 until then anyway.
 //   - HIC, the overload hiccup from pump5v_sup, forces HOLD and DIS; it changes only on CK1
 //     rising, inside the same window as en_sync.
 //       HOLD = ~en_sync | skip_w | HIC   (freeze the pump in its CK1 state)
 //       DIS  = ~en_sync | HIC            (turn on the core's output discharge NMOS)
+//     HOLD is registered: the flop hold_w takes ~en_sync | SKIP | HIC at CKW, so HOLD is a
+//     flop's output with no gate after it (a gate after the SKIP flop left HOLD 1.4 ns before CK1
+//     fell at the kit's slow Liberty in the flow, short of the 2 ns window: docs/failures.md).
+//     en_sync and HIC move at CK1 rising, before CKW, so HOLD follows them at CKW of the same
+//     period, still while CK1 is high (P1 is high and P2 low then whatever HOLD is). hold_w has
+//     no reset: after EN has been low for two CK1 periods it is 1 from the next CKW.
 //   - RUN and SKW are what pump5v_sup counts with: RUN = en_meta & en_sync (enabled, and not in
 //     the period in which en_sync rises or falls, so the supervisor's registers clear at the
-//     same CK1 edge as en_sync moves, and after the second CK1 edge of the reset), SKW = skip_w.
+//     same CK1 edge as en_sync moves, and after the second CK1 edge of the reset), SKW = hold_w.
+//     The supervisor reads SKW only at a CK1 edge with RUN high and its hiccup low, and then
+//     en_sync was 1 and HIC 0 at the CKW before it too: there hold_w is SKIP as taken at CKW (one
+//     flop takes SKIP, so a decision landing at CKW can't be read two ways).
 module pump5v_gate (
     input  logic CK1,   // pump clock phase 1 (50 MHz); the synchroniser's clock
     input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
@@ -35,7 +43,7 @@ module pump5v_gate (
 );
   logic en_meta;   // first synchroniser flop (may go metastable; resolves within a period)
   logic en_sync;   // second synchroniser flop
-  logic skip_w;    // SKIP taken at CKW
+  logic hold_w;    // HOLD, taken at CKW: ~en_sync | SKIP | HIC
 
   always_ff @(posedge CK1) begin
     en_meta <= EN;
@@ -43,11 +51,11 @@ module pump5v_gate (
   end
 
   always_ff @(posedge CKW) begin
-    skip_w <= SKIP;
+    hold_w <= ~en_sync | SKIP | HIC;
   end
 
-  assign HOLD = ~en_sync | skip_w | HIC;
+  assign HOLD = hold_w;
   assign DIS  = ~en_sync | HIC;
   assign RUN  = en_meta & en_sync;
-  assign SKW  = skip_w;
+  assign SKW  = hold_w;
 endmodule
