@@ -72,13 +72,19 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs, even after one fails; the target fails if any verdict is not PASS or
-# OPEN (a missing verdict line fails too).
+# Every configuration runs, all at once (the drawn core's configuration runs its DRC, LVS,
+# extraction and one simulation mostly on one core, beside the loop's), each into its own log,
+# printed whole when all have ended; the target fails if any verdict is not PASS or OPEN (a
+# missing verdict line fails too).
 signoff:
 	mkdir -p build
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/signoff.$$n.log 2>&1 || true ) & \
+	done; wait
 	rc=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  signoff run $$c 2>&1 | tee build/signoff.$$n.log || true; \
+	  echo "== signoff run $$c =="; cat build/signoff.$$n.log; \
 	  tail -n 1 build/signoff.$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 	    || { echo "make signoff: $$c did not end in SIGNOFF PASS or OPEN" >&2; rc=1; }; \
 	done; exit $$rc
