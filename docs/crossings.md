@@ -44,15 +44,15 @@ Reading of what is off (written beside the generated tables; the figures are the
   and 85 C, not ss_cold: CKC comes 4.76 ns after CK1 there and CKW 3.41 ns after CKC, so HOLD moves
   about 8.7 ns into the 9.5 ns CK1-high half. Every HOLD edge still fell inside CK1-high
   (hold_edges_outside 0): no phase is cut, the margin is short. Listed in signoff/pending
-  (crossing_hold_window); the mend is a CKW chain that spreads less than CKC's over the corners.
+  (crossings:hold_window); the mend is a CKW chain that spreads less than CKC's over the corners.
 - Comparator decision at 1 mV against CKW - CKC - 0.5 ns (`tie` skip_1mv_slack_ns): -0.53 ns at
   sf, 1.62 V, -40 C, -0.23 ns at fs, 1.62 V, -40 C and -2.19 ns at ss with high res and cap, where
   the latch and buffers took 2.0, 1.6 and 3.9 ns after the StrongARM's decision (latch_ns). A
   decision later than CKW waits a period (late_decisions 1 at two of these): a period of latency,
-  never a cut phase. A design target, not a row; listed (crossing_decision_time).
+  never a cut phase. A design target, not a row; listed (crossings:decision_time).
 - Re-enable well bias (`reenable` well_fwd_max): 0.509 V at ff, 1.98 V, 85 C with low res and cap
   against 0.5 V, 51 ns after EN rose; 0.31 to 0.44 V everywhere else. Listed
-  (crossing_reenable_well).
+  (crossings:reenable_well).
 - Current ceiling (`blk_core` iceil_ua): 106.5 uA at sf, 1.62 V, -40 C, under the 120 uA target
   (113.4 uA at ci_ss_cold), still above the 55 uA of load and divider; the start bench was not run
   at this corner.
