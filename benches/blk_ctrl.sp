@@ -5,11 +5,12 @@
 * into CK1-high (a prompt decision at CKC), and falls at 189 ns, 8.95 ns into CK1-high: a decision
 * later than CKW, which must wait a period. CK1 rises (50 %) at 20.05 ns + k*20 ns.
 * (The supply ramp leaves the flops in any state: EN low for two CK1 periods resets them.)
-* Expected: DIS = HOLD = 1 before enable; both fall just after the second CK1 rise after EN
-* rises (120.05 ns); HOLD rises at CKW of the 140.05 ns period (skip_w), stays high through the
-* 180.05 ns period (SKIP fell after that period's CKW) and falls at CKW of the 200.05 ns period;
-* HOLD and DIS rise just after the second CK1 rise after EN falls (260.05 ns). Every HOLD move
-* lies inside CK1-high; hold_margin_ns is the smallest time from a HOLD edge to the next CK1 fall.
+* Expected: DIS = HOLD = 1 before enable; DIS falls just after the second CK1 rise after EN
+* rises (120.05 ns) and HOLD at that period's CKW (HOLD is registered at CKW); HOLD rises at CKW
+* of the 140.05 ns period, stays high through the 180.05 ns period (SKIP fell after that period's
+* CKW) and falls at CKW of the 200.05 ns period; DIS rises just after the second CK1 rise after EN
+* falls (260.05 ns) and HOLD at that period's CKW. Every HOLD move lies inside CK1-high;
+* hold_margin_ns is the smallest time from a HOLD edge to the next CK1 fall.
 * Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates). The frozen
 * state after the disable is judged from 265 ns, once the last P2 pulse (falling about 261 ns
 * plus its 1 to 2 ns edge) is down.
