@@ -1,14 +1,17 @@
 # pump5v: build, simulate and sign off. Run from the repository's root.
 #
 #   make            build from source into build/: the logic's netlist and the sizing tables
-#   make ctrl       synthesise rtl/pump5v_ctrl.sv, type build/ctrl/pump5v_ctrl.spice from it
+#   make ctrl       synthesise the logic (rtl/), type build/ctrl/pump5v_gate.spice and
+#                   build/ctrl/pump5v_sup.spice from it
 #   make tables     gm/ID and inverter-delay tables into build/tables/ (ngspice)
 #   make layout     the drawn core: kit device cells (Magic), placed and wired (gdstk) into
 #                   build/layout/pump5v_core.gds
-#   make update     copy what was built over the committed cells/pump5v_ctrl.spice and
+#   make update     copy what was built over the committed cells/pump5v_gate.spice,
+#                   cells/pump5v_sup.spice and
 #                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
 #   make test       pytest: the measurement code and the netlist script
+#   make reset / make logic / make flow   the logic's own benches, through signoff (not a sign-off)
 #   make signoff    the whole sign-off run of each configuration in signoff/: pump5v.toml (the
 #                   loop, on the extracted core) and pump5v_core.toml (the drawn core alone)
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
@@ -21,18 +24,21 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables layout update sim test signoff check crossings clean
+.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow
 
 all: ctrl tables layout
 
-build/ctrl/pump5v_ctrl.v: rtl/pump5v_ctrl.sv rtl/synth.tcl
+RTL := rtl/pump5v_gate.sv rtl/pump5v_sup.sv rtl/pump5v_ctrl.sv
+LOGIC := pump5v_gate pump5v_sup
+
+build/ctrl/pump5v_gate.v build/ctrl/pump5v_sup.v &: $(RTL) rtl/synth.tcl
 	mkdir -p build/ctrl
 	yosys -q -c rtl/synth.tcl -l build/ctrl/synth.log
 
-build/ctrl/pump5v_ctrl.spice: build/ctrl/pump5v_ctrl.v rtl/ctrl_to_spice.py
-	$(PYTHON) rtl/ctrl_to_spice.py build/ctrl/pump5v_ctrl.v build/ctrl/pump5v_ctrl.spice
+build/ctrl/%.spice: build/ctrl/%.v rtl/ctrl_to_spice.py
+	$(PYTHON) rtl/ctrl_to_spice.py $< $@
 
-ctrl: build/ctrl/pump5v_ctrl.spice
+ctrl: $(LOGIC:%=build/ctrl/%.spice)
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
@@ -52,24 +58,33 @@ build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
 layout: build/layout/pump5v_core.gds
 
 update: ctrl tables
-	cp build/ctrl/pump5v_ctrl.spice cells/pump5v_ctrl.spice
+	cp $(LOGIC:%=build/ctrl/%.spice) cells/
 	cp build/tables/*.csv sizing/tables/
 
 sim:
 	signoff sim signoff/pump5v.toml $(BENCH) --corner $(CORNER)
+
+reset logic flow:
+	signoff sim signoff/pump5v.toml $@ --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs, even after one fails; the target fails if any verdict is not PASS or
-# OPEN (a missing verdict line fails too).
+# Every configuration runs, all at once (the drawn core's configuration runs its DRC, LVS,
+# extraction and one simulation mostly on one core, beside the loop's), each into its own log,
+# printed whole when all have ended; the target fails if any verdict is not PASS or OPEN (a
+# missing verdict line fails too).
 signoff:
 	mkdir -p build
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/signoff.$$n.log 2>&1 || true ) & \
+	done; wait
 	rc=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  signoff run $$c 2>&1 | tee build/signoff.$$n.log || true; \
+	  echo "== signoff run $$c =="; cat build/signoff.$$n.log; \
 	  tail -n 1 build/signoff.$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 	    || { echo "make signoff: $$c did not end in SIGNOFF PASS or OPEN" >&2; rc=1; }; \
 	done; exit $$rc

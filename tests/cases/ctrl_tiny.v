@@ -1,6 +1,7 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
-// form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order.
-module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
+// form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order
+// and one bit of a bus that Yosys split into an escaped name. It is not the logic of the cell.
+module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW);
   input EN;
   wire EN;
   input CK1;
@@ -9,10 +10,16 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
   wire CKW;
   input SKIP;
   wire SKIP;
+  input HIC;
+  wire HIC;
   output HOLD;
   wire HOLD;
   output DIS;
   wire DIS;
+  output RUN;
+  wire RUN;
+  output SKW;
+  wire SKW;
   wire q;
   sky130_fd_sc_hd__dfxtp_1 ff (
     .Q(q),
@@ -33,5 +40,19 @@ module pump5v_ctrl(EN, CK1, CKW, SKIP, HOLD, DIS);
     .X(HOLD),
     .B(s),
     .A(DIS)
+  );
+  wire \cnt[0] ;
+  sky130_fd_sc_hd__dfxtp_1 \cnt_reg[0]  (
+    .Q(\cnt[0] ),
+    .D(q),
+    .CLK(CK1)
+  );
+  sky130_fd_sc_hd__buf_1 rb (
+    .X(RUN),
+    .A(\cnt[0] )
+  );
+  sky130_fd_sc_hd__buf_1 sb (
+    .X(SKW),
+    .A(HIC)
   );
 endmodule

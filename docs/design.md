@@ -32,15 +32,17 @@ is discharged to ground.
            │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
- EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ synthesised  │       │ StrongARM, latch,│
+ EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
      CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              └──────────────┘       └──────────────────┘
+              └──────┬───────┘       └──────────────────┘
+                     └──▶ READY
 ```
 
-Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS` (READY comes with the
-third milestone). It only wires the blocks; benches `.include` it. One block a file, its sizes
-argued in comments beside the devices.
+Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS READY`. It only wires
+the blocks. One block a file, its sizes argued in comments beside the devices. The logic,
+rtl/pump5v_ctrl.sv, is two synthesised cells: the regulation path pump5v_gate and the overload
+supervisor pump5v_sup (the reason is under "Benches").
 
 | Block | Ports | What it does |
 |---|---|---|
@@ -48,7 +50,8 @@ argued in comments beside the devices.
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
 | `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 8/33 (25 units over 8), from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_ctrl` | CK1 CKW EN SKIP HOLD DIS VDD VSS | SystemVerilog (rtl/pump5v_ctrl.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_ctrl.spice), which the loop simulates as the kit cells' transistors. Takes SKIP at CKW |
+| `pump5v_gate` | CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), HOLD and DIS; RUN = enabled, for the supervisor |
+| `pump5v_sup` | CK1 RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
 The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
 source, VREF is dipped by the StrongARM's tail at every decision (tau = 10 kOhm x 35 fF, longer
@@ -101,24 +104,68 @@ clocks are 0 to {vdd}, 100 ps edges, 0.5 ns between 50 % points: CK1 high 0 to 9
 
 ## The logic
 
-EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes both of its edges, so HOLD
-and DIS move only just after a CK1 rising edge, inside the safe window, on enable and on disable
-alike (a synchroniser with an asynchronous clear would move HOLD at any phase). There is no
-asynchronous clear: EN low for two CK1 periods is the reset, and EN stays low through power-up.
-`HOLD = NOT en_sync OR skip_w`, `DIS = NOT en_sync`, skip_w being SKIP taken at CKW.
+rtl/pump5v_ctrl.sv wires two modules, each synthesised into a cell of its own: pump5v_gate, the
+regulation path (the synchroniser, HOLD and DIS), and pump5v_sup, the overload supervisor (the
+no-SKIP counter, the hiccup HIC and READY). The loop benches hold the first alone, with HIC low,
+because the second would make each loop run 2.9 times as long ("Benches"). The logic's own checks
+below take pump5v_ctrl, the two together.
 
-Third milestone: READY rises at the first SKIP after enable and falls when EN falls or the hiccup
-starts. A counter of periods without a SKIP is armed at every enable and every retry, whatever
-READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than any legal start;
-the start bench's limit is 5 us), after it 64 periods. Reaching the limit (an overload, a shorted
-output, an open divider, VREF too high) starts the hiccup: HOLD and DIS forced for 1024 periods,
-then a retry as from enable, again and again while the fault lasts. DIS is high during the hiccup
-(`DIS = NOT en_sync OR hiccup`, from the register that forces HOLD), so the load can't drag the
-frozen output below ground. The overload and lost-feedback cases this answers: a shorted output
-would otherwise be pumped into every period; with the divider's top open or VREF above about 1.3 V
-the output would climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the
-photodiodes' rating. The datasheet will state the absolute maximum ratings and the open-feedback
-hazard; an over-voltage stop independent of VFB is a later mode.
+EN is asynchronous. A two-flop synchroniser clocked on CK1 rising takes both of its edges, so HOLD
+and DIS move only inside the safe window, on enable and on disable alike (a synchroniser with an
+asynchronous clear would move HOLD at any phase). There is no asynchronous clear: EN low for two
+CK1 periods is the reset, and EN stays low through power-up. DIS = NOT en_sync OR hiccup moves just
+after CK1 rises. HOLD = NOT en_sync OR skip_w OR hiccup is registered: the flop hold_w takes
+NOT en_sync OR SKIP OR hiccup at CKW, so HOLD is a flop's output with no gate after it, and moves
+at CKW (the window's timing at the kit's slow Liberty needs it: docs/failures.md, "The logic's
+window at the kit's slow Liberty"). en_sync and hiccup move at CK1 rising, before CKW, so HOLD
+follows them at CKW of the same period, while CK1 is still high: on a disable DIS turns on at the
+second CK1 edge and HOLD about 5 ns later, and the pump is frozen at that period's CK1 fall either
+way. The counter reads the same flop as skip_w (where en_sync is 1 and hiccup 0 it is SKIP as
+taken at CKW), so one flop takes SKIP and a decision landing at CKW can't be read two ways.
+
+READY rises at the first SKIP after enable (or after a retry) and falls when EN falls or the hiccup
+starts; it only reports. A counter of periods without a SKIP is armed at every enable and every
+retry, whatever READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than
+any legal start, 188 periods at ss_cold; the start bench's limit is 5 us), after it 64 periods.
+Reaching the limit (an overload, a shorted output, an open divider, VREF too high) starts the
+hiccup: HOLD and DIS forced for 1024 periods, then a retry as from enable, again and again while
+the fault lasts. DIS is high during the hiccup, so the load can't drag the frozen output below
+ground. The overload and lost-feedback cases this answers: a shorted output would otherwise be
+pumped into every period; with the divider's top open or VREF above about 1.3 V the output would
+climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the photodiodes'
+rating. The datasheet will state the absolute maximum ratings and the open-feedback hazard; an
+over-voltage stop independent of VFB is a later mode.
+
+The logic's own checks (command benches in signoff/pump5v.toml, one run each, no corner):
+
+- `reset` (benches/reset/): Icarus runs the RTL from power-up, every register X, EN low for two
+  CK1 periods with CKW running and SKIP driven, then counts the outputs and register bits (read
+  hierarchically) still X or Z: `unknown_outputs = 0` (`signoff sim signoff/pump5v.toml reset`,
+  2026-12-25). It fails if the typed netlist has a flop the test does not check.
+- `logic` (benches/logic/): a self-checking bench around the real-number model (which holds the
+  RTL), built with Verilator each run, ten cases from power-up at tt: enable, disable and
+  re-enable at 50 uA; near ties (regeneration slowed to 600 ps) and late decisions (every one
+  2.6 ns after CKC, after CKW); a slow start by a 280 uA load (first SKIP 258 periods after
+  enable: READY rises, no hiccup); a short at enable (hiccup 512 periods after en_sync rises,
+  DIS and HOLD high 1024 periods); a short through three hiccups with the 512-period retries
+  between; an open divider (hiccup, VOUT at most 8.63 V against the ideal 9 V); VREF at 0 V while
+  regulating (the pump frozen, VOUT falling, no over-voltage, no hiccup) and at 2.5 V (hiccup,
+  VOUT bounded); READY's edges, and the 64-period limit after the last SKIP (the hiccup 65 CK1
+  edges after the period of the last SKIP taken). Every case also checks that HOLD and DIS never
+  move while CK1 is low or within 2 ns of CK1 falling, and that DIS is never high at a CK1 fall
+  with HOLD low. `failures = 0` (`signoff sim signoff/pump5v.toml logic`, 2026-12-25, 25 s wall with the build;
+  again 0 on the two-module RTL).
+  The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails six
+  cases (slow_start, short_enable, short_three, open_divider, vref_high, ready).
+- `flow` (flow/): the stock OpenROAD flow (flow/config.mk, sky130hd, a 40 x 40 um core, both the
+  kit's slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty, no port buffers), then OpenSTA on the
+  routed netlist and its SPEF one corner at a time (flow/sta.tcl) with the 5 % derate and that
+  corner's driver delays (CKC 3.8 and CKW 6.6 ns at slow, as ss_cold; 2.6 and 4.5 ns at fast, as
+  ff_hot; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a false path into the
+  synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS and READY 2 ns before CK1 falls. Setup slack
+  +0.016 ns (slow: CKW to HOLD), hold +0.223 ns (fast), 0 route DRC and antenna violations; the
+  bench took 70 s wall with NUM_CORES=2 (`signoff sim signoff/pump5v.toml flow`, 2026-12-25, the
+  two modules of rtl/pump5v_ctrl.sv; +0.019 and +0.227 ns on the first, one-module, cut).
 
 ## The pump core
 
@@ -229,16 +276,29 @@ from the transient. The time step is 50 ps at most: coarser steps do not resolve
 and the slew-limited plates (`reg` at tt, 50 uA, first cut: 5.203 V and 427 mV of ripple with
 `.tran 1n`, 5.175 V and 257 mV with 200p, against 5.026 V and 119 mV with 50p). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
 
+The loop benches `start`, `reg`, `step` and `reenable` hold benches/loop_dut.inc: the top cell's
+blocks wired as cells/pump5v.spice wires them (tests/test_loop_dut.py holds the two equal) less
+the overload supervisor pump5v_sup, whose output HIC is held low through 1 kOhm there. The
+supervisor is about two thirds of the loop's transistors (51 kit cells, about 550 transistors),
+and with it every loop run took 2.9 times as long, past the 30 min of CI (docs/failures.md,
+"Logic"). It never acts in a loop run, and each run shows it: the benches print what it would
+have counted at each CK1 edge, `skip_periods` (periods from enable to the first SKIP, against its
+limit of 512) and `noskip_max` (the longest run of periods without a SKIP after the first, against
+64), under the rows supervisor_start and supervisor_quiet_*. Its own transistors run alone in
+`blk_sup` at every corner (rows supervisor_limit, supervisor_ready_rise, supervisor_ready_fall),
+and its whole behaviour, the 512 and 1024 periods included, in the logic's bench on the RTL.
+
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | top, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
-| `start` | top, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en` | 6 us |
-| `step` | top, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max` | 2.5 us |
-| `reenable` | top, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
+| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 6 us |
+| `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
+| `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
-| `tie` | drivers, divider, comparator and logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
+| `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
+| `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
 | `model` | command: the real-number model against transistor runs (third milestone) | `open_error_pct` | |
 | `logic`, `reset`, `flow` | commands (no corners): Verilator bench, Icarus reset test, OpenROAD flow (third milestone) | `failures`, `unknown_outputs`, slack, `violations` | |
 

@@ -2,7 +2,7 @@
 
 Each entry: what failed, its cause, its fix. Newest at the bottom of each block's list.
 
-## Logic (pump5v_ctrl) and its synthesis
+## Logic (pump5v_gate, pump5v_sup) and its synthesis
 - Yosys's `check -assert` reported HOLD and DIS undriven. Cause: the kit cells were read as
   blackboxes without port directions. Fix: `read_liberty -lib` of the tt Liberty before the RTL
   (rtl/synth.tcl).
@@ -18,6 +18,26 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - benches/blk_ctrl.sp's frozen-after-disable check saw P2 at 0.39 V at 262 ns (tt): the last P2
   pulse's falling edge (1 to 2 ns since the resistor-set drivers) was still under way. The check,
   not the circuit, was wrong: it now starts at 265 ns.
+- READY and the overload hiccup, synthesised into the one cell pump5v_ctrl (15 flops, 57 kit
+  cells, 635 transistors against 81 before), made every loop run 2.9 times as long: a 0.3 us
+  `reg` run at tt took 34.0 s against 11.7 s with the same 6,400 time points and 21,500
+  iterations; ngspice's device load time (21.4 s against 8.3 s) and its matrix factor and solve
+  grew with the transistor count (`option bypass` and KLU: 34.1 and 31.2 s). The loop's CI runs
+  would have taken about 24,000 core-seconds against the 14,400 of 30 min on 8 cores. Cause: the
+  supervisor's ten-bit counter and its state are about two thirds of the loop's transistors, in
+  every run, though it never acts in one. Change: the logic is two synthesised cells, the
+  regulation path pump5v_gate (3 flops, 6 cells) and the supervisor pump5v_sup (12 flops, 51
+  cells), wired in the top cell; the loop benches hold the top's wiring less the supervisor
+  (benches/loop_dut.inc, its output held low) and print what it would have counted (rows
+  supervisor_start and supervisor_quiet_*); pump5v_sup runs as transistors alone in blk_sup at
+  every corner. Effect: a 1.5 us `reg` at tt, 50 uA, took 72 s (55 to 82 s before), with the same
+  figures within 0.2 ns of HOLD margin (`signoff sim signoff/pump5v.toml reg --corner tt`,
+  2026-12-25).
+- The split netlist had a bus (the counter): Yosys's splitnets writes its bits as escaped names
+  (`\count[3] `), which rtl/ctrl_to_spice.py refused as a bus declaration. Fix: such bits are
+  written as plain nets (count_3), and a name that would collide fails.
+- abc mapped two gates onto the kit's lpflow isolation cells (power-gating cells). Fix: abc runs
+  with `-dont_use *lpflow*` (rtl/synth.tcl).
 
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
@@ -178,3 +198,18 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   the 0.375 V run was the 7.8 us bench of the first cut on the schematic without well capacitance).
   Change: none made for this row; the extracted core replaced the estimates. Effect: met, by 9 mV
   at ss_cold; a later change that slows the n-well's follow of its boosted node will show here.
+
+## The logic's window at the kit's slow Liberty (flow_setup)
+
+- HOLD settled 1.37 ns before CK1 fell at the kit's slow Liberty, short of the 2 ns window. Cause:
+  HOLD was `~en_sync | skip_w | hiccup`, an OR gate after the flop that takes SKIP at CKW; with
+  CKW 6.6 ns after CK1 (the drivers at ss_cold) the flop (0.62 ns), the OR (0.59 ns) and the
+  flow's port buffer (0.29 ns) left HOLD at 8.13 ns against 7.5 ns (setup slack -0.63 ns, the
+  stock flow's 6_finish report on sky130_fd_sc_hd__ss_n40C_1v60 with the 5 % derate, a first,
+  uncommitted flow/config.mk with the flow's port buffers, 2026-12-25). Change (rtl/pump5v_ctrl.sv): HOLD registered, the flop
+  hold_w taking `~en_sync | SKIP | hiccup` at CKW, its output the port with no gate after it, and
+  the counter reading the same flop as skip_w (one flop takes SKIP); no port buffers in the flow
+  (DONT_BUFFER_PORTS, as in the typed netlist the loop simulates). Effect: setup slack +0.019 ns
+  at slow, +0.667 ns at fast; hold +0.227 ns (`signoff sim signoff/pump5v.toml flow`,
+  2026-12-25): met, by 19 ps. HOLD now moves at CKW on enable, disable and the hiccup too (it used
+  to move just after CK1 rose): still inside CK1-high, and the pump is frozen at the same CK1 fall.
