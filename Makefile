@@ -17,6 +17,12 @@
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
 #   make crossings  each block's bench at the crossing corners (crossings/crossings.toml), outside
 #                   CI, two runs at a time; writes docs/crossings.md (about 16 min, 1,900 core-seconds)
+#   make model CORNER=tt   the model bench (its block runs, the model against the transistors'
+#                   open-loop run) at one corner, through signoff (not a sign-off; about 3 min)
+#   make records    long records on the real-number model (model/records.py): docs/records.md;
+#                   run `make records-tr` first for the transistor record beside it
+#   make records-tr the transistor record (bench record_tr, tt, 20 us; about 15 min of one core,
+#                   outside CI) into build/signoff/record_tr/
 PYTHON ?= python3
 BENCH ?= reg
 CORNER ?= tt
@@ -24,7 +30,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow
+.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow model records records-tr
 
 all: ctrl tables layout
 
@@ -90,6 +96,16 @@ signoff:
 	done; exit $$rc
 
 check: test signoff
+
+model:
+	signoff sim signoff/pump5v.toml model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+
+records:
+	$(PYTHON) model/records.py
+
+records-tr:
+	signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0 --out build/signoff/record_tr
+	echo "signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/signoff/record_tr/run_info.txt
 
 crossings:
 	$(PYTHON) crossings/run.py --jobs 2

@@ -561,9 +561,8 @@ def build_model(run):
     obj = run.dir / "obj"
     cmd = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "1",
            "-CFLAGS", "-O2", "--top-module", "pump5v_tb", "-Mdir", str(obj),
-           str(ROOT / "model" / "pump5v_tb.sv"), str(ROOT / "model" / "pump5v.sv"),
-           str(ROOT / "rtl" / "pump5v_gate.sv"), str(ROOT / "rtl" / "pump5v_sup.sv"),
-           str(ROOT / "rtl" / "pump5v_ctrl.sv")]
+           str(ROOT / "model" / "pump5v_tb.sv"), str(ROOT / "model" / "pump5v.sv")]
+    cmd += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))     # the logic's RTL, as it is
     t = time.time()
     r = subprocess.run(cmd, cwd=run.dir, capture_output=True, text=True)
     run.times["verilator_build"] = time.time() - t

@@ -1,7 +1,7 @@
 // pump5v_model: real-number model of the pump5v regulated charge pump (docs/design.md, "The model").
 //
 // It reads like the circuit's own equations, block by block, with the logic's RTL itself inside
-// (rtl/pump5v_ctrl.sv, compiled as it is, never copied):
+// (rtl/pump5v_ctrl.sv with rtl/pump5v_gate.sv and rtl/pump5v_sup.sv, compiled as they are):
 //
 //  Drivers (pump5v_clkdrv). P1 = CK1 | HOLD, P2 = CK2 & ~HOLD. Each plate line moves between 0
 //    and Vclk = vclk_ratio * vdd as a straight ramp: its 50 % point t_p?r (rise) or t_p?f (fall)
@@ -46,8 +46,8 @@
 //
 // Parameters enter at run time as plusargs (+cp=4.3e-12 ...), seconds, farads, volts, amps;
 // times in ps. The defaults are tt's, from the model bench's block runs at tt (benches/model.py,
-// `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25, commit fb5897e's
-// benches on the extracted core), except those marked as hand estimates.
+// `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25, the benches of
+// commit dd07c84 on the extracted core), except those marked as hand estimates.
 `timescale 1ps/1ps
 module pump5v_model (
   input  logic ck1, ck2,    // two-phase clock from the bench (50 MHz, 0.5 ns non-overlap)
@@ -117,8 +117,8 @@ module pump5v_model (
 
   // ---- the logic's RTL, as it is ----------------------------------------------------------
   logic hold_rtl, dis_rtl, ready_rtl;
-  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .SKIP(skip), .HOLD(hold_rtl), .DIS(dis_rtl));
-  assign ready_rtl = 1'b0;    // READY: not on this RTL yet
+  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .SKIP(skip), .HOLD(hold_rtl), .DIS(dis_rtl),
+                      .READY(ready_rtl));
   assign hold  = hold_rtl;
   assign dis   = dis_rtl;
   assign ready = ready_rtl;

@@ -51,7 +51,7 @@ module pump5v_tb;
       n = $sscanf(line, "%f %f %f %f %d %d %d", t, vd, il, gs, e, d, o);
       if (n != 7) begin $display("pump5v_tb: bad stimulus line: %s", line); $fatal(1); end
       if (np >= MAXP) begin $display("pump5v_tb: stimulus too long"); $fatal(1); end
-      if (np > 0 && t < st_t[np-1]) begin $display("pump5v_tb: stimulus times go back: %s", line); $fatal(1); end
+      if (np > 0 && t * 1000.0 < st_t[np-1]) begin $display("pump5v_tb: stimulus times go back: %s", line); $fatal(1); end
       st_t[np] = t * 1000.0; st_vdd[np] = vd; st_il[np] = il; st_gs[np] = gs;
       st_en[np] = e[0]; st_do[np] = d[0]; st_ol[np] = o[0];
       np++;
