@@ -60,6 +60,8 @@ VMIN = 4.70
 VPEAK = 5.4
 T_START_LIMIT = 5e-6
 OUT = ROOT / "build" / "records"
+IMG = ROOT / "docs" / "img"
+DATE = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
 TR_DIR = ROOT / "build" / "signoff" / "record_tr" / "spec" / "record_tr" / "tt"
 
 
@@ -200,6 +202,10 @@ def verdict(ok):
 def record_random(exe, out, params):
     w, dt = run(exe, out, "random", rows_random(SEED, T_RANDOM), T_START + T_RANDOM, params)
     hi, lo, mean = stats(w, T_START, T_START + T_RANDOM)
+    m = span(w, 0.0, T_START + T_RANDOM)
+    plot(IMG / "record_random.png", [("model", w["time"][m], w["vout"][m])],
+         f"model, tt: random load 0-50 uA from 10 us (seed {SEED}); make records, {DATE}",
+         ylim=(4.6, 5.3))
     levels = random_load(SEED, T_START, T_START + T_RANDOM)
     checks = [(f"mean {mean:.4f} V inside {WINDOW[0]}-{WINDOW[1]} V", WINDOW[0] <= mean <= WINDOW[1]),
               (f"lowest {lo:.4f} V at or above {VMIN} V", lo >= VMIN)]
@@ -227,7 +233,11 @@ def record_powerup(exe, out, params):
                        t_reach - en[0] <= T_START_LIMIT))
     figs = [("VOUT highest", f"{hi:.4f} V"), ("VOUT before EN", f"{lo_before:.4f} to {hi_before:.4f} V"),
             ("EN to 4.85 V", treach), ("model run time", f"{dt:.1f} s")]
-    return "powerup", "supply 0 to 1.8 V in 100 us with EN low, EN high at 105 us, 50 uA throughout", figs, checks
+    what = ("supply 0 to 1.8 V in 100 us with EN low, EN high at 105 us, 50 uA throughout. The load "
+            "is an ideal sink: while the supply is under the discharge NMOS's threshold (about "
+            "0.56 V, the first 31 us) DIS can't hold VOUT and the sink drags it down to the model's "
+            "junction floor (-vj); a photodiode load draws no current at 0 V bias")
+    return "powerup", what, figs, checks
 
 
 def record_fault(exe, out, params, kind):
@@ -248,12 +258,15 @@ def record_fault(exe, out, params, kind):
             ("model run time", f"{dt:.1f} s")]
     lengths_ok = bool(hic) and all(abs(h[1] - 1024) <= 1 for h in hic if np.isfinite(h[1]))
     gaps_ok = bool(gaps) and all(abs(g - 1536) <= 1 for g in gaps)
-    bound = 5.4 if kind == "short" else 10.0
+    # VOUT's highest from the first hiccup on, against the output's peak limit (the start row's):
+    # with the divider open the pump climbs towards its open-loop output in each retry's 512
+    # periods; the hiccup bounds how long, not how high
+    hi_h = stats(w, hic[0][0], b)[0] if hic else hi
     checks = [("hiccups of 1024 periods while the fault lasts", lengths_ok),
               ("a retry every 1024 + 512 periods", gaps_ok),
-              (f"VOUT bounded: highest {hi:.4f} V under {bound} V"
-               + (" (the open-loop output, not regulation)" if kind != "short" else ""), hi < bound),
+              (f"VOUT from the first hiccup on at most {VPEAK} V: highest {hi_h:.4f} V", hi_h <= VPEAK),
               ("READY again after the fault clears", bool(ready_after))]
+    figs.insert(5, ("VOUT from the first hiccup on, highest", f"{hi_h:.4f} V"))
     what = ("a 100 Ohm short on VOUT (gshort 0.01 S)" if kind == "short"
             else "the divider's top open (VFB pulled to VSS)")
     return kind, f"regulating at 50 uA (EN at 0.3 us), {what} from 10 to 110 us, then cleared; run to 150 us", figs, checks
@@ -271,6 +284,10 @@ def record_transistors(exe, out, params):
     wm, dt = run(exe, out, "transistors", rows, T_TR, params, sample_ps=200)
     hm, lm, mm = stats(wm, T_TR_FROM, T_TR)
     ht, lt, mt = stats({"time": wt["time"], "vout": wt["vout"]}, T_TR_FROM, T_TR)
+    plot(IMG / "record_tr_tt.png", [("transistors", wt["time"], wt["vout"]),
+                                    ("model", wm["time"], wm["vout"])],
+         f"tt, random load 0-50 uA (seed {SEED_TR}): make records-tr and make records, {DATE}",
+         ylim=(4.6, 5.3))
     info = (TR_DIR.parent.parent.parent / "run_info.txt")
     when = info.read_text().strip() if info.is_file() else "run information missing"
     figs = [("VOUT mean, model / transistors", f"{mm:.4f} / {mt:.4f} V ({(mm - mt) * 1e3:+.1f} mV)"),
@@ -279,6 +296,27 @@ def record_transistors(exe, out, params):
             ("transistor run", when)]
     checks = [(f"means within 1.5 % ({abs(mm - mt) / mt * 100:.2f} %)", abs(mm - mt) / mt <= 0.015)]
     return "transistors", f"20 us of a random load 0-50 uA (seed {SEED_TR}) at tt, from the loop's presets (transistors) and from the start (model), compared from 3 us", figs, checks
+
+
+def plot(path, series, title, ylim=None):
+    """A small PNG of VOUT against time: series is [(label, t (s), v (V))]."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
+    for label, t, v in series:
+        ax.plot(t * 1e6, v, lw=0.7, label=label)
+    ax.axhspan(WINDOW[0], WINDOW[1], color="0.92", zorder=0)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("VOUT (V)")
+    if ylim:
+        ax.set_ylim(*ylim)
+    ax.set_title(title, fontsize=8)
+    if len(series) > 1:
+        ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
 
 
 def git_commit():

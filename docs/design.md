@@ -471,15 +471,85 @@ each). The crossings (`make crossings`) are outside CI: docs/crossings.md gives 
 
 ## The model
 
-A real-number SystemVerilog model (third milestone), run in Verilator, reads like the design
-equation: each half-period moves charge Cp (alpha Vclk - dV) / (1 + R terms) through each stage,
-with Cs, the switch resistance, the drivers' swing and the comparator delay taken per corner from
-CI's own block runs. It runs what CI can't: long records, load bursts, the hiccup, a lost feedback
-path. Its main figure against the transistors is the open-loop output at 50 uA at each corner
-(`model.open_error_pct`, at most 3 %, target 1.5 %); a transistor figure that still drifts is no
-reference, hence the settled `open` bench. The open-loop transistor runs reach 8.05 V (tt) and
-8.85 V (ff_hot) at 50 uA (`open`, the runs above; 7.7 and 8.3 V in `blk_core` with ideal
-plates), past the MIM model's 5 V: simulation only, and the datasheet will say so.
+model/pump5v.sv is a real-number SystemVerilog model of the whole IP, run in Verilator 5.046
+(`--binary --timing`), with the logic's RTL inside it as it is (rtl/pump5v_ctrl.sv with
+rtl/pump5v_gate.sv and rtl/pump5v_sup.sv). It runs what CI's transistor runs can't: long records,
+load bursts, the hiccup, a lost feedback path (docs/records.md), and it is what the logic's own
+bench (`logic`) drives. model/pump5v_tb.sv drives it from a stimulus file and writes a trace.
+
+What it holds, block by block:
+
+- Drivers: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD; each plate a straight ramp from 0 to
+  Vclk = vclk_ratio VDD, its 50 % point a measured delay after its clock's edge, its length the
+  measured 10-90 % edge over 0.8. The non-overlap is what the clocks' 0.5 ns gap, these delays and
+  ramps leave, as in the circuit. CKC and CKW are CK1 delayed by their measured delays.
+- Core: each pumped node has Cp to its plate, Cab to its stage's other node and C in all, and four
+  square-law switches (beta and Vth from a DC run; no current under Vth, which makes the current
+  ceiling 2 f Cp (alpha Vclk - Vth)); v1 to v3 hold only about 0.1 pF, so in each half-period stage
+  k's boosted node and stage k+1's refilling node share charge through MP(k) and MN(k+1) with
+  tau = (R_p + R_n) C / 2, and the edges (both plates moving, the pfets' backward conduction while
+  both are low) come out of the same node equations. With complete transfers these reduce to the
+  design equation. VOUT: 50 pF and the divider's pair, the load, the divider, a short (gshort) and
+  the discharge NMOS on DIS (its beta and Vth from the same DC run).
+- Divider: VFB = k VOUT (the speed-up pair keeps the ratio to 100 MHz), current VOUT/Rdiv; with
+  the top open VFB = 0 and no current.
+- Comparator: decides at CKC on VFB - VREF - vos; SKIP moves t0 + tau ln(10 mV/|vin|) later
+  (regeneration); a decision that lands after CKW is taken by the logic a period later, as in the
+  circuit.
+
+Its parameters come from short block runs at each corner, in the command benches `model` and
+`model_loop` (benches/model.py; each run builds the model in its own folder and shares nothing):
+the extracted core with its switches off (a 0.1 V plate step for alpha and the a-b coupling, a
+charge step into VOUT through stage 4's pfet for C), a DC run of the switches at two gate drives
+(0.85 and 1.15 VDD, 50 mV across), the drivers into the extracted core from the open-loop presets
+(plate delays, edges, swing, CKC and CKW), the comparator at 2, 5 and 50 mV, the divider at DC.
+The model's defaults are tt's from that run. `model` then runs the model open-loop at 50 uA until
+settled (40 us; the drift rule of the `open` bench) and the transistors' own open-loop run (4 us
+from the settled presets of benches/open.sp, through the same header and netlist) and prints
+`open_error_pct`; `model_loop` runs the model closed-loop at 0 and 50 uA instead (means over
+whole limit cycles after the start), for the rows model_regulate_low and model_regulate_high.
+
+Agreement (`signoff sim signoff/pump5v.toml model --corner C --samples 0`, 2026-12-25, commit
+dd07c84; the transistor figure is each run's own `open` deck, drift under 0.8 mV/us):
+
+| Corner | alpha | C (pF) | Cp (pF) | Cab (fF) | design equation (V) | model (V) | transistors (V) | open_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9921 | 4.676 | 4.638 | 57.2 | 8.412 | 8.112 | 8.065 | 0.58 |
+| ss_cold | 0.9897 | 4.171 | 4.128 | 51.5 | 7.428 | 7.251 | 7.197 | 0.75 |
+| ff_hot | 0.9934 | 5.211 | 5.176 | 63.7 | 9.374 | 8.873 | 8.866 | 0.08 |
+
+The bare design equation (with the switches-off alpha, the measured C and Vclk, the divider's
+current) reads 3.2 to 5.7 % high; the switches' resistance and the edges take most of that (the
+model without its a-b coupling read 1.46, 1.75 and 0.93 %), and the a-b coupling (the
+cross-coupled switches' gate overlaps and the wiring between a stage's two nodes, 52 to 64 fF)
+the rest: both plates move at once in opposite senses, so a node moves by Cp/(C + Cab) of the
+plate, 1.2 % less than the alpha a single plate's step gives (docs/failures.md, "The model").
+The model's closed loop in the same runs: means 5.021 / 4.995 V (tt, 0 / 50 uA), 4.978 / 4.953 V
+(ss_cold), 5.050 / 5.028 V (ff_hot), against the transistors' 5.007 / 4.974, 4.973 / 4.944 and
+5.043 / 5.008 V (`reg`, the whole CI run): 5 to 21 mV high; ripple at 50 uA 140, 59 and 196 mV
+against 123, 69 and 171 mV. Its start at ss_cold (from a 50 ns supply ramp, EN at 0.3 us, 50 uA; model/pump5v_tb.sv run by
+hand with the ss_cold run's parameters, 2026-12-25) reaches 4.85 V 3.88 us after EN against the
+transistors' 3.42 us (`start`, the whole CI run):
+near the ceiling the square law with a Vth extrapolated from the working range carries less than
+the real switch's weak-inversion tail.
+
+Not in the model: the wells and their diodes (the well rule stays the transistor benches'), body
+effect, weak inversion, the plates' undershoot and slow last tenth (the transistors' plates go
+0.23 V under ground after a fall and creep over their last 70 mV for several ns, ss_cold), the
+comparator's noise, kickback and mismatch (vos is a parameter, 0 by default), the logic's gate
+delays (the RTL moves at its clock edges), and the drivers' and comparator's supply dependence
+during a supply ramp (their parameters are the corner's). VOUT is floored at -0.6 V (the discharge
+NMOS's drain junction).
+
+Run times (each alone on the shared 8-core machine, 2026-12-25, wall): `model` 183 s (tt), 155 s
+(ss_cold), 162 s (ff_hot), of which the transistors' open-loop run 116 to 137 s, the Verilator
+build 13 to 16 s, the five block runs 18 to 22 s and the model's three runs 4 to 6 s; `model_loop`
+44 to 45 s a corner.
+
+`make records` (model/records.py) writes docs/records.md and its plots from the model at tt: 200 us
+of a random load, a power-up under a 100 us supply ramp, the hiccup under a short and under an open
+divider; `make records-tr` first runs the transistor record (20 us of a random load at tt, bench
+record_tr, outside CI) that docs/records.md sets beside the model's.
 
 ## Milestones
 

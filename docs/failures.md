@@ -213,3 +213,28 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   at slow, +0.667 ns at fast; hold +0.227 ns (`signoff sim signoff/pump5v.toml flow`,
   2026-12-25): met, by 19 ps. HOLD now moves at CKW on enable, disable and the hiccup too (it used
   to move just after CK1 rose): still inside CK1-high, and the pump is frozen at the same CK1 fall.
+
+## The model (model/pump5v.sv, benches/model.py)
+- The comparator's block run behind the divider, started with `uic` and presets, decided every
+  period the same way at 2 and 5 mV: VFB sat near 2.2 V, then near 1.19 V against VREF's 1.193 V.
+  Cause: the presets did not hold on the divider's tap, and behind the divider's 0.15 MOhm the
+  StrongARM's kicks take about a microsecond to settle to their average. Fix: a DC operating point
+  (CKC low), and each input through 1 kOhm onto 2 pF, so every decision sees its intended input.
+- First model against the transistors' open-loop output at 50 uA (`signoff sim
+  signoff/pump5v.toml model --corner C --samples 0`): open_error_pct 1.46 % (tt), 1.75 %
+  (ss_cold), 0.93 % (ff_hot), the model high at every corner, ss_cold over the 1.5 % target.
+  Compared node by node with a transistor run at ss_cold (the same open-loop deck, 1.5 us from
+  its presets): each boosted node fell by 0.18 V over a half-period in the transistors against the
+  0.14 V that the charge delivered accounts for, while the plates swung the same 1.616 V. Cause:
+  the boost. alpha (0.990 to 0.993) is a single plate's step with the other still; in the pump
+  both plates move at once in opposite senses, and the capacitance between a stage's two nodes
+  (the cross-coupled switches' gate overlaps and the wiring, 52 to 64 fF from the same plate step:
+  the other node moved by Cab/C of the stepped one's move) then works against the boost, which
+  becomes Cp/(C + Cab), 1.2 % less. Fix: Cab in the node equations, measured at each corner in the
+  model bench's cap run; no free factor. Then 0.58 %, 0.75 %, 0.08 % (commit dd07c84).
+- With Cab, Cs formed as C - Cp - Cab came out negative (-8 fF at ss_cold). Cause: C is measured
+  with stage 4's pfet on (the charge step needs a path into the node), alpha and Cab with every
+  switch off, and a conducting switch adds its channel's capacitance. Not a fault of the model,
+  which needs only C, Cp and Cab; the bench no longer forms Cs.
+- The model bench's stimulus check compared a time in ns with the stored one in ps and stopped
+  every stimulus longer than 10 us (model/pump5v_tb.sv). Fix: both in ps.
