@@ -224,8 +224,9 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   signoff/pump5v.toml model --corner C --samples 0`): open_error_pct 1.46 % (tt), 1.75 %
   (ss_cold), 0.93 % (ff_hot), the model high at every corner, ss_cold over the 1.5 % target.
   Compared node by node with a transistor run at ss_cold (the same open-loop deck, 1.5 us from
-  its presets): each boosted node fell by 0.18 V over a half-period in the transistors against the
-  0.14 V that the charge delivered accounts for, while the plates swung the same 1.616 V. Cause:
+  its presets): at the end of a half-period each boosted node sat 0.18 V under the level that a
+  full alpha step from its refilled level gives, where the charge delivered accounts for 0.14 V
+  (as in the model), while the plates swung the same 1.616 V. Cause:
   the boost. alpha (0.990 to 0.993) is a single plate's step with the other still; in the pump
   both plates move at once in opposite senses, and the capacitance between a stage's two nodes
   (the cross-coupled switches' gate overlaps and the wiring, 52 to 64 fF from the same plate step:
