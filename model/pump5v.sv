@@ -15,18 +15,19 @@
 //    to the stage's other node (wiring, the cross-coupled gates' overlaps), C = Cp + Cs + Cab:
 //      C dVa = Cp dVp1 + Cab dVb + (sum of its switch currents) dt, and so for b,
 //    so a plate's move alone shifts its node by alpha dVplate, alpha = C Cp/(C^2 - Cab^2), and the
-//    two plates' opposite moves at a phase change by (Cp - Cab)/C dVplate. Four switches a
+//    two plates' opposite moves at a phase change by Cp/(C + Cab) dVplate. Four switches a
 //    stage: MN1 a-VI (gate b), MN2 b-VI (gate a), MP1 a-VO (gate b), MP2 b-VO (gate a). A switch
 //    carries the square-law current of its gate drive over Vth (beta (Vov Vds - Vds^2/2) in
 //    triode, beta Vov^2 / 2 beyond), and none when the drive is under Vth: the current ceiling of
 //    docs/design.md. The wells follow the pumped nodes (selectors), so no body effect is taken.
 //    Between stages v[k] holds only its junctions and wiring (cv), so in each half-period stage
 //    k's boosted node and stage k+1's refilling node are joined through MP(k) and MN(k+1) and
-//    share charge with tau = (R_p + R_n) (Cp + Cs) / 2, over the half-period less the plate edge
-//    and the non-overlap; the edges themselves (both plates moving, switches conducting part-way,
-//    the pfets' backward conduction while both plates are low) come out of the same equations.
-//    In steady state with complete transfers each half-period moves Q = (Cp+Cs)(alpha Vclk - s)
-//    a stage, the design equation: Vo = VDD + N (alpha Vclk - Io / (2 f (Cp + Cs))).
+//    share charge with tau = (R_p + R_n) C / 2, over the half-period less the plate edge and the
+//    non-overlap; the edges themselves (both plates moving, switches conducting part-way, the
+//    pfets' backward conduction while both plates are low) come out of the same equations. In
+//    steady state with complete transfers each half-period moves Q = C (alpha' Vclk - s) a stage
+//    (alpha' = Cp/(C + Cab), s the stage's step), the design equation:
+//      Vo = VDD + N (alpha' Vclk - Io / (2 f C)).
 //    Output node: Cout dVOUT = (MP1 + MP2 of stage 4) dt - (iload + VOUT/Rdiv + gshort VOUT
 //    + I_dis) dt; the discharge NMOS is the same square law with its own beta and Vth, gate at
 //    vdd while DIS is high. Below ground VOUT is held at -vj by that NMOS's drain junction.
