@@ -564,7 +564,9 @@ def build_model(run):
            str(ROOT / "model" / "pump5v_tb.sv"), str(ROOT / "model" / "pump5v.sv")]
     cmd += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))     # the logic's RTL, as it is
     t = time.time()
-    r = subprocess.run(cmd, cwd=run.dir, capture_output=True, text=True)
+    # no compiler cache (OBJCACHE empty): the build is this run's own
+    r = subprocess.run(cmd, cwd=run.dir, capture_output=True, text=True,
+                       env=dict(os.environ, OBJCACHE="", TMPDIR="/tmp"))
     run.times["verilator_build"] = time.time() - t
     (run.dir / "verilator.log").write_text(r.stdout + r.stderr)
     exe = obj / "Vpump5v_tb"

@@ -174,7 +174,7 @@ def build(out):
     cmd = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "1", "-CFLAGS", "-O2",
            "--top-module", "pump5v_tb", "-Mdir", str(out / "obj"),
            str(ROOT / "model" / "pump5v_tb.sv"), str(ROOT / "model" / "pump5v.sv")] + rtl
-    r = subprocess.run(cmd, cwd=out, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    r = subprocess.run(cmd, cwd=out, capture_output=True, text=True, env=dict(os.environ, OBJCACHE="", TMPDIR="/tmp"))
     (out / "verilator.log").write_text(r.stdout + r.stderr)
     exe = out / "obj" / "Vpump5v_tb"
     if r.returncode != 0 or not exe.is_file():
