@@ -104,8 +104,9 @@ records:
 	$(PYTHON) model/records.py
 
 records-tr:
-	signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0 --out build/signoff/record_tr
-	echo "signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/signoff/record_tr/run_info.txt
+	info="signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0, started $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)"; \
+	signoff sim signoff/pump5v.toml record_tr --corner tt --samples 0 --out build/signoff/record_tr; \
+	echo "$$info" > build/signoff/record_tr/run_info.txt
 
 crossings:
 	$(PYTHON) crossings/run.py --jobs 2
