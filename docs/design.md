@@ -549,7 +549,18 @@ build 13 to 16 s, the five block runs 18 to 22 s and the model's three runs 4 to
 `make records` (model/records.py) writes docs/records.md and its plots from the model at tt: 200 us
 of a random load, a power-up under a 100 us supply ramp, the hiccup under a short and under an open
 divider; `make records-tr` first runs the transistor record (20 us of a random load at tt, bench
-record_tr, outside CI) that docs/records.md sets beside the model's.
+record_tr, outside CI) that docs/records.md sets beside the model's. In the run of 2026-12-25
+(commit d465f6b; the transistor record at commit 467dadc, 18 min wall): over 3 to 20 us of the
+same random load the model's mean was 16.6 mV above the transistors' (5.0088 against 4.9923 V),
+its highest 28 mV and its lowest 7 mV above; the 200 us random record stayed in 4.92 to 5.09 V
+(mean 5.009 V); the power-up reached 4.85 V 1.16 us after EN with no overshoot past 5.06 V; the
+short and the open divider each gave hiccups of 1024 periods every 1536, the first 64 periods
+after the fault, and READY again about 15 us after the fault cleared. With the divider's top open
+the output climbs to 8.19 V in every retry's 512 periods (the hiccup bounds how long, not how
+high): the open-feedback hazard of "The logic", listed as a failure in docs/records.md. In the
+power-up record the load, an ideal 50 uA sink, drags VOUT to the model's -0.6 V floor while the
+supply is under the discharge NMOS's threshold (the first 31 us of the ramp), where DIS can't
+hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
 
 ## Milestones
 
