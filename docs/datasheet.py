@@ -48,8 +48,27 @@ def spec_rows():
             out.append({"name": sp["name"], "about": sp["about"], "bench": sp["figure"].split(".")[0],
                         "min": sp.get("min"), "max": sp.get("max"), "unit": sp.get("unit", ""),
                         "stretch": sp.get("stretch", False), "samples": sp.get("samples"),
-                        "statistic": sp.get("statistic"), "netlist": netlist_word(nets[sp["about"]])})
+                        "statistic": sp.get("statistic"), "netlist": netlist_word(nets[sp["about"]]),
+                        "corners": sp.get("corners"), "iloads": iloads(sp.get("at", {}))})
     return out
+
+
+def iloads(at):
+    """The loads a row names (in A), or None for a row without a load."""
+    il = at.get("iload")
+    if il is None:
+        return None
+    return [float(x) for x in (il if isinstance(il, list) else [il])]
+
+
+def keeps(row, corner, il):
+    """Whether a figure at this corner and load belongs to the row as the row names them (a sweep
+    made for a curve also leaves figures at other loads and corners)."""
+    if row.get("corners") and corner not in row["corners"]:
+        return False
+    if row.get("iloads") is not None and il is not None:
+        return any(abs(il - x) <= 1e-12 for x in row["iloads"])
+    return True
 
 
 def netlist_word(words):
@@ -108,6 +127,12 @@ def limit_text(row):
     return ""
 
 
+def corner_order(c):
+    """The CI corners first, in the limits' order, then any other by name."""
+    ci = ["tt", "ss_cold", "ff_hot"]
+    return (ci.index(c), "") if c in ci else (len(ci), c)
+
+
 def summarise(values):
     """Per (row, iload): least, typical, greatest over the corners; for samples, least, mean,
     greatest over them. Each entry: min, min_at, typ, max, max_at, n, sampled."""
@@ -130,7 +155,7 @@ def summarise(values):
         place = (lambda p: p[0] + (f" sample {p[1]}" if p[1] is not None else ""))
         out[key] = {"min": lo[2], "min_at": place(lo), "typ": typ, "max": hi[2], "max_at": place(hi),
                     "n": len(use), "sampled": bool(samp),
-                    "corners": sorted({p[0] for p in use}), "stats": stats}
+                    "corners": sorted({p[0] for p in use}, key=corner_order), "stats": stats}
     return out
 
 
@@ -224,6 +249,11 @@ def main(argv):
     if not values:
         raise SheetError("no figures in the values given")
     rows = spec_rows()
+    by_name = {r["name"]: r for r in rows}
+    values = [v for v in values if v[0] not in by_name or keeps(by_name[v[0]], v[1], v[2])]
+    # a row without a load (step's) may come from a run made with --at iload=X: one line for it
+    values = [(v[0], v[1], None, *v[3:]) if v[0] in by_name and by_name[v[0]]["iloads"] is None else v
+              for v in values]
     text = SHEET.read_text()
     text = replace_block(text, FIG_BEGIN, FIG_END, figures_block(run, rows, summarise(values)))
     text = replace_block(text, PEND_BEGIN, PEND_END,

@@ -135,7 +135,7 @@ def start_plot(specs):
             continue
         w = loopmeas.load(d / "loop.dat")
         ax.plot(w["time"] * 1e6, loopmeas.col(w, "vout"), lw=0.7, color=COLOURS[c],
-                label=f"{c}: 4.85 V at {figure(d, 't_reach_us'):.2f} us")
+                label=f"{c}: 4.85 V {figure(d, 't_reach_us'):.2f} us after EN")
         n += 1
     ax.axhspan(4.85, 5.15, color="0.9")
     ax.axvline(0.3, color="0.5", lw=0.6, ls=":")

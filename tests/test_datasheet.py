@@ -82,3 +82,14 @@ def test_pending_block_keeps_each_line_and_fails_on_a_bare_key():
 def test_missing_markers_fail():
     with pytest.raises(datasheet.SheetError):
         datasheet.replace_block("no markers here", datasheet.FIG_BEGIN, datasheet.FIG_END, "x")
+
+
+def test_a_sweep_keeps_only_the_rows_loads_and_corners():
+    row = {"corners": ["ss_cold"], "iloads": [5e-5]}
+    assert datasheet.keeps(row, "ss_cold", 5e-5)
+    assert not datasheet.keeps(row, "tt", 5e-5)
+    assert not datasheet.keeps(row, "ss_cold", 1e-5)
+    free = {"corners": None, "iloads": None}
+    assert datasheet.keeps(free, "ff_hot", 2.5e-5) and datasheet.keeps(free, "tt", None)
+    assert datasheet.iloads({"iload": [0, 5e-5]}) == [0.0, 5e-5]
+    assert datasheet.iloads({"iload": 5e-5}) == [5e-5] and datasheet.iloads({}) is None
