@@ -12,8 +12,9 @@ first that holds a run is used. The plots (docs/img/, each under 100 kB):
 - step_tt.png: VOUT through the 5 to 50 uA step at tt (bench step)
 - open_load.png: the open-loop output (open's vout) against load at each corner, and the model's
   points beside them from --model, a CSV with columns corner,iload_ua,vout_v
-- reg_load.png: the regulated mean and the ripple (reg's vout_mean, ripple_pp) against load at
-  each corner
+- reg_load.png: the regulated mean and the ripple (vout_mean, ripple_pp) against load at each
+  corner, from reg, or at a load where reg's run holds fewer than two whole cycles from
+  reg_sweep (the same deck run longer)
 A plot whose runs are missing fails (exit 1) with the missing run named, as does a garbled model
 CSV or a post.log without the figure. Needs matplotlib.
 """
@@ -82,11 +83,26 @@ def figure(run, name):
     return found
 
 
-def curve(specs, bench, corner, name):
-    """[(iload in uA, figure)] over every load a bench ran at a corner, by load."""
-    pts = [(il * 1e6, figure(d, name)) for il, d in sorted(run_dirs(specs, bench, corner).items())]
-    if not pts:
-        raise PlotError(f"no run of {bench} at {corner}")
+def curve(specs, benches, corner, name):
+    """[(iload in uA, figure)] over every load that the benches (in order) ran at a corner: at each
+    load the first run that printed the figure; a load where none did fails."""
+    runs = {}
+    for bench in ([benches] if isinstance(benches, str) else benches):
+        for il, d in run_dirs(specs, bench, corner).items():
+            runs.setdefault(il, []).append(d)
+    if not runs:
+        raise PlotError(f"no run of {benches} at {corner}")
+    pts = []
+    for il in sorted(runs):
+        errors = []
+        for d in runs[il]:
+            try:
+                pts.append((il * 1e6, figure(d, name)))
+                break
+            except PlotError as e:
+                errors.append(str(e))
+        else:
+            raise PlotError(f"{corner}, {il * 1e6:g} uA: " + "; ".join(errors))
     return pts
 
 
@@ -224,12 +240,13 @@ def open_plot(specs, model=None):
             ax.plot([p[0] for p in model[c]], [p[1] for p in model[c]], "x--", ms=5, lw=0.6,
                     color=COLOURS[c], label=f"{c}, model")
     ax.axhline(5.6, color="0.4", lw=0.6, ls=":")
-    ax.text(1, 5.65, "5.6 V: the open-loop limit at 50 uA, ss_cold", fontsize=7)
+    ax.text(76, 5.65, "5.6 V: limit at 50 uA, ss_cold", fontsize=7, ha="right")
     ax.set_xlabel("load (uA)")
     ax.set_ylabel("open-loop VOUT (V)")
-    ax.set_title("open: the pump running every period (HOLD low), extracted core"
-                 + ("" if model else "; no model points given"))
-    ax.legend(ncol=2)
+    ax.set_title("open-loop output against load (HOLD low), extracted core"
+                 + ("" if model else "; no model points"))
+    ax.set_ylim(5.4, None)
+    ax.legend(ncol=2 if model else 3, loc="lower left", bbox_to_anchor=(0.0, 0.1))
     fig.tight_layout()
     _save(fig, "open_load.png")
     plt.close(fig)
@@ -239,9 +256,9 @@ def reg_load_plot(specs):
     plt = _plt()
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(7, 3))
     for c in CORNERS:
-        pts = curve(specs, "reg", c, "vout_mean")
+        pts = curve(specs, ["reg", "reg_sweep"], c, "vout_mean")
         a1.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, lw=0.8, color=COLOURS[c], label=c)
-        pts = curve(specs, "reg", c, "ripple_pp")
+        pts = curve(specs, ["reg", "reg_sweep"], c, "ripple_pp")
         a2.plot([p[0] for p in pts], [p[1] * 1e3 for p in pts], "o-", ms=3, lw=0.8, color=COLOURS[c], label=c)
     a1.axhspan(4.85, 5.15, color="0.92")
     a1.set_ylim(4.8, 5.2)

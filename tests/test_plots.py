@@ -58,3 +58,14 @@ def test_model_csv_read_sorted_and_garbled_ones_fail():
         plots.model_points("corner,iload_ua,vout_v\ntt,fifty,8.0\n")
     with pytest.raises(plots.PlotError):
         plots.model_points("corner,iload_ua,vout_v\n")
+
+
+def test_curve_falls_back_to_a_longer_run_only_where_the_figure_is_missing(tmp_path):
+    make_run(tmp_path, "reg", "ff_hot_iload_1e-05", "cycles = 1\nnote: 1 whole limit cycle(s)\n")
+    make_run(tmp_path, "reg", "ff_hot_iload_5e-05", "cycles = 7\nvout_mean = 5.0075\n")
+    make_run(tmp_path, "reg_sweep", "ff_hot_iload_1e-05", "cycles = 3\nvout_mean = 5.03\n")
+    make_run(tmp_path, "reg_sweep", "ff_hot_iload_5e-05", "cycles = 20\nvout_mean = 9.9\n")
+    got = plots.curve([tmp_path], ["reg", "reg_sweep"], "ff_hot", "vout_mean")
+    assert got == [(10.0, 5.03), (50.0, 5.0075)]
+    with pytest.raises(plots.PlotError):
+        plots.curve([tmp_path], ["reg"], "ff_hot", "vout_mean")
