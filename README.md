@@ -9,12 +9,17 @@ period, and while the output is high enough the logic freezes the pump in its CK
 half-cycle in which no switch conducts backwards. The clocks never stop and no phase is cut short.
 Disabled, the output is discharged to ground.
 
+**Datasheet: [docs/pump5v.md](docs/pump5v.md)** (pins, operating conditions, absolute maximum
+ratings and the open-feedback hazard, every figure with its min, typical and max over the corners,
+the error budget of the untrimmed output, the main curves, known limits, the pending list).
+
 The loop is closed on transistors at the three corners with fixed-seed mismatch, and the pump core
 is drawn (a gdstk script placing the kit's Magic-generated devices), checked (DRC, LVS) and
-extracted: every loop bench simulates the extracted core. The behavioural model, READY and the
-overload hiccup, the logic's own bench, reset test and flow, and the datasheet follow.
+extracted: every loop bench simulates the extracted core. Not built yet: the behavioural model,
+READY and the overload hiccup, the logic's own bench, reset test and flow (signoff/pending).
 [docs/design.md](docs/design.md) holds the design notes: blocks and ports, the technique and its timing, the pump core and
-its well rule, the design equation and its current ceiling, the benches, budgets and corners.
+its well rule, the design equation and its current ceiling, the benches, budgets, the error
+budget and corners.
 
 ## Block diagram
 
@@ -96,12 +101,16 @@ The drawn pump core (layout/plot_layout.py from build/layout/pump5v_core.gds): f
 row from the VDD end, each its two 2 x 2 MIM arrays with the switch cluster (deep n-well, p-well
 and n-well with their selectors) between them, the P1 and P2 trunks along the bottom plates.
 
-![start at tt](docs/img/start_tt.png)
+![start at each corner](docs/img/start.png)
 ![reg at tt](docs/img/reg_tt.png)
 
-The plots are drawn by docs/plots.py from the same run's waveforms (the whole CI run named above,
-extracted core): the output from enable at 50 uA at tt (the start bench), and the last 300 ns of
-`reg` at tt, 50 uA, two limit cycles with HOLD and the two bottom-plate clocks.
+The plots are drawn by docs/plots.py from the waveforms of `signoff sim signoff/pump5v.toml start
+--corner C --samples 0 --at iload=5e-5` and `signoff sim signoff/pump5v.toml reg --samples 0`
+(2026-12-25, commit dc5808f, whose cells are those of the whole CI run's commit ef1dddd; extracted
+core): the output from enable at 50 uA at each corner (the start bench), and the last 300 ns of
+`reg` at tt, 50 uA, two limit cycles with HOLD and the two bottom-plate clocks. The datasheet
+(docs/pump5v.md) has the rest: regulation at 0 uA, the load step, the open-loop output and the
+ripple against load.
 
 docs/review.md names each failure case found in review, the run that guards it and what it
 showed; docs/failures.md keeps each design failure met on the way, with its cause and fix;
@@ -143,18 +152,20 @@ and the planted layout fault.
 ## Files
 
 - cells/: one block a file, hand-written SPICE (pump5v_ctrl.spice is generated, and says so)
-- benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, comp, blk_*), the
-  loop benches' shared stimulus and presets, and benches/loopmeas.py, which measures the loop
-  figures
+- benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, comp, tie,
+  cmp_noise, blk_*), the loop benches' shared stimulus and presets, and benches/loopmeas.py, which
+  measures the loop figures
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
 - layout/: the core's layout script (gdstk), the Magic script that writes the kit's device cells,
   the picture's script and a deck that measures alpha on the extracted core
 - sizing/: table generators, their measurement code and the committed tables
 - tests/: pytest cases (tests/cases/ holds the project's own inputs; tests/faults/ the planted
   faults, each a patch whose first lines say it is a deliberate test bug)
-- docs/: design.md (the design notes), failures.md (design failures, cause and fix), review.md
-  (each case found in review and the run that guards it), crossings.md (the crossings' run,
-  generated), results.py (types the table above), plots.py and img/ (the plots)
+- docs/: pump5v.md (the datasheet), design.md (the design notes), failures.md (design failures,
+  cause and fix), review.md (each case found in review and the run that guards it), crossings.md
+  (the crossings' run, generated), results.py (types the table above), datasheet.py (types the
+  datasheet's figures and pending list), budget.py with its inputs budget.toml (types the error
+  budget in design.md), plots.py and img/ (the plots)
 - crossings/: the crossings' configuration (outside signoff/, so CI does not run it), targets,
   notes and the script that runs them and writes docs/crossings.md
 - LICENSE: Apache License 2.0

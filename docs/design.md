@@ -290,39 +290,83 @@ ff_hot). In the first cut's 2 us window, the ff_hot, 0 uA run held no release at
 
 ## Error budget
 
-Vout = (VREF + Vos) / k + ripple shift, with k = 8/33 = 0.2424 (cells/pump5v_div.spice): the trip
-point is 1.2 V / k = 4.95 V, set 50 mV under 5.0 V because the simulated means sit above the trip
-point by the ripple shift and the comparator's mean offset. The first cut's k = 6/25 put the means
-at 4.996 to about 5.17 V (first cut's whole run), too close to the top of the window at ff_hot.
+The output is untrimmed: Vout = (VREF + Vos) / k + ripple shift, with k = 8/33 = 0.2424
+(cells/pump5v_div.spice), against 4.85 to 5.15 V (rows regulate and vout_mismatch). The trip
+point VREF / k = 4.95 V is set 50 mV under 5.0 V because the simulated means sit above it by the
+ripple shift; the first cut's k = 6/25 put the means at 4.996 to about 5.17 V (first cut's whole
+run), too close to the top of the window at ff_hot.
 
-The simulated means carry the systematic terms: the comparator's mean offset, the ripple shift and
-the divider's dynamic ratio error (at most 2.6 % from 1 kHz to 100 MHz, `blk_div` at ff_hot). The
-whole CI run on commit ef1dddd (2026-12-25, extracted core, each mean over at least two whole limit
-cycles), beside the schematic run that centred k (`signoff sim signoff/pump5v.toml reg -j 4`,
-schematic core with the drawn junction areas, 2026-12-25):
+The terms and where each comes from:
+- Systematic, in the simulated means: `reg` at each corner and load without mismatch on the
+  extracted core holds the comparator's systematic offset, the ripple shift of pulse skipping
+  (the mean of a sawtooth above the level at which the comparator releases, plus the packets that
+  land after a decision) and the divider's dynamic ratio error (at most 2.9 % from 1 kHz to
+  100 MHz, `blk_div`; 2.6 % of a 100 mV ripple is about 3 mV at the output).
+- The comparator's systematic offset: `comp` without mismatch at each corner (offset_mv: the
+  average of VFB over the period before the deciding CKC edge, minus VREF, as the loop sees it).
+  It sets the trip point (VREF + Vos) / k; the ripple shift is each mean less that trip point.
+- Random, added as 3 sigma at the output, root sum of squares at each corner: the comparator's
+  offset under fixed-seed mismatch (`comp`, 30 samples; sigma / k), its input-referred noise of
+  one decision (`cmp_noise`; sigma / k) and the divider's ratio under fixed-seed mismatch
+  (`blk_div`, 30 samples of the ratio at DC; sigma x the mean).
+- The model's means (the real-number model, third milestone): a column beside the transistors'
+  with its own ripple shift, for the model's agreement; in no total. The lead fills it with
+  `python3 docs/budget.py --model CSV` (columns corner,iload_ua,vout_mean_v), which types the
+  block below again.
 
-| Corner, load | vout_mean, extracted (V) | whole cycles | vout_mean, schematic (V) | ripple_pp, extracted (mV) |
-|---|---|---|---|---|
-| tt, 0 uA | 5.0066 | 3 | 5.0036 | (0 uA: not a row) |
-| tt, 50 uA | 4.9741 | 11 | 4.9717 | 123 |
-| ss_cold, 0 uA | 4.9731 | 4 | 4.9713 | |
-| ss_cold, 50 uA | 4.9444 | 24 | 4.9431 | 69 |
-| ff_hot, 0 uA | 5.0432 | 2 | 5.0393 | |
-| ff_hot, 50 uA | 5.0075 | 7 | 4.9997 | 171 |
+The comparator's noise term is an estimate: ngspice has no periodic noise analysis. The deck
+benches/cmp_noise.sp measures the integration time tint on the real cell in a transient (CKC's
+rise to the StrongARM's outputs falling to 0.9 VDD with both inputs equal: the drains have
+discharged by a threshold and regeneration takes over), then runs .noise on a replica of the
+input pair and tail biased as at the start of evaluation (tail on, drains at VDD), the VFB gate fed
+by the real divider at its trip point and the VREF gate through 10 kOhm and the 2.0 pF MIM. The
+output is the pair's drain-current difference; the input-referred density is weighted by the
+integration window, sinc^2(pi f tint), whose noise bandwidth is 1/(2 tint), and integrated from
+1 kHz to 100 GHz. The pair's thermal noise dominates (6.4 nV/rtHz at 1 GHz, tt, with tint =
+111 ps: about 4.5 GHz of noise bandwidth); the divider's and the 10 kOhm's noise reach the gates
+filtered by their 2 pF (kT/C, about 45 uV, which the deck prints as vfb_noise_uv: 45.1 uV at tt,
+so the poly resistors do make noise). Left out: the latch's own noise during regeneration, the
+bias moving as the drains fall, and the reference's own noise. Per decision this is a dither of
+an eighth to a seventh of the offset's sigma (0.32 to 0.53 mV against 3.5 to 3.6 mV); over the
+many decisions of a mean it averages down, so adding it to the mean as 3 sigma is pessimistic.
 
-The random terms, 3 sigma at the output:
+<!-- budget:begin -->
+Typed by docs/budget.py from docs/budget.toml (each input with its run); do not edit by hand.
 
-| Term | Sigma | 3 sigma at the output | Run |
-|---|---|---|---|
-| Comparator offset | 3.59 mV (tt), 3.54 mV (ss_cold), 3.61 mV (ff_hot) | 3 x 3.61 mV / 0.2424 = 44.7 mV | `comp`, 30 fixed-seed samples a corner: tt in the whole CI run, ss_cold and ff_hot by `signoff sim signoff/pump5v.toml comp --corner C` (2026-12-25) |
-| Divider ratio | 0.11 % (Pelgrom estimate from the unit area, cells/pump5v_div.spice) | 0.33 % x 4.99 V = 16.5 mV | hand estimate; no mismatch run of the ratio alone yet (signoff/pending, error_budget) |
-| Both, root sum of squares | | 47.6 mV | |
+| Term | tt | ss_cold | ff_hot | 3 sigma at the output, largest | Run |
+|---|---|---|---|---|---|
+| Comparator offset sigma (mV) | 3.59 | 3.54 | 3.61 | 44.7 mV | `signoff sim signoff/pump5v.toml comp --corner C --samples 30 -j 3` (2026-12-25), 30 fixed-seed samples a corner (tt: 3.593 mV, as in the whole CI run, whose seeds are the same) |
+| Comparator input noise, one decision (uV rms, estimate) | 432 | 322 | 525 | 6.5 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-25; an estimate: the method is described above) |
+| Divider ratio sigma (%) | 0.115 | 0.116 | 0.115 | 17.4 mV | `signoff sim signoff/pump5v.toml blk_div --corner C --samples 30` (2026-12-25), the ratio at DC |
+| All three, root sum of squares |  |  |  | 48.4 mV | |
+| Comparator systematic offset (mV; in the means, sets the trip point) | -1.48 | -1.35 | -1.18 | | `signoff sim signoff/pump5v.toml comp --corner tt,ss_cold,ff_hot --samples 0 -j 3` (2026-12-25), no mismatch |
 
-Total on the extracted core: 4.9444 - 0.0476 = 4.897 V to 5.0432 + 0.0476 = 5.091 V, inside
-4.85 to 5.15 V with 47 mV to spare at the bottom and 59 mV at the top (target +-100 mV about
-5.0 V: 4.90 to 5.10 V, met). The 30 mismatch samples of the same CI run (comparator and divider
-together, 5 a corner and load) lay between 4.9135 V (ss_cold, 50 uA) and 5.0653 V (ff_hot, 0 uA).
-Not in the budget yet: the comparator's input noise (an estimate from .noise, third milestone).
+Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: `signoff sim signoff/pump5v.toml reg --samples 0 -j 3` (2026-12-25, commit dc5808f, extracted core, each mean over at least two whole limit cycles; the same figures as the whole CI run on commit ef1dddd, whose cells these are).
+
+| Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 uA | 5.0066 | 4.9439 | +62.7 | to be filled (`--model`) | to be filled (`--model`) | 48.0 | 4.9585 | 5.0546 |
+| tt, 50 uA | 4.9741 | 4.9439 | +30.2 | to be filled (`--model`) | to be filled (`--model`) | 48.0 | 4.9261 | 5.0221 |
+| ss_cold, 0 uA | 4.9730 | 4.9444 | +28.6 | to be filled (`--model`) | to be filled (`--model`) | 47.3 | 4.9257 | 5.0204 |
+| ss_cold, 50 uA | 4.9444 | 4.9444 | +0.0 | to be filled (`--model`) | to be filled (`--model`) | 47.3 | 4.8972 | 4.9917 |
+| ff_hot, 0 uA | 5.0432 | 4.9451 | +98.0 | to be filled (`--model`) | to be filled (`--model`) | 48.4 | 4.9947 | 5.0916 |
+| ff_hot, 50 uA | 5.0075 | 4.9451 | +62.3 | to be filled (`--model`) | to be filled (`--model`) | 48.4 | 4.9591 | 5.0558 |
+
+**Total:** 4.897 V (ss_cold, 50 uA) to 5.092 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 47 mV to spare at the bottom and 58 mV at the top.
+<!-- budget:end -->
+
+The ripple shift runs from 0 mV (ss_cold, 50 uA: the smallest packets, and the load pulls the
+output under the trip point between releases as far as the packets lift it above) to +98 mV
+(ff_hot, 0 uA: the largest packets, each release lifting the output well above the trip point,
+and only the divider's 5 uA to bring it down). The systematic offset, -1.2 to -1.5 mV at VFB, moves
+the trip point by 5 to 6 mV at the output; the mean of the 30 mismatch samples' offsets is -0.81,
+-0.75 and -0.67 mV (tt, ss_cold, ff_hot), within sigma / sqrt(30) = 0.66 mV of it. Of the random
+terms the comparator's offset dominates (44.7 mV of the 48.4 mV); the divider's ratio gives
+17.4 mV, the noise 6.5 mV. The 2.5 mV offset target (about twice the pair's area,
+cells/pump5v_cmp.spice) would bring the 3 sigma to about 36 mV (hand arithmetic from this table).
+
+The mismatch runs of the loop (row vout_mismatch, 5 samples a corner and load, comparator and
+divider mismatched together) check the random part: MISMATCH_TEXT
 
 ## Drawn core
 

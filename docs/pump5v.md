@@ -1,0 +1,273 @@
+# pump5v: regulated 5.0 V charge pump, SKY130 (datasheet)
+
+pump5v makes a regulated 5.0 V rail on chip from the 1.8 V core supply, in SKY130: the photodiode
+bias of an imaging sensor whose pixel array draws in bursts (0 to 50 uA, 50 pF on the rail). A
+four-stage Pelliconi charge pump (cross-coupled NMOS/PMOS switches, no threshold drop per stage)
+is held at 5.0 V by frozen-phase pulse skipping: once a clock period a StrongARM comparator
+compares a res_high_po divider's tap (k = 8/33) with a 1.2 V reference, and while the output is
+high enough the logic freezes the pump in its CK1 state, a legal half-cycle in which no switch
+conducts backwards. The clocks never stop and no phase is cut short. Disabled, the output is
+discharged to ground.
+
+Design notes: docs/design.md. Status at this sheet's date: the loop is closed on transistors at
+three corners with fixed-seed mismatch, the pump core is drawn, checked (DRC, LVS) and extracted
+with capacitance, and every loop figure below simulates the extracted core with the other blocks
+as schematics. Not built yet: READY and the overload hiccup, the logic's bench, reset test and
+flow, the behavioural model (the pending list at the end).
+
+Figures from the runs named at the end of this sheet:
+
+- Output 4.85 to 5.15 V (mean), 0 to 50 uA, 50 pF; untrimmed (no trim code, no fuse); simulated
+  means 4.944 to 5.043 V, error budget 4.897 to 5.092 V
+- Supply 1.62 to 1.98 V, -40 to 85 C; 0.37 mA at 50 uA (tt)
+- Two-phase 50 MHz clock from the chip; start-up from enable in 0.83 to 3.42 us at 50 uA
+- Ripple 69 to 171 mV peak to peak at 50 uA over the corners
+- Area of the drawn pump core 561 x 72 um (40,550 um2); the other blocks are not drawn
+
+## Block diagram
+
+```
+ CK1 ──────┬───────────────────────┐                         VOUT (5.0 V, 50 pF, 0-50 uA)
+ CK2 ──────┼─────┐                 │                            ▲
+           │  ┌──▼─────────────────▼┐ P1,P2 ┌────────────────┐    │
+           │  │ pump5v_clkdrv       │──────▶│ pump5v_core    │────┤
+           │  │ gating, slew-limited│       │ 4 stages, well │    │
+           │  │ chains, CKC, CKW    │ DIS ─▶│ selectors, DIS │    │
+           │  └──▲────────┬──┬─────┘       └────────────────┘ ┌──▼──────────┐
+           │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
+           │     │    CKW │  └──────────────┐                  │ res_high_po │
+           │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
+ EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ synthesised  │       │ StrongARM, latch,│
+     CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
+              │              │──▶ READY (to come)      └──────────────────┘
+              └──────────────┘
+```
+
+- pump5v_clkdrv: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited (1 to 2 ns) into the
+  bottom plates; CKC = CK1 + about 3 ns (the comparator's clock); CKW = CKC + a matched chain (the
+  logic's window clock).
+- pump5v_core: four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of MIM (4.2 pF at tt),
+  wells that follow the pumped nodes, a discharge NMOS on DIS.
+- pump5v_div: 25 over 8 identical res_high_po units (0.83 MOhm) with a MIM speed-up pair.
+- pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF.
+- pump5v_ctrl: two-flop EN synchroniser on CK1, SKIP taken at CKW, HOLD = NOT en_sync OR skip_w,
+  DIS = NOT en_sync; synthesised onto sky130_fd_sc_hd.
+
+## Pins
+
+| Pin | Type | Direction | Range | What it does |
+|---|---|---|---|---|
+| VOUT | analog | output | 0 to 5.15 V regulated; see the hazard below | the regulated 5.0 V rail; 50 pF and the 0 to 50 uA photodiode load outside; discharged to VSS while disabled |
+| VREF | analog | input | 1.2 V | reference; drives only a MOSFET gate and the 2.0 pF MIM inside, so a source impedance up to 10 kOhm is simulated (the benches' source); Vout = VREF / k, k = 8/33 |
+| CK1 | digital | input | 0 to VDD | clock phase 1, 50 MHz, high 9.5 ns; the comparator decides and the logic moves HOLD inside CK1-high |
+| CK2 | digital | input | 0 to VDD | clock phase 2, 50 MHz, high 9.5 ns, non-overlapping with CK1 by 0.5 ns at 50 % |
+| EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
+| VDD | supply | input | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
+| VSS | supply | input | 0 V | ground; the substrate |
+| READY | digital | output | 0 to VDD | to come (signoff/pending `ready`; the top has seven ports at this sheet's date, READY will be the last): rises at the first SKIP after enable; falls when EN falls or when the overload hiccup starts |
+
+The overload hiccup (with READY, to come; docs/design.md, "The logic"): a counter of periods
+without a SKIP is armed at every enable and every retry; its limit is 512 periods (10.2 us) before
+the first SKIP and 64 after it. Reaching it (an overload, a shorted output, an open divider, VREF
+too high) forces HOLD and DIS for 1024 periods (20.5 us), then a retry as from enable, again while
+the fault lasts; DIS high clamps the frozen output to ground during the hiccup.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -40 | 27 | 85 | C | junction |
+| CK1, CK2 frequency | | 50 | | MHz | two-phase, 0.5 ns non-overlap at 50 %, 100 ps edges in the benches, each through 1 kOhm |
+| VREF | | 1.2 | | V | through at most 10 kOhm (the benches' source) |
+| Load current | 0 | | 50 | uA | DC or in bursts; the 5 to 50 uA step with a 1 ns edge is characterised |
+| Load capacitance | | 50 | | pF | the benches hold 50 pF; no other value was simulated |
+
+Corners of the figures: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low resistance and
+capacitance), ff_hot (ff, 1.98 V, 85 C, high resistance and capacitance); the crossings (e.g. ss
+at 1.62 V and 85 C) are in docs/crossings.md.
+
+## Absolute maximum ratings and the open-feedback hazard
+
+Not characterised beyond the simulated range: no stress, reliability or ESD work has been done.
+The ratings below are the edges of what was simulated and of the kit's device models.
+
+| Quantity | Rating | Basis |
+|---|---|---|
+| VDD | 1.98 V | the highest supply simulated; the drivers, comparator and logic are 1.8 V devices |
+| VOUT | 5.4 V | the highest peak the specification allows (start-up overshoot, 5.13 V simulated at ff_hot); the last stage's MIMs and the divider's top MIM hold up to about 5 V, the MIM model's range |
+| VREF, CK1, CK2, EN | 0 to VDD | 1.8 V gates |
+
+**The open-feedback hazard.** With the feedback lost (the divider's top open, VREF above about
+1.3 V, or the comparator stuck low) the pump runs every period and its output climbs to the
+open-loop level: 7.2 V (ss_cold) to 8.9 V (ff_hot) at 50 uA, up to 9.2 V unloaded (the curve
+below; `open` bench). That is past the MIM model's 5 V and the photodiodes' rating: those figures are
+simulation only, the MIMs across the last stages would be overstressed. The overload hiccup (to
+come) answers a lost feedback path only by time-out (no SKIP for 64 periods after the first);
+there is no over-voltage stop independent of VFB (a later mode).
+
+## Electrical characteristics
+
+Every row of the specification and of the project, with its least, typical and greatest figure.
+Today's figures come from the runs named in "The runs behind this sheet" below; `python3
+docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (`make signoff`),
+and `python3 docs/results.py "RUN NAME"` the README's table.
+
+<!-- figures:begin -->
+<!-- figures:end -->
+
+Figures not in the table:
+
+| Figure | Value | Run |
+|---|---|---|
+| Output mean, error budget (3 sigma of offset, noise and ratio, untrimmed) | see "Error budget of the output" | docs/design.md, "Error budget" |
+| Comparator offset as the loop sees it (offset_mv): without mismatch; mean and sigma of 30 samples | -1.48, -1.35, -1.18 mV (tt, ss_cold, ff_hot); -0.81, -0.75, -0.67 mV; 3.59, 3.54, 3.61 mV | `comp` |
+| VREF dip at a decision, comparator decision time at the slowest flip | 7.5 to 8.1 mV; 0.54 (ff_hot) to 1.61 ns (ss_cold) | `comp` without mismatch |
+| Comparator input noise, one decision (estimate) | 0.32 (ss_cold), 0.43 (tt), 0.53 (ff_hot) mV rms | `cmp_noise` |
+| Divider ratio sigma (30 fixed-seed samples) | 0.115 to 0.116 % | `blk_div` |
+| Divider current at 5.0 V | 6.06 uA (tt), 7.42 (ss_cold), 5.07 (ff_hot) | `blk_div` without mismatch |
+| Divider ratio error, 1 kHz to 100 MHz (AC, against its DC ratio) | 2.31 % (tt), 2.45 % (ss_cold), 2.60 % (ff_hot) without mismatch; at most 2.53, 2.68 and 2.87 % over 30 samples | `blk_div` |
+| Open-loop output at 50 uA; unloaded | 7.20 (ss_cold), 8.06 (tt), 8.87 (ff_hot) V; 7.70, 8.46, 9.20 V | `open` at each corner |
+| VOUT while disabled, 50 uA sink | -9.3 to -9.6 mV | `start` (`vout_before_en`) |
+| Plate edges (10 to 90 %), non-overlap at the plates | 1.00 to 1.84 ns; 0.16 to 0.30 ns | `reg` |
+
+## Error budget of the output
+
+Untrimmed, Vout = (VREF + Vos) / k + ripple shift. The simulated means on transistors (the
+regulated rows) hold every systematic term: the comparator's systematic offset, the ripple shift
+of pulse skipping and the divider's dynamic ratio error; the random terms are added as 3 sigma:
+the comparator's offset under mismatch, its input noise (an estimate), the divider's ratio under
+mismatch. The budget with each term's run is docs/design.md, "Error budget" (typed by
+docs/budget.py); its total is 4.897 V (ss_cold, 50 uA, less 3 sigma) to 5.092 V (ff_hot, 0 uA,
+plus 3 sigma) against 4.85 to 5.15 V: 47 mV to spare at the bottom, 58 mV at the top.
+
+| Term | 3 sigma at the output, largest over the corners | Run |
+|---|---|---|
+| Simulated means, every systematic term | 4.944 to 5.043 V | `reg`, no mismatch |
+| Comparator offset (sigma 3.54 to 3.61 mV) | 44.7 mV | `comp`, 30 samples a corner |
+| Divider ratio (sigma 0.115 to 0.116 %) | 17.4 mV | `blk_div`, 30 samples a corner |
+| Comparator input noise, one decision (0.32 to 0.53 mV rms, estimate) | 6.5 mV | `cmp_noise` |
+| Random terms, root sum of squares | 48.4 mV | |
+
+## Typical curves
+
+All on the extracted core with the other blocks as schematics, runs of 2026-12-25 on commit
+dc5808f (its cells are those of the whole CI run's commit ef1dddd), each
+`signoff sim signoff/pump5v.toml BENCH ... --samples 0`, plotted by docs/plots.py.
+
+![start](img/start.png)
+
+Start-up from enable at 50 uA at each corner (`start --corner C --at iload=5e-5`): the supply
+ramps, EN rises at 0.3 us, and the pump climbs at its current ceiling until the first skip.
+
+![regulation at 50 uA](img/reg_tt.png)
+
+Regulation at 50 uA, tt (`reg --at iload=5e-5`), the run's last 300 ns: each release (HOLD low)
+gives a packet on P2 then P1; the output droops by the load while frozen.
+
+![regulation at 0 uA](img/reg0_tt.png)
+
+Regulation at 0 uA, tt (`reg --at iload=0`): only the divider's 6 uA discharges the 50 pF, so one
+release a cycle of about 1.2 us.
+
+![load step](img/step_tt.png)
+
+The load step from 5 to 50 uA with a 1 ns edge at 1 us, tt (`step --corner tt`): the loop
+releases in the next period; the output never leaves 4.85 to 5.15 V.
+
+![open-loop output against load](img/open_load.png)
+
+The open-loop output (HOLD and DIS low: the pump runs every period) against load at each corner
+(`open --corner tt,ss_cold,ff_hot --at iload=0,1e-5,2.5e-5,5e-5,7.5e-5`, 4 us runs from the
+settled presets, each drifting by at most 3.8 mV/us over its last microsecond): at 50 uA 7.20 V
+(ss_cold), 8.06 V (tt) and 8.87 V (ff_hot); unloaded 7.70, 8.46 and 9.20 V. The slope is the
+pump's output resistance, about 10.8, 8.1 and 6.8 kOhm (design equation, N / (2 f (Cp + Cs)):
+10.5, 9.3 and 8.3 kOhm). The headroom over 5.0 V at 50 uA is at least 2.2 V, so the loop skips
+most periods. These levels are past the MIM model's 5 V: simulation only (the hazard above). The
+behavioural model's points go beside these (`python3 docs/plots.py --model CSV`, columns
+corner,iload_ua,vout_v) once the model is built.
+
+![regulation and ripple against load](img/reg_load.png)
+
+The regulated mean (over whole limit cycles) and the ripple against load at each corner (`reg` at
+0, 10, 25 and 50 uA; at ff_hot, 10 uA, `reg_sweep`, the same deck run for 3.5 us, since reg's
+1.5 us held one whole cycle there). Load regulation about -0.6 to -0.7 mV/uA: 4.973 to 4.944 V
+(ss_cold), 5.007 to 4.974 V (tt), 5.043 to 5.007 V (ff_hot) from 0 to 50 uA. Ripple 66 to 70 mV
+(ss_cold), 122 to 128 mV (tt), 171 to 197 mV (ff_hot): at light load at ff_hot it comes within
+3 to 11 mV of the 200 mV that the specification sets at 50 uA.
+
+## Timing in one period (T = 20 ns)
+
+| t (ns) | Event |
+|---|---|
+| 0 | CK1 rises: P1 rises unless already high (frozen) |
+| about 3 (CKC) | the comparator decides; its SR latch moves SKIP |
+| 4.5 (ff_hot), 5.2 (tt), 6.6 (ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before CK1 falls |
+| 9.5 | CK1 falls: P1 falls unless HOLD |
+| 10 | CK2 rises: P2 rises unless HOLD |
+| 19.5 | CK2 falls |
+
+## Layout
+
+![the drawn core](img/core_layout.png)
+
+The drawn pump core (layout/pump5v_core.py, `make layout`; picture by layout/plot_layout.py):
+four stages in a row from the VDD end, each its two 2 x 2 MIM arrays with the switch cluster
+between them, the P1 and P2 trunks along the bottom plates; 561 x 72 um. DRC (Magic and KLayout)
+clean and LVS matched in the whole CI run (`signoff run signoff/pump5v_core.toml`, 2026-12-25);
+extracted alpha (Cp / (Cp + Cs)) 0.990 to 0.994. The drivers, divider, comparator and logic are
+not drawn; the divider's and comparator's wires are estimates in their netlists.
+
+## Known limits
+
+- Ripple at tt, 50 uA: 123 mV against the 100 mV stretch goal (the limit, 200 mV, is met); the
+  packet is set by Cp and the full-swing plates. At ff_hot the ripple is 171 mV at 50 uA but 189
+  to 197 mV from 0 to 25 uA (the specification's ripple row is at 50 uA only).
+- Comparator offset sigma 3.6 mV against the 2.5 mV target (the 4 mV limit is met); the pair
+  would need about twice the area.
+- Well forward bias: the worst is 0.49 V at ss_cold from enable (limit 0.5 V); in silicon a
+  forward-biased well injects into the substrate through vertical bipolars that the models lack.
+- At the crossings (docs/crossings.md, outside CI): HOLD's margin to CK1's fall 0.80 ns at ss,
+  1.62 V, 85 C (2 ns wanted; every edge still inside CK1-high); the re-enable well bias 0.509 V
+  at ff, 1.98 V, 85 C with low res and cap; the comparator's decision at 1 mV later than CKW at
+  sf and fs at 1.62 V, -40 C (the decision waits a period).
+- Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
+- Extraction is capacitance only, of the pump core only; wells come out as linear capacitances.
+- READY, the hiccup, the logic's bench, reset test and flow, and the model: not built.
+- The comparator's input noise is an estimate from .noise (no periodic noise analysis in ngspice).
+
+## Pending
+
+Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
+
+<!-- pending:begin -->
+<!-- pending:end -->
+
+## The runs behind this sheet
+
+All on 2026-12-25, on this branch at commits dc5808f to 56303fa, whose cells, loop benches and
+logic are those of the whole CI run's commit ef1dddd (`bash .ci/run`, the run README.md's table
+names) but for comments; one ngspice thread a run, at most three at a time; each
+`signoff sim CONFIG BENCH ... --out build/sheet/NAME` (not a sign-off). The loop benches simulate
+the drawn core extracted with capacitance, the other blocks as schematics.
+
+| Bench | Command (signoff/pump5v.toml unless named) | Corners, loads, samples | Gave |
+|---|---|---|---|
+| `reg` | `reg --samples 0 -j 3` | tt, ss_cold, ff_hot at 0 and 50 uA | the regulation rows, ripple, supply current, well and HOLD rows; the error budget's means; reg_tt.png, reg0_tt.png |
+| `reg` | `reg --corner tt,ss_cold,ff_hot --samples 0 --at iload=1e-5,2.5e-5 -j 3` | 10 and 25 uA | reg_load.png (ff_hot at 10 uA held one whole cycle: from reg_sweep) |
+| `reg_sweep` | `reg_sweep --corner ff_hot --samples 0 --at iload=1e-5` | ff_hot, 10 uA, 3.5 us | reg_load.png |
+| `reg` | `reg --samples 5 -j 3` | every corner, 0 and 50 uA, 5 samples | the mismatch row REG_MM_STATE |
+| `start` | `start --corner tt --samples 0 --at iload=5e-5`; the same at ss_cold,ff_hot | 50 uA | start rows; start.png |
+| `step` | `step --corner tt --samples 0 --at iload=5e-5` (the deck steps its own load); `step --corner ss_cold,ff_hot --samples 0` | 5 to 50 uA | step rows; step_tt.png |
+| `open` | `open --corner tt,ss_cold,ff_hot --samples 0 --at iload=0,1e-5,2.5e-5,5e-5,7.5e-5 -j 3` | 15 runs | vout_open (ss_cold, 50 uA); open_load.png |
+| `reenable`, `tie` | `reenable --samples 0 -j 3`, `tie --samples 0 -j 3` | every corner | their rows |
+| `comp` | `comp --corner C --samples 30 -j 3`, C = tt, ss_cold, ff_hot; `comp --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 30 fixed-seed samples a corner; no mismatch | the offset row (tt), the budget's offset sigmas and systematic offsets |
+| `cmp_noise` | `cmp_noise --corner C --samples 0` | every corner | the budget's noise term |
+| `blk_div` | `blk_div --corner C --samples 30 -j 3`; `blk_div --corner tt,ss_cold,ff_hot --samples 0` | every corner, 30 samples; no mismatch | the budget's ratio sigma; divider current and AC ratio error |
+| `core_open` | `signoff sim signoff/pump5v_core.toml core_open --samples 0` | ss_cold, 50 uA | the drawn core's rows |
+
+The table of figures was typed by `python3 docs/datasheet.py "RUN" build/sheet/*/spec/values.csv`
+from these runs' values.csv; after a whole sign-off run, `python3 docs/datasheet.py "RUN NAME"`
+types it from that run alone. The plots: `python3 docs/plots.py --spec build/sheet/NAME/spec ...`
+(the same folders).
