@@ -187,8 +187,11 @@ def figures_block(run, rows, summary):
             continue
         for k in keys:
             s = summary[k]
-            mn = f"{fmt(s['min'])} ({s['min_at']})" if s["n"] > 1 else fmt(s["min"])
-            mx = f"{fmt(s['max'])} ({s['max_at']})" if s["n"] > 1 else fmt(s["max"])
+            if s["n"] > 1 and s["min"] == s["max"]:
+                mn = mx = f"{fmt(s['min'])} (all)"
+            else:
+                mn = f"{fmt(s['min'])} ({s['min_at']})" if s["n"] > 1 else fmt(s["min"])
+                mx = f"{fmt(s['max'])} ({s['max_at']})" if s["n"] > 1 else fmt(s["max"])
             where = (f"{r['bench']}, {s['corners'][0]}, {s['n']} samples" if s["sampled"]
                      else f"{r['bench']}, " + " ".join(s["corners"]))
             if s["stats"]:

@@ -93,3 +93,10 @@ def test_a_sweep_keeps_only_the_rows_loads_and_corners():
     assert datasheet.keeps(free, "ff_hot", 2.5e-5) and datasheet.keeps(free, "tt", None)
     assert datasheet.iloads({"iload": [0, 5e-5]}) == [0.0, 5e-5]
     assert datasheet.iloads({"iload": 5e-5}) == [5e-5] and datasheet.iloads({}) is None
+
+
+def test_equal_figures_over_the_corners_name_no_single_corner():
+    rows = datasheet.spec_rows()
+    text = HEAD + "step_back,tt,0,us,x\nstep_back,ss_cold,0,us,x\nstep_back,ff_hot,0,us,x\n"
+    block = datasheet.figures_block("a test", rows, datasheet.summarise(datasheet.read_values(text)))
+    assert "| 0 (all) | 0 | 0 (all) | us |" in block

@@ -95,6 +95,11 @@ Typed by docs/results.py from signoff's tables of the whole CI run `bash .ci/run
 A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
 <!-- results:end -->
 
+The error budget of the untrimmed output (the simulated means, which hold every systematic term,
+with 3 sigma of the comparator's offset, its input noise and the divider's ratio): 4.897 to
+5.092 V against 4.85 to 5.15 V (docs/design.md, "Error budget", each term with its run; runs of
+2026-12-25).
+
 ![the drawn core](docs/img/core_layout.png)
 
 The drawn pump core (layout/plot_layout.py from build/layout/pump5v_core.gds): four stages in a

@@ -310,9 +310,10 @@ The terms and where each comes from:
   one decision (`cmp_noise`; sigma / k) and the divider's ratio under fixed-seed mismatch
   (`blk_div`, 30 samples of the ratio at DC; sigma x the mean).
 - The model's means (the real-number model, third milestone): a column beside the transistors'
-  with its own ripple shift, for the model's agreement; in no total. The lead fills it with
-  `python3 docs/budget.py --model CSV` (columns corner,iload_ua,vout_mean_v), which types the
-  block below again.
+  with its own ripple shift, for the model's agreement; in no total. It is filled by
+  `python3 docs/budget.py --model CSV` (columns corner,iload_ua,vout_mean_v, the model's means at
+  each corner and load), which types the block below again; until then the column reads "to be
+  filled".
 
 The comparator's noise term is an estimate: ngspice has no periodic noise analysis. The deck
 benches/cmp_noise.sp measures the integration time tint on the real cell in a transient (CKC's

@@ -63,8 +63,8 @@ Figures from the runs named at the end of this sheet:
 | CK1 | digital | input | 0 to VDD | clock phase 1, 50 MHz, high 9.5 ns; the comparator decides and the logic moves HOLD inside CK1-high |
 | CK2 | digital | input | 0 to VDD | clock phase 2, 50 MHz, high 9.5 ns, non-overlapping with CK1 by 0.5 ns at 50 % |
 | EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
-| VDD | supply | input | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
-| VSS | supply | input | 0 V | ground; the substrate |
+| VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
+| VSS | supply | - | 0 V | ground; the substrate |
 | READY | digital | output | 0 to VDD | to come (signoff/pending `ready`; the top has seven ports at this sheet's date, READY will be the last): rises at the first SKIP after enable; falls when EN falls or when the overload hiccup starts |
 
 The overload hiccup (with READY, to come; docs/design.md, "The logic"): a counter of periods
@@ -78,7 +78,7 @@ the fault lasts; DIS high clamps the frozen output to ground during the hiccup.
 | Quantity | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 | V | |
-| Temperature | -40 | 27 | 85 | C | junction |
+| Temperature | -40 | 27 | 85 | C | the devices' temperature in simulation |
 | CK1, CK2 frequency | | 50 | | MHz | two-phase, 0.5 ns non-overlap at 50 %, 100 ps edges in the benches, each through 1 kOhm |
 | VREF | | 1.2 | | V | through at most 10 kOhm (the benches' source) |
 | Load current | 0 | | 50 | uA | DC or in bursts; the 5 to 50 uA step with a 1 ns edge is characterised |
@@ -96,7 +96,7 @@ The ratings below are the edges of what was simulated and of the kit's device mo
 | Quantity | Rating | Basis |
 |---|---|---|
 | VDD | 1.98 V | the highest supply simulated; the drivers, comparator and logic are 1.8 V devices |
-| VOUT | 5.4 V | the highest peak the specification allows (start-up overshoot, 5.13 V simulated at ff_hot); the last stage's MIMs and the divider's top MIM hold up to about 5 V, the MIM model's range |
+| VOUT | 5.4 V | the highest peak the specification allows (the start-up overshoot: 5.09 V simulated, ff_hot); nothing above it was simulated but the open-loop hazard below, where the output passes the MIM model's 5 V |
 | VREF, CK1, CK2, EN | 0 to VDD | 1.8 V gates |
 
 **The open-feedback hazard.** With the feedback lost (the divider's top open, VREF above about
@@ -115,6 +115,42 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
+Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (signoff sim, 2026-12-25, extracted core). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
+
+| Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
+|---|---|---|---|---|---|---|---|---|
+| Regulated output, mean, 0 and 50 uA, typical corner | 0 uA | 5.007 | 5.007 | 5.007 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.974 | 4.974 | 4.974 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 4.973 (ss_cold) | 5.007 | 5.043 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.944 (ss_cold) | 4.974 | 5.007 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch |  |  |  |  | V | 4.85 to 5.15 | extracted | reg: not in this run |
+| Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | open, ss_cold |
+| Time from enable to 4.85 V at 50 uA | 50 uA | 0.8284 (ff_hot) | 1.342 | 3.423 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
+| Highest output from enable at 50 uA | 50 uA | 4.973 (ss_cold) | 5.033 | 5.09 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.915 | 4.915 (tt) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
+| Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (tt) | 0 | 0 (tt) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.368 | 0.368 | 0.368 | mA | <= 1.2 | extracted | reg, tt |
+| Output ripple, peak to peak, at 50 uA | 50 uA | 0.06927 (ss_cold) | 0.1234 | 0.1708 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.1234 | 0.1234 | 0.1234 | V | <= 0.1 | extracted | reg, tt |
+| Comparator input offset, sigma, fixed-seed mismatch |  | 3.542 (ss_cold) | 3.593 | 3.613 (ff_hot) | mV | <= 4 | schematic | comp, tt ss_cold ff_hot, sigma of 30 samples |
+| Model against transistors, open-loop output at 50 uA |  |  |  |  | % | <= 3 | not built | model: not built |
+| Self-checking bench of the logic around the model, failures |  |  |  |  |  | <= 0 | not built | logic: not built |
+| Outputs unknown after reset, in Icarus |  |  |  |  |  | <= 0 | not built | reset: not built |
+| Worst setup slack, slow and fast corners, 5% derate |  |  |  |  | ns | >= 0 | not built | flow: not built |
+| Worst hold slack, slow and fast corners, 5% derate |  |  |  |  | ns | >= 0 | not built | flow: not built |
+| Routing and antenna violations of the routed logic |  |  |  |  |  | <= 0 | not built | flow: not built |
+| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.2137 (ss_cold) | 0.3472 | 0.4376 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.1744 (ss_cold) | 0.3116 | 0.3888 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias from enable, 50 uA | 50 uA | 0.3856 (tt) | 0.3856 | 0.4906 (ss_cold) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
+| Worst well forward bias through the 5 to 50 uA load step |  | 0.2143 (ss_cold) | 0.3329 | 0.4293 (ff_hot) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.3897 (ss_cold) | 0.4066 | 0.4378 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | 0 uA | 2 (ff_hot) | 3 | 4 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 7 (ff_hot) | 11 | 24 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 2.341 (ss_cold) | 3.967 | 4.769 (ff_hot) | ns | >= 2 | schematic | tie, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 2.422 (ss_cold) | 4.003 | 4.788 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 2.421 (ss_cold) | 4.002 | 4.789 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | core_open, ss_cold |
+| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.3396 |  | 0.3396 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
 <!-- figures:end -->
 
 Figures not in the table:
@@ -242,6 +278,29 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit ef1dddd); keys with a colon are rows of the sign-off (NAME:spec:ROW), the others parts not built yet or cases found outside CI.
+
+| Key | Reason |
+|---|---|
+| pump5v:spec:model_open | not built: the real-number model and its command bench `model` (third milestone) |
+| pump5v:spec:logic_bench | not built: the logic's self-checking bench around the model (third milestone) |
+| pump5v:spec:logic_reset | not built: the Icarus reset test (third milestone) |
+| pump5v:spec:flow_setup | not built: the logic's stock OpenROAD flow script (third milestone) |
+| pump5v:spec:flow_hold | not built: the logic's stock OpenROAD flow script (third milestone) |
+| pump5v:spec:flow_violations | not built: the logic's stock OpenROAD flow script (third milestone) |
+| model | the real-number SystemVerilog model in Verilator, its parameters from CI's block runs at each corner, and its agreement row (third milestone) |
+| logic_bench | the logic's self-checking bench around the model (third milestone) |
+| reset_test | the Icarus reset test of the logic that fails on any unknown output (third milestone) |
+| flow | the logic through the kit's stock OpenROAD flow by one short script, slack at slow and fast corners with a 5 % derate (third milestone) |
+| ready | READY output and the overload hiccup (third milestone); DIS = NOT en_sync OR hiccup, so the frozen pump's output is clamped during a hiccup (docs/design.md, "The logic"), checked in the logic bench |
+| error_budget | the error budget's comparator input-noise term (an estimate from .noise) and a mismatch run of the divider's ratio alone (docs/design.md, "Error budget"; third milestone) |
+| datasheet | docs/pump5v.md with its pin table, min/typical/max table and curves (third milestone) |
+| fault_circuit_model | planted circuit fault that must move a figure of the model (comes with the model) |
+| fault_logic | planted logic fault (comes with the logic bench) |
+| ripple_tt_stretch | stretch row ripple_tt, printed and gating nothing: best 123 mV at tt, 50 uA on the extracted core against 100 mV (`signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25); the packet at tt is set by Cp and the full-swing plates; a clock-amplitude regulator is later work |
+| crossing_hold_window | crossing ss, 1.62 V, 85 C (outside CI, docs/crossings.md): the near-tie bench's HOLD edge to the next CK1 fall 0.80 ns against 2 ns (2.34 ns at ss_cold, the CI minimum); the inverter chains are slowest there, and CKW's chain, matched to CKC's, spreads with it; every HOLD edge still inside CK1-high. Mend: a window chain that spreads less over the corners |
+| crossing_reenable_well | crossing ff, 1.98 V, 85 C with low res and cap (outside CI, docs/crossings.md): reenable.well_fwd_max 0.509 V against 0.5 V, 51 ns after EN rose (0.44 V at ff_hot in CI) |
+| crossing_decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
 <!-- pending:end -->
 
 ## The runs behind this sheet
