@@ -1,6 +1,7 @@
 """Type the error budget of the untrimmed output (docs/design.md, "Error budget") from its inputs.
 
-    python3 docs/budget.py [--model CSV] [--values CSV]   rewrite the block between the budget
+    python3 docs/budget.py [--model CSV] [--values CSV] [--mismatch CSV]
+                                                           rewrite the block between the budget
                                                            markers of docs/design.md
     python3 docs/budget.py samples DIR FIGURE              n, mean and sigma of FIGURE over the
                                                            runs of a `signoff sim` folder
@@ -20,6 +21,9 @@ runs, or typed by `samples`):
 - the model's means (--model, a CSV with columns corner,iload_ua,vout_mean_v; the model comes
   from its own branch): printed beside the transistors' as their own ripple shift, and in no
   total.
+--mismatch reads the loop's mismatch samples (row vout_mismatch) from a values.csv and sets each
+corner and load's samples against its mean without mismatch: their rms deviation beside the sigma
+the offset and ratio terms predict (a check of the random part; the loop's runs hold no noise).
 The total: the lowest mean less its corner's 3 sigma, and the highest mean plus its corner's
 3 sigma, each against the window. It fails on a missing or garbled input, a corner without its
 terms, or a run.log without the figure.
@@ -117,6 +121,51 @@ def means_from_values(text):
     return out
 
 
+def mismatch_samples(text):
+    """{(corner, iload_ua): [vout_mean_v of each sample]} from a values.csv: row vout_mismatch."""
+    rd = csv.DictReader(text.splitlines())
+    if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
+        raise BudgetError("values.csv: unexpected header")
+    out = {}
+    for r in rd:
+        if r["row"] != "vout_mismatch":
+            continue
+        m = re.fullmatch(r"(\w+) iload=([-+0-9.eE]+) sample (\d+)", r["where"].strip())
+        if not m:
+            raise BudgetError(f"values.csv: unread place {r['where']!r}")
+        try:
+            v = float(r["value"])
+        except ValueError:
+            raise BudgetError(f"values.csv: garbled value {r['value']!r}") from None
+        out.setdefault((m.group(1), float(m.group(2)) * 1e6), []).append(v)
+    return out
+
+
+def mismatch_check(cfg, means, samples):
+    """Each corner and load's samples against its mean without mismatch: least, greatest, the rms
+    of their deviations, and the sigma the budget predicts for them (offset and ratio: the loop's
+    runs hold no noise). Over all: the rms deviation against the rms of the predictions."""
+    nominal = {(m["corner"], float(m["iload_ua"])): m["vout_mean_v"] for m in means}
+    lines, dev2, pred2, n = [], 0.0, 0.0, 0
+    for key in sorted(samples, key=lambda k: (cfg["corners"].index(k[0]) if k[0] in cfg["corners"] else 99, k[1])):
+        if key not in nominal:
+            raise BudgetError(f"mismatch samples at {key} without a mean")
+        if key[0] not in cfg["corners"]:
+            raise BudgetError(f"mismatch samples at unknown corner {key[0]}")
+        vs = samples[key]
+        os_v, _nz, rt_v, _s = sigma_out(cfg, key[0], nominal[key])
+        pred = math.sqrt(os_v ** 2 + rt_v ** 2)
+        d2 = sum((v - nominal[key]) ** 2 for v in vs)
+        lines.append({"corner": key[0], "iload_ua": key[1], "n": len(vs), "low": min(vs), "high": max(vs),
+                      "rms": math.sqrt(d2 / len(vs)), "pred": pred})
+        dev2 += d2
+        pred2 += pred ** 2 * len(vs)
+        n += len(vs)
+    if n == 0:
+        raise BudgetError("no mismatch samples")
+    return lines, {"n": n, "rms": math.sqrt(dev2 / n), "pred": math.sqrt(pred2 / n)}
+
+
 def model_means(text):
     """{(corner, iload_ua): vout_mean_v} from the model's CSV (corner,iload_ua,vout_mean_v)."""
     rd = csv.DictReader(text.splitlines())
@@ -176,7 +225,7 @@ def fmt_load(ua):
     return f"{ua:g} uA"
 
 
-def render(cfg, lines, total, model_given):
+def render(cfg, lines, total, model_given, mismatch=None):
     k = cfg["k"]
     cs = cfg["corners"]
     worst = {}                      # the largest 3 sigma at the output of each term over the lines
@@ -226,9 +275,29 @@ def render(cfg, lines, total, model_given):
             f"{total['high']:.3f} V ({total['high_at'][0]}, {fmt_load(total['high_at'][1])}) against "
             f"{lo} to {hi} V: " + ("inside, " if total["met"] else "OUTSIDE, ")
             + f"{total['margin_low'] * 1e3:.0f} mV to spare at the bottom and "
-            f"{total['margin_high'] * 1e3:.0f} mV at the top.",
-            END]
+            f"{total['margin_high'] * 1e3:.0f} mV at the top."]
+    if mismatch is not None:
+        mlines, mall = mismatch
+        out += ["",
+                f"The loop's mismatch samples (row vout_mismatch; {mismatch_run(cfg)}) against the means "
+                "without mismatch: their rms deviation beside the sigma that the offset and ratio terms "
+                "predict (the loop's runs hold no noise):",
+                "",
+                "| Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |",
+                "|---|---|---|---|---|---|"]
+        for m in mlines:
+            out.append(f"| {m['corner']}, {fmt_load(m['iload_ua'])} | {m['n']} | {m['low']:.4f} | "
+                       f"{m['high']:.4f} | {m['rms'] * 1e3:.1f} | {m['pred'] * 1e3:.1f} |")
+        out += ["",
+                f"All {mall['n']} samples: rms deviation {mall['rms'] * 1e3:.1f} mV against a predicted "
+                f"{mall['pred'] * 1e3:.1f} mV; least {min(m['low'] for m in mlines):.4f} V, greatest "
+                f"{max(m['high'] for m in mlines):.4f} V."]
+    out.append(END)
     return "\n".join(out)
+
+
+def mismatch_run(cfg):
+    return cfg.get("mismatch_run", "the values.csv given")
 
 
 def main(argv):
@@ -239,10 +308,12 @@ def main(argv):
         print(f"{argv[3]}: n = {n}, mean = {m:.6g}, sigma = {s:.6g}")
         return
     args = argv[1:]
-    model_path = values_path = None
+    model_path = values_path = mismatch_path = None
     while args:
         if args[0] == "--model" and len(args) > 1:
             model_path, args = args[1], args[2:]
+        elif args[0] == "--mismatch" and len(args) > 1:
+            mismatch_path, args = args[1], args[2:]
         elif args[0] == "--values" and len(args) > 1:
             values_path, args = args[1], args[2:]
         else:
@@ -253,10 +324,13 @@ def main(argv):
         cfg["mean_run"] = f"row regulate of {values_path}"
     model = None if model_path is None else model_means(Path(model_path).read_text())
     lines, total = budget(cfg, means, model)
+    mismatch = None
+    if mismatch_path is not None:
+        mismatch = mismatch_check(cfg, means, mismatch_samples(Path(mismatch_path).read_text()))
     text = DESIGN.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit("docs/design.md has no budget markers")
-    DESIGN.write_text(text[:text.index(BEGIN)] + render(cfg, lines, total, model is not None)
+    DESIGN.write_text(text[:text.index(BEGIN)] + render(cfg, lines, total, model is not None, mismatch)
                       + text[text.index(END) + len(END):])
     print(f"total {total['low']:.4f} to {total['high']:.4f} V, "
           + ("inside" if total["met"] else "OUTSIDE") + " the window")

@@ -132,3 +132,27 @@ def test_the_committed_inputs_read_and_give_a_total():
     c = budget.load_inputs(budget.INPUTS.read_text())
     lines, total = budget.budget(c, c["mean"])
     assert len(lines) == len(c["mean"]) and total["low"] < total["high"]
+
+
+def test_mismatch_samples_against_the_prediction_known_answer():
+    text = ("row,where,value,unit,netlist\n"
+            "vout_mismatch,a iload=0 sample 1,5.03,V,x\n"
+            "vout_mismatch,a iload=0 sample 2,4.97,V,x\n"
+            "regulate,a iload=0,5.0,V,x\n")
+    samples = budget.mismatch_samples(text)
+    assert samples == {("a", 0.0): [5.03, 4.97]}
+    lines, alls = budget.mismatch_check(cfg(), [{"corner": "a", "iload_ua": 0, "vout_mean_v": 5.0}], samples)
+    assert lines[0]["rms"] == pytest.approx(0.03)
+    assert lines[0]["pred"] == pytest.approx(0.012)           # offset 3 mV / 0.25, no ratio at a
+    assert (lines[0]["low"], lines[0]["high"]) == (4.97, 5.03)
+    assert alls["n"] == 2 and alls["rms"] == pytest.approx(0.03)
+
+
+def test_mismatch_without_a_mean_or_samples_fails():
+    samples = budget.mismatch_samples("row,where,value\nvout_mismatch,b iload=5e-05 sample 1,4.9\n")
+    with pytest.raises(budget.BudgetError):
+        budget.mismatch_check(cfg(), [{"corner": "a", "iload_ua": 50, "vout_mean_v": 5.0}], samples)
+    with pytest.raises(budget.BudgetError):
+        budget.mismatch_check(cfg(), [], {})
+    with pytest.raises(budget.BudgetError):
+        budget.mismatch_samples("row,where,value\nvout_mismatch,b iload=5e-05,4.9\n")
