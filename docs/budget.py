@@ -288,12 +288,26 @@ def render(cfg, lines, total, model_given, mismatch=None):
         for m in mlines:
             out.append(f"| {m['corner']}, {fmt_load(m['iload_ua'])} | {m['n']} | {m['low']:.4f} | "
                        f"{m['high']:.4f} | {m['rms'] * 1e3:.1f} | {m['pred'] * 1e3:.1f} |")
+        alt = sample_total(cfg, lines, mall["rms"])
+        lo, hi = cfg["window"]
         out += ["",
                 f"All {mall['n']} samples: rms deviation {mall['rms'] * 1e3:.1f} mV against a predicted "
                 f"{mall['pred'] * 1e3:.1f} mV; least {min(m['low'] for m in mlines):.4f} V, greatest "
-                f"{max(m['high'] for m in mlines):.4f} V."]
+                f"{max(m['high'] for m in mlines):.4f} V. With the samples' rms deviation in place of the "
+                f"offset and ratio terms (and the noise beside it), the total would be {alt['low']:.3f} to "
+                f"{alt['high']:.3f} V: " + ("inside" if alt["low"] >= lo and alt["high"] <= hi else "OUTSIDE")
+                + f" {lo} to {hi} V."]
     out.append(END)
     return "\n".join(out)
+
+
+def sample_total(cfg, lines, rms):
+    """The total with one sigma, rms, for the offset and ratio terms at every corner, the
+    corner's noise beside it: the lowest mean less 3 sigma, the highest plus 3 sigma."""
+    k = cfg["k"]
+    low = min(r["mean"] - 3 * math.hypot(rms, cfg["noise"][r["corner"]]["sigma_uv"] * 1e-6 / k) for r in lines)
+    high = max(r["mean"] + 3 * math.hypot(rms, cfg["noise"][r["corner"]]["sigma_uv"] * 1e-6 / k) for r in lines)
+    return {"low": low, "high": high}
 
 
 def mismatch_run(cfg):

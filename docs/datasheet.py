@@ -107,6 +107,17 @@ def read_values(text, name="values.csv"):
     return out
 
 
+def first_of_each(values):
+    """One figure a row and place: the first given (runs that repeat a place, such as a mismatch
+    run that also runs the nominal rows, add nothing)."""
+    seen, out = set(), []
+    for v in values:
+        if v[:5] not in seen:
+            seen.add(v[:5])
+            out.append(v)
+    return out
+
+
 def fmt(v):
     if v is None:
         return ""
@@ -192,7 +203,7 @@ def figures_block(run, rows, summary):
             else:
                 mn = f"{fmt(s['min'])} ({s['min_at']})" if s["n"] > 1 else fmt(s["min"])
                 mx = f"{fmt(s['max'])} ({s['max_at']})" if s["n"] > 1 else fmt(s["max"])
-            where = (f"{r['bench']}, {s['corners'][0]}, {s['n']} samples" if s["sampled"]
+            where = (f"{r['bench']}, " + " ".join(s["corners"]) + f", {s['n']} samples in all" if s["sampled"]
                      else f"{r['bench']}, " + " ".join(s["corners"]))
             if s["stats"]:
                 where += ", " + ", ".join(s["stats"])
@@ -251,6 +262,7 @@ def main(argv):
         values += read_values(p.read_text(), str(p))
     if not values:
         raise SheetError("no figures in the values given")
+    values = first_of_each(values)
     rows = spec_rows()
     by_name = {r["name"]: r for r in rows}
     values = [v for v in values if v[0] not in by_name or keeps(by_name[v[0]], v[1], v[2])]

@@ -156,3 +156,11 @@ def test_mismatch_without_a_mean_or_samples_fails():
         budget.mismatch_check(cfg(), [], {})
     with pytest.raises(budget.BudgetError):
         budget.mismatch_samples("row,where,value\nvout_mismatch,b iload=5e-05,4.9\n")
+
+
+def test_sample_total_uses_the_samples_rms_and_the_noise():
+    lines, _ = budget.budget(cfg(), [{"corner": "a", "iload_ua": 0, "vout_mean_v": 4.9},
+                                     {"corner": "b", "iload_ua": 0, "vout_mean_v": 5.1}])
+    t = budget.sample_total(cfg(), lines, 0.02)
+    assert t["low"] == pytest.approx(4.9 - 0.06)                          # no noise at a
+    assert t["high"] == pytest.approx(5.1 + 3 * math.hypot(0.02, 0.0016))  # 400 uV / 0.25 at b

@@ -100,3 +100,17 @@ def test_equal_figures_over_the_corners_name_no_single_corner():
     text = HEAD + "step_back,tt,0,us,x\nstep_back,ss_cold,0,us,x\nstep_back,ff_hot,0,us,x\n"
     block = datasheet.figures_block("a test", rows, datasheet.summarise(datasheet.read_values(text)))
     assert "| 0 (all) | 0 | 0 (all) | us |" in block
+
+
+def test_a_place_given_twice_counts_once_and_the_first_wins():
+    a = datasheet.read_values(HEAD + "regulate,tt iload=0,5.0066,V,x\n")
+    b = datasheet.read_values(HEAD + "regulate,tt iload=0,4.9,V,x\nregulate,ss_cold iload=0,4.97,V,x\n")
+    got = datasheet.first_of_each(a + b)
+    assert [(g[1], g[5]) for g in got] == [("tt", 5.0066), ("ss_cold", 4.97)]
+
+
+def test_a_sampled_row_names_every_corner_of_its_samples():
+    rows = datasheet.spec_rows()
+    text = HEAD + "vout_mismatch,tt iload=0 sample 1,5.0,V,x\nvout_mismatch,ff_hot iload=0 sample 1,5.06,V,x\n"
+    block = datasheet.figures_block("a test", rows, datasheet.summarise(datasheet.read_values(text)))
+    assert "| reg, tt ff_hot, 2 samples in all |" in block

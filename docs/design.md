@@ -354,6 +354,19 @@ Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k wit
 | ff_hot, 50 uA | 5.0075 | 4.9451 | +62.3 | to be filled (`--model`) | to be filled (`--model`) | 48.4 | 4.9591 | 5.0558 |
 
 **Total:** 4.897 V (ss_cold, 50 uA) to 5.092 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 47 mV to spare at the bottom and 58 mV at the top.
+
+The loop's mismatch samples (row vout_mismatch; `signoff sim signoff/pump5v.toml reg --samples 5 -j 3` (2026-12-25, extracted core), 5 fixed-seed samples a corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+
+| Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
+|---|---|---|---|---|---|
+| tt, 0 uA | 5 | 4.9861 | 5.0334 | 21.5 | 15.9 |
+| tt, 50 uA | 5 | 4.9539 | 5.0028 | 22.7 | 15.9 |
+| ss_cold, 0 uA | 5 | 4.9416 | 5.0040 | 22.2 | 15.7 |
+| ss_cold, 50 uA | 5 | 4.9135 | 4.9758 | 23.9 | 15.7 |
+| ff_hot, 0 uA | 5 | 5.0155 | 5.0653 | 18.4 | 16.0 |
+| ff_hot, 50 uA | 5 | 4.9756 | 5.0247 | 19.2 | 16.0 |
+
+All 30 samples: rms deviation 21.4 mV against a predicted 15.9 mV; least 4.9135 V, greatest 5.0653 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.880 to 5.108 V: inside 4.85 to 5.15 V.
 <!-- budget:end -->
 
 The ripple shift runs from 0 mV (ss_cold, 50 uA: the smallest packets, and the load pulls the
@@ -361,13 +374,21 @@ output under the trip point between releases as far as the packets lift it above
 (ff_hot, 0 uA: the largest packets, each release lifting the output well above the trip point,
 and only the divider's 5 uA to bring it down). The systematic offset, -1.2 to -1.5 mV at VFB, moves
 the trip point by 5 to 6 mV at the output; the mean of the 30 mismatch samples' offsets is -0.81,
--0.75 and -0.67 mV (tt, ss_cold, ff_hot), within sigma / sqrt(30) = 0.66 mV of it. Of the random
+-0.75 and -0.67 mV (tt, ss_cold, ff_hot), 0.67, 0.60 and 0.52 mV from it, about one
+sigma / sqrt(30) (0.65 mV). Of the random
 terms the comparator's offset dominates (44.7 mV of the 48.4 mV); the divider's ratio gives
 17.4 mV, the noise 6.5 mV. The 2.5 mV offset target (about twice the pair's area,
 cells/pump5v_cmp.spice) would bring the 3 sigma to about 36 mV (hand arithmetic from this table).
 
-The mismatch runs of the loop (row vout_mismatch, 5 samples a corner and load, comparator and
-divider mismatched together) check the random part: MISMATCH_TEXT
+The loop's own mismatch samples (the last table of the block; seeds 1 to 5 at every corner and
+load, the comparator and the divider mismatched together) spread by 21.4 mV rms about
+the means against the 15.9 mV that the block benches' offset and ratio sigmas predict. Five draws
+give a poor rms (a 90 % interval of about 0.5 to 1.5 times the true sigma), so this neither
+confirms nor refutes the budget; it may also show mismatch that the budget leaves out, such as the
+pump's and drivers' mismatch moving the packets and so the ripple shift, and the comparator's
+offset with the loop's own VFB waveform and kick. Taken at the samples' rms, the total is 4.880 to
+5.108 V, still inside the window. Every sample lay inside it (4.914 to 5.065 V, as in the whole
+CI run).
 
 ## Drawn core
 

@@ -115,7 +115,7 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
-Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (signoff sim, 2026-12-25, extracted core). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
+Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (`signoff sim`, 2026-12-25, extracted core). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
 
 | Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
 |---|---|---|---|---|---|---|---|---|
@@ -123,12 +123,13 @@ Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (
 | Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.974 | 4.974 | 4.974 | V | 4.85 to 5.15 | extracted | reg, tt |
 | Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 4.973 (ss_cold) | 5.007 | 5.043 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
 | Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.944 (ss_cold) | 4.974 | 5.007 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch |  |  |  |  | V | 4.85 to 5.15 | extracted | reg: not in this run |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.942 (ss_cold sample 2) | 5.014 | 5.065 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.913 (ss_cold sample 2) | 4.98 | 5.025 (ff_hot sample 5) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
 | Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | open, ss_cold |
 | Time from enable to 4.85 V at 50 uA | 50 uA | 0.8284 (ff_hot) | 1.342 | 3.423 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
 | Highest output from enable at 50 uA | 50 uA | 4.973 (ss_cold) | 5.033 | 5.09 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
 | Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.915 | 4.915 (tt) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
-| Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (tt) | 0 | 0 (tt) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
+| Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (all) | 0 | 0 (all) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
 | Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.368 | 0.368 | 0.368 | mA | <= 1.2 | extracted | reg, tt |
 | Output ripple, peak to peak, at 50 uA | 50 uA | 0.06927 (ss_cold) | 0.1234 | 0.1708 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
 | Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.1234 | 0.1234 | 0.1234 | V | <= 0.1 | extracted | reg, tt |
@@ -186,10 +187,16 @@ plus 3 sigma) against 4.85 to 5.15 V: 47 mV to spare at the bottom, 58 mV at the
 | Comparator input noise, one decision (0.32 to 0.53 mV rms, estimate) | 6.5 mV | `cmp_noise` |
 | Random terms, root sum of squares | 48.4 mV | |
 
+The loop's own 30 mismatch samples (`reg --samples 5`, seeds 1 to 5 at each corner and load) lay
+between 4.914 and 5.065 V and spread by 21.4 mV rms about the means, against the 15.9 mV that the
+offset and ratio sigmas predict (five seeds make that rms uncertain by about a factor 1.5 either
+way); taken at that rms the total would be 4.880 to 5.108 V, still inside the window.
+
 ## Typical curves
 
-All on the extracted core with the other blocks as schematics, runs of 2026-12-25 on commit
-dc5808f (its cells are those of the whole CI run's commit ef1dddd), each
+All on the extracted core with the other blocks as schematics, runs of 2026-12-25 on this
+branch's commits dc5808f to 56303fa (their cells are those of the whole CI run's commit ef1dddd),
+each
 `signoff sim signoff/pump5v.toml BENCH ... --samples 0`, plotted by docs/plots.py.
 
 ![start](img/start.png)
@@ -209,8 +216,8 @@ release a cycle of about 1.2 us.
 
 ![load step](img/step_tt.png)
 
-The load step from 5 to 50 uA with a 1 ns edge at 1 us, tt (`step --corner tt`): the loop
-releases in the next period; the output never leaves 4.85 to 5.15 V.
+The load step from 5 to 50 uA with a 1 ns edge at 1 us, tt (`step --corner tt`): the output dips
+to 4.915 V (4.912 V at ss_cold) and never leaves 4.85 to 5.15 V.
 
 ![open-loop output against load](img/open_load.png)
 
@@ -218,8 +225,8 @@ The open-loop output (HOLD and DIS low: the pump runs every period) against load
 (`open --corner tt,ss_cold,ff_hot --at iload=0,1e-5,2.5e-5,5e-5,7.5e-5`, 4 us runs from the
 settled presets, each drifting by at most 3.8 mV/us over its last microsecond): at 50 uA 7.20 V
 (ss_cold), 8.06 V (tt) and 8.87 V (ff_hot); unloaded 7.70, 8.46 and 9.20 V. The slope is the
-pump's output resistance, about 10.8, 8.1 and 6.8 kOhm (design equation, N / (2 f (Cp + Cs)):
-10.5, 9.3 and 8.3 kOhm). The headroom over 5.0 V at 50 uA is at least 2.2 V, so the loop skips
+pump's output resistance, about 10.8, 8.1 and 6.8 kOhm (the design equation's N / (2 f (Cp + Cs))
+gives 10.5, 9.4 and 8.3 kOhm, hand arithmetic with Cp from docs/design.md and the extracted Cs). The headroom over 5.0 V at 50 uA is at least 2.2 V, so the loop skips
 most periods. These levels are past the MIM model's 5 V: simulation only (the hazard above). The
 behavioural model's points go beside these (`python3 docs/plots.py --model CSV`, columns
 corner,iload_ua,vout_v) once the model is built.
@@ -316,7 +323,7 @@ the drawn core extracted with capacitance, the other blocks as schematics.
 | `reg` | `reg --samples 0 -j 3` | tt, ss_cold, ff_hot at 0 and 50 uA | the regulation rows, ripple, supply current, well and HOLD rows; the error budget's means; reg_tt.png, reg0_tt.png |
 | `reg` | `reg --corner tt,ss_cold,ff_hot --samples 0 --at iload=1e-5,2.5e-5 -j 3` | 10 and 25 uA | reg_load.png (ff_hot at 10 uA held one whole cycle: from reg_sweep) |
 | `reg_sweep` | `reg_sweep --corner ff_hot --samples 0 --at iload=1e-5` | ff_hot, 10 uA, 3.5 us | reg_load.png |
-| `reg` | `reg --samples 5 -j 3` | every corner, 0 and 50 uA, 5 samples | the mismatch row REG_MM_STATE |
+| `reg` | `reg --samples 5 -j 3` | every corner, 0 and 50 uA, 5 samples | the mismatch row (4.914 to 5.065 V over 30 samples); the error budget's check of its random part |
 | `start` | `start --corner tt --samples 0 --at iload=5e-5`; the same at ss_cold,ff_hot | 50 uA | start rows; start.png |
 | `step` | `step --corner tt --samples 0 --at iload=5e-5` (the deck steps its own load); `step --corner ss_cold,ff_hot --samples 0` | 5 to 50 uA | step rows; step_tt.png |
 | `open` | `open --corner tt,ss_cold,ff_hot --samples 0 --at iload=0,1e-5,2.5e-5,5e-5,7.5e-5 -j 3` | 15 runs | vout_open (ss_cold, 50 uA); open_load.png |
