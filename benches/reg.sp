@@ -29,7 +29,9 @@ Iload vout 0 {iload}
 * and 4.3 us at ff_hot, `signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25), so 2.5, 4.5
 * and 6.0 us by the corner's supply. At 50 uA a cycle is about 0.1 to 0.2 us: 1.5 us. Run time on
 * one core: about 330 s for 5.5 us of the extracted core at ff_hot, 55 to 90 s for 1.5 us.
-.param tstop = {iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 6.0u : 4.5u)) : 1.5u}
+* tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
+.param tlong = 0
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 6.0u : 4.5u)) : 1.5u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

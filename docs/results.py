@@ -45,6 +45,16 @@ def deck_netlist(deck_text):
     return "schematic"
 
 
+# what each command bench simulates (signoff/pump5v.toml)
+COMMAND_NETLIST = {
+    "model": "model, its parameters from block runs on the extracted core; transistors on the extracted core",
+    "model_loop": "model, its parameters from block runs on the extracted core",
+    "logic": "RTL inside the model",
+    "reset": "RTL",
+    "flow": "routed logic",
+}
+
+
 def netlists():
     """{row's about text: netlist words} from the configurations' rows, benches and decks."""
     specs, decks = [], {}
@@ -60,7 +70,7 @@ def netlists():
         if bench not in decks:
             out[sp["about"]] = "not built"
         elif deck is None:
-            out[sp["about"]] = "command"
+            out[sp["about"]] = COMMAND_NETLIST.get(bench, "command")
         else:
             out[sp["about"]] = deck_netlist((ROOT / deck).read_text())
     return out

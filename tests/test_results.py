@@ -19,7 +19,8 @@ def test_every_row_of_the_configurations_has_a_netlist():
     nets = results.netlists()
     assert nets["Regulated output, mean, 0 and 50 uA, every corner"].startswith("extracted core")
     assert nets["Comparator input offset, sigma, fixed-seed mismatch"] == "schematic"
-    assert nets["Model against transistors, open-loop output at 50 uA"] == "command"
+    assert nets["Model against transistors, open-loop output at 50 uA"].startswith("model, ")
+    assert nets["Outputs unknown after reset, in Icarus"] == "RTL"
 
 
 def test_garbled_table_fails():
