@@ -9,6 +9,8 @@ SIGNOFF_DIR: no results are shared with other benches and nothing is cached.
     python3 benches/model.py open    block runs, the model open-loop and closed-loop, the
                                      transistors open-loop (as benches/open.sp): open_error_pct
     python3 benches/model.py loop    block runs and the model closed-loop at 0 and 50 uA
+    python3 benches/model.py sweep   block runs and the model open-loop at each load of
+                                     SWEEP_LOADS (the datasheet's curve; no row uses it)
 
 Block runs (each its own short ngspice deck, one thread), and what they give the model:
 - cap: the extracted core with every switch off. A 0.1 V step of P1 (one copy) and of P2 (the
@@ -52,6 +54,7 @@ from measure import MeasureError  # noqa: E402
 
 IOPEN = 50e-6             # the open-loop comparison's load (row model_open)
 LOADS = (0.0, 50e-6)      # closed-loop runs of the model
+SWEEP_LOADS = (0.0, 10e-6, 25e-6, 50e-6, 75e-6)   # the sweep mode's open-loop loads
 T_OPEN_US = 40.0          # model open-loop run (it settles within about 10 us)
 T_LOOP_US = {0.0: 60.0, 50e-6: 20.0}     # model closed-loop runs
 T_LOOP_FROM_US = {0.0: 20.0, 50e-6: 8.0}   # whole cycles counted from here (start-up over)
@@ -605,8 +608,8 @@ def run_model(run, exe, name, rows, t_end_us, params, vref):
     return read_trace(trace)
 
 
-def model_open(run, exe, params):
-    w = run_model(run, exe, "open", [(0, run.vdd, IOPEN, 0, 0, 0, 1)], T_OPEN_US, params, run.vref)
+def model_open(run, exe, params, iload=IOPEN, name="open"):
+    w = run_model(run, exe, name, [(0, run.vdd, iload, 0, 0, 0, 1)], T_OPEN_US, params, run.vref)
     f = loopmeas.open_loop(w)
     return f["vout"], f["vout_drift_mv_us"]
 
@@ -626,7 +629,7 @@ def transistors_open(run):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("open", "loop"):
+    if len(argv) != 1 or argv[0] not in ("open", "loop", "sweep"):
         raise SystemExit(__doc__)
     mode = argv[0]
     run = Run()
@@ -634,6 +637,16 @@ def main(argv=None):
     params, figs = block_params(run)
     exe = build_model(run)
     out = dict(figs)
+    if mode == "sweep":
+        for il in SWEEP_LOADS:
+            tag = f"{int(round(il * 1e6))}ua"
+            vo, drift = model_open(run, exe, params, il, f"open_{tag}")
+            if abs(drift) > MAX_DRIFT_MV_US:
+                raise BenchError(f"the model's open-loop output at {tag} drifts {drift:.3g} mV/us")
+            out[f"vout_model_{tag}"] = vo
+        for k, v in out.items():
+            print(f"{k} = {float(v):.6g}")
+        return
     vo_model, drift_model = model_open(run, exe, params)
     out["vout_model"] = vo_model
     out["vout_model_drift_mv_us"] = drift_model
