@@ -369,11 +369,12 @@ The terms and where each comes from:
   offset under fixed-seed mismatch (`comp`, 30 samples; sigma / k), its input-referred noise of
   one decision (`cmp_noise`; sigma / k) and the divider's ratio under fixed-seed mismatch
   (`blk_div`, 30 samples of the ratio at DC; sigma x the mean).
-- The model's means (the real-number model, third milestone): a column beside the transistors'
-  with its own ripple shift, for the model's agreement; in no total. It is filled by
-  `python3 docs/budget.py --model CSV` (columns corner,iload_ua,vout_mean_v, the model's means at
-  each corner and load), which types the block below again; until then the column reads "to be
-  filled".
+- The model's means: a column beside the transistors' with its own ripple shift, for the
+  model's agreement; in no total. It is filled by `python3 docs/budget.py --model CSV` (columns
+  corner,iload_ua,vout_mean_v), here from the model's closed-loop runs of
+  `signoff sim signoff/pump5v.toml model_loop --samples 0 -j 3` (2026-12-25, commit 882e1d7: its
+  model_mean_0ua and model_mean_50ua at each corner, the model's parameters from that run's own
+  block runs on the extracted core).
 
 The comparator's noise term is an estimate: ngspice has no periodic noise analysis. The deck
 benches/cmp_noise.sp measures the integration time tint on the real cell in a transient (CKC's
