@@ -15,8 +15,11 @@ the error budget of the untrimmed output, the main curves, known limits, the pen
 
 The loop is closed on transistors at the three corners with fixed-seed mismatch, and the pump core
 is drawn (a gdstk script placing the kit's Magic-generated devices), checked (DRC, LVS) and
-extracted: every loop bench simulates the extracted core. Not built yet: the behavioural model,
-READY and the overload hiccup, the logic's own bench, reset test and flow (signoff/pending).
+extracted: every loop bench simulates the extracted core. The logic (with READY and the overload
+hiccup) is synthesised onto sky130_fd_sc_hd and has its own bench around the real-number model
+(model/pump5v.sv, Verilator), a reset test in Icarus and the kit's stock OpenROAD flow; the model
+takes its parameters from block runs at each corner and agrees with the transistors' open-loop
+output within 3 %. What is not met is in signoff/pending.
 [docs/design.md](docs/design.md) holds the design notes: blocks and ports, the technique and its timing, the pump core and
 its well rule, the design equation and its current ceiling, the benches, budgets, the error
 budget and corners.
@@ -34,20 +37,23 @@ budget and corners.
            │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
- EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ synthesised  │       │ StrongARM, latch,│
+ EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
      CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              └──────────────┘       └──────────────────┘
+              └──────┬───────┘       └──────────────────┘
+                     └──▶ READY
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS` |
+| `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS READY` |
 | `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a matched chain, the logic's window clock |
 | `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS; drawn by layout/pump5v_core.py (`make layout`) |
 | `pump5v_div` | cells/pump5v_div.spice | 33 unit res_high_po (25 over 8, k = 8/33, 0.83 MΩ) with a MIM speed-up pair |
 | `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
-| `pump5v_ctrl` | rtl/pump5v_ctrl.sv → cells/pump5v_ctrl.spice | two-flop EN synchroniser on CK1; SKIP taken at CKW (skip_w); HOLD = NOT en_sync OR skip_w, DIS = NOT en_sync; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+| `pump5v_gate` | rtl/pump5v_gate.sv → cells/pump5v_gate.spice | the logic's regulation path: two-flop EN synchroniser on CK1; HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW, DIS = NOT en_sync OR hiccup; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+| `pump5v_sup` | rtl/pump5v_sup.sv → cells/pump5v_sup.spice | the overload supervisor: a no-SKIP counter armed at every enable and retry (512 periods before the first SKIP, 64 after), the hiccup (HOLD and DIS forced for 1024 periods, then a retry) and READY; synthesised and typed the same way. rtl/pump5v_ctrl.sv wires the two as the top does |
+| model | model/pump5v.sv | the real-number model in Verilator, the logic's RTL inside; its parameters from block runs at each corner (benches/model.py) |
 
 Each cell's sizes are argued in comments beside its devices. Sizing tables (gm/ID, ID/W, fT,
 gds against Vgs for the four transistor types at tt, ss_cold and ff_hot; inverter delay against
@@ -149,18 +155,26 @@ best figure and reason, and every part of the specification not built yet.
 
 signoff/pump5v.limits.toml is an unchanged copy of the specification's locked limits;
 signoff/pump5v.toml includes it and adds the cells (the core with its layout), benches, the
-project's own rows (the well rule, whole limit cycles, the HOLD window), the planted circuit fault
-and the rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
+project's own rows (the well rule, whole limit cycles, the HOLD window, the supervisor, the
+model's regulated means), the planted faults (a circuit fault on the HOLD window, a divider slip
+that moves the model's regulated mean, a logic fault that the logic bench catches) and the
+rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
 locked limits; signoff/pump5v_core.toml includes it and adds the drawn core, its bench core_open
 and the planted layout fault.
 
 ## Files
 
-- cells/: one block a file, hand-written SPICE (pump5v_ctrl.spice is generated, and says so)
+- cells/: one block a file, hand-written SPICE (pump5v_gate.spice and pump5v_sup.spice are
+  generated, and say so)
 - benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, comp, tie,
-  cmp_noise, blk_*), the loop benches' shared stimulus and presets, and benches/loopmeas.py, which
-  measures the loop figures
+  cmp_noise, blk_*), the loop benches' shared stimulus, harness and presets, benches/loopmeas.py,
+  which measures the loop figures, the model's command benches (benches/model.py), and the
+  logic's (benches/logic/, benches/reset/)
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
+- model/: the real-number model, its stimulus-file bench and the long records (`make records`,
+  docs/records.md)
+- flow/: the logic's stock OpenROAD flow (config, constraints, the script that runs it and reads
+  its slack and violations)
 - layout/: the core's layout script (gdstk), the Magic script that writes the kit's device cells,
   the picture's script and a deck that measures alpha on the extracted core
 - sizing/: table generators, their measurement code and the committed tables

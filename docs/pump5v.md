@@ -10,10 +10,13 @@ conducts backwards. The clocks never stop and no phase is cut short. Disabled, t
 discharged to ground.
 
 Design notes: docs/design.md. Status at this sheet's date: the loop is closed on transistors at
-three corners with fixed-seed mismatch, the pump core is drawn, checked (DRC, LVS) and extracted
+three corners with fixed-seed mismatch; the pump core is drawn, checked (DRC, LVS) and extracted
 with capacitance, and every loop figure below simulates the extracted core with the other blocks
-as schematics. Not built yet: READY and the overload hiccup, the logic's bench, reset test and
-flow, the behavioural model (the pending list at the end).
+as schematics; the logic (READY and the overload hiccup with it) is synthesised onto
+sky130_fd_sc_hd, checked by its own bench around the real-number model, a reset test in Icarus
+and the kit's stock OpenROAD flow; the real-number model agrees with the transistors' open-loop
+output within 0.08 to 0.75 % at the three corners. What is not met is in the pending list at the
+end.
 
 Figures from the runs named at the end of this sheet:
 
@@ -37,10 +40,10 @@ Figures from the runs named at the end of this sheet:
            │     │ HOLD   │  │ CKC (CK1 + about 3 ns)          │ pump5v_div  │
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
- EN ───────┼─▶│ pump5v_ctrl  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ synthesised  │       │ StrongARM, latch,│
+ EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
+           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
      CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              │              │──▶ READY (to come)      └──────────────────┘
+              │              │──▶ READY                └──────────────────┘
               └──────────────┘
 ```
 
@@ -51,8 +54,9 @@ Figures from the runs named at the end of this sheet:
   wells that follow the pumped nodes, a discharge NMOS on DIS.
 - pump5v_div: 25 over 8 identical res_high_po units (0.83 MOhm) with a MIM speed-up pair.
 - pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF.
-- pump5v_ctrl: two-flop EN synchroniser on CK1, SKIP taken at CKW, HOLD = NOT en_sync OR skip_w,
-  DIS = NOT en_sync; synthesised onto sky130_fd_sc_hd.
+- pump5v_gate and pump5v_sup, the logic (rtl/pump5v_ctrl.sv), synthesised onto sky130_fd_sc_hd:
+  a two-flop EN synchroniser on CK1, HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW,
+  DIS = NOT en_sync OR hiccup; the overload supervisor's no-SKIP counter, the hiccup and READY.
 
 ## Pins
 
@@ -65,9 +69,9 @@ Figures from the runs named at the end of this sheet:
 | EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
 | VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
 | VSS | supply | - | 0 V | ground; the substrate |
-| READY | digital | output | 0 to VDD | to come (signoff/pending `ready`; the top has seven ports at this sheet's date, READY will be the last): rises at the first SKIP after enable; falls when EN falls or when the overload hiccup starts |
+| READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser) or when the overload hiccup starts; a report only, nothing inside reads it; drives a kit-cell input |
 
-The overload hiccup (with READY, to come; docs/design.md, "The logic"): a counter of periods
+The overload hiccup (docs/design.md, "The logic"): a counter of periods
 without a SKIP is armed at every enable and every retry; its limit is 512 periods (10.2 us) before
 the first SKIP and 64 after it. Reaching it (an overload, a shorted output, an open divider, VREF
 too high) forces HOLD and DIS for 1024 periods (20.5 us), then a retry as from enable, again while
@@ -103,9 +107,10 @@ The ratings below are the edges of what was simulated and of the kit's device mo
 1.3 V, or the comparator stuck low) the pump runs every period and its output climbs to the
 open-loop level: 7.2 V (ss_cold) to 8.9 V (ff_hot) at 50 uA, up to 9.2 V unloaded (the curve
 below; `open` bench). That is past the MIM model's 5 V and the photodiodes' rating: those figures are
-simulation only, the MIMs across the last stages would be overstressed. The overload hiccup (to
-come) answers a lost feedback path only by time-out (no SKIP for 64 periods after the first);
-there is no over-voltage stop independent of VFB (a later mode).
+simulation only, the MIMs across the last stages would be overstressed. The overload hiccup
+answers a lost feedback path only by time-out: with the divider's top open the model's output
+climbs to 8.19 V in each retry's 512 periods before the hiccup clamps it (docs/records.md, model
+at tt); there is no over-voltage stop independent of VFB (a later mode).
 
 ## Electrical characteristics
 
@@ -228,8 +233,10 @@ settled presets, each drifting by at most 3.8 mV/us over its last microsecond): 
 pump's output resistance, about 10.8, 8.1 and 6.8 kOhm (the design equation's N / (2 f (Cp + Cs))
 gives 10.5, 9.4 and 8.3 kOhm, hand arithmetic with Cp from docs/design.md and the extracted Cs). The headroom over 5.0 V at 50 uA is at least 2.2 V, so the loop skips
 most periods. These levels are past the MIM model's 5 V: simulation only (the hazard above). The
-behavioural model's points go beside these (`python3 docs/plots.py --model CSV`, columns
-corner,iload_ua,vout_v) once the model is built.
+real-number model's points (crosses, dashed) stand beside the transistors': `signoff sim
+signoff/pump5v.toml model_sweep --samples 0 -j 3` (2026-12-25, commit 882e1d7, the model's
+parameters from that run's own block runs on the extracted core): 7.25, 8.11 and 8.87 V at
+50 uA, within 0.7 % of the transistors at every load from 0 to 75 uA.
 
 ![regulation and ripple against load](img/reg_load.png)
 
@@ -271,13 +278,16 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   would need about twice the area.
 - Well forward bias: the worst is 0.49 V at ss_cold from enable (limit 0.5 V); in silicon a
   forward-biased well injects into the substrate through vertical bipolars that the models lack.
-- At the crossings (docs/crossings.md, outside CI): HOLD's margin to CK1's fall 0.80 ns at ss,
+- At the crossings (docs/crossings.md, outside CI): HOLD's margin to CK1's fall 0.86 ns at ss,
   1.62 V, 85 C (2 ns wanted; every edge still inside CK1-high); the re-enable well bias 0.509 V
   at ff, 1.98 V, 85 C with low res and cap; the comparator's decision at 1 mV later than CKW at
   sf and fs at 1.62 V, -40 C (the decision waits a period).
 - Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
 - Extraction is capacitance only, of the pump core only; wells come out as linear capacitances.
-- READY, the hiccup, the logic's bench, reset test and flow, and the model: not built.
+- The logic's setup slack at the kit's slow Liberty is thin (+0.016 ns; HOLD must settle 2 ns
+  before CK1 falls, with the drivers' measured CKW delay).
+- The model leaves out the wells, body effect and weak inversion; its start-up at ss_cold is
+  slower than the transistors' (3.88 against 3.42 us; docs/design.md, "The model").
 - The comparator's input noise is an estimate from .noise (no periodic noise analysis in ngspice).
 
 ## Pending
