@@ -299,8 +299,10 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 | `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
 | `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
-| `model` | command: the real-number model against transistor runs (third milestone) | `open_error_pct` | |
-| `logic`, `reset`, `flow` | commands (no corners): Verilator bench, Icarus reset test, OpenROAD flow (third milestone) | `failures`, `unknown_outputs`, slack, `violations` | |
+| `model` | command (benches/model.py open): block runs for the model's parameters on the extracted core, the model open-loop at 50 uA, the transistors open-loop at 50 uA (as `open`) | `open_error_pct`, the parameters, `vout_model`, `vout_transistors` | the block runs, the model's 40 us, 4 us of transistors |
+| `model_loop` | command (loop): the same block runs, the model closed-loop at 0 and 50 uA | `model_mean_min`, `model_mean_max` and each load's mean and ripple | the block runs, the model's 20 to 60 us |
+| `model_sweep` | command (sweep), no row: the model open-loop at 0 to 75 uA, for the datasheet | `vout_model_*ua` | |
+| `logic`, `reset`, `flow` | commands (no corners): Verilator bench around the model, Icarus reset test, OpenROAD flow | `failures`, `unknown_outputs`, `setup_slack_ns`, `hold_slack_ns`, `violations` | |
 
 The rows reg_cycles (at least two whole cycles in every `reg` run), hold_window (`tie`) and
 hold_window_reg (`reg`, both loads; at least 2 ns from a HOLD edge to the next CK1 fall) are the
@@ -634,6 +636,7 @@ hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
 1. The whole loop on first-cut transistors with the logic it needs, regulating at typical; a bench
    for every transistor row; gm/ID and delay tables. (Done: the first cut.)
 2. Corners and fixed-seed mismatch closed, crossings run; the core drawn, checked, extracted and
-   put back in the loop; planted circuit and layout faults.
+   put back in the loop; planted circuit and layout faults. (Done.)
 3. The real-number model and its agreement, READY, the hiccup and the rest of the logic with its
    bench, reset test and flow, the error budget and the datasheet; planted model and logic faults.
+   (Done: docs/pump5v.md is the datasheet; what is not met stands in signoff/pending.)
