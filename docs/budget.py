@@ -1,6 +1,6 @@
 """Type the error budget of the untrimmed output (docs/design.md, "Error budget") from its inputs.
 
-    python3 docs/budget.py [--model CSV] [--values CSV] [--mismatch CSV]
+    python3 docs/budget.py [--model CSV] [--values CSV] [--mismatch CSV] [--run "RUN NAME"]
                                                            rewrite the block between the budget
                                                            markers of docs/design.md
     python3 docs/budget.py samples DIR FIGURE              n, mean and sigma of FIGURE over the
@@ -21,6 +21,7 @@ runs, or typed by `samples`):
 - the model's means (--model, a CSV with columns corner,iload_ua,vout_mean_v; the model comes
   from its own branch): printed beside the transistors' as their own ripple shift, and in no
   total.
+--run names the sign-off run whose values.csv --values and --mismatch read (else the file's path).
 --mismatch reads the loop's mismatch samples (row vout_mismatch) from a values.csv and sets each
 corner and load's samples against its mean without mismatch: their rms deviation beside the sigma
 the offset and ratio terms predict (a check of the random part; the loop's runs hold no noise).
@@ -322,7 +323,7 @@ def main(argv):
         print(f"{argv[3]}: n = {n}, mean = {m:.6g}, sigma = {s:.6g}")
         return
     args = argv[1:]
-    model_path = values_path = mismatch_path = None
+    model_path = values_path = mismatch_path = run_name = None
     while args:
         if args[0] == "--model" and len(args) > 1:
             model_path, args = args[1], args[2:]
@@ -330,16 +331,20 @@ def main(argv):
             mismatch_path, args = args[1], args[2:]
         elif args[0] == "--values" and len(args) > 1:
             values_path, args = args[1], args[2:]
+        elif args[0] == "--run" and len(args) > 1:
+            run_name, args = args[1], args[2:]
         else:
             raise SystemExit(__doc__)
     cfg = load_inputs(INPUTS.read_text())
     means = cfg["mean"] if values_path is None else means_from_values(Path(values_path).read_text())
     if values_path is not None:
-        cfg["mean_run"] = f"row regulate of {values_path}"
+        cfg["mean_run"] = f"row regulate of {run_name or values_path}"
     model = None if model_path is None else model_means(Path(model_path).read_text())
     lines, total = budget(cfg, means, model)
     mismatch = None
     if mismatch_path is not None:
+        cfg["mismatch_run"] = (f"{run_name or mismatch_path}, its fixed-seed samples of each corner and "
+                               "load, the comparator and divider mismatched together")
         mismatch = mismatch_check(cfg, means, mismatch_samples(Path(mismatch_path).read_text()))
     text = DESIGN.read_text()
     if BEGIN not in text or END not in text:

@@ -40,7 +40,8 @@ def pending_rows():
 
 def deck_netlist(deck_text):
     """What a deck simulates: the drawn core extracted, or schematics only."""
-    if re.search(r"cells/pump5v\.spice|benches/loop_dut\.inc|\bpump5v_core\b", deck_text):
+    lines = "\n".join(l for l in deck_text.splitlines() if not l.lstrip().startswith("*"))
+    if re.search(r"cells/pump5v\.spice|benches/loop_dut\.inc|\bpump5v_core\b", lines):
         return "extracted core, other blocks schematic"
     return "schematic"
 
@@ -121,8 +122,13 @@ def main(argv):
             lines.append(f"| {r['Row']} | {r['Limit']} | {r['Worst']} | {r['Unit']} | {r['Where']} | "
                          f"{nets[r['Row']]} | {r['Status']} |")
     lines.append("")
-    lines.append("A missed row is pending: " + ", ".join(sorted(pend)) + " (signoff/pending holds "
-                 "each one's best figure and reason, and every CI run prints the list).")
+    if pend:
+        lines.append("A missed row is pending: " + ", ".join(sorted(pend)) + " (signoff/pending "
+                     "holds each one's best figure and reason, and every CI run prints the list).")
+    else:
+        lines.append("No row of the sign-off is pending; signoff/pending (which every CI run "
+                     "prints) lists what is still not met outside the rows: the stretch row, the "
+                     "cases found at the crossings and in the model's records.")
     lines.append(END)
     new = text[:text.index(BEGIN)] + "\n".join(lines) + text[text.index(END) + len(END):]
     README.write_text(new)

@@ -13,6 +13,9 @@ def test_deck_netlist_reads_the_core_from_the_deck():
     assert results.deck_netlist("Xcore vdd vout p1 p2 dis 0 pump5v_core\n").startswith("extracted core")
     assert results.deck_netlist("Xcmp ckc vfb vref skip vdd 0 pump5v_cmp\n") == "schematic"
     assert results.deck_netlist("* pump5v_corex is no core\n") == "schematic"
+    # a comment that names the harness is not an include of it
+    assert results.deck_netlist("* as in benches/loop_dut.inc\nX1 a b pump5v_cmp\n") == "schematic"
+    assert results.deck_netlist(".include $ROOT/benches/loop_dut.inc\n").startswith("extracted core")
 
 
 def test_every_row_of_the_configurations_has_a_netlist():

@@ -66,7 +66,7 @@ pump5v_core) with the other blocks as schematics; the core's own configuration
 (signoff/pump5v_core.toml) judges the drawn core alone: DRC, LVS and its open-loop row.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's tables of the whole CI run `bash .ci/run` on a clean clone of commit ef1dddd (`signoff run` of signoff/pump5v.toml and signoff/pump5v_core.toml, 2026-12-25, 8 cores, 26 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
+Typed by docs/results.py from signoff's tables of the release run `signoff run --release` of signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25, 8 cores, the two at once; the loop configuration 24.7 min, the core 3 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
 | Row | Limit | Worst | Unit | Where | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -78,27 +78,36 @@ Typed by docs/results.py from signoff's tables of the whole CI run `bash .ci/run
 | Highest output from enable at 50 uA | at most 5.4 | 5.09 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
 | Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9116 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
 | Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, other blocks schematic | met on the schematic |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36802 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.17075 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36818 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.17076 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
 | Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.12344 | V | tt iload=5e-05 | extracted core, other blocks schematic | missed on the schematic (stretch) |
 | Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.593 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | not built | not measured |
-| Self-checking bench of the logic around the model, failures | at most 0 |  |  |  | not built | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  | not built | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not built | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not built | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  |  |  | not built | not measured |
-| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43758 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.49056 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.42928 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.43779 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 | 0.75446 | % | ss_cold | model, its parameters from block runs on the extracted core; transistors on the extracted core | met on the schematic |
+| Self-checking bench of the logic around the model, failures | at most 0 | 0 |  | tt | RTL inside the model | met on the schematic |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.016 | ns | tt | routed logic | met on the schematic |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2234 | ns | tt | routed logic | met on the schematic |
+| Routing and antenna violations of the routed logic | at most 0 | 0 |  | tt | routed logic | met on the schematic |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43753 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.43875 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.42923 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.43782 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
 | Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 2 |  | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 2.3414 | ns | ss_cold | schematic | met on the schematic |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 2.4215 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 2.406 | ns | ss_cold | schematic | met on the schematic |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 2.4915 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Supervisor: periods without a SKIP that start the hiccup, after the first SKIP | at least 64, at most 64 | 64 |  | tt | schematic | met on the schematic |
+| Supervisor: READY's rise, CK1 edges after the first SKIP's | at least 0, at most 0 | 0 |  | tt | schematic | met on the schematic |
+| Supervisor: READY's fall after the hiccup's start | at most 1 | 0.112 | ns | ss_cold | schematic | met on the schematic |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 174 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 1 |  | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 1 |  | tt iload=0 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 1 |  | tt | extracted core, other blocks schematic | met on the schematic |
+| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9529 | V | ss_cold | model, its parameters from block runs on the extracted core | met on the schematic |
+| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 5.0497 | V | ff_hot | model, its parameters from block runs on the extracted core | met on the schematic |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1968 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.33958 | mV/us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
 
-A missed row is pending: flow_hold, flow_setup, flow_violations, logic_bench, logic_reset, model_open (signoff/pending holds each one's best figure and reason, and every CI run prints the list).
+No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows: the stretch row, the cases found at the crossings and in the model's records.
 <!-- results:end -->
 
 The error budget of the untrimmed output (the simulated means, which hold every systematic term,

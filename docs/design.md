@@ -395,7 +395,7 @@ an eighth to a seventh of the offset's sigma (0.32 to 0.53 mV against 3.5 to 3.6
 many decisions of a mean it averages down, so adding it to the mean as 3 sigma is pessimistic.
 
 <!-- budget:begin -->
-Typed by docs/budget.py from docs/budget.toml (each input with its run); do not edit by hand.
+Typed by docs/budget.py from docs/budget.toml (each input with its run) and the model's means; do not edit by hand.
 
 | Term | tt | ss_cold | ff_hot | 3 sigma at the output, largest | Run |
 |---|---|---|---|---|---|
@@ -405,31 +405,31 @@ Typed by docs/budget.py from docs/budget.toml (each input with its run); do not 
 | All three, root sum of squares |  |  |  | 48.4 mV | |
 | Comparator systematic offset (mV; in the means, sets the trip point) | -1.48 | -1.35 | -1.18 | | `signoff sim signoff/pump5v.toml comp --corner tt,ss_cold,ff_hot --samples 0 -j 3` (2026-12-25), no mismatch |
 
-Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: `signoff sim signoff/pump5v.toml reg --samples 0 -j 3` (2026-12-25, commit dc5808f, extracted core, each mean over at least two whole limit cycles; the same figures as the whole CI run on commit ef1dddd, whose cells these are).
+Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the release run `signoff run --release` of signoff/pump5v.toml on a clean clone of commit 7b47cc4 (2026-12-25, extracted core).
 
 | Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | 5.0066 | 4.9439 | +62.7 | to be filled (`--model`) | to be filled (`--model`) | 48.0 | 4.9585 | 5.0546 |
-| tt, 50 uA | 4.9741 | 4.9439 | +30.2 | to be filled (`--model`) | to be filled (`--model`) | 48.0 | 4.9261 | 5.0221 |
-| ss_cold, 0 uA | 4.9730 | 4.9444 | +28.6 | to be filled (`--model`) | to be filled (`--model`) | 47.3 | 4.9257 | 5.0204 |
-| ss_cold, 50 uA | 4.9444 | 4.9444 | +0.0 | to be filled (`--model`) | to be filled (`--model`) | 47.3 | 4.8972 | 4.9917 |
-| ff_hot, 0 uA | 5.0432 | 4.9451 | +98.0 | to be filled (`--model`) | to be filled (`--model`) | 48.4 | 4.9947 | 5.0916 |
-| ff_hot, 50 uA | 5.0075 | 4.9451 | +62.3 | to be filled (`--model`) | to be filled (`--model`) | 48.4 | 4.9591 | 5.0558 |
+| tt, 0 uA | 5.0066 | 4.9439 | +62.7 | 5.0210 | +77.1 | 48.0 | 4.9585 | 5.0546 |
+| tt, 50 uA | 4.9741 | 4.9439 | +30.2 | 4.9952 | +51.3 | 48.0 | 4.9261 | 5.0221 |
+| ss_cold, 0 uA | 4.9730 | 4.9444 | +28.6 | 4.9785 | +34.0 | 47.3 | 4.9257 | 5.0204 |
+| ss_cold, 50 uA | 4.9444 | 4.9444 | +0.0 | 4.9529 | +8.5 | 47.3 | 4.8972 | 4.9917 |
+| ff_hot, 0 uA | 5.0432 | 4.9451 | +98.0 | 5.0497 | +104.6 | 48.4 | 4.9947 | 5.0916 |
+| ff_hot, 50 uA | 5.0075 | 4.9451 | +62.4 | 5.0279 | +82.8 | 48.4 | 4.9591 | 5.0558 |
 
 **Total:** 4.897 V (ss_cold, 50 uA) to 5.092 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 47 mV to spare at the bottom and 58 mV at the top.
 
-The loop's mismatch samples (row vout_mismatch; `signoff sim signoff/pump5v.toml reg --samples 5 -j 3` (2026-12-25, extracted core), 5 fixed-seed samples a corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+The loop's mismatch samples (row vout_mismatch; the release run `signoff run --release` of signoff/pump5v.toml on a clean clone of commit 7b47cc4 (2026-12-25, extracted core), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
 
 | Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
 |---|---|---|---|---|---|
-| tt, 0 uA | 5 | 4.9861 | 5.0334 | 21.5 | 15.9 |
+| tt, 0 uA | 5 | 4.9861 | 5.0334 | 21.6 | 15.9 |
 | tt, 50 uA | 5 | 4.9539 | 5.0028 | 22.7 | 15.9 |
-| ss_cold, 0 uA | 5 | 4.9416 | 5.0040 | 22.2 | 15.7 |
-| ss_cold, 50 uA | 5 | 4.9135 | 4.9758 | 23.9 | 15.7 |
-| ff_hot, 0 uA | 5 | 5.0155 | 5.0653 | 18.4 | 16.0 |
+| ss_cold, 0 uA | 5 | 4.9393 | 5.0040 | 22.8 | 15.7 |
+| ss_cold, 50 uA | 5 | 4.9135 | 4.9758 | 23.8 | 15.7 |
+| ff_hot, 0 uA | 5 | 5.0155 | 5.0653 | 18.5 | 16.0 |
 | ff_hot, 50 uA | 5 | 4.9756 | 5.0247 | 19.2 | 16.0 |
 
-All 30 samples: rms deviation 21.4 mV against a predicted 15.9 mV; least 4.9135 V, greatest 5.0653 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.880 to 5.108 V: inside 4.85 to 5.15 V.
+All 30 samples: rms deviation 21.5 mV against a predicted 15.9 mV; least 4.9135 V, greatest 5.0653 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.880 to 5.108 V: inside 4.85 to 5.15 V.
 <!-- budget:end -->
 
 The ripple shift runs from 0 mV (ss_cold, 50 uA: the smallest packets, and the load pulls the

@@ -120,7 +120,7 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
-Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (`signoff sim`, 2026-12-25, extracted core). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
+Typed by docs/datasheet.py from the release run `signoff run --release` of signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
 
 | Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
 |---|---|---|---|---|---|---|---|---|
@@ -128,33 +128,43 @@ Typed by docs/datasheet.py from the runs named in "The runs behind this sheet" (
 | Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.974 | 4.974 | 4.974 | V | 4.85 to 5.15 | extracted | reg, tt |
 | Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 4.973 (ss_cold) | 5.007 | 5.043 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
 | Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.944 (ss_cold) | 4.974 | 5.007 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.942 (ss_cold sample 2) | 5.014 | 5.065 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.939 (ss_cold sample 2) | 5.014 | 5.065 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
 | Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.913 (ss_cold sample 2) | 4.98 | 5.025 (ff_hot sample 5) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
 | Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | open, ss_cold |
 | Time from enable to 4.85 V at 50 uA | 50 uA | 0.8284 (ff_hot) | 1.342 | 3.423 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
 | Highest output from enable at 50 uA | 50 uA | 4.973 (ss_cold) | 5.033 | 5.09 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.915 | 4.915 (tt) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.914 | 4.915 (ff_hot) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
 | Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (all) | 0 | 0 (all) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.368 | 0.368 | 0.368 | mA | <= 1.2 | extracted | reg, tt |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.3682 | 0.3682 | 0.3682 | mA | <= 1.2 | extracted | reg, tt |
 | Output ripple, peak to peak, at 50 uA | 50 uA | 0.06927 (ss_cold) | 0.1234 | 0.1708 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
 | Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.1234 | 0.1234 | 0.1234 | V | <= 0.1 | extracted | reg, tt |
-| Comparator input offset, sigma, fixed-seed mismatch |  | 3.542 (ss_cold) | 3.593 | 3.613 (ff_hot) | mV | <= 4 | schematic | comp, tt ss_cold ff_hot, sigma of 30 samples |
-| Model against transistors, open-loop output at 50 uA |  |  |  |  | % | <= 3 | not built | model: not built |
-| Self-checking bench of the logic around the model, failures |  |  |  |  |  | <= 0 | not built | logic: not built |
-| Outputs unknown after reset, in Icarus |  |  |  |  |  | <= 0 | not built | reset: not built |
-| Worst setup slack, slow and fast corners, 5% derate |  |  |  |  | ns | >= 0 | not built | flow: not built |
-| Worst hold slack, slow and fast corners, 5% derate |  |  |  |  | ns | >= 0 | not built | flow: not built |
-| Routing and antenna violations of the routed logic |  |  |  |  |  | <= 0 | not built | flow: not built |
-| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.2137 (ss_cold) | 0.3472 | 0.4376 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Comparator input offset, sigma, fixed-seed mismatch |  | 3.593 | 3.593 | 3.593 | mV | <= 4 | schematic | comp, tt, sigma of 30 samples |
+| Model against transistors, open-loop output at 50 uA |  | 0.08201 (ff_hot) | 0.5831 | 0.7545 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
+| Self-checking bench of the logic around the model, failures |  | 0 | 0 | 0 |  | <= 0 | RTL inside the model | logic, tt |
+| Outputs unknown after reset, in Icarus |  | 0 | 0 | 0 |  | <= 0 | RTL | reset, tt |
+| Worst setup slack, slow and fast corners, 5% derate |  | 0.016 | 0.016 | 0.016 | ns | >= 0 | routed logic | flow, tt |
+| Worst hold slack, slow and fast corners, 5% derate |  | 0.2234 | 0.2234 | 0.2234 | ns | >= 0 | routed logic | flow, tt |
+| Routing and antenna violations of the routed logic |  | 0 | 0 | 0 |  | <= 0 | routed logic | flow, tt |
+| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.2137 (ss_cold) | 0.3471 | 0.4375 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
 | Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.1744 (ss_cold) | 0.3116 | 0.3888 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
-| Worst well forward bias from enable, 50 uA | 50 uA | 0.3856 (tt) | 0.3856 | 0.4906 (ss_cold) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
-| Worst well forward bias through the 5 to 50 uA load step |  | 0.2143 (ss_cold) | 0.3329 | 0.4293 (ff_hot) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.3897 (ss_cold) | 0.4066 | 0.4378 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
+| Worst well forward bias from enable, 50 uA | 50 uA | 0.3035 (ss_cold) | 0.3856 | 0.4388 (ff_hot) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
+| Worst well forward bias through the 5 to 50 uA load step |  | 0.2144 (ss_cold) | 0.342 | 0.4292 (ff_hot) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.39 (ss_cold) | 0.4069 | 0.4378 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
 | Whole limit cycles in each regulation judgement, 0 and 50 uA | 0 uA | 2 (ff_hot) | 3 | 4 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
 | Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 7 (ff_hot) | 11 | 24 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 2.341 (ss_cold) | 3.967 | 4.769 (ff_hot) | ns | >= 2 | schematic | tie, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 2.422 (ss_cold) | 4.003 | 4.788 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 2.421 (ss_cold) | 4.002 | 4.789 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 2.406 (ss_cold) | 4.006 | 4.802 (ff_hot) | ns | >= 2 | schematic | tie, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 2.492 (ss_cold) | 4.048 | 4.835 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 2.492 (ss_cold) | 4.046 | 4.835 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Supervisor: periods without a SKIP that start the hiccup, after the first SKIP |  | 64 (all) | 64 | 64 (all) |  | 64 to 64 | schematic | blk_sup, tt ss_cold ff_hot |
+| Supervisor: READY's rise, CK1 edges after the first SKIP's |  | 0 (all) | 0 | 0 (all) |  | 0 to 0 | schematic | blk_sup, tt ss_cold ff_hot |
+| Supervisor: READY's fall after the hiccup's start |  | 0.04 (ff_hot) | 0.05 | 0.112 (ss_cold) | ns | <= 1 | schematic | blk_sup, tt ss_cold ff_hot |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | 50 uA | 41 (ff_hot) | 68 | 174 (ss_cold) |  | <= 511 | extracted | start, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | 50 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | start, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 0 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 50 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) |  | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | step, tt ss_cold ff_hot |
+| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.953 (ss_cold) | 4.995 | 5.028 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
+| Model, regulated output, higher of the means at 0 and 50 uA |  | 4.978 (ss_cold) | 5.021 | 5.05 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | core_open, ss_cold |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.3396 |  | 0.3396 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
 <!-- figures:end -->
@@ -295,38 +305,34 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit ef1dddd); keys with a colon are rows of the sign-off (NAME:spec:ROW), the others parts not built yet or cases found outside CI.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit 0e1659e); keys with a colon are rows of the sign-off (NAME:spec:ROW), the others parts not built yet or cases found outside CI.
 
 | Key | Reason |
 |---|---|
-| pump5v:spec:model_open | not built: the real-number model and its command bench `model` (third milestone) |
-| pump5v:spec:logic_bench | not built: the logic's self-checking bench around the model (third milestone) |
-| pump5v:spec:logic_reset | not built: the Icarus reset test (third milestone) |
-| pump5v:spec:flow_setup | not built: the logic's stock OpenROAD flow script (third milestone) |
-| pump5v:spec:flow_hold | not built: the logic's stock OpenROAD flow script (third milestone) |
-| pump5v:spec:flow_violations | not built: the logic's stock OpenROAD flow script (third milestone) |
-| model | the real-number SystemVerilog model in Verilator, its parameters from CI's block runs at each corner, and its agreement row (third milestone) |
-| logic_bench | the logic's self-checking bench around the model (third milestone) |
-| reset_test | the Icarus reset test of the logic that fails on any unknown output (third milestone) |
-| flow | the logic through the kit's stock OpenROAD flow by one short script, slack at slow and fast corners with a 5 % derate (third milestone) |
-| ready | READY output and the overload hiccup (third milestone); DIS = NOT en_sync OR hiccup, so the frozen pump's output is clamped during a hiccup (docs/design.md, "The logic"), checked in the logic bench |
-| error_budget | the error budget's comparator input-noise term (an estimate from .noise) and a mismatch run of the divider's ratio alone (docs/design.md, "Error budget"; third milestone) |
-| datasheet | docs/pump5v.md with its pin table, min/typical/max table and curves (third milestone) |
-| fault_circuit_model | planted circuit fault that must move a figure of the model (comes with the model) |
-| fault_logic | planted logic fault (comes with the logic bench) |
-| ripple_tt_stretch | stretch row ripple_tt, printed and gating nothing: best 123 mV at tt, 50 uA on the extracted core against 100 mV (`signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25); the packet at tt is set by Cp and the full-swing plates; a clock-amplitude regulator is later work |
-| crossing_hold_window | crossing ss, 1.62 V, 85 C (outside CI, docs/crossings.md): the near-tie bench's HOLD edge to the next CK1 fall 0.80 ns against 2 ns (2.34 ns at ss_cold, the CI minimum); the inverter chains are slowest there, and CKW's chain, matched to CKC's, spreads with it; every HOLD edge still inside CK1-high. Mend: a window chain that spreads less over the corners |
-| crossing_reenable_well | crossing ff, 1.98 V, 85 C with low res and cap (outside CI, docs/crossings.md): reenable.well_fwd_max 0.509 V against 0.5 V, 51 ns after EN rose (0.44 V at ff_hot in CI) |
-| crossing_decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
+| stretch:ripple_tt | stretch row ripple_tt, printed and gating nothing: best 123 mV at tt, 50 uA on the extracted core against 100 mV (`signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25); the packet at tt is set by Cp and the full-swing plates; a clock-amplitude regulator is later work |
+| crossings:hold_window | crossing ss, 1.62 V, 85 C (outside CI, docs/crossings.md): the near-tie bench's HOLD edge to the next CK1 fall 0.86 ns against 2 ns (2.41 ns at ss_cold, the CI minimum; `make crossings`, 2026-12-25); the inverter chains are slowest there, and CKW's chain, matched to CKC's, spreads with it; every HOLD edge still inside CK1-high. Mend: a window chain that spreads less over the corners |
+| crossings:reenable_well | crossing ff, 1.98 V, 85 C with low res and cap (outside CI, docs/crossings.md): reenable.well_fwd_max 0.509 V against 0.5 V, 51 ns after EN rose (0.44 V at ff_hot in CI; `make crossings`, 2026-12-25) |
+| crossings:decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
+| records:div_open_peak | the divider's top open: VOUT climbs to 8.19 V in each retry's 512 periods before the hiccup (model at tt, `make records`, docs/records.md, 2026-12-25), against 5.4 V; the hiccup bounds how long, not how high. An over-voltage stop that does not read VFB is later work (docs/design.md, "The logic"); the datasheet states the hazard |
 <!-- pending:end -->
 
 ## The runs behind this sheet
 
-All on 2026-12-25, on this branch at commits dc5808f to 56303fa, whose cells, loop benches and
-logic are those of the whole CI run's commit ef1dddd (`bash .ci/run`, the run README.md's table
-names) but for comments; one ngspice thread a run, at most three at a time; each
-`signoff sim CONFIG BENCH ... --out build/sheet/NAME` (not a sign-off). The loop benches simulate
-the drawn core extracted with capacitance, the other blocks as schematics.
+The table of figures and the pending list: the release run `signoff run --release` of
+signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25,
+8 cores, the two configurations at once; every check passed, SIGNOFF PASS on both), typed by
+`python3 docs/datasheet.py "RUN NAME"` from its values.csv. The model's open-loop points on the
+open-loop plot: `signoff sim signoff/pump5v.toml model_sweep --samples 0 -j 3` (2026-12-25,
+commit 882e1d7); the model's means in the error budget: `model_loop` in the same way.
+
+The curves and the figures outside the table come from the runs below, all on 2026-12-25, on
+commits dc5808f to 56303fa, whose analog cells and loop benches are those of the release run but
+whose logic was then the one-cell first cut (HOLD behind a gate; the release run's nominal
+regulated means are these runs' within 0.01 mV, its HOLD margins 0.07 ns larger, a mismatch
+sample within 2.3 mV); one ngspice thread a
+run, at most three at a time; each `signoff sim CONFIG BENCH ... --out build/sheet/NAME` (not a
+sign-off). The loop benches simulate the drawn core extracted with capacitance, the other blocks
+as schematics.
 
 | Bench | Command (signoff/pump5v.toml unless named) | Corners, loads, samples | Gave |
 |---|---|---|---|
@@ -343,7 +349,5 @@ the drawn core extracted with capacitance, the other blocks as schematics.
 | `blk_div` | `blk_div --corner C --samples 30 -j 3`; `blk_div --corner tt,ss_cold,ff_hot --samples 0` | every corner, 30 samples; no mismatch | the budget's ratio sigma; divider current and AC ratio error |
 | `core_open` | `signoff sim signoff/pump5v_core.toml core_open --samples 0` | ss_cold, 50 uA | the drawn core's rows |
 
-The table of figures was typed by `python3 docs/datasheet.py "RUN" build/sheet/*/spec/values.csv`
-from these runs' values.csv; after a whole sign-off run, `python3 docs/datasheet.py "RUN NAME"`
-types it from that run alone. The plots: `python3 docs/plots.py --spec build/sheet/NAME/spec ...`
-(the same folders).
+The plots: `python3 docs/plots.py --spec build/sheet/NAME/spec ... [--model CSV]` (the same
+folders; the model's CSV from the model_sweep run's figures, columns corner,iload_ua,vout_v).
