@@ -162,6 +162,28 @@ line of each is its verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OP
 failed is on the pending list (signoff/pending), which holds every row not met yet, with its
 best figure and reason, and every part of the specification not built yet.
 
+### The release run
+
+`signoff run --release` (the release bars: nothing may be open) was run once on each
+configuration, on a clean clone of commit 7b47cc4 with nothing beside it (2026-12-25, 8 cores, the
+two at once). Its verdicts, as printed:
+
+    SIGNOFF PASS pump5v: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals
+    SIGNOFF PASS pump5v_core: 5 passed; not applicable: lock, lef, rebuilt, goals
+
+Row by row nothing stands in its way: pump5v's spec check passed 33 of 33 items (every row met at
+every corner, load and sample it names; the stretch row ripple_tt missed, 123 mV at tt against
+100 mV, which a stretch row may), its rebuilt check 7 of 7 and its faults 3 of 3 (the early CKW
+tap caught by hold_window, the divider tapped one unit low by model_regulate_high, the swapped
+hiccup limits by logic_bench); pump5v_core's DRC, LVS, extraction, its two rows and its layout
+fault (caught by LVS) passed. Not applicable there: lock, because no ../shared/lock stood beside
+the clone (`signoff lock` in the project beside it printed LOCK PASS, 0 of 2 locked files missing
+or changed); logic, liberty, arcs and reference, because the loop is judged by its rows and not by
+a timing library; lef (no block is handed over), goals (none set). Outside the rows,
+signoff/pending still lists the stretch row, three cases found at the crossings (outside CI) and
+the open-divider record's peak on the model: none is a row of the sign-off, and each is named
+with its figure there and in the datasheet's known limits.
+
 signoff/pump5v.limits.toml is an unchanged copy of the specification's locked limits;
 signoff/pump5v.toml includes it and adds the cells (the core with its layout), benches, the
 project's own rows (the well rule, whole limit cycles, the HOLD window, the supervisor, the
@@ -201,7 +223,8 @@ and the planted layout fault.
 ## CI
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
-whole sign-off of both configurations. Wall time of the last whole run (`bash .ci/run` on a clean
-clone of commit ef1dddd with an empty HOME, 8 cores, 2026-12-25): 26 min, of which the loop
-configuration took 23 min (its benches 9,370 core-seconds) and the drawn core's 3 min;
-docs/design.md, "CI budget", has the core-seconds by bench.
+whole sign-off of both configurations (at once: the drawn core's runs mostly on one core beside
+the loop's). Time of the release run above, which runs the same checks (8 cores, 2026-12-25): the
+loop configuration 24.7 min (its rows' runs 9,570 core-seconds in 20.7 min, its three faults
+4.0 min), the drawn core's 3 min beside it; docs/design.md, "CI budget", has the core-seconds by
+bench.

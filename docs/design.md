@@ -514,29 +514,38 @@ against 0.5 V, the `reenable` bench run there); CKC's delay longest at ss, 1.62 
 ## CI budget
 
 Core-seconds by bench, for the whole CI within 30 min on 8 cores (14,400 core-seconds at most,
-less what does not parallelise). Measured in the whole CI run on a clean clone of commit ef1dddd
-(`bash .ci/run`, 2026-12-25, 8 cores, 26 min wall), each run's time read as the time between its
-deck's and its last output file's time stamps in build/signoff/pump5v/spec/ (one ngspice thread a
-run, eight runs at a time, so each is slower than alone: a 1.5 us `reg` took 55 s alone and 71 to
-90 s here). The loop benches simulate the extracted core.
+less what does not parallelise). Measured in the release run (`signoff run --release` of both
+configurations on a clean clone of commit 7b47cc4, 2026-12-25, 8 cores, the two at once; it runs
+the same checks as CI's `signoff run`), each run's time read as the time between the first and
+the last of its files' time stamps in build/signoff/pump5v/spec/ (one ngspice thread a run, eight
+runs at a time, so each is slower than alone: a 1.5 us `reg` took 55 s alone and 67 to 90 s
+here). The loop benches simulate the extracted core and the logic's regulation path (the
+supervisor is left out of them for this budget: "Benches").
 
 | Bench | Runs in CI | Simulated time | Core-seconds a run | Core-seconds in all |
 |---|---|---|---|---|
-| `reg` | 6, and 30 mismatch samples | 1.5 us at 50 uA; 2.5, 4.5, 6.0 us at 0 uA | 71 to 373 | 5,775 |
-| `start` | 3 | 6 us | 334 to 343 | 1,014 |
-| `comp` | 30 (tt) | short | 42 to 53 | 1,419 |
-| `step` | 3 | 2.5 us | 132 to 139 | 408 |
-| `tie` | 3 | short | 117 to 126 | 366 |
-| `reenable` | 3 | 1.6 us | 79 to 85 | 243 |
-| `open` | 1 (ss_cold) | 4 us | 145 | 145 |
-| all of signoff/pump5v.toml's spec | 79 | | | 9,370 (1,234 s wall) |
-| the planted circuit fault (`tie` again at 3 corners) | 3 | | | about 370 (141 s wall) |
-| signoff/pump5v_core.toml: DRC, LVS, extraction, `core_open` | 1 run | 4 us | | about 200 (172 s wall for the run) |
+| `reg` | 6, and 30 mismatch samples | 1.5 us at 50 uA; 2.5, 4.5, 6.0 us at 0 uA | 67 to 323 | 5,337 |
+| `comp` | 30 (tt) | short | 40 to 59 | 1,437 |
+| `start` | 3 | 6 us | 303 to 313 | 923 |
+| `model` | 3 | block runs, the model, 4 us of transistors | 157 to 164 | 481 |
+| `step` | 3 | 2.5 us | 128 to 132 | 389 |
+| `tie` | 3 | short | 114 to 119 | 350 |
+| `reenable` | 3 | 1.6 us | 80 to 83 | 246 |
+| `open` | 1 (ss_cold) | 4 us | 122 | 122 |
+| `model_loop` | 3 | block runs, the model | 35 | 105 |
+| `blk_sup` | 3 | 1.5 us of the supervisor alone | 30 to 34 | 94 |
+| `flow` | 1 | the stock flow on 2 cores | 62 (wall) | about 124 |
+| `logic`, `reset` | 1 each | RTL | 25, under 1 | 25 |
+| all of signoff/pump5v.toml's rows | 92 | | | 9,570 (1,241 s wall) |
+| the three planted faults (`tie`, `model_loop` and `logic` again) | 7 | | | 238 s wall |
+| signoff/pump5v_core.toml: DRC, LVS, extraction, `core_open`, its fault | 1 run | 4 us | | about 200 (beside the loop's) |
 
-The whole CI took 26 min wall: install and build (the logic's synthesis, the sizing tables, the
-core's layout) about 1 min, pytest seconds, the loop configuration 23 min, the core's
-configuration 3 min. The critical path is the 6.0 us `reg` runs at ff_hot, 0 uA (about 370 s
-each). The crossings (`make crossings`) are outside CI: docs/crossings.md gives their time.
+The loop configuration took 24.7 min wall, the core's 3 min beside it; with the install, the
+build (the logic's synthesis, the sizing tables, the core's layout, about 1 min) and pytest
+(seconds), the whole CI is about 26 min. The critical path is the 6.0 us `reg` runs at ff_hot,
+0 uA (about 320 s each) and the faults, which run after the rows. The crossings (`make
+crossings`) and the long records (`make records`) are outside CI: docs/crossings.md and
+docs/records.md give their times.
 
 ## The model
 
