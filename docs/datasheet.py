@@ -216,7 +216,8 @@ def figures_block(run, rows, summary):
 def pending_block(text, dated):
     lines = [PEND_BEGIN,
              f"Typed by docs/datasheet.py from signoff/pending ({dated}); keys with a colon are rows of "
-             "the sign-off (NAME:spec:ROW), the others parts not built yet or cases found outside CI.",
+             "the sign-off (NAME:spec:ROW) or the project's own (stretch, crossings, records), those without "
+             "one parts not built yet.",
              "",
              "| Key | Reason |",
              "|---|---|"]

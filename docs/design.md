@@ -536,7 +536,7 @@ supervisor is left out of them for this budget: "Benches").
 | `blk_sup` | 3 | 1.5 us of the supervisor alone | 30 to 34 | 94 |
 | `flow` | 1 | the stock flow on 2 cores | 62 (wall) | about 124 |
 | `logic`, `reset` | 1 each | RTL | 25, under 1 | 25 |
-| all of signoff/pump5v.toml's rows | 92 | | | 9,570 (1,241 s wall) |
+| all of signoff/pump5v.toml's rows | 91 | | | 9,570 (1,241 s wall) |
 | the three planted faults (`tie`, `model_loop` and `logic` again) | 7 | | | 238 s wall |
 | signoff/pump5v_core.toml: DRC, LVS, extraction, `core_open`, its fault | 1 run | 4 us | | about 200 (beside the loop's) |
 

@@ -305,7 +305,7 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit 0e1659e); keys with a colon are rows of the sign-off (NAME:spec:ROW), the others parts not built yet or cases found outside CI.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit 0e1659e); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (stretch, crossings, records), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|

@@ -52,7 +52,7 @@ Lesser findings of the same review:
 | Finding | Guarding test or run | What it showed |
 |---|---|---|
 | 0 uA means over whole cycles: a `reg` window of 2 us held no whole cycle at 0 uA, and the ff_hot, 0 uA figure was one droop; the `reg_cycles` row was missing | `vout_mean` only over two or more whole cycles, `cycles` always printed, the project row `reg_cycles` (figure reg.cycles at least 2, both loads, every corner), with known-answer cases in tests/test_loopmeas.py | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): as the row above; regulate_tt 4.974 V (50 uA) and 5.007 V (0 uA), means over 11 and 3 whole cycles. |
-| The packet at ff_hot and centring: the big ff_hot packets leave the 0 uA limit cycle about 0.2 V above the trip point (5.171 V, regulate missed), and k = 6/25 was not centred on the simulated ripple shift | the rows regulate and vout_mismatch at every corner and both loads; the divider's ratio centred on the simulated means (docs/design.md, "Error budget") | k = 8/33 (cells/pump5v_div.spice), centred on the schematic means (docs/design.md, "Error budget"); no packet cut was needed. In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): regulate met, means 4.944 V (ss_cold, 50 uA) to 5.043 V (ff_hot, 0 uA); vout_mismatch met, 4.914 to 5.065 V over 30 samples; ripple at ff_hot 171 mV (limit 200, target 150 missed); with 3 sigma of offset and ratio the total is 4.897 to 5.091 V. |
+| The packet at ff_hot and centring: the big ff_hot packets leave the 0 uA limit cycle about 0.2 V above the trip point (5.171 V, regulate missed), and k = 6/25 was not centred on the simulated ripple shift | the rows regulate and vout_mismatch at every corner and both loads; the divider's ratio centred on the simulated means (docs/design.md, "Error budget") | k = 8/33 (cells/pump5v_div.spice), centred on the schematic means (docs/design.md, "Error budget"); no packet cut was needed. In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): regulate met, means 4.944 V (ss_cold, 50 uA) to 5.043 V (ff_hot, 0 uA); vout_mismatch met, 4.914 to 5.065 V over 30 samples; ripple at ff_hot 171 mV (limit 200, target 150 missed); with 3 sigma of offset and ratio the total is 4.897 to 5.091 V (5.092 V with the comparator's input-noise estimate as well; docs/design.md, "Error budget", typed from the release run of commit 7b47cc4). |
 | HOLD's window and CKW, with a near-tie bench | as "HOLD window without a closing edge" above | As "HOLD window without a closing edge" above. |
 | The standalone files: files cited design documents outside the project, reviews by number and issues | a `git grep` over the project for those citations (outside documents by file name, review and issue numbers, paths outside the repository); docs/design.md holds the project's own design notes; LICENSE (Apache-2.0) | On the merged tree (2026-12-25, before the whole CI run) `git grep -nIE 'architecture\.md|design-review|\bissue [0-9]|\bthe plan\b|\.\./shared|\bR[1-6]\b|\bS[1-4]\b|second review'` lists no line; the considered well selector's patch is named by what it is (tests/cases/well_selector_from_input_output.patch); docs/design.md holds the design notes, LICENSE the Apache-2.0 text. |
 | Start's length and the re-enable bench: `start` ran 7.8 us because it carried the re-enable case | `start` cut to 6 us (EN at 0.3 us, no disable); the re-enable case in its own short bench `reenable` (see "The re-enable case") | `signoff sim signoff/pump5v.toml start --corner C --samples 0 --at iload=5e-5` (2026-12-25, 6 us runs): start_time 3.764 us at ss_cold, 1.412 at tt, 0.856 at ff_hot (the same 3.764 us as the 7.8 us run at ss_cold); start_peak 5.022, 5.086 and 5.134 V; well_fwd_max 0.555 V at ss_cold (still missed, pending: stage 1 in the first enabled period), 0.405 at tt, 0.463 at ff_hot; VOUT before EN -9.3 to -9.6 mV; 160 to 163 s of one core a run. With the re-enable now in `reenable` (43 to 44 s a run), the two benches together cost about 205 s a corner, about what the 7.8 us start cost (about 210 s, scaled from these runs by its length; not rerun). |
