@@ -294,6 +294,11 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   sf and fs at 1.62 V, -40 C (the decision waits a period).
 - Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
 - Extraction is capacitance only, of the pump core only; wells come out as linear capacitances.
+- The loop's transistor runs hold the logic's regulation path with the overload supervisor's
+  output held low (it would make each run 2.9 times as long); each run prints what the supervisor
+  would have counted (at most 174 periods to the first SKIP against 512, at most 1 period without
+  a SKIP after it against 64, release run), its transistors run alone in `blk_sup` at every
+  corner, and its whole behaviour on the RTL in the logic's bench (docs/design.md, "Benches").
 - The logic's setup slack at the kit's slow Liberty is thin (+0.016 ns; HOLD must settle 2 ns
   before CK1 falls, with the drivers' measured CKW delay).
 - The model leaves out the wells, body effect and weak inversion; its start-up at ss_cold is
