@@ -1,14 +1,15 @@
 # pump5v: build, simulate and sign off. Run from the repository's root.
 #
-#   make            build from source into build/: the logic's netlist and the sizing tables
+#   make            build from source into build/: the logic's netlists, the sizing tables and
+#                   the core's layout
 #   make ctrl       synthesise the logic (rtl/), type build/ctrl/pump5v_gate.spice and
 #                   build/ctrl/pump5v_sup.spice from it
 #   make tables     gm/ID and inverter-delay tables into build/tables/ (ngspice)
 #   make layout     the drawn core: kit device cells (Magic), placed and wired (gdstk) into
 #                   build/layout/pump5v_core.gds
 #   make update     copy what was built over the committed cells/pump5v_gate.spice,
-#                   cells/pump5v_sup.spice and
-#                   sizing/tables/ (signoff's [[rebuilt]] entries compare the two)
+#                   cells/pump5v_sup.spice and sizing/tables/ (signoff's [[rebuilt]] entries
+#                   compare the two)
 #   make sim BENCH=reg CORNER=tt   one bench at one corner, through signoff (not a sign-off)
 #   make test       pytest: the measurement code and the netlist script
 #   make reset / make logic / make flow   the logic's own benches, through signoff (not a sign-off)
@@ -16,7 +17,8 @@
 #                   loop, on the extracted core) and pump5v_core.toml (the drawn core alone)
 #   make check      the tests: make test, then make signoff, failing on SIGNOFF FAIL or ERROR
 #   make crossings  each block's bench at the crossing corners (crossings/crossings.toml), outside
-#                   CI, two runs at a time; writes docs/crossings.md (about 16 min, 1,900 core-seconds)
+#                   CI, two runs at a time; writes docs/crossings.md (the last run: 4,950
+#                   core-seconds, 28 min with three at a time)
 #   make model CORNER=tt   the model bench (its block runs, the model against the transistors'
 #                   open-loop run) at one corner, through signoff (not a sign-off; about 3 min)
 #   make records    long records on the real-number model (model/records.py): docs/records.md;
