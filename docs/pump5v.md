@@ -286,7 +286,8 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   to 197 mV from 0 to 25 uA (the specification's ripple row is at 50 uA only).
 - Comparator offset sigma 3.6 mV against the 2.5 mV target (the 4 mV limit is met); the pair
   would need about twice the area.
-- Well forward bias: the worst is 0.49 V at ss_cold from enable (limit 0.5 V); in silicon a
+- Well forward bias: the worst is 0.44 V at ff_hot, from enable and after a re-enable (limit
+  0.5 V; release run; 0.49 V at ss_cold from enable before HOLD was registered); in silicon a
   forward-biased well injects into the substrate through vertical bipolars that the models lack.
 - At the crossings (docs/crossings.md, outside CI): HOLD's margin to CK1's fall 0.86 ns at ss,
   1.62 V, 85 C (2 ns wanted; every edge still inside CK1-high); the re-enable well bias 0.509 V

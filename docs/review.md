@@ -18,7 +18,7 @@ core.
 |---|---|---|
 | The VREF kickback case: VREF's 10 kOhm source lets the StrongARM's kick dip it at each decision, a mean offset the sigma row can't see (docs/design.md, "Blocks and ports") | `comp` (row comparator_offset; VREF through 10 kOhm, VFB through the real divider) and `regulate_tt`, both in the first cut's whole run; the fix is a 2.0 pF MIM on VREF inside pump5v_cmp, inputs symmetric | Offset sigma 3.01 mV over 30 samples at tt (limit 4 mV met; the 2.5 mV target missed), mean -1.48 mV (read from the 30 run logs' `offset_mv`), worst VREF dip at a decision 7.8 mV. regulate_tt met: 5.026 V (50 uA) and 5.058 V (0 uA). Not run: offset samples at ss_cold and ff_hot (the row samples tt only). |
 | The undefined off state: a disabled pump floats and its load drags VOUT below ground (docs/design.md, "The pump core") | `start`: the 50 uA load on from the supply ramp, EN low until 0.3 us, `vout_before_en`; `reenable`: a 1 us disable while regulating, `vout_dis_end` | First cut's whole run: VOUT before EN -9.3 to -9.6 mV, and at the end of the 1 us disable (then inside `start`) -9.5 to -9.6 mV, at all three corners: the discharge NMOS holds the output against the sink; start_time met from 0 V, worst 3.76 us at ss_cold. The `reenable` bench's own figures: see "The re-enable case" below. |
-| Well junctions forward-bias: fixed well ties at start-up, boosted nodes at every packet (docs/design.md, "The pump core", the well rule) | `well_fwd_max` of reg, start, step and reenable at every corner (project rows well_forward_reg, _start, _step, _reenable) | First cut's whole run: met in reg (worst 0.43 V, ff_hot), step (0.47 V, ff_hot) and after a re-enable (0.49 V, ff_hot); missed in start at ss_cold, 0.555 V (stage 1 b - w in the first enabled period), pending. Fixes that got there: per-stage n-well selector following the boosted node, a p-well following the lower pumped node, slew-limited plate drivers with resistor-set slew (docs/failures.md). Plate edges (10-90 %) 0.98 to 1.77 ns in the loop (`plate_edge_min_ns`/`_max_ns` of reg; 0.98 ns at ss_cold is just inside the 1 to 2 ns). |
+| Well junctions forward-bias: fixed well ties at start-up, boosted nodes at every packet (docs/design.md, "The pump core", the well rule) | `well_fwd_max` of reg, start, step and reenable at every corner (project rows well_forward_reg, _start, _step, _reenable) | First cut's whole run: met in reg (worst 0.43 V, ff_hot), step (0.47 V, ff_hot) and after a re-enable (0.49 V, ff_hot); missed in start at ss_cold, 0.555 V (stage 1 b - w in the first enabled period), pending. Fixes that got there: per-stage n-well selector following the boosted node, a p-well following the lower pumped node, slew-limited plate drivers with resistor-set slew (docs/failures.md). Plate edges (10-90 %) 0.98 to 1.77 ns in the loop (`plate_edge_min_ns`/`_max_ns` of reg; 0.98 ns at ss_cold is just inside the 1 to 2 ns). The release run (`signoff run --release` on a clean clone of commit 7b47cc4, 2026-12-25, HOLD registered at CKW): every well row met, worst 0.438 V from enable and 0.438 V after a re-enable (ff_hot), 0.437 V regulating (ff_hot, 0 uA), 0.429 V through the step; from enable at ss_cold 0.30 V (0.49 V in the whole CI run of commit ef1dddd, HOLD then behind a gate). |
 | Overload and a lost feedback path are flagged by nothing that acts (docs/design.md, "The logic") | the overload supervisor pump5v_sup (rtl/pump5v_sup.sv) and the logic's bench around the model, `logic` (benches/logic/, row logic_bench); the supervisor's transistors in `blk_sup` (rows supervisor_limit, supervisor_ready_rise, supervisor_ready_fall) | `logic` (`signoff sim signoff/pump5v.toml logic --corner tt --samples 0` on the two-cell logic, 2026-12-25): failures = 0; a short at enable starts the hiccup 512 periods after en_sync rises, DIS high for 1024 periods; the open divider starts it after 512 periods, VOUT at most 8.632 V before and 0.000 V in the hiccup; VREF at 2.5 V starts it; VREF at 0 V freezes the pump, VOUT falls with no hiccup. `blk_sup` at tt (`signoff sim signoff/pump5v.toml blk_sup --corner tt`, 2026-12-25): the hiccup at the 64th period without a SKIP, READY falling 0.05 ns after it. The planted fault tests/faults/hiccup_limits_swapped.patch fails six cases of `logic` (`signoff sim` on a patched copy, 2026-12-25). |
 | Cp sized from the wrong equation: start-up and ripple pull Cp opposite ways (docs/design.md, "The design equation and its current ceiling") | cells/pump5v_core.spice shows the strength-line arithmetic at ss_cold; `start` and `reg` at ss_cold and ff_hot; the ceiling in benches/blk_core.sp | Cp = MIM 46 x 46 um (3.77 pF at ss_cold, the pfet's threshold binds); the core's block run measured a 108 uA ceiling at ss_cold (short of the 120 uA target; `blk_core` at ss_cold). start_time 3.76 us at ss_cold (target 4 us, limit 5 us); ripple at ff_hot 182 mV (row met; the 150 mV target missed), first cut's whole run. |
 | Loop runs too long for CI (docs/design.md, "CI budget") | `reg`, `step`, `open`, `reenable` preset the stage nodes, VOUT, VFB and VREF; the whole run's time | A 3 us `reg` run took 81 s on one core at tt in the first whole-loop run (`signoff sim ... reg --corner tt`); the first cut's whole run, 22 rows with 30 reg samples and 30 comp samples, took 11 min on 8 cores. The open-loop figure and the start bench's length: see "The open-loop drift" and "Start's length" below. |
