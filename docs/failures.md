@@ -213,6 +213,10 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   at slow, +0.667 ns at fast; hold +0.227 ns (`signoff sim signoff/pump5v.toml flow`,
   2026-12-25): met, by 19 ps. HOLD now moves at CKW on enable, disable and the hiccup too (it used
   to move just after CK1 rose): still inside CK1-high, and the pump is frozen at the same CK1 fall.
+  The change now lives in rtl/pump5v_gate.sv (the logic became two cells after it); with both,
+  +0.016 ns at slow, +0.223 ns hold. In the loop it also gave the near-tie bench 0.07 ns more
+  margin (2.41 ns at ss_cold) and the start at ss_cold less well bias (0.30 V against 0.49 V in the
+  whole CI run of commit ef1dddd; release run of commit 7b47cc4).
 
 ## The model (model/pump5v.sv, benches/model.py)
 - The comparator's block run behind the divider, started with `uic` and presets, decided every
