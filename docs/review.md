@@ -41,8 +41,8 @@ Lesser findings of the same review:
 | Case | Guarding test or run | What it showed |
 |---|---|---|
 | The re-enable case: re-enabling 1 us after a disable forward-biases stage 4's well (docs/design.md, "The pump core") | `reenable` (benches/reenable.sp, row well_forward_reenable, figure reenable.well_fwd_max): regulating from the presets, EN low from 0.3 to 1.3 us, the run ending 0.3 us after the re-enable; the shortest run of the case: `blk_core` at tt, whose disable copy holds the output at 0 V for 1 us with the stages charged, once on the committed core and once on a copy patched with the cross-coupled selector from the stage's input and output (tests/cases/well_selector_from_input_output.patch, applied to the core of commit 433b93e) | With the selector from input and output: 1.03 V after the re-enable (`blk_core`, tt); with the selectors from a and b: 0.62 V in the same bench with ideal 1.5 ns plates. The `reenable` bench on the first cut's blocks (`signoff sim signoff/pump5v.toml reenable --corner C --samples 0 --at iload=5e-5`, 2026-12-25): 0.499 V at tt, 0.364 V at ss_cold, 0.496 V at ff_hot. In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): 0.407 V at tt, 0.390 V at ss_cold, 0.438 V at ff_hot (row met), each 51 ns after EN rose, at the first P2 rise after DIS fell; VOUT at the re-enable -9.4 to -9.6 mV. In 1 us tails (the same deck run to 2.3 us, first cut's blocks) nothing later after the re-enable came near. At the crossings (docs/crossings.md): 0.509 V at ff, 1.98 V, 85 C with low res and cap, listed in signoff/pending (crossings:reenable_well); 0.31 to 0.39 V at the other crossings. |
-| The overload hiccup leaves VOUT unclamped (DIS during the hiccup) | DIS = NOT en_sync OR hiccup (rtl/pump5v_gate.sv, from the supervisor's register that forces HOLD); the `logic` cases short_enable, short_three and open_divider check DIS through each hiccup and that no CK1 fall comes with DIS high and HOLD low | `logic` (`signoff sim signoff/pump5v.toml logic --corner tt --samples 0` on the two-cell logic, 2026-12-25): DIS high for 1024 periods in each of three hiccups under a held short, VOUT 0.000 V in the open divider's hiccup, 0 CK1 falls with DIS high and HOLD low in every case. |
-| The hiccup fired at most once, or on every slow start: READY fell after 64 periods without a SKIP and a retry left READY low; a counter armed from enable instead trips a 188-period start (docs/design.md, "The logic") | a no-SKIP counter armed at every enable and retry, 512 periods before the first SKIP and 64 after (rtl/pump5v_sup.sv); logic-bench cases: a short at enable, a short held through three hiccups, an open divider, a slow start that must not trip; on transistors, the loop benches print what the supervisor would count (rows supervisor_start and supervisor_quiet_*), and `blk_sup` runs its limit of 64 | `logic` (`signoff sim signoff/pump5v.toml logic --corner tt --samples 0` on the two-cell logic, 2026-12-25): three hiccups under a held short, each 1024 periods, with retries of exactly 512 periods between them and READY never rising; a slow start by a 280 uA load (first SKIP 258 periods after enable, beyond the 188 of the slowest legal start) raises READY and no hiccup. `start` at ss_cold, 50 uA (`signoff sim signoff/pump5v.toml start --corner ss_cold --samples 0 --at iload=5e-5`, 2026-12-25): 174 periods from enable to the first SKIP (limit 511), at most 1 period without a SKIP after it. `blk_sup` at tt: the hiccup at the 64th period. |
+| The overload hiccup leaves VOUT unclamped (DIS during the hiccup) | DIS = NOT en_sync OR hiccup (rtl/pump5v_gate.sv, from the supervisor's register that forces HOLD); the `logic` cases short_enable, short_three and open_divider check DIS through each hiccup and that no CK1 fall comes with DIS high and HOLD low | `logic` (`signoff sim signoff/pump5v.toml logic --corner tt --samples 0` on the two-cell logic, 2026-12-25): DIS high for 1024 periods in each of three hiccups under a held short, VOUT 0.000 V in the open divider's hiccup, 0 CK1 falls with DIS high and HOLD low in every case. The release run (`signoff run --release` on a clean clone of commit 7b47cc4, 2026-12-25): logic_bench 0 failures, the planted fault of swapped limits caught by it, supervisor_limit 64 at every corner, supervisor_start 174 periods at most (ss_cold), supervisor_quiet_* 1 period at most. |
+| The hiccup fired at most once, or on every slow start: READY fell after 64 periods without a SKIP and a retry left READY low; a counter armed from enable instead trips a 188-period start (docs/design.md, "The logic") | a no-SKIP counter armed at every enable and retry, 512 periods before the first SKIP and 64 after (rtl/pump5v_sup.sv); logic-bench cases: a short at enable, a short held through three hiccups, an open divider, a slow start that must not trip; on transistors, the loop benches print what the supervisor would count (rows supervisor_start and supervisor_quiet_*), and `blk_sup` runs its limit of 64 | `logic` (`signoff sim signoff/pump5v.toml logic --corner tt --samples 0` on the two-cell logic, 2026-12-25): three hiccups under a held short, each 1024 periods, with retries of exactly 512 periods between them and READY never rising; a slow start by a 280 uA load (first SKIP 258 periods after enable, beyond the 188 of the slowest legal start) raises READY and no hiccup. `start` at ss_cold, 50 uA (`signoff sim signoff/pump5v.toml start --corner ss_cold --samples 0 --at iload=5e-5`, 2026-12-25): 174 periods from enable to the first SKIP (limit 511), at most 1 period without a SKIP after it. `blk_sup` at tt: the hiccup at the 64th period. The release run (`signoff run --release` on a clean clone of commit 7b47cc4, 2026-12-25): logic_bench 0 failures, the planted fault of swapped limits caught by it, supervisor_limit 64 at every corner, supervisor_start 174 periods at most (ss_cold), supervisor_quiet_* 1 period at most. |
 | HOLD window without a closing edge: the logic sees only CK1, and an inverter-made delay spreads like CKC, so HOLD could move 0.1 ns before CK1 falls at ss_cold (docs/design.md, "The technique") | CKW from the drivers, SKIP taken at CKW; the near-tie bench `tie` at ss_cold (VFB within 0.1 mV of VREF), the hold-window row (HOLD edge to the next CK1 fall at least 2 ns, every corner), and the crossings | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): `tie` hold_margin_ns 3.97 ns at tt, 2.34 ns at ss_cold, 4.77 ns at ff_hot (row hold_window met), `reg` 2.42 to 4.79 ns at both loads (row hold_window_reg met), no HOLD edge outside CK1-high; CKW 5.2, 6.6 and 4.5 ns after CK1. The planted fault tests/faults/ckw_early_tap.patch (CKW tapped one inverter early) failed hold_window in the same run (faults 1 of 1). At the crossings (docs/crossings.md, merged blocks): 0.80 ns at ss, 1.62 V, 85 C, where the chains are slowest, every HOLD edge still inside CK1-high: listed in signoff/pending (crossings:hold_window); 2.3 ns and more at the other crossings. |
 | A 46 x 46 um MIM the generator does not draw, and probes lost under a layout fault: the kit's generator clamps a MIM at 30 x 30 um (43 % of Cp, a ceiling of about 46 uA against 55 uA of load, hand estimate); inner nets not labelled in the top cell can't be preset or probed under a layout fault, so a fault would be "caught" by a lost probe (docs/design.md, "Drawn core") | each Cp a 2 x 2 array of identical units in layout and schematic; every preset or probed net labelled in the top cell; netgen LVS, the core_open row on the extracted core, and the planted layout fault | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core) (signoff/pump5v_core.toml): DRC clean in Magic and KLayout, LVS match (65 devices, each Cp four 23 x 23 um units in layout and schematic), extraction; core_open 7.197 V at ss_cold, 50 uA (limit 5.6 V), drift 0.34 mV/us; the planted layout fault tests/faults/cb_strap_short.patch (the CB straps stop short of the P2 trunk) failed LVS. Every preset or probed inner net (v1 to v3, each stage's a, b, w, pw as xsK_a ...) is labelled on metal in the top cell and is a port of pump5v_stage, so the loop benches preset and probe the extracted core by the schematic's names. Not run: a layout fault that removes a label (no entry plants one). |
 | Two whole limit cycles in a 0 uA reg: 5.2 uA discharges 50 pF at 0.10 V/us against a 0.2 V release, a 2 us cycle at ff_hot, so two cycles need about 4 us after the first release (docs/design.md, "Budgets") | `cycles` counts whole cycles (three releases for two) and the mean is not printed below two; the project row `reg_cycles`; CI's time | In the whole CI run (`bash .ci/run` on a clean clone of commit ef1dddd, 2026-12-25, extracted core): reg_cycles met everywhere, 2 whole cycles at ff_hot, 0 uA (6.0 us run), 3 at tt, 0 uA (4.5 us), 4 at ss_cold, 0 uA (2.5 us), 7 to 24 at 50 uA (1.5 us); every mismatch sample printed a mean (vout_mismatch met on 30 of 30). The 0 uA runs of ff_hot are the CI's critical path, about 370 s each. |
