@@ -227,4 +227,8 @@ whole sign-off of both configurations (at once: the drawn core's runs mostly on 
 the loop's). Time of the release run above, which runs the same checks (8 cores, 2026-12-25): the
 loop configuration 24.7 min (its rows' runs 9,570 core-seconds in 20.7 min, its three faults
 4.0 min), the drawn core's 3 min beside it; docs/design.md, "CI budget", has the core-seconds by
-bench.
+bench. The last whole CI run (`bash .ci/run` on a clean clone of commit 313f92c with the
+specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 25 min wall, pytest 168
+passed, SIGNOFF PASS on both configurations (lock 2 of 2, spec 33 of 33 and faults 3 of 3 on
+pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core). The commits after
+it change documents and the Makefile's help lines only.
