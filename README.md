@@ -176,7 +176,7 @@ every corner, load and sample it names; the stretch row ripple_tt missed, 123 mV
 100 mV, which a stretch row may), its rebuilt check 7 of 7 and its faults 3 of 3 (the early CKW
 tap caught by hold_window, the divider tapped one unit low by model_regulate_high, the swapped
 hiccup limits by logic_bench); pump5v_core's DRC, LVS, extraction, its two rows and its layout
-fault (caught by LVS) passed. Not applicable there: lock, because no ../shared/lock stood beside
+fault (caught by LVS) passed. Not applicable there: lock, because no locked limits stood beside
 the clone (`signoff lock` in the project beside it printed LOCK PASS, 0 of 2 locked files missing
 or changed); logic, liberty, arcs and reference, because the loop is judged by its rows and not by
 a timing library; lef (no block is handed over), goals (none set). Outside the rows,
