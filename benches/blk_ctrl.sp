@@ -10,7 +10,9 @@
 * of the 140.05 ns period, stays high through the 180.05 ns period (SKIP fell after that period's
 * CKW) and falls at CKW of the 200.05 ns period; DIS rises just after the second CK1 rise after EN
 * falls (260.05 ns) and HOLD at that period's CKW. Every HOLD move lies inside CK1-high;
-* hold_margin_ns is the smallest time from a HOLD edge to the next CK1 fall.
+* hold_margin_ns is the smallest time from a HOLD edge to the next CK1 fall. AMP is high (through
+* 1 kOhm), so FULL is high until the first SKIP is read at the 160.05 ns edge, where it falls, and
+* rises again at the second CK1 edge after EN falls (260.05 ns).
 * Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates). The frozen
 * state after the disable is judged from 265 ns, once the last P2 pulse (falling about 261 ns
 * plus its 1 to 2 ns edge) is down.
@@ -22,18 +24,23 @@ Vck2 ck2s 0 pulse(0 {vdd} 29.95n 100p 100p 9.4n 20n)
 Rck2 ck2s ck2 1k
 Ven ens 0 pwl(0 0 84.95n 0 85.05n {vdd} 224.95n {vdd} 225.05n 0)
 Ren ens en 1k
+Vamp amps 0 pwl(0 0 10n {vdd})
+Ramp amps amp 1k
 Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 188.95n {vdd} 189.05n 0)
 Rskip skips skip 1k
 
-Xgate ck1 ckw en skip hic hold dis run skw vdd vss pump5v_gate
+Xgate ck1 ckw en amp skip hic hold dis full run skw vdd vss pump5v_gate
 * the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
 Rhic hic vss 1k
 Csup_run run vss 10f
 Csup_skw skw vss 5f
-Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vss pump5v_clkdrv
+Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vdd vss pump5v_clkdrv
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis vss dis vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+* FULL load: pump5v_amp's input inverter
+XLfn vss full vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLfp vdd full vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * CKC load: the comparator's clocked gates, about 20 fF
 XLn1 vss ckc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLp1 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,7 +63,7 @@ Cwc ckc 0 10f
 * wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
 Cww ckw 0 10f
 
-.save v(ck1) v(ckw) v(en) v(skip) v(hold) v(dis) v(p1) v(p2) v(vdd)
+.save v(ck1) v(ckw) v(en) v(skip) v(hold) v(dis) v(full) v(p1) v(p2) v(vdd)
 .tran 10p 290n 0 20p uic
 .control
 run
@@ -74,6 +81,9 @@ meas tran tholdr1 when v(hold)=$&v50 rise=1 td=130n
 meas tran tholdf2 when v(hold)=$&v50 fall=1 td=170n
 meas tran tholdr2 when v(hold)=$&v50 rise=1 td=220n
 meas tran tdisr when v(dis)=$&v50 rise=1 td=220n
+meas tran tfullf when v(full)=$&v50 fall=1 td=100n
+meas tran tfullr when v(full)=$&v50 rise=1 td=170n
+meas tran full_pre find v(full) at=150n
 meas tran tckw3 when v(ckw)=$&v50 rise=1 td=140.05n
 meas tran tckw5 when v(ckw)=$&v50 rise=1 td=200.05n
 meas tran p2_frozen max v(p2) from=148n to=209.9n
@@ -89,6 +99,8 @@ let ckw_hold_rise_ns = (tholdr1 - tckw3)*1e9
 let ckw_hold_fall_ns = (tholdf2 - tckw5)*1e9
 let hold_rise_off_ns = (tholdr2 - 260.05e-9)*1e9
 let dis_rise_off_ns = (tdisr - 260.05e-9)*1e9
+let full_fall_ns = (tfullf - 160.05e-9)*1e9
+let full_rise_off_ns = (tfullr - 260.05e-9)*1e9
 * every HOLD move inside CK1-high: its phase after the last CK1 rise, 0 to 9.5 ns
 let ph1 = (tholdf1 - 20.05e-9) - 20e-9*floor((tholdf1 - 20.05e-9)/20e-9)
 let ph2 = (tholdr1 - 20.05e-9) - 20e-9*floor((tholdr1 - 20.05e-9)/20e-9)
@@ -111,6 +123,8 @@ let bad = bad + (ph1 lt 0) + (ph2 lt 0) + (ph3 lt 0) + (ph4 lt 0)
 let bad = bad + (dis_pre lt v90) + (hold_pre lt v90) + (p2_frozen gt v10) + (p1_frozen lt v90)
 let bad = bad + (p2_post gt v10) + (p1_post lt v90) + (p2_premax gt v10)
 let bad = bad + (abs(dis_fall_ns) gt 5) + (abs(dis_rise_off_ns) gt 5)
+let bad = bad + (full_pre lt v90) + (full_fall_ns lt 0) + (full_fall_ns gt 5)
+let bad = bad + (full_rise_off_ns lt 0) + (full_rise_off_ns gt 5)
 * the prompt SKIP moves HOLD in its own period, the late one a period later, at CKW both times
 let bad = bad + (skip_hold_rise_ns gt 9.5) + (skip_hold_fall_ns gt 9.5)
 let bad = bad + (ckw_hold_rise_ns lt 0) + (ckw_hold_fall_ns lt 0)
@@ -128,6 +142,8 @@ echo "dis_rise_after_ck1_off_ns = $&dis_rise_off_ns"
 echo "p2_max_while_skip_v = $&p2_frozen"
 echo "p1_min_while_skip_v = $&p1_frozen"
 echo "p2_max_after_disable_v = $&p2_post"
+echo "full_fall_after_ck1_ns = $&full_fall_ns"
+echo "full_rise_after_ck1_off_ns = $&full_rise_off_ns"
 echo "ctrl_failures = $&bad"
 .endc
 .end

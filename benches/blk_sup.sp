@@ -1,8 +1,10 @@
 * blk_sup: the synthesised overload supervisor pump5v_sup (kit cells as transistors), alone
 * (rows supervisor_limit and supervisor_ready). Its inputs stand in for pump5v_gate's flops, each
 * through 1 kOhm with 100 ps edges; HIC and READY are loaded by a kit-cell input and wire each.
-* CK1 rises (50 %) at 20.05 ns + k*20 ns. RUN is low through the supply ramp and the first three
-* CK1 edges (the reset: two edges with RUN low clear every register), high from 75 ns. SKW (SKIP
+* CK1 rises (50 %) at 20.05 ns + k*20 ns. The EN pin (it gates READY) rises at 35 ns, two CK1
+* edges before RUN, as the synchroniser in pump5v_gate delays it. RUN is low through the supply
+* ramp and the first three CK1 edges (the reset: two edges with RUN low clear every register),
+* high from 75 ns. SKW (SKIP
 * taken at CKW, about 5 ns into CK1-high) is low at the edges of 80, 100 and 120 ns, high at the
 * 140.05 ns edge (the first SKIP: READY rises just after it), and low from 145 ns on: every edge
 * from 160.05 ns is a period without a SKIP, and the 64th of them, at 1420.05 ns, starts the
@@ -17,11 +19,13 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 Vss vss 0 0
 Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
 Rck1 ck1s ck1 1k
+Ven ens 0 pwl(0 0 34.95n 0 35.05n {vdd})
+Ren ens en 1k
 Vrun runs 0 pwl(0 0 74.95n 0 75.05n {vdd})
 Rrun runs run 1k
 Vskw skws 0 pwl(0 0 124.95n 0 125.05n {vdd} 144.95n {vdd} 145.05n 0)
 Rskw skws skw 1k
-Xsup ck1 run skw hic ready vdd vss pump5v_sup
+Xsup ck1 en run skw hic ready vdd vss pump5v_sup
 Chic hic vss 5f
 Cready ready vss 5f
 .save v(vdd) v(ck1) v(run) v(skw) v(hic) v(ready)

@@ -11,6 +11,7 @@
 .include $ROOT/cells/pump5v_clkdrv.spice
 .include $ROOT/cells/pump5v_div.spice
 .include $ROOT/cells/pump5v_cmp.spice
+.include $ROOT/cells/pump5v_amp.spice
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
@@ -18,7 +19,10 @@ Rck1 ck1s ck1 1k
 Rck2 ck2s ck2 1k
 Rhold hold 0 1k
 Rdis dis 0 1k
-Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
+* the plates' supply at full swing, as the logic sets it while the pump runs every period
+Rfull vdd full 1k
+Xamp full vref vddp vdd 0 pump5v_amp
+Xdrv ck1 ck2 hold p1 p2 ckc ckw vddp vdd 0 pump5v_clkdrv
 Xcore vdd vout p1 p2 dis 0 pump5v_core
 Xdiv vout vfb 0 pump5v_div
 Rvref vrefs vref 10k

@@ -9,15 +9,16 @@
 * periods without a SKIP (noskip_max, against the supervisor's limits of 64 and 512), and
 * pump5v_sup runs as transistors in its own bench, blk_sup. tests/test_loop_dut.py holds the
 * wiring below equal to the top cell's.
-.subckt pump5v_loop VOUT VREF CK1 CK2 EN VDD VSS
-Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS pump5v_clkdrv
+.subckt pump5v_loop VOUT VREF CK1 CK2 EN AMP VDD VSS
+Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDDP VDD VSS pump5v_clkdrv
+Xamp  FULL VREF VDDP VDD VSS pump5v_amp
 Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
 Xdiv  VOUT VFB VSS pump5v_div
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
-Xgate CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS pump5v_gate
+Xgate CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS pump5v_gate
 * the supervisor's place
 Rhic HIC VSS 1k
 Crun RUN VSS 10f
 Cskw SKW VSS 5f
 .ends pump5v_loop
-Xdut vout vref ck1 ck2 en vdd 0 pump5v_loop
+Xdut vout vref ck1 ck2 en amp vdd 0 pump5v_loop

@@ -7,9 +7,7 @@
 * 1.98 V), linear in the load between 0 and 50 uA (fl = iload / 50 uA). Frozen, each stage's A
 * node has delivered to its output (a = the level measured, v1..v3 the stage outputs), its B
 * node has refilled to its input, each n-well sits at A and each p-well at B.
-* With `uic` every plate starts at 0 V (the supply is on from t = 0 in the decks that include this file):
-* the A nodes, whose P1 plates rise in the first nanoseconds (CK1 rises at t = 0), start lower by
-* alpha*VDD (alpha = Cp/(Cp + Cs) = 0.97, Cs from cells/pump5v_clkdrv.spice's load estimate). A wrong preset costs more than settling time: at
+* A wrong preset costs more than settling time: at
 * 0 uA the pump runs one period in about a hundred, and the first cut's presets (every node at its
 * stage input) made the first release carry VOUT 0.4 V above the trip point at ff_hot.
 * VOUT: 4.99 V, about 45 mV above the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), more
@@ -22,6 +20,10 @@
 * starts at 0 holds DIS high for up to two periods: the output's discharge NMOS then took VOUT
 * from 4.93 to 2.8 V in 30 ns (ff_hot, 50 uA). So a bench switch (outside the IP, 1 Ohm) holds
 * VOUT at its preset for the first 55 ns, while EN (high from t = 0) passes the synchroniser.
+* VDDP: the regulator's floor with AMP = 1 (cells/pump5v_amp.spice, blk_amp), VDD with AMP = 0.
+* With `uic` every plate starts at 0 V and the P1 plates rise to VDDP in the first nanoseconds, so
+* the A nodes start lower by alpha*VDDP (alpha = Cp/(Cp + Cs), about 0.97).
+.param vddp0 = {amp > 0.5 ? (vdd < 1.71 ? 1.50 : (vdd > 1.89 ? 1.27 : 1.38)) : vdd}
 .param fl = {iload/50u}
 .param vo0 = {4.99}
 .param alpha = {0.97}
@@ -32,12 +34,12 @@
 .param a2p = {vdd < 1.71 ? 3.627 + (3.462 - 3.627)*fl : (vdd > 1.89 ? 3.736 + (3.555 - 3.736)*fl : 3.618 + (3.573 - 3.618)*fl)}
 .param a3p = {vdd < 1.71 ? 4.559 + (4.425 - 4.559)*fl : (vdd > 1.89 ? 4.535 + (4.371 - 4.535)*fl : 4.526 + (4.435 - 4.526)*fl)}
 .param a4p = {vdd < 1.71 ? 5.556 + (5.406 - 5.556)*fl : (vdd > 1.89 ? 5.130 + (5.125 - 5.130)*fl : 5.319 + (5.327 - 5.319)*fl)}
-.ic v(vout)={vo0} v(xdut.vfb)={vo0*8/33} v(vref)={vref}
+.ic v(vout)={vo0} v(xdut.vfb)={vo0*8/33} v(vref)={vref} v(xdut.vddp)={vddp0}
 + v(xdut.xcore.v1)={v1p} v(xdut.xcore.v2)={v2p} v(xdut.xcore.v3)={v3p}
-+ v(xdut.xcore.xs1_a)={a1p - alpha*vdd} v(xdut.xcore.xs1_b)={vdd} v(xdut.xcore.xs1_w)={a1p}
-+ v(xdut.xcore.xs2_a)={a2p - alpha*vdd} v(xdut.xcore.xs2_b)={v1p} v(xdut.xcore.xs2_w)={a2p}
-+ v(xdut.xcore.xs3_a)={a3p - alpha*vdd} v(xdut.xcore.xs3_b)={v2p} v(xdut.xcore.xs3_w)={a3p}
-+ v(xdut.xcore.xs4_a)={a4p - alpha*vdd} v(xdut.xcore.xs4_b)={v3p} v(xdut.xcore.xs4_w)={a4p}
++ v(xdut.xcore.xs1_a)={a1p - alpha*vddp0} v(xdut.xcore.xs1_b)={vdd} v(xdut.xcore.xs1_w)={a1p}
++ v(xdut.xcore.xs2_a)={a2p - alpha*vddp0} v(xdut.xcore.xs2_b)={v1p} v(xdut.xcore.xs2_w)={a2p}
++ v(xdut.xcore.xs3_a)={a3p - alpha*vddp0} v(xdut.xcore.xs3_b)={v2p} v(xdut.xcore.xs3_w)={a3p}
++ v(xdut.xcore.xs4_a)={a4p - alpha*vddp0} v(xdut.xcore.xs4_b)={v3p} v(xdut.xcore.xs4_w)={a4p}
 .ic v(xdut.xcore.xs1_pw)={vdd} v(xdut.xcore.xs2_pw)={v1p} v(xdut.xcore.xs3_pw)={v2p} v(xdut.xcore.xs4_pw)={v3p}
 * the divider's string (cells/pump5v_div.spice: 25 units VOUT..T1..VFB, 8 units VFB..B7..VSS) at
 * its DC levels: left at 0 V by uic, its nodes drained the tap 45 mV low within 5 ns (tt) and the

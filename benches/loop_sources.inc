@@ -13,3 +13,10 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 * Output load capacitor of the specification (every row holds with 50 pF)
 Cload vout 0 50p
+* AMP pin through 1 kOhm: 1 regulates the plates' swing (the default mode), 0 is the full-swing
+* bypass. benches/mode.sp sets t_amp_off and t_amp_on inside its run; elsewhere they lie past its end.
+.param amp = 1
+.param t_amp_off = 1
+.param t_amp_on = 2
+Vamp amps 0 pwl(0 {amp*vdd} {t_amp_off} {amp*vdd} {t_amp_off + 100p} 0 {t_amp_on} 0 {t_amp_on + 100p} {amp*vdd})
+Ramp amps amp 1k

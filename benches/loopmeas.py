@@ -39,7 +39,7 @@ or docs/design.md defines is measured here as written there:
   the mean of its second half minus the mean of its first half, per 0.5 us between their centres,
   in mV/us (a straight ramp gives its slope; whole clock periods in each half cancel the ripple).
 
-    python3 benches/loopmeas.py reg|start|step|open|tie|reenable [FILE]
+    python3 benches/loopmeas.py reg|start|step|open|tie|reenable|mode [FILE]
 """
 import math
 import os
@@ -161,6 +161,17 @@ def cycle_span(t, hold, vdd, t0, t1):
     return float(rel[0]), float(rel[-1]), int(rel.size - 1)
 
 
+def plate_swing(w, mask):
+    """The plates' swing over mask: the mean of VDDP, the output stages' supply, or the supply
+    itself where VDDP was not saved."""
+    v = w.get("xdut.vddp", w.get("vddp"))
+    if v is None:
+        v = col(w, "vdd")
+    if not np.any(mask):
+        raise MeasureError("no samples in the span of the plate measurement")
+    return float(np.mean(v[mask]))
+
+
 def edges_10_90(t, v, vdd):
     """10-90 % times of every complete rising and falling edge."""
     out = []
@@ -242,6 +253,17 @@ def add_supervisor(out, w, notes):
     out["noskip_max"] = longest
 
 
+def add_vddp(out, w, mask, prefix="vddp"):
+    """VDDP's mean and lowest value over mask, where the run saved it."""
+    v = w.get("xdut.vddp", w.get("vddp"))
+    if v is None:
+        return
+    if not np.any(mask):
+        raise MeasureError("no samples in the span of the VDDP measurement")
+    out[f"{prefix}_mean"] = time_mean(w["time"], v, float(w["time"][mask][0]), float(w["time"][mask][-1]))
+    out[f"{prefix}_min"] = float(np.min(v[mask]))
+
+
 def first_time_at_or_above(t, v, level, t0, t1):
     m = np.nonzero((t >= t0) & (t <= t1) & (v >= level))[0]
     return float(t[m[0]]) if m.size else None
@@ -273,13 +295,16 @@ def reg(w):
     if margin is not None:
         out["hold_margin_ns"] = margin
     out["hold_edges_outside"] = outside
-    gap = nonoverlap(t[m], col(w, "p1")[m], col(w, "p2")[m], vdd)
+    swing = plate_swing(w, m)
+    gap = nonoverlap(t[m], col(w, "p1")[m], col(w, "p2")[m], swing)
     if gap is not None:
         out["nonoverlap_ns"] = gap
-    e = edges_10_90(t[m], col(w, "p1")[m], vdd) + edges_10_90(t[m], col(w, "p2")[m], vdd)
+    e = edges_10_90(t[m], col(w, "p1")[m], swing) + edges_10_90(t[m], col(w, "p2")[m], swing)
     if e:
         out["plate_edge_min_ns"] = min(e) * 1e9
         out["plate_edge_max_ns"] = max(e) * 1e9
+        out["plate_slew_max_vns"] = 0.8 * swing / (min(e) * 1e9)
+    add_vddp(out, w, m)
     add_supervisor(out, w, notes)
     return out, notes
 
@@ -362,6 +387,7 @@ def start(w):
     out["well_fwd_max"] = well_forward(w, on)
     if np.any(off & (t > 0.1e-6)):
         out["well_fwd_dis"] = well_forward(w, off & (t > 0.1e-6))
+    add_vddp(out, w, on)
     add_supervisor(out, w, notes)
     return out, notes
 
@@ -382,6 +408,7 @@ def step(w):
         out["t_back_us"] = (t[bad[-1] + 1] - T_STEP) * 1e6
     en, _ = masks(w)
     out["well_fwd_max"] = well_forward(w, en & (t >= 0.2e-6))
+    add_vddp(out, w, after)
     add_supervisor(out, w, notes)
     return out, notes
 
@@ -420,6 +447,38 @@ def open_loop(w):
     return {"vout": last, "vout_drift_mv_us": (last - prev) / 0.5 * 1e3}
 
 
+def mode(w):
+    """AMP toggled while regulating: whole-cycle means in each of the three spans that AMP's
+    changes bound (high, low, high again), and the highest output after the presets."""
+    t, vout, vdd = w["time"], col(w, "vout"), float(np.max(col(w, "vdd")))
+    amp = col(w, "amp")
+    cuts = np.concatenate([[T_RELEASE], crossings(t, amp, 0.5 * vdd, "fall"),
+                           crossings(t, amp, 0.5 * vdd, "rise"), [float(t[-1])]])
+    cuts = np.sort(cuts)
+    if cuts.size != 4:
+        raise MeasureError(f"AMP must fall once and rise once in the mode run, found {cuts.size - 2} edges")
+    hold = col(w, "hold")
+    means, least = [], None
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        ta, tb, n = cycle_span(t, hold, vdd, float(a), float(b))
+        least = n if least is None else min(least, n)
+        if n >= MIN_CYCLES:
+            means.append(time_mean(t, vout, ta, tb))
+    out, notes = {"mode_cycles_min": least}, []
+    if len(means) == 3:
+        out["mode_mean_min"] = min(means)
+        out["mode_mean_max"] = max(means)
+    else:
+        notes.append(f"a span between AMP's changes holds fewer than {MIN_CYCLES} whole cycles: "
+                     "mode_mean_min and mode_mean_max are not measured")
+    out["mode_vout_max"] = float(np.max(vout[t >= T_SETTLE]))
+    en, _ = masks(w)
+    out["well_fwd_max"] = well_forward(w, en & (t >= T_SETTLE))
+    add_vddp(out, w, t >= T_SETTLE)
+    add_supervisor(out, w, notes)
+    return out, notes
+
+
 def figures(bench, w):
     if bench == "reg":
         return reg(w)
@@ -433,6 +492,8 @@ def figures(bench, w):
         return open_loop(w), []
     if bench == "reenable":
         return reenable(w), []
+    if bench == "mode":
+        return mode(w)
     raise MeasureError(f"unknown bench {bench!r}")
 
 

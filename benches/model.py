@@ -6,8 +6,8 @@ SIGNOFF_VREF, SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (the cells, 
 extracted) and SIGNOFF_DIR (this run's folder) set. Everything it builds and writes stays in
 SIGNOFF_DIR: no results are shared with other benches and nothing is cached.
 
-    python3 benches/model.py open    block runs, the model open-loop and closed-loop, the
-                                     transistors open-loop (as benches/open.sp): open_error_pct
+    python3 benches/model.py open    block runs, the model open-loop, the transistors
+                                     open-loop (as benches/open.sp): open_error_pct
     python3 benches/model.py loop    block runs and the model closed-loop at 0 and 50 uA
     python3 benches/model.py sweep   block runs and the model open-loop at each load of
                                      SWEEP_LOADS (the datasheet's curve; no row uses it)
@@ -32,7 +32,8 @@ Block runs (each its own short ngspice deck, one thread), and what they give the
 - div: the divider's DC ratio k and its resistance at VOUT = 5 V.
 Then the model (model/pump5v.sv with the logic's RTL, built by Verilator in SIGNOFF_DIR) runs
 open-loop at 50 uA until settled (the drift rule of benches/loopmeas.py: at most 5 mV/us over the
-last 1 us), and closed-loop at 0 and 50 uA (regulated mean over whole limit cycles, ripple).
+last 1 us) in the open mode, or closed-loop at 0 and 50 uA (regulated mean over whole limit cycles,
+ripple) in the loop mode.
 Figures are printed as 'name = number'; a failed simulation, a missing figure or an unsettled
 open-loop run exits non-zero.
 """
@@ -239,38 +240,19 @@ def cell_sizes():
     return out
 
 
-PRESET = """.param s_open = {0.9158*vdd - 0.0930}
-.ic v(vout)={vdd+4*s_open} v(vfb)={8/33*(vdd+4*s_open)} v(vref)={vref}
-+ v(xcore.v1)={vdd+s_open} v(xcore.v2)={vdd+2*s_open} v(xcore.v3)={vdd+3*s_open}
-+ v(xcore.xs1_a)={vdd} v(xcore.xs1_b)={vdd}
-+ v(xcore.xs1_w)={vdd+s_open} v(xcore.xs1_pw)={vdd}
-+ v(xcore.xs2_a)={vdd+s_open} v(xcore.xs2_b)={vdd+s_open}
-+ v(xcore.xs2_w)={vdd+2*s_open} v(xcore.xs2_pw)={vdd+s_open}
-+ v(xcore.xs3_a)={vdd+2*s_open} v(xcore.xs3_b)={vdd+2*s_open}
-+ v(xcore.xs3_w)={vdd+3*s_open} v(xcore.xs3_pw)={vdd+2*s_open}
-+ v(xcore.xs4_a)={vdd+3*s_open} v(xcore.xs4_b)={vdd+3*s_open}
-+ v(xcore.xs4_w)={vdd+4*s_open} v(xcore.xs4_pw)={vdd+3*s_open}
-"""
-
-# The open-loop circuit of benches/open.sp: drivers and core with HOLD and DIS low, the divider and
-# the comparator loading, 50 pF and the sink. Presets: the settled levels of its 14 us runs
-# (s_open, a straight line in vdd through them; benches/open.sp).
-OPEN_CIRCUIT = """Vdd vdd 0 pwl(0 0 50n {vdd})
-Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
-Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
-Rck1 ck1s ck1 1k
-Rck2 ck2s ck2 1k
-Rhold hold 0 1k
-Rdis dis 0 1k
-Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
-Xcore vdd vout p1 p2 dis 0 pump5v_core
-Xdiv vout vfb 0 pump5v_div
-Rvref vrefs vref 10k
-Vref vrefs 0 {vref}
-Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
-Cload vout 0 50p
-Iload vout 0 @ILOAD@
-""" + PRESET
+def open_circuit(iload, full=1):
+    """The open-loop circuit of benches/open.sp (drivers, regulator, core, divider and comparator
+    with HOLD and DIS low, 50 pF and the sink, preset at the settled levels), read from that deck
+    up to its .save line, with the load and FULL set."""
+    lines = (ROOT / "benches" / "open.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".save"):
+            break
+        body.append(line)
+    else:
+        raise BenchError("benches/open.sp: no .save line ends its circuit")
+    return "\n".join(body) + f"\n.param iload={iload}\n.param full={full}\n"
 
 
 def deck_cap():
@@ -402,7 +384,7 @@ def deck_sw(sizes):
 
 
 def deck_drv():
-    return OPEN_CIRCUIT.replace("@ILOAD@", str(IOPEN)) + """.save v(ck1) v(ck2) v(p1) v(p2) v(ckc) v(ckw) v(vdd)
+    return open_circuit(IOPEN) + """.save v(ck1) v(ck2) v(p1) v(p2) v(ckc) v(ckw) v(vdd)
 .tran 50p 100n uic
 .control
 run
@@ -508,7 +490,7 @@ echo "r_div = $&rdiv"
 
 
 def deck_open():
-    return OPEN_CIRCUIT.replace("@ILOAD@", str(IOPEN)) + """.save v(vout)
+    return open_circuit(IOPEN) + """.save v(vout)
 .tran 50p 4u uic
 .control
 set wr_singlescale
@@ -647,22 +629,23 @@ def main(argv=None):
         for k, v in out.items():
             print(f"{k} = {float(v):.6g}")
         return
-    vo_model, drift_model = model_open(run, exe, params)
-    out["vout_model"] = vo_model
-    out["vout_model_drift_mv_us"] = drift_model
-    if abs(drift_model) > MAX_DRIFT_MV_US:
-        raise BenchError(f"the model's open-loop output drifts {drift_model:.3g} mV/us")
-    out["vout_equation"] = design_equation(run.vdd, out["alpha"], params["vclk_ratio"] * run.vdd,
-                                           params["cnode"], IOPEN, params["r_div"])
-    for il in LOADS:
-        mean, ripple, cycles = model_loop(run, exe, params, il)
-        tag = f"{int(round(il * 1e6))}ua"
-        out[f"model_mean_{tag}"] = mean
-        out[f"model_ripple_{tag}"] = ripple
-        out[f"model_cycles_{tag}"] = cycles
-    out["model_mean_min"] = min(out[f"model_mean_{int(round(il * 1e6))}ua"] for il in LOADS)
-    out["model_mean_max"] = max(out[f"model_mean_{int(round(il * 1e6))}ua"] for il in LOADS)
+    if mode == "loop":
+        for il in LOADS:
+            mean, ripple, cycles = model_loop(run, exe, params, il)
+            tag = f"{int(round(il * 1e6))}ua"
+            out[f"model_mean_{tag}"] = mean
+            out[f"model_ripple_{tag}"] = ripple
+            out[f"model_cycles_{tag}"] = cycles
+        out["model_mean_min"] = min(out[f"model_mean_{int(round(il * 1e6))}ua"] for il in LOADS)
+        out["model_mean_max"] = max(out[f"model_mean_{int(round(il * 1e6))}ua"] for il in LOADS)
     if mode == "open":
+        vo_model, drift_model = model_open(run, exe, params)
+        out["vout_model"] = vo_model
+        out["vout_model_drift_mv_us"] = drift_model
+        if abs(drift_model) > MAX_DRIFT_MV_US:
+            raise BenchError(f"the model's open-loop output drifts {drift_model:.3g} mV/us")
+        out["vout_equation"] = design_equation(run.vdd, out["alpha"], params["vclk_ratio"] * run.vdd,
+                                               params["cnode"], IOPEN, params["r_div"])
         tr = transistors_open(run)
         out["vout_transistors"] = tr["vout"]
         out["vout_transistors_drift_mv_us"] = tr["vout_drift_mv_us"]

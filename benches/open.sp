@@ -9,7 +9,10 @@
 * at 50 uA (this deck with .tran 50p 14u, `signoff sim ... --corner C --samples 0 --at iload=5e-5`,
 * 2026-12-25): 1.3877 V at ss_cold (VOUT 7.1706 V), 1.5613 V at tt (8.0451 V), 1.7174 V at ff_hot
 * (8.8497 V); the line is within 6 mV a stage of all three.
-.param s_open = {0.9158*vdd - 0.0930}
+.param full = 1
+* At the floor (full = 0) the step is set per corner's supply from the regulator's floor: a first
+* estimate from the design equation, to be replaced by settled runs.
+.param s_open = {full > 0.5 ? 0.9158*vdd - 0.0930 : (vdd < 1.71 ? 1.25 : (vdd > 1.89 ? 0.94 : 1.10))}
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
@@ -18,7 +21,12 @@ Rck2 ck2s ck2 1k
 * HOLD and DIS low through 1 kOhm: the pump runs every period
 Rhold hold 0 1k
 Rdis dis 0 1k
-Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
+* the plates' supply: FULL high through 1 kOhm (full = 1, as the logic sets it while the pump runs
+* every period: row vout_open), or low (full = 0, the floor: row open_floor)
+Vfull fulls 0 {full*vdd}
+Rfull fulls full 1k
+Xamp full vref vddp vdd 0 pump5v_amp
+Xdrv ck1 ck2 hold p1 p2 ckc ckw vddp vdd 0 pump5v_clkdrv
 Xcore vdd vout p1 p2 dis 0 pump5v_core
 Xdiv vout vfb 0 pump5v_div
 * the comparator's input and clock load the divider and the driver as in the loop

@@ -8,7 +8,8 @@
 * VFB = k*VOUT from VREF - 4 mV to VREF + 2 mV in 1.2 us (60 periods, 0.1 mV each).
 * The comparator's offset without mismatch is about -1.5 mV, inside that range; a ramp that
 * misses the trip point (no SKIP edge) fails the run.
-* Plates, DIS and the clock lines are loaded as in benches/blk_ctrl.sp.
+* VDDP comes from VDD through 10 Ohm with 40 pF (full swing, where the window is tightest),
+* standing in for pump5v_amp's output as in benches/blk_clkdrv.sp.
 * Prints (benches/loopmeas.py tie, the post):
 *   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), on the ramp
 *   hold_edges_outside  HOLD edges while CK1 is low (must be 0)
@@ -40,10 +41,15 @@ Ven ens 0 pwl(0 0 50n {vdd})
 Ren ens en 1k
 Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
 
-Xdrv  ck1 ck2 hold p1 p2 ckc ckw vdd 0 pump5v_clkdrv
+Rddp vdd vddp 10
+Cddp vddp 0 40p
+
+Xdrv  ck1 ck2 hold p1 p2 ckc ckw vddp vdd 0 pump5v_clkdrv
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
-Xgate ck1 ckw en skip hic hold dis run skw vdd 0 pump5v_gate
+Xgate ck1 ckw en amp skip hic hold dis full run skw vdd 0 pump5v_gate
+Ramp vdd amp 1k
+Cfull full 0 10f
 * the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
 Rhic hic 0 1k
 Csup_run run 0 10f
@@ -51,20 +57,49 @@ Csup_skw skw 0 5f
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-* plates (top plates on a stiff DC node)
+* plates as the drawn core loads them, with the switches conducting: each plate its Cp, four
+* 23 x 23 um MIM units as drawn, top plates on a stiff DC node; each pumped node's 197 fF of
+* top-plate straps over its own clock, which act as more Cp; the P1 and P2 nets' 214 and 217 fF
+* to VSS (four plates, trunk and straps) and 7.1 fF from P1 to P2. The figures are the
+* extraction's (docs/design.md, "Drawn core").
 Vtop vtop 0 {vdd}
-XC1a vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC1b vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC1c vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC1d vtop p1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC2a vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC2b vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC2c vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC2d vtop p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
-Cbp1 p1 0 0.85p
-* wire-load estimate, from the kit's layer capacitances: 4 x 0.2 pF bottom plates + 50 fF of wire a phase; goes when drawn
-Cbp2 p2 0 0.85p
+XC1a0 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1a1 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1a2 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1a3 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1b0 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1b1 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1b2 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1b3 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1c0 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1c1 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1c2 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1c3 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1d0 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1d1 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1d2 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC1d3 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+Cst1 vtop p1 788f
+XC2a0 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2a1 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2a2 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2a3 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2b0 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2b1 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2b2 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2b3 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2c0 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2c1 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2c2 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2c3 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2d0 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2d1 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2d2 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2d3 vtop p2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+Cst2 vtop p2 788f
+Cbp1 p1 0 214f
+Cbp2 p2 0 217f
+Cp12 p1 p2 7.1f
 * wire-load estimate, from the kit's layer capacitances: CKC route, about 10 fF; goes when drawn
 Cwc ckc 0 10f
 * wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn

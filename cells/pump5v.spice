@@ -7,10 +7,12 @@
 *   VOUT      regulated 5.0 V rail, 50 pF and 0 to 50 uA of photodiode bias load outside
 *   READY     1 once the output has reached regulation (the first SKIP after enable or a retry);
 *             0 while disabled and through the overload hiccup. A report only: nothing reads it.
-.subckt pump5v VOUT VREF CK1 CK2 EN VDD VSS READY
+.subckt pump5v VOUT VREF CK1 CK2 EN AMP VDD VSS READY
 * drivers: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, tapered chains into the bottom plates;
 * CKC = CK1 + ~3 ns (the comparator's clock), CKW = CKC + ~2.1 ns by a matched chain (the window)
-Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS pump5v_clkdrv
+Xdrv  CK1 CK2 HOLD P1 P2 CKC CKW VDDP VDD VSS pump5v_clkdrv
+* plate supply of the output stages: the floor, or VDD while FULL
+Xamp  FULL VREF VDDP VDD VSS pump5v_amp
 * four Pelliconi stages from VDD, discharge NMOS on DIS
 Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
 * res_high_po divider, VFB = k*VOUT, k = 8/33
@@ -20,6 +22,6 @@ Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
 * logic (rtl/pump5v_ctrl.sv, synthesised onto sky130_fd_sc_hd as two cells): the regulation path,
 * HOLD = NOT en_sync OR SKIP OR HIC taken at CKW's rise, DIS = NOT en_sync OR HIC;
 * and the overload supervisor, HIC (the hiccup) and READY, counting periods without a SKIP
-Xgate CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS pump5v_gate
-Xsup  CK1 RUN SKW HIC READY VDD VSS pump5v_sup
+Xgate CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS pump5v_gate
+Xsup  CK1 EN RUN SKW HIC READY VDD VSS pump5v_sup
 .ends pump5v

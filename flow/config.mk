@@ -19,7 +19,7 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 60 cells: a 40 x 40 um core holds them at about 20 % and one met4 and one met5 stripe
+# About 75 cells: a 40 x 40 um core holds them at about 25 % and one met4 and one met5 stripe
 # of the stock grid (pitch 27 um, offset 13.6 um).
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
@@ -29,3 +29,8 @@ export PLACE_DENSITY = 0.45
 # gate, the comparator's latch) by short wires, as in the typed netlist that the loop simulates
 # (rtl/synth.tcl), and a buffer after HOLD's flop would spend 0.3 ns of its window at the slow corner.
 export DONT_BUFFER_PORTS = 1
+
+# A clock tree on CK1 only. CKW clocks just the two flops that take SKIP (hold_w, skip_w), straight
+# from the drivers' chain as in the typed netlist; a tree there cost 0.43 ns of HOLD's window at
+# the slow Liberty.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CK1

@@ -28,8 +28,8 @@ set_timing_derate -late 1.05
 # Inputs are driven by small kit-sized gates (the drivers' chains and the comparator's latch are
 # transistor-level blocks of about this strength); outputs load the drivers' gating and the core's
 # discharge gate, a few fF each, plus wiring.
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {CK1 CKW EN SKIP}]
-set_load 0.02 [get_ports {HOLD DIS READY}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {CK1 CKW EN AMP SKIP}]
+set_load 0.02 [get_ports {HOLD DIS FULL READY}]
 
 # SKIP: the comparator decides at CKC and its SR latch settles about 1 ns later for an ordinary
 # decision (late near-tie decisions wait a period by design: skip_w takes SKIP at CKW). It moves
@@ -37,12 +37,13 @@ set_load 0.02 [get_ports {HOLD DIS READY}]
 set_input_delay -clock CK1 -max [expr {$t_ckc + 1.0}] [get_ports SKIP]
 set_input_delay -clock CK1 -min $t_ckc [get_ports SKIP]
 
-# EN is asynchronous: it goes only to the synchroniser's first flop (en_meta), which may go
-# metastable and resolves within a period. No timing into it is meaningful: a false path.
-set_false_path -from [get_ports EN]
+# EN and AMP are asynchronous: each goes to its synchroniser's first flop (en_meta, amp_meta),
+# which may go metastable and resolves within a period, and EN also gates READY, a report whose
+# fall with EN has no clock. No timing from either is meaningful: false paths.
+set_false_path -from [get_ports {EN AMP}]
 
 # HOLD and DIS must settle at least 2 ns before CK1 falls (the hold window, docs/design.md,
-# "The technique"), and move only after CK1 rises (never while CK1 is low). READY only reports;
-# it is held to the same window.
-set_output_delay -clock CK1 -clock_fall -max 2.0 [get_ports {HOLD DIS READY}]
-set_output_delay -clock CK1 -min 0.0 -add_delay [get_ports {HOLD DIS READY}]
+# "The technique"), and move only after CK1 rises (never while CK1 is low). FULL and READY are
+# held to the same window.
+set_output_delay -clock CK1 -clock_fall -max 2.0 [get_ports {HOLD DIS FULL READY}]
+set_output_delay -clock CK1 -min 0.0 -add_delay [get_ports {HOLD DIS FULL READY}]

@@ -3,8 +3,11 @@
 // It reads like the circuit's own equations, block by block, with the logic's RTL itself inside
 // (rtl/pump5v_ctrl.sv with rtl/pump5v_gate.sv and rtl/pump5v_sup.sv, compiled as they are):
 //
-//  Drivers (pump5v_clkdrv). P1 = CK1 | HOLD, P2 = CK2 & ~HOLD. Each plate line moves between 0
-//    and Vclk = vclk_ratio * vdd as a straight ramp: its 50 % point t_p?r (rise) or t_p?f (fall)
+//  Drivers (pump5v_clkdrv) and their plate supply VDDP (pump5v_amp). P1 = CK1 | HOLD,
+//    P2 = CK2 & ~HOLD. VDDP is vdd while the logic's FULL is high (and in the open-loop run),
+//    else the regulator's floor vddp_floor (never above vdd), and follows FULL at once. Each
+//    plate line moves between 0 and Vclk = vclk_ratio * VDDP as a straight ramp: its 50 % point
+//    t_p?r (rise) or t_p?f (fall)
 //    after the logic edge, its whole ramp tr_plate or tf_plate long (the 10-90 % edge / 0.8).
 //    The non-overlap is not a parameter: it is what the clocks' 0.5 ns gap, these delays and
 //    ramps leave. CKC = CK1 delayed by t_ckc (the comparator's clock); CKW = CK1 delayed by
@@ -53,6 +56,7 @@
 module pump5v_model (
   input  logic ck1, ck2,    // two-phase clock from the bench (50 MHz, 0.5 ns non-overlap)
   input  logic en,          // EN (asynchronous, into the RTL's synchroniser)
+  input  logic amp,         // AMP (asynchronous): 1 regulates the plates' swing, 0 full swing
   input  real  vdd,         // supply (V): VIN of the core and the drivers' swing follow it
   input  real  vref,        // VREF (V)
   input  real  iload,       // constant-current load on VOUT (A)
@@ -61,7 +65,7 @@ module pump5v_model (
   input  logic open_loop,   // 1: HOLD tied low and DIS low (the open-loop run), RTL outputs ignored
   output real  vout,        // VOUT (V)
   output real  vfb,         // VFB (V)
-  output logic skip, ckc, ckw, hold, dis, ready   // the comparator's latch, the two clocks, the RTL's outputs
+  output logic skip, ckc, ckw, hold, dis, full, ready   // the comparator's latch, the two clocks, the RTL's outputs
 );
   localparam int N = 4;     // stages
 
@@ -84,7 +88,8 @@ module pump5v_model (
   real vj       = 0.6;        // VOUT's floor below ground: the discharge NMOS's drain junction
                               // (hand estimate of a forward junction) (V)
   // drivers (the drv run: the drivers into the extracted core, open-loop presets)
-  real vclk_ratio = 0.9978;   // plate swing / vdd
+  real vclk_ratio = 0.9978;   // plate swing / VDDP
+  real vddp_floor = 1.35;     // VDDP while FULL is low (pump5v_amp's floor at tt) (V)
   real t_p1r = 992.5, t_p1f = 1264.1;   // CK1 edge (50 %) to P1's 50 % point, rise / fall (ps)
   real t_p2r = 976.4, t_p2f = 1264.9;   // CK2 to P2 (ps)
   real tr_plate = 998.1;      // a plate's whole rising ramp (its 10-90 % edge / 0.8) (ps)
@@ -117,16 +122,18 @@ module pump5v_model (
   real q_out = 0.0;
 
   // ---- the logic's RTL, as it is ----------------------------------------------------------
-  logic hold_rtl, dis_rtl, ready_rtl;
-  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .SKIP(skip), .HOLD(hold_rtl), .DIS(dis_rtl),
-                      .READY(ready_rtl));
+  logic hold_rtl, dis_rtl, full_rtl, ready_rtl;
+  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .AMP(amp), .SKIP(skip), .HOLD(hold_rtl),
+                      .DIS(dis_rtl), .FULL(full_rtl), .READY(ready_rtl));
   assign hold  = hold_rtl;
   assign dis   = dis_rtl;
+  assign full  = full_rtl;
   assign ready = ready_rtl;
-  // what drives the circuit: the open-loop run ties HOLD and DIS low
-  logic hold_eff, dis_eff;
+  // what drives the circuit: the open-loop run ties HOLD and DIS low and VDDP to vdd
+  logic hold_eff, dis_eff, full_eff;
   assign hold_eff = open_loop ? 1'b0 : hold_rtl;
   assign dis_eff  = open_loop ? 1'b0 : dis_rtl;
+  assign full_eff = open_loop ? 1'b1 : full_rtl;
 
   assign vfb = div_open ? 0.0 : k_div * vout;
 
@@ -146,6 +153,7 @@ module pump5v_model (
     if ($value$plusargs("vth_dis=%f", x)) vth_dis = x;
     if ($value$plusargs("vj=%f", x)) vj = x;
     if ($value$plusargs("vclk_ratio=%f", x)) vclk_ratio = x;
+    if ($value$plusargs("vddp_floor=%f", x)) vddp_floor = x;
     if ($value$plusargs("t_p1r=%f", x)) t_p1r = x;
     if ($value$plusargs("t_p1f=%f", x)) t_p1f = x;
     if ($value$plusargs("t_p2r=%f", x)) t_p2r = x;
@@ -258,7 +266,7 @@ module pump5v_model (
 
   // ---- core and output: one integration step ---------------------------------------------
   task automatic step(real h);     // h: step (s)
-    real t, up1, up2, np1, np2, dp1, dp2, cvh, gs, gx, g;
+    real t, up1, up2, np1, np2, dp1, dp2, cvh, gs, gx, g, vddp;
     real iout, idiv, idis, vgdis;
     t   = $realtime;
     if (!started) begin
@@ -271,8 +279,9 @@ module pump5v_model (
     // still; with both moving in opposite senses, (cp - cab)/c)
     up1 = ramp(u1_from, u1_to, t1_mid, dur1, t);
     up2 = ramp(u2_from, u2_to, t2_mid, dur2, t);
-    np1 = up1 * vclk_ratio * vdd;
-    np2 = up2 * vclk_ratio * vdd;
+    vddp = (full_eff || vdd < vddp_floor) ? vdd : vddp_floor;
+    np1 = up1 * vclk_ratio * vddp;
+    np2 = up2 * vclk_ratio * vddp;
     dp1 = np1 - vp1;  dp2 = np2 - vp2;
     vp1 = np1;  vp2 = np2;
     for (int k = 1; k <= N; k++) share(k, cp * dp1, cp * dp2);

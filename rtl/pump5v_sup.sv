@@ -9,18 +9,23 @@
 //     as from enable (limit 512 again), again and again while the fault lasts. DIS during the
 //     hiccup clamps the frozen output to VSS, so the load can't drag it below ground.
 //     One 10-bit counter serves both: the no-SKIP count, and the hiccup's length.
-//   - READY rises at the first SKIP after enable or a retry, and falls when EN falls (with
-//     en_sync) or when the hiccup starts. It only reports: nothing inside reads it.
+//   - READY rises at the first SKIP after enable or a retry, and falls when the hiccup starts.
+//     It only reports: nothing inside reads it. It is gated by the EN pin itself, so it is low
+//     whenever EN is low, from the first instant of power-up: the registers power up in any
+//     state and only the CK1 edges of the reset clear them (without the gate READY rose to VDD
+//     for tens of ns of a power-up with EN low: docs/failures.md). HOLD and DIS keep their
+//     synchronous path.
 //   - No asynchronous clear: RUN = 0 clears every register at a CK1 edge. RUN is en_meta &
 //     en_sync of pump5v_gate, so after EN has been low for two CK1 periods (the logic's reset)
 //     every register here is 0, and on a disable they clear at the edge at which en_sync falls.
 //   - Everything changes on CK1 rising only, so HIC moves inside the window that en_sync uses.
 module pump5v_sup (
     input  logic CK1,    // pump clock phase 1 (50 MHz)
+    input  logic EN,     // the enable pin, asynchronous: gates READY only
     input  logic RUN,    // from pump5v_gate: enabled (en_meta & en_sync)
     input  logic SKW,    // from pump5v_gate: SKIP taken at CKW in this period
     output logic HIC,    // 1: the hiccup, HOLD and DIS forced
-    output logic READY   // 1: a SKIP since enable or retry
+    output logic READY   // 1: a SKIP since enable or retry, and EN high
 );
   localparam int unsigned LIMIT_START = 512;   // periods without a SKIP before the first SKIP
   localparam int unsigned LIMIT_RUN   = 64;    // periods without a SKIP after it
@@ -58,5 +63,5 @@ module pump5v_sup (
   end
 
   assign HIC   = hiccup;
-  assign READY = seen;
+  assign READY = seen & EN;
 endmodule

@@ -470,3 +470,76 @@ def test_supervisor_figures_need_their_vectors():
     got, notes = loopmeas.reg(w)
     assert "skip_periods" not in got and got["noskip_max"] == 0
     assert any("skip_periods" in n for n in notes)
+
+
+def mode_case(mean_low=5.0):
+    """The regulating loop of base(), 0 to 3 us, with AMP low from 1.0 to 2.0 us; in that span the
+    sawtooth sits mean_low - 5.0 higher."""
+    w = base()
+    t = w["time"]
+    w["amp"] = np.where((t >= 1.0e-6) & (t < 2.0e-6), 0.0, VDD)
+    w["vout"] = np.where((t >= 1.0e-6) & (t < 2.0e-6), w["vout"] + (mean_low - 5.0), w["vout"])
+    return w
+
+
+@pytest.mark.parametrize("shift", [0.07, -0.07])
+def test_mode_needs_two_cycles_a_span(shift):
+    got, notes = loopmeas.mode(mode_case(5.0 + shift))
+    # releases at 0.503 ... 2.503 us: spans [0.05, 1.0], [1.0, 2.0], [2.0, 3.0] hold one release
+    # each, no whole cycle, so no mean is measured
+    assert got["mode_cycles_min"] == 0
+    assert "mode_mean_min" not in got and notes
+
+
+def test_mode_means_with_two_cycles_a_span():
+    w = base(np.arange(0, 4.6e-6, 0.1e-9))
+    t = w["time"]
+    # releases every 0.5 us; AMP low 1.52 to 3.02 us: spans [0.05, 1.52] (0.503, 1.003, 1.503:
+    # two cycles), [1.52, 3.02] (2.003, 2.503, 3.003), [3.02, 4.6] (3.503, 4.003, 4.503)
+    low = (t >= 1.52e-6) & (t < 3.02e-6)
+    w["amp"] = np.where(low, 0.0, VDD)
+    for shift in (0.08, -0.08):
+        w2 = dict(w)
+        w2["vout"] = np.where(low, w["vout"] + shift, w["vout"])
+        got, notes = loopmeas.mode(w2)
+        assert not notes
+        assert got["mode_cycles_min"] == 2
+        lo, hi = sorted((5.0, 5.0 + shift))
+        assert got["mode_mean_min"] == pytest.approx(lo, abs=3e-3)
+        assert got["mode_mean_max"] == pytest.approx(hi, abs=3e-3)
+        assert got["mode_vout_max"] == pytest.approx(5.1 + max(shift, 0.0), abs=2e-3)
+
+
+def test_mode_fails_without_both_amp_edges():
+    w = base()
+    w["amp"] = np.full_like(w["time"], VDD)
+    with pytest.raises(MeasureError):
+        loopmeas.mode(w)
+    w["amp"] = np.where(w["time"] > 1e-6, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        loopmeas.mode(w)
+
+
+def test_plate_edges_are_measured_against_vddp():
+    w = base()
+    t = w["time"]
+    # plates swinging 0 to 1.2 V with 1 ns linear edges: against VDDP the 10-90 % edge is 0.8 ns;
+    # against the 1.8 V supply the 90 % level would never be crossed
+    ph = np.mod(t, 20e-9)
+    rise = np.clip((ph - 0.05e-9) / 1e-9, 0, 1) - np.clip((ph - 9.55e-9) / 1e-9, 0, 1)
+    w["p1"] = 1.2 * rise
+    w["p2"] = 1.2 * (np.clip((ph - 10.05e-9) / 1e-9, 0, 1) - np.clip((ph - 18.55e-9) / 1e-9, 0, 1))
+    w["xdut.vddp"] = np.full_like(t, 1.2)
+    got, _ = loopmeas.reg(w)
+    assert got["plate_edge_min_ns"] == pytest.approx(0.8, abs=0.01)
+    assert got["plate_slew_max_vns"] == pytest.approx(1.2, abs=0.02)
+    assert got["vddp_mean"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_vddp_min_picks_the_dip_in_both_orders():
+    for dip_at in (0.8e-6, 2.2e-6):
+        w = base()
+        t = w["time"]
+        w["xdut.vddp"] = np.where(np.abs(t - dip_at) < 5e-9, 1.25, 1.35)
+        got, _ = loopmeas.reg(w)
+        assert got["vddp_min"] == pytest.approx(1.25, abs=1e-9)

@@ -34,6 +34,12 @@ CASES = {
     "vref_zero": [],
     "vref_high": [],
     "ready": [],
+    "full_enable": [],
+    # 5 to 150 uA: past what the floor carries at tt (no FULL at a 50 uA step; FULL from 150 uA),
+    # within what full swing carries
+    "full_step": ["+step_iload=1.5e-4"],
+    "full_hiccup": [],
+    "amp_toggle": [],
 }
 # 280 uA at tt: the first SKIP 258 periods after enable (218 at 270 uA, 410 at 300 uA), between
 # the slowest legal start (188) and the limit (512)

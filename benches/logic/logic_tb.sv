@@ -12,8 +12,9 @@
 // edges. EN moves 0.1 ns after a CK1 rising edge (the latest phase for the synchroniser: its
 // first flop takes the change a whole period later).
 //
-// Every case also watches the window (docs/design.md, "The technique"): HOLD and DIS never move
-// while CK1 is low or within 2 ns of CK1 falling.
+// Every case also watches the window (docs/design.md, "The technique"): HOLD, DIS and FULL never
+// move while CK1 is low or within 2 ns of CK1 falling. AMP is high (the plates' swing regulated)
+// unless a case moves it.
 //
 // READY is read at the RTL inside the model (dut.u_ctrl.READY): the logic is what this bench
 // judges.
@@ -23,15 +24,17 @@ module logic_tb;
   localparam int  T_HIGH = 9500;     // CK1 high (ps)
   localparam real WINDOW = 2000.0;   // HOLD and DIS settle at least this long before CK1 falls (ps)
 
-  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, div_open = 1'b0, open_loop = 1'b0;
+  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, amp = 1'b1, div_open = 1'b0, open_loop = 1'b0;
   real  vdd = 1.8, vref = 1.2, iload = 0.0, gshort = 0.0;
   real  vout, vfb;
-  logic skip, ckc, ckw, hold, dis, ready_port;
+  logic skip, ckc, ckw, hold, dis, full, ready_port;
   logic ready;
+  int   full_periods;   // the RTL's periods without a SKIP before full swing
 
-  pump5v_model dut (.ck1, .ck2, .en, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
-                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .ready(ready_port));
+  pump5v_model dut (.ck1, .ck2, .en, .amp, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
+                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full, .ready(ready_port));
   assign ready = dut.u_ctrl.READY;
+  initial full_periods = dut.u_ctrl.u_gate.FULL_PERIODS;
 
   // ---- clocks, the period count and the window watch ------------------------------------
   int  period = 0;          // CK1 rising edges so far
@@ -47,12 +50,12 @@ module logic_tb;
     end
   end
 
-  always @(hold or dis) begin
+  always @(hold or dis or full) begin
     if ($realtime > 0.0 && !(ck1 === 1'b1 && $realtime - t_rise <= T_HIGH - WINDOW)) begin
       window_misses++;
       if (window_first == "")
-        window_first = $sformatf("HOLD %b DIS %b moved %.2f ns after CK1 rose (CK1 %b)",
-                                 hold, dis, ($realtime - t_rise) / 1000.0, ck1);
+        window_first = $sformatf("HOLD %b DIS %b FULL %b moved %.2f ns after CK1 rose (CK1 %b)",
+                                 hold, dis, full, ($realtime - t_rise) / 1000.0, ck1);
     end
   end
 
@@ -66,8 +69,9 @@ module logic_tb;
   int  ready_rise [$], ready_fall [$];
   real vout_max = -1.0e9;
 
+  int  skip_taken [$];          // periods of every SKIP taken at CKW with EN high
   always @(posedge ckw) if (en && skip === 1'b1) begin
-    skips++; last_skip_period = period;
+    skips++; last_skip_period = period; skip_taken.push_back(period);
     if (first_skip_period < 0) first_skip_period = period;
   end
   always @(posedge dis) if (en && period > 0) hic_start.push_back(period);
@@ -75,6 +79,18 @@ module logic_tb;
   always @(posedge ready) ready_rise.push_back(period);
   always @(negedge ready) if (period > 0) ready_fall.push_back(period);
   always #100 if (vout > vout_max) vout_max = vout;
+  // FULL's edges, each with the periods since the last SKIP taken (a SKIP taken at CKW in period
+  // q reaches FULL at edge q + 1)
+  int  full_rise [$], full_fall [$], full_rise_gap [$], full_fall_gap [$];
+  always @(posedge full) if (period > 0) begin
+    full_rise.push_back(period); full_rise_gap.push_back(period - last_skip_period);
+  end
+  always @(negedge full) if (period > 0) begin
+    full_fall.push_back(period); full_fall_gap.push_back(period - last_skip_period);
+  end
+  // periods whose CK1 fall saw FULL low
+  int  full_low_periods = 0;
+  always @(negedge ck1) if (full === 1'b0) full_low_periods++;
   // decisions that landed after CKW in CK1-high (SKIP moving then): they wait a period
   int  late_moves = 0;
   always @(skip) if (ck1 === 1'b1 && ckw === 1'b1) late_moves++;
@@ -147,12 +163,30 @@ module logic_tb;
   endtask
 
   // ---- cases ---------------------------------------------------------------------------------
+  // FULL's edges from index fr0 / ff0 on all follow the rule: a rise full_periods + 1 periods
+  // after the last SKIP taken, a fall 1 period after one
+  task automatic full_rule(string tag, int fr0, int ff0);
+    int bad;
+    bad = 0;
+    for (int i = fr0; i < full_rise.size(); i++) if (full_rise_gap[i] != full_periods + 1) bad++;
+    for (int i = ff0; i < full_fall.size(); i++) if (full_fall_gap[i] != 1) bad++;
+    check({tag, "_full_rule"}, bad == 0,
+          $sformatf("%0d of %0d rises and %0d falls off the rule", bad,
+                    full_rise.size() - fr0, full_fall.size() - ff0));
+  endtask
+
+  // the first SKIP taken after period p, -1 if none
+  function automatic int skip_after(int p);
+    foreach (skip_taken[i]) if (skip_taken[i] > p) return skip_taken[i];
+    return -1;
+  endfunction
+
   string name;
-  int hs0, he0, rr0, rf0;
+  int hs0, he0, rr0, rf0, fr0, ff0;
 
   initial begin
-    int took, p_en, p_short, n;
-    real m, v0, v1, vmax;
+    int took, p_en, p_short, n, q, low0;
+    real m, v0, v1, vmax, il;
     if (!$value$plusargs("case=%s", name)) begin $display("logic_tb: no +case"); $fatal(1); end
     periods(5);
 
@@ -308,6 +342,106 @@ module logic_tb;
               ready_fall.size() > rf0 && hic_start.size() > hs0
                 ? $sformatf("READY fell at period %0d, hiccup at %0d", ready_fall[rf0], hic_start[hs0])
                 : $sformatf("%0d READY falls", ready_fall.size() - rf0));
+      end
+
+      // FULL at enable: high from enable until the first SKIP, which it follows by one period;
+      // then the floor regulates
+      "full_enable": begin
+        iload = 50e-6;
+        check("full_while_disabled", full === 1'b1, $sformatf("FULL %b", full));
+        fr0 = full_rise.size(); ff0 = full_fall.size();
+        set_en(1'b1);
+        reach(4.85, 400, took);
+        periods(20);
+        check("full_until_first_skip", first_skip_period >= 0 && full_fall.size() > ff0
+              && full_fall[ff0] == first_skip_period + 1,
+              full_fall.size() > ff0 ? $sformatf("FULL fell at period %0d, first SKIP in %0d",
+                                                 full_fall[ff0], first_skip_period) : "no fall");
+        low0 = full_low_periods;
+        periods(40);
+        mean_vout(60, m);
+        check("floor_regulates", m >= 4.85 && m <= 5.15 && full_low_periods > low0,
+              $sformatf("mean %.3f V, FULL low in %0d periods", m, full_low_periods - low0));
+        full_rule("enable", fr0, ff0);
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // a load step at the floor (+step_iload): full_periods periods without a SKIP raise FULL,
+      // the next SKIP lowers it; the output returns to regulation
+      "full_step": begin
+        iload = 5e-6;
+        up_and_regulate("step_before", 400);
+        periods(40);
+        fr0 = full_rise.size(); ff0 = full_fall.size();
+        il = 150e-6;
+        void'($value$plusargs("step_iload=%f", il));
+        iload = il;
+        periods(100);
+        check("full_rises", full_rise.size() > fr0, $sformatf("%0d FULL rises", full_rise.size() - fr0));
+        check("full_falls", full_fall.size() > ff0, $sformatf("%0d FULL falls", full_fall.size() - ff0));
+        mean_vout(100, m);
+        check("step_regulates", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+        full_rule("step", fr0, ff0);
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // a short while regulating at the floor: FULL rises full_periods + 1 periods after the last
+      // SKIP, stays high through the hiccup (the short cleared during it) and the retry, and
+      // falls one period after the first SKIP after the retry
+      "full_hiccup": begin
+        iload = 50e-6;
+        up_and_regulate("hiccup_before", 400);
+        periods(20);
+        fr0 = full_rise.size(); ff0 = full_fall.size(); hs0 = hic_start.size();
+        he0 = hic_end.size();
+        gshort = 0.01;
+        periods(100);
+        check("hiccup_starts", hic_start.size() == hs0 + 1, $sformatf("%0d hiccups", hic_start.size() - hs0));
+        check("full_before_hiccup", full_rise.size() == fr0 + 1 && full_rise_gap[fr0] == full_periods + 1,
+              full_rise.size() > fr0 ? $sformatf("%0d rises, the first %0d periods after the last SKIP",
+                                                 full_rise.size() - fr0, full_rise_gap[fr0]) : "no rise");
+        gshort = 0.0;
+        periods(1024);
+        check("retry", hic_end.size() == he0 + 1, $sformatf("%0d hiccup ends", hic_end.size() - he0));
+        reach(4.85, 400, took);
+        periods(20);
+        q = (hic_end.size() > he0) ? skip_after(hic_end[he0]) : -1;
+        check("full_until_first_skip_after_retry", q >= 0 && full_fall.size() == ff0 + 1
+              && full_fall[ff0] == q + 1,
+              full_fall.size() > ff0 ? $sformatf("%0d falls, the first at period %0d, first SKIP after the retry in %0d",
+                                                 full_fall.size() - ff0, full_fall[ff0], q) : "no fall");
+        mean_vout(60, m);
+        check("retry_regulates", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+        check("ready_after_retry", ready === 1'b1, $sformatf("READY %b", ready));
+      end
+
+      // AMP toggled while regulating at 50 uA, at phases unrelated to the clocks: low, FULL high
+      // within three CK1 edges and all through; back high, FULL follows the rule. The output's
+      // mean stays in 4.85 to 5.15 V and its peak under 5.4 V
+      "amp_toggle": begin
+        iload = 50e-6;
+        up_and_regulate("amp_before", 400);
+        periods(20);
+        vout_max = vout;
+        @(negedge ck1); #3300; amp = 1'b0;
+        ff0 = full_fall.size();
+        periods(3);
+        #1;
+        check("amp_low_full", full === 1'b1, $sformatf("FULL %b at the 3rd CK1 edge", full));
+        periods(40);
+        mean_vout(100, m);
+        check("amp_low_regulates", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+        check("amp_low_full_stays", full_fall.size() == ff0 && full === 1'b1,
+              $sformatf("%0d FULL falls", full_fall.size() - ff0));
+        @(posedge ck1); #7300; amp = 1'b1;
+        fr0 = full_rise.size(); ff0 = full_fall.size();
+        periods(60);
+        mean_vout(100, m);
+        check("amp_high_regulates", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+        check("amp_high_full_falls", full_fall.size() > ff0, $sformatf("%0d FULL falls", full_fall.size() - ff0));
+        full_rule("amp_high", fr0, ff0);
+        check("amp_peak", vout_max < 5.4, $sformatf("VOUT max %.3f V", vout_max));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
       end
 
       default: begin $display("logic_tb: unknown case %s", name); $fatal(1); end

@@ -16,6 +16,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import netlist  # noqa: E402
 
 
+OUTPUTS = 4   # HOLD, DIS, FULL, READY
+
+
 class ResetError(Exception):
     """A run that failed or an output that can't be read."""
 
@@ -28,9 +31,9 @@ def parse(text):
     if len(unknown) != 1 or len(checked) != 1:
         raise ResetError("expected one unknown_outputs line and one count of bits checked")
     n, regs = int(unknown[0]), int(checked[0])
-    if len(bits) != regs + 3:
-        raise ResetError("%d bits printed, %d expected (3 outputs and %d register bits)"
-                         % (len(bits), regs + 3, regs))
+    if len(bits) != regs + OUTPUTS:
+        raise ResetError("%d bits printed, %d expected (%d outputs and %d register bits)"
+                         % (len(bits), regs + OUTPUTS, OUTPUTS, regs))
     if any(b not in ("0", "1", "x", "z", "X", "Z") for b in bits):
         raise ResetError("a bit that is not 0, 1, x or z")
     if n != sum(b in ("x", "z", "X", "Z") for b in bits):

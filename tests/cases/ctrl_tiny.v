@@ -1,7 +1,7 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
 // form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order
 // and one bit of a bus that Yosys split into an escaped name. It is not the logic of the cell.
-module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW);
+module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW, FULL, AMP);
   input EN;
   wire EN;
   input CK1;
@@ -20,6 +20,10 @@ module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW);
   wire RUN;
   output SKW;
   wire SKW;
+  output FULL;
+  wire FULL;
+  input AMP;
+  wire AMP;
   wire q;
   sky130_fd_sc_hd__dfxtp_1 ff (
     .Q(q),
@@ -54,5 +58,10 @@ module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW);
   sky130_fd_sc_hd__buf_1 sb (
     .X(SKW),
     .A(HIC)
+  );
+  sky130_fd_sc_hd__dfxtp_1 fa (
+    .Q(FULL),
+    .D(AMP),
+    .CLK(CK1)
   );
 endmodule

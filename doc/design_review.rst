@@ -1,0 +1,176 @@
+pump5v design review
+====================
+
+The design was reviewed before any circuit existed, again after the first cut, again before the
+clock-amplitude regulator was built, and once more on the landed design. Each review worked
+concrete cases through the design by hand and reported only faults it could show. The table keeps
+every finding: the failing case, its severity, the fix (or why there is none) and the test or run
+that now covers it. The rows named are rows of ``signoff/pump5v.toml`` unless marked otherwise;
+their figures are in README.md, "Results", and in the datasheet, each with its run. Design
+sections cited are those of docs/design.md.
+
+Severity: *serious* breaks a row or the chip; *moderate* costs margin or a target; *minor* is a
+wording or drawing fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - VREF through its 10 kOhm source straight into the StrongARM: the clock edge's kickback dips
+       VREF at each decision, a mean offset that moves the regulated output and that a sigma row
+       cannot see
+     - serious
+     - 2 pF MIM from VREF to VSS inside pump5v_cmp, inputs drawn symmetric
+     - ``comp`` (row comparator_offset, figure ``vref_dip_mv``), regulate_tt
+   * - Disabled pump floats: the 50 uA sink drags VOUT below ground before enable and the output
+       well forward-biases
+     - serious
+     - DIS turns on a g5v0d10v5 NMOS that discharges VOUT while disabled or in the hiccup
+     - ``start`` (``vout_before_en``), ``reenable`` (``vout_dis_end``)
+   * - Well junctions forward-biased: fixed well ties at start-up and after a re-enable, and the
+       boosted node 1.1 V above its n-well at ff_hot
+     - serious
+     - per-stage n-well and p-well selectors that follow the pumped nodes, slew-limited plate
+       edges, switches wide enough for the packet ("The pump core")
+     - rows well_forward_reg, well_forward_start, well_forward_step, well_forward_reenable, and
+       ``well_fwd_max`` of ``mode``
+   * - Overload, a shorted output, an open divider or VREF too high: nothing acts, and the open
+       divider takes VOUT to about 9 V
+     - serious
+     - the supervisor's hiccup (512 periods without a SKIP before the first, 64 after, then 1024
+       forced periods and a retry); the datasheet states the open-feedback hazard. An
+       over-voltage stop that does not read VFB is later work
+     - ``logic`` cases short_enable, short_three, open_divider, vref_high (row logic_bench),
+       ``blk_sup`` (rows supervisor_*); the open divider's peak stays listed in signoff/pending
+       (records:div_open_peak)
+   * - Cp sized from the open-loop equation: the start takes 7 to 12 us at ss_cold, or the ripple
+       reaches 212 mV at ff_hot
+     - serious
+     - Cp from the current ceiling 2f Cp (alpha Vclk - Vth) at ss_cold ("The design equation and
+       its current ceiling")
+     - rows start_time, ripple; ``blk_core`` (``iceil_ua``)
+   * - Loop runs too long for CI (6.5 to 7.5 us each, 33 to 37 min in all)
+     - serious
+     - ``reg``, ``step``, ``open``, ``reenable`` and ``mode`` preset the stage nodes; only
+       ``start`` climbs from zero
+     - CI's time ("CI budget"), ``open`` (``vout_drift_mv_us``)
+   * - Asynchronous disable moved HOLD at any phase
+     - moderate
+     - both EN edges through the two-flop synchroniser on CK1; no asynchronous clear of HOLD or DIS
+     - ``reset`` (row logic_reset), ``blk_ctrl``, the disable of ``reenable``
+   * - CK1 drawn into the core in the block diagram
+     - minor
+     - diagram corrected; the core has no clock port
+     - cells/pump5v.spice
+   * - The MIM model has no bottom-plate parasitic
+     - moderate
+     - estimated wire loads until the core was drawn, then its extraction
+     - every loop bench simulates the extracted core; signoff/pump5v_core.toml (DRC, LVS)
+   * - Both-low gap of the 0.5 ns non-overlap
+     - minor
+     - non-overlap kept positive at the plates in both modes
+     - ``reg`` (``nonoverlap_ns``), ``blk_clkdrv``
+   * - The comparator sampled at the edge that launches a packet
+     - moderate
+     - CKC = CK1 delayed about 3 ns, so each decision sees the landed packet
+     - ``reg`` (``hold_margin_ns``), ``tie``
+   * - A 0 uA limit cycle longer than the measuring window: the mean leans to wherever the window
+       cuts the sawtooth
+     - serious
+     - ``vout_mean`` over whole limit cycles only, at least two, and not printed with fewer
+     - row reg_cycles; tests/test_loopmeas.py
+   * - Open-loop runs past the MIM model's 5 V
+     - minor
+     - none: simulation only, the datasheet says so
+     - ``open``, ``blk_core`` (no row)
+   * - Back-to-back decisions may leave 110 to 135 mV of ripple at tt, against the 100 mV stretch
+     - moderate
+     - the clock-amplitude regulator ("Clock-amplitude regulation")
+     - rows ripple_tt (stretch) and ripple_low
+   * - The hiccup fired at most once, or tripped a slow legal start
+     - serious
+     - a no-SKIP counter armed at every enable and retry, 512 periods before the first SKIP and 64
+       after; READY only reports
+     - ``logic`` cases short_three, slow_start; rows supervisor_start, supervisor_quiet_*
+   * - HOLD's window had no closing edge: an inverter delay spreads like CKC, and HOLD could move
+       0.1 ns before CK1 falls at ss_cold
+     - serious
+     - the window clock CKW from the drivers; SKIP taken at CKW
+     - ``tie`` (row hold_window), row hold_window_reg; planted fault
+       tests/faults/ckw_early_tap.patch
+   * - The kit's generator draws no MIM over 30 x 30 um, and inner nets not labelled in the top
+       cell are lost under a layout fault
+     - serious
+     - each Cp a 2 x 2 array of 23 um units in layout and schematic; every preset or probed net
+       labelled in the top cell
+     - signoff/pump5v_core.toml (DRC, LVS, row core_open); planted fault
+       tests/faults/cb_strap_short.patch
+   * - Two whole limit cycles do not fit a 3 us ``reg`` at ff_hot, 0 uA
+     - serious
+     - ``cycles`` counts whole cycles and fails below two; run lengths by corner
+     - row reg_cycles
+   * - The ff_hot packet leaves the 0 uA cycle 0.2 V above the trip point, and k was not centred
+       on the simulated means
+     - serious
+     - k centred on the simulated means ("Error budget"); the regulated swing shrinks the packet
+     - rows regulate, vout_mismatch; the error budget
+   * - Files cited documents outside the project, reviews by number and issues
+     - minor
+     - docs/design.md holds the design notes; files cite it by section title
+     - none in CI: a text search over the tree before each landing
+   * - ``start`` carried the re-enable case and ran 7.8 us
+     - minor
+     - ``start`` cut to 6 us; the re-enable case in its own ``reenable`` bench
+     - rows start_time, well_forward_reenable
+   * - ``open`` still drifted 25 mV/us in its last microsecond
+     - moderate
+     - presets at the settled open-loop levels; the drift printed
+     - ``open`` (``vout_drift_mv_us``), signoff/pump5v_core.toml row core_open_settled
+   * - The regulator's reservoir sized for one edge: with a slow Miller-compensated pass device
+       VDDP sags 0.165 V a period when the draw steps to a release every period, and VOUT falls to
+       about 4.71 V after a load step
+     - serious
+     - a follower output stage, fast by construction, with at least 40 pF of MOS decoupling; the
+       sag is a row; FULL after M periods without a SKIP
+     - ``blk_amp`` (row vddp_sag), ``step`` (``vddp_min``, rows step_min, step_back)
+   * - A floor biased from VDD tracks the supply: 1.68 V at ff_hot, ripple 90 to 124 mV
+     - serious
+     - floor = (|Vtp| of a replica of the core's switch + kappa VREF)/alpha, the VREF term from a
+       res_high_po ratio and a follower whose input is only a gate
+     - ``blk_amp`` (``vddp_floor``), rows ripple_low and open_floor at every corner
+   * - The full-swing path drops too much: 200 Ohm costs 26 uA of the start's ceiling for each
+       0.1 V and 6.2 us to 4.85 V at ss_cold
+     - moderate
+     - FULL closes its own PMOS switch from VDD, at most 30 Ohm at ss_cold and 0.5 mA
+     - ``blk_amp`` (``full_drop_mv``), ``start`` (``vddp_min``, row start_time)
+   * - A bleed that settles VDDP after FULL falls costs 30 uA or more, above the block's budget
+     - moderate
+     - an active pull-down that conducts only while VDDP is above the floor
+     - ``blk_amp`` (``iq_ua``, ``vddp_settle_ns``), row supply_current
+   * - The 1 to 2 ns plate-edge target cannot hold at full swing and at the floor
+     - minor
+     - the edge target becomes a slew limit in V/ns at both swings
+     - ``blk_clkdrv`` at both swings, ``reg`` (``plate_slew_max_vns``)
+   * - READY at power-up: with the supply ramping in 50 ns and EN low, the supervisor's register
+       powers up set and READY reads high for up to 26 ns at tt
+     - moderate
+     - READY gated by the EN pin, so it is low whenever EN is low; HOLD and DIS keep their
+       synchronous path
+     - ``powerup`` (row ready_powerup)
+   * - HOLD edge to the next CK1 fall 0.86 ns at ss, 1.62 V, 85 C, where the window chain is
+       slowest
+     - moderate
+     - a window chain that spreads less over the corners
+     - ``tie`` at the crossings (``make crossings``, docs/crossings.md)
+   * - ``tie`` loaded the drivers with plate estimates made before the core was drawn
+     - minor
+     - plate loads taken from the extracted core
+     - ``tie``
+   * - The ``model`` bench also ran the closed loop that only ``model_loop`` uses
+     - minor
+     - each mode runs only its own figures
+     - ``model`` (row model_open), ``model_loop`` (rows model_regulate_*)

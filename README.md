@@ -132,8 +132,8 @@ core): the output from enable at 50 uA at each corner (the start bench), and the
 (docs/pump5v.md) has the rest: regulation at 0 uA, the load step, the open-loop output and the
 ripple against load.
 
-docs/review.md names each failure case found in review, the run that guards it and what it
-showed; docs/failures.md keeps each design failure met on the way, with its cause and fix;
+doc/design_review.rst holds every failure case found in review, its severity, its fix and the
+test or run that covers it; docs/failures.md keeps each design failure met on the way, with its cause and fix;
 docs/crossings.md holds the crossings' run (`make crossings`, outside CI).
 
 ## Set up and run
@@ -212,7 +212,7 @@ and the planted layout fault.
 - tests/: pytest cases (tests/cases/ holds the project's own inputs; tests/faults/ the planted
   faults, each a patch whose first lines say it is a deliberate test bug)
 - docs/: pump5v.md (the datasheet), design.md (the design notes), failures.md (design failures,
-  cause and fix), review.md (each case found in review and the run that guards it), crossings.md
+  cause and fix), crossings.md
   (the crossings' run, generated), results.py (types the table above), datasheet.py (types the
   datasheet's figures and pending list), budget.py with its inputs budget.toml (types the error
   budget in design.md), plots.py and img/ (the plots)

@@ -7,8 +7,8 @@ worked out on paper that a bench has yet to confirm. "The first cut's whole run"
 run whose table README.md, "Results", held at commit d16f495 (`signoff run signoff/pump5v.toml
 -v`, 2026-12-25, schematic with estimated wire loads); "the whole CI run" is `bash .ci/run` on a
 clean clone of commit ef1dddd (2026-12-25, the loop benches on the extracted core), whose table
-README.md, "Results", now holds. docs/review.md lists each failure case found in review with
-the run that guards it; docs/failures.md keeps each design failure met on the way.
+README.md, "Results", now holds. doc/design_review.rst lists each failure case found in review
+with its fix and the run that covers it; docs/failures.md keeps each design failure met on the way.
 
 ## What pump5v is
 

@@ -116,6 +116,12 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   not conduct there (no junction is extracted as a diode), so a forward-biased well is seen only
   as the voltage that well_fwd_max reads.
 
+- An n-well selector from the stage's input and output (a cross-coupled pfet pair from VI and VO
+  to w; tests/cases/well_selector_from_input_output.patch on the core of commit 433b93e) fails the
+  re-enable case: with VOUT discharged and stage 4's input still charged, 1.03 V of forward bias
+  after the re-enable in `blk_core` at tt, against 0.62 V with the selectors from a and b in the
+  same bench (ideal 1.5 ns plates). The selectors from a and b were kept.
+
 ## Comparator and divider (pump5v_cmp, pump5v_div)
 - 8.5 mV of hysteresis at the trip point, which also kept SKIP from toggling for inputs within
   5 mV. Cause: the StrongARM's outputs drove the NAND latch directly, whose input capacitance
