@@ -22,12 +22,15 @@ Xamp full vref vddp2 vdd vss pump5v_amp
 set pmmin = 1000
 set gainmin = 1000
 set ugbmin = 1e12
+set ndrop = 0
 foreach il 0 1e-4 2e-4 4e-4
   alter isink dc = $il
   alter isink2 dc = $il
   op
   let dvp = v(vddp) - v(vddp2)
-  echo "load $il A: VDDP $&v(vddp) V, the closed copy differs by $&dvp V"
+  let short = v(xb.t) - v(vddp)
+  set shortv = "$&short"
+  echo "load $il A: VDDP $&v(vddp) V, $&short V under T, the closed copy differs by $&dvp V"
   destroy all
   foreach brk 1 2
     if $brk = 1
@@ -44,19 +47,36 @@ foreach il 0 1e-4 2e-4 4e-4
     let tdb = db(tl)
     let tph = 180*cph(tl)/pi
     meas ac gdc find tdb at=1k
-    meas ac fu when tdb=0
-    meas ac phu find tph when tdb=0
-    let pm = 180 + phu
-    let fum = fu/1e6
-    echo "load $il A, loop $brk: gain $&gdc dB, unity $&fum MHz, margin $&pm deg"
-    if pm < $pmmin
-      set pmmin = "$&pm"
-    end
     if gdc < $gainmin
       set gainmin = "$&gdc"
     end
-    if fum < $ugbmin
-      set ugbmin = "$&fum"
+
+    * DROPOUT
+    * A gate loop without gain at DC has no crossover. That is dropout only if VDDP is short of T
+    * (the amplifier at its rail, ss_cold, where T is within 0.15 V of VDD), and any other case of
+    * it fails the margin.
+    if gdc > 0
+      meas ac fu when tdb=0
+      meas ac phu find tph when tdb=0
+      let pm = 180 + phu
+      let fum = fu/1e6
+      echo "load $il A, loop $brk: gain $&gdc dB, unity $&fum MHz, margin $&pm deg"
+      if fum < $ugbmin
+        set ugbmin = "$&fum"
+      end
+    else
+      if $brk = 2 & $shortv > 0.02
+        let pm = 180
+        let nd = $ndrop + 1
+        set ndrop = "$&nd"
+        echo "load $il A, loop $brk: gain $&gdc dB, dropout"
+      else
+        let pm = -180
+        echo "load $il A, loop $brk: gain $&gdc dB, no crossover"
+      end
+    end
+    if pm < $pmmin
+      set pmmin = "$&pm"
     end
     destroy all
   end
@@ -64,5 +84,6 @@ end
 echo "phase_margin_deg = $pmmin"
 echo "loop_gain_db = $gainmin"
 echo "unity_mhz = $ugbmin"
+echo "dropout_cases = $ndrop"
 .endc
 .end

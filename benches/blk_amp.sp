@@ -7,17 +7,17 @@ Vss vss 0 0
 
 * STIMULUS
 .include loop_sources.inc
-* FULL high through power-up, low from 300 ns, high again from 1120 ns
-Vfull fulls 0 pwl(0 0 20n {vdd} 300n {vdd} 300.1n 0 1120n 0 1120.1n {vdd})
+* FULL high through power-up, low from 300 ns, high again from 1260 ns
+Vfull fulls 0 pwl(0 0 20n {vdd} 300n {vdd} 300.1n 0 1260n 0 1260.1n {vdd})
 Rfull fulls full 1k
 * HOLD released at 703 ns and set again at 1103 ns, both while CK1 is high
 Vhold holds 0 pwl(0 0 20n {vdd} 703n {vdd} 703.1n 0 1103n 0 1103.1n {vdd})
 Rhold holds hold 1k
 Vdis diss 0 0
 Rdis diss dis 1k
-* 0.5 mA on VDDP with FULL high and the pump frozen
-Isink vddp 0 pwl(0 0 1150n 0 1151n 0.5m)
-* VOUT held near its regulated level, so the pump delivers what its plates allow
+* 0.4 mA on the floor with the pump frozen, then 0.5 mA through the FULL switch
+Isink vddp 0 pwl(0 0 1110n 0 1111n 0.4m 1290n 0.4m 1291n 0.5m)
+* VOUT held near its regulated level, so every release delivers what the plates allow
 Vo vos 0 4.9
 Ro vos vout 1k
 
@@ -38,9 +38,9 @@ Xcore vdd vout p1 p2 dis vss pump5v_core
 + v(xcore.xs4_a)={4.9 - 0.99*vfl} v(xcore.xs4_b)={vdd + 3*vst} v(xcore.xs4_w)=4.9
 + v(xcore.xs1_pw)={vdd} v(xcore.xs2_pw)={vdd + vst} v(xcore.xs3_pw)={vdd + 2*vst} v(xcore.xs4_pw)={vdd + 3*vst}
 
-.save v(vdd) v(vddp) v(full) v(hold) v(p1) v(p2) v(vref) i(vdda) i(vo)
-.save v(xamp.xb.t) v(xamp.xb.m) v(xamp.xb.g) v(xamp.rtop)
-.tran 50p 1.3u 0 50p uic
+.save v(vdd) v(vddp) v(full) v(hold) v(vref) i(vdda) i(vo)
+.save v(xamp.xb.t) v(xamp.xb.m)
+.tran 50p 1.45u 0 50p uic
 .control
 run
 
@@ -50,68 +50,58 @@ meas tran vt avg v(xamp.xb.t) from=640n to=700n
 meas tran vm avg v(xamp.xb.m) from=640n to=700n
 meas tran vrf avg v(vref) from=640n to=700n
 meas tran iqa avg i(vdda) from=640n to=700n
-meas tran vg avg v(xamp.xb.g) from=640n to=700n
-let vset = floor + 0.02
-meas tran tset when v(vddp)=vset fall=last from=300n to=700n
+meas tran vlowfull min v(vddp) from=300n to=700n
 
 * PUMPING EVERY PERIOD
 meas tran vmin min v(vddp) from=703n to=1103n
 meas tran iout avg i(vo) from=1003n to=1103n
-meas tran idrv avg i(vdda) from=1003n to=1103n
-meas tran vgp avg v(xamp.xb.g) from=1003n to=1103n
-meas tran vgmax max v(xamp.xb.g) from=703n to=1103n
+meas tran idda avg i(vdda) from=1003n to=1103n
+
+* FROZEN, 0.4 MA
+meas tran floorload avg v(vddp) from=1230n to=1260n
 
 * FULL HIGH, 0.5 MA
-meas tran vfull avg v(vddp) from=1250n to=1300n
-meas tran vdfull avg v(vdd) from=1250n to=1300n
+meas tran vfull avg v(vddp) from=1400n to=1450n
+meas tran vdfull avg v(vdd) from=1400n to=1450n
 
 * FIGURES
-* The cell sets VDDP on T = |Vtp| + VREF/3 (kappa = R2/R1 = 1/3) and leaves out the 1/alpha of
-* the floor's equation (alpha 0.992 for the extracted core), about -11 mV of floor_err.
+* The cell sets VDDP on T = |Vtp| + VREF/3 and leaves out the 1/alpha of the floor's equation
+* (alpha 0.992 for the extracted core), about -11 mV of floor_err at tt.
 let vtp = vt - vm
 let expected = (vtp + vrf/3)/0.992
 let err = (floor - expected)*1e3
 let dip = floor - vmin
-let settle = (tset - 300.05n)*1e9
+let under = floor - vlowfull
 let drop = (vdfull - vfull)*1e3
 let iq = -iqa*1e6
-let ipump = -idrv*1e6
+let idrv = (iqa - idda)*1e6
 let ivout = iout*1e6
 echo "vddp_floor = $&floor"
+echo "vddp_floor_load = $&floorload"
 echo "vddp_floor_expected = $&expected"
 echo "vddp_floor_err_mv = $&err"
 echo "replica_vtp = $&vtp"
 echo "vddp_dip_max = $&dip"
-echo "vddp_settle_ns = $&settle"
+echo "vddp_undershoot = $&under"
 echo "full_drop_mv = $&drop"
 echo "iq_ua = $&iq"
-echo "idd_amp_pumping_ua = $&ipump"
+echo "idrv_ua = $&idrv"
 echo "iout_ua = $&ivout"
-echo "g_frozen = $&vg"
-echo "g_pumping = $&vgp"
-echo "g_max = $&vgmax"
 set floorv = "$&floor"
 
 * END-OF-HALF-PERIOD SAMPLES
-* A plate's level at the end of its high half-period sets its packet, and the output PMOS is on
-* then, so that level is VDDP 0.3 ns before CK1 falls (P1) and before CK2 falls (P2): 9.25 and
-* 19.25 ns into each 20 ns period, points 185 and 385 of the 50 ps grid. vddp_sag is the floor
-* less the lowest of these samples after the release, vddp_pump their mean over the last five
-* periods. The edge dips show only in vddp_dip_max (the floor less the instantaneous minimum).
+* A plate's level at the end of its high half-period sets its packet, so VDDP is sampled 0.3 ns
+* before CK1 falls and before CK2 falls (9.25 and 19.25 ns into each period, points 185 and 385 of
+* the 50 ps grid). vddp_sag is the floor less the lowest sample after the release.
 linearize v(vddp)
 let n = floor(time/50p + 0.5)
 let phase = n - 400*floor(n/400)
 let sample = (phase eq 185) | (phase eq 385)
 let pumping = sample & (time gt 703n) & (time lt 1103n)
-let late = sample & (time gt 1003n) & (time lt 1103n)
 let vlow = vecmin(v(vddp) + 10*(1 - pumping))
-let vpump = mean(v(vddp)*late)/mean(late)
 let sag = $floorv - vlow
 let npumping = mean(pumping)*length(pumping)
-let nlate = mean(late)*length(late)
-echo "vddp_pump = $&vpump"
 echo "vddp_sag = $&sag"
 echo "samples_pumping = $&npumping"
-echo "samples_late = $&nlate"
 .endc
 .end

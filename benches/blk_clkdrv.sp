@@ -1,25 +1,13 @@
 * blk_clkdrv: pump5v_clkdrv alone, into four MIM bottom plates a phase, with one HOLD pulse
-* Clocks as in the loop benches: 50 MHz, 0..{vdd} through 1 kOhm, 100 ps edges, 0.5 ns non-overlap
-* (50 % to 50 %). CK1 rises (50 %) at 20.05 ns + k*20 ns; CK2 rises 10 ns later.
-* HOLD, through 1 kOhm, rises at 124 ns and falls at 204 ns, both while CK1 is high (periods 5
-* and 9): periods 2, 3, 4 and 9 pump, 5 to 8 are frozen, so the supply-current window 60-220 ns
-* is whole periods with the pump running half the time.
-* VDDP, the output stages' supply, comes from {vddp} (default {vdd}, full swing; the floor is
-* run with --at vddp=...) through 10 Ohm with 40 pF, standing in for pump5v_amp's output.
-* Prints: p1_rise_ns p1_fall_ns p2_rise_ns p2_fall_ns (10-90 % of the plate's own swing, period
-* 3), p1_rise_vns p1_fall_vns p2_rise_vns p2_fall_vns (that 80 % of the swing over the 10-90 %
-* time), slew_min_vns and slew_max_vns, no_50a_ns (P1 falling to P2 rising, 50 %), no_50b_ns
-* (P2 falling to P1 rising, 50 %), nonoverlap_ns (worst of the two), no_10a_ns, no_10b_ns,
-* nonoverlap10_ns (the same at the 10 % level), ckc_delay_ns and ckw_delay_ns (CK1 rise to CKC
-* and to CKW rise, 50 %), ckw_after_ckc_ns, ckw_to_ck1_fall_ns, p1_90_before_ckc_ns (P1 at 90 %
-* to CKC rising), idd_ma (average current from VDD and VDDP, whole periods), idd_vddp_ma (the
-* VDDP part), idd_plates_ma (the part that charges the MIMs), idd_own_ma (the rest: chains,
-* shoot-through, bottom-plate parasitic and wire), vddp_v and vddp_sag_mv (VDDP before a rising
-* plate edge, and its dip during it), runt_pulses (1 if P1 dips or P2 lifts while HOLD is high,
-* or the first P2 pulse after HOLD is short).
+* HOLD rises at 124 ns and falls at 204 ns, both while CK1 is high, so the supply-current window
+* from 60 to 220 ns is whole periods with the pump running half of them.
+* Slews are 80 % of each plate's own swing over its 10-90 % time, in period 3. runt_pulses is 1 if
+* P1 dips or P2 lifts while HOLD is high, or if the first P2 pulse after HOLD is short.
 .param vddp = {vdd}
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vss vss 0 0
+* CLOCKS AND HOLD
+* CK1 rises (50 %) at 20.05 ns + k*20 ns, CK2 10 ns later
 Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
 Rck1 ck1s ck1 1k
 Vck2 ck2s 0 pulse(0 {vdd} 29.95n 100p 100p 9.4n 20n)
@@ -27,18 +15,18 @@ Rck2 ck2s ck2 1k
 Vhold holds 0 pwl(0 0 123.95n 0 124.05n {vdd} 203.95n {vdd} 204.05n 0)
 Rhold holds hold 1k
 
+* VDDP
+* pump5v_amp's output stands in as {vddp} (VDD by default; the floor is run with --at vddp=V)
 Vddp vddps 0 pwl(0 0 10n {vddp})
 Rddp vddps vddp 10
 Cddp vddp 0 40p
 
 Xdut ck1 ck2 hold p1 p2 ckc ckw vddp vdd vss pump5v_clkdrv
 
-* ---- plate loads, one set a phase: ammeter, MIMs (top plates on a stiff DC node), parasitics
-* The MIMs stand for the core's four plates a phase: less than the drawn Cp (4 x 4.24 pF at tt,
-* which a plate sees once the switches conduct), more than Cp in series with a pumped node's Cs
-* (about 35 fF, switches off). Bottom-plate parasitic from the drawn core's extraction
-* (docs/design.md, "Drawn core"): 214 fF on P1 and 217 fF on P2 to VSS, four plates with trunk
-* and straps, and 7.1 fF from P1 to P2.
+* PLATE LOADS
+* The MIMs are less than the drawn Cp that a plate sees once the switches conduct (4 x 4.24 pF at
+* tt) and more than Cp in series with a pumped node's Cs (about 35 fF). The bottom-plate parasitics
+* are the drawn core's extraction (docs/design.md, "Drawn core").
 Vtop vtop 0 {vdd}
 Vm1 p1 p1c 0
 XC1a vtop p1c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -54,14 +42,17 @@ XC2d vtop p2c sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Cbp2 p2 0 217f
 Cp12 p1 p2 7.1f
 
-* ---- CKC load: the comparator's clocked gates (StrongARM tail and reset devices, about 20 fF)
+* CKC LOAD
+* the StrongARM's tail and reset gates, about 20 fF
 XLn1 vss ckc vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLp1 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLp2 vdd ckc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire-load estimate, from the kit's layer capacitances: CKC route to the comparator, about 10 fF; goes when drawn
 Cwc ckc 0 10f
-* ---- CKW load: the logic's window flop (its clock pin), and the route to it
+* CKW LOAD
+* the logic's two window flops, HOLD's and SKW's
 Xffw vss ckw vss vss vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+Xffs vss ckw vss vss vdd vdd ffs sky130_fd_sc_hd__dfxtp_1
 * wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
 Cww ckw 0 10f
 

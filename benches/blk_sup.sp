@@ -4,11 +4,11 @@
 * CK1 rises (50 %) at 20.05 ns + k*20 ns. The EN pin (it gates READY) rises at 35 ns, two CK1
 * edges before RUN, as the synchroniser in pump5v_gate delays it. RUN is low through the supply
 * ramp and the first three CK1 edges (the reset: two edges with RUN low clear every register),
-* high from 75 ns. SKW (SKIP
-* taken at CKW, about 5 ns into CK1-high) is low at the edges of 80, 100 and 120 ns, high at the
-* 140.05 ns edge (the first SKIP: READY rises just after it), and low from 145 ns on: every edge
-* from 160.05 ns is a period without a SKIP, and the 64th of them, at 1420.05 ns, starts the
-* hiccup: HIC rises and READY falls just after it (docs/design.md, "The logic").
+* high from 75 ns. SKW (SKIP taken at CKW, about 5 ns into CK1-high) is low at the edges of 80,
+* 100 and 120 ns, high at the 140.05 ns edge (the first SKIP: READY rises just after it), and low
+* from 145 ns on: every edge from 160.05 ns is a period without a SKIP, and the 64th of them, at
+* 1420.05 ns, starts the hiccup: HIC rises and READY falls just after it (docs/design.md, "The
+* logic").
 * Figures: hic_periods, the edges without a SKIP up to and including the one that started the
 * hiccup (64); ready_rise_periods, the edge at which READY rose counted from the first SKIP's (0);
 * ready_fall_lag_ns, READY's fall after HIC's rise (both move at the same CK1 edge). Edges are

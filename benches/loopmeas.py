@@ -6,9 +6,9 @@ vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns
 or docs/design.md defines is measured here as written there:
 
 - vout_mean: the time average of VOUT over whole limit cycles only, from the first to the last
-  release (a falling edge of HOLD) after the supply's ramp (T_RELEASE: the presets of
-  benches/loop_ic.inc put VOUT just under the trip point, so the first release is the first
-  decision after the logic's reset), and only over at
+  release (a falling edge of HOLD) after T_RELEASE, 0.25 us: the presets of benches/loop_ic.inc
+  put VOUT just above the trip point, but pump5v_amp's inner nodes start at 0 V under uic and its
+  bias settles only within about 0.2 us, while FULL is high until the first SKIP), and only over at
   least MIN_CYCLES = 2 whole cycles (three releases). `cycles` (whole cycles in the span) is
   always printed; with fewer, vout_mean, ripple_pp and idd_ma are not printed (so their rows
   fail) and a note says why: a mean over part of a cycle is not the regulated level.
@@ -53,7 +53,7 @@ from measure import MeasureError, crossings  # noqa: E402
 
 WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specification's rows
 T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0.3 us (after the presets)
-T_RELEASE = 0.05e-6                   # reg: releases counted from the supply's ramp on (benches/loop_ic.inc)
+T_RELEASE = 0.25e-6                   # reg: releases counted once the regulator's bias has settled (benches/loop_ic.inc)
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
 T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
 TIE_FAR_PERIODS = 10                  # tie: 10 periods of the 0.1 mV-a-period ramp = 1 mV of input

@@ -7,8 +7,9 @@ extracted) and SIGNOFF_DIR (this run's folder) set. Everything it builds and wri
 SIGNOFF_DIR: no results are shared with other benches and nothing is cached.
 
     python3 benches/model.py open    block runs, the model open-loop, the transistors
-                                     open-loop (as benches/open.sp): open_error_pct
-    python3 benches/model.py loop    block runs and the model closed-loop at 0 and 50 uA
+                                     open-loop (as benches/open.sp): open_error_pct at full
+                                     swing, open_floor_error_pct at the regulator's floor
+    python3 benches/model.py loop    block runs and the model closed-loop at 0 and 50 uA, AMP = 1
     python3 benches/model.py sweep   block runs and the model open-loop at each load of
                                      SWEEP_LOADS (the datasheet's curve; no row uses it)
 
@@ -30,6 +31,8 @@ Block runs (each its own short ngspice deck, one thread), and what they give the
   from a bench source: CKC's rise to SKIP settled (90 % rising, 10 % falling), the worst of four
   decisions; t_dec = t0 + tau ln(v1/|vin|) fitted by least squares in ln|vin| (v1 = 10 mV).
 - div: the divider's DC ratio k and its resistance at VOUT = 5 V.
+- amp: benches/blk_amp.sp as it stands: the regulator's floor under the drivers' largest draw
+  (vddp_floor_load), the model's VDDP while FULL is low.
 Then the model (model/pump5v.sv with the logic's RTL, built by Verilator in SIGNOFF_DIR) runs
 open-loop at 50 uA until settled (the drift rule of benches/loopmeas.py: at most 5 mV/us over the
 last 1 us) in the open mode, or closed-loop at 0 and 50 uA (regulated mean over whole limit cycles,
@@ -61,6 +64,7 @@ T_LOOP_US = {0.0: 60.0, 50e-6: 20.0}     # model closed-loop runs
 T_LOOP_FROM_US = {0.0: 20.0, 50e-6: 8.0}   # whole cycles counted from here (start-up over)
 MAX_DRIFT_MV_US = 5.0     # the open-loop figure counts only once settled (docs/design.md, "Budgets")
 V1_CMP = 0.01             # the comparator law's reference input (V)
+AMP_FLOOR = "vddp_floor_load"   # blk_amp's floor under the drivers' largest draw (V)
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -489,8 +493,8 @@ echo "r_div = $&rdiv"
 .endc"""
 
 
-def deck_open():
-    return open_circuit(IOPEN) + """.save v(vout)
+def deck_open(full=1):
+    return open_circuit(IOPEN, full) + """.save v(vout)
 .tran 50p 4u uic
 .control
 set wr_singlescale
@@ -498,6 +502,12 @@ set wr_vecnames
 run
 wrdata open.dat v(vout)
 .endc"""
+
+
+def deck_amp():
+    """benches/blk_amp.sp as it stands, less its title line and .end: the regulator's floor."""
+    lines = (ROOT / "benches" / "blk_amp.sp").read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
 def block_params(run):
@@ -537,6 +547,11 @@ def block_params(run):
     f = parse_figures(run.spice("div", deck_div()), ["k_div", "r_div"])
     p.update(k_div=f["k_div"], r_div=f["r_div"])
     figs.update(k_div=f["k_div"], r_div_mohm=f["r_div"] / 1e6)
+
+    # the floor under the drivers' draw when the pump runs every period
+    f = parse_figures(run.spice("amp", deck_amp()), [AMP_FLOOR])
+    p["vddp_floor"] = f[AMP_FLOOR]
+    figs["vddp_floor"] = f[AMP_FLOOR]
     return p, figs
 
 
@@ -576,11 +591,11 @@ def plusargs(params):
     return [f"+{k}={v:.9g}" for k, v in params.items()]
 
 
-def run_model(run, exe, name, rows, t_end_us, params, vref):
+def run_model(run, exe, name, rows, t_end_us, params, vref, extra=()):
     stim, trace = run.dir / f"{name}.stim", run.dir / f"{name}.trc"
     write_stim(stim, rows)
     cmd = [str(exe), f"+stim={stim}", f"+trace={trace}", f"+t_end_ns={t_end_us * 1e3:.1f}",
-           f"+vref={vref}"] + plusargs(params)
+           f"+vref={vref}"] + plusargs(params) + list(extra)
     t = time.time()
     r = subprocess.run(cmd, cwd=run.dir, capture_output=True, text=True)
     run.times[f"model_{name}"] = time.time() - t
@@ -590,8 +605,9 @@ def run_model(run, exe, name, rows, t_end_us, params, vref):
     return read_trace(trace)
 
 
-def model_open(run, exe, params, iload=IOPEN, name="open"):
-    w = run_model(run, exe, name, [(0, run.vdd, iload, 0, 0, 0, 1)], T_OPEN_US, params, run.vref)
+def model_open(run, exe, params, iload=IOPEN, name="open", floor=False):
+    w = run_model(run, exe, name, [(0, run.vdd, iload, 0, 0, 0, 1)], T_OPEN_US, params, run.vref,
+                  ["+open_floor"] if floor else [])
     f = loopmeas.open_loop(w)
     return f["vout"], f["vout_drift_mv_us"]
 
@@ -599,12 +615,13 @@ def model_open(run, exe, params, iload=IOPEN, name="open"):
 def model_loop(run, exe, params, iload):
     name = f"loop_{int(round(iload * 1e6))}ua"
     w = run_model(run, exe, name, [(0, run.vdd, iload, 0, 0, 0, 0), (100, run.vdd, iload, 0, 1, 0, 0)],
-                  T_LOOP_US[iload], params, run.vref)
+                  T_LOOP_US[iload], params, run.vref, ["+amp=1"])
     return regulated(w, T_LOOP_FROM_US[iload] * 1e-6)
 
 
-def transistors_open(run):
-    run.spice("open_tr", deck_open())
+def transistors_open(run, full=1):
+    name = "open_tr" if full else "open_tr_floor"
+    run.spice(name, deck_open(full))
     w = loopmeas.load(run.dir / "open.dat")
     return loopmeas.open_loop(w)
 
@@ -653,6 +670,19 @@ def main(argv=None):
             raise BenchError(f"the transistors' open-loop output drifts {tr['vout_drift_mv_us']:.3g}"
                              " mV/us: no reference")
         out["open_error_pct"] = open_error_pct(vo_model, tr["vout"])
+
+        # the same comparison with the plates at the regulator's floor
+        vo_floor, drift_floor = model_open(run, exe, params, name="open_floor", floor=True)
+        out["vout_model_floor"] = vo_floor
+        if abs(drift_floor) > MAX_DRIFT_MV_US:
+            raise BenchError(f"the model's open-loop output at the floor drifts {drift_floor:.3g} mV/us")
+        tr = transistors_open(run, full=0)
+        out["vout_transistors_floor"] = tr["vout"]
+        out["vout_transistors_floor_drift_mv_us"] = tr["vout_drift_mv_us"]
+        if abs(tr["vout_drift_mv_us"]) > MAX_DRIFT_MV_US:
+            raise BenchError("the transistors' open-loop output at the floor drifts "
+                             f"{tr['vout_drift_mv_us']:.3g} mV/us: no reference")
+        out["open_floor_error_pct"] = open_error_pct(vo_floor, tr["vout"])
     for k, v in run.times.items():
         out[f"time_{k}_s"] = v
     out["time_total_s"] = time.time() - t_start

@@ -1,30 +1,14 @@
-* tie: the HOLD window at near-tie decisions (row hold_window). The blocks of the loop's control
-* path, pump5v_clkdrv, pump5v_cmp, pump5v_div and pump5v_gate (the supervisor held quiet), without the pump core: VOUT is a
-* source ramping so slowly that VFB, through the divider's own impedance, crosses the comparator's
-* trip point by 0.1 mV a clock period (VREF = {vref} through 10 kOhm as in the loop), so the
-* decisions next to the trip point are within 0.05 mV of a tie and resolve late.
-* VOUT: from 0 with the supply to the start level in 50 ns (the speed-up pair keeps VFB at k*VOUT
-* from a consistent all-zero start), held until 0.4 us, then
-* VFB = k*VOUT from VREF - 4 mV to VREF + 2 mV in 1.2 us (60 periods, 0.1 mV each).
-* The comparator's offset without mismatch is about -1.5 mV, inside that range; a ramp that
-* misses the trip point (no SKIP edge) fails the run.
-* VDDP comes from VDD through 10 Ohm with 40 pF (full swing, where the window is tightest),
-* standing in for pump5v_amp's output as in benches/blk_clkdrv.sp.
-* Prints (benches/loopmeas.py tie, the post):
-*   hold_margin_ns      smallest time from a HOLD edge to the next CK1 fall (50 %), on the ramp
-*   hold_edges_outside  HOLD edges while CK1 is low (must be 0)
-*   skip_edges          SKIP edges on the ramp (at least one: the ramp crossed the trip point)
-*   dec_max_ns          slowest decision: CKC rise (50 %) until the first of the SR latch's
-*                       active-low inputs SN, RN (the StrongARM's outputs through two inverters)
-*                       falls below VDD/2
-*   skip_max_ns         CKC rise to a SKIP edge, the slowest (the near ties)
-*   latch_ns            a SKIP edge after its decision: the latch and buffer, the slowest
-*   dec_1mv_ns          the slowest of the decisions 10 periods (1 mV) or more from a SKIP edge,
-*                       i.e. at about 1 mV of input
-*   skip_1mv_ns         dec_1mv_ns + latch_ns: CKC to SKIP at 1 mV of input
-*   skip_1mv_slack_ns   CKW - CKC - 0.5 ns - skip_1mv_ns (at least 0: a 1 mV decision is in time)
-*   ckw_after_ckc_ns    CKW rise minus CKC rise (50 %), the smallest: the comparator's time
-*   late_decisions      SKIP edges after the CKW rise of their period (each waits a period)
+* tie: HOLD's window at near-tie decisions of the comparator (row hold_window)
+* The control path (pump5v_clkdrv, pump5v_div, pump5v_cmp and pump5v_gate) runs without the pump
+* core, the supervisor held quiet. VOUT is a source that ramps so slowly that VFB crosses the
+* comparator's trip point by 0.1 mV a clock period, so the decisions next to the trip point are
+* within 0.05 mV of a tie and resolve late.
+* VOUT rises with the supply to its start level in 50 ns (the divider's speed-up pair keeps VFB at
+* k*VOUT from a consistent start), holds until 0.4 us, then takes VFB from VREF - 4 mV to
+* VREF + 2 mV in 1.2 us. The comparator's offset without mismatch, about -1.5 mV, lies inside that
+* range, and a ramp that misses the trip point fails the run.
+* The post (benches/loopmeas.py tie) adds the run's slowest latch time to the slowest decision at
+* least 1 mV from the trip point for skip_1mv_ns. That latch time can come from a near tie.
 * the divider's ratio, cells/pump5v_div.spice (25 top, 8 bottom units)
 .param kdiv = {8/33}
 .param vstart = {(vref - 4m)/kdiv}
@@ -41,6 +25,7 @@ Ven ens 0 pwl(0 0 50n {vdd})
 Ren ens en 1k
 Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
 
+* VDDP in the full-swing mode, as pump5v_amp's output stands in for it in benches/blk_clkdrv.sp
 Rddp vdd vddp 10
 Cddp vddp 0 40p
 
@@ -57,11 +42,11 @@ Csup_skw skw 0 5f
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-* plates as the drawn core loads them, with the switches conducting: each plate its Cp, four
-* 23 x 23 um MIM units as drawn, top plates on a stiff DC node; each pumped node's 197 fF of
-* top-plate straps over its own clock, which act as more Cp; the P1 and P2 nets' 214 and 217 fF
-* to VSS (four plates, trunk and straps) and 7.1 fF from P1 to P2. The figures are the
-* extraction's (docs/design.md, "Drawn core").
+* PLATE LOADS
+* The drawn core's extraction (docs/design.md, "Drawn core") with the switches conducting: four
+* plates a phase, each four 23 x 23 um MIM units with the top plates on a stiff DC node, each
+* pumped node's 197 fF of top-plate straps over its own clock (more Cp), the P1 and P2 nets'
+* 214 and 217 fF to VSS, and 7.1 fF from P1 to P2.
 Vtop vtop 0 {vdd}
 XC1a0 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XC1a1 vtop p1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23

@@ -4,8 +4,9 @@
 // (rtl/pump5v_ctrl.sv with rtl/pump5v_gate.sv and rtl/pump5v_sup.sv, compiled as they are):
 //
 //  Drivers (pump5v_clkdrv) and their plate supply VDDP (pump5v_amp). P1 = CK1 | HOLD,
-//    P2 = CK2 & ~HOLD. VDDP is vdd while the logic's FULL is high (and in the open-loop run),
-//    else the regulator's floor vddp_floor (never above vdd), and follows FULL at once. Each
+//    P2 = CK2 & ~HOLD. VDDP is vdd while the logic's FULL is high (and in the open-loop run,
+//    unless +open_floor), else the regulator's floor vddp_floor (never above vdd), and follows
+//    FULL at once. Each
 //    plate line moves between 0 and Vclk = vclk_ratio * VDDP as a straight ramp: its 50 % point
 //    t_p?r (rise) or t_p?f (fall)
 //    after the logic edge, its whole ramp tr_plate or tf_plate long (the 10-90 % edge / 0.8).
@@ -133,7 +134,9 @@ module pump5v_model (
   logic hold_eff, dis_eff, full_eff;
   assign hold_eff = open_loop ? 1'b0 : hold_rtl;
   assign dis_eff  = open_loop ? 1'b0 : dis_rtl;
-  assign full_eff = open_loop ? 1'b1 : full_rtl;
+  logic open_floor = 1'b0;   // +open_floor: the open-loop run at the floor
+  initial if ($test$plusargs("open_floor")) open_floor = 1'b1;
+  assign full_eff = open_loop ? !open_floor : full_rtl;
 
   assign vfb = div_open ? 0.0 : k_div * vout;
 

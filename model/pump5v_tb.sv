@@ -4,13 +4,13 @@
 //                 vdd and iload move linearly from one line to the next, the logic values step
 //                 at their line's time; the last line holds to the end
 //   +trace=FILE   trace: "t_ns vout vfb hold dis skip ready en iload" every +sample_ps (1000)
-//   +t_end_ns=N   run length (ns)   +vref=V (1.2)   +amp=0|1 (1: the plates' swing regulated)
+//   +t_end_ns=N   run length (ns)   +vref=V (1.2)   +amp=0|1 (0, full swing)
 // Clocks as the transistor benches' (benches/loop_sources.inc), at their 50 % points: CK1 high
 // from 0.05 to 9.55 ns, CK2 from 10.05 to 19.55 ns, period 20 ns.
 // Model parameters pass through as plusargs (model/pump5v.sv).
 `timescale 1ps/1ps
 module pump5v_tb;
-  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, amp = 1'b1, div_open = 1'b0, open_loop = 1'b0;
+  logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, amp = 1'b0, div_open = 1'b0, open_loop = 1'b0;
   real  vdd = 0.0, vref = 1.2, iload = 0.0, gshort = 0.0;
   real  vout, vfb;
   logic skip, ckc, ckw, hold, dis, full, ready;

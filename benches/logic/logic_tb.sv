@@ -1,23 +1,4 @@
-// logic_tb: the self-checking bench of the logic (rtl/pump5v_ctrl.sv) around the real-number
-// model of pump5v (model/pump5v.sv, which holds the RTL itself). docs/design.md, "The logic".
-//
-// One case a run, from power-up, chosen by +case=NAME (benches/logic/logic.py runs them all and
-// passes each its model plusargs). Each run prints its checks as
-//   check NAME: ok|FAIL <what was seen>
-// and, last, "case NAME: pass" or "case NAME: FAIL". A case that can't be judged (the pump never
-// came up, say) fails too. EN is low through the first 5 periods (the reset), 1.8 V, VREF 1.2 V.
-//
-// Clocks as the transistor benches' (benches/loop_sources.inc) at their 50 % points: CK1 high
-// from 0.05 to 9.55 ns each 20 ns, CK2 from 10.05 to 19.55 ns. Periods are counted at CK1 rising
-// edges. EN moves 0.1 ns after a CK1 rising edge (the latest phase for the synchroniser: its
-// first flop takes the change a whole period later).
-//
-// Every case also watches the window (docs/design.md, "The technique"): HOLD, DIS and FULL never
-// move while CK1 is low or within 2 ns of CK1 falling. AMP is high (the plates' swing regulated)
-// unless a case moves it.
-//
-// READY is read at the RTL inside the model (dut.u_ctrl.READY): the logic is what this bench
-// judges.
+// Self-checking bench of pump5v's logic inside the real-number model, one case a run (+case=NAME).
 `timescale 1ps/1ps
 module logic_tb;
   localparam int  T      = 20000;    // period (ps)
@@ -33,10 +14,12 @@ module logic_tb;
 
   pump5v_model dut (.ck1, .ck2, .en, .amp, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
                     .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full, .ready(ready_port));
-  assign ready = dut.u_ctrl.READY;
+  assign ready = dut.u_ctrl.READY;   // the logic is what this bench judges
   initial full_periods = dut.u_ctrl.u_gate.FULL_PERIODS;
 
   // ---- clocks, the period count and the window watch ------------------------------------
+  // Clocks as the transistor benches' at their 50 % points. HOLD, DIS and FULL must never move
+  // while CK1 is low or within 2 ns of its fall, in every case.
   int  period = 0;          // CK1 rising edges so far
   real t_rise = -1.0e9;     // the last CK1 rising edge (ps)
   int  window_misses = 0;
@@ -112,7 +95,7 @@ module logic_tb;
     repeat (n) @(posedge ck1);
   endtask
 
-  // EN moves 0.1 ns after a CK1 rising edge
+  // EN moves 0.1 ns after a CK1 rising edge, the latest phase for the synchroniser
   task automatic set_en(logic v);
     @(posedge ck1); #100; en = v;
     if (v) begin skips = 0; first_skip_period = -1; end

@@ -39,19 +39,20 @@ is discharged to ground.
                      └──▶ READY
 ```
 
-Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN VDD VSS READY`. It only wires
+Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN AMP VDD VSS READY`. It only wires
 the blocks. One block a file, its sizes argued in comments beside the devices. The logic,
 rtl/pump5v_ctrl.sv, is two synthesised cells: the regulation path pump5v_gate and the overload
 supervisor pump5v_sup (the reason is under "Benches").
 
 | Block | Ports | What it does |
 |---|---|---|
-| `pump5v_clkdrv` | CK1 CK2 HOLD P1 P2 CKC CKW VDD VSS | `P1 = CK1 OR HOLD`, `P2 = CK2 AND NOT HOLD`, each through slew-limited output stages (1.8 V devices) into the four bottom plates of its phase: 10-90 % edges of 1 to 2 ns at the plates, the non-overlap positive there at every corner. CKC = CK1 delayed about 3 ns by inverters, the comparator's clock. CKW = CKC delayed by a matched inverter chain, the logic's window clock (targets: CK1 to CKW about 5.5 ns at tt, 7.0 ns at ss_cold, 4.8 ns at ff_hot) |
+| `pump5v_clkdrv` | CK1 CK2 HOLD P1 P2 CKC CKW VDDP VDD VSS | `P1 = CK1 OR HOLD`, `P2 = CK2 AND NOT HOLD`, each through a predriver and a slew-limited output stage (1.8 V devices) into the four bottom plates of its phase. Only the two output stages run from VDDP, so the plates swing 0 to VDDP; the gating, the predrivers, CKC and CKW run from VDD. The plate edges hold 0.35 to 0.9 V/ns at full swing and at the floor, the non-overlap positive at the plates in both modes. CKC = CK1 delayed about 3 ns by inverters, the comparator's clock. CKW = CKC delayed by a res_high_po and MIM RC, the logic's window clock (CK1 to CKW 4.8 ns at tt, 5.7 ns at ss_cold, 4.8 ns at ff_hot) |
+| `pump5v_amp` | FULL VREF VDDP VDD VSS | the clock-amplitude regulator: with FULL low VDDP is held at the floor, the threshold of a replica of the core's switch pfet plus VREF/3; with FULL high a PMOS switch ties VDDP to VDD. A follower output stage, an active pull-down with no standing bleed and MOS decoupling ("Clock-amplitude regulation") |
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
 | `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 8/33 (25 units over 8), from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_gate` | CK1 CKW EN SKIP HIC HOLD DIS RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), HOLD and DIS; RUN = enabled, for the supervisor |
-| `pump5v_sup` | CK1 RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
+| `pump5v_gate` | CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable and AMP synchronisers, SKIP taken at CKW (SKW), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
+| `pump5v_sup` | CK1 EN RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
 The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
 source, VREF is dipped by the StrongARM's tail at every decision (tau = 10 kOhm x 35 fF, longer
@@ -74,18 +75,24 @@ decide at the noisiest instant); its SR latch moves only then.
 
 HOLD's window holds by construction, not by the comparator being quick. A near-tie decision
 resolves late: in the first cut, where the logic passed SKIP straight to HOLD, SKIP settled only
-0.36 ns before CK1 fell (`reg` at ss_cold, 0 uA, `hold_margin_ns`, first cut's whole run). A delay
-made in the logic from CK1 alone would spread like CKC's own delay (about 2.6 ns at ff_hot, 3.0 at
-tt, 3.8 at ss_cold, as read in review from the first cut's drivers; 3.01 ns at tt in the loop), so
-a window closing at 7 ns at tt would close at about 8.9 ns at ss_cold (hand estimate). Hence
-CKW: the drivers delay CKC by a chain matched to CKC's own, and the logic takes SKIP at CKW's
-rising edge (the flop skip_w). HOLD then moves at CKW plus a gate delay, at least 2 ns before CK1
-falls at every corner, and a decision later than CKW waits a period: a late decision costs one
-period of latency, never a cut phase. The comparator has CKW - CKC for its decision: 2.75 ns at
-ss_cold, 2.15 ns at tt, 1.85 ns at ff_hot, with CKW 6.6, 5.2 and 4.5 ns after CK1 (`blk_clkdrv`
-and `tie`, `signoff sim signoff/pump5v.toml tie --samples 0`, 2026-12-25); HOLD then moved 2.34,
-3.97 and 4.77 ns before CK1 fell (`tie` hold_margin_ns). At the crossing ss, 1.62 V, 85 C the
-chains are slowest and that margin is 0.80 ns (docs/crossings.md; listed in signoff/pending).
+0.36 ns before CK1 fell (`reg` at ss_cold, 0 uA, `hold_margin_ns`, first cut's whole run). So the
+drivers make a window clock CKW and the logic takes SKIP at CKW's rising edge (the flop skip_w).
+HOLD then moves at CKW plus a flop delay, at least 2 ns before CK1 falls at every corner, and a
+decision later than CKW waits a period: a late decision costs one period of latency, never a cut
+phase.
+
+CKW is CKC's chain tapped at d3 and delayed by a res_high_po and MIM RC, then squared by two
+inverters. A chain matched to CKC's own tracked the comparator well but spread with CKC, and at
+the crossing ss, 1.62 V, 85 C, where the inverters are slowest, it left HOLD only 0.86 ns before
+CK1 fell (docs/failures.md). The RC spreads only with the resistor and the MIM (about -26 % to
++30 %), and it is shortest at the low res and cap corner, which runs cold, where the comparator
+is fast. CK1 to CKC is 3.06, 3.86 and 2.64 ns and CK1 to CKW 4.84, 5.71 and 4.75 ns at tt,
+ss_cold and ff_hot (`signoff sim signoff/pump5v.toml blk_clkdrv --corner C --samples 0`,
+2026-12-25). HOLD then moves 4.36, 3.30 and 4.52 ns before CK1 falls, and 2.13 ns at ss, 1.62 V,
+85 C; the 1 mV decision lands 0.064, 0.48 and 0.98 ns inside CKW - CKC - 0.5 ns (`tie`,
+`hold_margin_ns` and `skip_1mv_slack_ns`, `signoff sim signoff/pump5v.toml tie --corner C
+--samples 0` and `signoff sim crossings/crossings.toml tie --corner ss_1v62_85c --samples 0`,
+2026-12-25).
 
 ## Timing in one period (T = 20 ns)
 
@@ -93,7 +100,7 @@ chains are slowest and that margin is 0.80 ns (docs/crossings.md; listed in sign
 |---|---|
 | 0 | CK1 rises: P1 rises (second packet of the last release, or nothing if frozen) |
 | about 3 | CKC rises: the comparator decides |
-| about 5.2 (6.6 at ss_cold, 4.5 at ff_hot) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
+| about 4.8 (5.7 at ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
 | 9.5 | CK1 falls: P1 falls unless HOLD |
 | 10 | CK2 rises: P2 rises unless HOLD: first packet |
 | 19.5 | CK2 falls (both clocks low for 0.5 ns: a brief transient, costed by `reg`) |
@@ -105,7 +112,7 @@ clocks are 0 to {vdd}, 100 ps edges, 0.5 ns between 50 % points: CK1 high 0 to 9
 ## The logic
 
 rtl/pump5v_ctrl.sv wires two modules, each synthesised into a cell of its own: pump5v_gate, the
-regulation path (the synchroniser, HOLD and DIS), and pump5v_sup, the overload supervisor (the
+regulation path (the synchronisers, HOLD, DIS and FULL), and pump5v_sup, the overload supervisor (the
 no-SKIP counter, the hiccup HIC and READY). The loop benches hold the first alone, with HIC low,
 because the second would make each loop run 2.9 times as long ("Benches"). The logic's own checks
 below take pump5v_ctrl, the two together.
@@ -123,8 +130,25 @@ second CK1 edge and HOLD about 5 ns later, and the pump is frozen at that period
 way. The counter reads the same flop as skip_w (where en_sync is 1 and hiccup 0 it is SKIP as
 taken at CKW), so one flop takes SKIP and a decision landing at CKW can't be read two ways.
 
+FULL asks the clock-amplitude regulator for full swing ("Clock-amplitude regulation"):
+
+    FULL = NOT amp_sync OR (no SKIP since enable or retry) OR (no SKIP for FULL_PERIODS periods)
+
+It is a flop on CK1 with no gate after it, so it moves just after CK1 rises, in the same window as
+en_sync. AMP is a static pin but asynchronous, so it passes two synchroniser flops on CK1 first.
+FULL is set while RUN is low, during the hiccup and while amp_sync is low; a SKIP (skip_w read at
+CK1, as the supervisor reads it) clears it, and the counter quiet sets it again at the CK1 edge
+that ends the FULL_PERIODS-th period without a SKIP. The flag "no SKIP since enable or retry" is
+FULL itself, since only a SKIP clears it. quiet wraps freely while FULL is set, so FULL_PERIODS
+need not be a power of two. FULL_PERIODS is twice the longest run of periods without a SKIP that
+the loop shows at the floor at 50 uA ("Clock-amplitude regulation"), well under the supervisor's
+64, so a load step past the floor's strength is met at full swing long before the supervisor acts.
+
 READY rises at the first SKIP after enable (or after a retry) and falls when EN falls or the hiccup
-starts; it only reports. A counter of periods without a SKIP is armed at every enable and every
+starts; it only reports. It is the supervisor's flag gated by the EN pin itself: the registers
+power up in either state and only the CK1 edges of the reset clear them, and before the gate READY
+rose to VDD for up to 26 ns of a power-up with EN low (docs/failures.md). Gating a report cannot
+cut a phase, so HOLD and DIS keep their synchronous path. A counter of periods without a SKIP is armed at every enable and every
 retry, whatever READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than
 any legal start, 188 periods at ss_cold; the start bench's limit is 5 us), after it 64 periods.
 Reaching the limit (an overload, a shorted output, an open divider, VREF too high) starts the
@@ -151,21 +175,24 @@ The logic's own checks (command benches in signoff/pump5v.toml, one run each, no
   between; an open divider (hiccup, VOUT at most 8.63 V against the ideal 9 V); VREF at 0 V while
   regulating (the pump frozen, VOUT falling, no over-voltage, no hiccup) and at 2.5 V (hiccup,
   VOUT bounded); READY's edges, and the 64-period limit after the last SKIP (the hiccup 65 CK1
-  edges after the period of the last SKIP taken). Every case also checks that HOLD and DIS never
+  edges after the period of the last SKIP taken); FULL at enable, after a load step (set again
+  FULL_PERIODS periods after the last SKIP), through the hiccup and at the retry, and AMP toggled
+  while regulating. Every case also checks that HOLD and DIS never
   move while CK1 is low or within 2 ns of CK1 falling, and that DIS is never high at a CK1 fall
   with HOLD low. `failures = 0` (`signoff sim signoff/pump5v.toml logic`, 2026-12-25, 25 s wall with the build;
   again 0 on the two-module RTL).
   The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails six
-  cases (slow_start, short_enable, short_three, open_divider, vref_high, ready).
+  cases on the two-module RTL, seven with the FULL cases added (`signoff sim signoff/pump5v.toml
+  logic` on a patched copy, 2026-12-25).
 - `flow` (flow/): the stock OpenROAD flow (flow/config.mk, sky130hd, a 40 x 40 um core, both the
   kit's slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty, no port buffers), then OpenSTA on the
   routed netlist and its SPEF one corner at a time (flow/sta.tcl) with the 5 % derate and that
   corner's driver delays (CKC 3.8 and CKW 6.6 ns at slow, as ss_cold; 2.6 and 4.5 ns at fast, as
   ff_hot; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a false path into the
-  synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS and READY 2 ns before CK1 falls. Setup slack
-  +0.016 ns (slow: CKW to HOLD), hold +0.223 ns (fast), 0 route DRC and antenna violations; the
-  bench took 70 s wall with NUM_CORES=2 (`signoff sim signoff/pump5v.toml flow`, 2026-12-25, the
-  two modules of rtl/pump5v_ctrl.sv; +0.019 and +0.227 ns on the first, one-module, cut).
+  synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS, FULL and READY 2 ns before CK1 falls. Setup
+  slack +0.020 ns (slow: CKW to HOLD), hold +0.197 ns (fast), 0 route DRC and antenna violations;
+  FULL and READY have 5.85 and 5.41 ns of setup slack at slow (`signoff sim signoff/pump5v.toml
+  flow`, 2026-12-25, with AMP and FULL).
 
 ## The pump core
 

@@ -39,6 +39,17 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - abc mapped two gates onto the kit's lpflow isolation cells (power-gating cells). Fix: abc runs
   with `-dont_use *lpflow*` (rtl/synth.tcl).
 
+- READY rose to VDD for 26 ns of a power-up at tt (34 to 60 ns, supply ramping in 50 ns, EN low)
+  and for 2.8 ns at ss_cold, none at ff_hot (the full top cell, 400 ns runs). Cause: the
+  supervisor's register powers up in either state and only the first CK1 edges of the reset clear
+  it. Fix: READY is the register gated by the EN pin; `powerup` then read 2.0, 2.9 and 1.5 % of
+  VDD (tt, ss_cold, ff_hot; `signoff sim signoff/pump5v.toml powerup --corner C --samples 0`,
+  2026-12-25).
+- With AMP, FULL and EN added to the logic's ports, every command bench of the logic (reset, logic,
+  flow) refused to start. Cause: the port lists in benches/netlist.py and
+  tests/cases/ctrl_ports.spice were not updated with the RTL. Fix: both updated; a port change
+  touches them too.
+
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
   well rule needs (docs/design.md, "Well rule"). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
@@ -65,6 +76,24 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   HOLD came only 1.91 ns before CK1 fell there (benches/blk_ctrl.sp); L = 1.9 um gives 5.20 /
   6.60 / 4.48 ns and 2.37 ns of margin at ss_cold, with CKW - CKC 2.14 / 2.74 / 1.84 ns for the
   comparator's decision.
+
+- The matched window chain left HOLD 0.86 ns before CK1 fell at the crossing ss, 1.62 V, 85 C
+  (`make crossings`, tie), against 2 ns. Cause: a chain matched to CKC's spreads with it, and
+  both are slowest at ss hot. Fix: CKW is d3 delayed by a res_high_po and a MIM (about -26 % to
+  +30 % over the corners), squared by two inverters; tie then gave 2.13 ns there and 3.30 to
+  4.52 ns at the CI corners (`signoff sim crossings/crossings.toml tie --corner ss_1v62_85c
+  --samples 0`, 2026-12-25).
+- With that RC's resistor at 0.69 x 16 um, the 1 mV decision missed CKW - CKC - 0.5 ns at tt by
+  0.002 ns (tie, skip_1mv_slack_ns). Fix: 0.69 x 17 um, +0.064 ns at tt. Each micrometre trades
+  about 0.07 ns of that slack against the HOLD margin at ss, 1.62 V, 85 C.
+- Moving the output stages to VDDP with the full-swing sizes made the floor's rising edge slow:
+  the output PMOS then sees Vsg = VDDP, about 0.3 V over its threshold at ff_hot. Fix: the output
+  PMOS is 240 um and each edge is slew-limited by a Miller MIM from the plate to its gate, turned
+  on through a res_high_po (0.69 x 2.6 um rising, 0.69 x 3.4 um falling). blk_clkdrv then gave
+  0.66 to 0.89 V/ns at full swing and 0.38 to 0.78 V/ns at the floor (1.5 / 1.4 / 1.25 V),
+  non-overlap 0.28 to 0.61 ns at full swing and 1.0 to 1.9 ns at the floor (`signoff sim
+  signoff/pump5v.toml blk_clkdrv --corner C --samples 0 [--at vddp=V]`, 2026-12-25). At ff_hot
+  the floor's slew falls under 0.35 V/ns below VDDP = 1.21 V.
 
 ## Pump core (pump5v_core)
 - Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),
