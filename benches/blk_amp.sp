@@ -6,7 +6,7 @@ Vdda vdda 0 pwl(0 0 20n {vdd})
 Vss vss 0 0
 
 * STIMULUS
-.include loop_sources.inc
+.include $ROOT/benches/loop_sources.inc
 * FULL high through power-up, low from 300 ns, high again from 1260 ns
 Vfull fulls 0 pwl(0 0 20n {vdd} 300n {vdd} 300.1n 0 1260n 0 1260.1n {vdd})
 Rfull fulls full 1k

@@ -506,7 +506,7 @@ wrdata open.dat v(vout)
 
 def deck_amp():
     """benches/blk_amp.sp as it stands, less its title line and .end: the regulator's floor."""
-    lines = (ROOT / "benches" / "blk_amp.sp").read_text().splitlines()
+    lines = (ROOT / "benches" / "blk_amp.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 

@@ -10,9 +10,11 @@
 * 2026-12-25): 1.3877 V at ss_cold (VOUT 7.1706 V), 1.5613 V at tt (8.0451 V), 1.7174 V at ff_hot
 * (8.8497 V); the line is within 6 mV a stage of all three.
 .param full = 1
-* At the floor (full = 0) the step is set per corner's supply from the regulator's floor: a first
-* estimate from the design equation, to be replaced by settled runs.
-.param s_open = {full > 0.5 ? 0.9158*vdd - 0.0930 : (vdd < 1.71 ? 1.25 : (vdd > 1.89 ? 0.94 : 1.10))}
+* At the floor (full = 0) the step is set per corner's supply, from the settled outputs of 4 us runs
+* of this deck at full = 0 extrapolated geometrically from their last three 0.5 us means (`signoff
+* sim ... --corner C --samples 0 --at iload=5e-5 --at full=0`, 2026-12-25): 5.76 V at ss_cold,
+* 6.36 V at tt, 6.04 V at ff_hot.
+.param s_open = {full > 0.5 ? 0.9158*vdd - 0.0930 : (vdd < 1.71 ? 1.035 : (vdd > 1.89 ? 1.015 : 1.14))}
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)

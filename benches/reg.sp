@@ -20,18 +20,17 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-* run length: three releases (two whole cycles) at every corner and mismatch sample, and no longer.
-* At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF: a cycle lasts about 0.45 us at ss_cold,
-* 1.1 us at tt, 2.1 us at ff_hot, and the first release comes 0.4 to 1.0 us in (benches/loop_ic.inc;
-* a 3-sigma offset sample moves it about 0.45 us later): releases at 0.43, 0.85, 1.31 us (ss_cold),
-* 0.51, 1.59, 2.71 us (tt), 0.61, 2.65, 4.71 us (ff_hot) at 0 uA on the schematic core without
-* mismatch. The extracted core's cycles are a little longer (two whole cycles spanned 2.34 us at tt
-* and 4.3 us at ff_hot, `signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25), so 2.5, 4.5
-* and 6.0 us by the corner's supply. At 50 uA a cycle is about 0.1 to 0.2 us: 1.5 us. Run time on
-* one core: about 330 s for 5.5 us of the extracted core at ff_hot, 55 to 90 s for 1.5 us.
+* run length: three releases (two whole cycles) after 0.25 us at every corner and mismatch
+* sample, and no longer. At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF; at the floor
+* (AMP = 1) a cycle lasts about 0.27 us at ss_cold, 0.5 us at tt and 0.65 us at ff_hot, and the
+* releases came at 0.43, 0.69, 0.95 us (ss_cold), 0.51, 1.07, 1.57 us (tt) and 0.59, 1.45,
+* 2.11 us (ff_hot) on the extracted core without mismatch (`signoff sim signoff/pump5v.toml reg
+* --corner C --samples 0 --at iload=0 --at amp=1`, 2026-12-25). A 3-sigma offset sample moves
+* them up to about 0.45 us later, so 1.6, 2.4 and 2.9 us by the corner's supply. At 50 uA a cycle
+* is 0.05 to 0.2 us: 1.2 us.
 * tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
 .param tlong = 0
-.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 2.5u : (vdd > 1.89 ? 6.0u : 4.5u)) : 1.5u)}
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.6u : (vdd > 1.89 ? 2.9u : 2.4u)) : 1.2u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

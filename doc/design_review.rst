@@ -134,14 +134,17 @@ wording or drawing fault.
        VDDP sags 0.165 V a period when the draw steps to a release every period, and VOUT falls to
        about 4.71 V after a load step
      - serious
-     - a follower output stage, fast by construction, with at least 40 pF of MOS decoupling; the
-       sag is a row; FULL after M periods without a SKIP
-     - ``blk_amp`` (row vddp_sag), ``step`` (``vddp_min``, rows step_min, step_back)
+     - a native follower biased at 150 uA by the pull-down, its gate amplifier sensing VDDP, and
+       120 pF of MOS decoupling: sag 0.048 to 0.066 V; FULL after 8 periods without a SKIP
+     - ``blk_amp`` (row vddp_sag), ``amp_ac`` (row amp_phase_margin), ``step`` (``vddp_min``,
+       rows step_min, step_back)
    * - A floor biased from VDD tracks the supply: 1.68 V at ff_hot, ripple 90 to 124 mV
      - serious
-     - floor = (|Vtp| of a replica of the core's switch + kappa VREF)/alpha, the VREF term from a
-       res_high_po ratio and a follower whose input is only a gate
-     - ``blk_amp`` (``vddp_floor``), rows ripple_low and open_floor at every corner
+     - floor = |Vtp| of a replica of the core's switch + VREF/3, the VREF term from a res_high_po
+       ratio and an amplifier whose VREF input is only a gate; at ss_cold the follower's headroom
+       holds it at 1.45 V, and FULL takes over there every 8 periods
+     - ``blk_amp`` (row amp_floor, its planted fault amp_r1_half), rows ripple_low and open_floor
+       at every corner
    * - The full-swing path drops too much: 200 Ohm costs 26 uA of the start's ceiling for each
        0.1 V and 6.2 us to 4.85 V at ss_cold
      - moderate
@@ -149,12 +152,16 @@ wording or drawing fault.
      - ``blk_amp`` (``full_drop_mv``), ``start`` (``vddp_min``, row start_time)
    * - A bleed that settles VDDP after FULL falls costs 30 uA or more, above the block's budget
      - moderate
-     - an active pull-down that conducts only while VDDP is above the floor
+     - no bleed: the pull-down is the follower's own bias, opened while FULL is high and backing
+       off as VDDP dips. Holding the sag costs 140 to 204 uA of quiescent current, against the
+       block's 30 uA target (missed; signoff/pending)
      - ``blk_amp`` (``iq_ua``, ``vddp_settle_ns``), row supply_current
    * - The 1 to 2 ns plate-edge target cannot hold at full swing and at the floor
      - minor
-     - the edge target becomes a slew limit in V/ns at both swings
-     - ``blk_clkdrv`` at both swings, ``reg`` (``plate_slew_max_vns``)
+     - the edge target becomes a slew limit, 0.35 to 0.9 V/ns at both swings, set by a Miller MIM
+       and a res_high_po on each output gate
+     - ``blk_clkdrv`` at both swings (a design target, not a row; 1.13 and 1.25 V/ns at two ff
+       crossings, signoff/pending)
    * - READY at power-up: with the supply ramping in 50 ns and EN low, the supervisor's register
        powers up set and READY reads high for up to 26 ns at tt
      - moderate
@@ -164,8 +171,9 @@ wording or drawing fault.
    * - HOLD edge to the next CK1 fall 0.86 ns at ss, 1.62 V, 85 C, where the window chain is
        slowest
      - moderate
-     - a window chain that spreads less over the corners
-     - ``tie`` at the crossings (``make crossings``, docs/crossings.md)
+     - CKW made by a res_high_po and MIM RC after CKC's chain: 2.13 ns there
+     - ``tie`` (row hold_window) at the CI corners, and at that crossing (`signoff sim
+       crossings/crossings.toml tie --corner ss_1v62_85c`)
    * - ``tie`` loaded the drivers with plate estimates made before the core was drawn
      - minor
      - plate loads taken from the extracted core

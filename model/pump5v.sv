@@ -90,7 +90,7 @@ module pump5v_model (
                               // (hand estimate of a forward junction) (V)
   // drivers (the drv run: the drivers into the extracted core, open-loop presets)
   real vclk_ratio = 0.9978;   // plate swing / VDDP
-  real vddp_floor = 1.35;     // VDDP while FULL is low (pump5v_amp's floor at tt) (V)
+  real vddp_floor = 1.395;    // VDDP while FULL is low (blk_amp's vddp_floor_load at tt) (V)
   real t_p1r = 992.5, t_p1f = 1264.1;   // CK1 edge (50 %) to P1's 50 % point, rise / fall (ps)
   real t_p2r = 976.4, t_p2f = 1264.9;   // CK2 to P2 (ps)
   real tr_plate = 998.1;      // a plate's whole rising ramp (its 10-90 % edge / 0.8) (ps)

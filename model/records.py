@@ -199,20 +199,25 @@ def verdict(ok):
     return "pass" if ok else "FAIL"
 
 
-def record_random(exe, out, params):
-    w, dt = run(exe, out, "random", rows_random(SEED, T_RANDOM), T_START + T_RANDOM, params)
+def record_random(exe, out, params, amp=False):
+    name = "random_amp" if amp else "random"
+    w, dt = run(exe, out, name, rows_random(SEED, T_RANDOM), T_START + T_RANDOM,
+                params + (["+amp=1"] if amp else []))
     hi, lo, mean = stats(w, T_START, T_START + T_RANDOM)
     m = span(w, 0.0, T_START + T_RANDOM)
-    plot(IMG / "record_random.png", [("model", w["time"][m], w["vout"][m])],
-         f"model, tt: random load 0-50 uA from 10 us (seed {SEED}); make records, {DATE}",
-         ylim=(4.6, 5.3))
+    if not amp:
+        plot(IMG / "record_random.png", [("model", w["time"][m], w["vout"][m])],
+             f"model, tt: random load 0-50 uA from 10 us (seed {SEED}); make records, {DATE}",
+             ylim=(4.6, 5.3))
     levels = random_load(SEED, T_START, T_START + T_RANDOM)
     checks = [(f"mean {mean:.4f} V inside {WINDOW[0]}-{WINDOW[1]} V", WINDOW[0] <= mean <= WINDOW[1]),
               (f"lowest {lo:.4f} V at or above {VMIN} V", lo >= VMIN)]
     figs = [("VOUT highest", f"{hi:.4f} V"), ("VOUT lowest", f"{lo:.4f} V"),
             ("VOUT mean (time average)", f"{mean:.4f} V"),
             ("load levels", f"{(len(levels) - 1) // 2 + 1}"), ("model run time", f"{dt:.1f} s")]
-    return "random", "200 us of a random load 0-50 uA (seed %d, a new level every 0.1-2 us, 1 ns edges), from 10 us, after a start at 50 uA (EN at 0.3 us)" % SEED, figs, checks
+    mode = ("AMP = 1, the plates at the model's floor (1.395 V at tt) while FULL is low" if amp
+            else "AMP = 0, full swing")
+    return name, "200 us of a random load 0-50 uA (seed %d, a new level every 0.1-2 us, 1 ns edges), from 10 us, after a start at 50 uA (EN at 0.3 us); %s" % (SEED, mode), figs, checks
 
 
 def record_powerup(exe, out, params):
@@ -281,7 +286,8 @@ def record_transistors(exe, out, params):
     wt = loopmeas.load(dat)
     pts = random_load(SEED_TR, 0.0, T_TR)
     rows = [(0.0, VDD, pts[0][1], 0, 1, 0, 0)] + [(t * 1e9, VDD, il, 0, 1, 0, 0) for t, il in pts]
-    wm, dt = run(exe, out, "transistors", rows, T_TR, params, sample_ps=200)
+    # the transistor record runs in the default mode, AMP = 1
+    wm, dt = run(exe, out, "transistors", rows, T_TR, params + ["+amp=1"], sample_ps=200)
     hm, lm, mm = stats(wm, T_TR_FROM, T_TR)
     ht, lt, mt = stats({"time": wt["time"], "vout": wt["vout"]}, T_TR_FROM, T_TR)
     plot(IMG / "record_tr_tt.png", [("transistors", wt["time"], wt["vout"]),
@@ -385,7 +391,8 @@ def main(argv=None):
         params = Path(a.params).read_text().split()
         params_from = f"from {a.params}"
     exe = build(OUT)
-    recs = [record_random(exe, OUT, params), record_powerup(exe, OUT, params),
+    recs = [record_random(exe, OUT, params), record_random(exe, OUT, params, amp=True),
+            record_powerup(exe, OUT, params),
             record_fault(exe, OUT, params, "short"), record_fault(exe, OUT, params, "div_open")]
     tr = record_transistors(exe, OUT, params)
     if tr is None:

@@ -7,7 +7,10 @@ NMOS/PMOS switches, no threshold drop per stage) is held at 5.0 V by frozen-phas
 a StrongARM comparator compares a res_high_po divider's tap with a 1.2 V reference once a clock
 period, and while the output is high enough the logic freezes the pump in its CK1 state, a legal
 half-cycle in which no switch conducts backwards. The clocks never stop and no phase is cut short.
-Disabled, the output is discharged to ground.
+Disabled, the output is discharged to ground. In the default mode (AMP = 1) a linear regulator
+holds the drivers' output stages at a floor that tracks the core's switch threshold, so each
+release delivers a small packet and the ripple at 50 µA is about 50 to 70 mV at every corner;
+AMP = 0 is the full-swing bypass.
 
 **Datasheet: [docs/pump5v.md](docs/pump5v.md)** (pins, operating conditions, absolute maximum
 ratings and the open-feedback hazard, every figure with its min, typical and max over the corners,
@@ -46,13 +49,14 @@ budget and corners.
 
 | Block | File | What it is |
 |---|---|---|
-| `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN VDD VSS READY` |
-| `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a matched chain, the logic's window clock |
+| `pump5v` | cells/pump5v.spice | top: wiring only; ports `VOUT VREF CK1 CK2 EN AMP VDD VSS READY` |
+| `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages (supplied from VDDP) into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a res_high_po and MIM RC, the logic's window clock |
+| `pump5v_amp` | cells/pump5v_amp.spice | the clock-amplitude regulator: VDDP at the floor, the threshold of a replica of the core's switch pfet plus VREF/3, through a native follower (FULL low), or VDD through a PMOS switch (FULL high); 120 pF of MOS decoupling |
 | `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS; drawn by layout/pump5v_core.py (`make layout`) |
 | `pump5v_div` | cells/pump5v_div.spice | 33 unit res_high_po (25 over 8, k = 8/33, 0.83 MΩ) with a MIM speed-up pair |
 | `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
-| `pump5v_gate` | rtl/pump5v_gate.sv → cells/pump5v_gate.spice | the logic's regulation path: two-flop EN synchroniser on CK1; HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW, DIS = NOT en_sync OR hiccup; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
-| `pump5v_sup` | rtl/pump5v_sup.sv → cells/pump5v_sup.spice | the overload supervisor: a no-SKIP counter armed at every enable and retry (512 periods before the first SKIP, 64 after), the hiccup (HOLD and DIS forced for 1024 periods, then a retry) and READY; synthesised and typed the same way. rtl/pump5v_ctrl.sv wires the two as the top does |
+| `pump5v_gate` | rtl/pump5v_gate.sv → cells/pump5v_gate.spice | the logic's regulation path: two-flop EN and AMP synchronisers on CK1; HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW, DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 8 periods; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+| `pump5v_sup` | rtl/pump5v_sup.sv → cells/pump5v_sup.spice | the overload supervisor: a no-SKIP counter armed at every enable and retry (512 periods before the first SKIP, 64 after), the hiccup (HOLD and DIS forced for 1024 periods, then a retry) and READY (gated by EN); synthesised and typed the same way. rtl/pump5v_ctrl.sv wires the two as the top does |
 | model | model/pump5v.sv | the real-number model in Verilator, the logic's RTL inside; its parameters from block runs at each corner (benches/model.py) |
 
 Each cell's sizes are argued in comments beside its devices. Sizing tables (gm/ID, ID/W, fT,
@@ -197,8 +201,8 @@ and the planted layout fault.
 
 - cells/: one block a file, hand-written SPICE (pump5v_gate.spice and pump5v_sup.spice are
   generated, and say so)
-- benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, comp, tie,
-  cmp_noise, blk_*), the loop benches' shared stimulus, harness and presets, benches/loopmeas.py,
+- benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, mode, powerup, comp,
+  tie, cmp_noise, amp_ac, blk_*), the loop benches' shared stimulus, harness and presets, benches/loopmeas.py,
   which measures the loop figures, the model's command benches (benches/model.py), and the
   logic's (benches/logic/, benches/reset/)
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
@@ -214,8 +218,10 @@ and the planted layout fault.
 - docs/: pump5v.md (the datasheet), design.md (the design notes), failures.md (design failures,
   cause and fix), crossings.md
   (the crossings' run, generated), results.py (types the table above), datasheet.py (types the
-  datasheet's figures and pending list), budget.py with its inputs budget.toml (types the error
-  budget in design.md), plots.py and img/ (the plots)
+  datasheet's figures and pending list), modes.py (types the datasheet's table of the two modes),
+  budget.py with its inputs budget.toml (types the error budget in design.md), plots.py and img/
+  (the plots)
+- doc/design_review.rst: every failure case found in review, its severity, fix and covering run
 - crossings/: the crossings' configuration (outside signoff/, so CI does not run it), targets,
   notes and the script that runs them and writes docs/crossings.md
 - LICENSE: Apache License 2.0

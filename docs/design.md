@@ -109,6 +109,87 @@ A release gives two packets (t = 10 and 20); the next decision (t = 23) sees bot
 clocks are 0 to {vdd}, 100 ps edges, 0.5 ns between 50 % points: CK1 high 0 to 9.55 ns, CK2 high
 10.05 to 19.55 ns (benches/loop_sources.inc).
 
+## Clock-amplitude regulation
+
+Frozen-phase skipping delivers one packet a release, and the packet is set by the pump's excess,
+its open-loop output less the regulated one. At full swing that excess is 2.3 V at ss_cold, 3.1 V
+at tt and 3.9 V at ff_hot at 50 uA, and the ripple followed it (69, 123 and 171 mV in the last
+full-swing release run). Every volt taken off the plate swing takes N alpha = 3.96 V off the
+excess, so the swing is the lever. It cannot follow the load down to the design equation's
+0.9 V: a Pelliconi switch's gate drive is the swing itself (A - B = alpha VDDP), and the
+g5v0d10v5 pfet needs about 1.15 V at ss_cold, 0.98 V at tt and 0.82 V at ff_hot plus overdrive.
+So the drivers' output stages run from VDDP, which pump5v_amp holds at a floor that tracks the
+binding switch, while pulse skipping still regulates the output. AMP = 1 is the default mode;
+AMP = 0 is the full-swing bypass, the behaviour before the regulator.
+
+The floor is T = |Vtp| + VREF/3:
+
+- A replica of the core's switch pfet (g5v0d10v5, W/L = 4 at 2 uA, the switch's current density
+  near the end of a transfer, n-well on its source as in the core) sits on R2 = 200 kOhm, and the
+  current through both is VREF/R1 (R1 = 600 kOhm). R1's current is made by a small amplifier whose
+  VREF input is only a gate, so VREF carries no DC load. Both resistors are res_high_po units, so
+  the VREF term follows neither sheet resistance nor temperature to first order.
+- An amplifier drives the gate of a native NMOS follower (200 um) so that its sensed input sits on
+  T. While FULL is low it senses VDDP itself, so the follower's Vgs shift under the drivers' draw
+  is taken out. While FULL is high it senses a replica follower, which keeps the gate near its
+  working level and lets VDDP come down onto the floor without a slewing gate behind it.
+- The follower is biased at 150 uA by a pull-down of 75 replica units whose gates sit on a
+  five-times copy of the replica stack. The pull-down is the output stage's bias and backs off as
+  VDDP dips; it is opened while FULL is high, so it never fights the switch, and after FULL falls
+  it brings VDDP down to the floor. Its gates are kept off the replica itself,
+  because VDDP's fall coupled through them into T (docs/failures.md).
+- FULL high turns on a 150 um PMOS switch from VDD (28 Ohm at ss_cold, 14 mV at 0.5 mA).
+- 120 pF of thin-oxide MOS decoupling on VDDP carries the first half-period after a freeze (about
+  8 pC) while the follower's current rises.
+
+At ss_cold T (1.59 V) lies within 30 mV of VDD, and the gate amplifier runs out of headroom: the
+floor there is 1.45 V, which is what the follower can give, and the pump still carries its load
+there (below). The third review's case, a slow error amplifier and a Miller-compensated PMOS pass
+device, sagged VDDP by 0.17 V a period; the follower holds it.
+
+| blk_amp and amp_ac | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Floor, pump frozen (V) | 1.396 | 1.446 | 1.271 |
+| Floor, 0.4 mA (V) | 1.395 | 1.422 | 1.272 |
+| Floor less T (mV) | -24 | -144 | +17 |
+| Sag, frozen to pumping every period (V) | 0.057 | 0.048 | 0.066 |
+| Deepest dip (V) | 0.064 | 0.054 | 0.069 |
+| Drop across the FULL switch, 0.5 mA (mV) | 10.9 | 13.8 | 9.5 |
+| Quiescent current (uA) | 197 | 140 | 204 |
+| Phase margin, the worse of the two loops, 0 to 0.4 mA (deg) | 70.3 | 75.8 | 67.5 |
+
+(`signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0` and `... amp_ac ...`,
+2026-12-25.) In blk_amp the drivers and the pump core are the load: the pump is frozen, then
+released every period with VOUT held at 4.9 V, so the draw steps within a period from nothing to
+0.41 to 0.64 mA. vddp_sag is the frozen floor less the lowest VDDP at the end of a plate-high
+half-period after the step. amp_ac breaks each loop in turn (the VREF/R1 loop at R1's top, the
+follower loop at its sense input) and reads the phase margin at 0, 0.1, 0.2 and 0.4 mA. At
+ss_cold, at two of those loads, the follower loop sits in dropout (VDDP more than 20 mV under T) and has no gain
+at DC; the bench prints those cases as `dropout_cases` and judges the margin on the rest.
+
+The quiescent current (140 to 204 uA) and the decoupling's area (14,400 um2) miss their targets
+(30 uA and 8,000 um2): a 20 uA follower sagged 0.18 V at ff_hot, and the sag row binds
+(docs/failures.md). The supply current at tt, 50 uA, stays under its limit ({{IDD_TT}} mA against
+1.2 mA).
+
+The logic sets FULL ("The logic") from AMP and from the SKIPs: start-up, the retry after a hiccup
+and an overload run at full swing, so the start rows are those of the full-swing pump, and a load
+step that the floor cannot carry is met at full swing after FULL_PERIODS = 8 periods without a
+SKIP. At tt and ff_hot the floor carries 50 uA alone and the longest run without a SKIP is 2
+periods (`reg`, noskip_max), so 8 is twice the design target of 4. At ss_cold the floor is in
+dropout (1.42 V under the drivers' draw) and carries about 50 uA but hardly climbs: there the loop
+runs a few periods at the floor and then a full-swing burst every 8 periods, noskip_max is 10 and
+the ripple 57 mV (`signoff sim signoff/pump5v.toml reg --corner C --samples 0 --at iload=5e-5
+--at amp=1`, 2026-12-25). A larger FULL_PERIODS (20, twice that 10) made the logic bench's slow
+start at 280 uA end in a hiccup: after the first SKIP the floor ran 20 periods under an overload
+that full swing barely carries, and the recovery then passed the supervisor's 64 periods
+(docs/failures.md). The only change between the two modes at the drivers is VDDP, and the plate
+edges hold 0.35 to 0.9 V/ns at both (pump5v_clkdrv).
+
+Supply current barely falls with the swing: the plates' charge comes from VDD whatever VDDP is
+(the follower drops the rest), and only the plates' parasitic CV f falls, while the regulator
+adds its own bias.
+
 ## The logic
 
 rtl/pump5v_ctrl.sv wires two modules, each synthesised into a cell of its own: pump5v_gate, the
@@ -284,12 +365,18 @@ target 4).
 
 ## Stability and start-up
 
-There is no linear feedback amplifier and no self-biased block: the loop is a clocked bang-bang
-loop, bounded by construction, whose limit cycle the ripple and step rows show and whose start-up
-the start rows show. At 0 uA only the divider's current (at least 5 uA) discharges the 50 pF, so
-the limit cycle is long: about 2 us at ff_hot (5.2 uA, 0.10 V/us against a 0.2 V release; hand
-estimate). A later clock-amplitude regulator would be a linear loop and bring its own stability row
-(phase margin over corners) and start-up run.
+The output loop is a clocked bang-bang loop, bounded by construction, whose limit cycle the
+ripple and step rows show and whose start-up the start rows show. At 0 uA only the divider's
+current (at least 5 uA) discharges the 50 pF. At full swing a release lifts the output by about
+0.1 to 0.2 V and the limit cycle lasted up to 2 us (ff_hot); at the floor the packets are small and
+it lasts about 0.27 us at ss_cold and 0.5 us at tt (`reg`, 0 uA, AMP = 1, 2026-12-25).
+
+pump5v_amp holds the linear loops: the VREF/R1 loop and the follower's gate loop. Each has its
+dominant pole on its high-impedance node (MOS capacitance on R1's top and on the follower's gate),
+and `amp_ac` shows the worse margin of the two at 0 to 0.4 mA at every corner (row
+amp_phase_margin, at least 60 deg). No block is self-biased: the regulator's tails run from
+resistors to VDD and its currents from VREF, so there is no zero-current state. Its start-up from
+the supply ramp is in `start` and `powerup`, where the whole top cell powers up.
 
 ## Benches
 
@@ -317,12 +404,16 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.5 us at 50 uA; 2.5, 4.5 and 6.0 us at 0 uA (ss_cold, tt, ff_hot) |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.2 us at 50 uA; 1.6, 2.4 and 2.9 us at 0 uA (ss_cold, tt, ff_hot) |
 | `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 6 us |
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
-| `open` | drivers and core with HOLD and DIS low, the divider and comparator loading | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
+| `open` | drivers, regulator and core with HOLD and DIS low, the divider and comparator loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
+| `mode` | the loop at 50 uA, AMP falling at 0.7 us and rising at 1.4 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min` | 2.1 us |
+| `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
+| `amp_ac` | pump5v_amp with each loop broken in turn at 0, 0.1, 0.2 and 0.4 mA | `phase_margin_deg` (the least), `loop_gain_db`, `unity_mhz`, `dropout_cases` | AC |
+| `powerup` | the whole top cell, the supervisor too, supply ramping from 0 in 50 ns, EN low | `ready_max_pct` (READY's highest level, percent of VDD) | 0.4 us |
 | `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
 | `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
@@ -355,6 +446,13 @@ Design targets inside the locked limits.
 | Open-loop output, 50 uA, ss_cold | >= 5.6 V | >= 6.0 V | Cp, switch widths, swing |
 | Ripple, 50 uA | <= 200 mV | <= 150 mV at ff_hot | packet size, decision timing |
 | Ripple at typical (stretch) | <= 100 mV | try | packet size |
+| Ripple at 50 uA, AMP = 1, every corner | <= 200 mV (project row ripple_low: <= 100 mV) | <= 60 mV | the floor, its overdrive |
+| Open-loop output at 50 uA at the floor | (project row open_floor: >= 5.3 V) | about 1 V over 5.0 V | the floor |
+| VDDP sag, the draw stepping from frozen to pumping every period | (project row vddp_sag: <= 0.1 V) | <= 0.07 V | follower bias, decoupling |
+| VDDP drop across the FULL switch, 0.5 mA, ss_cold | - | <= 15 mV (30 Ohm) | FULL switch |
+| pump5v_amp phase margin, every loop, corner and load | (project row amp_phase_margin: >= 60 deg) | >= 60 deg | dominant poles |
+| pump5v_amp quiescent current | - | <= 30 uA | follower bias (missed: 140 to 204 uA) |
+| pump5v_amp area (switch and decoupling) | - | <= 8,000 um2 | MOS capacitance (missed: 14,400 um2) |
 | Peak from EN | <= 5.4 V | <= 5.25 V | packets after the crossing |
 | Load step: minimum / back in window | >= 4.70 V / <= 1 us | >= 4.85 V / <= 0.2 us | loop delay |
 | Mean error, 3 sigma plus corner spread | +-150 mV | +-100 mV | ratio, offset, ripple shift |

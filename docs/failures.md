@@ -50,6 +50,14 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   tests/cases/ctrl_ports.spice were not updated with the RTL. Fix: both updated; a port change
   touches them too.
 
+- FULL_PERIODS = 20 (twice the 10 periods without a SKIP that `reg` showed at ss_cold, 50 uA, with
+  8) failed the logic bench's slow start at 280 uA with a hiccup (`signoff sim
+  signoff/pump5v.toml logic`, 2026-12-25). Cause: after the first SKIP FULL fell, the floor ran
+  20 periods under a load that full swing barely carries, and the recovery then passed the
+  supervisor's 64 periods. At ss_cold the 10 is not the floor's own run: the floor there is in
+  dropout and FULL takes over after 8. Fix: FULL_PERIODS stays 8, twice the design target of 4
+  (tt and ff_hot show 2).
+
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
   well rule needs (docs/design.md, "Well rule"). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
@@ -94,6 +102,44 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   non-overlap 0.28 to 0.61 ns at full swing and 1.0 to 1.9 ns at the floor (`signoff sim
   signoff/pump5v.toml blk_clkdrv --corner C --samples 0 [--at vddp=V]`, 2026-12-25). At ff_hot
   the floor's slew falls under 0.35 V/ns below VDDP = 1.21 V.
+
+## Clock-amplitude regulator (pump5v_amp)
+- A diode-connected native replica of the follower sat in triode at the floor. Fix: the replica
+  follower is driven by the gate amplifier like the output follower, with its own sink.
+- The 1.8 V pfet at L >= 0.5 um needed about 1 V of Vsg at a microampere, too much headroom at
+  1.62 V for the amplifiers' loads. Fix: pfet_01v8_lvt loads.
+- Decoupling on the follower's gate and on R1's top alone left the loops too slow to follow the
+  drivers' draw. Fix: a dominant pole on each loop's high-impedance node (below) and the
+  decoupling on VDDP.
+- A FULL switch of 120 um dropped more than 15 mV at ss_cold and 0.5 mA. Fix: 150 um, 28 Ohm.
+- vddp_sag 0.176 / 0.114 / 0.241 V (tt / ss_cold / ff_hot) on the first cut (a 20 uA native
+  follower, 60 pF), against 0.1 V, and in the loop VDDP sat 0.1 V under the floor (`reg`, tt,
+  50 uA: mean 1.299 V against a 1.40 V floor). Cause: the first half-period after a freeze draws
+  about 8 pC, and the follower needed about 0.1 V more Vgs while its gate amplifier slewed the
+  gate at about 1 V/us. Trials: 200 uA of bias alone gave 0.094 V at ff_hot, a wider follower
+  0.104 V, 120 pF alone 0.085 V. Fix: 150 uA of bias from 75 pull-down units, 120 pF, an 8 uA
+  tail on the gate amplifier with its pair near strong inversion (four times the slew at the same
+  gm), and the amplifier sensing VDDP itself while FULL is low: 0.057 / 0.048 / 0.066 V
+  (`signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0`, 2026-12-25). The cost is
+  140 to 204 uA of quiescent current against the 30 uA target.
+- VDDP fell about 0.2 V under its floor for about 200 ns after FULL fell (ff_hot), and in the loop
+  the output dipped to 4.90 V then. Cause: the pull-down's gates on the replica's node M
+  (200 kOhm) coupled VDDP's fall into T. Fix: the pull-down's gates on MB, a five-times copy of
+  the replica stack (10 uA, 40 kOhm): undershoot 0.033 / 0.019 / 0.000 V.
+- The VREF/R1 loop's phase margin fell to 52 deg with the MB copy's ten mirror gates on its node
+  BG. Fix: three units of MOS capacitance on R1's top (the loop's dominant pole).
+- amp_ac read a false unity-gain crossing at 1.75 GHz and -95 deg at ss_cold, 0.2 to 0.4 mA,
+  where the follower loop is in dropout and has no gain at DC. Fix: the bench counts a case with
+  no DC gain as dropout only when VDDP sits more than 20 mV under T, prints it as
+  `dropout_cases`, and fails the margin on any other.
+- In the loop benches, the regulator's inner nodes start at 0 V under `uic` while VOUT and the
+  stages are preset, and its start-up in the first 0.2 us pulled the output to 4.90 V at tt: a
+  ripple of 78 mV against 46 mV in the limit cycle. Fix: `reg` counts whole cycles from the
+  first release after 0.25 us (benches/loopmeas.py, T_RELEASE).
+- With every wide device written as repeated unit instances, the regulator and the drivers made
+  a loop run 1.75 times as long (0.3 us of `reg` at tt: 45.8 s against 26.2 s on one core). Fix:
+  identical parallel units are one instance with m= (and mult= for the kit's mismatch scaling),
+  the same circuit.
 
 ## Pump core (pump5v_core)
 - Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),

@@ -47,16 +47,20 @@ Figures from the runs named at the end of this sheet:
               └──────────────┘
 ```
 
-- pump5v_clkdrv: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited (1 to 2 ns) into the
-  bottom plates; CKC = CK1 + about 3 ns (the comparator's clock); CKW = CKC + a matched chain (the
-  logic's window clock).
+- pump5v_clkdrv: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited (0.35 to 0.9 V/ns) into
+  the bottom plates, the output stages supplied from VDDP; CKC = CK1 + about 3 ns (the
+  comparator's clock); CKW = CKC + a res_high_po and MIM RC (the logic's window clock).
+- pump5v_amp: VDDP, the drivers' output supply: the floor (a replica of the core's switch pfet
+  plus VREF/3, through a native follower) while FULL is low, VDD through a PMOS switch while FULL
+  is high.
 - pump5v_core: four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of MIM (4.2 pF at tt),
   wells that follow the pumped nodes, a discharge NMOS on DIS.
 - pump5v_div: 25 over 8 identical res_high_po units (0.83 MOhm) with a MIM speed-up pair.
 - pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF.
 - pump5v_gate and pump5v_sup, the logic (rtl/pump5v_ctrl.sv), synthesised onto sky130_fd_sc_hd:
   a two-flop EN synchroniser on CK1, HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW,
-  DIS = NOT en_sync OR hiccup; the overload supervisor's no-SKIP counter, the hiccup and READY.
+  DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 8
+  periods; the overload supervisor's no-SKIP counter, the hiccup and READY (gated by EN).
 
 ## Pins
 
@@ -67,6 +71,7 @@ Figures from the runs named at the end of this sheet:
 | CK1 | digital | input | 0 to VDD | clock phase 1, 50 MHz, high 9.5 ns; the comparator decides and the logic moves HOLD inside CK1-high |
 | CK2 | digital | input | 0 to VDD | clock phase 2, 50 MHz, high 9.5 ns, non-overlapping with CK1 by 0.5 ns at 50 % |
 | EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
+| AMP | digital | input | 0 to VDD | mode: high regulates the drivers' swing at the floor (the default), low is the full-swing bypass; static, but may change while regulating (two-flop synchroniser on CK1) |
 | VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
 | VSS | supply | - | 0 V | ground; the substrate |
 | READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser) or when the overload hiccup starts; a report only, nothing inside reads it; drives a kit-cell input |
@@ -76,6 +81,20 @@ without a SKIP is armed at every enable and every retry; its limit is 512 period
 the first SKIP and 64 after it. Reaching it (an overload, a shorted output, an open divider, VREF
 too high) forces HOLD and DIS for 1024 periods (20.5 us), then a retry as from enable, again while
 the fault lasts; DIS high clamps the frozen output to ground during the hiccup.
+
+## Operating modes
+
+| AMP | Mode | Drivers' output supply VDDP | What it is for |
+|---|---|---|---|
+| 1 (default) | clock-amplitude regulation | the floor while the loop skips: a replica of the core's switch threshold plus VREF/3 (1.27 to 1.45 V over the corners); VDD from enable to the first SKIP, after a retry, and after 8 periods without a SKIP | small packets, low ripple |
+| 0 | bypass | VDD always | full-swing behaviour, the regulator idle |
+
+AMP may change while regulating: it passes a two-flop synchroniser, and the output stays inside
+4.85 to 5.15 V in the means and under 5.4 V (`mode`). The start-up, the retry after a hiccup and
+an overload run at full swing in both modes, so the start-up figures are the same.
+
+<!-- modes:begin -->
+<!-- modes:end -->
 
 ## Operating conditions
 
