@@ -32,7 +32,9 @@ Block runs (each its own short ngspice deck, one thread), and what they give the
   decisions; t_dec = t0 + tau ln(v1/|vin|) fitted by least squares in ln|vin| (v1 = 10 mV).
 - div: the divider's DC ratio k and its resistance at VOUT = 5 V.
 - amp: benches/blk_amp.sp as it stands: the regulator's floor under the drivers' largest draw
-  (vddp_floor_load), the model's VDDP while FULL is low.
+  (vddp_floor_load); drv_floor: the drivers with FULL low for 400 ns (the regulator's bias
+  settles from the uic start in about 0.2 us), the plates' swing over VDDP in the last period. The model's VDDP while FULL is low is that floor scaled by the floor's swing ratio over
+  the full-swing vclk_ratio, so its plates swing as the transistors' do.
 Then the model (model/pump5v.sv with the logic's RTL, built by Verilator in SIGNOFF_DIR) runs
 open-loop at 50 uA until settled (the drift rule of benches/loopmeas.py: at most 5 mV/us over the
 last 1 us) in the open mode, or closed-loop at 0 and 50 uA (regulated mean over whole limit cycles,
@@ -432,6 +434,24 @@ echo "t_ckw_ps = $&x"
 .endc"""
 
 
+def deck_drv_floor():
+    """The drivers at the floor (FULL low): the plates' swing over VDDP, once the regulator's bias
+    has settled from the uic start (about 0.2 us)."""
+    return open_circuit(IOPEN, 0) + """.save v(p1) v(p2) v(vddp)
+.tran 50p 400n uic
+.control
+run
+* period 20: CK1 high 380.05 to 389.55 ns, CK2 high 390.05 to 399.55 ns
+meas tran p1hi find v(p1) at=389n
+meas tran p1lo find v(p1) at=399n
+meas tran p2hi find v(p2) at=399n
+meas tran p2lo find v(p2) at=389n
+meas tran vp avg v(vddp) from=360n to=400n
+let x = ((p1hi - p1lo) + (p2hi - p2lo))/2/vp
+echo "swing_per_vddp = $&x"
+.endc"""
+
+
 CMP_D = (0.002, 0.005, 0.05)   # the comparator's inputs at VFB (V)
 
 
@@ -548,10 +568,14 @@ def block_params(run):
     p.update(k_div=f["k_div"], r_div=f["r_div"])
     figs.update(k_div=f["k_div"], r_div_mohm=f["r_div"] / 1e6)
 
-    # the floor under the drivers' draw when the pump runs every period
+    # the floor under the drivers' draw when the pump runs every period, and the plates' swing
+    # over VDDP there (the rising edge is the device's at the floor, so it falls short of VDDP
+    # more than at full swing); the model's plates swing vclk_ratio * vddp_floor
     f = parse_figures(run.spice("amp", deck_amp()), [AMP_FLOOR])
-    p["vddp_floor"] = f[AMP_FLOOR]
-    figs["vddp_floor"] = f[AMP_FLOOR]
+    g = parse_figures(run.spice("drv_floor", deck_drv_floor()), ["swing_per_vddp"])
+    p["vddp_floor"] = f[AMP_FLOOR] * g["swing_per_vddp"] / p["vclk_ratio"]
+    figs.update(vddp_floor=f[AMP_FLOOR], swing_per_vddp_floor=g["swing_per_vddp"],
+                vddp_floor_model=p["vddp_floor"])
     return p, figs
 
 

@@ -27,10 +27,10 @@ Iload vout 0 {iload}
 * 2.11 us (ff_hot) on the extracted core without mismatch (`signoff sim signoff/pump5v.toml reg
 * --corner C --samples 0 --at iload=0 --at amp=1`, 2026-12-25). A 3-sigma offset sample moves
 * them up to about 0.45 us later, so 1.6, 2.4 and 2.9 us by the corner's supply. At 50 uA a cycle
-* is 0.05 to 0.2 us: 1.2 us.
+* is 0.05 to 0.25 us (ss_cold, where FULL takes over every 8 periods): 1.0 us.
 * tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
 .param tlong = 0
-.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.6u : (vdd > 1.89 ? 2.9u : 2.4u)) : 1.2u)}
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.6u : (vdd > 1.89 ? 2.9u : 2.4u)) : 1.0u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

@@ -404,13 +404,13 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.2 us at 50 uA; 1.6, 2.4 and 2.9 us at 0 uA (ss_cold, tt, ff_hot) |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.0 us at 50 uA; 1.6, 2.4 and 2.9 us at 0 uA (ss_cold, tt, ff_hot) |
 | `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 6 us |
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers, regulator and core with HOLD and DIS low, the divider and comparator loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
 | `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
-| `mode` | the loop at 50 uA, AMP falling at 0.7 us and rising at 1.4 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min` | 2.1 us |
+| `mode` | the loop at 50 uA, AMP falling at 1.0 us and rising at 1.8 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min` | 2.6 us |
 | `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
 | `amp_ac` | pump5v_amp with each loop broken in turn at 0, 0.1, 0.2 and 0.4 mA | `phase_margin_deg` (the least), `loop_gain_db`, `unity_mhz`, `dropout_cases` | AC |
 | `powerup` | the whole top cell, the supervisor too, supply ramping from 0 in 50 ns, EN low | `ready_max_pct` (READY's highest level, percent of VDD) | 0.4 us |
@@ -774,3 +774,7 @@ hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
 3. The real-number model and its agreement, READY, the hiccup and the rest of the logic with its
    bench, reset test and flow, the error budget and the datasheet; planted model and logic faults.
    (Done: docs/pump5v.md is the datasheet; what is not met stands in signoff/pending.)
+4. The clock-amplitude regulator as the default mode (AMP), FULL in the logic and the model, the
+   drivers' slew limit at both swings, the bypass mode's rows, the regulator's own rows and its
+   planted fault. (Done; the regulator's quiescent current and area miss their targets,
+   signoff/pending.)

@@ -282,7 +282,7 @@ The regulated mean (over whole limit cycles) and the ripple against load at each
 |---|---|
 | 0 | CK1 rises: P1 rises unless already high (frozen) |
 | about 3 (CKC) | the comparator decides; its SR latch moves SKIP |
-| 4.5 (ff_hot), 5.2 (tt), 6.6 (ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before CK1 falls |
+| 4.75 (ff_hot), 4.84 (tt), 5.71 (ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before CK1 falls |
 | 9.5 | CK1 falls: P1 falls unless HOLD |
 | 10 | CK2 rises: P2 rises unless HOLD |
 | 19.5 | CK2 falls |
@@ -300,16 +300,19 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 
 ## Known limits
 
-- Ripple at tt, 50 uA: 123 mV against the 100 mV stretch goal (the limit, 200 mV, is met); the
-  packet is set by Cp and the full-swing plates. At ff_hot the ripple is 171 mV at 50 uA but 189
-  to 197 mV from 0 to 25 uA (the specification's ripple row is at 50 uA only).
+- In the bypass mode (AMP = 0) the ripple is that of the full-swing pump: 125 mV at tt, 50 uA,
+  and at ff_hot up to 197 mV at light load (the specification's ripple row is at 50 uA only).
+- The regulator draws 140 to 204 uA of quiescent current (target 30 uA) and its decoupling takes
+  14,400 um2 (target 8,000 um2): the follower's bias holds VDDP's sag under 0.1 V.
+- At ss_cold the regulator's floor is 1.45 V, under its target of 1.59 V (the follower's
+  headroom at 1.62 V): the floor carries about 50 uA but hardly climbs, so the loop runs a
+  full-swing burst every 8 periods there.
 - Comparator offset sigma 3.6 mV against the 2.5 mV target (the 4 mV limit is met); the pair
   would need about twice the area.
 - Well forward bias: the worst is 0.44 V at ff_hot, from enable and after a re-enable (limit
   0.5 V; release run; 0.49 V at ss_cold from enable before HOLD was registered); in silicon a
   forward-biased well injects into the substrate through vertical bipolars that the models lack.
-- At the crossings (docs/crossings.md, outside CI): HOLD's margin to CK1's fall 0.86 ns at ss,
-  1.62 V, 85 C (2 ns wanted; every edge still inside CK1-high); the re-enable well bias 0.509 V
+- At the crossings (docs/crossings.md, outside CI, run before the regulator): the re-enable well bias 0.509 V
   at ff, 1.98 V, 85 C with low res and cap; the comparator's decision at 1 mV later than CKW at
   sf and fs at 1.62 V, -40 C (the decision waits a period).
 - Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
@@ -319,8 +322,10 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   would have counted (at most 174 periods to the first SKIP against 512, at most 1 period without
   a SKIP after it against 64, release run), its transistors run alone in `blk_sup` at every
   corner, and its whole behaviour on the RTL in the logic's bench (docs/design.md, "Benches").
-- The logic's setup slack at the kit's slow Liberty is thin (+0.016 ns; HOLD must settle 2 ns
+- The logic's setup slack at the kit's slow Liberty is thin (+0.020 ns; HOLD must settle 2 ns
   before CK1 falls, with the drivers' measured CKW delay).
+- The plates' fastest full-swing edge is 1.13 and 1.25 V/ns at two ff crossings at 1.98 V,
+  against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners).
 - The model leaves out the wells, body effect and weak inversion; its start-up at ss_cold is
   slower than the transistors' (3.88 against 3.42 us; docs/design.md, "The model").
 - The comparator's input noise is an estimate from .noise (no periodic noise analysis in ngspice).
