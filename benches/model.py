@@ -695,18 +695,22 @@ def main(argv=None):
                              " mV/us: no reference")
         out["open_error_pct"] = open_error_pct(vo_model, tr["vout"])
 
-        # the same comparison with the plates at the regulator's floor
+        # The same comparison with the plates at the regulator's floor. No row reads it, so an
+        # unsettled side leaves open_floor_error_pct out, with a note, instead of failing the
+        # bench and with it the row model_open.
         vo_floor, drift_floor = model_open(run, exe, params, name="open_floor", floor=True)
         out["vout_model_floor"] = vo_floor
-        if abs(drift_floor) > MAX_DRIFT_MV_US:
-            raise BenchError(f"the model's open-loop output at the floor drifts {drift_floor:.3g} mV/us")
+        out["vout_model_floor_drift_mv_us"] = drift_floor
         tr = transistors_open(run, full=0)
         out["vout_transistors_floor"] = tr["vout"]
         out["vout_transistors_floor_drift_mv_us"] = tr["vout_drift_mv_us"]
-        if abs(tr["vout_drift_mv_us"]) > MAX_DRIFT_MV_US:
-            raise BenchError("the transistors' open-loop output at the floor drifts "
-                             f"{tr['vout_drift_mv_us']:.3g} mV/us: no reference")
-        out["open_floor_error_pct"] = open_error_pct(vo_floor, tr["vout"])
+        unsettled = [side for side, d in (("model", drift_floor), ("transistors", tr["vout_drift_mv_us"]))
+                     if abs(d) > MAX_DRIFT_MV_US]
+        if unsettled:
+            print(f"note: open_floor_error_pct not measured: the {' and the '.join(unsettled)} open-loop "
+                  f"output at the floor drifts more than {MAX_DRIFT_MV_US:g} mV/us", file=sys.stderr)
+        else:
+            out["open_floor_error_pct"] = open_error_pct(vo_floor, tr["vout"])
     for k, v in run.times.items():
         out[f"time_{k}_s"] = v
     out["time_total_s"] = time.time() - t_start

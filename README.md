@@ -169,8 +169,9 @@ best figure and reason, and every part of the specification not built yet.
 ### The release run
 
 `signoff run --release` (the release bars: nothing may be open) was run once on each
-configuration, on a clean clone of commit 7b47cc4 with nothing beside it (2026-12-25, 8 cores, the
-two at once). Its verdicts, as printed:
+configuration of the full-swing design before the clock-amplitude regulator, on a clean clone of
+commit 7b47cc4 with nothing beside it (2026-12-25, 8 cores, the two at once). It has not been run
+on the design with the regulator. Its verdicts, as printed:
 
     SIGNOFF PASS pump5v: 3 passed; not applicable: lock, logic, liberty, arcs, reference, goals
     SIGNOFF PASS pump5v_core: 5 passed; not applicable: lock, lef, rebuilt, goals

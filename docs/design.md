@@ -736,6 +736,20 @@ transistors' 3.42 us (`start`, the whole CI run):
 near the ceiling the square law with a Vth extrapolated from the working range carries less than
 the real switch's weak-inversion tail.
 
+The clock-amplitude regulator enters the model as VDDP: vdd while the RTL's FULL is high, else a
+floor, to which VDDP moves at once when FULL moves. The floor comes from the same command's own
+runs: `blk_amp` as it stands gives the floor under the drivers' largest draw (1.395 V at tt), and
+a 400 ns run of the drivers with FULL low gives the plates' swing over VDDP there (0.997 at tt),
+which scales that floor onto the model's full-swing vclk_ratio. `model_loop` runs the loop with
+AMP = 1, the default mode: 4.985 / 4.959 V at tt (0 / 50 uA), against the transistors' 4.969 /
+4.943 V (`reg`, AMP = 1), ripple 72 / 71 mV against 57 / 51 mV (`signoff sim signoff/pump5v.toml
+model_loop --corner tt --samples 0`, 2026-12-25). `model` compares the model with the transistors
+open-loop at the floor too (`open_floor_error_pct`, printed, target 3 %): 6.59 against 6.36 V at
+tt, 3.6 % (`signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25). The
+switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, and the floor drives them at
+about 0.78 VDD, where the fitted Vth leaves too much overdrive (signoff/pending). model_open
+stays the full-swing comparison.
+
 Not in the model: the wells and their diodes (the well rule stays the transistor benches'), body
 effect, weak inversion, the plates' undershoot and slow last tenth (the transistors' plates go
 0.23 V under ground after a fall and creep over their last 70 mV for several ns, ss_cold), the
