@@ -20,7 +20,8 @@
 * starts at 0 holds DIS high for up to two periods: the output's discharge NMOS then took VOUT
 * from 4.93 to 2.8 V in 30 ns (ff_hot, 50 uA). So a bench switch (outside the IP, 1 Ohm) holds
 * VOUT at its preset for the first 55 ns, while EN (high from t = 0) passes the synchroniser.
-* VDDP: the regulator's floor with AMP = 1 (cells/pump5v_amp.spice, blk_amp), VDD with AMP = 0.
+* VDDP: near the regulator's floor with AMP = 1 (the first cut's blk_amp floors), VDD with AMP = 0. FULL is
+* high until the first SKIP, so VDDP rises toward VDD first in either mode.
 * With `uic` every plate starts at 0 V and the P1 plates rise to VDDP in the first nanoseconds, so
 * the A nodes start lower by alpha*VDDP (alpha = Cp/(Cp + Cs), about 0.97).
 .param vddp0 = {amp > 0.5 ? (vdd < 1.71 ? 1.50 : (vdd > 1.89 ? 1.27 : 1.38)) : vdd}

@@ -31,7 +31,8 @@ DEFAULT_VALUES = [ROOT / "build" / "signoff" / "pump5v" / "spec" / "values.csv",
                   ROOT / "build" / "signoff" / "pump5v_core" / "spec" / "values.csv"]
 FIG_BEGIN, FIG_END = "<!-- figures:begin -->", "<!-- figures:end -->"
 PEND_BEGIN, PEND_END = "<!-- pending:begin -->", "<!-- pending:end -->"
-WHERE = re.compile(r"^(?P<corner>\w+)(?: iload=(?P<iload>[-+0-9.eE]+))?"
+# a row's other parameters (amp, full) are fixed by the row itself, so they are read past
+WHERE = re.compile(r"^(?P<corner>\w+)(?: (?:amp|full)=[-+0-9.eE]+)*(?: iload=(?P<iload>[-+0-9.eE]+))?"
                    r"(?: sample (?P<sample>\d+)|, (?P<stat>[\w/]+ of \d+ samples))?$")
 
 
@@ -214,9 +215,11 @@ def figures_block(run, rows, summary):
 
 
 def pending_block(text, dated):
+    keys = [ln.split()[0] for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
+    own = sorted({k.split(":", 1)[0] for k in keys if ":" in k and not k.startswith("pump5v")})
     lines = [PEND_BEGIN,
              f"Typed by docs/datasheet.py from signoff/pending ({dated}); keys with a colon are rows of "
-             "the sign-off (NAME:spec:ROW) or the project's own (stretch, crossings, records), those without "
+             f"the sign-off (NAME:spec:ROW) or the project's own ({', '.join(own)}), those without "
              "one parts not built yet.",
              "",
              "| Key | Reason |",

@@ -94,6 +94,12 @@ def rows(table_text):
     return out
 
 
+def pending_keys():
+    """The keys of signoff/pending, comment lines left out."""
+    return [line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
@@ -126,9 +132,10 @@ def main(argv):
         lines.append("A missed row is pending: " + ", ".join(sorted(pend)) + " (signoff/pending "
                      "holds each one's best figure and reason, and every CI run prints the list).")
     else:
+        families = sorted({k.split(":", 1)[0] for k in pending_keys() if ":" in k})
         lines.append("No row of the sign-off is pending; signoff/pending (which every CI run "
-                     "prints) lists what is still not met outside the rows: the stretch row, the "
-                     "cases found at the crossings and in the model's records.")
+                     "prints) lists what is still not met outside the rows, under the keys "
+                     + ", ".join(f"`{f}:`" for f in families) + ".")
     lines.append(END)
     new = text[:text.index(BEGIN)] + "\n".join(lines) + text[text.index(END) + len(END):]
     README.write_text(new)

@@ -70,54 +70,65 @@ pump5v_core) with the other blocks as schematics; the core's own configuration
 (signoff/pump5v_core.toml) judges the drawn core alone: DRC, LVS and its open-loop row.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's tables of the release run `signoff run --release` of signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25, 8 cores, the two at once; the loop configuration 24.7 min, the core 3 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
+Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
 | Row | Limit | Worst | Unit | Where | Netlist | State |
 |---|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 4.9741 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 4.9444 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9135 | V | ss_cold iload=5e-05 sample 2 | extracted core, other blocks schematic | met on the schematic |
-| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1966 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Time from enable to 4.85 V at 50 uA | at most 5 | 3.4231 | us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Highest output from enable at 50 uA | at most 5.4 | 5.09 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9116 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 4.9422 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 4.9385 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9417 | V | ss_cold iload=5e-05 sample 2 | extracted core, other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1081 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7126 | us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Highest output from enable at 50 uA | at most 5.4 | 5.0781 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.912 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
 | Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, other blocks schematic | met on the schematic |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.36818 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.17076 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.12344 | V | tt iload=5e-05 | extracted core, other blocks schematic | missed on the schematic (stretch) |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.67227 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.061048 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.050674 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic (stretch) |
 | Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.593 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 | 0.75446 | % | ss_cold | model, its parameters from block runs on the extracted core; transistors on the extracted core | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 | 1.3102 | % | ss_cold | model, its parameters from block runs on the extracted core; transistors on the extracted core | met on the schematic |
 | Self-checking bench of the logic around the model, failures | at most 0 | 0 |  | tt | RTL inside the model | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL | met on the schematic |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.016 | ns | tt | routed logic | met on the schematic |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2234 | ns | tt | routed logic | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0203 | ns | tt | routed logic | met on the schematic |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1969 | ns | tt | routed logic | met on the schematic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | tt | routed logic | met on the schematic |
-| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.43753 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.43875 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.42923 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.43782 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 2 |  | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 2.406 | ns | ss_cold | schematic | met on the schematic |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 2.4915 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.2992 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.44244 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.30892 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.44613 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 3 |  | tt iload=0 | extracted core, other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 3.2978 | ns | ss_cold | schematic | met on the schematic |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 3.3866 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
 | Supervisor: periods without a SKIP that start the hiccup, after the first SKIP | at least 64, at most 64 | 64 |  | tt | schematic | met on the schematic |
 | Supervisor: READY's rise, CK1 edges after the first SKIP's | at least 0, at most 0 | 0 |  | tt | schematic | met on the schematic |
-| Supervisor: READY's fall after the hiccup's start | at most 1 | 0.112 | ns | ss_cold | schematic | met on the schematic |
-| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 174 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 1 |  | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 1 |  | tt iload=0 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 1 |  | tt | extracted core, other blocks schematic | met on the schematic |
-| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9529 | V | ss_cold | model, its parameters from block runs on the extracted core | met on the schematic |
-| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 5.0497 | V | ff_hot | model, its parameters from block runs on the extracted core | met on the schematic |
-| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1968 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
-| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.33958 | mV/us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
+| Supervisor: READY's fall after the hiccup's start | at most 1 | 0.053 | ns | ss_cold | schematic | met on the schematic |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 189 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 10 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 10 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 7 |  | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | at most 0.1 | 0.061048 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA with the plates' supply at its floor | at least 5.3 | 5.6187 | V | ss_cold full=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Plate supply's sag when the drivers' draw steps from frozen to every period | at most 0.1 | 0.066411 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| Plate supply's floor with the pump frozen, no load | at least 1.15, at most 1.55 | 1.4458 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Phase margin of the regulator's loop, average load 0 to 0.4 mA | at least 60 | 67.525 | deg | ff_hot | schematic | met on the schematic |
+| Regulated output, mean, 50 uA, AMP = 0 (full swing) | at least 4.85, at most 5.15 | 4.9432 | V | ss_cold amp=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | at most 0.2 | 0.15433 | V | ff_hot amp=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9385 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0229 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest output | at most 5.4 | 5.1098 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8723 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9439 | V | ss_cold | model, its parameters from block runs on the extracted core | met on the schematic |
+| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 4.986 | V | ff_hot | model, its parameters from block runs on the extracted core | met on the schematic |
+| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1079 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
+| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.16473 | mV/us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
 
-No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows: the stretch row, the cases found at the crossings and in the model's records.
+No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows, under the keys `budget:`, `crossings:`, `records:`.
 <!-- results:end -->
 
 The error budget of the untrimmed output (the simulated means, which hold every systematic term,
-with 3 sigma of the comparator's offset, its input noise and the divider's ratio): 4.897 to
-5.092 V against 4.85 to 5.15 V (docs/design.md, "Error budget", each term with its run; runs of
-2026-12-25).
+with 3 sigma of the comparator's offset, its input noise and the divider's ratio), in the default
+mode: 4.891 to 5.022 V against 4.85 to 5.15 V (docs/design.md, "Error budget", each term with its
+run; runs of 2026-12-25).
 
 ![the drawn core](docs/img/core_layout.png)
 
@@ -128,9 +139,11 @@ and n-well with their selectors) between them, the P1 and P2 trunks along the bo
 ![start at each corner](docs/img/start.png)
 ![reg at tt](docs/img/reg_tt.png)
 
-The plots are drawn by docs/plots.py from the waveforms of `signoff sim signoff/pump5v.toml start
+The plots are of the full-swing design before the clock-amplitude regulator (not drawn again for
+the default mode; the datasheet's tables give its figures). They are drawn by docs/plots.py from
+the waveforms of `signoff sim signoff/pump5v.toml start
 --corner C --samples 0 --at iload=5e-5` and `signoff sim signoff/pump5v.toml reg --samples 0`
-(2026-12-25, commit dc5808f, whose cells are those of the whole CI run's commit ef1dddd; extracted
+(2026-12-25, commit dc5808f, whose cells were those of the CI run of commit ef1dddd; extracted
 core): the output from enable at 50 uA at each corner (the start bench), and the last 300 ns of
 `reg` at tt, 50 uA, two limit cycles with HOLD and the two bottom-plate clocks. The datasheet
 (docs/pump5v.md) has the rest: regulation at 0 uA, the load step, the open-loop output and the
@@ -231,11 +244,10 @@ and the planted layout fault.
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
 whole sign-off of both configurations (at once: the drawn core's runs mostly on one core beside
-the loop's). Time of the release run above, which runs the same checks (8 cores, 2026-12-25): the
-loop configuration 24.7 min (its rows' runs 9,570 core-seconds in 20.7 min, its three faults
-4.0 min), the drawn core's 3 min beside it; docs/design.md, "CI budget", has the core-seconds by
-bench. The last whole CI run (`bash .ci/run` on a clean clone of commit 313f92c with the
-specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 25 min wall, pytest 168
-passed, SIGNOFF PASS on both configurations (lock 2 of 2, spec 33 of 33 and faults 3 of 3 on
-pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core). The commits after
-it change documents and the Makefile's help lines only.
+the loop's). The last whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the
+specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 43 min wall, pytest 174
+passed, SIGNOFF PASS on both configurations (lock 2 of 2, rebuilt 7 of 7, spec 44 of 44 and
+faults 4 of 4 on pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core).
+The loop configuration's runs took 15,885 core-seconds, against 9,570 before the regulator, and
+the whole run missed its 30 min aim (signoff/pending, budget:ci_time; docs/design.md, "CI
+budget"). The commits after it change documents, the scripts that type them and one comment.

@@ -6,8 +6,9 @@ below sit inside them. Each figure names the run that made it. "Hand estimate" m
 worked out on paper that a bench has yet to confirm. "The first cut's whole run" is the sign-off
 run whose table README.md, "Results", held at commit d16f495 (`signoff run signoff/pump5v.toml
 -v`, 2026-12-25, schematic with estimated wire loads); "the whole CI run" is `bash .ci/run` on a
-clean clone of commit ef1dddd (2026-12-25, the loop benches on the extracted core), whose table
-README.md, "Results", now holds. doc/design_review.rst lists each failure case found in review
+clean clone of commit 773c84b (2026-12-25, the design with the clock-amplitude regulator, the loop
+benches on the extracted core), whose table README.md, "Results", now holds. Figures of the
+full-swing design before the regulator name their own runs and commits. doc/design_review.rst lists each failure case found in review
 with its fix and the run that covers it; docs/failures.md keeps each design failure met on the way.
 
 ## What pump5v is
@@ -169,7 +170,7 @@ at DC; the bench prints those cases as `dropout_cases` and judges the margin on 
 
 The quiescent current (140 to 204 uA) and the decoupling's area (14,400 um2) miss their targets
 (30 uA and 8,000 um2): a 20 uA follower sagged 0.18 V at ff_hot, and the sag row binds
-(docs/failures.md). The supply current at tt, 50 uA, stays under its limit ({{IDD_TT}} mA against
+(docs/failures.md). The supply current at tt, 50 uA, stays under its limit (0.672 mA against
 1.2 mA).
 
 The logic sets FULL ("The logic") from AMP and from the SKIPs: start-up, the retry after a hiccup
@@ -417,8 +418,8 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 | `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
 | `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
-| `model` | command (benches/model.py open): block runs for the model's parameters on the extracted core, the model open-loop at 50 uA, the transistors open-loop at 50 uA (as `open`) | `open_error_pct`, the parameters, `vout_model`, `vout_transistors` | the block runs, the model's 40 us, 4 us of transistors |
-| `model_loop` | command (loop): the same block runs, the model closed-loop at 0 and 50 uA | `model_mean_min`, `model_mean_max` and each load's mean and ripple | the block runs, the model's 20 to 60 us |
+| `model` | command (benches/model.py open): block runs for the model's parameters on the extracted core (with `blk_amp` and the drivers at the floor), the model and the transistors open-loop at 50 uA (as `open`), at full swing and at the floor | `open_error_pct`, `open_floor_error_pct` (printed), the parameters, `vout_model`, `vout_transistors` and their floor twins | the block runs, the model's 2 x 40 us, 2 x 4 us of transistors |
+| `model_loop` | command (loop): the same block runs, the model closed-loop at 0 and 50 uA with AMP = 1 | `model_mean_min`, `model_mean_max` and each load's mean and ripple | the block runs, the model's 20 to 60 us |
 | `model_sweep` | command (sweep), no row: the model open-loop at 0 to 75 uA, for the datasheet | `vout_model_*ua` | |
 | `logic`, `reset`, `flow` | commands (no corners): Verilator bench around the model, Icarus reset test, OpenROAD flow | `failures`, `unknown_outputs`, `setup_slack_ns`, `hold_slack_ns`, `violations` | |
 
@@ -479,9 +480,12 @@ ff_hot). In the first cut's 2 us window, the ff_hot, 0 uA run held no release at
 
 The output is untrimmed: Vout = (VREF + Vos) / k + ripple shift, with k = 8/33 = 0.2424
 (cells/pump5v_div.spice), against 4.85 to 5.15 V (rows regulate and vout_mismatch). The trip
-point VREF / k = 4.95 V is set 50 mV under 5.0 V because the simulated means sit above it by the
-ripple shift; the first cut's k = 6/25 put the means at 4.996 to about 5.17 V (first cut's whole
-run), too close to the top of the window at ff_hot.
+point VREF / k = 4.95 V was set 50 mV under 5.0 V for the full-swing design, whose means sat above
+it by the ripple shift (the first cut's k = 6/25 put them at 4.996 to about 5.17 V, too close to
+the top of the window at ff_hot). In the default mode the packets are small and the ripple shift
+with them: the means sit at 4.938 to 4.974 V, 26 to 62 mV under 5.0 V. The divider has not been
+re-centred on them yet (signoff/pending, budget:mean_centre); the bypass mode's means at 50 uA are
+4.943 to 5.000 V.
 
 The terms and where each comes from:
 - Systematic, in the simulated means: `reg` at each corner and load without mismatch on the
@@ -526,57 +530,56 @@ Typed by docs/budget.py from docs/budget.toml (each input with its run) and the 
 |---|---|---|---|---|---|
 | Comparator offset sigma (mV) | 3.59 | 3.54 | 3.61 | 44.7 mV | `signoff sim signoff/pump5v.toml comp --corner C --samples 30 -j 3` (2026-12-25), 30 fixed-seed samples a corner (tt: 3.593 mV, as in the whole CI run, whose seeds are the same) |
 | Comparator input noise, one decision (uV rms, estimate) | 432 | 322 | 525 | 6.5 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-25; an estimate: the method is described above) |
-| Divider ratio sigma (%) | 0.115 | 0.116 | 0.115 | 17.4 mV | `signoff sim signoff/pump5v.toml blk_div --corner C --samples 30` (2026-12-25), the ratio at DC |
-| All three, root sum of squares |  |  |  | 48.4 mV | |
+| Divider ratio sigma (%) | 0.115 | 0.116 | 0.115 | 17.3 mV | `signoff sim signoff/pump5v.toml blk_div --corner C --samples 30` (2026-12-25), the ratio at DC |
+| All three, root sum of squares |  |  |  | 48.3 mV | |
 | Comparator systematic offset (mV; in the means, sets the trip point) | -1.48 | -1.35 | -1.18 | | `signoff sim signoff/pump5v.toml comp --corner tt,ss_cold,ff_hot --samples 0 -j 3` (2026-12-25), no mismatch |
 
-Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the release run `signoff run --release` of signoff/pump5v.toml on a clean clone of commit 7b47cc4 (2026-12-25, extracted core).
+Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min).
 
 | Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | 5.0066 | 4.9439 | +62.7 | 5.0210 | +77.1 | 48.0 | 4.9585 | 5.0546 |
-| tt, 50 uA | 4.9741 | 4.9439 | +30.2 | 4.9952 | +51.3 | 48.0 | 4.9261 | 5.0221 |
-| ss_cold, 0 uA | 4.9730 | 4.9444 | +28.6 | 4.9785 | +34.0 | 47.3 | 4.9257 | 5.0204 |
-| ss_cold, 50 uA | 4.9444 | 4.9444 | +0.0 | 4.9529 | +8.5 | 47.3 | 4.8972 | 4.9917 |
-| ff_hot, 0 uA | 5.0432 | 4.9451 | +98.0 | 5.0497 | +104.6 | 48.4 | 4.9947 | 5.0916 |
-| ff_hot, 50 uA | 5.0075 | 4.9451 | +62.4 | 5.0279 | +82.8 | 48.4 | 4.9591 | 5.0558 |
+| tt, 0 uA | 4.9692 | 4.9439 | +25.3 | 4.9854 | +41.5 | 48.0 | 4.9212 | 5.0172 |
+| tt, 50 uA | 4.9422 | 4.9439 | -1.7 | 4.9592 | +15.3 | 47.9 | 4.8943 | 4.9902 |
+| ss_cold, 0 uA | 4.9565 | 4.9444 | +12.0 | 4.9627 | +18.3 | 47.3 | 4.9092 | 5.0037 |
+| ss_cold, 50 uA | 4.9385 | 4.9444 | -5.9 | 4.9439 | -0.6 | 47.3 | 4.8912 | 4.9857 |
+| ff_hot, 0 uA | 4.9737 | 4.9451 | +28.6 | 4.9860 | +40.9 | 48.3 | 4.9254 | 5.0221 |
+| ff_hot, 50 uA | 4.9398 | 4.9451 | -5.3 | 4.9605 | +15.4 | 48.3 | 4.8915 | 4.9881 |
 
-**Total:** 4.897 V (ss_cold, 50 uA) to 5.092 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 47 mV to spare at the bottom and 58 mV at the top.
+**Total:** 4.891 V (ss_cold, 50 uA) to 5.022 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 41 mV to spare at the bottom and 128 mV at the top.
 
-The loop's mismatch samples (row vout_mismatch; the release run `signoff run --release` of signoff/pump5v.toml on a clean clone of commit 7b47cc4 (2026-12-25, extracted core), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+The loop's mismatch samples (row vout_mismatch; the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
 
 | Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
 |---|---|---|---|---|---|
-| tt, 0 uA | 5 | 4.9861 | 5.0334 | 21.6 | 15.9 |
-| tt, 50 uA | 5 | 4.9539 | 5.0028 | 22.7 | 15.9 |
-| ss_cold, 0 uA | 5 | 4.9393 | 5.0040 | 22.8 | 15.7 |
-| ss_cold, 50 uA | 5 | 4.9135 | 4.9758 | 23.8 | 15.7 |
-| ff_hot, 0 uA | 5 | 5.0155 | 5.0653 | 18.5 | 16.0 |
-| ff_hot, 50 uA | 5 | 4.9756 | 5.0247 | 19.2 | 16.0 |
+| tt, 0 uA | 5 | 4.9706 | 4.9967 | 19.6 | 15.9 |
+| tt, 50 uA | 5 | 4.9432 | 4.9667 | 18.1 | 15.9 |
+| ss_cold, 0 uA | 5 | 4.9592 | 4.9903 | 22.4 | 15.7 |
+| ss_cold, 50 uA | 5 | 4.9417 | 4.9652 | 17.5 | 15.7 |
+| ff_hot, 0 uA | 5 | 4.9752 | 5.0117 | 23.0 | 16.0 |
+| ff_hot, 50 uA | 5 | 4.9439 | 4.9765 | 22.7 | 16.0 |
 
-All 30 samples: rms deviation 21.5 mV against a predicted 15.9 mV; least 4.9135 V, greatest 5.0653 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.880 to 5.108 V: inside 4.85 to 5.15 V.
+All 30 samples: rms deviation 20.7 mV against a predicted 15.8 mV; least 4.9417 V, greatest 5.0117 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.876 to 5.036 V: inside 4.85 to 5.15 V.
 <!-- budget:end -->
 
-The ripple shift runs from 0 mV (ss_cold, 50 uA: the smallest packets, and the load pulls the
-output under the trip point between releases as far as the packets lift it above) to +98 mV
-(ff_hot, 0 uA: the largest packets, each release lifting the output well above the trip point,
-and only the divider's 5 uA to bring it down). The systematic offset, -1.2 to -1.5 mV at VFB, moves
-the trip point by 5 to 6 mV at the output; the mean of the 30 mismatch samples' offsets is -0.81,
--0.75 and -0.67 mV (tt, ss_cold, ff_hot), 0.67, 0.60 and 0.52 mV from it, about one
-sigma / sqrt(30) (0.65 mV). Of the random
-terms the comparator's offset dominates (44.7 mV of the 48.4 mV); the divider's ratio gives
-17.4 mV, the noise 6.5 mV. The 2.5 mV offset target (about twice the pair's area,
-cells/pump5v_cmp.spice) would bring the 3 sigma to about 36 mV (hand arithmetic from this table).
+In the default mode the ripple shift runs from -6 mV (ss_cold, 50 uA: the load pulls the output
+under the trip point between releases about as far as the small packets lift it above) to
++29 mV (ff_hot, 0 uA: the largest packets at the floor, and only the divider's 5 uA to bring the
+output down); at full swing it ran up to +98 mV (ff_hot, 0 uA, the release run of commit 7b47cc4).
+The systematic offset, -1.2 to -1.5 mV at VFB, moves the trip point by 5 to 6 mV at the output;
+the mean of the 30 mismatch samples' offsets is -0.81, -0.75 and -0.67 mV (tt, ss_cold, ff_hot),
+0.67, 0.60 and 0.52 mV from it, about one sigma / sqrt(30) (0.65 mV). Of the random terms the
+comparator's offset dominates (44.7 mV of the 48.4 mV); the divider's ratio gives 17.4 mV, the
+noise 6.5 mV. The 2.5 mV offset target (about twice the pair's area, cells/pump5v_cmp.spice)
+would bring the 3 sigma to about 36 mV (hand arithmetic from this table).
 
 The loop's own mismatch samples (the last table of the block; seeds 1 to 5 at every corner and
-load, the comparator and the divider mismatched together) spread by 21.4 mV rms about
-the means against the 15.9 mV that the block benches' offset and ratio sigmas predict. Five draws
-give a poor rms (a 90 % interval of about 0.5 to 1.5 times the true sigma), so this neither
-confirms nor refutes the budget; it may also show mismatch that the budget leaves out, such as the
-pump's and drivers' mismatch moving the packets and so the ripple shift, and the comparator's
-offset with the loop's own VFB waveform and kick. Taken at the samples' rms, the total is 4.880 to
-5.108 V, still inside the window. Every sample lay inside it (4.914 to 5.065 V, as in the whole
-CI run).
+load, the comparator and the divider mismatched together) spread by 20.7 mV rms about the means
+against the 15.8 mV that the block benches' offset and ratio sigmas predict. Five draws give a
+poor rms (a 90 % interval of about 0.5 to 1.5 times the true sigma), so this neither confirms nor
+refutes the budget; it may also show mismatch that the budget leaves out, such as the pump's and
+drivers' mismatch moving the packets and so the ripple shift, and the comparator's offset with the
+loop's own VFB waveform and kick. Taken at the samples' rms, the total is 4.876 to 5.036 V, still
+inside the window. Every sample lay inside it (4.942 to 5.012 V).
 
 ## Drawn core
 
@@ -636,41 +639,57 @@ against 0.5 V, the `reenable` bench run there); CKC's delay longest at ss, 1.62 
 3.83 at ss_cold), the corner where CKW's window is tightest; the current ceiling lowest at sf,
 1.62 V, -40 C (100 uA); the rest as in docs/crossings.md.
 
+docs/crossings.md is that run's, of the full-swing design. With the regulator, `blk_amp` ran at
+every crossing and CI corner (`signoff sim crossings/crossings.toml blk_amp --corner C --samples
+0`, 2026-12-25): the floor 1.25 to 1.48 V, the sag 0.046 to 0.066 V (row vddp_sag: at most
+0.1 V), the FULL switch's drop 8.8 to 14.0 mV at 0.5 mA, the quiescent current 116 to 264 uA
+(ff, 1.98 V, 85 C with low res and cap the most). `tie` ran at ss, 1.62 V, 85 C (HOLD 2.13 ns
+before CK1 falls) and `blk_clkdrv` at every crossing (the fastest plate edge 1.13 and 1.25 V/ns at
+the two ff, 1.98 V crossings, signoff/pending). `reenable` was not run at the crossings with the
+regulator, and docs/crossings.md was not typed again.
+
 ## CI budget
 
-Core-seconds by bench, for the whole CI within 30 min on 8 cores (14,400 core-seconds at most,
-less what does not parallelise). Measured in the release run (`signoff run --release` of both
-configurations on a clean clone of commit 7b47cc4, 2026-12-25, 8 cores, the two at once; it runs
-the same checks as CI's `signoff run`), each run's time read as the time between the first and
-the last of its files' time stamps in build/signoff/pump5v/spec/ (one ngspice thread a run, eight
-runs at a time, so each is slower than alone: a 1.5 us `reg` took 55 s alone and 67 to 90 s
-here). The loop benches simulate the extracted core and the logic's regulation path (the
-supervisor is left out of them for this budget: "Benches").
+Core-seconds by bench, read as the time between the first and the last of each run folder's
+files in build/signoff/pump5v/spec/ (one ngspice thread a run, eight runs at a time). The whole
+CI aims at 30 min on 8 cores (14,400 core-seconds at most, less what does not parallelise).
+
+Measured in the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b, 2026-12-25, 8
+cores, both configurations at once):
 
 | Bench | Runs in CI | Simulated time | Core-seconds a run | Core-seconds in all |
 |---|---|---|---|---|
-| `reg` | 6, and 30 mismatch samples | 1.5 us at 50 uA; 2.5, 4.5, 6.0 us at 0 uA | 67 to 323 | 5,337 |
-| `comp` | 30 (tt) | short | 40 to 59 | 1,437 |
-| `start` | 3 | 6 us | 303 to 313 | 923 |
-| `model` | 3 | block runs, the model, 4 us of transistors | 157 to 164 | 481 |
-| `step` | 3 | 2.5 us | 128 to 132 | 389 |
-| `tie` | 3 | short | 114 to 119 | 350 |
-| `reenable` | 3 | 1.6 us | 80 to 83 | 246 |
-| `open` | 1 (ss_cold) | 4 us | 122 | 122 |
-| `model_loop` | 3 | block runs, the model | 35 | 105 |
-| `blk_sup` | 3 | 1.5 us of the supervisor alone | 30 to 34 | 94 |
-| `flow` | 1 | the stock flow on 2 cores | 62 (wall) | about 124 |
-| `logic`, `reset` | 1 each | RTL | 25, under 1 | 25 |
-| all of signoff/pump5v.toml's rows | 91 | | | 9,570 (1,241 s wall) |
-| the three planted faults (`tie`, `model_loop` and `logic` again) | 7 | | | 238 s wall |
-| signoff/pump5v_core.toml: DRC, LVS, extraction, `core_open`, its fault | 1 run | 4 us | | about 200 (beside the loop's) |
+| `reg` | 9, and 30 mismatch samples | 1.0 us at 50 uA; 1.6, 2.4, 2.9 us at 0 uA | 102 to 382 | 7,359 |
+| `start` | 3 | 6 us | 622 to 662 | 1,915 |
+| `comp` | 30 (tt) | short | 37 to 44 | 1,197 |
+| `model` | 3 | block runs, the model, 2 x 4 us of transistors | 308 to 317 | 941 |
+| `mode` | 3 | 2.6 us | 287 to 293 | 868 |
+| `tie` | 3 | short | 264 to 272 | 801 |
+| `step` | 3 | 2.5 us | 253 to 285 | 797 |
+| `reenable` | 3 | 1.6 us | 165 to 192 | 549 |
+| `powerup` | 3 | 0.4 us of the whole top | 148 to 166 | 464 |
+| `open` | 4 (ss_cold at full swing; every corner at the floor) | 4 us | 110 to 118 | 462 |
+| `model_loop` | 3 | block runs, the model | 80 to 81 | 241 |
+| `blk_sup`, `blk_amp`, `amp_ac` | 3 each | 1.5 us, 1.45 us, AC | 0 to 38 | 206 |
+| `flow`, `logic`, `reset` | 1 each | | 56, 29, under 1 | 85 |
+| all of signoff/pump5v.toml's rows | 109 | | | 15,885 (2,058 s wall) |
+| the four planted faults | | | | 515 s wall |
 
-The loop configuration took 24.7 min wall, the core's 3 min beside it; with the install, the
-build (the logic's synthesis, the sizing tables, the core's layout, about 1 min) and pytest
-(seconds), the whole CI is about 26 min. The critical path is the 6.0 us `reg` runs at ff_hot,
-0 uA (about 320 s each) and the faults, which run after the rows. The crossings (`make
-crossings`) and the long records (`make records`) are outside CI: docs/crossings.md and
-docs/records.md give their times.
+The loop configuration took 43 min wall with its faults, the drawn core's configuration 4 min
+beside it; with the install, the build and pytest the whole CI took 43 min.
+
+The aim is missed (signoff/pending, budget:ci_time). The full-swing design's release run
+(commit 7b47cc4) took 9,570 core-seconds for the same configuration's rows and 24.7 min wall. A
+loop run now costs 1.77 times as much per time point (0.6 us of `reg` at tt, side by side: 100 s
+against 57 s, the same time points and iterations): the drivers' slew-limited output gates take
+about 24 % of it and the regulator about 11 % (the same run with the former drivers, and with an
+ideal VDDP), and pump5v_gate the rest, whose FULL logic makes ten flops against three (325 device
+instances against 98). The shorter 0 uA runs at the floor (6.9 us a set of the three corners
+against 13 us) did not pay for that and for the new rows (`mode`, `powerup`, `blk_amp`, `amp_ac`,
+the bypass runs and the open-loop runs at the floor). The critical path is the 6 us `start` runs
+and the 2.9 us `reg` runs at ff_hot, 0 uA. Fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit
+counter; one AMP flop will do, since FULL only switches the regulator behind its 120 pF) is the
+next step. The crossings (`make crossings`) and the long records (`make records`) are outside CI.
 
 ## The model
 
@@ -727,12 +746,12 @@ model without its a-b coupling read 1.46, 1.75 and 0.93 %), and the a-b coupling
 cross-coupled switches' gate overlaps and the wiring between a stage's two nodes, 52 to 64 fF)
 the rest: both plates move at once in opposite senses, so a node moves by Cp/(C + Cab) of the
 plate, 1.2 % less than the alpha a single plate's step gives (docs/failures.md, "The model").
-The model's closed loop in the same runs: means 5.021 / 4.995 V (tt, 0 / 50 uA), 4.978 / 4.953 V
-(ss_cold), 5.050 / 5.028 V (ff_hot), against the transistors' 5.007 / 4.974, 4.973 / 4.944 and
-5.043 / 5.008 V (`reg`, the whole CI run): 5 to 21 mV high; ripple at 50 uA 140, 59 and 196 mV
+Full swing, before the regulator, the model's closed loop in the same runs: means 5.021 / 4.995 V
+(tt, 0 / 50 uA), 4.978 / 4.953 V (ss_cold), 5.050 / 5.028 V (ff_hot), against the transistors'
+5.007 / 4.974, 4.973 / 4.944 and 5.043 / 5.008 V (`reg`, the CI run of commit ef1dddd): 5 to 21 mV high; ripple at 50 uA 140, 59 and 196 mV
 against 123, 69 and 171 mV. Its start at ss_cold (from a 50 ns supply ramp, EN at 0.3 us, 50 uA; model/pump5v_tb.sv run by
 hand with the ss_cold run's parameters, 2026-12-25) reaches 4.85 V 3.88 us after EN against the
-transistors' 3.42 us (`start`, the whole CI run):
+transistors' 3.42 us (`start`, the CI run of commit ef1dddd):
 near the ceiling the square law with a Vth extrapolated from the working range carries less than
 the real switch's weak-inversion tail.
 
@@ -766,11 +785,14 @@ build 13 to 16 s, the five block runs 18 to 22 s and the model's three runs 4 to
 `make records` (model/records.py) writes docs/records.md and its plots from the model at tt: 200 us
 of a random load, a power-up under a 100 us supply ramp, the hiccup under a short and under an open
 divider; `make records-tr` first runs the transistor record (20 us of a random load at tt, bench
-record_tr, outside CI) that docs/records.md sets beside the model's. In the run of 2026-12-25
-(commit d465f6b; the transistor record at commit 467dadc, 18 min wall): over 3 to 20 us of the
-same random load the model's mean was 16.6 mV above the transistors' (5.0088 against 4.9923 V),
-its highest 28 mV and its lowest 7 mV above; the 200 us random record stayed in 4.92 to 5.09 V
-(mean 5.009 V); the power-up reached 4.85 V 1.16 us after EN with no overshoot past 5.06 V; the
+record_tr, outside CI) that docs/records.md sets beside the model's. The random record runs in
+both modes: at AMP = 0 it stayed in 4.92 to 5.09 V (mean 5.009 V), at AMP = 1 in 4.92 to 5.02 V
+(mean 4.973 V) (`make records`, 2026-12-25, commit 773c84b). The transistor record was not run
+again with the regulator: under a loaded machine it passed signoff's 30 min limit and timed out
+(2026-12-25), so docs/records.md holds the model's records alone. Its last comparison, on the
+full-swing design (commit 467dadc, 18 min wall), put the model's mean over 3 to 20 us of the same
+random load 16.6 mV above the transistors' (5.0088 against 4.9923 V), its highest 28 mV and its
+lowest 7 mV above. In the records the power-up reached 4.85 V 1.16 us after EN with no overshoot past 5.06 V; the
 short and the open divider each gave hiccups of 1024 periods every 1536, the first 64 periods
 after the fault, and READY again about 15 us after the fault cleared. With the divider's top open
 the output climbs to 8.19 V in every retry's 512 periods (the hiccup bounds how long, not how

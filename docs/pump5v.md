@@ -9,7 +9,9 @@ high enough the logic freezes the pump in its CK1 state, a legal half-cycle in w
 conducts backwards. The clocks never stop and no phase is cut short. Disabled, the output is
 discharged to ground.
 
-Design notes: docs/design.md. Status at this sheet's date: the loop is closed on transistors at
+Design notes: docs/design.md. In the default mode (AMP = 1) a linear regulator, pump5v_amp, holds
+the drivers' output stages at a floor that tracks the core's switch threshold, so each release
+delivers a small packet. Status at this sheet's date: the loop is closed on transistors at
 three corners with fixed-seed mismatch; the pump core is drawn, checked (DRC, LVS) and extracted
 with capacitance, and every loop figure below simulates the extracted core with the other blocks
 as schematics; the logic (READY and the overload hiccup with it) is synthesised onto
@@ -18,13 +20,13 @@ and the kit's stock OpenROAD flow; the real-number model agrees with the transis
 output within 0.08 to 0.75 % at the three corners. What is not met is in the pending list at the
 end.
 
-Figures from the runs named at the end of this sheet:
+Figures from the whole CI run named at the end of this sheet, in the default mode (AMP = 1):
 
 - Output 4.85 to 5.15 V (mean), 0 to 50 uA, 50 pF; untrimmed (no trim code, no fuse); simulated
-  means 4.944 to 5.043 V, error budget 4.897 to 5.092 V
-- Supply 1.62 to 1.98 V, -40 to 85 C; 0.37 mA at 50 uA (tt)
-- Two-phase 50 MHz clock from the chip; start-up from enable in 0.83 to 3.42 us at 50 uA
-- Ripple 69 to 171 mV peak to peak at 50 uA over the corners
+  means 4.938 to 4.974 V
+- Supply 1.62 to 1.98 V, -40 to 85 C; 0.67 mA at 50 uA (tt)
+- Two-phase 50 MHz clock from the chip; start-up from enable in 0.85 to 3.71 us at 50 uA
+- Ripple 51 to 61 mV peak to peak at 50 uA over the corners (111 to 154 mV in the bypass mode)
 - Area of the drawn pump core 561 x 72 um (40,550 um2); the other blocks are not drawn
 
 ## Block diagram
@@ -94,7 +96,32 @@ AMP may change while regulating: it passes a two-flop synchroniser, and the outp
 an overload run at full swing in both modes, so the start-up figures are the same.
 
 <!-- modes:begin -->
+Typed by docs/modes.py from the values of the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min); do not edit by hand.
+
+| Corner | AMP = 1, 0 uA: mean | AMP = 1, 50 uA: mean, ripple | AMP = 0, 50 uA: mean, ripple | VDDP floor, frozen | VDDP sag | Regulator's phase margin | Open-loop output at the floor, 50 uA |
+|---|---|---|---|---|---|---|---|
+| tt | 4.969 V | 4.942 V, 51 mV | 4.972 V, 111 mV | 1.396 V | 57 mV | 70.3 deg | 6.36 V |
+| ss_cold | 4.956 V | 4.938 V, 56 mV | 4.943 V, 56 mV | 1.446 V | 48 mV | 75.8 deg | 5.62 V |
+| ff_hot | 4.974 V | 4.940 V, 61 mV | 5.000 V, 154 mV | 1.271 V | 66 mV | 67.5 deg | 6.04 V |
 <!-- modes:end -->
+
+Regulation against load in both modes, each mean over whole limit cycles (`reg` in the whole CI
+run; the ripple at 0 uA and the supply current are printed by the same runs, no row reads them
+at 0 uA):
+
+| Corner | Mode | 0 uA: mean, ripple, supply | 50 uA: mean, ripple, supply | VDDP mean at 50 uA |
+|---|---|---|---|---|
+| tt | AMP = 1 | 4.969 V, 58 mV, 0.28 mA | 4.942 V, 51 mV, 0.67 mA | 1.398 V |
+| ss_cold | AMP = 1 | 4.956 V, 36 mV, 0.23 mA | 4.938 V, 56 mV, 0.79 mA | 1.453 V |
+| ff_hot | AMP = 1 | 4.974 V, 73 mV, 0.30 mA | 4.940 V, 61 mV, 0.75 mA | 1.272 V |
+| tt | AMP = 0 | not run | 4.972 V, 111 mV, 0.43 mA | 1.794 V |
+| ss_cold | AMP = 0 | not run | 4.943 V, 56 mV, 0.50 mA | 1.611 V |
+| ff_hot | AMP = 0 | not run | 5.000 V, 154 mV, 0.43 mA | 1.975 V |
+
+At ss_cold the floor is in dropout (1.45 V against its 1.59 V target) and carries about 50 uA but
+hardly climbs, so FULL takes over every 8 periods and the two modes give the same ripple. The
+regulator's bias (140 to 204 uA) is why the supply current rises in the default mode. The light-load
+curve below (reg_load.png) is that of the full-swing design before the regulator.
 
 ## Operating conditions
 
@@ -139,53 +166,64 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
-Typed by docs/datasheet.py from the release run `signoff run --release` of signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
+Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
 
 | Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
 |---|---|---|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | 0 uA | 5.007 | 5.007 | 5.007 | V | 4.85 to 5.15 | extracted | reg, tt |
-| Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.974 | 4.974 | 4.974 | V | 4.85 to 5.15 | extracted | reg, tt |
-| Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 4.973 (ss_cold) | 5.007 | 5.043 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.944 (ss_cold) | 4.974 | 5.007 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.939 (ss_cold sample 2) | 5.014 | 5.065 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.913 (ss_cold sample 2) | 4.98 | 5.025 (ff_hot sample 5) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
-| Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | open, ss_cold |
-| Time from enable to 4.85 V at 50 uA | 50 uA | 0.8284 (ff_hot) | 1.342 | 3.423 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
-| Highest output from enable at 50 uA | 50 uA | 4.973 (ss_cold) | 5.033 | 5.09 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.914 | 4.915 (ff_hot) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, typical corner | 0 uA | 4.969 | 4.969 | 4.969 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.942 | 4.942 | 4.942 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 4.956 (ss_cold) | 4.969 | 4.974 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.938 (ss_cold) | 4.942 | 4.942 (tt) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.959 (ss_cold sample 2) | 4.985 | 5.012 (ff_hot sample 5) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.942 (ss_cold sample 2) | 4.957 | 4.977 (ff_hot sample 5) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.108 |  | 7.108 | V | >= 5.6 | extracted | open, ss_cold |
+| Time from enable to 4.85 V at 50 uA | 50 uA | 0.8455 (ff_hot) | 1.392 | 3.713 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
+| Highest output from enable at 50 uA | 50 uA | 4.977 (ss_cold) | 5.048 | 5.078 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.912 (ss_cold) | 4.916 | 4.917 (ff_hot) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
 | Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (all) | 0 | 0 (all) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.3682 | 0.3682 | 0.3682 | mA | <= 1.2 | extracted | reg, tt |
-| Output ripple, peak to peak, at 50 uA | 50 uA | 0.06927 (ss_cold) | 0.1234 | 0.1708 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.1234 | 0.1234 | 0.1234 | V | <= 0.1 | extracted | reg, tt |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.6723 | 0.6723 | 0.6723 | mA | <= 1.2 | extracted | reg, tt |
+| Output ripple, peak to peak, at 50 uA | 50 uA | 0.05067 (tt) | 0.05067 | 0.06105 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.05067 | 0.05067 | 0.05067 | V | <= 0.1 | extracted | reg, tt |
 | Comparator input offset, sigma, fixed-seed mismatch |  | 3.593 | 3.593 | 3.593 | mV | <= 4 | schematic | comp, tt, sigma of 30 samples |
-| Model against transistors, open-loop output at 50 uA |  | 0.08201 (ff_hot) | 0.5831 | 0.7545 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
+| Model against transistors, open-loop output at 50 uA |  | 0.2621 (ff_hot) | 0.7972 | 1.31 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
 | Self-checking bench of the logic around the model, failures |  | 0 | 0 | 0 |  | <= 0 | RTL inside the model | logic, tt |
 | Outputs unknown after reset, in Icarus |  | 0 | 0 | 0 |  | <= 0 | RTL | reset, tt |
-| Worst setup slack, slow and fast corners, 5% derate |  | 0.016 | 0.016 | 0.016 | ns | >= 0 | routed logic | flow, tt |
-| Worst hold slack, slow and fast corners, 5% derate |  | 0.2234 | 0.2234 | 0.2234 | ns | >= 0 | routed logic | flow, tt |
+| Worst setup slack, slow and fast corners, 5% derate |  | 0.0203 | 0.0203 | 0.0203 | ns | >= 0 | routed logic | flow, tt |
+| Worst hold slack, slow and fast corners, 5% derate |  | 0.1969 | 0.1969 | 0.1969 | ns | >= 0 | routed logic | flow, tt |
 | Routing and antenna violations of the routed logic |  | 0 | 0 | 0 |  | <= 0 | routed logic | flow, tt |
-| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.2137 (ss_cold) | 0.3471 | 0.4375 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
-| Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.1744 (ss_cold) | 0.3116 | 0.3888 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
-| Worst well forward bias from enable, 50 uA | 50 uA | 0.3035 (ss_cold) | 0.3856 | 0.4388 (ff_hot) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
-| Worst well forward bias through the 5 to 50 uA load step |  | 0.2144 (ss_cold) | 0.342 | 0.4292 (ff_hot) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.39 (ss_cold) | 0.4069 | 0.4378 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
-| Whole limit cycles in each regulation judgement, 0 and 50 uA | 0 uA | 2 (ff_hot) | 3 | 4 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 7 (ff_hot) | 11 | 24 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 2.406 (ss_cold) | 4.006 | 4.802 (ff_hot) | ns | >= 2 | schematic | tie, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 2.492 (ss_cold) | 4.048 | 4.835 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 2.492 (ss_cold) | 4.046 | 4.835 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.1825 (ss_cold) | 0.249 | 0.2992 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.1559 (ss_cold) | 0.1808 | 0.214 (ff_hot) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias from enable, 50 uA | 50 uA | 0.3232 (ss_cold) | 0.4003 | 0.4424 (ff_hot) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
+| Worst well forward bias through the 5 to 50 uA load step |  | 0.1794 (ss_cold) | 0.244 | 0.3089 (ff_hot) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.3282 (ss_cold) | 0.3823 | 0.4461 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | 0 uA | 3 (tt) | 3 | 4 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 3 (ss_cold) | 12 | 12 (tt) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 3.298 (ss_cold) | 4.364 | 4.524 (ff_hot) | ns | >= 2 | schematic | tie, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 3.387 (ss_cold) | 4.436 | 4.576 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 3.387 (ss_cold) | 4.436 | 4.576 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
 | Supervisor: periods without a SKIP that start the hiccup, after the first SKIP |  | 64 (all) | 64 | 64 (all) |  | 64 to 64 | schematic | blk_sup, tt ss_cold ff_hot |
 | Supervisor: READY's rise, CK1 edges after the first SKIP's |  | 0 (all) | 0 | 0 (all) |  | 0 to 0 | schematic | blk_sup, tt ss_cold ff_hot |
-| Supervisor: READY's fall after the hiccup's start |  | 0.04 (ff_hot) | 0.05 | 0.112 (ss_cold) | ns | <= 1 | schematic | blk_sup, tt ss_cold ff_hot |
-| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | 50 uA | 41 (ff_hot) | 68 | 174 (ss_cold) |  | <= 511 | extracted | start, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | 50 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | start, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 0 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 50 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP through the load step (hiccup at 64) |  | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | step, tt ss_cold ff_hot |
-| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.953 (ss_cold) | 4.995 | 5.028 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
-| Model, regulated output, higher of the means at 0 and 50 uA |  | 4.978 (ss_cold) | 5.021 | 5.05 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
-| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.197 |  | 7.197 | V | >= 5.6 | extracted | core_open, ss_cold |
-| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.3396 |  | 0.3396 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
+| Supervisor: READY's fall after the hiccup's start |  | 0.033 (ff_hot) | 0.052 | 0.053 (ss_cold) | ns | <= 1 | schematic | blk_sup, tt ss_cold ff_hot |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | 50 uA | 42 (ff_hot) | 71 | 189 (ss_cold) |  | <= 511 | extracted | start, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | 50 uA | 9 (tt) | 9 | 10 (ss_cold) |  | <= 63 | extracted | start, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 0 uA | 1 (tt) | 1 | 2 (ss_cold) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 50 uA | 2 (tt) | 2 | 10 (ss_cold) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) |  | 2 (tt) | 2 | 7 (ss_cold) |  | <= 63 | extracted | step, tt ss_cold ff_hot |
+| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | 50 uA | 0.05067 (tt) | 0.05067 | 0.06105 (ff_hot) | V | <= 0.1 | extracted | reg, tt ss_cold ff_hot |
+| Open-loop output at 50 uA with the plates' supply at its floor | 50 uA | 5.619 (ss_cold) | 6.362 | 6.362 (tt) | V | >= 5.3 | extracted | open, tt ss_cold ff_hot |
+| Plate supply's sag when the drivers' draw steps from frozen to every period |  | 0.0483 (ss_cold) | 0.05676 | 0.06641 (ff_hot) | V | <= 0.1 | extracted | blk_amp, tt ss_cold ff_hot |
+| Plate supply's floor with the pump frozen, no load |  | 1.271 (ff_hot) | 1.396 | 1.446 (ss_cold) | V | 1.15 to 1.55 | extracted | blk_amp, tt ss_cold ff_hot |
+| Phase margin of the regulator's loop, average load 0 to 0.4 mA |  | 67.53 (ff_hot) | 70.27 | 75.83 (ss_cold) | deg | >= 60 | schematic | amp_ac, tt ss_cold ff_hot |
+| Regulated output, mean, 50 uA, AMP = 0 (full swing) | 50 uA | 4.943 (ss_cold) | 4.972 | 5 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | 50 uA | 0.05597 (ss_cold) | 0.1113 | 0.1543 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
+| AMP toggled while regulating: lowest whole-cycle mean of the three spans |  | 4.938 (ss_cold) | 4.942 | 4.942 (tt) | V | >= 4.85 | extracted | mode, tt ss_cold ff_hot |
+| AMP toggled while regulating: highest whole-cycle mean of the three spans |  | 4.944 (ss_cold) | 4.976 | 5.023 (ff_hot) | V | <= 5.15 | extracted | mode, tt ss_cold ff_hot |
+| AMP toggled while regulating: highest output |  | 4.975 (ss_cold) | 5.032 | 5.11 (ff_hot) | V | <= 5.4 | extracted | mode, tt ss_cold ff_hot |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD |  | 1.46 (ff_hot) | 2.041 | 2.872 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
+| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.944 (ss_cold) | 4.959 | 4.96 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
+| Model, regulated output, higher of the means at 0 and 50 uA |  | 4.963 (ss_cold) | 4.985 | 4.986 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
+| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.108 |  | 7.108 | V | >= 5.6 | extracted | core_open, ss_cold |
+| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.1647 |  | 0.1647 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
 <!-- figures:end -->
 
 Figures not in the table:
@@ -199,9 +237,12 @@ Figures not in the table:
 | Divider ratio sigma (30 fixed-seed samples) | 0.115 to 0.116 % | `blk_div` |
 | Divider current at 5.0 V | 6.06 uA (tt), 7.42 (ss_cold), 5.07 (ff_hot) | `blk_div` without mismatch |
 | Divider ratio error, 1 kHz to 100 MHz (AC, against its DC ratio) | 2.31 % (tt), 2.45 % (ss_cold), 2.60 % (ff_hot) without mismatch; at most 2.53, 2.68 and 2.87 % over 30 samples | `blk_div` |
-| Open-loop output at 50 uA; unloaded | 7.20 (ss_cold), 8.06 (tt), 8.87 (ff_hot) V; 7.70, 8.46, 9.20 V | `open` at each corner |
+| Open-loop output at 50 uA, full swing; unloaded | 7.11 (ss_cold, the whole CI run); 7.20 (ss_cold), 8.06 (tt), 8.87 (ff_hot) V and unloaded 7.70, 8.46, 9.20 V before the regulator (drivers of commit 7b47cc4) | `open` |
 | VOUT while disabled, 50 uA sink | -9.3 to -9.6 mV | `start` (`vout_before_en`) |
-| Plate edges (10 to 90 %), non-overlap at the plates | 1.00 to 1.84 ns; 0.16 to 0.30 ns | `reg` |
+| Plate slew at full swing; at the floor (1.5, 1.4, 1.25 V) | 0.66 to 0.89 V/ns; 0.38 to 0.78 V/ns | `blk_clkdrv` at each corner, `--at vddp=V` for the floor (2026-12-25) |
+| Non-overlap at the plates, full swing; at the floor | 0.28 to 0.61 ns; 1.0 to 2.1 ns | `blk_clkdrv` |
+| CK1 to CKC; CK1 to CKW | 3.06 (tt), 3.86 (ss_cold), 2.64 (ff_hot) ns; 4.84, 5.71, 4.75 ns | `blk_clkdrv` |
+| Regulator: floor under 0.4 mA; FULL switch drop at 0.5 mA; quiescent current | 1.395 (tt), 1.422 (ss_cold), 1.272 (ff_hot) V; 10.9, 13.8, 9.5 mV; 197, 140, 204 uA | `blk_amp` |
 
 ## Error budget of the output
 
@@ -210,27 +251,30 @@ regulated rows) hold every systematic term: the comparator's systematic offset, 
 of pulse skipping and the divider's dynamic ratio error; the random terms are added as 3 sigma:
 the comparator's offset under mismatch, its input noise (an estimate), the divider's ratio under
 mismatch. The budget with each term's run is docs/design.md, "Error budget" (typed by
-docs/budget.py); its total is 4.897 V (ss_cold, 50 uA, less 3 sigma) to 5.092 V (ff_hot, 0 uA,
-plus 3 sigma) against 4.85 to 5.15 V: 47 mV to spare at the bottom, 58 mV at the top.
+docs/budget.py); in the default mode its total is 4.891 V (ss_cold, 50 uA, less 3 sigma) to
+5.022 V (ff_hot, 0 uA, plus 3 sigma) against 4.85 to 5.15 V: 41 mV to spare at the bottom, 128 mV
+at the top (the divider is not yet re-centred on the default mode's means).
 
 | Term | 3 sigma at the output, largest over the corners | Run |
 |---|---|---|
-| Simulated means, every systematic term | 4.944 to 5.043 V | `reg`, no mismatch |
+| Simulated means, every systematic term | 4.938 to 4.974 V | `reg`, no mismatch, the whole CI run |
 | Comparator offset (sigma 3.54 to 3.61 mV) | 44.7 mV | `comp`, 30 samples a corner |
 | Divider ratio (sigma 0.115 to 0.116 %) | 17.4 mV | `blk_div`, 30 samples a corner |
 | Comparator input noise, one decision (0.32 to 0.53 mV rms, estimate) | 6.5 mV | `cmp_noise` |
 | Random terms, root sum of squares | 48.4 mV | |
 
 The loop's own 30 mismatch samples (`reg --samples 5`, seeds 1 to 5 at each corner and load) lay
-between 4.914 and 5.065 V and spread by 21.4 mV rms about the means, against the 15.9 mV that the
+between 4.942 and 5.012 V and spread by 20.7 mV rms about the means, against the 15.8 mV that the
 offset and ratio sigmas predict (five seeds make that rms uncertain by about a factor 1.5 either
-way); taken at that rms the total would be 4.880 to 5.108 V, still inside the window.
+way); taken at that rms the total would be 4.876 to 5.036 V, still inside the window.
 
 ## Typical curves
 
-All on the extracted core with the other blocks as schematics, runs of 2026-12-25 on this
-branch's commits dc5808f to 56303fa (their cells are those of the whole CI run's commit ef1dddd),
-each
+These curves are of the full-swing design before the clock-amplitude regulator (its drivers and
+logic; the bypass mode comes nearest to it), and were not drawn again for the default mode, whose
+figures are in the tables above. All on the extracted core with the other blocks as schematics,
+runs of 2026-12-25 on commits dc5808f to 56303fa (their cells were those of the CI run of
+commit ef1dddd), each
 `signoff sim signoff/pump5v.toml BENCH ... --samples 0`, plotted by docs/plots.py.
 
 ![start](img/start.png)
@@ -335,23 +379,36 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit 0e1659e); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (stretch, crossings, records), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit dd90e01); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (stretch, crossings, records), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
-| stretch:ripple_tt | stretch row ripple_tt, printed and gating nothing: best 123 mV at tt, 50 uA on the extracted core against 100 mV (`signoff sim signoff/pump5v.toml reg --samples 0`, 2026-12-25); the packet at tt is set by Cp and the full-swing plates; a clock-amplitude regulator is later work |
-| crossings:hold_window | crossing ss, 1.62 V, 85 C (outside CI, docs/crossings.md): the near-tie bench's HOLD edge to the next CK1 fall 0.86 ns against 2 ns (2.41 ns at ss_cold, the CI minimum; `make crossings`, 2026-12-25); the inverter chains are slowest there, and CKW's chain, matched to CKC's, spreads with it; every HOLD edge still inside CK1-high. Mend: a window chain that spreads less over the corners |
 | crossings:reenable_well | crossing ff, 1.98 V, 85 C with low res and cap (outside CI, docs/crossings.md): reenable.well_fwd_max 0.509 V against 0.5 V, 51 ns after EN rose (0.44 V at ff_hot in CI; `make crossings`, 2026-12-25) |
 | crossings:decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
 | records:div_open_peak | the divider's top open: VOUT climbs to 8.19 V in each retry's 512 periods before the hiccup (model at tt, `make records`, docs/records.md, 2026-12-25), against 5.4 V; the hiccup bounds how long, not how high. An over-voltage stop that does not read VFB is later work (docs/design.md, "The logic"); the datasheet states the hazard |
+| crossings:slew_max | crossings ff, 1.98 V, -40 C and ff, 1.98 V, 85 C with low res and cap (outside CI, `signoff sim crossings/crossings.toml blk_clkdrv --corner C --samples 0`, 2026-12-25): the plates' fastest full-swing edge 1.13 and 1.25 V/ns against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners); the res_high_po sets the edge and is lowest there. The well rows, which the ceiling protects, are met at every CI corner |
+| budget:amp_quiescent | pump5v_amp's quiescent current 140 to 204 uA against the 30 uA target (blk_amp iq_ua, `signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0`, 2026-12-25): the follower's 150 uA bias holds the sag row (a 20 uA follower sagged 0.18 V at ff_hot; docs/failures.md). The supply-current row (1.2 mA at tt) is met |
+| budget:amp_area | pump5v_amp's MOS decoupling 120 pF, 14,400 um2 against the 8,000 um2 target: 60 pF alone left the sag at 0.108 V at ff_hot (docs/failures.md) |
+| budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.68 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `signoff sim signoff/pump5v.toml reg --corner tt --samples 0 --at iload=5e-5 --at amp=1`, 2026-12-25); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD |
+| budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.61 % at tt against the 3 % target (model 6.59 V, transistors 6.36 V; `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run and at ff_hot the transistors' drift more than 5 mV/us in their runs, so the figure is not measured there (the bench says so). At full swing the model agrees within 0.8 % (row model_open) |
+| budget:ci_time | the whole CI took 47 min on 8 cores against the 30 min aim, and the loop configuration's bench runs 17,858 core-seconds against the last landing's 9,570 (`bash .ci/run` on a clean clone of commit dd90e01, 2026-12-25; docs/design.md, "CI budget"). Cause: a loop run costs 1.77 times the former design's per time point (0.6 us of `reg` at tt side by side: 100 s against 57 s, the same time points and iterations). Of that the drivers' slew-limited output gates take about 24 % and the regulator about 11 % (the same run with the former drivers, and with an ideal VDDP), and pump5v_gate the rest: its FULL logic makes ten flops against three (325 device instances against 98). The shorter 0 uA runs at the floor (6.9 us against 13 us a set) did not pay for it. Next: fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit counter; one AMP flop, since FULL only switches the regulator behind 120 pF) |
+| crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run |
+| budget:mean_centre | the divider is not re-centred on the default mode's means: they sit 26 to 62 mV under 5.0 V (4.938 to 4.974 V, `reg` in the whole CI run, 2026-12-25) with k = 8/33 (trip point 4.945 V), inside 4.85 to 5.15 V with every mismatch sample (the least 4.942 V, ss_cold, 50 uA, sample 2); k = 6/25 would lift every mean by about 50 mV and the bypass mode's by the same, and it changes the divider's units, its speed-up pair, the presets and the planted divider fault, which this landing leaves for the next |
 <!-- pending:end -->
 
 ## The runs behind this sheet
 
-The table of figures and the pending list: the release run `signoff run --release` of
-signoff/pump5v.toml and signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25,
-8 cores, the two configurations at once; every check passed, SIGNOFF PASS on both), typed by
-`python3 docs/datasheet.py "RUN NAME"` from its values.csv. The model's open-loop points on the
+The table of figures, the table of the two modes and the pending list: the whole CI run (`bash
+.ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an
+empty HOME, 2026-12-25, 8 cores), typed by `python3 docs/datasheet.py "RUN NAME"` and `python3
+docs/modes.py VALUES "RUN NAME"` from its values.csv; the table of regulation against load from
+the post logs of its `reg` runs. The drivers' and the regulator's figures outside the table: `signoff sim
+signoff/pump5v.toml blk_clkdrv --corner C --samples 0 [--at vddp=V]` and `... blk_amp ...` at
+tt, ss_cold and ff_hot (2026-12-25, the cells of that commit).
+
+Before the regulator: the release run `signoff run --release` of signoff/pump5v.toml and
+signoff/pump5v_core.toml on a clean clone of commit 7b47cc4 (2026-12-25, 8 cores, the two
+configurations at once; every check passed, SIGNOFF PASS on both). The model's open-loop points on the
 open-loop plot: `signoff sim signoff/pump5v.toml model_sweep --samples 0 -j 3` (2026-12-25,
 commit 882e1d7); the model's means in the error budget: `model_loop` in the same way.
 
