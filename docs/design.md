@@ -145,7 +145,7 @@ The floor is T = |Vtp| + VREF/3:
 
 At ss_cold T (1.59 V) lies within 30 mV of VDD, and the gate amplifier runs out of headroom: the
 floor there is 1.45 V, which is what the follower can give, and the pump still carries its load
-there (below). The third review's case, a slow error amplifier and a Miller-compensated PMOS pass
+there (below). A case found in review, a slow error amplifier and a Miller-compensated PMOS pass
 device, sagged VDDP by 0.17 V a period; the follower holds it.
 
 | blk_amp and amp_ac | tt | ss_cold | ff_hot |
@@ -466,7 +466,7 @@ Design targets inside the locked limits.
 | Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (2.7 ns at ss_cold) | StrongARM |
 | Whole limit cycles in each `reg` judgement | - | >= 2 (three releases), every corner and load | run length, presets |
 | Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
-| Whole CI on 8 cores | - | <= 30 min | short runs: a 3 us loop run about 80 s of one core |
+| Whole CI on 8 cores | - | <= 30 min (missed: 43 min, "CI budget") | short runs; the loop's cost per time point |
 
 Where the mean comes from: `vout_mean` is the time average over whole limit cycles only, from the
 first to the last release (a fall of HOLD) in the run: a mean over a window that is not whole
