@@ -35,6 +35,12 @@ or docs/design.md defines is measured here as written there:
   periods), and noskip_max the longest run of consecutive edges with SKW low after it (its limit
   then is 64). The loop benches hold the supervisor's output low (benches/loop_dut.inc), so these
   show that it would not have acted. skip_periods is not printed when no SKIP comes.
+- vddp_mean, vddp_min (reg, start, step, mode): VDDP's mean and lowest value over the span the
+  bench judges, where the run saved it; plate_slew_max_vns (reg): 80 % of VDDP's mean over the
+  fastest 10-90 % plate edge, so a run that moves between full swing and the floor mixes both.
+- mode_cycles_min, mode_mean_min, mode_mean_max, mode_vout_max (mode): AMP falls once and rises
+  once; the whole-cycle mean of each of the three spans it bounds (the first from T_RELEASE), the
+  fewest whole cycles in a span, and VOUT's highest value from T_SETTLE.
 - vout, vout_drift_mv_us (open): the mean of the last 0.5 us, and the drift over the last 1 us:
   the mean of its second half minus the mean of its first half, per 0.5 us between their centres,
   in mV/us (a straight ramp gives its slope; whole clock periods in each half cancel the ripple).
@@ -161,10 +167,15 @@ def cycle_span(t, hold, vdd, t0, t1):
     return float(rel[0]), float(rel[-1]), int(rel.size - 1)
 
 
+def vddp_trace(w):
+    """VDDP, the output stages' supply, as the run saved it (None where it was not saved)."""
+    return w.get("xdut.vddp", w.get("vddp"))
+
+
 def plate_swing(w, mask):
-    """The plates' swing over mask: the mean of VDDP, the output stages' supply, or the supply
-    itself where VDDP was not saved."""
-    v = w.get("xdut.vddp", w.get("vddp"))
+    """The plates' swing over mask: the mean of VDDP, or the supply itself where VDDP was not
+    saved."""
+    v = vddp_trace(w)
     if v is None:
         v = col(w, "vdd")
     if not np.any(mask):
@@ -255,7 +266,7 @@ def add_supervisor(out, w, notes):
 
 def add_vddp(out, w, mask, prefix="vddp"):
     """VDDP's mean and lowest value over mask, where the run saved it."""
-    v = w.get("xdut.vddp", w.get("vddp"))
+    v = vddp_trace(w)
     if v is None:
         return
     if not np.any(mask):

@@ -31,16 +31,18 @@ Block runs (each its own short ngspice deck, one thread), and what they give the
   from a bench source: CKC's rise to SKIP settled (90 % rising, 10 % falling), the worst of four
   decisions; t_dec = t0 + tau ln(v1/|vin|) fitted by least squares in ln|vin| (v1 = 10 mV).
 - div: the divider's DC ratio k and its resistance at VOUT = 5 V.
-- amp: benches/blk_amp.sp as it stands: the regulator's floor under the drivers' largest draw
-  (vddp_floor_load); drv_floor: the drivers with FULL low for 400 ns (the regulator's bias
-  settles from the uic start in about 0.2 us), the plates' swing over VDDP in the last period. The model's VDDP while FULL is low is that floor scaled by the floor's swing ratio over
-  the full-swing vclk_ratio, so its plates swing as the transistors' do.
+- amp (open and loop modes): benches/blk_amp.sp as it stands, the regulator's floor under the
+  drivers' largest draw (vddp_floor_load); drv_floor: the drivers with FULL low for 400 ns (the
+  regulator's bias settles from the uic start in about 0.2 us), the plates' swing over VDDP in
+  the last period. The model's VDDP while FULL is low is that floor scaled by the floor's swing
+  ratio over the full-swing vclk_ratio, so its plates swing as the transistors' do.
 Then the model (model/pump5v.sv with the logic's RTL, built by Verilator in SIGNOFF_DIR) runs
 open-loop at 50 uA until settled (the drift rule of benches/loopmeas.py: at most 5 mV/us over the
 last 1 us) in the open mode, or closed-loop at 0 and 50 uA (regulated mean over whole limit cycles,
 ripple) in the loop mode.
 Figures are printed as 'name = number'; a failed simulation, a missing figure or an unsettled
-open-loop run exits non-zero.
+full-swing open-loop run exits non-zero. The comparison at the floor has no row: an unsettled
+side leaves open_floor_error_pct out, with a note on stderr.
 """
 import math
 import os
@@ -530,8 +532,9 @@ def deck_amp():
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def block_params(run):
-    """Run the block decks; return the model's plusargs (dict) and figures to print."""
+def block_params(run, floor=True):
+    """Run the block decks; return the model's plusargs (dict) and figures to print. floor: also
+    the regulator's floor (the sweep mode runs full swing only and needs none)."""
     p, figs = {}, {}
     f = parse_figures(run.spice("cap", deck_cap()),
                       [f"alpha_xs{k}_{s}" for k in range(1, 5) for s in "ab"]
@@ -567,6 +570,9 @@ def block_params(run):
     f = parse_figures(run.spice("div", deck_div()), ["k_div", "r_div"])
     p.update(k_div=f["k_div"], r_div=f["r_div"])
     figs.update(k_div=f["k_div"], r_div_mohm=f["r_div"] / 1e6)
+
+    if not floor:
+        return p, figs
 
     # the floor under the drivers' draw when the pump runs every period, and the plates' swing
     # over VDDP there (the rising edge is the device's at the floor, so it falls short of VDDP
@@ -657,7 +663,7 @@ def main(argv=None):
     mode = argv[0]
     run = Run()
     t_start = time.time()
-    params, figs = block_params(run)
+    params, figs = block_params(run, floor=mode != "sweep")
     exe = build_model(run)
     out = dict(figs)
     if mode == "sweep":

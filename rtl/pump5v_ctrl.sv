@@ -1,7 +1,7 @@
 // Logic of pump5v as the top cell wires it: pump5v_gate and pump5v_sup.
 module pump5v_ctrl (
     input  logic CK1,   // pump clock phase 1 (50 MHz)
-    input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 5.2 ns at tt
+    input  logic CKW,   // window clock from pump5v_clkdrv: CK1 delayed 4.8 ns at tt
     input  logic EN,    // asynchronous enable, low through power-up
     input  logic AMP,   // asynchronous, static: 1 regulates the clock amplitude, 0 full swing
     input  logic SKIP,  // comparator latch output
