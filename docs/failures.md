@@ -141,6 +141,14 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   identical parallel units are one instance with m= (and mult= for the kit's mismatch scaling),
   the same circuit.
 
+- `mode` at ss_cold printed no means: its first span (0.25 to 0.7 us) held one whole cycle, since at
+  ss_cold the floor hardly climbs and a cycle lasts up to 0.3 us (`signoff sim
+  signoff/pump5v.toml mode --corner ss_cold --samples 0`, 2026-12-25). Fix: AMP falls at 1.0 us and
+  rises at 1.8 us, and the run lasts 2.6 us.
+- The transistor record (`make records-tr`, 20 us at tt) timed out at signoff's 30 min with the
+  machine loaded by other runs (2026-12-25). Not mended: docs/records.md holds the model's
+  records alone this time.
+
 ## Pump core (pump5v_core)
 - Any kit diode from a stage's input (p-well, anode) to its well (deep n-well, cathode),
   diode_pw2dn, its _defet variant or diode_pw2nd_05v5, made ngspice 45's time step collapse to
@@ -324,3 +332,9 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   which needs only C, Cp and Cab; the bench no longer forms Cs.
 - The model bench's stimulus check compared a time in ns with the stored one in ps and stopped
   every stimulus longer than 10 us (model/pump5v_tb.sv). Fix: both in ps.
+- The whole CI run of commit dd90e01 gave SIGNOFF FAIL on one row, model_open, not measured at
+  any corner. Cause: the new comparison at the regulator's floor raised an error when one side's
+  open-loop run had not settled (the model at ss_cold drifted 50.6 mV/us, the transistors at
+  ff_hot -5.37 mV/us), and the error took the whole bench down with its full-swing figure. Fix:
+  open_floor_error_pct has no row, so an unsettled side now leaves it out with a note; model_open
+  then read 0.80, 1.31 and 0.26 % (the whole CI run of commit 773c84b).
