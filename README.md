@@ -244,10 +244,11 @@ and the planted layout fault.
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
 whole sign-off of both configurations (at once: the drawn core's runs mostly on one core beside
-the loop's). The last whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the
-specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 43 min wall, pytest 174
+the loop's). The last whole CI run (`bash .ci/run` on a clean clone of commit 1362ef5 with the
+specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 47 min wall, pytest 174
 passed, SIGNOFF PASS on both configurations (lock 2 of 2, rebuilt 7 of 7, spec 44 of 44 and
-faults 4 of 4 on pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core).
-The loop configuration's runs took 15,885 core-seconds, against 9,570 before the regulator, and
-the whole run missed its 30 min aim (signoff/pending, budget:ci_time; docs/design.md, "CI
-budget"). The commits after it change documents, the scripts that type them and one comment.
+faults 4 of 4 on pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core),
+every figure the same as in the run of commit 773c84b that typed the tables above (43 min). The
+loop configuration's runs took 17,166 core-seconds (15,885 in that run), against 9,570 before the
+regulator, and the whole run missed its 30 min aim (signoff/pending, budget:ci_time;
+docs/design.md, "CI budget"). The commits after it change documents only.

@@ -676,7 +676,9 @@ cores, both configurations at once):
 | the four planted faults | | | | 515 s wall |
 
 The loop configuration took 43 min wall with its faults, the drawn core's configuration 4 min
-beside it; with the install, the build and pytest the whole CI took 43 min.
+beside it; with the install, the build and pytest the whole CI took 43 min. The run of commit
+1362ef5 (the same design and benches, every figure the same) took 47 min and 17,166
+core-seconds.
 
 The aim is missed (signoff/pending, budget:ci_time). The full-swing design's release run
 (commit 7b47cc4) took 9,570 core-seconds for the same configuration's rows and 24.7 min wall. A
