@@ -379,7 +379,7 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit b0caa52); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit 10d7429); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
@@ -391,7 +391,7 @@ Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-25, commit
 | budget:amp_area | pump5v_amp's MOS decoupling 120 pF, 14,400 um2 against the 8,000 um2 target: 60 pF alone left the sag at 0.108 V at ff_hot (docs/failures.md) |
 | budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.68 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `signoff sim signoff/pump5v.toml reg --corner tt --samples 0 --at iload=5e-5 --at amp=1`, 2026-12-25); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD |
 | budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.61 % at tt against the 3 % target (model 6.59 V, transistors 6.36 V; `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run and at ff_hot the transistors' drift more than 5 mV/us in their runs, so the figure is not measured there (the bench says so). At full swing the model agrees within 0.8 % (row model_open) |
-| budget:ci_time | the whole CI took 43 min on 8 cores against the 30 min aim, and the loop configuration's bench runs 15,885 core-seconds against the last landing's 9,570 (`bash .ci/run` on a clean clone of commit 773c84b, 2026-12-25; docs/design.md, "CI budget"). Cause: a loop run costs 1.77 times the former design's per time point (0.6 us of `reg` at tt side by side: 100 s against 57 s, the same time points and iterations). Of that the drivers' slew-limited output gates take about 24 % and the regulator about 11 % (the same run with the former drivers, and with an ideal VDDP), and pump5v_gate the rest: its FULL logic makes ten flops against three (325 device instances against 98). The shorter 0 uA runs at the floor (6.9 us against 13 us a set) did not pay for it. Next: fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit counter; one AMP flop, since FULL only switches the regulator behind 120 pF) |
+| budget:ci_time | the whole CI took 43 and 47 min on 8 cores against the 30 min aim, and the loop configuration's bench runs 15,885 and 17,166 core-seconds against the last landing's 9,570 (`bash .ci/run` on clean clones of commits 773c84b and 1362ef5, 2026-12-25; docs/design.md, "CI budget"). Cause: a loop run costs 1.77 times the former design's per time point (0.6 us of `reg` at tt side by side: 100 s against 57 s, the same time points and iterations). Of that the drivers' slew-limited output gates take about 24 % and the regulator about 11 % (the same run with the former drivers, and with an ideal VDDP), and pump5v_gate the rest: its FULL logic makes ten flops against three (325 device instances against 98). The shorter 0 uA runs at the floor (6.9 us against 13 us a set) did not pay for it. Next: fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit counter; one AMP flop, since FULL only switches the regulator behind 120 pF) |
 | crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run |
 | budget:mean_centre | the divider is not re-centred on the default mode's means: they sit 26 to 62 mV under 5.0 V (4.938 to 4.974 V, `reg` in the whole CI run, 2026-12-25) with k = 8/33 (trip point 4.945 V), inside 4.85 to 5.15 V with every mismatch sample (the least 4.942 V, ss_cold, 50 uA, sample 2); k = 6/25 would lift every mean by about 50 mV and the bypass mode's by the same, and it changes the divider's units, its speed-up pair, the presets and the planted divider fault, which this landing leaves for the next |
 | budget:plate_slew_loop | the loop's fastest plate edge reads 1.30 to 1.42 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 773c84b) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.45 V against 0.5 V) |
