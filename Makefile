@@ -63,7 +63,21 @@ build/layout/devices.gds: layout/devices.tcl
 build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
 	$(PYTHON) layout/pump5v_core.py build/layout/devices.gds $@
 
-layout: build/layout/pump5v_core.gds
+layout: build/layout/pump5v_core.gds build/layout/pump5v_div.gds
+
+# The comparator and the divider: each script's device cells from the kit's generators, then
+# placed and wired by its gdstk script.
+build/layout/%_devices.gds: layout/%_devices.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*_devices.log 2>&1
+	test -s $@
+
+build/layout/pump5v_cmp.gds: layout/pump5v_cmp.py build/layout/pump5v_cmp_devices.gds
+	$(PYTHON) layout/pump5v_cmp.py build/layout/pump5v_cmp_devices.gds $@
+
+build/layout/pump5v_div.gds: layout/pump5v_div.py build/layout/pump5v_div_devices.gds
+	$(PYTHON) layout/pump5v_div.py build/layout/pump5v_div_devices.gds $@
 
 update: ctrl tables
 	cp $(LOGIC:%=build/ctrl/%.spice) cells/

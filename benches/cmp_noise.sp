@@ -9,7 +9,7 @@
 *     integration.
 *  2. Noise (.noise, a replica of the cell's input pair and tail): the tail on (gate at VDD), both
 *     pair drains held at VDD through 0 V sources, as at the start of evaluation; the VFB gate fed
-*     from the real pump5v_div at VOUT = 4.95 V (its tap at the trip point, with its speed-up pair),
+*     from the real pump5v_div at VOUT = 5.0 V (its tap at the trip point, with its speed-up pair),
 *     the VREF gate from {vref} through 10 kOhm and a 2.0 pF MIM as in the cell. The output is the
 *     pair's drain-current difference (noiseless current-controlled sources, 1 V/mA); the input is a
 *     0 V source in series with the VFB gate, so inoise is referred to VFB - VREF at the gates.
@@ -46,7 +46,7 @@ Vcm   cm 0 {vref}
 Xc    ckc cm cm skip vdd 0 pump5v_cmp
 
 * --- part 2: the replica of the input pair and tail at the start of evaluation ---
-Vout  vout 0 dc 4.95 ac 1
+Vout  vout 0 dc 5.0 ac 1
 Xdiv  vout vfb 0 pump5v_div
 Vin   gp vfb dc 0 ac 1
 Vref  vrefs 0 {vref}

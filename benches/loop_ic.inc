@@ -10,7 +10,7 @@
 * A wrong preset costs more than settling time: at
 * 0 uA the pump runs one period in about a hundred, and the first cut's presets (every node at its
 * stage input) made the first release carry VOUT 0.4 V above the trip point at ff_hot.
-* VOUT: 4.99 V, about 45 mV above the trip point VREF/k = 4.95 V (cells/pump5v_div.spice), more
+* VOUT: 5.04 V, about 40 mV above the trip point VREF/k = 5.00 V (cells/pump5v_div.spice), more
 * than 3 sigma of the comparator's offset and the ratio's mismatch at the output, so the pump
 * starts frozen and the first release comes when VOUT has drooped to the trip point: at 0.43 us
 * (ss_cold), 0.51 us (tt), 0.61 us (ff_hot) at 0 uA without mismatch, up to about 0.4 us later
@@ -26,7 +26,7 @@
 * the A nodes start lower by alpha*VDDP (alpha = Cp/(Cp + Cs), about 0.97).
 .param vddp0 = {amp > 0.5 ? (vdd < 1.71 ? 1.50 : (vdd > 1.89 ? 1.27 : 1.38)) : vdd}
 .param fl = {iload/50u}
-.param vo0 = {4.99}
+.param vo0 = {5.04}
 .param alpha = {0.97}
 .param v1p = {vdd < 1.71 ? 2.656 + (2.362 - 2.656)*fl : (vdd > 1.89 ? 2.914 + (2.817 - 2.914)*fl : 2.768 + (2.705 - 2.768)*fl)}
 .param v2p = {vdd < 1.71 ? 3.487 + (3.276 - 3.487)*fl : (vdd > 1.89 ? 3.736 + (3.528 - 3.736)*fl : 3.618 + (3.473 - 3.618)*fl)}
@@ -35,24 +35,22 @@
 .param a2p = {vdd < 1.71 ? 3.627 + (3.462 - 3.627)*fl : (vdd > 1.89 ? 3.736 + (3.555 - 3.736)*fl : 3.618 + (3.573 - 3.618)*fl)}
 .param a3p = {vdd < 1.71 ? 4.559 + (4.425 - 4.559)*fl : (vdd > 1.89 ? 4.535 + (4.371 - 4.535)*fl : 4.526 + (4.435 - 4.526)*fl)}
 .param a4p = {vdd < 1.71 ? 5.556 + (5.406 - 5.556)*fl : (vdd > 1.89 ? 5.130 + (5.125 - 5.130)*fl : 5.319 + (5.327 - 5.319)*fl)}
-.ic v(vout)={vo0} v(xdut.vfb)={vo0*8/33} v(vref)={vref} v(xdut.vddp)={vddp0}
+.ic v(vout)={vo0} v(xdut.vfb)={vo0*6/25} v(vref)={vref} v(xdut.vddp)={vddp0}
 + v(xdut.xcore.v1)={v1p} v(xdut.xcore.v2)={v2p} v(xdut.xcore.v3)={v3p}
 + v(xdut.xcore.xs1_a)={a1p - alpha*vddp0} v(xdut.xcore.xs1_b)={vdd} v(xdut.xcore.xs1_w)={a1p}
 + v(xdut.xcore.xs2_a)={a2p - alpha*vddp0} v(xdut.xcore.xs2_b)={v1p} v(xdut.xcore.xs2_w)={a2p}
 + v(xdut.xcore.xs3_a)={a3p - alpha*vddp0} v(xdut.xcore.xs3_b)={v2p} v(xdut.xcore.xs3_w)={a3p}
 + v(xdut.xcore.xs4_a)={a4p - alpha*vddp0} v(xdut.xcore.xs4_b)={v3p} v(xdut.xcore.xs4_w)={a4p}
 .ic v(xdut.xcore.xs1_pw)={vdd} v(xdut.xcore.xs2_pw)={v1p} v(xdut.xcore.xs3_pw)={v2p} v(xdut.xcore.xs4_pw)={v3p}
-* the divider's string (cells/pump5v_div.spice: 25 units VOUT..T1..VFB, 8 units VFB..B7..VSS) at
+* the divider's string (cells/pump5v_div.spice: 19 units VOUT..T1..VFB, 6 units VFB..B5..VSS) at
 * its DC levels: left at 0 V by uic, its nodes drained the tap 45 mV low within 5 ns (tt) and the
 * loop pumped VOUT 0.26 V above its preset before the tap recovered (the string's RC, ~0.3 us).
-.ic v(xdut.xdiv.t1)={vo0*(8 + 1)/33} v(xdut.xdiv.t2)={vo0*(8 + 2)/33} v(xdut.xdiv.t3)={vo0*(8 + 3)/33} v(xdut.xdiv.t4)={vo0*(8 + 4)/33}
-+ v(xdut.xdiv.t5)={vo0*(8 + 5)/33} v(xdut.xdiv.t6)={vo0*(8 + 6)/33} v(xdut.xdiv.t7)={vo0*(8 + 7)/33} v(xdut.xdiv.t8)={vo0*(8 + 8)/33}
-+ v(xdut.xdiv.t9)={vo0*(8 + 9)/33} v(xdut.xdiv.t10)={vo0*(8 + 10)/33} v(xdut.xdiv.t11)={vo0*(8 + 11)/33} v(xdut.xdiv.t12)={vo0*(8 + 12)/33}
-+ v(xdut.xdiv.t13)={vo0*(8 + 13)/33} v(xdut.xdiv.t14)={vo0*(8 + 14)/33} v(xdut.xdiv.t15)={vo0*(8 + 15)/33} v(xdut.xdiv.t16)={vo0*(8 + 16)/33}
-+ v(xdut.xdiv.t17)={vo0*(8 + 17)/33} v(xdut.xdiv.t18)={vo0*(8 + 18)/33} v(xdut.xdiv.t19)={vo0*(8 + 19)/33} v(xdut.xdiv.t20)={vo0*(8 + 20)/33}
-+ v(xdut.xdiv.t21)={vo0*(8 + 21)/33} v(xdut.xdiv.t22)={vo0*(8 + 22)/33} v(xdut.xdiv.t23)={vo0*(8 + 23)/33} v(xdut.xdiv.t24)={vo0*(8 + 24)/33}
-+ v(xdut.xdiv.b1)={vo0*1/33} v(xdut.xdiv.b2)={vo0*2/33} v(xdut.xdiv.b3)={vo0*3/33} v(xdut.xdiv.b4)={vo0*4/33}
-+ v(xdut.xdiv.b5)={vo0*5/33} v(xdut.xdiv.b6)={vo0*6/33} v(xdut.xdiv.b7)={vo0*7/33}
+.ic v(xdut.xdiv.t1)={vo0*(6 + 1)/25} v(xdut.xdiv.t2)={vo0*(6 + 2)/25} v(xdut.xdiv.t3)={vo0*(6 + 3)/25} v(xdut.xdiv.t4)={vo0*(6 + 4)/25}
++ v(xdut.xdiv.t5)={vo0*(6 + 5)/25} v(xdut.xdiv.t6)={vo0*(6 + 6)/25} v(xdut.xdiv.t7)={vo0*(6 + 7)/25} v(xdut.xdiv.t8)={vo0*(6 + 8)/25}
++ v(xdut.xdiv.t9)={vo0*(6 + 9)/25} v(xdut.xdiv.t10)={vo0*(6 + 10)/25} v(xdut.xdiv.t11)={vo0*(6 + 11)/25} v(xdut.xdiv.t12)={vo0*(6 + 12)/25}
++ v(xdut.xdiv.t13)={vo0*(6 + 13)/25} v(xdut.xdiv.t14)={vo0*(6 + 14)/25} v(xdut.xdiv.t15)={vo0*(6 + 15)/25} v(xdut.xdiv.t16)={vo0*(6 + 16)/25}
++ v(xdut.xdiv.t17)={vo0*(6 + 17)/25} v(xdut.xdiv.t18)={vo0*(6 + 18)/25} v(xdut.xdiv.b1)={vo0*1/25} v(xdut.xdiv.b2)={vo0*2/25}
++ v(xdut.xdiv.b3)={vo0*3/25} v(xdut.xdiv.b4)={vo0*4/25} v(xdut.xdiv.b5)={vo0*5/25}
 Vpre vpre 0 {vo0}
 Vpre_on pre_on 0 pwl(0 1 55n 1 56n 0)
 Spre vout vpre pre_on 0 swpre

@@ -6,10 +6,12 @@ vector to loop.dat in $SIGNOFF_DIR with `wrdata` (one time column, named columns
 or docs/design.md defines is measured here as written there:
 
 - vout_mean: the time average of VOUT over whole limit cycles only, from the first to the last
-  release (a falling edge of HOLD) after T_RELEASE, 0.25 us: the presets of benches/loop_ic.inc
-  put VOUT just above the trip point, but pump5v_amp's inner nodes start at 0 V under uic and its
-  bias settles only within about 0.2 us, while FULL is high until the first SKIP), and only over at
-  least MIN_CYCLES = 2 whole cycles (three releases). `cycles` (whole cycles in the span) is
+  release (a falling edge of HOLD) after VDDP has settled, and only over at least MIN_CYCLES = 2
+  whole cycles (three releases). The presets of benches/loop_ic.inc put VOUT just above the trip
+  point, but pump5v_amp's inner nodes start at 0 V under uic, its bias settles only within about
+  0.2 us, and FULL holds VDDP at the supply until the first SKIP: releases count from
+  vddp_settled_us, the first time after T_RELEASE (0.25 us) at which VDDP is within 30 mV of its
+  median over the run's second half, so the first judged packet is the floor's, not the preset's. `cycles` (whole cycles in the span) is
   always printed; with fewer, vout_mean, ripple_pp and idd_ma are not printed (so their rows
   fail) and a note says why: a mean over part of a cycle is not the regulated level.
 - ripple_pp: VOUT's highest minus lowest value over the same span.
@@ -20,14 +22,19 @@ or docs/design.md defines is measured here as written there:
   enabled (DIS low, supply up, the logic's two-period reset over; see masks()): a - w, b - w and
   VO - w (p+ in the n-well w), pw - a, pw - b and pw - VI (n+ in the p-well pw, which follows the
   stage's lower pumped node, cells/pump5v_core.spice), pw - w (p-well to deep n-well), -w (deep
-  n-well to substrate), and -VOUT (the discharge NMOS's drain to substrate) (docs/design.md,
-  "The pump core", the well rule); well_fwd_dis is the same while disabled, printed only.
+  n-well to substrate), -VOUT (the discharge NMOS's drain to substrate), and each plate's two
+  driver junctions, -P (the output NMOS's drain to substrate) and P - VDDP (the output PMOS's
+  drain to its n-well on VDDP, or on VDD where VDDP was not saved) (docs/design.md, "The pump
+  core", the well rule); well_fwd_dis is the same while disabled, printed only.
 - reenable: well_fwd_max only after the re-enable (EN's second rise), well_fwd_t_us when its
   worst falls (after the re-enable), vout_dis_end VOUT at the re-enable, well_fwd_dis while
   disabled (the re-enable case: EN low for 1 us while regulating, then high again).
 - t_reach_us, vout_peak (start), vout_min, t_back_us (step): as in the specification's rows. A
-  time that is not reached inside the run is printed as the run's span, a lower bound that fails
-  its row, with a 'note' line saying so.
+  start that does not reach 4.85 V inside its run prints no t_reach_us, so its row fails; a step
+  still outside the window at the end prints the run's span after the step (at least 1.2 us, over
+  the 1 us limit) as a lower bound that fails its row. Either way a 'note' line says so.
+- plate_fwd_max (reg, start): the plates' driver junctions alone, the part of well_fwd_max that
+  the drivers' output stages add.
 - skip_periods, noskip_max (start, reg, step): what the overload supervisor pump5v_sup would
   count (docs/design.md, "The logic"), read at each CK1 rising edge (the values 1 ns before it, as
   its registers take them): over the edges at which RUN is high, skip_periods is the number of
@@ -60,6 +67,7 @@ from measure import MeasureError, crossings  # noqa: E402
 WINDOW_LO, WINDOW_HI = 4.85, 5.15     # the regulated window of the specification's rows
 T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0.3 us (after the presets)
 T_RELEASE = 0.25e-6                   # reg: releases counted once the regulator's bias has settled (benches/loop_ic.inc)
+VDDP_SETTLED = 0.03                   # reg: VDDP within 30 mV of its level over the run's second half
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
 T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
 TIE_FAR_PERIODS = 10                  # tie: 10 periods of the 0.1 mV-a-period ramp = 1 mV of input
@@ -116,6 +124,15 @@ def value_at(t, v, tx):
     return float(np.interp(tx, t, v))
 
 
+def plate_forward(w, mask):
+    """Worst forward bias (V) of the plates' driver junctions over mask (part of well_forward)."""
+    vddp = vddp_trace(w)
+    if vddp is None:
+        vddp = col(w, "vdd")
+    p1, p2 = col(w, "p1")[mask], col(w, "p2")[mask]
+    return float(np.max(np.maximum.reduce([-p1, -p2, p1 - vddp[mask], p2 - vddp[mask]])))
+
+
 def well_forward(w, mask):
     """Worst forward bias (V) of the stages' well junctions over the samples in mask."""
     return well_forward_at(w, mask)[0]
@@ -127,6 +144,11 @@ def well_forward_at(w, mask):
         raise MeasureError("no samples in the span of the well check")
     vi = col(w, "vdd")
     worst = -col(w, "vout")
+    vddp = vddp_trace(w)
+    if vddp is None:
+        vddp = vi
+    for plate in (col(w, "p1"), col(w, "p2")):
+        worst = np.maximum(worst, np.maximum(-plate, plate - vddp))
     for k in range(1, STAGES + 1):
         a, b, wl, pw = (col(w, f"xcore.xs{k}_{n}") for n in ("a", "b", "w", "pw"))
         vo = col(w, "vout") if k == STAGES else col(w, f"xcore.v{k}")
@@ -280,12 +302,27 @@ def first_time_at_or_above(t, v, level, t0, t1):
     return float(t[m[0]]) if m.size else None
 
 
+def vddp_settled(w, t0):
+    """The first time from t0 on at which VDDP has come down to within VDDP_SETTLED of its median
+    over the run's second half (t0 itself where VDDP was not saved, or stays at the supply)."""
+    v = vddp_trace(w)
+    t = w["time"]
+    if v is None:
+        return t0
+    level = float(np.median(v[t >= 0.5 * (t[0] + t[-1])]))
+    near = np.nonzero((t >= t0) & (v <= level + VDDP_SETTLED))[0]
+    if near.size == 0:
+        raise MeasureError("VDDP never comes down to its level of the run's second half")
+    return float(t[near[0]])
+
+
 def reg(w):
     t, vout, vdd = w["time"], col(w, "vout"), float(np.max(col(w, "vdd")))
     hold = col(w, "hold")
-    ta, tb, n = cycle_span(t, hold, vdd, T_RELEASE, float(t[-1]))
+    t_settled = vddp_settled(w, T_RELEASE)
+    ta, tb, n = cycle_span(t, hold, vdd, t_settled, float(t[-1]))
     en, _ = masks(w)
-    out, notes = {"cycles": n}, []
+    out, notes = {"cycles": n, "vddp_settled_us": t_settled * 1e6}, []
     if n >= MIN_CYCLES:
         m = (t >= ta) & (t <= tb)
         idd = -time_mean(t, col(w, "vdd#branch"), ta, tb)
@@ -297,11 +334,12 @@ def reg(w):
                     "span_us": (tb - ta) * 1e6})
     else:
         m = t >= T_SETTLE
-        notes.append(f"{n} whole limit cycle(s) after {T_RELEASE * 1e6:g} us (at least {MIN_CYCLES}, "
+        notes.append(f"{n} whole limit cycle(s) after {t_settled * 1e6:.3g} us (at least {MIN_CYCLES}, "
                      f"{MIN_CYCLES + 1} releases, are needed): vout_mean, ripple_pp and idd_ma are "
                      "not measured; the run is too short for its limit cycle, or the loop is not "
                      "cycling")
     out["well_fwd_max"] = well_forward(w, en & (t >= T_SETTLE))
+    out["plate_fwd_max"] = plate_forward(w, en & (t >= T_SETTLE))
     margin, outside = hold_timing(t, col(w, "ck1"), hold, vdd, T_SETTLE, float(t[-1]))
     if margin is not None:
         out["hold_margin_ns"] = margin
@@ -390,12 +428,14 @@ def start(w):
     out, notes = {"vout_before_en": value_at(t, vout, t_en)}, []
     tr = first_time_at_or_above(t, vout, WINDOW_LO, t_en, t_off)
     if tr is None:
-        tr = t_off
-        notes.append(f"VOUT did not reach {WINDOW_LO} V before EN fell: t_reach_us is a lower bound")
-    out["t_reach_us"] = (tr - t_en) * 1e6
+        notes.append(f"VOUT did not reach {WINDOW_LO} V in the {(t_off - t_en) * 1e6:.3g} us after EN "
+                     "rose: t_reach_us is not measured, so its row fails")
+    else:
+        out["t_reach_us"] = (tr - t_en) * 1e6
     out["vout_peak"] = float(np.max(vout[t >= t_en]))
     on, off = masks(w)
     out["well_fwd_max"] = well_forward(w, on)
+    out["plate_fwd_max"] = plate_forward(w, on)
     if np.any(off & (t > 0.1e-6)):
         out["well_fwd_dis"] = well_forward(w, off & (t > 0.1e-6))
     add_vddp(out, w, on)

@@ -218,7 +218,7 @@ class Run:
         """Write and run one deck; return its output. A failed run raises."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* model bench: {name} (benches/model.py)\n"
-                        f".include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+                        f".include {self.header}\n.include {self.netlist}\n.option klu\n{body}\n.end\n")
         t = time.time()
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
                            text=True)

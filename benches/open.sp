@@ -4,17 +4,24 @@
 * at most 5 mV/us for the figure to count as settled: docs/design.md, "Budgets").
 * Presets (.ic) at the settled open-loop levels, so a 4 us run settles: each stage adds the same
 * step s, the stage nodes a and b start at their stage's input (both plates are low at t = 0), each
-* n-well at its stage's output, each p-well at its stage's input, VFB at 8/33 of VOUT (the divider's
+* n-well at its stage's output, each p-well at its stage's input, VFB at 6/25 of VOUT (the divider's
 * ratio) and VREF at {vref}. The step is a straight line through the settled steps of 14 us runs
 * at 50 uA (this deck with .tran 50p 14u, `signoff sim ... --corner C --samples 0 --at iload=5e-5`,
 * 2026-12-25): 1.3877 V at ss_cold (VOUT 7.1706 V), 1.5613 V at tt (8.0451 V), 1.7174 V at ff_hot
 * (8.8497 V); the line is within 6 mV a stage of all three.
 .param full = 1
-* At the floor (full = 0) the step is set per corner's supply, from the settled outputs of 4 us runs
-* of this deck at full = 0 extrapolated geometrically from their last three 0.5 us means (`signoff
-* sim ... --corner C --samples 0 --at iload=5e-5 --at full=0`, 2026-12-25): 5.76 V at ss_cold,
-* 6.36 V at tt, 6.04 V at ff_hot.
-.param s_open = {full > 0.5 ? 0.9158*vdd - 0.0930 : (vdd < 1.71 ? 1.035 : (vdd > 1.89 ? 1.015 : 1.14))}
+* KLU: the same figures as the default solver with about 16 % less CPU time
+.option klu
+* At the floor (full = 0) the step is set per corner's supply. Under uic the regulator's inner
+* nodes start at 0 V and the first 0.5 us kicks the output (0.18 V down at ss_cold, 0.1 V up at
+* ff_hot whatever the presets), so each step is chosen for where the output lands after that kick:
+* 1.0075 V at ss_cold, 1.14 V at tt and 1.015 V at ff_hot put the 4 us runs near the outputs that
+* 10 us runs settle to (5.47 V extrapolated at ss_cold, where the floor is in dropout and the
+* output settles with a time constant of about 8 us, 6.42 V at tt, 6.165 V at ff_hot; this deck
+* with .tran 50p 10u, `signoff sim ... --corner C --samples 0 --at iload=5e-5 --at full=0`,
+* 2026-12-26, the drivers' output gates held off at VDDP). VDDP starts at its floor.
+.param s_open = {full > 0.5 ? 0.9158*vdd - 0.0930 : (vdd < 1.71 ? 1.0075 : (vdd > 1.89 ? 1.015 : 1.14))}
+.param pvddp = {full > 0.5 ? vdd : (vdd < 1.71 ? 1.417 : (vdd > 1.89 ? 1.270 : 1.395))}
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Vck1 ck1s 0 pulse(0 {vdd} 0 100p 100p 9.4n 20n)
 Vck2 ck2s 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
@@ -37,7 +44,7 @@ Vref vrefs 0 {vref}
 Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
 Cload vout 0 50p
 Iload vout 0 {iload}
-.ic v(vout)={vdd+4*s_open} v(vfb)={8/33*(vdd+4*s_open)} v(vref)={vref}
+.ic v(vout)={vdd+4*s_open} v(vfb)={6/25*(vdd+4*s_open)} v(vref)={vref} v(vddp)={pvddp}
 + v(xcore.v1)={vdd+s_open} v(xcore.v2)={vdd+2*s_open} v(xcore.v3)={vdd+3*s_open}
 + v(xcore.xs1_a)={vdd} v(xcore.xs1_b)={vdd}
 + v(xcore.xs1_w)={vdd+s_open} v(xcore.xs1_pw)={vdd}

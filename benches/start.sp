@@ -1,8 +1,7 @@
 * start: pump5v from a discharged output (rows start_time, start_peak, well_forward_start).
 * The supply ramps with EN low and the 50 uA load already on: DIS must hold the output at ground
 * (printed as vout_before_en; docs/design.md, "The pump core", the off state); EN rises at 0.3 us.
-* The run lasts 6 us: a start slower than the 5 us limit then prints a lower bound of 5.7 us, which
-* fails its row; the re-enable case has its own short bench (benches/reenable.sp).
+* The re-enable case has its own short bench (benches/reenable.sp).
 * Figures from benches/loopmeas.py (signoff post): t_reach_us, vout_peak, well_fwd_max,
 * vout_before_en, well_fwd_dis (before EN, printed only).
 .include $ROOT/benches/loop_dut.inc
@@ -13,7 +12,12 @@ Ven ens 0 pwl(0 0 300n 0 300.1n {vdd})
 Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_save.inc
-.tran 50p 6u uic
+* run length by the corner's supply: about 1 us past the climb to 4.85 V, which took 3.71 us at
+* ss_cold, 1.39 us at tt and 0.85 us at ff_hot from EN (the whole CI run of commit 1362ef5), so the
+* first releases and the peak fall inside. A start that has not reached 4.85 V by the end prints no
+* t_reach_us, and its row fails.
+.param tstop = {vdd < 1.71 ? 5.0u : (vdd > 1.89 ? 2.0u : 2.6u)}
+.tran 50p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

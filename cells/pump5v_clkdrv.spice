@@ -30,7 +30,10 @@ XRn1 rn1 bn1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
 * output PMOS gate: strong off, on through the switch and 0.69 x 2.6 um (rising edge)
 * The shorter resistor starts the rising edge early. The both-low gap is kept short because
 * a falling plate pulls its stage's nfet drain toward forward bias until the other plate rises.
-XBp1p bp1 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The gate is held off at VDDP, not VDD: at the floor it then conducts as soon as it starts to
+* fall, where from VDD it first had to fall VDD - VDDP, and the plate was left floating while the
+* other plate fell (-0.50 V at ff_hot in start).
+XBp1p bp1 a1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp1s rp1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRp1 bp1 rp1 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 * Miller MIMs, 10 x 10 um: capm on the gate, met3 on the plate
@@ -57,7 +60,10 @@ XRn2 rn2 bn2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
 * output PMOS gate: strong off, on through the switch and 0.69 x 2.6 um (rising edge)
 * The shorter resistor starts the rising edge early. The both-low gap is kept short because
 * a falling plate pulls its stage's nfet drain toward forward bias until the other plate rises.
-XBp2p bp2 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The gate is held off at VDDP, not VDD: at the floor it then conducts as soon as it starts to
+* fall, where from VDD it first had to fall VDD - VDDP, and the plate was left floating while the
+* other plate fell (-0.50 V at ff_hot in start).
+XBp2p bp2 a2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBp2s rp2 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRp2 bp2 rp2 VSS sky130_fd_pr__res_high_po w=0.69 l=2.6
 * Miller MIMs, 10 x 10 um: capm on the gate, met3 on the plate

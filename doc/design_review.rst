@@ -36,8 +36,8 @@ wording or drawing fault.
      - serious
      - per-stage n-well and p-well selectors that follow the pumped nodes, slew-limited plate
        edges, switches wide enough for the packet ("The pump core")
-     - rows well_forward_reg, well_forward_start, well_forward_step, well_forward_reenable, and
-       ``well_fwd_max`` of ``mode``
+     - rows well_forward_reg, well_forward_start, well_forward_step, well_forward_reenable and
+       well_forward_mode
    * - Overload, a shorted output, an open divider or VREF too high: nothing acts, and the open
        divider takes VOUT to about 9 V
      - serious
@@ -182,3 +182,39 @@ wording or drawing fault.
      - minor
      - each mode runs only its own figures
      - ``model`` (row model_open), ``model_loop`` (rows model_regulate_*)
+   * - The CI budget cannot hold the drawn comparator and divider: the loop configuration took
+       13,400 to 17,200 core-seconds, and the whole CI 124.8 min on 2 cores, over CI's 120
+     - serious
+     - KLU in every loop deck (the same figures, about 16 % less CPU), ``start`` run only about
+       1 us past its climb at each corner, a cheaper ``comp`` and a smaller pump5v_gate; no row,
+       corner, sample, load or planted fault dropped ("CI budget")
+     - the whole CI on 8 and on 2 cores (README.md, "The last whole CI run"); ``reg`` at tt,
+       50 uA against a 25 ps run of the same bench
+   * - The drawn comparator's offset row is a gamble at the schematic's pair size: at a true
+       3.59 mV sigma a fresh 30-sample estimate passes 4 mV about one time in six
+     - serious
+     - the input pair sized for the 2.5 mV target before it was drawn, its decision time checked
+       against CKW - CKC - 0.5 ns
+     - signoff/pump5v_cmp.toml (row cmp_offset_drawn, extracted); ``comp`` (row
+       comparator_offset), ``tie`` (``skip_1mv_slack_ns``, row hold_window)
+   * - The plates went 0.45 V below VSS at ff_hot (0.50 V in ``start``), forward-biasing each
+       driver's NMOS drain into the substrate, and no figure watched it
+     - moderate
+     - the plates' junctions (below VSS, and above VDDP for the output PMOS's n-well) join
+       ``well_fwd_max``. Cause: at the floor the rising plate's output PMOS, its gate held off at
+       VDD, conducted only after its gate had fallen VDD - VDDP, so the plate floated while the
+       other plate fell. The output gates are now held off at VDDP: 0.25 V at ff_hot
+     - rows well_forward_reg, _start, _step, _reenable and well_forward_mode (``plate_fwd_max``
+       printed); tests/test_loopmeas.py
+   * - ``reg`` judged its first cycle with VDDP still settling from the preset (61 mV of ripple
+       against 44 to 51 mV settled at ff_hot, 50 uA)
+     - minor
+     - releases count from the first after VDDP is within 30 mV of its level over the run's
+       second half, still at least two whole cycles
+     - ``reg`` (``vddp_settled_us``, row reg_cycles); tests/test_loopmeas.py
+   * - The 50 ps time step looked like a lever for the CI budget
+     - minor
+     - none: 25 ps agrees within 0.23 mV of the mean, and 100 ps leaves the StrongARM's
+       regeneration unresolved; any change of step, tolerance or solver is shown against a 25 ps
+       run
+     - ``reg`` at tt, 50 uA, 50 ps with KLU against 25 ps ("CI budget")

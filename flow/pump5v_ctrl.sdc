@@ -37,9 +37,10 @@ set_load 0.02 [get_ports {HOLD DIS FULL READY}]
 set_input_delay -clock CK1 -max [expr {$t_ckc + 1.0}] [get_ports SKIP]
 set_input_delay -clock CK1 -min $t_ckc [get_ports SKIP]
 
-# EN and AMP are asynchronous: each goes to its synchroniser's first flop (en_meta, amp_meta),
-# which may go metastable and resolves within a period, and EN also gates READY, a report whose
-# fall with EN has no clock. No timing from either is meaningful: false paths.
+# EN and AMP are asynchronous. EN goes to its synchroniser's first flop (en_meta) and AMP into
+# FULL's flop (full_q), each of which may go metastable and resolves within a period, and EN also
+# gates READY, a report whose fall with EN has no clock. No timing from either is meaningful:
+# false paths.
 set_false_path -from [get_ports {EN AMP}]
 
 # HOLD and DIS must settle at least 2 ns before CK1 falls (the hold window, docs/design.md,

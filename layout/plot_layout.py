@@ -1,5 +1,6 @@
-"""Draws docs/img/core_layout.png, a picture of the drawn core (after `make layout`): the whole
-row (VIN end left, VOUT end and the discharge NMOS right) above stage 1 alone.
+"""Draws a picture of a drawn block (after `make layout`): for the core, the whole row (VIN end
+left, VOUT end and the discharge NMOS right) above stage 1 alone; for any other block, the whole
+cell.
 
     $PYTHON_EXE layout/plot_layout.py [build/layout/pump5v_core.gds] [docs/img/core_layout.png]
 
@@ -33,6 +34,11 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 W = 1400
 view.zoom_fit()
+if "core" not in GDS:
+    box = view.box()
+    view.get_pixels(700, max(200, round(700 * box.height() / box.width()))).write_png(PNG)
+    print(f"wrote {PNG}")
+    sys.exit(0)
 row = view.get_pixels(W, 200)
 view.zoom_box(db.DBox(-69, -37, 69, 37))           # stage 1, its substrate ring included
 stage = view.get_pixels(W, 750)

@@ -105,7 +105,7 @@ module pump5v_model (
                               // bench's mean is under 1 mV (docs/design.md, "Error budget") (V)
   real t_eval  = 9500.0;      // CKC's high time (CK1's): a decision later than this is lost (ps)
   // divider (the div run: DC at VOUT = 5 V)
-  real k_div = 0.242424;      // VFB / VOUT
+  real k_div = 0.24;          // VFB / VOUT
   real r_div = 0.8255e6;      // VOUT to VSS through the string (Ohm)
   // numerics
   int  dt_ps = 20;            // integration step (ps)

@@ -12,30 +12,30 @@ module pump5v_gate (
     output logic RUN,   // to pump5v_sup: enabled (en_meta & en_sync)
     output logic SKW    // to pump5v_sup: SKIP taken at CKW
 );
-  localparam int unsigned FULL_PERIODS = 8;  // periods without a SKIP before full swing
-  localparam int unsigned WIDTH = $clog2(FULL_PERIODS);
+  localparam int unsigned FULL_PERIODS = 4;  // periods without a SKIP before full swing
+  localparam int unsigned WIDTH = FULL_PERIODS / 2;  // twisted-ring counter, 2 WIDTH states
 
   logic en_meta;            // may go metastable
   logic en_sync;
   logic hold_w;             // HOLD, taken at CKW
   logic skip_w;             // SKIP, taken at CKW, for the counters
-  logic amp_meta;           // may go metastable
-  logic amp_sync;
-  logic full_q;
-  logic [WIDTH-1:0] quiet;  // periods without a SKIP
+  logic full_q;             // also AMP's synchroniser: may go metastable
+  logic [WIDTH-1:0] quiet;  // periods without a SKIP, counted 00, 01, 11, 10
 
-  // SYNCHRONISERS, FULL
+  // SYNCHRONISER, FULL
   // There is no asynchronous clear. EN low for two CK1 periods is the reset, and EN stays low
   // through power-up. full_q doubles as the flag "no SKIP since enable or retry", and quiet wraps
-  // freely while it is set, so FULL_PERIODS need not be a power of two.
+  // freely while it is set. quiet is a twisted-ring counter because it needs no XOR, so
+  // FULL_PERIODS must be even.
+  // AMP, static but asynchronous, goes straight into full_q, with no synchroniser of its own. A
+  // metastable full_q only drives the amplitude regulator's supply switch behind its 120 pF, and
+  // either way it resolves is a legal FULL for that period.
   always_ff @(posedge CK1) begin
-    en_meta  <= EN;
-    en_sync  <= en_meta;
-    amp_meta <= AMP;
-    amp_sync <= amp_meta;
-    quiet    <= (!RUN || skip_w) ? '0 : quiet + 1'b1;
-    full_q   <= !RUN || HIC || !amp_sync ||
-                (!skip_w && (full_q || quiet == WIDTH'(FULL_PERIODS - 1)));
+    en_meta <= EN;
+    en_sync <= en_meta;
+    quiet   <= (!RUN || skip_w) ? '0 : {quiet[WIDTH-2:0], !quiet[WIDTH-1]};
+    full_q  <= !RUN || HIC || !AMP ||
+               (!skip_w && (full_q || quiet == {1'b1, (WIDTH-1)'(0)}));
   end
 
   // WINDOW CLOCK

@@ -56,7 +56,8 @@ def test_reg_known_answer():
     assert got["hold_margin_ns"] == pytest.approx(6.55, abs=0.1)
     assert got["hold_edges_outside"] == 0
     assert got["nonoverlap_ns"] == pytest.approx(0.5, abs=0.05)
-    assert got["well_fwd_max"] == pytest.approx(-0.1, abs=1e-9)   # VOUT 5.1 V, well 5.2 V
+    assert got["well_fwd_max"] == pytest.approx(0.0, abs=1e-9)    # a plate at rest on VSS
+    assert got["plate_fwd_max"] == pytest.approx(0.0, abs=1e-9)
     # the first edge with RUN high (40 ns) has SKW high; then one SKW-low edge every 500 ns
     assert got["skip_periods"] == 0
     assert got["noskip_max"] == 1
@@ -144,6 +145,41 @@ def test_well_forward_picks_the_worst_in_both_orders(which):
     assert loopmeas.reg(w)[0]["well_fwd_max"] == pytest.approx(want, abs=1e-6)
 
 
+@pytest.mark.parametrize("plate,value,vddp,want", [
+    ("p1", -0.45, None, 0.45),        # NMOS drain below VSS
+    ("p2", -0.2, None, 0.2),
+    ("p1", 2.1, None, 0.3),           # PMOS drain above its n-well, VDDP not saved: on VDD
+    ("p2", 1.6, 1.3, 0.3),            # PMOS drain above its n-well on VDDP
+])
+def test_plate_junctions_join_the_well_figure(plate, value, vddp, want):
+    w = base()
+    t = w["time"]
+    if vddp is not None:
+        w["xdut.vddp"] = np.full_like(t, vddp)
+        w["p1"], w["p2"] = np.minimum(w["p1"], vddp), np.minimum(w["p2"], vddp)
+    spike = (t > 1.2e-6) & (t < 1.201e-6)
+    w[plate] = np.where(spike, value, w[plate])
+    got, _ = loopmeas.reg(w)
+    assert got["well_fwd_max"] == pytest.approx(want, abs=1e-9)
+    assert got["plate_fwd_max"] == pytest.approx(want, abs=1e-9)
+
+
+def test_reg_judges_from_vddp_settled():
+    w = base()
+    t = w["time"]
+    # VDDP held at the supply until 0.6 us, then at the floor: the release at 0.503 us is the
+    # preset's and is left out
+    w["xdut.vddp"] = np.where(t < 0.6e-6, VDD, 1.3)
+    w["p1"] = np.minimum(w["p1"], w["xdut.vddp"])
+    w["p2"] = np.minimum(w["p2"], w["xdut.vddp"])
+    got, notes = loopmeas.reg(w)
+    assert got["vddp_settled_us"] == pytest.approx(0.6, abs=1e-3)
+    assert got["cycles"] == 3 and not notes
+    w["xdut.vddp"] = np.where(t < 1.8e-6, VDD, 1.3)           # two releases left: no mean
+    got, notes = loopmeas.reg(w)
+    assert got["cycles"] == 1 and "vout_mean" not in got and notes
+
+
 def test_well_forward_ignores_disabled_samples():
     w = base()
     t = w["time"]
@@ -151,7 +187,7 @@ def test_well_forward_ignores_disabled_samples():
     w["dis"] = np.where(off, VDD, 0.0)
     w["xcore.xs1_a"] = np.where(off, 0.0, w["xcore.xs1_a"])   # pw - a = 1.7 V, but disabled
     on, dis = loopmeas.masks(w)
-    assert loopmeas.well_forward(w, on) == pytest.approx(-0.1, abs=1e-9)
+    assert loopmeas.well_forward(w, on) == pytest.approx(0.0, abs=1e-9)
     assert loopmeas.well_forward(w, dis) == pytest.approx(1.7, abs=1e-9)
 
 
@@ -188,7 +224,7 @@ def test_start_known_answer_and_unreached():
     assert got["well_fwd_max"] == pytest.approx(0.8, abs=1e-9)
     w["vout"] = np.clip((t - 0.3e-6) * 0.5e6, 0, 5.2)        # would need 9.7 us: not reached
     got, notes = loopmeas.start(w)
-    assert got["t_reach_us"] == pytest.approx(5.7, abs=1e-3) and notes   # a bound above 5 us
+    assert "t_reach_us" not in got and notes                 # no figure, so the row fails
 
 
 def reenable_case():
@@ -212,7 +248,7 @@ def test_reenable_known_answer():
     got, notes = loopmeas.figures("reenable", w)
     assert not notes
     assert got["vout_dis_end"] == pytest.approx(-0.01, abs=1e-6)
-    assert got["well_fwd_max"] == pytest.approx(-0.1, abs=1e-9)   # VOUT 5.1 V, well 5.2 V
+    assert got["well_fwd_max"] == pytest.approx(0.0, abs=1e-9)    # a plate at rest on VSS
     spike_at(w, t, 1.40e-6, "xcore.xs4_b", 0.45)                  # after the re-enable
     got, _ = loopmeas.figures("reenable", w)
     assert got["well_fwd_max"] == pytest.approx(0.45, abs=1e-9)

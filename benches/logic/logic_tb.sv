@@ -399,7 +399,7 @@ module logic_tb;
       end
 
       // AMP toggled while regulating at 50 uA, at phases unrelated to the clocks: low, FULL high
-      // within three CK1 edges and all through; back high, FULL follows the rule. The output's
+      // from the next CK1 edge and all through; back high, FULL follows the rule. The output's
       // mean stays in 4.85 to 5.15 V and its peak under 5.4 V
       "amp_toggle": begin
         iload = 50e-6;
@@ -408,9 +408,9 @@ module logic_tb;
         vout_max = vout;
         @(negedge ck1); #3300; amp = 1'b0;
         ff0 = full_fall.size();
-        periods(3);
+        periods(1);
         #1;
-        check("amp_low_full", full === 1'b1, $sformatf("FULL %b at the 3rd CK1 edge", full));
+        check("amp_low_full", full === 1'b1, $sformatf("FULL %b at the next CK1 edge", full));
         periods(40);
         mean_vout(100, m);
         check("amp_low_regulates", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));

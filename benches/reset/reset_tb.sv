@@ -33,8 +33,6 @@ module reset_tb;
     check("en_sync", dut.u_gate.en_sync);
     check("hold_w", dut.u_gate.hold_w);
     check("skip_w", dut.u_gate.skip_w);
-    check("amp_meta", dut.u_gate.amp_meta);
-    check("amp_sync", dut.u_gate.amp_sync);
     check("full_q", dut.u_gate.full_q);
     for (int i = 0; i < $bits(dut.u_gate.quiet); i++) check($sformatf("quiet[%0d]", i), dut.u_gate.quiet[i]);
     check("hiccup", dut.u_sup.hiccup);

@@ -58,6 +58,18 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   dropout and FULL takes over after 8. Fix: FULL_PERIODS stays 8, twice the design target of 4
   (tt and ff_hot show 2).
 
+- The clock-amplitude mode's FULL logic (a 3-bit binary no-SKIP counter for FULL_PERIODS = 8 and a
+  two-flop AMP synchroniser) made pump5v_gate 10 flops and 325 devices, and every loop transient
+  pays for them at every time point. Change: FULL_PERIODS = 4 with a 2-bit twisted-ring counter
+  (00, 01, 11, 10; no XOR, so FULL_PERIODS must be even), and AMP taken straight into FULL's own
+  flop, since AMP feeds nothing else through a single OR term and FULL only switches the
+  regulator's supply behind its 120 pF. Effect: 7 flops, 219 devices; `reg` at tt, 50 uA took
+  74.0 s of CPU against 93.4 s and `step` at tt 176.4 s against 222.3 s, side by side with the
+  same figures (4.9423 against 4.9422 V); at ss_cold, where the floor is in dropout, noskip_max
+  fell from 10 to 6 and the ripple from 56 to 45 mV (`signoff sim signoff/pump5v.toml reg|step
+  --corner C --samples 0 --at iload=5e-5 --at amp=1`, 2026-12-26). Flow slack +0.028 ns setup,
+  +0.238 ns hold.
+
 ## Clock drivers (pump5v_clkdrv)
 - First plate drivers too slow: 2.44 ns rise and 1.87 ns fall at tt against the 1 to 2 ns the
   well rule needs (docs/design.md, "Well rule"). Cause: last inverter N 20 / P 50 um for about 10.9 pF a
@@ -102,6 +114,16 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   non-overlap 0.28 to 0.61 ns at full swing and 1.0 to 1.9 ns at the floor (`signoff sim
   signoff/pump5v.toml blk_clkdrv --corner C --samples 0 [--at vddp=V]`, 2026-12-25). At ff_hot
   the floor's slew falls under 0.35 V/ns below VDDP = 1.21 V.
+- With the plates' own junctions counted in the well figure, `start` at ff_hot gave 0.499 V
+  against the 0.5 V row and `reg` at ff_hot, 50 uA 0.450 V: P1 dipped to -0.50 V while P2 fell.
+  Cause: at CK1's rise P1's output NMOS turns off at once, but its output PMOS, whose gate was held
+  off at VDD, conducts only after the gate has fallen VDD - VDDP (0.8 V at ff_hot's floor) plus
+  its threshold. P1 floated for about a nanosecond while P2's falling edge, coupled through the
+  stage, pulled it below VSS; at full swing the gap is short and the dip 0.10 V. Change: the two
+  gate pull-ups XBp1p and XBp2p hold the output PMOS off at VDDP, so it conducts as soon as its
+  gate starts to fall. Effect: 0.253 V in `start` and 0.230 V in `reg` at ff_hot, 50 uA; VDDP's sag
+  in blk_amp 0.075 V at ff_hot against 0.1 V (`signoff sim signoff/pump5v.toml start|reg|blk_amp
+  --corner ff_hot --samples 0`, 2026-12-26).
 
 ## Clock-amplitude regulator (pump5v_amp)
 - A diode-connected native replica of the follower sat in triode at the floor. Fix: the replica
@@ -229,6 +251,23 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
   distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
   Ctop halves it at the cost of more capacitance on VFB than on VREF.
+- The speed-up pair's Cbot, sized on the schematic at 27.7 um (worst AC ratio error 1.9 %), gave
+  2.52 % at ss_cold once drawn and extracted. Cause: VFB's wiring and the string's wiring to VSS
+  shift the capacitive ratio. Fix: the minimax run again on the extracted divider over 27.5 to
+  27.7 um; 27.6 um gave 2.25 % at worst (52 um units).
+- Magic's and KLayout's DRC failed met3's least area (met3.6) at VFB's via2/via3 stack: a 0.44 um
+  pad is 0.19 um2 against 0.24 um2. Fix: a 0.6 um met3 pad there.
+- The divider re-centred on k = 6/25 with 25 units of the former 25 kOhm (0.63 MOhm, 9.8 uA at
+  ss_cold) left the open-loop output at the floor at ss_cold, 50 uA falling through 5.49 V at
+  -21 mV/us at the end of its 4 us run, where the former string gave 5.62 V, rising 5 mV/us.
+  Cause: at ss_cold the floor is in dropout and the pump's output resistance there is high, so
+  2.4 uA more of the string's current cost far more than its share of the 50 uA load. Change: the
+  units lengthened to 69 um (33 kOhm, 0.83 MOhm in all, 6 uA at 5 V at tt, as before). Effect:
+  5.62 V, +5 mV/us again (`signoff sim signoff/pump5v.toml open --corner ss_cold --samples 0
+  --at iload=5e-5 --at full=0`, 2026-12-26); ratio sigma 0.133 % extracted (30 samples).
+- The longer units add a third to the string's distributed capacitance: the AC ratio error on the
+  extracted divider rose from 1.8 to 2.2 % (52 um units) to 2.7 to 3.1 % (69 um). Left: about
+  3 mV at the output for 100 mV of ripple.
 
 ## Whole loop
 - The step run overshot to 6.48 V in its first 0.4 us and the reg run at 0 uA would have
