@@ -21,6 +21,9 @@
 #                   core-seconds, 28 min with three at a time)
 #   make model CORNER=tt   the model bench (its block runs, the model against the transistors'
 #                   open-loop run) at one corner, through signoff (not a sign-off; about 3 min)
+#   make plots      the datasheet's main curves (start, reg at tt at 50 and 0 uA, the load step)
+#                   from the last whole sign-off run's waveforms into docs/img/ (SPEC=DIR for
+#                   another run's spec/ folder); installs matplotlib
 #   make records    long records on the real-number model (model/records.py): docs/records.md;
 #                   run `make records-tr` first for the transistor record beside it
 #   make records-tr the transistor record (bench record_tr, tt, 20 us; about 15 min of one core,
@@ -32,7 +35,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow model records records-tr
+.PHONY: all ctrl tables layout update sim test signoff check crossings clean reset logic flow model records records-tr plots
 
 all: ctrl tables layout
 
@@ -112,6 +115,14 @@ signoff:
 	done; exit $$rc
 
 check: test signoff
+
+# The datasheet's curves from a whole sign-off run's waveforms (SPEC, default the last make
+# signoff); installs matplotlib first, so a fresh machine can redraw them.
+SPEC ?= build/signoff/pump5v/spec
+PLOTS ?= start reg_tt reg0_tt step_tt
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) docs/plots.py --spec $(SPEC) $(PLOTS:%=--only %)
 
 model:
 	signoff sim signoff/pump5v.toml model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)

@@ -135,14 +135,14 @@ wording or drawing fault.
        about 4.71 V after a load step
      - serious
      - a native follower biased at 150 uA by the pull-down, its gate amplifier sensing VDDP, and
-       120 pF of MOS decoupling: sag 0.048 to 0.066 V; FULL after 8 periods without a SKIP
+       120 pF of MOS decoupling: sag 0.048 to 0.066 V; FULL after 4 periods without a SKIP
      - ``blk_amp`` (row vddp_sag), ``amp_ac`` (row amp_phase_margin), ``step`` (``vddp_min``,
        rows step_min, step_back)
    * - A floor biased from VDD tracks the supply: 1.68 V at ff_hot, ripple 90 to 124 mV
      - serious
      - floor = |Vtp| of a replica of the core's switch + VREF/3, the VREF term from a res_high_po
        ratio and an amplifier whose VREF input is only a gate; at ss_cold the follower's headroom
-       holds it at 1.45 V, and FULL takes over there every 8 periods
+       holds it at 1.45 V, and FULL takes over there every 4 periods
      - ``blk_amp`` (row amp_floor, its planted fault amp_r1_half), rows ripple_low and open_floor
        at every corner
    * - The full-swing path drops too much: 200 Ohm costs 26 uA of the start's ceiling for each

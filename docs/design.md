@@ -50,9 +50,9 @@ supervisor pump5v_sup (the reason is under "Benches").
 | `pump5v_clkdrv` | CK1 CK2 HOLD P1 P2 CKC CKW VDDP VDD VSS | `P1 = CK1 OR HOLD`, `P2 = CK2 AND NOT HOLD`, each through a predriver and a slew-limited output stage (1.8 V devices) into the four bottom plates of its phase. Only the two output stages run from VDDP, so the plates swing 0 to VDDP; the gating, the predrivers, CKC and CKW run from VDD. The plate edges hold 0.35 to 0.9 V/ns at full swing and at the floor, the non-overlap positive at the plates in both modes. CKC = CK1 delayed about 3 ns by inverters, the comparator's clock. CKW = CKC delayed by a res_high_po and MIM RC, the logic's window clock (CK1 to CKW 4.8 ns at tt, 5.7 ns at ss_cold, 4.8 ns at ff_hot) |
 | `pump5v_amp` | FULL VREF VDDP VDD VSS | the clock-amplitude regulator: with FULL low VDDP is held at the floor, the threshold of a replica of the core's switch pfet plus VREF/3; with FULL high a PMOS switch ties VDDP to VDD. A follower output stage, an active pull-down with no standing bleed and MOS decoupling ("Clock-amplitude regulation") |
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
-| `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 8/33 (25 units over 8), from identical res_high_po units (at most 1 MOhm in all, so at least 5 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; k is centred on the simulated ripple shift |
+| `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 6/25 (19 units over 6, trip point 5.000 V), from identical res_high_po units of 33 kOhm (0.83 MOhm in all, about 6 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; drawn as one common-centroid row ("Drawn comparator and divider") |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_gate` | CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable and AMP synchronisers, SKIP taken at CKW (SKW), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
+| `pump5v_gate` | CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
 | `pump5v_sup` | CK1 EN RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
 The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
@@ -175,16 +175,15 @@ The quiescent current (140 to 204 uA) and the decoupling's area (14,400 um2) mis
 
 The logic sets FULL ("The logic") from AMP and from the SKIPs: start-up, the retry after a hiccup
 and an overload run at full swing, so the start rows are those of the full-swing pump, and a load
-step that the floor cannot carry is met at full swing after FULL_PERIODS = 8 periods without a
+step that the floor cannot carry is met at full swing after FULL_PERIODS = 4 periods without a
 SKIP. At tt and ff_hot the floor carries 50 uA alone and the longest run without a SKIP is 2
-periods (`reg`, noskip_max), so 8 is twice the design target of 4. At ss_cold the floor is in
-dropout (1.42 V under the drivers' draw) and carries about 50 uA but hardly climbs: there the loop
-runs a few periods at the floor and then a full-swing burst every 8 periods, noskip_max is 10 and
-the ripple 57 mV (`signoff sim signoff/pump5v.toml reg --corner C --samples 0 --at iload=5e-5
---at amp=1`, 2026-12-25). A larger FULL_PERIODS (20, twice that 10) made the logic bench's slow
-start at 280 uA end in a hiccup: after the first SKIP the floor ran 20 periods under an overload
-that full swing barely carries, and the recovery then passed the supervisor's 64 periods
-(docs/failures.md). The only change between the two modes at the drivers is VDDP, and the plate
+periods (`reg`, noskip_max), so 4 is twice that. At ss_cold the floor is in dropout (1.42 V under
+the drivers' draw) and carries about 50 uA but hardly climbs: there the loop runs a few periods at
+the floor and then a full-swing burst every 4 periods, noskip_max is 6 and the ripple 45 mV
+(`signoff sim signoff/pump5v.toml reg --corner ss_cold --samples 0 --at iload=5e-5 --at amp=1`,
+2026-12-26). A larger FULL_PERIODS (20) made the logic bench's slow start at 280 uA end in a
+hiccup: after the first SKIP the floor ran 20 periods under an overload that full swing barely
+carries, and the recovery then passed the supervisor's 64 periods (docs/failures.md). The only change between the two modes at the drivers is VDDP, and the plate
 edges hold 0.35 to 0.9 V/ns at both (pump5v_clkdrv).
 
 Supply current barely falls with the swing: the plates' charge comes from VDD whatever VDDP is
@@ -214,15 +213,19 @@ taken at CKW), so one flop takes SKIP and a decision landing at CKW can't be rea
 
 FULL asks the clock-amplitude regulator for full swing ("Clock-amplitude regulation"):
 
-    FULL = NOT amp_sync OR (no SKIP since enable or retry) OR (no SKIP for FULL_PERIODS periods)
+    FULL = NOT AMP OR (no SKIP since enable or retry) OR (no SKIP for FULL_PERIODS periods)
 
 It is a flop on CK1 with no gate after it, so it moves just after CK1 rises, in the same window as
-en_sync. AMP is a static pin but asynchronous, so it passes two synchroniser flops on CK1 first.
-FULL is set while RUN is low, during the hiccup and while amp_sync is low; a SKIP (skip_w read at
-CK1, as the supervisor reads it) clears it, and the counter quiet sets it again at the CK1 edge
-that ends the FULL_PERIODS-th period without a SKIP. The flag "no SKIP since enable or retry" is
-FULL itself, since only a SKIP clears it. quiet wraps freely while FULL is set, so FULL_PERIODS
-need not be a power of two. FULL_PERIODS is twice the longest run of periods without a SKIP that
+en_sync. AMP is a static pin but asynchronous. It has no synchroniser of its own: it feeds nothing
+but FULL's flop, through a single OR term that cannot glitch, and a metastable FULL settles either
+way into a legal FULL for that period, behind the regulator's 120 pF. FULL is set while RUN is low,
+during the hiccup and while AMP is low; a SKIP (skip_w read at CK1, as the supervisor reads it)
+clears it, and the counter quiet sets it again at the CK1 edge that ends the FULL_PERIODS-th period
+without a SKIP. The flag "no SKIP since enable or retry" is FULL itself, since only a SKIP clears
+it. quiet is a 2-bit twisted-ring counter (00, 01, 11, 10), which needs no XOR but makes
+FULL_PERIODS even; it wraps freely while FULL is set. The gate is 7 flops and 219 devices, where
+the binary counter and a two-flop AMP synchroniser made 10 and 325, which every loop run paid for
+at every time point (docs/failures.md). FULL_PERIODS is twice the longest run of periods without a SKIP that
 the loop shows at the floor at 50 uA ("Clock-amplitude regulation"), well under the supervisor's
 64, so a load step past the floor's strength is met at full swing long before the supervisor acts.
 
@@ -251,30 +254,31 @@ The logic's own checks (command benches in signoff/pump5v.toml, one run each, no
 - `logic` (benches/logic/): a self-checking bench around the real-number model (which holds the
   RTL), built with Verilator each run, ten cases from power-up at tt: enable, disable and
   re-enable at 50 uA; near ties (regeneration slowed to 600 ps) and late decisions (every one
-  2.6 ns after CKC, after CKW); a slow start by a 280 uA load (first SKIP 258 periods after
-  enable: READY rises, no hiccup); a short at enable (hiccup 512 periods after en_sync rises,
+  2.6 ns after CKC, after CKW); a slow start by a 280 uA load (first SKIP 298 periods after
+  enable with k = 6/25: READY rises, no hiccup); a short at enable (hiccup 512 periods after en_sync rises,
   DIS and HOLD high 1024 periods); a short through three hiccups with the 512-period retries
   between; an open divider (hiccup, VOUT at most 8.63 V against the ideal 9 V); VREF at 0 V while
   regulating (the pump frozen, VOUT falling, no over-voltage, no hiccup) and at 2.5 V (hiccup,
   VOUT bounded); READY's edges, and the 64-period limit after the last SKIP (the hiccup 65 CK1
   edges after the period of the last SKIP taken); FULL at enable, after a load step (set again
   FULL_PERIODS periods after the last SKIP), through the hiccup and at the retry, and AMP toggled
-  while regulating. Every case also checks that HOLD and DIS never
+  while regulating (FULL high at the next CK1 edge after AMP falls). Every case also checks that HOLD and DIS never
   move while CK1 is low or within 2 ns of CK1 falling, and that DIS is never high at a CK1 fall
-  with HOLD low. `failures = 0` (`signoff sim signoff/pump5v.toml logic`, 2026-12-25, 25 s wall with the build;
-  again 0 on the two-module RTL).
+  with HOLD low. `failures = 0` in all 14 cases (`signoff sim signoff/pump5v.toml logic`,
+  2026-12-26, on the 7-flop gate).
   The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails six
   cases on the two-module RTL, seven with the FULL cases added (`signoff sim signoff/pump5v.toml
-  logic` on a patched copy, 2026-12-25).
+  logic` on a patched copy, 2026-12-26: slow_start, short_enable, short_three, open_divider,
+  vref_high, ready, full_hiccup).
 - `flow` (flow/): the stock OpenROAD flow (flow/config.mk, sky130hd, a 40 x 40 um core, both the
   kit's slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty, no port buffers), then OpenSTA on the
   routed netlist and its SPEF one corner at a time (flow/sta.tcl) with the 5 % derate and that
   corner's driver delays (CKC 3.8 and CKW 6.6 ns at slow, as ss_cold; 2.6 and 4.5 ns at fast, as
   ff_hot; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a false path into the
   synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS, FULL and READY 2 ns before CK1 falls. Setup
-  slack +0.020 ns (slow: CKW to HOLD), hold +0.197 ns (fast), 0 route DRC and antenna violations;
-  FULL and READY have 5.85 and 5.41 ns of setup slack at slow (`signoff sim signoff/pump5v.toml
-  flow`, 2026-12-25, with AMP and FULL).
+  slack +0.028 ns (slow: CKW to HOLD), hold +0.238 ns (fast), 0 route DRC and antenna violations;
+  FULL and READY have 5.88 and 5.53 ns of setup slack at slow (`signoff sim signoff/pump5v.toml
+  flow`, 2026-12-26, on the 7-flop gate).
 
 ## The pump core
 
@@ -319,9 +323,14 @@ substrate through the vertical bipolars, which ngspice does not model, so a benc
 the chip injects into the imager. Besides the selectors, the fast case is a boosted node: it starts
 alpha Vclk minus the stage step, about 1.1 V at ff_hot (hand estimate), above its output, and only
 the switch's channel keeps the drain junction under 0.5 V: bottom-plate edges of 1 to 2 ns and
-switches wide enough to carry the packet. Benches print `well_fwd_max`, the worst forward bias of
-a - w, b - w, VO - w, pw - a, pw - b, pw - VI, pw - w, -w and -VOUT (benches/loopmeas.py); the
-project rows well_forward_reg, _start, _step and _reenable judge it.
+switches wide enough to carry the packet. The plates count too: each driver's output NMOS drain
+sits in the substrate and its output PMOS drain in an n-well on VDDP. Benches print `well_fwd_max`,
+the worst forward bias of a - w, b - w, VO - w, pw - a, pw - b, pw - VI, pw - w, -w, -VOUT, -P and
+P - VDDP for both plates (benches/loopmeas.py; `plate_fwd_max` is the plates' part alone); the
+project rows well_forward_reg, _start, _step, _reenable and _mode judge it. The plates once took
+it to 0.50 V at ff_hot (a rising plate floated while the other fell, because its output PMOS's gate
+was held off at VDD and had first to fall to VDDP; the gate is now held off at VDDP,
+docs/failures.md).
 
 **The re-enable case.** EN low for 1 us while regulating: DIS discharges VOUT while the inner
 stages keep their charge, so at the re-enable stage 4's input sits about 4 V above its output.
@@ -389,7 +398,14 @@ have no DC solution); `reg`, `step`, `open` and `reenable` preset VOUT and the s
 their working levels with `.ic`, so that only `start` climbs from zero. The supply current comes
 from the transient. The time step is 50 ps at most: coarser steps do not resolve the comparator
 and the slew-limited plates (`reg` at tt, 50 uA, first cut: 5.203 V and 427 mV of ripple with
-`.tran 1n`, 5.175 V and 257 mV with 200p, against 5.026 V and 119 mV with 50p). Figures of the loop benches come from benches/loopmeas.py (signoff's post).
+`.tran 1n`, 5.175 V and 257 mV with 200p, against 5.026 V and 119 mV with 50p). Every transient
+deck without a .noise analysis runs ngspice's KLU solver (`.option klu`). Shown against a 25 ps
+run with the default solver, the same bench at tt, 50 uA gave 4.9917 V and 53.6 mV of ripple with
+KLU at 50 ps, against 4.9905 V and 49.4 mV, in 61 s of CPU against 131 s (`signoff sim
+signoff/pump5v.toml reg --corner tt --samples 0 --at iload=5e-5 --at amp=1`, commit 09b13b7 and
+a copy with `.tran 25p` and KLU off, 2026-12-26): within the 2 mV of mean and 5 mV of ripple that
+a change of step or solver is held to. Figures of the loop benches come from benches/loopmeas.py
+(signoff's post).
 
 The loop benches `start`, `reg`, `step` and `reenable` hold benches/loop_dut.inc: the top cell's
 blocks wired as cells/pump5v.spice wires them (tests/test_loop_dut.py holds the two equal) less
@@ -406,7 +422,7 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
 | `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.0 us at 50 uA; 1.6, 2.4 and 2.9 us at 0 uA (ss_cold, tt, ff_hot) |
-| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 6 us |
+| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 5.0, 2.6 and 2.0 us (ss_cold, tt, ff_hot) |
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers, regulator and core with HOLD and DIS low, the divider and comparator loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
@@ -427,14 +443,28 @@ The rows reg_cycles (at least two whole cycles in every `reg` run), hold_window 
 hold_window_reg (`reg`, both loads; at least 2 ns from a HOLD edge to the next CK1 fall) are the
 project's own, beside the well rows.
 
-A time not reached inside its run is printed as the run's span, a lower bound that fails its row,
-with a note: `start` lasts 6 us so that a start slower than the 5 us limit prints at least 5.7 us.
-The open-loop figure is judged settled when it drifts by at most 5 mV/us over the last 1 us. Its
-presets are the settled levels of 14 us runs of the same deck at each CI corner, written as a
-straight line in {vdd} for the stage step (benches/open.sp); the 4 us run then drifts by 0.44 mV/us
-at ss_cold, 0.27 at tt and 0.10 at ff_hot (`signoff sim signoff/pump5v.toml open --corner C
---samples 0 --at iload=5e-5`, 2026-12-25), where the first cut's presets left 22, 7.7 and
-4.3 mV/us.
+`start` runs about 1 us past its climb to 4.85 V at each corner (3.71, 1.39 and 0.85 us from EN
+at ss_cold, tt and ff_hot), so the first releases and the peak fall inside. A start that has not
+reached 4.85 V by the end of its run prints no `t_reach_us`, and its row fails; a step still
+outside the window at the end prints the run's span after the step, at least 1.2 us, a lower
+bound that fails its row. Either way a note says so.
+
+`reg` judges the loop from the first release after VDDP has settled: the first time after
+0.25 us at which VDDP is within 30 mV of its median over the run's second half
+(`vddp_settled_us`). FULL holds VDDP at VDD until the first SKIP, so an earlier release carries
+the preset's packet, not the floor's (61 mV of ripple at ff_hot, 50 uA, against 44 to 51 mV in the
+settled cycles). At least two whole cycles must still follow.
+
+The open-loop figure is judged settled when it drifts by at most 5 mV/us over the last 1 us. At
+full swing its presets are the settled levels of 14 us runs of the same deck at each CI corner,
+written as a straight line in {vdd} for the stage step (benches/open.sp); the 4 us run then
+drifts by 0.44 mV/us at ss_cold, 0.27 at tt and 0.10 at ff_hot (`signoff sim
+signoff/pump5v.toml open --corner C --samples 0 --at iload=5e-5`, 2026-12-25). At the floor the
+regulator's inner nodes start at 0 V under uic and kick the output in the first 0.5 us whatever
+the presets, so the floor's step is chosen for where the output lands after that kick, against
+10 us runs: at ss_cold, where the floor is in dropout and the output settles with a time constant
+of about 8 us, the 4 us run drifts by -1.7 mV/us (`... open --corner ss_cold --samples 0 --at
+iload=5e-5 --at full=0`, 2026-12-26), where the former presets left 5.1 mV/us.
 
 ## Budgets
 
@@ -620,6 +650,42 @@ What extraction does not give: the wells' junctions come out as linear capacitan
 n-well about 29 fF, deep n-well and n-well to substrate about 80 fF a stage), never as diodes that
 conduct, so a forward-biased well shows only as the voltage that `well_fwd_max` measures (and the
 vertical bipolars' substrate current is modelled by neither). Area 561 x 72 um, 40,550 um2.
+
+## Drawn comparator and divider
+
+The output's accuracy rests on two matching-critical blocks, so both are drawn and every loop bench
+simulates them extracted, beside the core. Each has its own gdstk script (layout/pump5v_cmp.py,
+layout/pump5v_div.py) placing devices from the kit's Magic generators, its own configuration of
+kind analog (signoff/pump5v_cmp.toml, signoff/pump5v_div.toml: DRC, LVS, extraction, one row on
+the block alone and one planted layout fault), and a schematic that repeats the drawn fingers and
+units without m=.
+
+<!-- comparator:begin -->
+<!-- comparator:end -->
+
+pump5v_div is one row of 27 res_high_po units (0.69 x 69 um, 33 kOhm each): 19 upper and 6 lower
+units with a dummy at each end. The lower units stand at slots 2, 7, 10, 14, 17 and 22 of the 25,
+symmetric about the middle one, so a gradient along the row moves both strings alike. The upper
+string runs left to right, turning at the unit heads, so VOUT enters at the bottom left and VFB
+leaves at the top right, about 5 um of wire up to met4 and onto both speed-up plates; VOUT runs on
+the outermost track, under the row, into Ctop's bottom plate. The speed-up pair (Cbot 27.6 um,
+Ctop 15.8 um) sits beside the row and the substrate is tapped around the block. Every tap (T1 to
+T18, B1 to B5) is labelled, because the loop benches preset them.
+
+- k = 6/25 puts the trip point VREF / k on 5.000 V. In the default mode the packets are small, so
+  the ripple shift is small too, and the means sit close to the trip point ("Error budget").
+- The 69 um unit keeps the string at 0.83 MOhm (6 uA at tt). 25 units of 25 kOhm (10 uA at
+  ss_cold) left the open-loop output at the floor at ss_cold falling through 5.49 V, since the
+  floor is in dropout there and the pump's output resistance is high (docs/failures.md).
+- Ratio sigma by hand: 0.31 % a unit (body and head), (1 - k) x 0.31 % x sqrt(1/6 + 1/19) = 0.11 %.
+  Extracted, 30 fixed-seed samples at tt: 0.133 % against the row's 0.2 % (`signoff run
+  signoff/pump5v_div.toml`, 2026-12-26).
+- The AC ratio error on the extracted divider is at most 2.9 % (tt), 3.1 % (ss_cold) and 2.7 %
+  (ff_hot) from 1 kHz to 100 MHz (`blk_div`), about 3 mV at the output for 100 mV of ripple.
+- Area 6,241 um2 (70 x 89 um). Planted faults: the bottom string's ground strap taken from the
+  wrong head of its last unit (tests/faults/div_vss_strap_low.patch, caught by LVS), and, in the
+  loop configuration, the tap one unit low, drawn and in the schematic alike
+  (tests/faults/div_tap_low.patch, caught by the model's row model_regulate_high).
 
 ## Corners, crossings and mismatch
 
