@@ -66,7 +66,7 @@ build/layout/devices.gds: layout/devices.tcl
 build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
 	$(PYTHON) layout/pump5v_core.py build/layout/devices.gds $@
 
-layout: build/layout/pump5v_core.gds build/layout/pump5v_div.gds
+layout: build/layout/pump5v_core.gds build/layout/pump5v_cmp.gds build/layout/pump5v_div.gds
 
 # The comparator and the divider: each script's device cells from the kit's generators, then
 # placed and wired by its gdstk script.
@@ -97,16 +97,19 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs, all at once (the drawn core's configuration runs its DRC, LVS,
-# extraction and one simulation mostly on one core, beside the loop's), each into its own log,
-# printed whole when all have ended; the target fails if any verdict is not PASS or OPEN (a
-# missing verdict line fails too).
+BLOCKS := $(filter-out signoff/pump5v.toml,$(CONFIGS))
+
+# The loop's configuration runs on every core; beside it the drawn blocks' configurations (DRC,
+# LVS, extraction and their rows) run one after another on one thread each, so they take about a
+# core. Each writes its own log, printed whole when all have ended; the target fails if any
+# verdict is not PASS or OPEN (a missing verdict line fails too).
 signoff:
 	mkdir -p build
-	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/signoff.$$n.log 2>&1 || true ) & \
-	done; wait
+	( for c in $(BLOCKS); do \
+	    signoff run $$c -j 1 > build/signoff.$$(basename $$c .toml).log 2>&1 || true; \
+	  done ) & \
+	( signoff run signoff/pump5v.toml > build/signoff.pump5v.log 2>&1 || true ) & \
+	wait
 	rc=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c =="; cat build/signoff.$$n.log; \

@@ -21,8 +21,8 @@
 * Left out (so an estimate): the latch's own noise during regeneration (referred to the input
 * divided by the integration gain), the pair's bias moving as its drains fall, and the VREF
 * source's own noise beyond its 10 kOhm.
-* The replica's sizes are those of cells/pump5v_cmp.spice (XMT 3/0.15, XMIP/XMIM 10/0.5, XCREF
-* 31.6 x 31.6 um): keep them equal.
+* The replica's sizes are those of cells/pump5v_cmp.spice (XMT 3/0.15, XMIP/XMIM four 5.25/0.5
+* fingers a side, XCREF four 15.8 x 15.8 um units): keep them equal.
 * Known traps: KLU breaks .noise (the deck selects Sparse before it); the kit gives a fully-on
 * nfet_g5v0d10v5 negative thermal noise (none here: 1.8 V devices only; a copy of this deck's run at
 * tt with every device's integrated contribution printed, 2026-12-25, showed no negative one, the
@@ -51,10 +51,19 @@ Xdiv  vout vfb 0 pump5v_div
 Vin   gp vfb dc 0 ac 1
 Vref  vrefs 0 {vref}
 Rref  vrefs vref 10k
-XCREF vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCREF1 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF3 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF4 vref 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 XMT   tail vdd 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIP  dp gp tail 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMIM  dm vref tail 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIP1 dp gp tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP2 dp gp tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP3 dp gp tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP4 dp gp tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM1 dm vref tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM2 dm vref tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM3 dm vref tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM4 dm vref tail 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 Vdp   vdd dp 0
 Vdm   vdd dm 0
 Hp    outp 0 Vdp 1k

@@ -1,43 +1,47 @@
 * pump5v_cmp: clocked StrongARM comparator with a NAND SR output latch (hand-written).
 * SKIP = 1 when VFB > VREF, decided at each CKC rise and held through the precharge (CKC low).
-* 1.8 V devices throughout (inputs about 1.2 V, VDD 1.62 to 1.98 V). W/L in um (scale=1e-6);
-* single-finger junctions: ad=as=0.29*W, pd=ps=2*(W+0.29).
-*
-*   CKC   comparator clock from the clock driver (CK1 + ~3 ns): high = evaluate, low = precharge
-*   VFB   divider tap (about 1.2 V at VOUT = 5.0 V)
-*   VREF  1.2 V reference, arriving through 10 kOhm; decoupled here by CREF
-*   SKIP  1 = output high enough, freeze the pump this period
-*
+* 1.8 V devices throughout. W/L in um (scale=1e-6); every device is one finger as drawn by
+* layout/pump5v_cmp.py, junctions as the generator draws them: ad=as=0.29*W, pd=ps=2*(W+0.29).
 * Node names: XP/XM drains of the input pair (P = VFB side, M = VREF side), OM/OP the StrongARM
 * outputs. VFB > VREF -> MIP pulls XP down faster -> OM (above XP) falls first -> OM low, OP high.
 * Two inverters each side, then a NAND latch set by OM low (Q = 1 = SKIP), reset by OP low (Q = 0).
-*
-* Clock load on CKC: tail gate 3x0.15 plus four precharge gates 4x(1x0.15), about 15 fF with
-* overlap, inside the ~20 fF the driver is sized for.
+* Clock load on CKC: tail gate 3x0.15 plus four precharge gates 4x(1x0.15) and 7.6 fF of drawn
+* wiring (extracted), about 18 fF, inside the ~20 fF the driver is sized for.
 .subckt pump5v_cmp CKC VFB VREF SKIP VDD VSS
 
 * --- VREF decoupling ---
-* 2.0 pF MIM (31.6 x 31.6 um at ~2 fF/um2): with the 10 kOhm source, the tail's kick at the CKC
-* edge dips VREF about 8 mV (comp bench, vref_dip_mv) instead of hundreds; 2.0 pF also matches
-* the ~2.0 pF (Ctop + Cbot) that the divider's speed-up pair puts on VFB, so both gates see alike
-* impedance at the decision and the common kick stays common. Top plate (c0, capm) on VREF,
-* bottom plate (met3) on VSS so its parasitic is shorted.
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* 2.0 pF of MIM as 2 x 2 units of 15.8 x 15.8 um (the generator's 30 um clamp): with the 10 kOhm
+* source the tail's kick at the CKC edge dips VREF by mV instead of hundreds, and 2 pF matches what
+* the divider's speed-up pair puts on VFB, so both gates see alike impedance and the common kick
+* stays common. Top plates (capm) on VREF, bottom plates (met3) on VSS so their parasitic is shorted.
+XCREF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCREF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * --- tail switch ---
-* 3/0.15: a strong tail sets a fast integration (decision well under 1 ns at tt); bigger only adds
-* kickback and CKC load.
+* 3/0.15: a strong tail sets a fast integration; 4/0.15 decided no sooner on the drawn comparator
+* (tie, ss_cold) and only adds kickback and CKC load.
 XMT  TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * --- input pair ---
-* 10/0.5 each (5 um2): sets the input-referred offset sigma (Pelgrom, Vth mismatch ~ 1/sqrt(WL));
-* L=0.5 keeps it out of short-channel Vth roll-off, whose L-edge variation adds mismatch.
-* comp bench, 30 samples at tt: sigma 3.0 mV; at ss_cold 3.54 mV (mean -0.75 mV), at ff_hot
-* 3.61 mV (mean -0.67 mV) (`signoff sim signoff/pump5v.toml comp --corner C --samples 30`). Row
-* < 4 mV met; the 2.5 mV target wants about twice the area (10/1.0), at the cost of more kick and
-* a slower decision. Drawn symmetric (common centroid).
-XMIP XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMIM XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 21/0.5 a side (10.5 um2) as four 5.25/0.5 fingers: 2.1 times the area of 10/0.5 (3.59 mV), for
+* an offset sigma of 2.5 mV at most (Pelgrom, Vth mismatch ~ 1/sqrt(WL)); the width, not the length,
+* grows so gm/I rises and the latch's own mismatch is divided by a larger integration gain.
+* L=0.5 keeps it out of short-channel Vth roll-off. Drawn ABBA over BAAB with a dummy at each row end.
+XMIP1 XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP2 XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP3 XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIP4 XP VFB  TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM1 XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM2 XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM3 XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMIM4 XM VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* dummies, every terminal on VSS
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=5.25 L=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 
 * --- cross-coupled latch ---
 * NMOS 2/0.3: longer than minimum to cut its own Vth mismatch (it is referred to the input divided
@@ -55,13 +59,6 @@ XMRO1 OM CKC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XMRO2 OP CKC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRX1 XP CKC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRX2 XM CKC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire-load estimate, from the kit's layer capacitances: ~20 um of met1 at ~0.1 fF/um per output
-* and pair drain, goes when drawn
-COMW OM VSS 2f
-COPW OP VSS 2f
-CXPW XP VSS 1f
-CXMW XM VSS 1f
 
 * --- isolation inverters: StrongARM outputs -> latch inputs ---
 * Each StrongARM output drives one inverter whose state is the same on both sides during precharge
@@ -81,7 +78,8 @@ XIP2P RN  RMB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 
 * --- NAND SR latch: holds SKIP through the precharge (both inputs high = hold) ---
 * Q = NAND(SN, QB) (set by SN = OM low), QB = NAND(RN, Q) (reset by RN = OP low).
-* NMOS 1/0.15 in series, PMOS 1/0.15: a few fF each, flips in ~100 ps.
+* NMOS 1/0.15 in series, PMOS 1/0.15: a few fF each; 2/0.15 was no faster on the drawn latch,
+* whose slowest case is a near tie at its inputs.
 XNQ1 Q  SN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNQ2 Q  QB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNQ3 Q  SN NQ  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

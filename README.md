@@ -16,9 +16,11 @@ AMP = 0 is the full-swing bypass.
 ratings and the open-feedback hazard, every figure with its min, typical and max over the corners,
 the error budget of the untrimmed output, the main curves, known limits, the pending list).
 
-The loop is closed on transistors at the three corners with fixed-seed mismatch, and the pump core
-is drawn (a gdstk script placing the kit's Magic-generated devices), checked (DRC, LVS) and
-extracted: every loop bench simulates the extracted core. The logic (with READY and the overload
+The loop is closed on transistors at the three corners with fixed-seed mismatch. The pump core,
+the comparator and the divider are drawn (gdstk scripts placing the kit's Magic-generated
+devices), checked (DRC, LVS) and extracted: every loop bench simulates the three drawn blocks
+extracted, and the comparator's offset and the divider's ratio are judged on the extracted blocks
+alone. The logic (with READY and the overload
 hiccup) is synthesised onto sky130_fd_sc_hd and has its own bench around the real-number model
 (model/pump5v.sv, Verilator), a reset test in Icarus and the kit's stock OpenROAD flow; the model
 takes its parameters from block runs at each corner and agrees with the transistors' open-loop
@@ -53,9 +55,9 @@ budget and corners.
 | `pump5v_clkdrv` | cells/pump5v_clkdrv.spice | P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited output stages (supplied from VDDP) into the bottom plates; CKC = CK1 delayed about 3 ns, the comparator's clock; CKW = CKC delayed by a res_high_po and MIM RC, the logic's window clock |
 | `pump5v_amp` | cells/pump5v_amp.spice | the clock-amplitude regulator: VDDP at the floor, the threshold of a replica of the core's switch pfet plus VREF/3, through a native follower (FULL low), or VDD through a PMOS switch (FULL high); 120 pF of MOS decoupling |
 | `pump5v_core` | cells/pump5v_core.spice | four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of cap_mim_m3_1, per-stage well selectors, discharge NMOS on DIS; drawn by layout/pump5v_core.py (`make layout`) |
-| `pump5v_div` | cells/pump5v_div.spice | 33 unit res_high_po (25 over 8, k = 8/33, 0.83 MΩ) with a MIM speed-up pair |
-| `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF |
-| `pump5v_gate` | rtl/pump5v_gate.sv → cells/pump5v_gate.spice | the logic's regulation path: two-flop EN and AMP synchronisers on CK1; HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW, DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 8 periods; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
+| `pump5v_div` | cells/pump5v_div.spice | 25 unit res_high_po (19 over 6, k = 6/25, 0.83 MΩ) with a MIM speed-up pair; drawn by layout/pump5v_div.py as one common-centroid row |
+| `pump5v_cmp` | cells/pump5v_cmp.spice | StrongARM on CKC, NAND SR latch, 2 pF MIM on VREF; drawn by layout/pump5v_cmp.py, the input pair a common-centroid array |
+| `pump5v_gate` | rtl/pump5v_gate.sv → cells/pump5v_gate.spice | the logic's regulation path: a two-flop EN synchroniser on CK1; HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW, DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 4 periods; synthesised by Yosys onto sky130_fd_sc_hd, its SPICE typed by rtl/ctrl_to_spice.py |
 | `pump5v_sup` | rtl/pump5v_sup.sv → cells/pump5v_sup.spice | the overload supervisor: a no-SKIP counter armed at every enable and retry (512 periods before the first SKIP, 64 after), the hiccup (HOLD and DIS forced for 1024 periods, then a retry) and READY (gated by EN); synthesised and typed the same way. rtl/pump5v_ctrl.sv wires the two as the top does |
 | model | model/pump5v.sv | the real-number model in Verilator, the logic's RTL inside; its parameters from block runs at each corner (benches/model.py) |
 

@@ -493,7 +493,7 @@ Design targets inside the locked limits.
 | Supply current, tt, 50 uA | <= 1.2 mA | <= 0.5 mA | ideal 5 x 55 uA = 0.275 mA, drivers 0.1, rest 0.1 |
 | Model against transistors | <= 3 % | <= 1.5 % | parameters per corner |
 | HOLD edge to the next CK1 fall | - | >= 2 ns, every corner and crossing | the CKW chain |
-| Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (2.7 ns at ss_cold) | StrongARM |
+| Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (1.35 ns at ss_cold, CKW - CKC 1.85 ns in `tie`) | StrongARM |
 | Whole limit cycles in each `reg` judgement | - | >= 2 (three releases), every corner and load | run length, presets |
 | Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
 | Whole CI on 8 cores | - | <= 30 min (missed: 43 min, "CI budget") | short runs; the loop's cost per time point |
@@ -660,8 +660,32 @@ kind analog (signoff/pump5v_cmp.toml, signoff/pump5v_div.toml: DRC, LVS, extract
 the block alone and one planted layout fault), and a schematic that repeats the drawn fingers and
 units without m=.
 
-<!-- comparator:begin -->
-<!-- comparator:end -->
+pump5v_cmp is drawn mirror-symmetric about its vertical axis. From the bottom: the tail, the input
+pair in two rows, the latch NMOS, the latch and precharge PMOS, the VDD rail, then the isolation
+inverters, the SR latch and the buffers as eleven columns, mirrored about the axis where they come
+in pairs; the VREF MIM (four 15.8 um units, 2 pF) on the right and a substrate ring around the
+block. CKC runs up the axis on met3 and along met4, away from the StrongARM's outputs. Every port
+and the inner nets SN, RN, OM, OP, XP, XM, TAIL, SMB, RMB, Q, QB, SB, NQ, NB and SD are labelled.
+
+- The input pair was sized for the 2.5 mV target before it was drawn: at the schematic's 3.59 mV a
+  fresh 30-sample estimate passes the 4 mV row about one time in six, and a drawn pair draws fresh
+  samples. Each side is 21/0.5 (2.1 times the former 10/0.5), four 5.25/0.5 fingers, drawn ABBA
+  over BAAB with a dummy at each row end. The width grew, not the length, so gm/I rises and the
+  latch's own mismatch is divided by a larger gain.
+- Offset sigma over 30 fixed-seed samples at tt: 2.37 mV extracted (mean -0.19 mV; `signoff run
+  signoff/pump5v_cmp.toml`), 2.56 mV on the schematic (the two netlists list their devices in
+  another order, so they draw different samples; a 30-sample sigma is uncertain by about 13 %).
+- The drawn wiring leaves small asymmetries (CKC couples 0.70 fF to OM and 0.59 fF to OP, VREF to
+  XM 2.25 fF and VFB to XP 2.0 fF), which move the systematic offset by about +2.5 mV against the
+  schematic; the loop's means hold it.
+- The VREF dip at the decision doubled with the pair's gate area, to about 16 mV; VFB, on about
+  2 pF too, carries the same kick, so it stays common.
+- The decision at 1 mV of input on the extracted comparator leaves +0.38, -0.06 and +0.62 ns to
+  CKW - CKC - 0.5 ns at tt, ss_cold and ff_hot (`tie`, `skip_1mv_slack_ns`): at ss_cold such a
+  decision waits a period, which never cuts a phase (signoff/pending). The HOLD margin stays 3.3
+  to 4.5 ns.
+- Area 3,085 um2 (64 x 48 um). Planted fault: one finger of the upper pair row drawn on the VREF
+  side (tests/faults/cmp_pair_finger_swapped.patch, caught by LVS).
 
 pump5v_div is one row of 27 res_high_po units (0.69 x 69 um, 33 kOhm each): 19 upper and 6 lower
 units with a dummy at each end. The lower units stand at slots 2, 7, 10, 14, 17 and 22 of the 25,

@@ -251,6 +251,23 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - The divider's ratio error stays about 2 % up to 100 MHz. Cause: the resistor string's own
   distributed 125 fF to substrate, which the speed-up pair's ratio cannot flatten. Open: a larger
   Ctop halves it at the cost of more capacitance on VFB than on VREF.
+- The drawn comparator's `comp` runs lost 3 of 30 samples off the ramp. Cause: after a 150 ns
+  settle VFB sat 35 mV under k VOUT, because the speed-up pair holds the capacitive ratio for about
+  0.25 us (and without a preset on VOUT, uic put VFB at 2.39 V). Fix: VOUT, VFB, every string tap,
+  VREF and the comparator's precharged nodes preset, with VDD up from t = 0, and VFB 3 mV low for
+  the lift that the decisions' kicks give its average. Effect: every sample measured.
+- The comparator's first drawing failed DRC: licon.2 where the rings of cells of different sizes
+  overlapped and across the VDD rail, m1.6 on the latch NMOS's unused gate pads, m2.2 at the NAND's
+  series node, m3.6 at the CKC via stacks. Fix: 0.44 um between neighbouring ring lines with the
+  tap implant filled across the gap, one gate contact on the latch NMOS, the series-node strap
+  moved, 0.5 um met3 pads.
+- CKC coupled 1.01 fF to OM against 0.66 fF to OP, because its met2 track ran beside OM's gate
+  track. Fix: CKC moved to met4. Effect: 0.70 against 0.59 fF.
+- The 1 mV decision at ss_cold misses CKW - CKC - 0.5 ns by 0.06 ns on the extracted comparator
+  (+0.62 ns on the schematic with the same pair). Cause: the drawn wiring (XP and XM 14 fF each,
+  TAIL 21 fF, OM and OP 7.4 fF, Q and QB 9 fF). Tried: a 4/0.15 tail with the NAND and buffer
+  devices doubled, which made it -0.15 ns. Left: such a decision waits a period and never cuts a
+  phase; a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns.
 - The speed-up pair's Cbot, sized on the schematic at 27.7 um (worst AC ratio error 1.9 %), gave
   2.52 % at ss_cold once drawn and extracted. Cause: VFB's wiring and the string's wiring to VSS
   shift the capacitive ratio. Fix: the minimax run again on the extracted divider over 27.5 to
