@@ -5,7 +5,7 @@
 Reads the rows of the configurations (signoff/*.toml: name, about, figure, limits, unit,
 stretch) and the figures that signoff wrote to values.csv (one line per row and place: row,
 where, value, unit, netlist), by default those of a whole sign-off run of each configuration
-(build/signoff/pump5v/spec/values.csv and build/signoff/pump5v_core/spec/values.csv); any
+(build/signoff/NAME/spec/values.csv of pump5v, pump5v_core, pump5v_cmp and pump5v_div); any
 `signoff sim` folders' values.csv may be given instead. For each row and load it types the least,
 the typical (tt, no mismatch) and the greatest figure over the corners, with where the least and
 greatest fell; a row with mismatch samples gives their least, mean and greatest. Each line says
@@ -27,8 +27,8 @@ sys.path.insert(0, str(ROOT / "docs"))
 import results  # noqa: E402
 
 SHEET = ROOT / "docs" / "pump5v.md"
-DEFAULT_VALUES = [ROOT / "build" / "signoff" / "pump5v" / "spec" / "values.csv",
-                  ROOT / "build" / "signoff" / "pump5v_core" / "spec" / "values.csv"]
+DEFAULT_VALUES = [ROOT / "build" / "signoff" / n / "spec" / "values.csv"
+                  for n in ("pump5v", "pump5v_core", "pump5v_cmp", "pump5v_div")]
 FIG_BEGIN, FIG_END = "<!-- figures:begin -->", "<!-- figures:end -->"
 PEND_BEGIN, PEND_END = "<!-- pending:begin -->", "<!-- pending:end -->"
 # a row's other parameters (amp, full) are fixed by the row itself, so they are read past
@@ -44,7 +44,7 @@ def spec_rows():
     """The configurations' rows in order: name, about, bench, limits, unit, stretch, netlist."""
     nets = results.netlists()
     out = []
-    for c in results.CONFIGS:
+    for c in [f for files in results.CONFIG_SETS for f in files]:
         for sp in tomllib.loads(c.read_text()).get("spec", []):
             out.append({"name": sp["name"], "about": sp["about"], "bench": sp["figure"].split(".")[0],
                         "min": sp.get("min"), "max": sp.get("max"), "unit": sp.get("unit", ""),
@@ -74,7 +74,7 @@ def keeps(row, corner, il):
 
 def netlist_word(words):
     """Short form of docs/results.py's netlist words for the datasheet."""
-    if words.startswith("extracted core"):
+    if words.startswith("extracted"):
         return "extracted"
     if words.startswith("model"):
         return "model"

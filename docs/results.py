@@ -2,16 +2,16 @@
 
     python3 docs/results.py "RUN NAME"   (after `make signoff`)
 
-Reads signoff's tables of the last whole run of each configuration (build/signoff/pump5v/spec/
-table.md and build/signoff/pump5v_core/spec/table.md) and the project's pending list
+Reads signoff's tables of the last whole run of each configuration (build/signoff/NAME/spec/
+table.md for pump5v, pump5v_core, pump5v_cmp and pump5v_div) and the project's pending list
 (signoff/pending), and rewrites the block between the results markers of README.md: one line per
 row with its limit, worst figure, unit, where it was worst, the netlist its bench simulates, and
 its state as signoff printed it, and the names of the pending rows. The netlist is read from the
-bench's deck: a deck that includes the top (cells/pump5v.spice) or instantiates pump5v_core
-simulates the drawn core, extracted (signoff/pump5v.toml names its layout), with the other blocks
-as schematics; any other deck holds schematics only. signoff's own state says "on the schematic"
-while any block of a run is a schematic. It fails if a table or a marker is missing, a row of a
-table has an unexpected shape, or a row's bench can't be found.
+bench's deck and its configuration: the drawn blocks (core, comparator, divider) that the deck
+holds (all of them where it includes the top, cells/pump5v.spice, or the loop's harness) and that
+the configuration names a layout for are extracted, the other blocks schematics. signoff's own
+state says "on the schematic" while any block of a run is a schematic. It fails if a table or a
+marker is missing, a row of a table has an unexpected shape, or a row's bench can't be found.
 """
 import re
 import sys
@@ -20,9 +20,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build" / "signoff" / "pump5v" / "spec" / "table.md"
-CORE_TABLE = ROOT / "build" / "signoff" / "pump5v_core" / "spec" / "table.md"
-CONFIGS = [ROOT / "signoff" / n for n in ("pump5v.limits.toml", "pump5v.toml",
-                                          "pump5v_core.limits.toml", "pump5v_core.toml")]
+BLOCK_TABLES = [ROOT / "build" / "signoff" / n / "spec" / "table.md"
+                for n in ("pump5v_core", "pump5v_cmp", "pump5v_div")]
+# each configuration with the locked limits it includes
+CONFIG_SETS = [[ROOT / "signoff" / n for n in names] for names in (
+    ("pump5v.limits.toml", "pump5v.toml"), ("pump5v_core.limits.toml", "pump5v_core.toml"),
+    ("pump5v_cmp.limits.toml", "pump5v_cmp.toml"), ("pump5v_div.toml",))]
+DRAWN = {"pump5v_core": "core", "pump5v_cmp": "comparator", "pump5v_div": "divider"}
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
@@ -38,18 +42,22 @@ def pending_rows():
     return out
 
 
-def deck_netlist(deck_text):
-    """What a deck simulates: the drawn core extracted, or schematics only."""
+def deck_netlist(deck_text, drawn):
+    """What a deck simulates: the drawn blocks it holds that its configuration names a layout for
+    (drawn), extracted, or schematics only. A deck that includes the top or the loop's harness
+    holds every block."""
     lines = "\n".join(l for l in deck_text.splitlines() if not l.lstrip().startswith("*"))
-    if re.search(r"cells/pump5v\.spice|benches/loop_dut\.inc|\bpump5v_core\b", lines):
-        return "extracted core, other blocks schematic"
-    return "schematic"
+    whole = re.search(r"cells/pump5v\.spice|benches/loop_dut\.inc", lines)
+    used = [DRAWN[b] for b in DRAWN if b in drawn and (whole or re.search(rf"\b{b}\b", lines))]
+    if not used:
+        return "schematic"
+    return "extracted " + ", ".join(used) + "; other blocks schematic"
 
 
 # what each command bench simulates (signoff/pump5v.toml)
 COMMAND_NETLIST = {
-    "model": "model, its parameters from block runs on the extracted core; transistors on the extracted core",
-    "model_loop": "model, its parameters from block runs on the extracted core",
+    "model": "model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's",
+    "model_loop": "model, its parameters from block runs on the extracted core, comparator and divider",
     "logic": "RTL inside the model",
     "reset": "RTL",
     "flow": "routed logic",
@@ -57,23 +65,25 @@ COMMAND_NETLIST = {
 
 
 def netlists():
-    """{row's about text: netlist words} from the configurations' rows, benches and decks."""
-    specs, decks = [], {}
-    for c in CONFIGS:
-        cfg = tomllib.loads(c.read_text())
-        specs += cfg.get("spec", [])
-        for b in cfg.get("bench", []):
-            decks[b["name"]] = b.get("deck")
+    """{row's about text: netlist words} from the configurations' rows, benches, cells and decks."""
     out = {}
-    for sp in specs:
-        bench = sp["figure"].split(".")[0]
-        deck = decks.get(bench)
-        if bench not in decks:
-            out[sp["about"]] = "not built"
-        elif deck is None:
-            out[sp["about"]] = COMMAND_NETLIST.get(bench, "command")
-        else:
-            out[sp["about"]] = deck_netlist((ROOT / deck).read_text())
+    for files in CONFIG_SETS:
+        specs, decks, drawn = [], {}, set()
+        for c in files:
+            cfg = tomllib.loads(c.read_text())
+            specs += cfg.get("spec", [])
+            for b in cfg.get("bench", []):
+                decks[b["name"]] = b.get("deck")
+            drawn |= {cell["name"] for cell in cfg.get("cell", []) if "layout" in cell}
+        for sp in specs:
+            bench = sp["figure"].split(".")[0]
+            deck = decks.get(bench)
+            if bench not in decks:
+                out[sp["about"]] = "not built"
+            elif deck is None:
+                out[sp["about"]] = COMMAND_NETLIST.get(bench, "command")
+            else:
+                out[sp["about"]] = deck_netlist((ROOT / deck).read_text(), drawn)
     return out
 
 
@@ -119,7 +129,7 @@ def main(argv):
              "",
              "| Row | Limit | Worst | Unit | Where | Netlist | State |",
              "|---|---|---|---|---|---|---|"]
-    for table in (TABLE, CORE_TABLE):
+    for table in [TABLE] + BLOCK_TABLES:
         if not table.is_file():
             raise SystemExit(f"no {table}: run `make signoff` first")
         for r in rows(table.read_text()):
