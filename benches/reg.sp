@@ -20,17 +20,16 @@ Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
-* run length: three releases (two whole cycles) after 0.25 us at every corner and mismatch
-* sample, and no longer. At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF; at the floor
-* (AMP = 1) a cycle lasts about 0.27 us at ss_cold, 0.5 us at tt and 0.65 us at ff_hot, and the
-* releases came at 0.43, 0.69, 0.95 us (ss_cold), 0.51, 1.07, 1.57 us (tt) and 0.59, 1.45,
-* 2.11 us (ff_hot) on the extracted core without mismatch (`signoff sim signoff/pump5v.toml reg
-* --corner C --samples 0 --at iload=0 --at amp=1`, 2026-12-25). A 3-sigma offset sample moves
-* them up to about 0.45 us later, so 1.6, 2.4 and 2.9 us by the corner's supply. At 50 uA a cycle
-* is 0.05 to 0.25 us (ss_cold, where FULL takes over every 8 periods): 1.0 us.
+* run length: three releases (two whole cycles) after VDDP has settled at every corner and
+* mismatch sample, and a little more. At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF; at
+* the floor (AMP = 1) a cycle lasts about 0.25 us at ss_cold, 0.5 us at tt and 0.7 us at ff_hot.
+* In the whole CI run of commit 0939227 the third release came at 0.93, 1.53 and 2.06 us without
+* mismatch and at most at 1.05, 1.77 and 2.40 us over the five seeds (ss_cold, tt, ff_hot), so
+* 1.25, 2.0 and 2.6 us by the corner's supply. At 50 uA a cycle is 0.05 to 0.25 us (ss_cold, where
+* FULL takes over every 4 periods) and the third release came by 0.77 us: 1.0 us.
 * tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
 .param tlong = 0
-.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.6u : (vdd > 1.89 ? 2.9u : 2.4u)) : 1.0u)}
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.25u : (vdd > 1.89 ? 2.6u : 2.0u)) : 1.0u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

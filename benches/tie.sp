@@ -3,10 +3,10 @@
 * core, the supervisor held quiet. VOUT is a source that ramps so slowly that VFB crosses the
 * comparator's trip point by 0.1 mV a clock period, so the decisions next to the trip point are
 * within 0.05 mV of a tie and resolve late.
-* VOUT rises with the supply to its start level in 50 ns (the divider's speed-up pair keeps VFB at
-* k*VOUT from a consistent start), holds until 0.4 us, then takes VFB from VREF - 4 mV to
-* VREF + 2 mV in 1.2 us. The comparator's offset without mismatch, about -1.5 mV, lies inside that
-* range, and a ramp that misses the trip point fails the run.
+* VOUT starts at its start level with the divider's string preset at its DC levels, holds until
+* 0.4 us, then takes VFB from VREF - 4 mV to VREF + 2 mV in 1.2 us. The comparator's offset as the
+* loop sees it, -0.8 to +0.6 mV without mismatch (comp), lies inside that range, and a ramp that
+* misses the trip point fails the run.
 * The post (benches/loopmeas.py tie) adds the run's slowest latch time to the slowest decision at
 * least 1 mV from the trip point for skip_1mv_ns. That latch time can come from a near tie.
 * the divider's ratio, cells/pump5v_div.spice (19 top, 6 bottom units)
@@ -25,7 +25,7 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 Ven ens 0 pwl(0 0 50n {vdd})
 Ren ens en 1k
-Vout vout 0 pwl(0 0 50n {vstart} 0.4u {vstart} 1.6u {vstop})
+Vout vout 0 pwl(0 {vstart} 0.4u {vstart} 1.6u {vstop})
 
 * VDDP in the full-swing mode, as pump5v_amp's output stands in for it in benches/blk_clkdrv.sp
 Rddp vdd vddp 10
@@ -94,7 +94,15 @@ Cww ckw 0 10f
 * wire-load estimate, from the kit's layer capacitances: SKIP route to the logic, about 20 um of met1; goes when drawn
 Cskw skip 0 3f
 
-.ic v(vref)={vref}
+.ic v(vref)={vref} v(vout)={vstart} v(vfb)={vstart*6/25}
+* the divider's string at its DC levels: from 0 V the drawn string's taps settled for more than
+* 1 us at ff_hot (high resistance), and VFB's average stayed under the ramp's trip point
+.ic v(xdiv.t1)={vstart*(6 + 1)/25} v(xdiv.t2)={vstart*(6 + 2)/25} v(xdiv.t3)={vstart*(6 + 3)/25} v(xdiv.t4)={vstart*(6 + 4)/25}
++ v(xdiv.t5)={vstart*(6 + 5)/25} v(xdiv.t6)={vstart*(6 + 6)/25} v(xdiv.t7)={vstart*(6 + 7)/25} v(xdiv.t8)={vstart*(6 + 8)/25}
++ v(xdiv.t9)={vstart*(6 + 9)/25} v(xdiv.t10)={vstart*(6 + 10)/25} v(xdiv.t11)={vstart*(6 + 11)/25} v(xdiv.t12)={vstart*(6 + 12)/25}
++ v(xdiv.t13)={vstart*(6 + 13)/25} v(xdiv.t14)={vstart*(6 + 14)/25} v(xdiv.t15)={vstart*(6 + 15)/25} v(xdiv.t16)={vstart*(6 + 16)/25}
++ v(xdiv.t17)={vstart*(6 + 17)/25} v(xdiv.t18)={vstart*(6 + 18)/25} v(xdiv.b1)={vstart*1/25} v(xdiv.b2)={vstart*2/25}
++ v(xdiv.b3)={vstart*3/25} v(xdiv.b4)={vstart*4/25} v(xdiv.b5)={vstart*5/25}
 .save v(vdd) v(ck1) v(ckc) v(ckw) v(hold) v(skip) v(xcmp.sn) v(xcmp.rn) v(vfb)
 .tran 20p 1.6u uic
 .control
