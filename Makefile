@@ -100,14 +100,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(filter-out signoff/pump5v.toml,$(CONFIGS))
 
 # The loop's configuration runs on every core; beside it the drawn blocks' configurations (DRC,
-# LVS, extraction and their rows) run one after another on one thread each, at a lower priority,
-# so they take the cores that the loop's last long runs leave idle. Each writes its own log,
+# LVS, extraction and their rows) run one after another at a lower priority, so they take the
+# cores that the loop's last long runs leave idle. Each writes its own log,
 # printed whole when all have ended; the target fails if any verdict is not PASS or OPEN (a
 # missing verdict line fails too).
 signoff:
 	mkdir -p build
 	( for c in $(BLOCKS); do \
-	    nice -n 10 signoff run $$c -j 1 > build/signoff.$$(basename $$c .toml).log 2>&1 || true; \
+	    nice -n 10 signoff run $$c -j 4 > build/signoff.$$(basename $$c .toml).log 2>&1 || true; \
 	  done ) & \
 	( signoff run signoff/pump5v.toml > build/signoff.pump5v.log 2>&1 || true ) & \
 	wait

@@ -454,9 +454,10 @@ echo "swing_per_vddp = $&x"
 .endc"""
 
 
-# The comparator's inputs at VFB (V). The drawn comparator's own offset at its pins is 1.7 to
-# 2.6 mV without mismatch (comp, offset_pin_mv), so 2 mV decided late or not at all.
-CMP_D = (0.005, 0.01, 0.05)
+# The comparator's inputs at VFB (V). Driven from 1 kOhm on both inputs, the drawn comparator
+# never decided high at +5 mV at ff_hot (nor at +2 mV at tt and ss_cold): its own offset there is
+# larger than the 1.7 to 2.6 mV at its pins behind the divider (comp, offset_pin_mv).
+CMP_D = (0.01, 0.02, 0.05)
 
 
 def deck_cmp():
@@ -566,7 +567,7 @@ def block_params(run, floor=True):
     tdec = [f["tdec1_ps"], f["tdec2_ps"], f["tdec3_ps"]]
     p["t0_cmp"], p["tau_cmp"] = fit_decision(CMP_D, tdec)
     p["v1_cmp"] = V1_CMP
-    figs.update(tdec_5mv_ps=tdec[0], tdec_10mv_ps=tdec[1], tdec_50mv_ps=tdec[2],
+    figs.update(tdec_10mv_ps=tdec[0], tdec_20mv_ps=tdec[1], tdec_50mv_ps=tdec[2],
                 t0_cmp_ps=p["t0_cmp"], tau_cmp_ps=p["tau_cmp"])
 
     f = parse_figures(run.spice("div", deck_div()), ["k_div", "r_div"])

@@ -136,7 +136,15 @@ run; runs of 2026-12-25).
 
 The drawn pump core (layout/plot_layout.py from build/layout/pump5v_core.gds): four stages in a
 row from the VDD end, each its two 2 x 2 MIM arrays with the switch cluster (deep n-well, p-well
-and n-well with their selectors) between them, the P1 and P2 trunks along the bottom plates.
+and n-well with their selectors) between them, the P1 and P2 trunks along the bottom plates;
+561 x 72 um (40,550 um2).
+
+![the drawn comparator](docs/img/cmp_layout.png) ![the drawn divider](docs/img/div_layout.png)
+
+The drawn comparator (64 x 48 um, 3,085 um2: the input pair's common-centroid rows above the tail,
+the mirror-symmetric latch, the VREF MIM as four units on the right) and the drawn divider
+(70 x 89 um, 6,241 um2: one row of 25 units and two dummies with the lower units spread among the
+upper, the speed-up pair beside it).
 
 ![start at each corner](docs/img/start.png)
 ![reg at tt](docs/img/reg_tt.png)
@@ -176,8 +184,8 @@ the temperature and the cells' netlists. Run them through `signoff sim` (or `mak
 
 The project needs the `signoff` command (installed on the machine, `signoff help`): it is the
 project's sign-off. `make check` runs `signoff run` whole on each configuration in signoff/
-(pump5v.toml, the loop on the extracted core; pump5v_core.toml, the drawn core alone); the last
-line of each is its verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
+(pump5v.toml, the loop on the extracted core, comparator and divider; pump5v_core.toml,
+pump5v_cmp.toml and pump5v_div.toml, each drawn block alone); the last line of each is its verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that
 failed is on the pending list (signoff/pending), which holds every row not met yet, with its
 best figure and reason, and every part of the specification not built yet.
 
@@ -211,7 +219,11 @@ model's regulated means), the planted faults (a circuit fault on the HOLD window
 that moves the model's regulated mean, a logic fault that the logic bench catches) and the
 rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
 locked limits; signoff/pump5v_core.toml includes it and adds the drawn core, its bench core_open
-and the planted layout fault.
+and the planted layout fault. signoff/pump5v_cmp.limits.toml is the unchanged copy of the drawn
+comparator's locked limits (its offset sigma, extracted); signoff/pump5v_cmp.toml includes it and
+adds the drawn comparator, its bench comp and a planted layout fault. signoff/pump5v_div.toml is the
+project's own configuration of the drawn divider: its corners, the ratio's sigma (extracted, 30
+samples, at most 0.2 %) and a planted layout fault.
 
 ## Files
 
@@ -226,8 +238,9 @@ and the planted layout fault.
   docs/records.md)
 - flow/: the logic's stock OpenROAD flow (config, constraints, the script that runs it and reads
   its slack and violations)
-- layout/: the core's layout script (gdstk), the Magic script that writes the kit's device cells,
-  the picture's script and a deck that measures alpha on the extracted core
+- layout/: the layout scripts of the core, the comparator and the divider (gdstk), the Magic
+  scripts that write the kit's device cells for each, the pictures' script and a deck that
+  measures alpha on the extracted core
 - sizing/: table generators, their measurement code and the committed tables
 - tests/: pytest cases (tests/cases/ holds the project's own inputs; tests/faults/ the planted
   faults, each a patch whose first lines say it is a deliberate test bug)
@@ -235,8 +248,8 @@ and the planted layout fault.
   cause and fix), crossings.md
   (the crossings' run, generated), results.py (types the table above), datasheet.py (types the
   datasheet's figures and pending list), modes.py (types the datasheet's table of the two modes),
-  budget.py with its inputs budget.toml (types the error budget in design.md), plots.py and img/
-  (the plots)
+  budget.py with its inputs budget.toml (types the error budget in design.md), cost.py (sums a
+  run's core-seconds by bench, for design.md's CI budget), plots.py and img/ (the plots)
 - doc/design_review.rst: every failure case found in review, its severity, fix and covering run
 - crossings/: the crossings' configuration (outside signoff/, so CI does not run it), targets,
   notes and the script that runs them and writes docs/crossings.md

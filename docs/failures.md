@@ -268,6 +268,16 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   TAIL 21 fF, OM and OP 7.4 fF, Q and QB 9 fF). Tried: a 4/0.15 tail with the NAND and buffer
   devices doubled, which made it -0.15 ns. Left: such a decision waits a period and never cuts a
   phase; a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns.
+- The first whole CI run with the drawn comparator and divider (commit 0939227) failed four rows
+  on two benches. The model's comparator block run stepped VFB 2 mV either side of VREF, and the
+  drawn comparator's own offset at its pins (1.7 to 2.6 mV without mismatch, `comp`,
+  offset_pin_mv) left the 2 mV decision undecided at tt and ss_cold, so `model` and `model_loop`
+  stopped (rows model_open, model_regulate_low and _high). Fix: steps of 5, 10 and 50 mV. And `tie`
+  at ff_hot found no HOLD edge: its VOUT ramped from 0 V with the supply, and the drawn string's
+  taps (69 um units, high resistance at ff_hot) were still settling after 1.2 us, so VFB's average
+  stayed under the trip point over the whole ramp (row hold_window). Fix: VOUT starts at its level
+  with VFB and every tap preset, as the loop benches preset them; then 4.53 ns of HOLD margin at
+  ff_hot (`signoff sim signoff/pump5v.toml tie --corner ff_hot --samples 0`, 2026-12-26).
 - The speed-up pair's Cbot, sized on the schematic at 27.7 um (worst AC ratio error 1.9 %), gave
   2.52 % at ss_cold once drawn and extracted. Cause: VFB's wiring and the string's wiring to VSS
   shift the capacitive ratio. Fix: the minimax run again on the extracted divider over 27.5 to

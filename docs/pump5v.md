@@ -4,7 +4,7 @@ pump5v makes a regulated 5.0 V rail on chip from the 1.8 V core supply, in SKY13
 bias of an imaging sensor whose pixel array draws in bursts (0 to 50 uA, 50 pF on the rail). A
 four-stage Pelliconi charge pump (cross-coupled NMOS/PMOS switches, no threshold drop per stage)
 is held at 5.0 V by frozen-phase pulse skipping: once a clock period a StrongARM comparator
-compares a res_high_po divider's tap (k = 8/33) with a 1.2 V reference, and while the output is
+compares a res_high_po divider's tap (k = 6/25) with a 1.2 V reference, and while the output is
 high enough the logic freezes the pump in its CK1 state, a legal half-cycle in which no switch
 conducts backwards. The clocks never stop and no phase is cut short. Disabled, the output is
 discharged to ground.
@@ -57,11 +57,13 @@ Figures from the whole CI run named at the end of this sheet, in the default mod
   is high.
 - pump5v_core: four cross-coupled g5v0d10v5 stages, each Cp 2 x 2 units of MIM (4.2 pF at tt),
   wells that follow the pumped nodes, a discharge NMOS on DIS.
-- pump5v_div: 25 over 8 identical res_high_po units (0.83 MOhm) with a MIM speed-up pair.
-- pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF.
+- pump5v_div: 19 over 6 identical res_high_po units (0.83 MOhm, k = 6/25) with a MIM speed-up
+  pair; drawn as one common-centroid row.
+- pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF;
+  drawn, its input pair a common-centroid array.
 - pump5v_gate and pump5v_sup, the logic (rtl/pump5v_ctrl.sv), synthesised onto sky130_fd_sc_hd:
   a two-flop EN synchroniser on CK1, HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW,
-  DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 8
+  DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 4
   periods; the overload supervisor's no-SKIP counter, the hiccup and READY (gated by EN).
 
 ## Pins
@@ -69,11 +71,11 @@ Figures from the whole CI run named at the end of this sheet, in the default mod
 | Pin | Type | Direction | Range | What it does |
 |---|---|---|---|---|
 | VOUT | analog | output | 0 to 5.15 V regulated; see the hazard below | the regulated 5.0 V rail; 50 pF and the 0 to 50 uA photodiode load outside; discharged to VSS while disabled |
-| VREF | analog | input | 1.2 V | reference; drives only a MOSFET gate and the 2.0 pF MIM inside, so a source impedance up to 10 kOhm is simulated (the benches' source); Vout = VREF / k, k = 8/33 |
+| VREF | analog | input | 1.2 V | reference; drives only a MOSFET gate and the 2.0 pF MIM inside, so a source impedance up to 10 kOhm is simulated (the benches' source); Vout = VREF / k, k = 6/25 |
 | CK1 | digital | input | 0 to VDD | clock phase 1, 50 MHz, high 9.5 ns; the comparator decides and the logic moves HOLD inside CK1-high |
 | CK2 | digital | input | 0 to VDD | clock phase 2, 50 MHz, high 9.5 ns, non-overlapping with CK1 by 0.5 ns at 50 % |
 | EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
-| AMP | digital | input | 0 to VDD | mode: high regulates the drivers' swing at the floor (the default), low is the full-swing bypass; static, but may change while regulating (two-flop synchroniser on CK1) |
+| AMP | digital | input | 0 to VDD | mode: high regulates the drivers' swing at the floor (the default), low is the full-swing bypass; static, but may change while regulating (taken at CK1 by FULL's own flop) |
 | VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
 | VSS | supply | - | 0 V | ground; the substrate |
 | READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser) or when the overload hiccup starts; a report only, nothing inside reads it; drives a kit-cell input |
@@ -88,10 +90,10 @@ the fault lasts; DIS high clamps the frozen output to ground during the hiccup.
 
 | AMP | Mode | Drivers' output supply VDDP | What it is for |
 |---|---|---|---|
-| 1 (default) | clock-amplitude regulation | the floor while the loop skips: a replica of the core's switch threshold plus VREF/3 (1.27 to 1.45 V over the corners); VDD from enable to the first SKIP, after a retry, and after 8 periods without a SKIP | small packets, low ripple |
+| 1 (default) | clock-amplitude regulation | the floor while the loop skips: a replica of the core's switch threshold plus VREF/3 (1.27 to 1.45 V over the corners); VDD from enable to the first SKIP, after a retry, and after 4 periods without a SKIP | small packets, low ripple |
 | 0 | bypass | VDD always | full-swing behaviour, the regulator idle |
 
-AMP may change while regulating: it passes a two-flop synchroniser, and the output stays inside
+AMP may change while regulating: FULL's own flop takes it at CK1, and the output stays inside
 4.85 to 5.15 V in the means and under 5.4 V (`mode`). The start-up, the retry after a hiccup and
 an overload run at full swing in both modes, so the start-up figures are the same.
 
@@ -119,7 +121,7 @@ at 0 uA):
 | ff_hot | AMP = 0 | not run | 5.000 V, 154 mV, 0.43 mA | 1.975 V |
 
 At ss_cold the floor is in dropout (1.45 V against its 1.59 V target) and carries about 50 uA but
-hardly climbs, so FULL takes over every 8 periods and the two modes give the same ripple. The
+hardly climbs, so FULL takes over every 4 periods and the two modes give similar ripple. The
 regulator's bias (140 to 204 uA) is why the supply current rises in the default mode. The light-load
 curve below (reg_load.png) is that of the full-swing design before the regulator.
 
@@ -339,8 +341,26 @@ The drawn pump core (layout/pump5v_core.py, `make layout`; picture by layout/plo
 four stages in a row from the VDD end, each its two 2 x 2 MIM arrays with the switch cluster
 between them, the P1 and P2 trunks along the bottom plates; 561 x 72 um. DRC (Magic and KLayout)
 clean and LVS matched in the whole CI run (`signoff run signoff/pump5v_core.toml`, 2026-12-25);
-extracted alpha (Cp / (Cp + Cs)) 0.990 to 0.994. The drivers, divider, comparator and logic are
-not drawn; the divider's and comparator's wires are estimates in their netlists.
+extracted alpha (Cp / (Cp + Cs)) 0.990 to 0.994.
+
+![the drawn comparator](img/cmp_layout.png)
+
+The drawn comparator (layout/pump5v_cmp.py): mirror-symmetric about its vertical axis, the input
+pair as two rows of four fingers a side (ABBA over BAAB, a dummy at each end) above the tail, the
+latch and precharge devices, the latch logic in columns, the VREF MIM as four 15.8 um units on the
+right, a substrate ring around it; 64 x 48 um (3,085 um2).
+
+![the drawn divider](img/div_layout.png)
+
+The drawn divider (layout/pump5v_div.py): one row of 25 res_high_po units of 0.69 x 69 um and a
+dummy at each end, the six lower units spread symmetrically among the upper ones, the speed-up
+pair beside the row, a substrate ring around it; 70 x 89 um (6,241 um2).
+
+The comparator's and the divider's configurations (signoff/pump5v_cmp.toml, signoff/pump5v_div.toml)
+check each alone: Magic and KLayout DRC, netgen LVS, extraction, the offset sigma of the extracted
+comparator and the ratio sigma of the extracted divider (30 fixed-seed samples each), and a
+planted layout fault each (a pair finger on the wrong side, the ground strap on the wrong head),
+caught by LVS. The drivers, the regulator and the logic are not drawn.
 
 ## Known limits
 
@@ -350,9 +370,9 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   14,400 um2 (target 8,000 um2): the follower's bias holds VDDP's sag under 0.1 V.
 - At ss_cold the regulator's floor is 1.45 V, under its target of 1.59 V (the follower's
   headroom at 1.62 V): the floor carries about 50 uA but hardly climbs, so the loop runs a
-  full-swing burst every 8 periods there.
-- Comparator offset sigma 3.6 mV against the 2.5 mV target (the 4 mV limit is met); the pair
-  would need about twice the area.
+  full-swing burst every 4 periods there.
+- The drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.03 to 0.06 ns
+  at ss_cold (a design target): such a decision waits a period, which never cuts a phase.
 - Well forward bias: the worst is 0.44 V at ff_hot, from enable and after a re-enable (limit
   0.5 V; release run; 0.49 V at ss_cold from enable before HOLD was registered); in silicon a
   forward-biased well injects into the substrate through vertical bipolars that the models lack.
@@ -360,13 +380,14 @@ not drawn; the divider's and comparator's wires are estimates in their netlists.
   at ff, 1.98 V, 85 C with low res and cap; the comparator's decision at 1 mV later than CKW at
   sf and fs at 1.62 V, -40 C (the decision waits a period).
 - Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
-- Extraction is capacitance only, of the pump core only; wells come out as linear capacitances.
+- Extraction is capacitance only, of the pump core, the comparator and the divider; the drivers,
+  the regulator and the logic are schematics. Wells come out as linear capacitances.
 - The loop's transistor runs hold the logic's regulation path with the overload supervisor's
   output held low (it would make each run 2.9 times as long); each run prints what the supervisor
   would have counted (at most 174 periods to the first SKIP against 512, at most 1 period without
   a SKIP after it against 64, release run), its transistors run alone in `blk_sup` at every
   corner, and its whole behaviour on the RTL in the logic's bench (docs/design.md, "Benches").
-- The logic's setup slack at the kit's slow Liberty is thin (+0.020 ns; HOLD must settle 2 ns
+- The logic's setup slack at the kit's slow Liberty is thin (+0.028 ns; HOLD must settle 2 ns
   before CK1 falls, with the drivers' measured CKW delay).
 - The plates' fastest full-swing edge is 1.13 and 1.25 V/ns at two ff crossings at 1.98 V,
   against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners).
