@@ -57,29 +57,29 @@ tables:
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/devices.gds: layout/devices.tcl
+build/layout/devices.gds: layout/devices.tcl layout/gencell.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
 	test -s $@
 
-build/layout/pump5v_core.gds: layout/pump5v_core.py build/layout/devices.gds
+build/layout/pump5v_core.gds: layout/pump5v_core.py layout/drawing.py build/layout/devices.gds
 	$(PYTHON) layout/pump5v_core.py build/layout/devices.gds $@
 
 layout: build/layout/pump5v_core.gds build/layout/pump5v_cmp.gds build/layout/pump5v_div.gds
 
 # The comparator and the divider: each script's device cells from the kit's generators, then
 # placed and wired by its gdstk script.
-build/layout/%_devices.gds: layout/%_devices.tcl
+build/layout/%_devices.gds: layout/%_devices.tcl layout/gencell.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*_devices.log 2>&1
 	test -s $@
 
-build/layout/pump5v_cmp.gds: layout/pump5v_cmp.py build/layout/pump5v_cmp_devices.gds
+build/layout/pump5v_cmp.gds: layout/pump5v_cmp.py layout/drawing.py build/layout/pump5v_cmp_devices.gds
 	$(PYTHON) layout/pump5v_cmp.py build/layout/pump5v_cmp_devices.gds $@
 
-build/layout/pump5v_div.gds: layout/pump5v_div.py build/layout/pump5v_div_devices.gds
+build/layout/pump5v_div.gds: layout/pump5v_div.py layout/drawing.py build/layout/pump5v_div_devices.gds
 	$(PYTHON) layout/pump5v_div.py build/layout/pump5v_div_devices.gds $@
 
 update: ctrl tables
@@ -123,7 +123,7 @@ check: test signoff
 # The datasheet's curves from a whole sign-off run's waveforms (SPEC, default the last make
 # signoff); installs matplotlib first, so a fresh machine can redraw them.
 SPEC ?= build/signoff/pump5v/spec
-PLOTS ?= start reg_tt reg0_tt step_tt
+PLOTS ?= start reg reg0 step
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) docs/plots.py --spec $(SPEC) $(PLOTS:%=--only %)

@@ -4,14 +4,8 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
 load devices -force
-set x 0
-proc dev {name type args} {
-    global x
-    # in -dnull a generator places its instance only where a box is set
-    box ${x}um 0 ${x}um 0
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-    set x [expr {$x + 80}]
-}
+set step 80
+source layout/gencell.tcl
 # switches (total W = w * nf): MN1/MN2 W = 14, MP1/MP2 W = 30, drain (pumped node) on the inner
 # fingers' shared diffusions
 dev mn nfet_g5v0d10v5 w 7 l 0.5 nf 2

@@ -4,14 +4,8 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump5v_cmp_devices.tcl
 load pump5v_cmp_devices -force
-set x 0
-proc dev {name type args} {
-    global x
-    # in -dnull a generator places its instance only where a box is set
-    box ${x}um 0 ${x}um 0
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-    set x [expr {$x + 40}]
-}
+set step 40
+source layout/gencell.tcl
 # tail (gate contact on top, so its source strip reaches the VSS rail below), input pair finger
 # and its dummies, latch NMOS (gate contact on top)
 dev mt nfet_01v8 w 3 l 0.15 nf 1 botc 0

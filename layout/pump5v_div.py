@@ -15,53 +15,16 @@ Usage: python3 layout/pump5v_div.py [build/layout/pump5v_div_devices.gds] [build
 import sys
 import gdstk
 
+from drawing import LAYERS, Drawing, g
+
 SRC = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pump5v_div_devices.gds"
 OUT = sys.argv[2] if len(sys.argv) > 2 else "build/layout/pump5v_div.gds"
 
-L = dict(tap=(65, 44), psdm=(94, 20), poly=(66, 20), licon=(66, 44), li=(67, 20),
-         mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
-         via3=(70, 44), m4=(71, 20))
-TXT = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
-
-src = gdstk.read_gds(SRC)
-holder = next(c for c in src.cells if c.name == "pump5v_div_devices")
-# layout/pump5v_div_devices.tcl writes the cells left to right in this order
-DEV = dict(zip(["row", "ct", "cb"],
-               [r.cell for r in sorted(holder.references, key=lambda r: r.origin[0])]))
-lib = gdstk.Library("pump5v_div", unit=1e-6, precision=1e-9)
-for c in src.cells:
-    if c.name != "pump5v_div_devices":
-        lib.add(c)
-top = lib.new_cell("pump5v_div")
-
-
-def g(v):  # the 5 nm manufacturing grid
-    return round(v / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((g(min(x0, x1)), g(min(y0, y1))), (g(max(x0, x1)), g(max(y0, y1))),
-                            *L[layer]))
-
-
-def box(layer, x, y, w, h):  # centred
-    rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-
-def label(layer, text, x, y):
-    top.add(gdstk.Label(text, (g(x), g(y)), layer=TXT[layer][0], texttype=TXT[layer][1]))
-
-
-def via1(x, y):  # met1 pad 0.26 x 0.32 and met2 pad 0.32 x 0.26 around a 0.15 via
-    box("via1", x, y, 0.15, 0.15); box("m1", x, y, 0.26, 0.32); box("m2", x, y, 0.32, 0.26)
-
-
-def via2(x, y):
-    box("via2", x, y, 0.2, 0.2); box("m2", x, y, 0.4, 0.4); box("m3", x, y, 0.4, 0.4)
-
-
-def via3(x, y):
-    box("via3", x, y, 0.2, 0.2); box("m3", x, y, 0.44, 0.44); box("m4", x, y, 0.44, 0.44)
+drawing = Drawing(SRC, "pump5v_div_devices", ["row", "ct", "cb"], "pump5v_div")
+L, DEV, lib, top = LAYERS, drawing.dev, drawing.lib, drawing.top
+rect, box, label = drawing.rect, drawing.box, drawing.label
+via1, via2, via3 = drawing.via1, drawing.via2, drawing.via3
+tap_strip, tap_ring = drawing.tap_strip, drawing.tap_ring
 
 
 def place(name, x, y):
@@ -70,22 +33,6 @@ def place(name, x, y):
 
 def bboxes(name, layer):
     return [p.bounding_box() for p in DEV[name].polygons if (p.layer, p.datatype) == L[layer]]
-
-
-def tap_strip(x0, y0, x1, y1):
-    """Substrate tap (p+ tap, li, met1) over the rectangle, contacts every 2 um along it."""
-    rect("tap", x0, y0, x1, y1); rect("li", x0, y0, x1, y1); rect("m1", x0, y0, x1, y1)
-    rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    horiz = (x1 - x0) > (y1 - y0)
-    for i in range(1, int(((x1 - x0) if horiz else (y1 - y0)) // 2.0)):
-        cx = x0 + 2.0 * i if horiz else (x0 + x1) / 2
-        cy = (y0 + y1) / 2 if horiz else y0 + 2.0 * i
-        box("licon", cx, cy, 0.17, 0.17); box("mcon", cx, cy, 0.17, 0.17)
-
-
-def tap_ring(x0, y0, x1, y1, w=0.6):
-    tap_strip(x0, y0, x1, y0 + w); tap_strip(x0, y1 - w, x1, y1)
-    tap_strip(x0, y0 + w, x0 + w, y1 - w); tap_strip(x1 - w, y0 + w, x1, y1 - w)
 
 
 # ---- the resistor row, placed at the origin ----

@@ -3,14 +3,8 @@
 # reads the cells, places and wires them). Sizes are those of cells/pump5v_div.spice.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump5v_div_devices.tcl
 load pump5v_div_devices -force
-set x 0
-proc dev {name type args} {
-    global x
-    # in -dnull a generator places its instance only where a box is set
-    box ${x}um 0 ${x}um 0
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-    set x [expr {$x + 80}]
-}
+set step 80
+source layout/gencell.tcl
 
 # RESISTOR ROW
 # 25 units and a dummy at each end, 1.17 um apart, no guard ring of its own (the block's
