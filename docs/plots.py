@@ -157,7 +157,7 @@ def start_plot(specs):
     ax.axvline(0.3, color="0.5", lw=0.6, ls=":")
     ax.set_xlabel("time (us); EN rises at 0.3 us")
     ax.set_ylabel("VOUT (V)")
-    ax.set_title("start: from enable at 50 uA, 50 pF (extracted core)")
+    ax.set_title("start: from enable at 50 uA, 50 pF (extracted core, comparator and divider)")
     ax.legend(loc="lower right")
     fig.tight_layout()
     _save(fig, "start.png")

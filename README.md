@@ -67,70 +67,74 @@ fan-out) are in sizing/tables/, written by sizing/gmid.py and sizing/delay.py.
 
 ## Results
 
-Figures of the loop benches are on the extracted core (capacitance extraction of the drawn
-pump5v_core) with the other blocks as schematics; the core's own configuration
-(signoff/pump5v_core.toml) judges the drawn core alone: DRC, LVS and its open-loop row.
+Figures of the loop benches are on the extracted core, comparator and divider (capacitance
+extraction of the three drawn blocks) with the other blocks as schematics. Each drawn block's own
+configuration (signoff/pump5v_core.toml, signoff/pump5v_cmp.toml, signoff/pump5v_div.toml) judges
+it alone: DRC, LVS, extraction, its row and a planted layout fault.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
+Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit X with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
 | Row | Limit | Worst | Unit | Where | Netlist | State |
 |---|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 4.9422 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 4.9385 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9417 | V | ss_cold iload=5e-05 sample 2 | extracted core, other blocks schematic | met on the schematic |
-| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1081 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7126 | us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Highest output from enable at 50 uA | at most 5.4 | 5.0781 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.912 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, other blocks schematic | met on the schematic |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.67227 | mA | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.061048 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.050674 | V | tt iload=5e-05 | extracted core, other blocks schematic | met on the schematic (stretch) |
-| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 3.593 | mV | tt, sigma of 30 samples | schematic | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 | 1.3102 | % | ss_cold | model, its parameters from block runs on the extracted core; transistors on the extracted core | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 5.0222 | V | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 5.0294 | V | ff_hot iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9548 | V | ss_cold iload=5e-05 sample 3 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1007 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7436 | us | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Highest output from enable at 50 uA | at most 5.4 | 5.2243 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9608 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.72275 | mA | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.066299 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.054212 | V | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic (stretch) |
+| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 2.2994 | mV | tt, sigma of 30 samples | extracted comparator, divider; other blocks schematic | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's | not measured |
 | Self-checking bench of the logic around the model, failures | at most 0 | 0 |  | tt | RTL inside the model | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL | met on the schematic |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0203 | ns | tt | routed logic | met on the schematic |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1969 | ns | tt | routed logic | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0278 | ns | tt | routed logic | met on the schematic |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2378 | ns | tt | routed logic | met on the schematic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | tt | routed logic | met on the schematic |
-| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.2992 | V | ff_hot iload=0 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.44244 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.30892 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.44613 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 3 |  | tt iload=0 | extracted core, other blocks schematic | met on the schematic |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 3.2978 | ns | ss_cold | schematic | met on the schematic |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 3.3866 | ns | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.33638 | V | ss_cold iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.44325 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.35029 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias while AMP toggles, 50 uA | at most 0.5 | 0.40472 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.44588 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 2 |  | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 3.3037 | ns | ss_cold | extracted comparator, divider; other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 3.394 | ns | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Supervisor: periods without a SKIP that start the hiccup, after the first SKIP | at least 64, at most 64 | 64 |  | tt | schematic | met on the schematic |
 | Supervisor: READY's rise, CK1 edges after the first SKIP's | at least 0, at most 0 | 0 |  | tt | schematic | met on the schematic |
 | Supervisor: READY's fall after the hiccup's start | at most 1 | 0.053 | ns | ss_cold | schematic | met on the schematic |
-| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 189 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 10 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 10 |  | ss_cold iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 7 |  | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | at most 0.1 | 0.061048 | V | ff_hot iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Open-loop output at 50 uA with the plates' supply at its floor | at least 5.3 | 5.6187 | V | ss_cold full=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Plate supply's sag when the drivers' draw steps from frozen to every period | at most 0.1 | 0.066411 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| Plate supply's floor with the pump frozen, no load | at least 1.15, at most 1.55 | 1.4458 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 193 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 6 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 7 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 6 |  | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | at most 0.1 | 0.066299 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA with the plates' supply at its floor | at least 5.3 | 5.4829 | V | ss_cold full=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Plate supply's sag when the drivers' draw steps from frozen to every period | at most 0.1 | 0.075243 | V | ff_hot | extracted core; other blocks schematic | met on the schematic |
+| Plate supply's floor with the pump frozen, no load | at least 1.15, at most 1.55 | 1.4458 | V | ss_cold | extracted core; other blocks schematic | met on the schematic |
 | Phase margin of the regulator's loop, average load 0 to 0.4 mA | at least 60 | 67.525 | deg | ff_hot | schematic | met on the schematic |
-| Regulated output, mean, 50 uA, AMP = 0 (full swing) | at least 4.85, at most 5.15 | 4.9432 | V | ss_cold amp=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | at most 0.2 | 0.15433 | V | ff_hot amp=0 iload=5e-05 | extracted core, other blocks schematic | met on the schematic |
-| AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9385 | V | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0229 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| AMP toggled while regulating: highest output | at most 5.4 | 5.1098 | V | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8723 | % | ss_cold | extracted core, other blocks schematic | met on the schematic |
-| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9439 | V | ss_cold | model, its parameters from block runs on the extracted core | met on the schematic |
-| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 4.986 | V | ff_hot | model, its parameters from block runs on the extracted core | met on the schematic |
-| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1079 | V | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
-| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.16473 | mV/us | ss_cold iload=5e-05 | extracted core, other blocks schematic | met |
+| Regulated output, mean, 50 uA, AMP = 0 (full swing) | at least 4.85, at most 5.15 | 5.0507 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | at most 0.2 | 0.16713 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9847 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0703 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest output | at most 5.4 | 5.1514 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8723 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 |  | V |  | model, its parameters from block runs on the extracted core, comparator and divider | not measured |
+| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 |  | V |  | model, its parameters from block runs on the extracted core, comparator and divider | not measured |
+| Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1006 | V | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
+| Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.15285 | mV/us | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
+| Offset sigma of the drawn comparator, extracted, fixed-seed mismatch | at most 4 | 2.368 | mV | tt, sigma of 30 samples | extracted comparator; other blocks schematic | met |
+| Divider ratio, sigma of its error against 6/25, fixed-seed mismatch | at most 0.2 | 0.1331 | % | tt, sigma of 30 samples | extracted divider; other blocks schematic | met |
 
 No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows, under the keys `budget:`, `crossings:`, `records:`.
 <!-- results:end -->
 
 The error budget of the untrimmed output (the simulated means, which hold every systematic term,
 with 3 sigma of the comparator's offset, its input noise and the divider's ratio), in the default
-mode: 4.891 to 5.022 V against 4.85 to 5.15 V (docs/design.md, "Error budget", each term with its
-run; runs of 2026-12-25).
+mode: 4.951 to 5.065 V against 4.85 to 5.15 V (docs/design.md, "Error budget", each term with its
+run; the offset and ratio sigmas of the drawn comparator and divider, extracted, at tt).
 
 ![the drawn core](docs/img/core_layout.png)
 
@@ -149,15 +153,12 @@ upper, the speed-up pair beside it).
 ![start at each corner](docs/img/start.png)
 ![reg at tt](docs/img/reg_tt.png)
 
-The plots are of the full-swing design before the clock-amplitude regulator (not drawn again for
-the default mode; the datasheet's tables give its figures). They are drawn by docs/plots.py from
-the waveforms of `signoff sim signoff/pump5v.toml start
---corner C --samples 0 --at iload=5e-5` and `signoff sim signoff/pump5v.toml reg --samples 0`
-(2026-12-25, commit dc5808f, whose cells were those of the CI run of commit ef1dddd; extracted
-core): the output from enable at 50 uA at each corner (the start bench), and the last 300 ns of
-`reg` at tt, 50 uA, two limit cycles with HOLD and the two bottom-plate clocks. The datasheet
-(docs/pump5v.md) has the rest: regulation at 0 uA, the load step, the open-loop output and the
-ripple against load.
+The plots are of the default mode, drawn by `make plots` (docs/plots.py) from the waveforms of the
+whole CI run named below: the output from enable at 50 uA at each corner (the start bench), and
+the last 300 ns of `reg` at tt, 50 uA, limit cycles with HOLD and the two bottom-plate clocks at
+the regulator's floor. The datasheet (docs/pump5v.md) has the rest: regulation at 0 uA, the load
+step, the open-loop output and the ripple against load (the last two still of the full-swing
+design).
 
 doc/design_review.rst holds every failure case found in review, its severity, its fix and the
 test or run that covers it; docs/failures.md keeps each design failure met on the way, with its cause and fix;

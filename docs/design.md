@@ -421,12 +421,13 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.0 us at 50 uA; 1.6, 2.4 and 2.9 us at 0 uA (ss_cold, tt, ff_hot) |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles from the first release after `vddp_settled_us`), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `plate_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.0 us at 50 uA; 1.25, 2.0 and 2.6 us at 0 uA (ss_cold, tt, ff_hot) |
 | `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 5.0, 2.6 and 2.0 us (ss_cold, tt, ff_hot) |
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers, regulator and core with HOLD and DIS low, the divider and comparator loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
-| `comp` | comparator, VFB through the divider's impedance, VREF through 10 kOhm | `offset_mv` a sample, `vref_dip_mv` | short |
+| `comp` | comparator, VFB through the divider's impedance (VOUT ramped 14 mV either side of the trip point at VFB, 0.96 mV a period, every node preset), VREF through 10 kOhm; run in the loop's configuration (both blocks extracted) and in signoff/pump5v_cmp.toml (the comparator extracted, the divider's schematic) | `offset_mv` a sample, `offset_pin_mv`, `vref_dip_mv`, `t_dec_ns` | 1.3 us |
+| `div_ratio` | the divider alone at VOUT = 5.0 V (signoff/pump5v_div.toml, extracted) | `ratio_err_pct` a sample, `idiv_ua` | an operating point |
 | `mode` | the loop at 50 uA, AMP falling at 1.0 us and rising at 1.8 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min` | 2.6 us |
 | `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
 | `amp_ac` | pump5v_amp with each loop broken in turn at 0, 0.1, 0.2 and 0.4 mA | `phase_margin_deg` (the least), `loop_gain_db`, `unity_mhz`, `dropout_cases` | AC |
@@ -463,8 +464,9 @@ signoff/pump5v.toml open --corner C --samples 0 --at iload=5e-5`, 2026-12-25). A
 regulator's inner nodes start at 0 V under uic and kick the output in the first 0.5 us whatever
 the presets, so the floor's step is chosen for where the output lands after that kick, against
 10 us runs: at ss_cold, where the floor is in dropout and the output settles with a time constant
-of about 8 us, the 4 us run drifts by -1.7 mV/us (`... open --corner ss_cold --samples 0 --at
-iload=5e-5 --at full=0`, 2026-12-26), where the former presets left 5.1 mV/us.
+of about 8 us. The 4 us runs at the floor then drift by -1.7 (ss_cold), +2.3 (tt) and -1.9 mV/us
+(ff_hot) in the whole CI run, where the former presets left 5.1 and 5.4 mV/us at ss_cold and
+ff_hot.
 
 ## Budgets
 
@@ -508,28 +510,29 @@ ff_hot). In the first cut's 2 us window, the ff_hot, 0 uA run held no release at
 
 ## Error budget
 
-The output is untrimmed: Vout = (VREF + Vos) / k + ripple shift, with k = 8/33 = 0.2424
+The output is untrimmed: Vout = (VREF + Vos) / k + ripple shift, with k = 6/25 = 0.24
 (cells/pump5v_div.spice), against 4.85 to 5.15 V (rows regulate and vout_mismatch). The trip
-point VREF / k = 4.95 V was set 50 mV under 5.0 V for the full-swing design, whose means sat above
-it by the ripple shift (the first cut's k = 6/25 put them at 4.996 to about 5.17 V, too close to
-the top of the window at ff_hot). In the default mode the packets are small and the ripple shift
-with them: the means sit at 4.938 to 4.974 V, 26 to 62 mV under 5.0 V. The divider has not been
-re-centred on them yet (signoff/pending, budget:mean_centre); the bypass mode's means at 50 uA are
-4.943 to 5.000 V.
+point VREF / k is 5.000 V. The full-swing design had it 50 mV under 5.0 V (k = 8/33), because its
+large packets put the means well above the trip point; in the default mode the packets are small
+and the ripple shift with them, so the divider is centred on 5.0 V itself: the means sit at 4.986
+to 5.029 V, and the bypass mode's at 50 uA at 4.993 to 5.051 V (`reg` in the whole CI run).
 
 The terms and where each comes from:
 - Systematic, in the simulated means: `reg` at each corner and load without mismatch on the
   extracted core holds the comparator's systematic offset, the ripple shift of pulse skipping
   (the mean of a sawtooth above the level at which the comparator releases, plus the packets that
-  land after a decision) and the divider's dynamic ratio error (at most 2.9 % from 1 kHz to
-  100 MHz, `blk_div`; 2.6 % of a 100 mV ripple is about 3 mV at the output).
+  land after a decision) and the divider's dynamic ratio error (at most 3.1 % from 1 kHz to
+  100 MHz on the extracted divider, `blk_div`; about 3 mV at the output for 100 mV of ripple).
 - The comparator's systematic offset: `comp` without mismatch at each corner (offset_mv: the
   average of VFB over the period before the deciding CKC edge, minus VREF, as the loop sees it).
   It sets the trip point (VREF + Vos) / k; the ripple shift is each mean less that trip point.
 - Random, added as 3 sigma at the output, root sum of squares at each corner: the comparator's
-  offset under fixed-seed mismatch (`comp`, 30 samples; sigma / k), its input-referred noise of
-  one decision (`cmp_noise`; sigma / k) and the divider's ratio under fixed-seed mismatch
-  (`blk_div`, 30 samples of the ratio at DC; sigma x the mean).
+  offset under fixed-seed mismatch (`comp` on the extracted comparator and divider, 30 samples at
+  tt; sigma / k), its input-referred noise of one decision (`cmp_noise`; sigma / k) and the
+  divider's ratio under fixed-seed mismatch (`div_ratio` on the extracted divider, 30 samples of
+  the ratio at DC at tt; sigma x the mean). The drawn blocks' samples were run at tt only, and
+  tt's sigmas stand for the other corners: the schematic's sigmas at the three corners were
+  within 2 % of each other.
 - The model's means: a column beside the transistors' with its own ripple shift, for the
   model's agreement; in no total. It is filled by `python3 docs/budget.py --model CSV` (columns
   corner,iload_ua,vout_mean_v), here from the model's closed-loop runs of
@@ -545,71 +548,68 @@ input pair and tail biased as at the start of evaluation (tail on, drains at VDD
 by the real divider at its trip point and the VREF gate through 10 kOhm and the 2.0 pF MIM. The
 output is the pair's drain-current difference; the input-referred density is weighted by the
 integration window, sinc^2(pi f tint), whose noise bandwidth is 1/(2 tint), and integrated from
-1 kHz to 100 GHz. The pair's thermal noise dominates (6.4 nV/rtHz at 1 GHz, tt, with tint =
-111 ps: about 4.5 GHz of noise bandwidth); the divider's and the 10 kOhm's noise reach the gates
-filtered by their 2 pF (kT/C, about 45 uV, which the deck prints as vfb_noise_uv: 45.1 uV at tt,
+1 kHz to 100 GHz. The pair's thermal noise dominates (5.0 nV/rtHz at tt with the 21/0.5 pair,
+tint = 200 ps: about 2.5 GHz of noise bandwidth); the divider's and the 10 kOhm's noise reach the gates
+filtered by their 2 pF (kT/C, about 45 uV, which the deck prints as vfb_noise_uv: 43.8 uV at tt,
 so the poly resistors do make noise). Left out: the latch's own noise during regeneration, the
 bias moving as the drains fall, and the reference's own noise. Per decision this is a dither of
-an eighth to a seventh of the offset's sigma (0.32 to 0.53 mV against 3.5 to 3.6 mV); over the
-many decisions of a mean it averages down, so adding it to the mean as 3 sigma is pessimistic.
+about a tenth of the offset's sigma (0.20 to 0.32 mV against 2.3 mV); over the many decisions of a
+mean it averages down, so adding it to the mean as 3 sigma is pessimistic.
 
 <!-- budget:begin -->
-Typed by docs/budget.py from docs/budget.toml (each input with its run) and the model's means; do not edit by hand.
+Typed by docs/budget.py from docs/budget.toml (each input with its run); do not edit by hand.
 
 | Term | tt | ss_cold | ff_hot | 3 sigma at the output, largest | Run |
 |---|---|---|---|---|---|
-| Comparator offset sigma (mV) | 3.59 | 3.54 | 3.61 | 44.7 mV | `signoff sim signoff/pump5v.toml comp --corner C --samples 30 -j 3` (2026-12-25), 30 fixed-seed samples a corner (tt: 3.593 mV, as in the whole CI run, whose seeds are the same) |
-| Comparator input noise, one decision (uV rms, estimate) | 432 | 322 | 525 | 6.5 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-25; an estimate: the method is described above) |
-| Divider ratio sigma (%) | 0.115 | 0.116 | 0.115 | 17.3 mV | `signoff sim signoff/pump5v.toml blk_div --corner C --samples 30` (2026-12-25), the ratio at DC |
-| All three, root sum of squares |  |  |  | 48.3 mV | |
-| Comparator systematic offset (mV; in the means, sets the trip point) | -1.48 | -1.35 | -1.18 | | `signoff sim signoff/pump5v.toml comp --corner tt,ss_cold,ff_hot --samples 0 -j 3` (2026-12-25), no mismatch |
+| Comparator offset sigma (mV) | 2.30 | 2.30 | 2.30 | 28.7 mV | the whole CI run of the loop configuration (comp, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma and mean stand for ss_cold and ff_hot |
+| Comparator input noise, one decision (uV rms, estimate) | 267 | 203 | 320 | 4.0 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-26, commit cab4cd9, the 21/0.5 pair; an estimate: the method is described above) |
+| Divider ratio sigma (%) | 0.133 | 0.133 | 0.133 | 20.1 mV | the whole CI run of signoff/pump5v_div.toml (div_ratio, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma stands for ss_cold and ff_hot |
+| All three, root sum of squares |  |  |  | 35.3 mV | |
+| Comparator systematic offset (mV; in the means, sets the trip point) | -0.30 | -0.79 | +0.56 | | `signoff sim signoff/pump5v.toml comp --corner C --samples 0` (2026-12-26, commit 0939227, whose comparator and divider these are), no mismatch |
 
-Each corner and load (k = 0.24242, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min).
+Each corner and load (k = 0.24000, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of RUNX.
 
 | Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | 4.9692 | 4.9439 | +25.3 | 4.9854 | +41.5 | 48.0 | 4.9212 | 5.0172 |
-| tt, 50 uA | 4.9422 | 4.9439 | -1.7 | 4.9592 | +15.3 | 47.9 | 4.8943 | 4.9902 |
-| ss_cold, 0 uA | 4.9565 | 4.9444 | +12.0 | 4.9627 | +18.3 | 47.3 | 4.9092 | 5.0037 |
-| ss_cold, 50 uA | 4.9385 | 4.9444 | -5.9 | 4.9439 | -0.6 | 47.3 | 4.8912 | 4.9857 |
-| ff_hot, 0 uA | 4.9737 | 4.9451 | +28.6 | 4.9860 | +40.9 | 48.3 | 4.9254 | 5.0221 |
-| ff_hot, 50 uA | 4.9398 | 4.9451 | -5.3 | 4.9605 | +15.4 | 48.3 | 4.8915 | 4.9881 |
+| tt, 0 uA | 5.0222 | 4.9988 | +23.4 | to be filled (`--model`) | to be filled (`--model`) | 35.2 | 4.9870 | 5.0574 |
+| tt, 50 uA | 4.9912 | 4.9988 | -7.5 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9561 | 5.0264 |
+| ss_cold, 0 uA | 5.0054 | 4.9967 | +8.7 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9703 | 5.0405 |
+| ss_cold, 50 uA | 4.9862 | 4.9967 | -10.6 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9511 | 5.0212 |
+| ff_hot, 0 uA | 5.0294 | 5.0023 | +27.1 | to be filled (`--model`) | to be filled (`--model`) | 35.3 | 4.9941 | 5.0647 |
+| ff_hot, 50 uA | 4.9920 | 5.0023 | -10.3 | to be filled (`--model`) | to be filled (`--model`) | 35.2 | 4.9568 | 5.0273 |
 
-**Total:** 4.891 V (ss_cold, 50 uA) to 5.022 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 41 mV to spare at the bottom and 128 mV at the top.
+**Total:** 4.951 V (ss_cold, 50 uA) to 5.065 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 101 mV to spare at the bottom and 85 mV at the top.
 
-The loop's mismatch samples (row vout_mismatch; the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b with the specification's lock beside it and an empty HOME, 2026-12-25, 8 cores, 43 min), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+The loop's mismatch samples (row vout_mismatch; RUNX, its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
 
 | Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
 |---|---|---|---|---|---|
-| tt, 0 uA | 5 | 4.9706 | 4.9967 | 19.6 | 15.9 |
-| tt, 50 uA | 5 | 4.9432 | 4.9667 | 18.1 | 15.9 |
-| ss_cold, 0 uA | 5 | 4.9592 | 4.9903 | 22.4 | 15.7 |
-| ss_cold, 50 uA | 5 | 4.9417 | 4.9652 | 17.5 | 15.7 |
-| ff_hot, 0 uA | 5 | 4.9752 | 5.0117 | 23.0 | 16.0 |
-| ff_hot, 50 uA | 5 | 4.9439 | 4.9765 | 22.7 | 16.0 |
+| tt, 0 uA | 5 | 5.0052 | 5.0202 | 13.1 | 11.7 |
+| tt, 50 uA | 5 | 4.9734 | 4.9910 | 13.5 | 11.7 |
+| ss_cold, 0 uA | 5 | 4.9885 | 5.0068 | 12.1 | 11.7 |
+| ss_cold, 50 uA | 5 | 4.9548 | 4.9816 | 19.7 | 11.7 |
+| ff_hot, 0 uA | 5 | 5.0126 | 5.0281 | 11.9 | 11.7 |
+| ff_hot, 50 uA | 5 | 4.9726 | 4.9891 | 14.6 | 11.7 |
 
-All 30 samples: rms deviation 20.7 mV against a predicted 15.8 mV; least 4.9417 V, greatest 5.0117 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.876 to 5.036 V: inside 4.85 to 5.15 V.
+All 30 samples: rms deviation 14.4 mV against a predicted 11.7 mV; least 4.9548 V, greatest 5.0281 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.943 to 5.073 V: inside 4.85 to 5.15 V.
 <!-- budget:end -->
 
-In the default mode the ripple shift runs from -6 mV (ss_cold, 50 uA: the load pulls the output
-under the trip point between releases about as far as the small packets lift it above) to
-+29 mV (ff_hot, 0 uA: the largest packets at the floor, and only the divider's 5 uA to bring the
+In the default mode the ripple shift runs from -10.6 mV (ss_cold, 50 uA: the load pulls the
+output under the trip point between releases about as far as the small packets lift it above) to
++27.1 mV (ff_hot, 0 uA: the largest packets at the floor, and only the divider's 5 uA to bring the
 output down); at full swing it ran up to +98 mV (ff_hot, 0 uA, the release run of commit 7b47cc4).
-The systematic offset, -1.2 to -1.5 mV at VFB, moves the trip point by 5 to 6 mV at the output;
-the mean of the 30 mismatch samples' offsets is -0.81, -0.75 and -0.67 mV (tt, ss_cold, ff_hot),
-0.67, 0.60 and 0.52 mV from it, about one sigma / sqrt(30) (0.65 mV). Of the random terms the
-comparator's offset dominates (44.7 mV of the 48.4 mV); the divider's ratio gives 17.4 mV, the
-noise 6.5 mV. The 2.5 mV offset target (about twice the pair's area, cells/pump5v_cmp.spice)
-would bring the 3 sigma to about 36 mV (hand arithmetic from this table).
+The drawn comparator's systematic offset, -0.8 to +0.6 mV at VFB as the loop sees it, moves the
+trip point by -3.3 to +2.3 mV at the output. Of the random terms the comparator's offset still
+dominates (28.7 mV of the 35.3 mV), the divider's ratio gives 20.1 mV and the noise 4.0 mV; the
+schematic's 3.6 mV pair gave 44.7 mV of 48.4 mV.
 
 The loop's own mismatch samples (the last table of the block; seeds 1 to 5 at every corner and
-load, the comparator and the divider mismatched together) spread by 20.7 mV rms about the means
-against the 15.8 mV that the block benches' offset and ratio sigmas predict. Five draws give a
-poor rms (a 90 % interval of about 0.5 to 1.5 times the true sigma), so this neither confirms nor
-refutes the budget; it may also show mismatch that the budget leaves out, such as the pump's and
-drivers' mismatch moving the packets and so the ripple shift, and the comparator's offset with the
-loop's own VFB waveform and kick. Taken at the samples' rms, the total is 4.876 to 5.036 V, still
-inside the window. Every sample lay inside it (4.942 to 5.012 V).
+load, the comparator and the divider mismatched together) spread by 14.4 mV rms about the means
+against the 11.7 mV that the offset and ratio sigmas predict. Five draws give a poor rms (a 90 %
+interval of about 0.5 to 1.5 times the true sigma), so this neither confirms nor refutes the
+budget; it may also show mismatch that the budget leaves out, such as the pump's and drivers'
+mismatch moving the packets and so the ripple shift. Taken at the samples' rms, the total is
+4.943 to 5.073 V, still inside the window. Every sample lay inside it (4.955 to 5.028 V).
 
 ## Drawn core
 
@@ -680,10 +680,10 @@ and the inner nets SN, RN, OM, OP, XP, XM, TAIL, SMB, RMB, Q, QB, SB, NQ, NB and
   schematic; the loop's means hold it.
 - The VREF dip at the decision doubled with the pair's gate area, to about 16 mV; VFB, on about
   2 pF too, carries the same kick, so it stays common.
-- The decision at 1 mV of input on the extracted comparator leaves +0.38, -0.06 and +0.62 ns to
-  CKW - CKC - 0.5 ns at tt, ss_cold and ff_hot (`tie`, `skip_1mv_slack_ns`): at ss_cold such a
-  decision waits a period, which never cuts a phase (signoff/pending). The HOLD margin stays 3.3
-  to 4.5 ns.
+- The decision at 1 mV of input on the extracted comparator, with the run's slowest latch time
+  added, leaves +0.14, -0.29 and +0.66 ns to CKW - CKC - 0.5 ns at tt, ss_cold and ff_hot (`tie`,
+  `skip_1mv_slack_ns`, the whole CI run): at ss_cold such a decision waits a period, which never
+  cuts a phase (signoff/pending). The HOLD margin stays 3.3 to 4.5 ns.
 - Area 3,085 um2 (64 x 48 um). Planted fault: one finger of the upper pair row drawn on the VREF
   side (tests/faults/cmp_pair_finger_swapped.patch, caught by LVS).
 
@@ -906,3 +906,10 @@ hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
    drivers' slew limit at both swings, the bypass mode's rows, the regulator's own rows and its
    planted fault. (Done; the regulator's quiescent current and area miss their targets,
    signoff/pending.)
+5. The loop's cost cut to fit a 2-core machine (KLU, a 7-flop gate, run lengths by corner); the
+   comparator's pair sized for 2.5 mV; the comparator and the divider drawn, each with its own
+   configuration, row and layout fault, and both extracted in every loop bench; k centred on
+   5.0 V; the plates' junctions in the well rule. (Done; the comparator's decision at 1 mV misses
+   its window target at ss_cold, signoff/pending.)
+6. An over-voltage stop that reads neither the divider nor the main comparator's clocks. (Not
+   built.)

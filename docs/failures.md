@@ -264,7 +264,8 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
 - CKC coupled 1.01 fF to OM against 0.66 fF to OP, because its met2 track ran beside OM's gate
   track. Fix: CKC moved to met4. Effect: 0.70 against 0.59 fF.
 - The 1 mV decision at ss_cold misses CKW - CKC - 0.5 ns by 0.06 ns on the extracted comparator
-  (+0.62 ns on the schematic with the same pair). Cause: the drawn wiring (XP and XM 14 fF each,
+  (+0.62 ns on the schematic with the same pair), and by 0.29 ns once `tie` presets the divider
+  and its near ties resolve more slowly (the whole CI run of commit 8958f1c). Cause: the drawn wiring (XP and XM 14 fF each,
   TAIL 21 fF, OM and OP 7.4 fF, Q and QB 9 fF). Tried: a 4/0.15 tail with the NAND and buffer
   devices doubled, which made it -0.15 ns. Left: such a decision waits a period and never cuts a
   phase; a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns.
