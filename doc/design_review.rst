@@ -186,17 +186,20 @@ wording or drawing fault.
        13,400 to 17,200 core-seconds, and the whole CI 124.8 min on 2 cores, over CI's 120
      - serious
      - KLU in every loop deck (the same figures, about 16 % less CPU), ``start`` run only about
-       1 us past its climb at each corner, a cheaper ``comp`` and a smaller pump5v_gate; no row,
-       corner, sample, load or planted fault dropped ("CI budget")
-     - the whole CI on 8 and on 2 cores (README.md, "The last whole CI run"); ``reg`` at tt,
-       50 uA against a 25 ps run of the same bench
+       1 us past its climb at each corner, ``reg``'s 0 uA runs cut to what their seeds need, a
+       cheaper ``comp`` and a 7-flop pump5v_gate; no row, corner, sample, load or planted fault
+       dropped ("CI budget")
+     - the whole CI on 8 and on 2 cores (README.md, "CI"; docs/design.md, "CI budget": 9,437
+       core-seconds, 25 min on 8 cores); ``reg`` at tt, 50 uA against a 25 ps run of the same
+       bench
    * - The drawn comparator's offset row is a gamble at the schematic's pair size: at a true
        3.59 mV sigma a fresh 30-sample estimate passes 4 mV about one time in six
      - serious
      - the input pair sized for the 2.5 mV target before it was drawn, its decision time checked
        against CKW - CKC - 0.5 ns
-     - signoff/pump5v_cmp.toml (row cmp_offset_drawn, extracted); ``comp`` (row
-       comparator_offset), ``tie`` (``skip_1mv_slack_ns``, row hold_window)
+     - signoff/pump5v_cmp.toml (row cmp_offset_drawn, 2.37 mV extracted); ``comp`` (row
+       comparator_offset, 2.30 mV), ``tie`` (``skip_1mv_slack_ns``, -0.29 ns at ss_cold,
+       signoff/pending; row hold_window)
    * - The plates went 0.45 V below VSS at ff_hot (0.50 V in ``start``), forward-biasing each
        driver's NMOS drain into the substrate, and no figure watched it
      - moderate

@@ -184,8 +184,9 @@ def figures_block(run, rows, summary):
              f"Typed by docs/datasheet.py from {run}. Min and Max: the least and greatest figure over "
              "the corners the row names (and their place); Typ: the figure at tt without mismatch; for a "
              "row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. "
-             "Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with "
-             "capacitance, the other blocks schematics).",
+             "Netlist: what the row's bench simulates (extracted: the drawn blocks that it holds, of "
+             "the core, the comparator and the divider, extracted with capacitance, the other blocks "
+             "schematics).",
              "",
              "| Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |",
              "|---|---|---|---|---|---|---|---|---|"]

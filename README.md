@@ -73,7 +73,7 @@ configuration (signoff/pump5v_core.toml, signoff/pump5v_cmp.toml, signoff/pump5v
 it alone: DRC, LVS, extraction, its row and a planted layout fault.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit X with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
+Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
 | Row | Limit | Worst | Unit | Where | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/ru
 | Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.066299 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.054212 | V | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic (stretch) |
 | Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 2.2994 | mV | tt, sigma of 30 samples | extracted comparator, divider; other blocks schematic | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 |  | % |  | model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's | not measured |
+| Model against transistors, open-loop output at 50 uA | at most 3 | 1.4196 | % | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's | met on the schematic |
 | Self-checking bench of the logic around the model, failures | at most 0 | 0 |  | tt | RTL inside the model | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL | met on the schematic |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0278 | ns | tt | routed logic | met on the schematic |
@@ -121,8 +121,8 @@ Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/ru
 | AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0703 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | AMP toggled while regulating: highest output | at most 5.4 | 5.1514 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8723 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 |  | V |  | model, its parameters from block runs on the extracted core, comparator and divider | not measured |
-| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 |  | V |  | model, its parameters from block runs on the extracted core, comparator and divider | not measured |
+| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9953 | V | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
+| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 5.0358 | V | ff_hot | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1006 | V | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.15285 | mV/us | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
 | Offset sigma of the drawn comparator, extracted, fixed-seed mismatch | at most 4 | 2.368 | mV | tt, sigma of 30 samples | extracted comparator; other blocks schematic | met |
@@ -259,12 +259,15 @@ samples, at most 0.2 %) and a planted layout fault.
 ## CI
 
 `.ci/run`: installs what it uses, builds from source, prints signoff/pending, runs pytest and the
-whole sign-off of both configurations (at once: the drawn core's runs mostly on one core beside
-the loop's). The last whole CI run (`bash .ci/run` on a clean clone of commit 1362ef5 with the
-specification's lock beside it and an empty HOME, 8 cores, 2026-12-25): 47 min wall, pytest 174
-passed, SIGNOFF PASS on both configurations (lock 2 of 2, rebuilt 7 of 7, spec 44 of 44 and
-faults 4 of 4 on pump5v; DRC, LVS, extraction, spec 3 of 3 and the layout fault on pump5v_core),
-every figure the same as in the run of commit 773c84b that typed the tables above (43 min). The
-loop configuration's runs took 17,166 core-seconds (15,885 in that run), against 9,570 before the
-regulator, and the whole run missed its 30 min aim (signoff/pending, budget:ci_time;
-docs/design.md, "CI budget"). The commits after it change documents only.
+whole sign-off of the four configurations (the loop's on every core; the drawn blocks' beside it,
+one after another at a lower priority).
+
+The last whole CI run on 8 cores: `bash .ci/run` on a clean clone of commit 8958f1c with the
+specification's lock beside it and an empty HOME (2026-12-26): 25 min wall, pytest 181 passed,
+SIGNOFF PASS on all four configurations (pump5v: lock 2 of 2, rebuilt 7 of 7, spec 45 of 45,
+faults 4 of 4; pump5v_core, pump5v_cmp and pump5v_div: DRC, LVS, extraction, their rows and their
+layout faults). The loop configuration's runs took 9,437 core-seconds against the 10,000 budget
+(docs/design.md, "CI budget"). Its figures typed the tables above and the datasheet.
+
+<!-- ci2:begin -->
+<!-- ci2:end -->

@@ -498,7 +498,9 @@ Design targets inside the locked limits.
 | Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (1.35 ns at ss_cold, CKW - CKC 1.85 ns in `tie`) | StrongARM |
 | Whole limit cycles in each `reg` judgement | - | >= 2 (three releases), every corner and load | run length, presets |
 | Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
-| Whole CI on 8 cores | - | <= 30 min (missed: 43 min, "CI budget") | short runs; the loop's cost per time point |
+| Whole CI on 8 cores | - | <= 30 min (25 min, "CI budget") | short runs; the loop's cost per time point |
+| Loop configuration's summed run time | - | <= 10,000 core-seconds (9,437, "CI budget") | KLU, the gate's device count, run lengths by corner |
+| Whole CI on 2 cores | CI's 120 min | <= 100 min ("CI budget") | the summed run time |
 
 Where the mean comes from: `vout_mean` is the time average over whole limit cycles only, from the
 first to the last release (a fall of HOLD) in the run: a mean over a window that is not whole
@@ -535,10 +537,9 @@ The terms and where each comes from:
   within 2 % of each other.
 - The model's means: a column beside the transistors' with its own ripple shift, for the
   model's agreement; in no total. It is filled by `python3 docs/budget.py --model CSV` (columns
-  corner,iload_ua,vout_mean_v), here from the model's closed-loop runs of
-  `signoff sim signoff/pump5v.toml model_loop --samples 0 -j 3` (2026-12-25, commit 882e1d7: its
-  model_mean_0ua and model_mean_50ua at each corner, the model's parameters from that run's own
-  block runs on the extracted core).
+  corner,iload_ua,vout_mean_v), here from the `model_loop` runs of the whole CI run named in the
+  block (their model_mean_0ua and model_mean_50ua at each corner, the model's parameters from
+  those runs' own block runs on the extracted core, comparator and divider).
 
 The comparator's noise term is an estimate: ngspice has no periodic noise analysis. The deck
 benches/cmp_noise.sp measures the integration time tint on the real cell in a transient (CKC's
@@ -557,30 +558,30 @@ about a tenth of the offset's sigma (0.20 to 0.32 mV against 2.3 mV); over the m
 mean it averages down, so adding it to the mean as 3 sigma is pessimistic.
 
 <!-- budget:begin -->
-Typed by docs/budget.py from docs/budget.toml (each input with its run); do not edit by hand.
+Typed by docs/budget.py from docs/budget.toml (each input with its run) and the model's means; do not edit by hand.
 
 | Term | tt | ss_cold | ff_hot | 3 sigma at the output, largest | Run |
 |---|---|---|---|---|---|
-| Comparator offset sigma (mV) | 2.30 | 2.30 | 2.30 | 28.7 mV | the whole CI run of the loop configuration (comp, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma and mean stand for ss_cold and ff_hot |
+| Comparator offset sigma (mV) | 2.30 | 2.30 | 2.30 | 28.7 mV | the whole CI run of commit 8958f1c, the loop configuration (comp, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma and mean stand for ss_cold and ff_hot |
 | Comparator input noise, one decision (uV rms, estimate) | 267 | 203 | 320 | 4.0 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-26, commit cab4cd9, the 21/0.5 pair; an estimate: the method is described above) |
-| Divider ratio sigma (%) | 0.133 | 0.133 | 0.133 | 20.1 mV | the whole CI run of signoff/pump5v_div.toml (div_ratio, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma stands for ss_cold and ff_hot |
+| Divider ratio sigma (%) | 0.133 | 0.133 | 0.133 | 20.1 mV | the whole CI run of commit 8958f1c, signoff/pump5v_div.toml (div_ratio, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma stands for ss_cold and ff_hot |
 | All three, root sum of squares |  |  |  | 35.3 mV | |
 | Comparator systematic offset (mV; in the means, sets the trip point) | -0.30 | -0.79 | +0.56 | | `signoff sim signoff/pump5v.toml comp --corner C --samples 0` (2026-12-26, commit 0939227, whose comparator and divider these are), no mismatch |
 
-Each corner and load (k = 0.24000, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of RUNX.
+Each corner and load (k = 0.24000, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min).
 
 | Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | 5.0222 | 4.9988 | +23.4 | to be filled (`--model`) | to be filled (`--model`) | 35.2 | 4.9870 | 5.0574 |
-| tt, 50 uA | 4.9912 | 4.9988 | -7.5 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9561 | 5.0264 |
-| ss_cold, 0 uA | 5.0054 | 4.9967 | +8.7 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9703 | 5.0405 |
-| ss_cold, 50 uA | 4.9862 | 4.9967 | -10.6 | to be filled (`--model`) | to be filled (`--model`) | 35.1 | 4.9511 | 5.0212 |
-| ff_hot, 0 uA | 5.0294 | 5.0023 | +27.1 | to be filled (`--model`) | to be filled (`--model`) | 35.3 | 4.9941 | 5.0647 |
-| ff_hot, 50 uA | 4.9920 | 5.0023 | -10.3 | to be filled (`--model`) | to be filled (`--model`) | 35.2 | 4.9568 | 5.0273 |
+| tt, 0 uA | 5.0222 | 4.9988 | +23.4 | 5.0354 | +36.7 | 35.2 | 4.9870 | 5.0574 |
+| tt, 50 uA | 4.9912 | 4.9988 | -7.5 | 5.0082 | +9.5 | 35.1 | 4.9561 | 5.0264 |
+| ss_cold, 0 uA | 5.0054 | 4.9967 | +8.7 | 5.0129 | +16.2 | 35.1 | 4.9703 | 5.0405 |
+| ss_cold, 50 uA | 4.9862 | 4.9967 | -10.6 | 4.9953 | -1.4 | 35.1 | 4.9511 | 5.0212 |
+| ff_hot, 0 uA | 5.0294 | 5.0023 | +27.1 | 5.0358 | +33.5 | 35.3 | 4.9941 | 5.0647 |
+| ff_hot, 50 uA | 4.9920 | 5.0023 | -10.3 | 5.0106 | +8.3 | 35.2 | 4.9568 | 5.0273 |
 
 **Total:** 4.951 V (ss_cold, 50 uA) to 5.065 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 101 mV to spare at the bottom and 85 mV at the top.
 
-The loop's mismatch samples (row vout_mismatch; RUNX, its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+The loop's mismatch samples (row vout_mismatch; the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
 
 | Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
 |---|---|---|---|---|---|
@@ -716,7 +717,8 @@ T18, B1 to B5) is labelled, because the loop benches preset them.
 CI runs three corners: tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, low res and cap: the weakest
 pump); ff_hot (ff, 1.98 V, 85 C, high res and cap: the largest packets, most ripple and overshoot,
 the slowest divider), with fixed-seed mismatch: `vout_mismatch` (5 samples a corner and load),
-`comp` (30 samples at tt). At most five corners ever run in CI.
+`comp` (30 samples at tt, in the loop's configuration and in the drawn comparator's own),
+`div_ratio` (30 samples at tt, in the drawn divider's own). At most five corners ever run in CI.
 
 The crossings run once outside CI (`make crossings`, configuration crossings/crossings.toml,
 results with their failures in docs/crossings.md): each block's bench (benches/blk_*.sp) at ff,
@@ -736,52 +738,64 @@ every crossing and CI corner (`signoff sim crossings/crossings.toml blk_amp --co
 (ff, 1.98 V, 85 C with low res and cap the most). `tie` ran at ss, 1.62 V, 85 C (HOLD 2.13 ns
 before CK1 falls) and `blk_clkdrv` at every crossing (the fastest plate edge 1.13 and 1.25 V/ns at
 the two ff, 1.98 V crossings, signoff/pending). `reenable` was not run at the crossings with the
-regulator, and docs/crossings.md was not typed again.
+regulator, and docs/crossings.md was not typed again. No crossing was run again with the drawn
+comparator and divider and the drivers' output gates held off at VDDP.
 
 ## CI budget
 
-Core-seconds by bench, read as the time between the first and the last of each run folder's
-files in build/signoff/pump5v/spec/ (one ngspice thread a run, eight runs at a time). The whole
-CI aims at 30 min on 8 cores (14,400 core-seconds at most, less what does not parallelise).
+A later machine, and so CI, may have only 2 cores, and a CI run past 120 minutes does not land.
+The budgets: the loop configuration's summed run time at most 10,000 core-seconds, the whole CI at
+most 30 min on 8 cores, and at most 100 min on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean
+clone). Core-seconds are read by docs/cost.py as the span between the oldest and the newest file
+of each run folder in build/signoff/pump5v/spec/ (one ngspice thread a run).
 
-Measured in the whole CI run (`bash .ci/run` on a clean clone of commit 773c84b, 2026-12-25, 8
-cores, both configurations at once):
+Measured in the whole CI run of commit 8958f1c (`bash .ci/run` on a clean clone, the lock beside
+it, an empty HOME, 8 cores, 2026-12-26; 25 min wall, SIGNOFF PASS on all four configurations):
 
-| Bench | Runs in CI | Simulated time | Core-seconds a run | Core-seconds in all |
-|---|---|---|---|---|
-| `reg` | 9, and 30 mismatch samples | 1.0 us at 50 uA; 1.6, 2.4, 2.9 us at 0 uA | 102 to 382 | 7,359 |
-| `start` | 3 | 6 us | 622 to 662 | 1,915 |
-| `comp` | 30 (tt) | short | 37 to 44 | 1,197 |
-| `model` | 3 | block runs, the model, 2 x 4 us of transistors | 308 to 317 | 941 |
-| `mode` | 3 | 2.6 us | 287 to 293 | 868 |
-| `tie` | 3 | short | 264 to 272 | 801 |
-| `step` | 3 | 2.5 us | 253 to 285 | 797 |
-| `reenable` | 3 | 1.6 us | 165 to 192 | 549 |
-| `powerup` | 3 | 0.4 us of the whole top | 148 to 166 | 464 |
-| `open` | 4 (ss_cold at full swing; every corner at the floor) | 4 us | 110 to 118 | 462 |
-| `model_loop` | 3 | block runs, the model | 80 to 81 | 241 |
-| `blk_sup`, `blk_amp`, `amp_ac` | 3 each | 1.5 us, 1.45 us, AC | 0 to 38 | 206 |
-| `flow`, `logic`, `reset` | 1 each | | 56, 29, under 1 | 85 |
-| all of signoff/pump5v.toml's rows | 109 | | | 15,885 (2,058 s wall) |
-| the four planted faults | | | | 515 s wall |
+<!-- cost:begin -->
+| Bench | Runs | Seconds a run | Core-seconds |
+|---|---|---|---|
+| `reg` | 39 | 67 to 196 | 3,972 |
+| `model` | 3 | 325 to 335 | 990 |
+| `start` | 3 | 132 to 367 | 690 |
+| `comp` | 30 | 19 to 26 | 668 |
+| `mode` | 3 | 180 to 186 | 550 |
+| `step` | 3 | 172 to 177 | 522 |
+| `tie` | 3 | 169 to 178 | 522 |
+| `open` | 4 | 118 to 123 | 480 |
+| `reenable` | 3 | 106 to 115 | 333 |
+| `model_loop` | 3 | 69 to 70 | 209 |
+| `powerup` | 3 | 62 to 71 | 202 |
+| `blk_sup` | 3 | 32 to 36 | 99 |
+| `blk_amp` | 3 | 29 to 31 | 89 |
+| `flow` | 1 | 70 to 70 | 70 |
+| `logic` | 1 | 38 to 38 | 38 |
+| `amp_ac` | 3 | 1 to 1 | 2 |
+| `reset` | 1 | 0 to 0 | 0 |
+| all | 109 | | 9,437 |
+<!-- cost:end -->
 
-The loop configuration took 43 min wall with its faults, the drawn core's configuration 4 min
-beside it; with the install, the build and pytest the whole CI took 43 min. The run of commit
-1362ef5 (the same design and benches, every figure the same) took 47 min and 17,166
-core-seconds.
+The loop configuration took 9,437 core-seconds, against 13,383 at commit 34c9e40 and 15,885 to
+17,166 in the runs recorded before, with the comparator and the divider now extracted in every
+loop run. Its four planted faults took 310 s more of wall time. The drawn blocks' configurations
+ran beside it at a lower priority (the comparator's 30 extracted `comp` samples waited for cores
+until the loop's last runs, so their run folders read 4,747 s of wall time for about 700 s of
+work); the whole CI took 25 min. The levers, none of which drops a row, corner, mismatch sample,
+load or planted fault:
 
-The aim is missed (signoff/pending, budget:ci_time). The full-swing design's release run
-(commit 7b47cc4) took 9,570 core-seconds for the same configuration's rows and 24.7 min wall. A
-loop run now costs 1.77 times as much per time point (0.6 us of `reg` at tt, side by side: 100 s
-against 57 s, the same time points and iterations): the drivers' slew-limited output gates take
-about 24 % of it and the regulator about 11 % (the same run with the former drivers, and with an
-ideal VDDP), and pump5v_gate the rest, whose FULL logic makes ten flops against three (325 device
-instances against 98). The shorter 0 uA runs at the floor (6.9 us a set of the three corners
-against 13 us) did not pay for that and for the new rows (`mode`, `powerup`, `blk_amp`, `amp_ac`,
-the bypass runs and the open-loop runs at the floor). The critical path is the 6 us `start` runs
-and the 2.9 us `reg` runs at ff_hot, 0 uA. Fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit
-counter; one AMP flop will do, since FULL only switches the regulator behind its 120 pF) is the
-next step. The crossings (`make crossings`) and the long records (`make records`) are outside CI.
+- KLU in every transient deck: the same figures, about 16 % less CPU ("Benches").
+- pump5v_gate at 7 flops and 219 devices, where the clock-amplitude mode's FULL logic had made 10
+  and 325: 21 % less CPU in every loop run ("The logic").
+- `start` about 1 us past its climb at each corner: 9.6 us of runs against 18 us.
+- `comp` ramped 14 mV either side of the trip point at VFB, 0.96 mV a period, from presets: 19 to
+  26 s a sample against 37 to 44 s.
+- `reg` at 0 uA as long as the third release of the last CI's seeds needs, and a little more:
+  1.25, 2.0 and 2.6 us against 1.6, 2.4 and 2.9 us; every judgement still holds two whole cycles
+  (row reg_cycles).
+- The 50 ps step stays: it is converged, and 100 ps leaves the StrongARM unresolved.
+
+The whole CI on 2 cores: see README.md, "CI", for the run on a clean clone with `taskset -c 0,1`.
+The crossings (`make crossings`) and the long records (`make records`) are outside CI.
 
 ## The model
 

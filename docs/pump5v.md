@@ -99,7 +99,7 @@ AMP may change while regulating: FULL's own flop takes it at CK1, and the output
 an overload run at full swing in both modes, so the start-up figures are the same.
 
 <!-- modes:begin -->
-Typed by docs/modes.py from the values of the whole CI run (`bash .ci/run` on a clean clone of commit X with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores); do not edit by hand.
+Typed by docs/modes.py from the values of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min); do not edit by hand.
 
 | Corner | AMP = 1, 0 uA: mean | AMP = 1, 50 uA: mean, ripple | AMP = 0, 50 uA: mean, ripple | VDDP floor, frozen | VDDP sag | Regulator's phase margin | Open-loop output at the floor, 50 uA |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
-Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clone of commit X with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn pump core extracted with capacitance, the other blocks schematics).
+Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn blocks that it holds, of the core, the comparator and the divider, extracted with capacitance, the other blocks schematics).
 
 | Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
 |---|---|---|---|---|---|---|---|---|
@@ -188,7 +188,7 @@ Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clon
 | Output ripple, peak to peak, at 50 uA | 50 uA | 0.05421 (tt) | 0.05421 | 0.0663 (ss_cold) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
 | Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.05421 | 0.05421 | 0.05421 | V | <= 0.1 | extracted | reg, tt |
 | Comparator input offset, sigma, fixed-seed mismatch |  | 2.299 | 2.299 | 2.299 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
-| Model against transistors, open-loop output at 50 uA |  |  |  |  | % | <= 3 | model | model: not in this run |
+| Model against transistors, open-loop output at 50 uA |  | 0.3154 (ff_hot) | 0.8531 | 1.42 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
 | Self-checking bench of the logic around the model, failures |  | 0 | 0 | 0 |  | <= 0 | RTL inside the model | logic, tt |
 | Outputs unknown after reset, in Icarus |  | 0 | 0 | 0 |  | <= 0 | RTL | reset, tt |
 | Worst setup slack, slow and fast corners, 5% derate |  | 0.0278 | 0.0278 | 0.0278 | ns | >= 0 | routed logic | flow, tt |
@@ -224,8 +224,8 @@ Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clon
 | AMP toggled while regulating: highest whole-cycle mean of the three spans |  | 5.002 (ss_cold) | 5.032 | 5.07 (ff_hot) | V | <= 5.15 | extracted | mode, tt ss_cold ff_hot |
 | AMP toggled while regulating: highest output |  | 5.03 (ss_cold) | 5.085 | 5.151 (ff_hot) | V | <= 5.4 | extracted | mode, tt ss_cold ff_hot |
 | READY's highest level before EN rises, supply ramping from 0, percent of VDD |  | 1.46 (ff_hot) | 2.041 | 2.872 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
-| Model, regulated output, lower of the means at 0 and 50 uA |  |  |  |  | V | >= 4.85 | model | model_loop: not in this run |
-| Model, regulated output, higher of the means at 0 and 50 uA |  |  |  |  | V | <= 5.15 | model | model_loop: not in this run |
+| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.995 (ss_cold) | 5.008 | 5.011 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
+| Model, regulated output, higher of the means at 0 and 50 uA |  | 5.013 (ss_cold) | 5.035 | 5.036 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.101 |  | 7.101 | V | >= 5.6 | extracted | core_open, ss_cold |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.1528 |  | 0.1528 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
 | Offset sigma of the drawn comparator, extracted, fixed-seed mismatch |  | 2.368 | 2.368 | 2.368 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
@@ -409,7 +409,7 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 0939227); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit b2229b9); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
@@ -417,14 +417,14 @@ Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit
 | crossings:decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
 | records:div_open_peak | the divider's top open: VOUT climbs to 8.19 V in each retry's 512 periods before the hiccup (model at tt, `make records`, docs/records.md, 2026-12-25), against 5.4 V; the hiccup bounds how long, not how high. An over-voltage stop that does not read VFB is later work (docs/design.md, "The logic"); the datasheet states the hazard |
 | crossings:slew_max | crossings ff, 1.98 V, -40 C and ff, 1.98 V, 85 C with low res and cap (outside CI, `signoff sim crossings/crossings.toml blk_clkdrv --corner C --samples 0`, 2026-12-25): the plates' fastest full-swing edge 1.13 and 1.25 V/ns against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners); the res_high_po sets the edge and is lowest there. The well rows, which the ceiling protects, are met at every CI corner |
-| budget:amp_quiescent | pump5v_amp's quiescent current 140 to 204 uA against the 30 uA target (blk_amp iq_ua, `signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0`, 2026-12-25): the follower's 150 uA bias holds the sag row (a 20 uA follower sagged 0.18 V at ff_hot; docs/failures.md). The supply-current row (1.2 mA at tt) is met |
+| budget:amp_quiescent | pump5v_amp's quiescent current 140 to 206 uA against the 30 uA target (blk_amp iq_ua, `signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0`, 2026-12-26): the follower's 150 uA bias holds the sag row (a 20 uA follower sagged 0.18 V at ff_hot; docs/failures.md). The supply-current row (1.2 mA at tt) is met |
 | budget:amp_area | pump5v_amp's MOS decoupling 120 pF, 14,400 um2 against the 8,000 um2 target: 60 pF alone left the sag at 0.108 V at ff_hot (docs/failures.md) |
-| budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.68 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `signoff sim signoff/pump5v.toml reg --corner tt --samples 0 --at iload=5e-5 --at amp=1`, 2026-12-25); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD |
-| budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.61 % at tt against the 3 % target (model 6.59 V, transistors 6.36 V; `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run and at ff_hot the transistors' drift more than 5 mV/us in their runs, so the figure is not measured there (the bench says so). At full swing the model agrees within 0.8 % (row model_open) |
+| budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.72 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `reg` in the whole CI run of commit 8958f1c, 2026-12-26); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD. The output PMOS gates now charge from VDDP, which holds the plates' junctions at 0.34 V at worst |
+| budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.01 % at tt against the 3 % target (model 6.61 V, transistors 6.42 V), 2.35 % at ff_hot (the whole CI run of commit 8958f1c, bench model); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run drifts more than 5 mV/us, so the figure is not measured there (the bench says so; model 5.89 V against 5.48 V). At full swing the model agrees within 1.42 % (row model_open) |
 | budget:ci_time | the whole CI took 43 and 47 min on 8 cores against the 30 min aim, and the loop configuration's bench runs 15,885 and 17,166 core-seconds against the last landing's 9,570 (`bash .ci/run` on clean clones of commits 773c84b and 1362ef5, 2026-12-25; docs/design.md, "CI budget"). Cause: a loop run costs 1.77 times the former design's per time point (0.6 us of `reg` at tt side by side: 100 s against 57 s, the same time points and iterations). Of that the drivers' slew-limited output gates take about 24 % and the regulator about 11 % (the same run with the former drivers, and with an ideal VDDP), and pump5v_gate the rest: its FULL logic makes ten flops against three (325 device instances against 98). The shorter 0 uA runs at the floor (6.9 us against 13 us a set) did not pay for it. Next: fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit counter; one AMP flop, since FULL only switches the regulator behind 120 pF) |
-| crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run |
-| budget:plate_slew_loop | the loop's fastest plate edge reads 1.30 to 1.42 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 773c84b) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.45 V against 0.5 V) |
-| budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.06 ns at ss_cold (tie.skip_1mv_slack_ns -0.057 ns; +0.38 ns at tt, +0.62 ns at ff_hot; `signoff sim` of tie with the extracted comparator, 2026-12-26), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.3 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
+| crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run; none was run again with the drawn comparator and divider and the drivers' output gates held off at VDDP (2026-12-26) |
+| budget:plate_slew_loop | the loop's fastest plate edge reads 1.10 to 1.44 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 8958f1c) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at full swing at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.446 V against 0.5 V, the plates' own junctions at most 0.34 V) |
+| budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.29 ns at ss_cold (tie.skip_1mv_slack_ns -0.287 ns in the whole CI run of commit 8958f1c, the slowest latch time of a near tie added; +0.14 ns at tt, +0.66 ns at ff_hot), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.3 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
 <!-- pending:end -->
 
 ## The runs behind this sheet
