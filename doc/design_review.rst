@@ -190,8 +190,8 @@ wording or drawing fault.
        cheaper ``comp`` and a 7-flop pump5v_gate; no row, corner, sample, load or planted fault
        dropped ("CI budget")
      - the whole CI on 8 and on 2 cores (README.md, "CI"; docs/design.md, "CI budget": 9,437
-       core-seconds, 25 min on 8 cores); ``reg`` at tt, 50 uA against a 25 ps run of the same
-       bench
+       core-seconds, 25 min on 8 cores, 98 min on 2 cores); ``reg`` at tt, 50 uA against a 25 ps
+       run of the same bench
    * - The drawn comparator's offset row is a gamble at the schematic's pair size: at a true
        3.59 mV sigma a fresh 30-sample estimate passes 4 mV about one time in six
      - serious

@@ -270,4 +270,10 @@ layout faults). The loop configuration's runs took 9,437 core-seconds against th
 (docs/design.md, "CI budget"). Its figures typed the tables above and the datasheet.
 
 <!-- ci2:begin -->
+The last whole CI run on 2 cores: `taskset -c 0,1 bash .ci/run` on a clean clone of commit b2229b9
+with the specification's lock beside it and an empty HOME (2026-12-26, the same machine): 98 min
+wall (5916 s), pytest 181 passed, SIGNOFF PASS on all four configurations with the same checks
+as the 8-core run. Commit b2229b9 differs from 8958f1c by the layout scripts' shared module (the same
+geometry, compared polygon by polygon, and the same planted faults) and by documents; the commits
+after it change documents only.
 <!-- ci2:end -->

@@ -500,7 +500,7 @@ Design targets inside the locked limits.
 | Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
 | Whole CI on 8 cores | - | <= 30 min (25 min, "CI budget") | short runs; the loop's cost per time point |
 | Loop configuration's summed run time | - | <= 10,000 core-seconds (9,437, "CI budget") | KLU, the gate's device count, run lengths by corner |
-| Whole CI on 2 cores | CI's 120 min | <= 100 min ("CI budget") | the summed run time |
+| Whole CI on 2 cores | CI's 120 min | <= 100 min (98 min, "CI budget") | the summed run time |
 
 Where the mean comes from: `vout_mean` is the time average over whole limit cycles only, from the
 first to the last release (a fall of HOLD) in the run: a mean over a window that is not whole
@@ -794,7 +794,8 @@ load or planted fault:
   (row reg_cycles).
 - The 50 ps step stays: it is converged, and 100 ps leaves the StrongARM unresolved.
 
-The whole CI on 2 cores: see README.md, "CI", for the run on a clean clone with `taskset -c 0,1`.
+The whole CI on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b2229b9, the same
+machine, 2026-12-26) took 98 min, against the 100 min budget and CI's 120 min.
 The crossings (`make crossings`) and the long records (`make records`) are outside CI.
 
 ## The model

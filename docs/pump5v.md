@@ -409,7 +409,7 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit b2229b9); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 804c0ce); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
@@ -421,7 +421,6 @@ Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit
 | budget:amp_area | pump5v_amp's MOS decoupling 120 pF, 14,400 um2 against the 8,000 um2 target: 60 pF alone left the sag at 0.108 V at ff_hot (docs/failures.md) |
 | budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.72 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `reg` in the whole CI run of commit 8958f1c, 2026-12-26); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD. The output PMOS gates now charge from VDDP, which holds the plates' junctions at 0.34 V at worst |
 | budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.01 % at tt against the 3 % target (model 6.61 V, transistors 6.42 V), 2.35 % at ff_hot (the whole CI run of commit 8958f1c, bench model); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run drifts more than 5 mV/us, so the figure is not measured there (the bench says so; model 5.89 V against 5.48 V). At full swing the model agrees within 1.42 % (row model_open) |
-| budget:ci_time | the whole CI took 43 and 47 min on 8 cores against the 30 min aim, and the loop configuration's bench runs 15,885 and 17,166 core-seconds against the last landing's 9,570 (`bash .ci/run` on clean clones of commits 773c84b and 1362ef5, 2026-12-25; docs/design.md, "CI budget"). Cause: a loop run costs 1.77 times the former design's per time point (0.6 us of `reg` at tt side by side: 100 s against 57 s, the same time points and iterations). Of that the drivers' slew-limited output gates take about 24 % and the regulator about 11 % (the same run with the former drivers, and with an ideal VDDP), and pump5v_gate the rest: its FULL logic makes ten flops against three (325 device instances against 98). The shorter 0 uA runs at the floor (6.9 us against 13 us a set) did not pay for it. Next: fewer flops in the gate (FULL_PERIODS = 4 needs a 2-bit counter; one AMP flop, since FULL only switches the regulator behind 120 pF) |
 | crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run; none was run again with the drawn comparator and divider and the drivers' output gates held off at VDDP (2026-12-26) |
 | budget:plate_slew_loop | the loop's fastest plate edge reads 1.10 to 1.44 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 8958f1c) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at full swing at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.446 V against 0.5 V, the plates' own junctions at most 0.34 V) |
 | budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.29 ns at ss_cold (tie.skip_1mv_slack_ns -0.287 ns in the whole CI run of commit 8958f1c, the slowest latch time of a near tie added; +0.14 ns at tt, +0.66 ns at ff_hot), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.3 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
