@@ -275,5 +275,5 @@ with the specification's lock beside it and an empty HOME (2026-12-26, the same 
 wall (5916 s), pytest 181 passed, SIGNOFF PASS on all four configurations with the same checks
 as the 8-core run. Commit b2229b9 differs from 8958f1c by the layout scripts' shared module (the same
 geometry, compared polygon by polygon, and the same planted faults) and by documents; the commits
-after it change documents only.
+after it change documents and the text that docs/datasheet.py types only.
 <!-- ci2:end -->
