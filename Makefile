@@ -132,6 +132,7 @@ model:
 	signoff sim signoff/pump5v.toml model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
 
 records:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) model/records.py
 
 records-tr:

@@ -15,7 +15,12 @@
 * rises again at the second CK1 edge after EN falls (260.05 ns).
 * Plate loads as in blk_clkdrv (4 MIMs a phase, parasitics and wire as estimates). The frozen
 * state after the disable is judged from 265 ns, once the last P2 pulse (falling about 261 ns
-* plus its 1 to 2 ns edge) is down.
+* plus its 1 to 2 ns edge) is down. OVR is held low there (through 1 kOhm).
+* A second pump5v_gate (xovp) shares CK1 and shows the over-voltage stop with CKW held low: its
+* CKW runs 5 ns after CK1 until 205 ns (HOLD taken low from 125 ns, EN high from 85 ns, SKIP low)
+* and is then held low; its OVR rises at 242 ns, 2 ns after a CK1 rise, so the 260.05 ns edge
+* takes it and HOLD must rise just after that edge, inside the window. ovr_hold_ns is that CK1
+* rise to HOLD's rise.
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Vss vss 0 0
 Vck1 ck1s 0 pulse(0 {vdd} 19.95n 100p 100p 9.4n 20n)
@@ -28,12 +33,33 @@ Vamp amps 0 pwl(0 0 10n {vdd})
 Ramp amps amp 1k
 Vskip skips 0 pwl(0 0 142.95n 0 143.05n {vdd} 188.95n {vdd} 189.05n 0)
 Rskip skips skip 1k
+Vovr ovrs 0 0
+Rovr ovrs ovr 1k
 
-Xgate ck1 ckw en amp skip hic hold dis full run skw vdd vss pump5v_gate
-* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
+Xgate ck1 ckw en amp skip ovr hic hold dis full run skw ovq vdd vss pump5v_gate
+* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN, SKW and OVQ
 Rhic hic vss 1k
 Csup_run run vss 10f
 Csup_skw skw vss 5f
+Csup_ovq ovq vss 5f
+
+* the over-voltage stop with CKW held low after 205 ns
+Ven2 ens2 0 pwl(0 0 84.95n 0 85.05n {vdd})
+Ren2 ens2 en2 1k
+Vckw2 ckws2 0 pulse(0 {vdd} 25.05n 100p 100p 9.4n 20n 10)
+Rckw2 ckws2 ckw2 1k
+Vovr2 ovrs2 0 pwl(0 0 241.95n 0 242.05n {vdd})
+Rovr2 ovrs2 ovr2 1k
+Rskip2 skip2 vss 1k
+Rhic2 hic2 vss 1k
+Xovp ck1 ckw2 en2 amp skip2 ovr2 hic2 hold2 dis2 full2 run2 skw2 ovq2 vdd vss pump5v_gate
+* HOLD's load: the drivers' gating, about 10 fF with wire; the others as the main copy's
+Chold2 hold2 vss 10f
+Cdis2 dis2 vss 10f
+Cfull2 full2 vss 10f
+Crun2 run2 vss 10f
+Cskw2 skw2 vss 5f
+Covq2 ovq2 vss 5f
 Xdrv ck1 ck2 hold p1 p2 ckc ckw vdd vdd vss pump5v_clkdrv
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
@@ -63,7 +89,8 @@ Cwc ckc 0 10f
 * wire-load estimate, from the kit's layer capacitances: CKW route to the logic, about 10 fF; goes when drawn
 Cww ckw 0 10f
 
-.save v(ck1) v(ckw) v(en) v(skip) v(hold) v(dis) v(full) v(p1) v(p2) v(vdd)
+.save v(ck1) v(ckw) v(en) v(skip) v(hold) v(dis) v(full) v(p1) v(p2) v(vdd) v(ckw2) v(ovr2)
++ v(hold2)
 .tran 10p 290n 0 20p uic
 .control
 run
@@ -90,6 +117,8 @@ meas tran p2_frozen max v(p2) from=148n to=209.9n
 meas tran p1_frozen min v(p1) from=150n to=209n
 meas tran p2_post max v(p2) from=265n to=290n
 meas tran p1_post min v(p1) from=265n to=290n
+meas tran hold2_pre max v(hold2) from=215n to=260n
+meas tran tholdo when v(hold2)=$&v50 rise=1 td=250n
 * times after the CK1 rise that moved them (CK1 50 % rises at 20.05 + 20k ns)
 let dis_fall_ns = (tdisf - 120.05e-9)*1e9
 let hold_fall_ns = (tholdf1 - 120.05e-9)*1e9
@@ -101,6 +130,7 @@ let hold_rise_off_ns = (tholdr2 - 260.05e-9)*1e9
 let dis_rise_off_ns = (tdisr - 260.05e-9)*1e9
 let full_fall_ns = (tfullf - 160.05e-9)*1e9
 let full_rise_off_ns = (tfullr - 260.05e-9)*1e9
+let ovr_hold_ns = (tholdo - 260.05e-9)*1e9
 * every HOLD move inside CK1-high: its phase after the last CK1 rise, 0 to 9.5 ns
 let ph1 = (tholdf1 - 20.05e-9) - 20e-9*floor((tholdf1 - 20.05e-9)/20e-9)
 let ph2 = (tholdr1 - 20.05e-9) - 20e-9*floor((tholdr1 - 20.05e-9)/20e-9)
@@ -128,6 +158,9 @@ let bad = bad + (full_rise_off_ns lt 0) + (full_rise_off_ns gt 5)
 * the prompt SKIP moves HOLD in its own period, the late one a period later, at CKW both times
 let bad = bad + (skip_hold_rise_ns gt 9.5) + (skip_hold_fall_ns gt 9.5)
 let bad = bad + (ckw_hold_rise_ns lt 0) + (ckw_hold_fall_ns lt 0)
+* OVR with CKW held low: HOLD low before, then up just after the CK1 rise that takes OVR, at least
+* 2 ns before CK1 falls
+let bad = bad + (hold2_pre gt v10) + (ovr_hold_ns lt 0) + (ovr_hold_ns gt 7.5)
 echo "dis_pre_en_v = $&dis_pre"
 echo "hold_pre_en_v = $&hold_pre"
 echo "dis_fall_after_ck1_ns = $&dis_fall_ns"
@@ -144,6 +177,7 @@ echo "p1_min_while_skip_v = $&p1_frozen"
 echo "p2_max_after_disable_v = $&p2_post"
 echo "full_fall_after_ck1_ns = $&full_fall_ns"
 echo "full_rise_after_ck1_off_ns = $&full_rise_off_ns"
+echo "ovr_hold_ns = $&ovr_hold_ns"
 echo "ctrl_failures = $&bad"
 .endc
 .end

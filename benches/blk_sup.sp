@@ -25,7 +25,10 @@ Vrun runs 0 pwl(0 0 74.95n 0 75.05n {vdd})
 Rrun runs run 1k
 Vskw skws 0 pwl(0 0 124.95n 0 125.05n {vdd} 144.95n {vdd} 145.05n 0)
 Rskw skws skw 1k
-Xsup ck1 en run skw hic ready vdd vss pump5v_sup
+* OVQ (OVR taken at CK1) held low: the figures are the no-SKIP count's and READY's at a SKIP
+Vovq ovqs 0 0
+Rovq ovqs ovq 1k
+Xsup ck1 en run skw ovq hic ready vdd vss pump5v_sup
 Chic hic vss 5f
 Cready ready vss 5f
 .save v(vdd) v(ck1) v(run) v(skw) v(hic) v(ready)

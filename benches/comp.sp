@@ -1,9 +1,12 @@
 * comp: comparator offset with its real neighbours (one mismatch sample per run)
 * pump5v_cmp with VREF = {vref} through 10 kOhm (ideal source, then 10k), VFB from the real divider
-* (pump5v_div) whose VOUT ramps slowly through the trip point VREF/k and back, VFB from
-* VREF - 14 mV to VREF + 14 mV and down again (at least 5 sigma of a 2.5 mV offset each side) at
-* 0.96 mV of VFB a period, CKC at 50 MHz through a kit inverter pair (the clock driver's last
-* stages: CK1-like source through 1 kOhm, inv_1, inv_2), 100 ps source edges.
+* (pump5v_div) whose VOUT ramps slowly through the trip point VREF/k and back, and the
+* over-voltage stop pump5v_ovp beside it on the same VREF and VOUT, as in the top cell. VFB runs
+* from VREF + 3 mV - 11 mV to VREF + 3 mV + 11 mV and down again at 1.2 mV of VFB a period: the
+* stop's own comparator, deciding 2 ns after this one, lifts the trip point as the loop sees it by
+* about 3 mV (tt, no mismatch), and 11 mV is more than 4 sigma of a 2.5 mV offset each side. CKC
+* at 50 MHz through a kit inverter pair (the clock driver's last stages: CK1-like source through
+* 1 kOhm, inv_1, inv_2), 100 ps source edges.
 * Prints:
 *   offset_mv    where the comparator trips, as the loop sees it: the average of VFB over the
 *                period before the deciding CKC rise, minus {vref} (the ideal reference), mean of the
@@ -16,7 +19,7 @@
 *                decision-dependent kickback)
 *   vref_dip_mv  worst drop of the VREF pin below {vref} over the ramp (at the decisions)
 *   t_dec_ns     CKC rise (50 %) to SKIP settled (90 % rising / 10 % falling) at the two flips,
-*                the worst; the input there is below one ramp step (< 0.96 mV), the slowest case
+*                the worst; the input there is below one ramp step (< 1.2 mV), the slowest case
 * A trip point within two periods of either end of the ramp is outside what the ramp can
 * measure: the run then prints no figure and fails.
 .option klu
@@ -24,12 +27,13 @@
 * RAMP
 * the divider's ratio, cells/pump5v_div.spice (19 top units VOUT..T1..VFB, 6 bottom VFB..B5..VSS)
 .param kdiv = {6/25}
-.param span = 14m
-.param dstep = 0.96m
+.param centre = 3m
+.param span = 11m
+.param dstep = 1.2m
 .param tbeg = 100n
 .param tramp = {2*span/dstep*20n}
-.param vlo = {(vref - span)/kdiv}
-.param vhi = {(vref + span)/kdiv}
+.param vlo = {(vref + centre - span)/kdiv}
+.param vhi = {(vref + centre + span)/kdiv}
 .param ttop = {tbeg + tramp}
 .param tend = {tbeg + 2*tramp}
 .csparam tbeg = {tbeg}
@@ -51,6 +55,11 @@ Vout  vout 0 pwl(0 {vlo} {tbeg} {vlo} {ttop} {vhi} {tend} {vlo})
 .include $ROOT/cells/pump5v_div.spice
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
+* the over-voltage stop beside it, as in the top cell: its comparator kicks VREF too, on its own
+* clock from CK1, and its string loads VOUT
+.include $ROOT/cells/pump5v_ovp.spice
+Xovp  vout vref ck ovr vdd 0 pump5v_ovp
+Covr  ovr 0 5f
 * the logic's input on SKIP: one kit gate input plus wire
 * (wire-load estimate, from the kit's layer capacitances: ~20 um of met1)
 Xld   skip 0 0 vdd vdd skipb sky130_fd_sc_hd__inv_1
@@ -71,6 +80,20 @@ Cskw  skip 0 3f
 + v(xdiv.t16)={vlo*(6 + 16)/25} v(xdiv.t17)={vlo*(6 + 17)/25} v(xdiv.t18)={vlo*(6 + 18)/25}
 + v(xdiv.b1)={vlo*1/25} v(xdiv.b2)={vlo*2/25} v(xdiv.b3)={vlo*3/25} v(xdiv.b4)={vlo*4/25}
 + v(xdiv.b5)={vlo*5/25}
+* the stop's string at its DC levels (its tap 3 mV high, where the kicks hold it), its comparator
+* precharged with OVR low and its tail where it floats under VREF
+.ic v(xovp.xcmp.tail)={0.64 - 0.375*(vdd - 1.8)}
+.ic v(xovp.vov)={vlo*6/28 + 3m} v(xovp.t1)={vlo*(6 + 1)/28} v(xovp.t2)={vlo*(6 + 2)/28}
++ v(xovp.t3)={vlo*(6 + 3)/28} v(xovp.t4)={vlo*(6 + 4)/28} v(xovp.t5)={vlo*(6 + 5)/28}
++ v(xovp.t6)={vlo*(6 + 6)/28} v(xovp.t7)={vlo*(6 + 7)/28} v(xovp.t8)={vlo*(6 + 8)/28}
++ v(xovp.t9)={vlo*(6 + 9)/28} v(xovp.t10)={vlo*(6 + 10)/28} v(xovp.t11)={vlo*(6 + 11)/28}
++ v(xovp.t12)={vlo*(6 + 12)/28} v(xovp.t13)={vlo*(6 + 13)/28} v(xovp.t14)={vlo*(6 + 14)/28}
++ v(xovp.t15)={vlo*(6 + 15)/28} v(xovp.t16)={vlo*(6 + 16)/28} v(xovp.t17)={vlo*(6 + 17)/28}
++ v(xovp.t18)={vlo*(6 + 18)/28} v(xovp.t19)={vlo*(6 + 19)/28} v(xovp.t20)={vlo*(6 + 20)/28}
++ v(xovp.t21)={vlo*(6 + 21)/28} v(xovp.b1)={vlo*1/28} v(xovp.b2)={vlo*2/28} v(xovp.b3)={vlo*3/28}
++ v(xovp.b4)={vlo*4/28} v(xovp.b5)={vlo*5/28} v(xovp.xcmp.q)=0 v(xovp.xcmp.qb)={vdd}
++ v(xovp.xcmp.sb)={vdd} v(xovp.xcmp.xp)={vdd} v(xovp.xcmp.xm)={vdd} v(xovp.xcmp.om)={vdd}
++ v(xovp.xcmp.op)={vdd} v(xovp.xcmp.sn)={vdd} v(xovp.xcmp.rn)={vdd}
 .save v(vdd) v(ckc) v(vfb) v(vref) v(vrefs) v(skip)
 .tran 20p {tend} uic
 .control

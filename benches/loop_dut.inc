@@ -1,7 +1,7 @@
 * The loop under test in the loop benches start, reg, step and reenable (docs/design.md,
 * "Benches"): the blocks of the top cell, wired as cells/pump5v.spice wires them, less the
 * overload supervisor pump5v_sup, whose hiccup output HIC is held low here through 1 kOhm, and
-* whose inputs load RUN and SKW as estimates (4 and 2 kit-cell inputs with their wire). The
+* whose inputs load RUN, SKW and OVQ as estimates (4, 2 and 2 kit-cell inputs with their wire). The
 * supervisor is 51 kit cells (about 550 transistors against about 290 in all the other blocks):
 * with it, each loop run took 2.9 times as long (a 0.3 us reg run at tt: 34.0 s against 11.7 s,
 * the same 6,400 time points; ngspice's device load time grew with the transistor count), which
@@ -15,10 +15,12 @@ Xamp  FULL VREF VDDP VDD VSS pump5v_amp
 Xcore VDD VOUT P1 P2 DIS VSS pump5v_core
 Xdiv  VOUT VFB VSS pump5v_div
 Xcmp  CKC VFB VREF SKIP VDD VSS pump5v_cmp
-Xgate CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS pump5v_gate
+Xovp  VOUT VREF CK1 OVR VDD VSS pump5v_ovp
+Xgate CK1 CKW EN AMP SKIP OVR HIC HOLD DIS FULL RUN SKW OVQ VDD VSS pump5v_gate
 * the supervisor's place
 Rhic HIC VSS 1k
 Crun RUN VSS 10f
 Cskw SKW VSS 5f
+Covq OVQ VSS 5f
 .ends pump5v_loop
 Xdut vout vref ck1 ck2 en amp vdd 0 pump5v_loop

@@ -42,6 +42,8 @@ or docs/design.md defines is measured here as written there:
   periods), and noskip_max the longest run of consecutive edges with SKW low after it (its limit
   then is 64). The loop benches hold the supervisor's output low (benches/loop_dut.inc), so these
   show that it would not have acted. skip_periods is not printed when no SKIP comes.
+  ovr_periods (the same benches): the CK1 rising edges at which the over-voltage stop's OVR is
+  high, as the logic takes it; a run that did not save OVR fails.
 - vddp_mean, vddp_min (reg, start, step, mode): VDDP's mean and lowest value over the span the
   bench judges, where the run saved it; plate_slew_max_vns (reg): 80 % of VDDP's mean over the
   fastest 10-90 % plate edge, so a run that moves between full swing and the floor mixes both.
@@ -52,7 +54,11 @@ or docs/design.md defines is measured here as written there:
   the mean of its second half minus the mean of its first half, per 0.5 us between their centres,
   in mV/us (a straight ramp gives its slope; whole clock periods in each half cancel the ripple).
 
-    python3 benches/loopmeas.py reg|start|step|open|tie|reenable|mode [FILE]
+- vout_peak, ovr_periods, skip_periods_seen (ovp_open, ovp_clock): VOUT's highest value once the
+  preset switch is open, the CK1 edges that took OVR high (a run in which OVR never rose fails),
+  and 1 if the broken main path gave any SKIP at all (0 expected).
+
+    python3 benches/loopmeas.py reg|start|step|open|tie|reenable|mode|ovp_open|ovp_clock [FILE]
 """
 import math
 import os
@@ -71,7 +77,8 @@ VDDP_SETTLED = 0.03                   # reg: VDDP within 30 mV of its level over
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
 T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
 TIE_FAR_PERIODS = 10                  # tie: 10 periods of the 0.1 mV-a-period ramp = 1 mV of input
-T_STEP = 1.0e-6                       # step: the load steps at 1 us (benches/step.sp)
+T_STEP = 0.7e-6                       # step: the load steps at 0.7 us (benches/step.sp)
+T_PRESET = 56e-9                      # ovp_open, ovp_clock: VOUT judged once the preset switch is open (benches/loop_ic.inc)
 REENABLE_MIN = 0.2e-6                 # reenable: the run goes on at least this long after EN rises
 STAGES = 4
 
@@ -276,6 +283,15 @@ def supervisor_counts(t, ck1, run, skw, vdd):
     return first, longest
 
 
+def ovr_count(t, ck1, ovr, vdd):
+    """CK1 rising edges at which OVR is high 1 ns before the edge (what the logic takes)."""
+    edges = crossings(t, ck1, 0.5 * vdd, "rise")
+    edges = edges[edges - 1e-9 >= t[0]]
+    if edges.size == 0:
+        raise MeasureError("no CK1 rising edge in the run")
+    return int(np.count_nonzero(np.interp(edges - 1e-9, t, ovr) > 0.5 * vdd))
+
+
 def add_supervisor(out, w, notes):
     vdd = float(np.max(col(w, "vdd")))
     first, longest = supervisor_counts(w["time"], col(w, "ck1"), col(w, "run"), col(w, "skw"), vdd)
@@ -284,6 +300,7 @@ def add_supervisor(out, w, notes):
     else:
         out["skip_periods"] = first
     out["noskip_max"] = longest
+    out["ovr_periods"] = ovr_count(w["time"], col(w, "ck1"), col(w, "ovr"), vdd)
 
 
 def add_vddp(out, w, mask, prefix="vddp"):
@@ -530,7 +547,26 @@ def mode(w):
     return out, notes
 
 
+def ovp(w):
+    """Figures of benches/ovp_open.sp and benches/ovp_clock.sp: the main sense path broken, the
+    over-voltage stop alone holding VOUT."""
+    t, vout = w["time"], col(w, "vout")
+    vdd = float(np.max(col(w, "vdd")))
+    judged = t >= T_PRESET
+    if not np.any(judged):
+        raise MeasureError("the run ends before the preset switch opens")
+    out = {"vout_peak": float(np.max(vout[judged])),
+           "ovr_periods": ovr_count(t, col(w, "ck1"), col(w, "ovr"), vdd)}
+    if out["ovr_periods"] == 0:
+        raise MeasureError("OVR never rose: the stop was not reached in the run")
+    first, _ = supervisor_counts(t, col(w, "ck1"), col(w, "run"), col(w, "skw"), vdd)
+    out["skip_periods_seen"] = 0 if first is None else 1
+    return out
+
+
 def figures(bench, w):
+    if bench in ("ovp_open", "ovp_clock"):
+        return ovp(w), []
     if bench == "reg":
         return reg(w)
     if bench == "start":

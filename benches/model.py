@@ -8,7 +8,7 @@ SIGNOFF_DIR: no results are shared with other benches and nothing is cached.
 
     python3 benches/model.py open    block runs, the model open-loop, the transistors
                                      open-loop (as benches/open.sp): open_error_pct at full
-                                     swing, open_floor_error_pct at the regulator's floor
+                                     swing; the model alone at the regulator's floor
     python3 benches/model.py loop    block runs and the model closed-loop at 0 and 50 uA, AMP = 1
     python3 benches/model.py sweep   block runs and the model open-loop at each load of
                                      SWEEP_LOADS (the datasheet's curve; no row uses it)
@@ -30,7 +30,10 @@ Block runs (each its own short ngspice deck, one thread), and what they give the
   period (both inputs through 1 kOhm onto 2 pF, so each decision sees its intended input); CKC
   from a bench source: CKC's rise to SKIP settled (90 % rising, 10 % falling), the worst of four
   decisions; t_dec = t0 + tau ln(v1/|vin|) fitted by least squares in ln|vin| (v1 = 10 mV).
-- div: the divider's DC ratio k and its resistance at VOUT = 5 V.
+- div: the divider's DC ratio k and its resistance at VOUT = 5 V, and the over-voltage stop's
+  string's resistance there (it loads VOUT whatever the divider does).
+- ovp: benches/ovp_trip.sp as it stands, pump5v_ovp alone with VOUT ramped through its trip
+  point: the trip point v_ov and CK1's rise to CKO's (t_cko).
 - amp (open and loop modes): benches/blk_amp.sp as it stands, the regulator's floor under the
   drivers' largest draw (vddp_floor_load); drv_floor: the drivers with FULL low for 400 ns (the
   regulator's bias settles from the uic start in about 0.2 us), the plates' swing over VDDP in
@@ -41,8 +44,9 @@ open-loop at 50 uA until settled (the drift rule of benches/loopmeas.py: at most
 last 1 us) in the open mode, or closed-loop at 0 and 50 uA (regulated mean over whole limit cycles,
 ripple) in the loop mode.
 Figures are printed as 'name = number'; a failed simulation, a missing figure or an unsettled
-full-swing open-loop run exits non-zero. The comparison at the floor has no row: an unsettled
-side leaves open_floor_error_pct out, with a note on stderr.
+full-swing open-loop run exits non-zero. At the floor only the model runs (vout_model_floor); the
+transistors' twin is the open bench's run at full = 0, and docs/results.py compares the two
+(open_floor_error_pct, no row).
 """
 import math
 import os
@@ -509,13 +513,24 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 Xdiv vout vfb 0 pump5v_div
 Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
+Vout2 vout2 0 5.0
+Vck1 ck1 0 0
+Xovp vout2 vref ck1 ovr vdd 0 pump5v_ovp
 .control
 op
 let ratio = v(vfb)/v(vout)
 let rdiv = v(vout)/(-i(Vout))
+let rovp = v(vout2)/(-i(Vout2))
 echo "k_div = $&ratio"
 echo "r_div = $&rdiv"
+echo "r_ovp = $&rovp"
 .endc"""
+
+
+def deck_ovp():
+    """benches/ovp_trip.sp as it stands, less its title line and .end: the stop's trip point."""
+    lines = (ROOT / "benches" / "ovp_trip.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
 def deck_open(full=1):
@@ -570,9 +585,13 @@ def block_params(run, floor=True):
     figs.update(tdec_10mv_ps=tdec[0], tdec_20mv_ps=tdec[1], tdec_50mv_ps=tdec[2],
                 t0_cmp_ps=p["t0_cmp"], tau_cmp_ps=p["tau_cmp"])
 
-    f = parse_figures(run.spice("div", deck_div()), ["k_div", "r_div"])
-    p.update(k_div=f["k_div"], r_div=f["r_div"])
-    figs.update(k_div=f["k_div"], r_div_mohm=f["r_div"] / 1e6)
+    f = parse_figures(run.spice("div", deck_div()), ["k_div", "r_div", "r_ovp"])
+    p.update(k_div=f["k_div"], r_div=f["r_div"], r_ovp=f["r_ovp"])
+    figs.update(k_div=f["k_div"], r_div_mohm=f["r_div"] / 1e6, r_ovp_mohm=f["r_ovp"] / 1e6)
+
+    f = parse_figures(run.spice("ovp", deck_ovp()), ["ovp_trip", "cko_delay_ns"])
+    p.update(v_ov=f["ovp_trip"], t_cko=f["cko_delay_ns"] * 1e3)
+    figs.update(f)
 
     if not floor:
         return p, figs
@@ -653,8 +672,7 @@ def model_loop(run, exe, params, iload):
 
 
 def transistors_open(run, full=1):
-    name = "open_tr" if full else "open_tr_floor"
-    run.spice(name, deck_open(full))
+    run.spice("open_tr", deck_open(full))
     w = loopmeas.load(run.dir / "open.dat")
     return loopmeas.open_loop(w)
 
@@ -694,8 +712,9 @@ def main(argv=None):
         out["vout_model_drift_mv_us"] = drift_model
         if abs(drift_model) > MAX_DRIFT_MV_US:
             raise BenchError(f"the model's open-loop output drifts {drift_model:.3g} mV/us")
+        r_load = 1.0 / (1.0 / params["r_div"] + 1.0 / params["r_ovp"])
         out["vout_equation"] = design_equation(run.vdd, out["alpha"], params["vclk_ratio"] * run.vdd,
-                                               params["cnode"], IOPEN, params["r_div"])
+                                               params["cnode"], IOPEN, r_load)
         tr = transistors_open(run)
         out["vout_transistors"] = tr["vout"]
         out["vout_transistors_drift_mv_us"] = tr["vout_drift_mv_us"]
@@ -704,22 +723,12 @@ def main(argv=None):
                              " mV/us: no reference")
         out["open_error_pct"] = open_error_pct(vo_model, tr["vout"])
 
-        # The same comparison with the plates at the regulator's floor. No row reads it, so an
-        # unsettled side leaves open_floor_error_pct out, with a note, instead of failing the
-        # bench and with it the row model_open.
+        # The model at the regulator's floor. Its transistor twin is the open bench's own run at
+        # full = 0 (the same deck and presets), so the comparison is made from the two benches'
+        # figures (docs/results.py) and the circuit is not simulated twice.
         vo_floor, drift_floor = model_open(run, exe, params, name="open_floor", floor=True)
         out["vout_model_floor"] = vo_floor
         out["vout_model_floor_drift_mv_us"] = drift_floor
-        tr = transistors_open(run, full=0)
-        out["vout_transistors_floor"] = tr["vout"]
-        out["vout_transistors_floor_drift_mv_us"] = tr["vout_drift_mv_us"]
-        unsettled = [side for side, d in (("model", drift_floor), ("transistors", tr["vout_drift_mv_us"]))
-                     if abs(d) > MAX_DRIFT_MV_US]
-        if unsettled:
-            print(f"note: open_floor_error_pct not measured: the {' and the '.join(unsettled)} open-loop "
-                  f"output at the floor drifts more than {MAX_DRIFT_MV_US:g} mV/us", file=sys.stderr)
-        else:
-            out["open_floor_error_pct"] = open_error_pct(vo_floor, tr["vout"])
     for k, v in run.times.items():
         out[f"time_{k}_s"] = v
     out["time_total_s"] = time.time() - t_start

@@ -7,9 +7,9 @@ import re
 # the logic's cells (rtl/pump5v_gate.sv, rtl/pump5v_sup.sv, wired by rtl/pump5v_ctrl.sv) with
 # their ports in the typed netlist's order, the supplies that rtl/ctrl_to_spice.py adds last
 LOGIC_CELLS = {
-    "pump5v_gate": ["CK1", "CKW", "EN", "AMP", "SKIP", "HIC", "HOLD", "DIS", "FULL", "RUN", "SKW",
-                    "VDD", "VSS"],
-    "pump5v_sup": ["CK1", "EN", "RUN", "SKW", "HIC", "READY", "VDD", "VSS"],
+    "pump5v_gate": ["CK1", "CKW", "EN", "AMP", "SKIP", "OVR", "HIC", "HOLD", "DIS", "FULL", "RUN",
+                    "SKW", "OVQ", "VDD", "VSS"],
+    "pump5v_sup": ["CK1", "EN", "RUN", "SKW", "OVQ", "HIC", "READY", "VDD", "VSS"],
 }
 
 

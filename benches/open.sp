@@ -1,5 +1,6 @@
 * open: the pump open-loop at {iload} (row vout_open): drivers and core with HOLD held low and DIS
-* low, the divider loading the output as in the loop, 50 pF and the sink. benches/loopmeas.py prints
+* low, the divider and the over-voltage stop's string loading the output as in the loop, 50 pF and
+* the sink. benches/loopmeas.py prints
 * vout (mean of the last 0.5 us) and vout_drift_mv_us (its drift over the last 1 us, which must be
 * at most 5 mV/us for the figure to count as settled: docs/design.md, "Budgets").
 * Presets (.ic) at the settled open-loop levels, so a 4 us run settles: each stage adds the same
@@ -42,6 +43,9 @@ Xdiv vout vfb 0 pump5v_div
 Rvref vrefs vref 10k
 Vref vrefs 0 {vref}
 Xcmp ckc vfb vref skip vdd 0 pump5v_cmp
+* the over-voltage stop's string loads the output too; its OVR drives the logic's input alone
+Xovp vout vref ck1 ovr vdd 0 pump5v_ovp
+Covr ovr 0 5f
 Cload vout 0 50p
 Iload vout 0 {iload}
 .ic v(vout)={vdd+4*s_open} v(vfb)={6/25*(vdd+4*s_open)} v(vref)={vref} v(vddp)={pvddp}
@@ -54,6 +58,17 @@ Iload vout 0 {iload}
 + v(xcore.xs3_w)={vdd+3*s_open} v(xcore.xs3_pw)={vdd+2*s_open}
 + v(xcore.xs4_a)={vdd+3*s_open} v(xcore.xs4_b)={vdd+3*s_open}
 + v(xcore.xs4_w)={vdd+4*s_open} v(xcore.xs4_pw)={vdd+3*s_open}
+* the stop's string at its DC levels
+.param vopen = {vdd+4*s_open}
+.ic v(xovp.vov)={6/28*vopen} v(xovp.t1)={(6 + 1)/28*vopen} v(xovp.t2)={(6 + 2)/28*vopen}
++ v(xovp.t3)={(6 + 3)/28*vopen} v(xovp.t4)={(6 + 4)/28*vopen} v(xovp.t5)={(6 + 5)/28*vopen}
++ v(xovp.t6)={(6 + 6)/28*vopen} v(xovp.t7)={(6 + 7)/28*vopen} v(xovp.t8)={(6 + 8)/28*vopen}
++ v(xovp.t9)={(6 + 9)/28*vopen} v(xovp.t10)={(6 + 10)/28*vopen} v(xovp.t11)={(6 + 11)/28*vopen}
++ v(xovp.t12)={(6 + 12)/28*vopen} v(xovp.t13)={(6 + 13)/28*vopen} v(xovp.t14)={(6 + 14)/28*vopen}
++ v(xovp.t15)={(6 + 15)/28*vopen} v(xovp.t16)={(6 + 16)/28*vopen} v(xovp.t17)={(6 + 17)/28*vopen}
++ v(xovp.t18)={(6 + 18)/28*vopen} v(xovp.t19)={(6 + 19)/28*vopen} v(xovp.t20)={(6 + 20)/28*vopen}
++ v(xovp.t21)={(6 + 21)/28*vopen} v(xovp.b1)={1/28*vopen} v(xovp.b2)={2/28*vopen}
++ v(xovp.b3)={3/28*vopen} v(xovp.b4)={4/28*vopen} v(xovp.b5)={5/28*vopen}
 .save v(vout) v(vdd) i(vdd)
 .tran 50p 4u uic
 .control

@@ -21,15 +21,17 @@ Iload vout 0 {iload}
 .include $ROOT/benches/loop_ic.inc
 .include $ROOT/benches/loop_save.inc
 * run length: three releases (two whole cycles) after VDDP has settled at every corner and
-* mismatch sample, and a little more. At 0 uA only the divider (5 to 7.4 uA) discharges 50 pF; at
-* the floor (AMP = 1) a cycle lasts about 0.25 us at ss_cold, 0.5 us at tt and 0.7 us at ff_hot.
-* In the whole CI run of commit 0939227 the third release came at 0.93, 1.53 and 2.06 us without
-* mismatch and at most at 1.05, 1.77 and 2.40 us over the five seeds (ss_cold, tt, ff_hot), so
-* 1.25, 2.0 and 2.6 us by the corner's supply. At 50 uA a cycle is 0.05 to 0.25 us (ss_cold, where
-* FULL takes over every 4 periods) and the third release came by 0.77 us: 1.0 us.
+* mismatch sample, and a little more. At 0 uA only the divider and the over-voltage stop's string
+* (about 10 uA together) discharge 50 pF, and at the floor (AMP = 1) a cycle lasts about 0.16 us
+* at ss_cold, 0.32 us at tt and 0.4 to 0.54 us at ff_hot (`signoff sim signoff/pump5v.toml reg
+* --corner C --samples 0 --at iload=0`, 2026-12-26). The third release after VDDP settled came at
+* 0.59, 0.99 and 1.35 us; a sample whose first release falls just before VDDP settles waits about
+* three whole cycles from there, at most 0.73, 1.25 and 1.8 us, so 0.9, 1.4 and 1.9 us by the
+* corner's supply. At 50 uA a cycle is 0.05 to 0.25 us (ss_cold, where FULL takes over every 4
+* periods) and the third release came by 0.77 us: 1.0 us.
 * tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
 .param tlong = 0
-.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.25u : (vdd > 1.89 ? 2.6u : 2.0u)) : 1.0u)}
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 0.9u : (vdd > 1.89 ? 1.9u : 1.4u)) : 1.0u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

@@ -34,13 +34,16 @@ Cddp vddp 0 40p
 Xdrv  ck1 ck2 hold p1 p2 ckc ckw vddp vdd 0 pump5v_clkdrv
 Xdiv  vout vfb 0 pump5v_div
 Xcmp  ckc vfb vref skip vdd 0 pump5v_cmp
-Xgate ck1 ckw en amp skip hic hold dis full run skw vdd 0 pump5v_gate
+Xgate ck1 ckw en amp skip ovr hic hold dis full run skw ovq vdd 0 pump5v_gate
 Ramp vdd amp 1k
 Cfull full 0 10f
-* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN and SKW
+* the supervisor's place, as in benches/loop_dut.inc: HIC low, its inputs' load on RUN, SKW and OVQ
 Rhic hic 0 1k
 Csup_run run 0 10f
 Csup_skw skw 0 5f
+Csup_ovq ovq 0 5f
+* the over-voltage stop is not in this bench (its kick on VREF is in comp): OVR low
+Rovr ovr 0 1k
 
 * DIS load: the core's discharge switch gate (g5v0d10v5, about 5/0.5 um)
 XLdis 0 dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11

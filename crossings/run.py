@@ -34,7 +34,7 @@ TARGETS = ROOT / "crossings" / "targets.toml"
 NOTES = ROOT / "crossings" / "notes.md"
 OUT = ROOT / "docs" / "crossings.md"
 # Loop benches take the load of their row in signoff/pump5v.toml (well_forward_reenable: 50 uA).
-AT = {"reenable": "iload=5e-05"}
+AT = {"reenable": "iload=5e-05", "ovp_open": "iload=0"}   # ovp_open: its highest peak, at 0 uA
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 
 
@@ -186,7 +186,7 @@ def write_doc(cfg, targets, results, started, wall, jobs, out=OUT, at=None):
          f"- Date: {started:%Y-%m-%d %H:%M} UTC; wall time {wall / 60:.1f} min, {jobs} runs at a time, "
          f"one ngspice thread each; {sum(r[4] for r in results.values()):.0f} core-seconds in all.",
          f"- Command: `make crossings` (python3 crossings/run.py --jobs {jobs}), each run "
-         "`signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` (`--at iload=5e-05` for reenable).",
+         "`signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0` (`--at iload=5e-05` for reenable, `--at iload=0` for ovp_open).",
          f"- Commit: {head}; the blocks (cells/) last changed at {blocks}."
          + (f" Uncommitted changes to cells/ or benches/ at the run: {dirty!r}." if dirty else
             " No uncommitted change to cells/ or benches/ at the run."), "",

@@ -2,7 +2,8 @@ pump5v design review
 ====================
 
 The design was reviewed before any circuit existed, again after the first cut, again before the
-clock-amplitude regulator was built, and once more on the landed design. Each review worked
+clock-amplitude regulator was built, and once more on the landed design and the plans for the
+drawn blocks and the over-voltage stop. Each review worked
 concrete cases through the design by hand and reported only faults it could show. The table keeps
 every finding: the failing case, its severity, the fix (or why there is none) and the test or run
 that now covers it. The rows named are rows of ``signoff/pump5v.toml`` unless marked otherwise;
@@ -221,3 +222,32 @@ wording or drawing fault.
        regeneration unresolved; any change of step, tolerance or solver is shown against a 25 ps
        run
      - ``reg`` at tt, 50 uA, 50 ps with KLU against 25 ps ("CI budget")
+   * - The over-voltage stop as first planned shared the clocks it must survive: with CKC stuck low
+       (an open in its last inverter) at ff_hot, 50 uA, neither StrongARM decides, SKIP and OVR
+       hold, the pump runs every period and VOUT passes 8 V within 64 periods, at every retry;
+       CKW stuck is the same, since HOLD is registered at CKW
+     - serious
+     - pump5v_ovp clocks its own comparator by CKO, made from CK1 by its own chain; OVR is taken
+       at CK1 and sets the HOLD register asynchronously, so HOLD rises just after CK1 rises
+       without CKW or CKC and still moves only while CK1 is high. Not built: a period without a
+       decision of the stop's own comparator counting as OVR (the comparator cell, used
+       unchanged, shows only its latched output; signoff/pending)
+     - ``ovp_clock`` (row ovp_clock_peak, CKC held low at the comparator, ff_hot, 50 uA);
+       ``blk_ctrl`` (``ovr_hold_ns`` with CKW held low); the logic's bench (case ckc_stuck)
+   * - The stop's trip row and the peak row did not close together: with the main divider's top
+       open at ff_hot, 0 uA and a trip at 5.85 V, the full-swing packets after the trip add about
+       140 mV, a peak of about 5.99 V, and the ff, 1.98 V, -40 C crossing passes 6.0 V
+     - moderate
+     - the trip row at 5.45 to 5.80 V (k_ov = 6/28, 5.62 V nominal), with fixed-seed mismatch;
+       the open-divider peak also run at that crossing (outside CI)
+     - ``ovp_trip`` (row ovp_trip, five samples a corner), ``ovp_open`` (row ovp_open_peak, 0 and
+       50 uA, every corner), and ``ovp_open`` at ff, 1.98 V, -40 C (docs/design.md,
+       "Over-voltage stop")
+   * - READY stayed high while the stop held VOUT above the window: the divider's top opening
+       while regulating at ff_hot, 0 uA, holds VOUT at 5.45 to 6.0 V for about 50 periods before
+       the hiccup, with READY high
+     - moderate
+     - OVR clears READY's flag, which only a SKIP taken while OVR is low sets again; the count
+       that picks the hiccup's limit is apart from it, so OVR is still not a SKIP
+     - the logic's bench (cases divider_opens, ovr_ready, open_divider); ``blk_sup`` (rows
+       supervisor_limit, supervisor_ready_rise, supervisor_ready_fall)

@@ -6,8 +6,9 @@ Reads signoff's tables of the last whole run of each configuration (build/signof
 table.md for pump5v, pump5v_core, pump5v_cmp and pump5v_div) and the project's pending list
 (signoff/pending), and rewrites the block between the results markers of README.md: one line per
 row with its limit, worst figure, unit, where it was worst, the netlist its bench simulates, and
-its state as signoff printed it, and the names of the pending rows. The netlist is read from the
-bench's deck and its configuration: the drawn blocks (core, comparator, divider) that the deck
+its state as signoff printed it, the model against the transistors open-loop at the regulator's
+floor (the model bench's and the open bench's run folders), and the names of the pending rows.
+The netlist is read from the bench's deck and its configuration: the drawn blocks (core, comparator, divider) that the deck
 holds (all of them where it includes the top, cells/pump5v.spice, or the loop's harness) and that
 the configuration names a layout for are extracted, the other blocks schematics. signoff's own
 state says "on the schematic" while any block of a run is a schematic. It fails if a table or a
@@ -104,6 +105,38 @@ def rows(table_text):
     return out
 
 
+def figure_in(path, name):
+    """The number printed as 'name = number' in a bench's log, or None where there is none."""
+    if not path.is_file():
+        return None
+    m = re.search(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.M)
+    return float(m.group(1)) if m else None
+
+
+def floor_error_line():
+    """The model against the transistors open-loop at the floor, 50 uA: the model bench's
+    vout_model_floor beside the open bench's own run at full = 0 (the same deck), by corner."""
+    spec = TABLE.parent
+    parts, missing = [], []
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        model = figure_in(spec / "model" / corner / "command.log", "vout_model_floor")
+        drift = figure_in(spec / "model" / corner / "command.log", "vout_model_floor_drift_mv_us")
+        runs = sorted((spec / "open").glob(f"{corner}_full_0*"))
+        tr = figure_in(runs[0] / "post.log", "vout") if runs else None
+        tr_drift = figure_in(runs[0] / "post.log", "vout_drift_mv_us") if runs else None
+        if None in (model, drift, tr, tr_drift):
+            missing.append(corner)
+            continue
+        pct = abs(model - tr) / tr * 100.0
+        note = "" if max(abs(drift), abs(tr_drift)) <= 5.0 else ", a side drifting more than 5 mV/us"
+        parts.append(f"{pct:.2f} % at {corner} (model {model:.3f} V, transistors {tr:.3f} V{note})")
+    if missing:
+        raise SystemExit(f"no floor figures of the model or the open bench at {', '.join(missing)}")
+    return ("The model against the transistors open-loop at 50 uA at the regulator's floor "
+            "(`open_floor_error_pct`, no row, target 3 %; the model bench's `vout_model_floor` "
+            "beside the `open` bench's run at the floor): " + "; ".join(parts) + ".")
+
+
 def pending_keys():
     """The keys of signoff/pending, comment lines left out."""
     return [line.split()[0] for line in PENDING.read_text().splitlines()
@@ -137,6 +170,8 @@ def main(argv):
                 raise SystemExit(f"{table}: row {r['Row']!r} is in no configuration")
             lines.append(f"| {r['Row']} | {r['Limit']} | {r['Worst']} | {r['Unit']} | {r['Where']} | "
                          f"{nets[r['Row']]} | {r['Status']} |")
+    lines.append("")
+    lines.append(floor_error_line())
     lines.append("")
     if pend:
         lines.append("A missed row is pending: " + ", ".join(sorted(pend)) + " (signoff/pending "

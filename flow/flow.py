@@ -30,8 +30,8 @@ LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 # corner: (Liberty, CK1 to CKC ns, CK1 to CKW ns). The delays are the drivers' at the project's
 # nearest transistor corner (docs/design.md, "The technique"): ss_cold for slow, ff_hot for fast.
 CORNERS = {
-    "slow": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 3.8, 6.6),
-    "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", 2.6, 4.5),
+    "slow": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 3.86, 5.71),
+    "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", 2.64, 4.75),
 }
 ROUTE_KEYS = (
     "detailedroute__route__drc_errors",

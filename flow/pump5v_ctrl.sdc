@@ -8,8 +8,8 @@ proc pump5v_env {name default} {
   if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
   return $default
 }
-set t_ckc [pump5v_env PUMP5V_CKC_NS 3.8]  ;# CK1 rise to CKC rise: 2.6 ff_hot, 3.0 tt, 3.8 ss_cold
-set t_ckw [pump5v_env PUMP5V_CKW_NS 6.6]  ;# CK1 rise to CKW rise: 4.5 ff_hot, 5.2 tt, 6.6 ss_cold
+set t_ckc [pump5v_env PUMP5V_CKC_NS 3.86]  ;# CK1 rise to CKC rise: 2.64 ff_hot, 3.06 tt, 3.86 ss_cold
+set t_ckw [pump5v_env PUMP5V_CKW_NS 5.71]  ;# CK1 rise to CKW rise: 4.75 ff_hot, 4.84 tt, 5.71 ss_cold
 
 # CK1: the pump's phase-1 clock, 50 MHz, high 9.5 ns of 20 (the benches' clocks, 0.5 ns
 # non-overlap with CK2, which the logic does not see).
@@ -28,7 +28,7 @@ set_timing_derate -late 1.05
 # Inputs are driven by small kit-sized gates (the drivers' chains and the comparator's latch are
 # transistor-level blocks of about this strength); outputs load the drivers' gating and the core's
 # discharge gate, a few fF each, plus wiring.
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {CK1 CKW EN AMP SKIP}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {CK1 CKW EN AMP SKIP OVR}]
 set_load 0.02 [get_ports {HOLD DIS FULL READY}]
 
 # SKIP: the comparator decides at CKC and its SR latch settles about 1 ns later for an ordinary
@@ -36,6 +36,14 @@ set_load 0.02 [get_ports {HOLD DIS FULL READY}]
 # no earlier than CKC itself.
 set_input_delay -clock CK1 -max [expr {$t_ckc + 1.0}] [get_ports SKIP]
 set_input_delay -clock CK1 -min $t_ckc [get_ports SKIP]
+
+# OVR: the over-voltage comparator's latch (pump5v_ovp), clocked by CKO, which its own short
+# chain makes from CK1. It moves a nanosecond or two after CK1 rises and is stable at least 8 ns
+# before the next rise; the minimum takes CKO's 0.5 ns with no decision time. ovr_q takes it at
+# CK1 and sets hold_w (CKW's flop) asynchronously: OpenSTA checks the set's release against CKW
+# (recovery and removal), and flow/sta.tcl times the set through to HOLD.
+set_input_delay -clock CK1 -max 12.0 [get_ports OVR]
+set_input_delay -clock CK1 -min 0.5 [get_ports OVR]
 
 # EN and AMP are asynchronous. EN goes to its synchroniser's first flop (en_meta) and AMP into
 # FULL's flop (full_q), each of which may go metastable and resolves within a period, and EN also

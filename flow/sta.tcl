@@ -12,6 +12,9 @@ link_design pump5v_ctrl
 read_spef $res/6_final.spef
 read_sdc flow/pump5v_ctrl.sdc
 set_propagated_clock [all_clocks]
+# OpenSTA leaves out paths through a flop's set and clear by default; ovr_q reaches HOLD through
+# hold_w's set, so that path is timed too (recovery and removal are checked by default)
+sta::set_preset_clr_arcs_enabled 1
 # every register and port must be constrained: an unclocked register or an unconstrained
 # endpoint would leave a path out of the slacks below
 check_setup -verbose -unconstrained_endpoints -no_clock -generated_clocks -loops

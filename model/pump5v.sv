@@ -32,8 +32,8 @@
 //    steady state with complete transfers each half-period moves Q = C (alpha' Vclk - s) a stage
 //    (alpha' = Cp/(C + Cab), s the stage's step), the design equation:
 //      Vo = VDD + N (alpha' Vclk - Io / (2 f C)).
-//    Output node: Cout dVOUT = (MP1 + MP2 of stage 4) dt - (iload + VOUT/Rdiv + gshort VOUT
-//    + I_dis) dt; the discharge NMOS is the same square law with its own beta and Vth, gate at
+//    Output node: Cout dVOUT = (MP1 + MP2 of stage 4) dt - (iload + VOUT/Rdiv + VOUT/Rovp
+//    + gshort VOUT + I_dis) dt; the discharge NMOS is the same square law with its own beta and Vth, gate at
 //    vdd while DIS is high. Below ground VOUT is held at -vj by that NMOS's drain junction.
 //
 //  Divider (pump5v_div): VFB = k VOUT (the speed-up pair keeps the ratio flat to 100 MHz), current
@@ -43,7 +43,13 @@
 //    moves t_dec = t0_cmp + tau_cmp ln(v1_cmp / |vin|) later (regeneration from the input's size);
 //    a decision that has not landed before CKC falls (t_eval) is lost and the latch holds the
 //    last one. A decision landing after CKW is taken by the logic a period later, as in the
-//    circuit (the RTL samples SKIP at CKW).
+//    circuit (the RTL samples SKIP at CKW). ckc_low: CKC held low at the comparator, which then
+//    never decides, and its latch holds SKIP at 0 (CKW still runs).
+//
+//  Over-voltage stop (pump5v_ovp): CKO = CK1 delayed by t_cko. At CKO's rise it decides
+//    OVR = (VOUT > v_ov), on VOUT itself, so it holds with the divider's top open; OVR moves t0_cmp
+//    later (the same StrongARM, at a 10 mV input) and is latched to the next decision. The RTL
+//    takes OVR at the next CK1 rise and sets HOLD at once. Its string draws VOUT/r_ovp always.
 //
 // Numerics: explicit steps of dt_ps for the pumped nodes and VOUT (tau of a node is about a ns);
 // v[1..3] each solved implicitly with its small cv (three fixed-point passes of the conductance
@@ -52,7 +58,8 @@
 // Parameters enter at run time as plusargs (+cp=4.3e-12 ...), seconds, farads, volts, amps;
 // times in ps. The defaults are tt's, from the model bench's block runs at tt (benches/model.py,
 // `signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25, the benches of
-// commit dd07c84 on the extracted core), except those marked as hand estimates.
+// commit dd07c84 on the extracted core), except those marked as hand estimates; the over-voltage
+// stop's (v_ov, t_cko, r_ovp) are from the same bench at tt on 2026-12-26.
 `timescale 1ps/1ps
 module pump5v_model (
   input  logic ck1, ck2,    // two-phase clock from the bench (50 MHz, 0.5 ns non-overlap)
@@ -64,9 +71,11 @@ module pump5v_model (
   input  real  gshort,      // conductance from VOUT to VSS (S), 0 = none (a short: e.g. 0.01)
   input  logic div_open,    // 1: the divider's top is open (VFB pulled to VSS by the bottom string)
   input  logic open_loop,   // 1: HOLD tied low and DIS low (the open-loop run), RTL outputs ignored
+  input  logic ckc_low,     // 1: CKC held low at the comparator (SKIP held at 0)
   output real  vout,        // VOUT (V)
   output real  vfb,         // VFB (V)
-  output logic skip, ckc, ckw, hold, dis, full, ready   // the comparator's latch, the two clocks, the RTL's outputs
+  output logic skip, ckc, ckw, hold, dis, full, ready,  // the comparator's latch, the two clocks, the RTL's outputs
+  output logic ovr, cko     // the over-voltage latch and its clock
 );
   localparam int N = 4;     // stages
 
@@ -101,12 +110,17 @@ module pump5v_model (
   real t0_cmp  = 476.7;       // decision delay at |vin| = v1_cmp (ps)
   real tau_cmp = 37.7;        // regeneration time constant (ps)
   real v1_cmp  = 0.01;        // (V)
-  real vos     = 0.0;         // input offset: SKIP = 1 when VFB > VREF + vos; 0 here, the comp
-                              // bench's mean is under 1 mV (docs/design.md, "Error budget") (V)
+  real vos     = 0.0;         // input offset: SKIP = 1 when VFB > VREF + vos; 0 here, though the
+                              // comp bench's mean is +3.3 mV at tt with the over-voltage stop
+                              // beside the comparator (docs/design.md, "Error budget") (V)
   real t_eval  = 9500.0;      // CKC's high time (CK1's): a decision later than this is lost (ps)
+  // over-voltage stop (the ovp run: benches/ovp_trip.sp; the string's resistance from the div run)
+  real v_ov    = 5.621;       // trip point on VOUT (V)
+  real t_cko   = 5107.0;      // CK1 rise to CKO rise (ps)
   // divider (the div run: DC at VOUT = 5 V)
   real k_div = 0.24;          // VFB / VOUT
   real r_div = 0.8255e6;      // VOUT to VSS through the string (Ohm)
+  real r_ovp = 6.081e6;       // VOUT to VSS through the over-voltage stop's string (Ohm)
   // numerics
   int  dt_ps = 20;            // integration step (ps)
 
@@ -124,8 +138,8 @@ module pump5v_model (
 
   // ---- the logic's RTL, as it is ----------------------------------------------------------
   logic hold_rtl, dis_rtl, full_rtl, ready_rtl;
-  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .AMP(amp), .SKIP(skip), .HOLD(hold_rtl),
-                      .DIS(dis_rtl), .FULL(full_rtl), .READY(ready_rtl));
+  pump5v_ctrl u_ctrl (.CK1(ck1), .CKW(ckw), .EN(en), .AMP(amp), .SKIP(skip), .OVR(ovr),
+                      .HOLD(hold_rtl), .DIS(dis_rtl), .FULL(full_rtl), .READY(ready_rtl));
   assign hold  = hold_rtl;
   assign dis   = dis_rtl;
   assign full  = full_rtl;
@@ -170,8 +184,11 @@ module pump5v_model (
     if ($value$plusargs("v1_cmp=%f", x)) v1_cmp = x;
     if ($value$plusargs("vos=%f", x)) vos = x;
     if ($value$plusargs("t_eval=%f", x)) t_eval = x;
+    if ($value$plusargs("v_ov=%f", x)) v_ov = x;
+    if ($value$plusargs("t_cko=%f", x)) t_cko = x;
     if ($value$plusargs("k_div=%f", x)) k_div = x;
     if ($value$plusargs("r_div=%f", x)) r_div = x;
+    if ($value$plusargs("r_ovp=%f", x)) r_ovp = x;
     if ($value$plusargs("dt_ps=%d", dt_ps)) ;
   end
 
@@ -235,10 +252,13 @@ module pump5v_model (
     dur2    = p2_logic ? tr_plate : tf_plate;
   end
 
-  // CKC and CKW: CK1 delayed (both edges)
-  initial begin ckc = 1'b0; ckw = 1'b0; skip = 1'b0; end
-  always @(posedge ck1) begin #(t_ckc) ckc = 1'b1; end
+  // CKC, CKW and CKO: CK1 delayed (both edges); CKC held low by ckc_low
+  initial begin ckc = 1'b0; ckw = 1'b0; cko = 1'b0; skip = 1'b0; ovr = 1'b0; end
+  always @(posedge ck1) begin #(t_ckc) ckc = !ckc_low; end
   always @(negedge ck1) begin #(t_ckc) ckc = 1'b0; end
+  always @(posedge ckc_low) ckc = 1'b0;
+  always @(posedge ck1) begin #(t_cko) cko = 1'b1; end
+  always @(negedge ck1) begin #(t_cko) cko = 1'b0; end
   always @(posedge ck1) begin #(t_ckw) ckw = 1'b1; end
   always @(negedge ck1) begin #(t_ckw) ckw = 1'b0; end
 
@@ -253,8 +273,16 @@ module pump5v_model (
     tdec = t0_cmp + tau_cmp * $ln(v1_cmp / mag);
     if (tdec < 1.0) tdec = 1.0;
     if (tdec < t_eval) begin
-      #(tdec) skip = d;
+      #(tdec) if (!ckc_low) skip = d;
     end
+  end
+  always @(posedge ckc_low) skip = 1'b0;
+
+  // ---- over-voltage stop: decision at CKO on VOUT, latched to the next ---------------------
+  always @(posedge cko) begin
+    logic d;
+    d = (vout > v_ov);
+    #(t0_cmp) ovr = d;
   end
 
   // ---- a stage's two pumped nodes take charges qa and qb (C) ---------------------------
@@ -317,7 +345,7 @@ module pump5v_model (
       share(k, ia * h, ib * h);
     end
     // output node
-    idiv  = div_open ? 0.0 : v[N] / r_div;
+    idiv  = (div_open ? 0.0 : v[N] / r_div) + v[N] / r_ovp;
     vgdis = dis_eff ? vdd : 0.0;
     idis  = i_nfet(vgdis, v[N], 0.0, beta_dis, vth_dis);
     v[N] += (iout - iload - idiv - gshort * v[N] - idis) * h / cout;

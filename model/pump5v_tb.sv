@@ -5,18 +5,21 @@
 //                 at their line's time; the last line holds to the end
 //   +trace=FILE   trace: "t_ns vout vfb hold dis skip ready en iload" every +sample_ps (1000)
 //   +t_end_ns=N   run length (ns)   +vref=V (1.2)   +amp=0|1 (0, full swing)
+//   +ckc_low_ns=N CKC held low at the comparator from N ns on (SKIP held at 0)
 // Clocks as the transistor benches' (benches/loop_sources.inc), at their 50 % points: CK1 high
 // from 0.05 to 9.55 ns, CK2 from 10.05 to 19.55 ns, period 20 ns.
 // Model parameters pass through as plusargs (model/pump5v.sv).
 `timescale 1ps/1ps
 module pump5v_tb;
   logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, amp = 1'b0, div_open = 1'b0, open_loop = 1'b0;
+  logic ckc_low = 1'b0;
   real  vdd = 0.0, vref = 1.2, iload = 0.0, gshort = 0.0;
   real  vout, vfb;
-  logic skip, ckc, ckw, hold, dis, full, ready;
+  logic skip, ckc, ckw, hold, dis, full, ready, ovr, cko;
 
   pump5v_model dut (.ck1, .ck2, .en, .amp, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
-                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full, .ready);
+                    .ckc_low, .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full, .ready, .ovr,
+                    .cko);
 
   // ---- stimulus table ----
   localparam int MAXP = 100000;
@@ -85,6 +88,11 @@ module pump5v_tb;
   // stimulus every 100 ps (iload's 1 ns edges and vdd's ramps are resolved)
   initial begin
     forever begin #100; apply($realtime); end
+  end
+
+  initial begin
+    real t;
+    if ($value$plusargs("ckc_low_ns=%f", t)) begin #(t * 1000.0) ckc_low = 1'b1; end
   end
 
   // clocks

@@ -18,8 +18,9 @@ run's model_params.txt). Records:
   throughout: VOUT never above 5.4 V, and the time from EN to 4.85 V (limit 5 us).
 - short, div_open: regulating at 50 uA, a short of 100 Ohm on VOUT (gshort = 0.01 S), or the
   divider's top open, from 10 us to 110 us, then cleared: the hiccups (HOLD and DIS forced for
-  1024 periods, a retry every 1024 + 512 periods), VOUT's highest while the fault lasts, and the
-  return to regulation after it (READY).
+  1024 periods, a retry every 1024 + 512 periods), VOUT's highest while the fault lasts (at most
+  6.0 V with the divider open, where the over-voltage stop holds it), and the return to
+  regulation after it (READY).
 - transistors: 20 us of the random load (the same generator, seed SEED_TR) at tt, once, outside
   CI: `make records-tr` runs bench record_tr (benches/record_tr.sp) through signoff sim; this
   script then runs the model on the same stimulus and sets the two side by side (from 3 us on,
@@ -58,6 +59,7 @@ T_TR_FROM = 3e-6         # compared from here
 WINDOW = (4.85, 5.15)
 VMIN = 4.70
 VPEAK = 5.4
+VSTOP = 6.0               # the over-voltage stop's limit: VOUT's highest with the divider's top open
 T_START_LIMIT = 5e-6
 OUT = ROOT / "build" / "records"
 IMG = ROOT / "docs" / "img"
@@ -263,13 +265,16 @@ def record_fault(exe, out, params, kind):
             ("model run time", f"{dt:.1f} s")]
     lengths_ok = bool(hic) and all(abs(h[1] - 1024) <= 1 for h in hic if np.isfinite(h[1]))
     gaps_ok = bool(gaps) and all(abs(g - 1536) <= 1 for g in gaps)
-    # VOUT's highest from the first hiccup on, against the output's peak limit (the start row's):
-    # with the divider open the pump climbs towards its open-loop output in each retry's 512
-    # periods; the hiccup bounds how long, not how high
+    # VOUT's highest from the first hiccup on, against the output's peak limit (the start row's);
+    # with the divider's top open the over-voltage stop holds VOUT, against its own limit, over
+    # the whole fault
     hi_h = stats(w, hic[0][0], b)[0] if hic else hi
+    peak = (f"VOUT from the first hiccup on at most {VPEAK} V: highest {hi_h:.4f} V", hi_h <= VPEAK)
+    if kind == "div_open":
+        peak = (f"VOUT while the fault lasts at most {VSTOP} V: highest {hi:.4f} V", hi <= VSTOP)
     checks = [("hiccups of 1024 periods while the fault lasts", lengths_ok),
               ("a retry every 1024 + 512 periods", gaps_ok),
-              (f"VOUT from the first hiccup on at most {VPEAK} V: highest {hi_h:.4f} V", hi_h <= VPEAK),
+              peak,
               ("READY again after the fault clears", bool(ready_after))]
     figs.insert(5, ("VOUT from the first hiccup on, highest", f"{hi_h:.4f} V"))
     what = ("a 100 Ohm short on VOUT (gshort 0.01 S)" if kind == "short"

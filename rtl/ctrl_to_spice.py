@@ -7,8 +7,8 @@
 Reads the flat structural Verilog that rtl/synth.tcl writes for one module (kit cells
 sky130_fd_sc_hd__* with named port connections) and writes
 
-    .subckt pump5v_gate CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS
-    .subckt pump5v_sup CK1 EN RUN SKW HIC READY VDD VSS
+    .subckt pump5v_gate CK1 CKW EN AMP SKIP OVR HIC HOLD DIS FULL RUN SKW OVQ VDD VSS
+    .subckt pump5v_sup CK1 EN RUN SKW OVQ HIC READY VDD VSS
 
 with one X line per kit cell, its pins in the kit cell's SPICE port order (read from the kit's
 sky130_fd_sc_hd.spice), VPWR/VPB on VDD and VGND/VNB on VSS. It fails loudly (non-zero exit, no
@@ -24,8 +24,9 @@ import sys
 
 # the cells of the logic and their SPICE port order (the order cells/pump5v.spice wires them in)
 MODULES = {
-    "pump5v_gate": ["CK1", "CKW", "EN", "AMP", "SKIP", "HIC", "HOLD", "DIS", "FULL", "RUN", "SKW"],
-    "pump5v_sup": ["CK1", "EN", "RUN", "SKW", "HIC", "READY"],
+    "pump5v_gate": ["CK1", "CKW", "EN", "AMP", "SKIP", "OVR", "HIC", "HOLD", "DIS", "FULL", "RUN",
+                    "SKW", "OVQ"],
+    "pump5v_sup": ["CK1", "EN", "RUN", "SKW", "OVQ", "HIC", "READY"],
 }
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 PREFIX = "sky130_fd_sc_hd__"

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "rtl"))
 import ctrl_to_spice as c2s  # noqa: E402
 
 TINY = (CASES / "ctrl_tiny.v").read_text()
-
+EXPECTED = (CASES / "ctrl_tiny.expected.spice").read_text()
 
 @pytest.fixture(scope="module")
 def kit_ports():
@@ -25,7 +25,7 @@ def body(spice):
 
 
 def test_tiny_netlist_known_lines(kit_ports):
-    expected = (CASES / "ctrl_tiny.expected.spice").read_text().splitlines()
+    expected = EXPECTED.splitlines()
     assert body(c2s.to_spice(TINY, kit_ports)) == expected
 
 

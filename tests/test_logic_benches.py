@@ -88,6 +88,14 @@ def test_logic_case_known():
     assert logic.parse_case("enable", ok) == (True, [])
 
 
+def test_logic_cases_known_to_the_bench():
+    # the over-voltage cases among them, and every case a label of logic_tb.sv's case statement
+    assert {"open_divider", "divider_opens", "ovr_ready", "ckc_stuck"} <= set(logic.CASES)
+    text = (ROOT / "benches" / "logic" / "logic_tb.sv").read_text()
+    for name in logic.CASES:
+        assert '"%s"' % name in text, name
+
+
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace("case enable: FAIL", "case enable: pass"),      # disagrees with a check
     lambda t: t.replace("case enable: FAIL\n", ""),

@@ -2,9 +2,12 @@
 
 Its subcircuit must hold every instance line of cells/pump5v.spice but the overload supervisor's,
 unchanged, so the loop benches simulate the top cell's wiring; and the supervisor must be the only
-instance left out.
+instance left out. The two benches that break the main sense path (ovp_open, ovp_clock) hold the
+same wiring with one line changed.
 """
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,3 +41,15 @@ def test_instances_reads_only_the_named_subcircuit():
     assert instances(text, "a") == ["X1 n b"]
     assert instances(text, "b") == ["X2 m c"]
     assert instances(text, "nokit") == []
+
+
+@pytest.mark.parametrize("deck, subckt, cut, wired", [
+    ("ovp_open.sp", "pump5v_loop_open", "Xdiv VOUT VFB VSS pump5v_div", "Xdiv DTOP VFB VSS pump5v_div"),
+    ("ovp_clock.sp", "pump5v_loop_ckc", "Xcmp CKC VFB VREF SKIP VDD VSS pump5v_cmp",
+     "Xcmp VSS VFB VREF SKIP VDD VSS pump5v_cmp"),
+])
+def test_broken_path_harnesses_differ_from_the_loop_by_one_line(deck, subckt, cut, wired):
+    dut = instances((ROOT / "benches" / "loop_dut.inc").read_text(), "pump5v_loop")
+    got = instances((ROOT / "benches" / deck).read_text(), subckt)
+    assert cut in dut
+    assert got == [wired if l == cut else l for l in dut]

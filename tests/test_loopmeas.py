@@ -32,6 +32,7 @@ def base(t=T):
     # what the supervisor counts: RUN high from 30 ns, SKW low in the released period (as HOLD)
     w["run"] = np.where(t >= 30e-9, VDD, 0.0)
     w["skw"] = w["hold"].copy()
+    w["ovr"] = np.zeros_like(t)
     w["p1"] = square(t, 20e-9, 0.05e-9, 9.55e-9)
     w["p2"] = square(t, 20e-9, 10.05e-9, 19.55e-9)
     for k in range(1, 5):
@@ -192,18 +193,58 @@ def test_well_forward_ignores_disabled_samples():
 
 
 def test_step_known_answer_and_bound():
-    t = np.arange(0, 2.5e-6, 0.1e-9)
+    t = np.arange(0, 1.90005e-6, 0.1e-9)
     w = base(t)
-    # dips to 4.75 V at 1.1 us, back above 4.85 V at 1.3 us
-    w["vout"] = np.where((t > 1.0e-6) & (t < 1.3e-6), 4.75 + np.abs(t - 1.1e-6) * 0.5e6, 5.0)
+    # the step at 0.7 us: dips to 4.75 V at 0.8 us, back above 4.85 V at 1.0 us
+    w["vout"] = np.where((t > 0.7e-6) & (t < 1.0e-6), 4.75 + np.abs(t - 0.8e-6) * 0.5e6, 5.0)
     w["vout"] = np.minimum(w["vout"], 5.0)
     got, notes = loopmeas.step(w)
     assert got["vout_min"] == pytest.approx(4.75, abs=1e-3)
     assert got["t_back_us"] == pytest.approx(0.3, abs=2e-3)
+    assert got["ovr_periods"] == 0
     assert not notes
-    w["vout"] = np.where(t > 1.0e-6, 4.8, 5.0)          # never back: the run's span, flagged
+    w["vout"] = np.where(t > 0.7e-6, 4.8, 5.0)          # never back: the run's span, flagged
     got, notes = loopmeas.step(w)
-    assert got["t_back_us"] == pytest.approx(1.5, abs=1e-3) and notes
+    assert got["t_back_us"] == pytest.approx(1.2, abs=1e-3) and notes
+
+
+def test_step_fails_on_a_short_tail():
+    w = base(np.arange(0, 1.8e-6, 0.1e-9))
+    with pytest.raises(MeasureError):
+        loopmeas.step(w)
+
+
+def test_ovr_count_is_the_edges_that_take_ovr():
+    t = np.arange(0, 1e-6, 0.1e-9)
+    w = base(t)
+    # OVR high from 105 ns to 165 ns: taken at the CK1 edges of 120, 140 and 160 ns
+    w["ovr"] = np.where((t > 105e-9) & (t < 165e-9), VDD, 0.0)
+    assert loopmeas.ovr_count(t, w["ck1"], w["ovr"], VDD) == 3
+    got, _ = loopmeas.reg(w)
+    assert got["ovr_periods"] == 3
+
+
+def test_ovr_missing_fails():
+    w = base(np.arange(0, 1.90005e-6, 0.1e-9))
+    del w["ovr"]
+    with pytest.raises(MeasureError):
+        loopmeas.step(w)
+
+
+def test_ovp_peak_after_the_preset_and_the_trip():
+    t = np.arange(0, 0.4e-6, 0.1e-9)
+    w = base(t)
+    w["skw"] = np.zeros_like(t)
+    # a preset spike before the switch opens is not judged; the climb peaks at 5.72 V at 0.2 us
+    w["vout"] = np.where(t < 50e-9, 6.5, 5.5 + 0.22 * np.exp(-((t - 0.2e-6) / 30e-9) ** 2))
+    w["ovr"] = np.where((t > 0.18e-6) & (t < 0.26e-6), VDD, 0.0)
+    got = loopmeas.ovp(w)
+    assert got["vout_peak"] == pytest.approx(5.72, abs=1e-3)
+    assert got["ovr_periods"] == 4
+    assert got["skip_periods_seen"] == 0
+    w["ovr"] = np.zeros_like(t)                          # the stop never acted: no figure
+    with pytest.raises(MeasureError):
+        loopmeas.ovp(w)
 
 
 def test_start_known_answer_and_unreached():

@@ -211,3 +211,51 @@ def test_cell_sizes_reads_the_switches():
     assert s["XMN1"]["W"] == 14 and s["XMN1"]["L"] == 0.5
     assert s["XMP1"]["W"] == 30
     assert s["XMDIS"]["W"] == 20
+
+
+# ---- the model's over-voltage stop (model/pump5v.sv), one Verilator build for all its runs
+
+@pytest.fixture(scope="module")
+def model_exe(tmp_path_factory):
+    import os
+    import subprocess
+    work = tmp_path_factory.mktemp("model")
+    cmd = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-CFLAGS", "-O1",
+           "--top-module", "pump5v_tb", "-Mdir", str(work / "obj"),
+           str(ROOT / "model" / "pump5v_tb.sv"), str(ROOT / "model" / "pump5v.sv")]
+    cmd += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    r = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, OBJCACHE=""))
+    assert r.returncode == 0, r.stderr[-2000:]
+    return work, work / "obj" / "Vpump5v_tb"
+
+
+def run_model(model_exe, name, rows, t_end_ns, args=()):
+    import subprocess
+    work, exe = model_exe
+    model.write_stim(work / f"{name}.stim", rows)
+    r = subprocess.run([str(exe), f"+stim={work / name}.stim", f"+trace={work / name}.trc",
+                        f"+t_end_ns={t_end_ns}", "+amp=1"] + list(args), capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return model.read_trace(work / f"{name}.trc")
+
+
+OPEN_DIVIDER = [(0, 1.8, 0, 0, 0, 1, 0), (100, 1.8, 0, 0, 1, 1, 0)]
+# four packets of about 60 mV past the trip point at most (benches/logic/logic_tb.sv, OVERSHOOT)
+OVERSHOOT = 0.25
+
+
+def test_ovp_holds_an_open_divider_at_its_trip_point(model_exe):
+    w = run_model(model_exe, "ovp_default", OPEN_DIVIDER, 4000)
+    assert 5.6 <= w["vout"].max() <= 5.6 + OVERSHOOT
+    w = run_model(model_exe, "ovp_low", OPEN_DIVIDER, 4000, ["+v_ov=5.3", "+t_cko=2000"])
+    assert 5.3 <= w["vout"].max() <= 5.3 + OVERSHOOT
+
+
+def test_ckc_held_low_leaves_only_the_ovp(model_exe):
+    rows = [(0, 1.8, 5e-5, 0, 0, 0, 0), (100, 1.8, 5e-5, 0, 1, 0, 0)]
+    w = run_model(model_exe, "regulating", rows, 4000)
+    late = w["time"] > 3e-6
+    assert w["vout"][late].max() < 5.3 and w["skip"][late].max() == 1
+    w = run_model(model_exe, "ckc_low", rows, 4000, ["+ckc_low_ns=2000"])
+    assert w["skip"][late].max() == 0
+    assert 5.6 <= w["vout"].max() <= 5.6 + OVERSHOOT

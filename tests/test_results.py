@@ -37,3 +37,21 @@ def test_garbled_table_fails():
         results.rows(head + "| a | b | c |\n")
     with pytest.raises(SystemExit):
         results.rows("| Row | Limit |\n|---|---|\n| a | b |\n")
+
+
+def test_floor_error_line_sets_the_model_beside_the_open_bench(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    monkeypatch.setattr(results, "TABLE", spec / "table.md")
+    for corner, model, tr in (("tt", 6.5, 6.25), ("ss_cold", 5.5, 5.5), ("ff_hot", 6.0, 6.0)):
+        (spec / "model" / corner).mkdir(parents=True)
+        (spec / "model" / corner / "command.log").write_text(
+            f"vout_model_floor = {model}\nvout_model_floor_drift_mv_us = {9 if corner == 'ss_cold' else 0}\n")
+        (spec / "open" / f"{corner}_full_0.0_iload_5e-05").mkdir(parents=True)
+        (spec / "open" / f"{corner}_full_0.0_iload_5e-05" / "post.log").write_text(
+            f"vout = {tr}\nvout_drift_mv_us = 1\n")
+    line = results.floor_error_line()
+    assert "4.00 % at tt (model 6.500 V, transistors 6.250 V)" in line
+    assert "0.00 % at ss_cold (model 5.500 V, transistors 5.500 V, a side drifting more than 5 mV/us)" in line
+    (spec / "open" / "ff_hot_full_0.0_iload_5e-05" / "post.log").write_text("vout = 6\n")
+    with pytest.raises(SystemExit):
+        results.floor_error_line()

@@ -6,16 +6,26 @@ module logic_tb;
   localparam real WINDOW = 2000.0;   // HOLD and DIS settle at least this long before CK1 falls (ps)
 
   logic ck1 = 1'b0, ck2 = 1'b0, en = 1'b0, amp = 1'b1, div_open = 1'b0, open_loop = 1'b0;
+  logic ckc_low = 1'b0;
   real  vdd = 1.8, vref = 1.2, iload = 0.0, gshort = 0.0;
   real  vout, vfb;
-  logic skip, ckc, ckw, hold, dis, full, ready_port;
-  logic ready;
+  logic skip, ckc, ckw, hold, dis, full, ready_port, ovr, cko;
+  logic ready, ovq;
   int   full_periods;   // the RTL's periods without a SKIP before full swing
+  real  v_ov;           // the over-voltage trip point (V)
+  // VOUT's overshoot past v_ov. A release starts at CKW, after that period's OVR decision at CKO,
+  // so its first two packets land unseen, and the two after the decision that sees them land
+  // before the next CK1 edge takes OVR: at most four packets at full swing, about 60 mV each at
+  // 5.6 V and tt ((8.1 V - 5.6 V) C / N over Cout, hand estimate)
+  localparam real OVERSHOOT = 0.25;
 
   pump5v_model dut (.ck1, .ck2, .en, .amp, .vdd, .vref, .iload, .gshort, .div_open, .open_loop,
-                    .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full, .ready(ready_port));
+                    .ckc_low, .vout, .vfb, .skip, .ckc, .ckw, .hold, .dis, .full,
+                    .ready(ready_port), .ovr, .cko);
   assign ready = dut.u_ctrl.READY;   // the logic is what this bench judges
+  assign ovq   = dut.u_ctrl.u_gate.ovr_q;
   initial full_periods = dut.u_ctrl.u_gate.FULL_PERIODS;
+  initial begin #1; v_ov = dut.v_ov; end
 
   // ---- clocks, the period count and the window watch ------------------------------------
   // Clocks as the transistor benches' at their 50 % points. HOLD, DIS and FULL must never move
@@ -53,10 +63,21 @@ module logic_tb;
   real vout_max = -1.0e9;
 
   int  skip_taken [$];          // periods of every SKIP taken at CKW with EN high
+  int  skip_ovr_low [$];        // those taken in a period whose CK1 edge took OVR low
   always @(posedge ckw) if (en && skip === 1'b1) begin
     skips++; last_skip_period = period; skip_taken.push_back(period);
+    if (ovq === 1'b0) skip_ovr_low.push_back(period);
     if (first_skip_period < 0) first_skip_period = period;
   end
+  // OVR taken at CK1 (ovr_q's rises), and HOLD set with it: high at once, and at every CK1 fall
+  // while ovr_q is high
+  int  ovq_rise [$];
+  int  ovr_hold_misses = 0;
+  always @(posedge ovq) if (period > 0) begin
+    ovq_rise.push_back(period);
+    #1 if (hold !== 1'b1) ovr_hold_misses++;
+  end
+  always @(negedge ck1) if (ovq === 1'b1 && hold !== 1'b1) ovr_hold_misses++;
   always @(posedge dis) if (en && period > 0) hic_start.push_back(period);
   always @(negedge dis) if (period > 0) hic_end.push_back(period);
   always @(posedge ready) ready_rise.push_back(period);
@@ -164,6 +185,18 @@ module logic_tb;
     return -1;
   endfunction
 
+  // the first SKIP taken with OVR low after period p, -1 if none
+  function automatic int skip_ovr_low_after(int p);
+    foreach (skip_ovr_low[i]) if (skip_ovr_low[i] > p) return skip_ovr_low[i];
+    return -1;
+  endfunction
+
+  // the first of q's entries at or after period p, -1 if none
+  function automatic int first_from(int q [$], int p);
+    foreach (q[i]) if (q[i] >= p) return q[i];
+    return -1;
+  endfunction
+
   string name;
   int hs0, he0, rr0, rf0, fr0, ff0;
 
@@ -246,8 +279,8 @@ module logic_tb;
         check("ready_stays_low", ready_rise.size() == 0, $sformatf("%0d READY rises", ready_rise.size()));
       end
 
-      // the divider's top open: VFB 0, no SKIP, so a hiccup after 512 periods; VOUT bounded by
-      // the pump's ideal (N+1) VDD
+      // the divider's top open at enable: VFB 0, no SKIP, so a hiccup 512 periods after enable
+      // and again 512 after the retry; OVR holds VOUT near v_ov meanwhile and READY stays low
       "open_divider": begin
         div_open = 1'b1;
         iload = 0.0;
@@ -256,9 +289,108 @@ module logic_tb;
         periods(600);
         check("hiccup", hic_start.size() >= 1 && hic_start[0] - p_en == 512,
               hic_start.size() ? $sformatf("hiccup %0d periods after enable", hic_start[0] - p_en) : "none");
-        check("vout_bounded", vout_max <= 5.0 * vdd, $sformatf("VOUT max %.3f V", vout_max));
+        check("ovr_seen", ovq_rise.size() >= 1 && ovq_rise[0] < hic_start[0],
+              $sformatf("%0d rises of OVR taken", ovq_rise.size()));
+        check("vout_held", vout_max <= v_ov + OVERSHOOT && vout_max >= v_ov,
+              $sformatf("VOUT max %.3f V, v_ov %.2f V", vout_max, v_ov));
         periods(100);
         check("hiccup_discharges", vout < 0.1, $sformatf("VOUT %.3f V in the hiccup", vout));
+        periods(1024 + 512);
+        check("retry_512", hic_start.size() >= 2 && hic_end.size() >= 2
+              && hic_start[1] - hic_end[1] == 512,
+              hic_start.size() >= 2 ? $sformatf("retry of %0d periods", hic_start[1] - hic_end[1]) : "no second hiccup");
+        check("vout_held_retry", vout_max <= v_ov + OVERSHOOT, $sformatf("VOUT max %.3f V", vout_max));
+        check("ready_stays_low", ready_rise.size() == 0, $sformatf("%0d READY rises", ready_rise.size()));
+      end
+
+      // the divider's top opens while regulating at 50 uA: OVR holds VOUT near v_ov, READY falls at
+      // the CK1 edge after the one that took the first OVR (the supervisor reads ovr_q there), and
+      // the hiccup comes 64 periods after the last SKIP (edge q + 65), not 512
+      "divider_opens": begin
+        iload = 50e-6;
+        up_and_regulate("opens_before", 400);
+        periods(20);
+        rf0 = ready_fall.size(); hs0 = hic_start.size(); n = ovq_rise.size();
+        vout_max = vout;
+        div_open = 1'b1;
+        periods(120);
+        check("ovr_seen", ovq_rise.size() > n, $sformatf("%0d rises of OVR taken", ovq_rise.size() - n));
+        check("ready_falls_at_ovr", ovq_rise.size() > n && ready_fall.size() == rf0 + 1
+              && ready_fall[rf0] == ovq_rise[n] + 1,
+              ready_fall.size() > rf0 && ovq_rise.size() > n
+                ? $sformatf("READY fell at period %0d, OVR taken at %0d", ready_fall[rf0], ovq_rise[n])
+                : $sformatf("%0d READY falls", ready_fall.size() - rf0));
+        check("hiccup_64_after_last_skip", hic_start.size() == hs0 + 1
+              && hic_start[hs0] - last_skip_period == 65,
+              hic_start.size() > hs0 ? $sformatf("hiccup %0d periods after the last SKIP",
+                                                 hic_start[hs0] - last_skip_period) : "none");
+        check("vout_held", vout_max <= v_ov + OVERSHOOT, $sformatf("VOUT max %.3f V", vout_max));
+        check("ready_low", ready === 1'b0, $sformatf("READY %b", ready));
+      end
+
+      // VOUT raised past v_ov while regulating (VREF stepped to 1.4 V, a target of 5.83 V, for 40
+      // periods, under the 64-period limit): READY falls at the edge after the first OVR taken,
+      // and rises again only at the edge after the first SKIP taken with OVR low once VREF is back
+      "ovr_ready": begin
+        iload = 50e-6;
+        up_and_regulate("ovr_before", 400);
+        periods(20);
+        rr0 = ready_rise.size(); rf0 = ready_fall.size(); n = ovq_rise.size();
+        vout_max = vout;
+        vref = 1.4;
+        periods(40);
+        check("ovr_seen", ovq_rise.size() > n, $sformatf("%0d rises of OVR taken", ovq_rise.size() - n));
+        check("ready_falls_at_ovr", ovq_rise.size() > n && ready_fall.size() == rf0 + 1
+              && ready_fall[rf0] == ovq_rise[n] + 1,
+              ready_fall.size() > rf0 && ovq_rise.size() > n
+                ? $sformatf("READY fell at period %0d, OVR taken at %0d", ready_fall[rf0], ovq_rise[n])
+                : $sformatf("%0d READY falls", ready_fall.size() - rf0));
+        check("vout_held", vout_max <= v_ov + OVERSHOOT, $sformatf("VOUT max %.3f V", vout_max));
+        vref = 1.2;
+        p_short = period;
+        periods(100);
+        q = skip_ovr_low_after(p_short);
+        check("ready_rises_at_skip_with_ovr_low", ready_rise.size() == rr0 + 1 && q >= 0
+              && ready_rise[rr0] == q + 1,
+              ready_rise.size() > rr0 ? $sformatf("READY rose at period %0d, first SKIP with OVR low in %0d",
+                                                  ready_rise[rr0], q) : "no READY rise");
+        q = first_from(skip_taken, p_short);
+        check("skips_with_ovr_high_first", q >= 0 && q < skip_ovr_low_after(p_short),
+              $sformatf("first SKIP after VREF fell in period %0d, first with OVR low in %0d", q,
+                        skip_ovr_low_after(p_short)));
+        mean_vout(60, m);
+        check("ovr_regulates_again", m >= 4.85 && m <= 5.15, $sformatf("mean %.3f V", m));
+        check("no_hiccup", hic_start.size() == 0, $sformatf("%0d hiccups", hic_start.size()));
+      end
+
+      // CKC held low at the comparator while regulating at 50 uA: SKIP stays 0, OVR holds VOUT
+      // near v_ov, the hiccup comes 64 periods after the last SKIP, and the retry (no SKIP since)
+      // ends in a hiccup 512 periods later; READY low from the first OVR on
+      "ckc_stuck": begin
+        iload = 50e-6;
+        up_and_regulate("stuck_before", 400);
+        periods(20);
+        rf0 = ready_fall.size(); hs0 = hic_start.size(); he0 = hic_end.size(); n = ovq_rise.size();
+        vout_max = vout;
+        ckc_low = 1'b1;
+        periods(65 + 1024 + 512 + 20);
+        check("ovr_seen", ovq_rise.size() > n, $sformatf("%0d rises of OVR taken", ovq_rise.size() - n));
+        check("hiccup_64_after_last_skip", hic_start.size() >= hs0 + 1
+              && hic_start[hs0] - last_skip_period == 65,
+              hic_start.size() > hs0 ? $sformatf("hiccup %0d periods after the last SKIP",
+                                                 hic_start[hs0] - last_skip_period) : "none");
+        check("ready_falls_at_ovr", ovq_rise.size() > n && ready_fall.size() == rf0 + 1
+              && ready_fall[rf0] == ovq_rise[n] + 1,
+              ready_fall.size() > rf0 && ovq_rise.size() > n
+                ? $sformatf("READY fell at period %0d, OVR taken at %0d", ready_fall[rf0], ovq_rise[n])
+                : $sformatf("%0d READY falls", ready_fall.size() - rf0));
+        check("retry_512", hic_start.size() >= hs0 + 2 && hic_end.size() >= he0 + 1
+              && hic_start[hs0 + 1] - hic_end[he0] == 512,
+              hic_start.size() >= hs0 + 2 ? $sformatf("retry of %0d periods", hic_start[hs0 + 1] - hic_end[he0])
+                                          : "no second hiccup");
+        check("vout_held", vout_max <= v_ov + OVERSHOOT, $sformatf("VOUT max %.3f V", vout_max));
+        check("ready_stays_low", ready === 1'b0 && ready_fall.size() == rf0 + 1,
+              $sformatf("READY %b, %0d falls", ready, ready_fall.size() - rf0));
       end
 
       // VREF lost while regulating: at 0 V every decision is SKIP, the pump freezes and VOUT falls
@@ -278,7 +410,7 @@ module logic_tb;
       end
 
       // VREF too high (2.5 V: VFB can't reach it): no SKIP, a hiccup after 512 periods, VOUT
-      // bounded
+      // held near v_ov by OVR
       "vref_high": begin
         vref = 2.5;
         set_en(1'b1);
@@ -286,7 +418,8 @@ module logic_tb;
         periods(600);
         check("hiccup", hic_start.size() >= 1 && hic_start[0] - p_en == 512,
               hic_start.size() ? $sformatf("hiccup %0d periods after enable", hic_start[0] - p_en) : "none");
-        check("vout_bounded", vout_max <= 5.0 * vdd, $sformatf("VOUT max %.3f V", vout_max));
+        check("vout_held", vout_max <= v_ov + OVERSHOOT, $sformatf("VOUT max %.3f V", vout_max));
+        check("ready_stays_low", ready_rise.size() == 0, $sformatf("%0d READY rises", ready_rise.size()));
       end
 
       // READY: rises at the first SKIP after enable, falls when EN falls; then, regulating again,
@@ -430,6 +563,8 @@ module logic_tb;
       default: begin $display("logic_tb: unknown case %s", name); $fatal(1); end
     endcase
 
+    check("ovr_holds", ovr_hold_misses == 0,
+          $sformatf("%0d times OVR taken with HOLD low", ovr_hold_misses));
     check("hold_with_dis", dis_without_hold == 0,
           $sformatf("%0d CK1 falls with DIS high and HOLD low", dis_without_hold));
     check("window", window_misses == 0,

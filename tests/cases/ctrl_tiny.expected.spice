@@ -1,4 +1,5 @@
-.subckt pump5v_gate CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS
+.subckt pump5v_gate CK1 CKW EN AMP SKIP OVR HIC HOLD DIS FULL RUN SKW OVQ VDD VSS
+Xfo CK1 OVR VSS VSS VDD VDD OVQ sky130_fd_sc_hd__dfxtp_1
 Xff CK1 EN VSS VSS VDD VDD q sky130_fd_sc_hd__dfxtp_1
 Xfs CKW SKIP VSS VSS VDD VDD s sky130_fd_sc_hd__dfxtp_1
 Xinv q VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_2

@@ -1,7 +1,7 @@
 // Test input for tests/test_ctrl_to_spice.py (written for this project): a tiny netlist in the
 // form rtl/synth.tcl writes, with kit cells whose SPICE port order differs from the Verilog order
 // and one bit of a bus that Yosys split into an escaped name. It is not the logic of the cell.
-module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW, FULL, AMP);
+module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW, FULL, AMP, OVR, OVQ);
   input EN;
   wire EN;
   input CK1;
@@ -24,6 +24,15 @@ module pump5v_gate(EN, CK1, CKW, SKIP, HIC, HOLD, DIS, RUN, SKW, FULL, AMP);
   wire FULL;
   input AMP;
   wire AMP;
+  input OVR;
+  wire OVR;
+  output OVQ;
+  wire OVQ;
+  sky130_fd_sc_hd__dfxtp_1 fo (
+    .Q(OVQ),
+    .D(OVR),
+    .CLK(CK1)
+  );
   wire q;
   sky130_fd_sc_hd__dfxtp_1 ff (
     .Q(q),

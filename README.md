@@ -7,13 +7,15 @@ NMOS/PMOS switches, no threshold drop per stage) is held at 5.0 V by frozen-phas
 a StrongARM comparator compares a res_high_po divider's tap with a 1.2 V reference once a clock
 period, and while the output is high enough the logic freezes the pump in its CK1 state, a legal
 half-cycle in which no switch conducts backwards. The clocks never stop and no phase is cut short.
-Disabled, the output is discharged to ground. In the default mode (AMP = 1) a linear regulator
+Disabled, the output is discharged to ground. A second sense path, an over-voltage stop with its
+own string, comparator and clock, holds the output under 6.0 V if the divider or the comparator's
+clocks fail. In the default mode (AMP = 1) a linear regulator
 holds the drivers' output stages at a floor that tracks the core's switch threshold, so each
 release delivers a small packet and the ripple at 50 µA is about 50 to 70 mV at every corner;
 AMP = 0 is the full-swing bypass.
 
 **Datasheet: [docs/pump5v.md](docs/pump5v.md)** (pins, operating conditions, absolute maximum
-ratings and the open-feedback hazard, every figure with its min, typical and max over the corners,
+ratings, the over-voltage stop, every figure with its min, typical and max over the corners,
 the error budget of the untrimmed output, the main curves, known limits, the pending list).
 
 The loop is closed on transistors at the three corners with fixed-seed mismatch. The pump core,

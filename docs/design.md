@@ -34,14 +34,19 @@ is discharged to ground.
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
  EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
-     CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              └──────┬───────┘       └──────────────────┘
-                     └──▶ READY
+           ├─▶│ + pump5v_sup │       │ StrongARM, latch,│
+           │  │ sky130_fd_sc │       │ 2 pF on VREF     │◀─┬─ VREF (1.2 V)
+           │  └──▲───┬───────┘       └──────────────────┘  │
+           │   OVR   └──▶ READY      ┌──────────────────┐  │
+           │     └───────────────────│ pump5v_ovp       │◀─┘
+           └────────────────────────▶│ own string, CKO, │◀──── VOUT
+                                     │ pump5v_cmp       │
+                                     └──────────────────┘
 ```
 
 Top cell `pump5v` (cells/pump5v.spice), ports `VOUT VREF CK1 CK2 EN AMP VDD VSS READY`. It only wires
-the blocks. One block a file, its sizes argued in comments beside the devices. The logic,
+the blocks. One block a file, its sizes argued in comments beside the devices. The over-voltage
+stop pump5v_ovp is a second sense path beside the loop ("Over-voltage stop"). The logic,
 rtl/pump5v_ctrl.sv, is two synthesised cells: the regulation path pump5v_gate and the overload
 supervisor pump5v_sup (the reason is under "Benches").
 
@@ -52,8 +57,9 @@ supervisor pump5v_sup (the reason is under "Benches").
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
 | `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 6/25 (19 units over 6, trip point 5.000 V), from identical res_high_po units of 33 kOhm (0.83 MOhm in all, about 6 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; drawn as one common-centroid row ("Drawn comparator and divider") |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_gate` | CK1 CKW EN AMP SKIP HIC HOLD DIS FULL RUN SKW VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
-| `pump5v_sup` | CK1 EN RUN SKW HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
+| `pump5v_ovp` | VOUT VREF CK1 OVR VDD VSS | the over-voltage stop: its own res_high_po string from VOUT (28 units, k_ov = 6/28, trip point 5.6 V, under 5 uA), its own speed-up pair, CKO made from CK1 by its own chain, and an instance of pump5v_cmp on CKO; OVR = 1 above the trip point, held between decisions. Schematic with estimated wire loads, its comparator the drawn cell ("Over-voltage stop") |
+| `pump5v_gate` | CK1 CKW EN AMP SKIP OVR HIC HOLD DIS FULL RUN SKW OVQ VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), OVR taken at CK1 (OVQ), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
+| `pump5v_sup` | CK1 EN RUN SKW OVQ HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
 The VREF capacitor is there because of the VREF kickback case: fed straight through its 10 kOhm
 source, VREF is dipped by the StrongARM's tail at every decision (tau = 10 kOhm x 35 fF, longer
@@ -99,9 +105,10 @@ ss_cold and ff_hot (`signoff sim signoff/pump5v.toml blk_clkdrv --corner C --sam
 
 | t (ns) | event |
 |---|---|
-| 0 | CK1 rises: P1 rises (second packet of the last release, or nothing if frozen) |
+| 0 | CK1 rises: P1 rises (second packet of the last release, or nothing if frozen); the logic takes OVR and an over-voltage sets HOLD |
 | about 3 | CKC rises: the comparator decides |
 | about 4.8 (5.7 at ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before 9.5 |
+| about 5.1 (5.8 at ss_cold) | CKO rises: the over-voltage stop decides, until CK1 falls |
 | 9.5 | CK1 falls: P1 falls unless HOLD |
 | 10 | CK2 rises: P2 rises unless HOLD: first packet |
 | 19.5 | CK2 falls (both clocks low for 0.5 ns: a brief transient, costed by `reg`) |
@@ -190,6 +197,93 @@ Supply current barely falls with the swing: the plates' charge comes from VDD wh
 (the follower drops the rest), and only the plates' parasitic CV f falls, while the regulator
 adds its own bias.
 
+## Over-voltage stop
+
+The loop has one sense path: the divider's tap, one comparator on CKC, and HOLD registered at CKW.
+If that path breaks (the divider's top open, its tap shorted low, the comparator's latch stuck low,
+CKC or CKW stuck), the pump runs every period at full swing and the output climbs toward its
+open-loop value, 7.0 to 8.8 V at 50 uA. The supervisor's hiccup comes 512 periods later and bounds
+how long that lasts, not how high the output goes. pump5v_ovp is a second path that shares only
+VREF, CK1 and the supplies with the first. It has its own res_high_po string, its own clock CKO
+made from CK1, and its own instance of pump5v_cmp. OVR is 1 while VOUT is above VREF / k_ov =
+5.6 V. It is held between decisions, and the logic takes it at the next CK1 rise and sets HOLD
+("The logic").
+
+| Port | Direction | Use |
+|---|---|---|
+| VOUT | in | the output, read through the string |
+| VREF | in | the 1.2 V reference, shared with the loop's comparator |
+| CK1 | in | the block's only clock |
+| OVR | out | 1 when VOUT > VREF / k_ov, settled 6.1 to 8.5 ns after CK1 rises |
+| VDD, VSS | | 1.8 V supply |
+
+- String. 28 identical units (W = 0.69, L = 460 um), 22 over 6, so k_ov = 6/28, with a dummy at
+  each end. It draws about 1 uA at 6 V (0.9 uA at tt, 1.1 uA at ss_cold in `ovp_trip`). At
+  ss_cold the plates' floor is in dropout and the open-loop output at the floor falls away with
+  every microampere taken from it: 120 um units (4.6 uA) left `open` at the floor falling through
+  5.28 V at 45 mV/us (docs/failures.md). The inner nodes are T1..T21 and B1..B5, preset by the
+  loop benches at T(n) = VOUT (6+n)/28 and B(m) = VOUT m/28.
+- Speed-up pair. Ctop is 2 x 14.7 um (0.87 pF) and Cbot 2 x 27.6 um (3.08 pF), about 4 pF on the
+  tap, because VREF carries 4 pF in the top cell (2 pF in each comparator). With 2 pF here the tap
+  took twice VREF's kick and the comparator tripped 8.9 mV high at its pins. Ctop/Cbot is 0.28,
+  a little above Rbot/Rtop = 0.27, to offset the string's own capacitance to the substrate.
+- CKO. CK1 passes two long-L inverters and an RC (0.69 x 30 um res_high_po into a 10 x 10 um
+  MIM), then a squaring inverter, a NAND with CK1 and a buffer sized as CKC's. It rises 5.1, 5.8
+  and 5.5 ns after CK1 at tt, ss_cold and ff_hot and falls with CK1. The decision lands after
+  CKC's and after P1's edge, more than 3.5 ns before CK1 falls and P1 and P2 move, and OVR is
+  settled at least 11.5 ns before the logic takes it. The inverters and the RC spread in opposite
+  senses over the corners, which keeps CKO within 4.99 to 5.55 ns; an RC alone gave 5.2 to 7.5 ns.
+- Comparator. pump5v_cmp unchanged, CKO on its clock and VOV on its VFB input; in the loop
+  benches it is the drawn, extracted cell, as the loop's own comparator is.
+
+The block is a schematic with estimated wire loads (5 fF on VOV and on CKO); it is not drawn.
+
+The stop's comparator kicks VREF too. Its evaluation ends at CK1's fall, and what VREF's 10 kOhm
+and 4 pF still hold of its kick at the next CKC is 2.5 to 2.8 mV (`ovp_trip`'s `vref_kick_mv`).
+That moves the loop's trip point as the loop sees it from -0.30 to +3.26 mV at tt (`comp`, no
+mismatch, with and without the stop beside it, `signoff sim signoff/pump5v.toml comp --corner tt
+--samples 0`, 2026-12-26), about +13 mV at the output, which the error budget takes from `comp`
+("Error budget").
+
+The bench `ovp_trip` holds the block with CK1 and VREF driven as in the loop benches, an idle
+pump5v_cmp on VREF (the loop's comparator, which is also how the bench reaches the drawn cell) and
+one flop input's capacitance on OVR. VOUT ramps from 5.42 to 5.86 V at 12 mV a period from
+presets, and `ovp_trip` is VOUT averaged over the 20 ns before the CKO rise that first sets OVR; a
+trip point outside the ramp prints no figure. The trip sits 9 to 34 mV above VREF / k_ov, what the
+kicks leave at the decision:
+
+| Corner | ovp_trip (V) | ovr_delay_ns | vref_kick_mv | cko_delay_ns |
+|---|---|---|---|---|
+| tt | 5.621 | 6.06 | 2.83 | 5.11 |
+| ss_cold | 5.634 | 7.11 | 2.54 | 5.77 |
+| ff_hot | 5.621 | 6.18 | 2.59 | 5.46 |
+
+(`signoff sim signoff/pump5v.toml ovp_trip --corner C --samples 0`, 2026-12-26, 10 to 15 s a run.)
+With fixed-seed mismatch the row ovp_trip runs five samples a corner; ten samples a corner of the
+120 um string gave 5.585 to 5.658 V, a sigma of 18 to 21 mV, mostly the comparator's offset over
+k_ov. With the main sense path broken the stop holds the output under 6.0 V at every corner:
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| divider's top open, 0 uA (`ovp_open`) | 5.75 V | 5.62 V | 5.89 V |
+| divider's top open, 50 uA (`ovp_open`) | 5.68 V | 5.59 V | 5.81 V |
+| CKC held low at the comparator, 50 uA (`ovp_clock`) | | | 5.81 V |
+
+(`signoff sim signoff/pump5v.toml ovp_open --corner C --samples 0` and `ovp_clock --corner
+ff_hot`, 2026-12-26; the tt and ss_cold figures with the 120 um string, the ff_hot ones with the
+460 um string and the comparator's tail preset.) The overshoot past the trip is the packets that
+land before the logic takes OVR: the decision at CKO sees the P1 packet of its period, and the P2
+packet of that period and the next P1 packet land before HOLD rises, which is 0.27 V at ff_hot,
+0 uA, where the packets are largest. At the crossing ff, 1.98 V, -40 C the open-divider peak is
+5.71 V at 0 uA and 5.76 V at 50 uA (`signoff sim crossings/crossings.toml ovp_open --corner
+ff_1v98_m40c --samples 0 --at iload=I`, 2026-12-26, the 120 um string, the divider and the
+comparators as schematics).
+
+The stop does not cover two cases. VREF itself too high moves both trip points alike, so the
+output follows it up; the hiccup still acts after 512 periods. An external clock that stops or
+sticks stops the stop's clock too, and is the chip's to watch. A stuck CKO or a stuck latch in
+the stop itself is a second fault, which nothing watches (signoff/pending).
+
 ## The logic
 
 rtl/pump5v_ctrl.sv wires two modules, each synthesised into a cell of its own: pump5v_gate, the
@@ -211,6 +305,15 @@ second CK1 edge and HOLD about 5 ns later, and the pump is frozen at that period
 way. The counter reads the same flop as skip_w (where en_sync is 1 and hiccup 0 it is SKIP as
 taken at CKW), so one flop takes SKIP and a decision landing at CKW can't be read two ways.
 
+The over-voltage stop reaches HOLD by its own path ("Over-voltage stop"). The flop ovr_q takes OVR
+at CK1 rising, and while it is high it sets hold_w asynchronously, so HOLD rises just after the
+CK1 edge that takes OVR (0.40 to 0.94 ns, blk_ctrl's `ovr_hold_ns` with CKW held low), well inside
+CK1-high. HOLD falls only at a CKW edge after ovr_q has fallen, so the path needs neither CKW nor
+CKC, and HOLD still moves only while CK1 is high and CK2 low. ovr_q moves only at CK1 edges, so
+the set cannot glitch, and its release comes about 5 ns before CKW. The set flop (dfstp) is slower
+from CKW than the plain flop it replaced: CKW to HOLD grew from 0.47 to 0.69 ns at ss_cold
+(blk_ctrl), and `tie`'s HOLD margin at ss_cold from 3.30 to 3.08 ns.
+
 FULL asks the clock-amplitude regulator for full swing ("Clock-amplitude regulation"):
 
     FULL = NOT AMP OR (no SKIP since enable or retry) OR (no SKIP for FULL_PERIODS periods)
@@ -225,60 +328,75 @@ without a SKIP. The flag "no SKIP since enable or retry" is FULL itself, since o
 it. quiet is a 2-bit twisted-ring counter (00, 01, 11, 10), which needs no XOR but makes
 FULL_PERIODS even; it wraps freely while FULL is set. The gate is 7 flops and 219 devices, where
 the binary counter and a two-flop AMP synchroniser made 10 and 325, which every loop run paid for
-at every time point (docs/failures.md). FULL_PERIODS is twice the longest run of periods without a SKIP that
+at every time point (docs/failures.md). The over-voltage stop's two flops made it 8 flops and 254
+devices. FULL_PERIODS is twice the longest run of periods without a SKIP that
 the loop shows at the floor at 50 uA ("Clock-amplitude regulation"), well under the supervisor's
 64, so a load step past the floor's strength is met at full swing long before the supervisor acts.
 
-READY rises at the first SKIP after enable (or after a retry) and falls when EN falls or the hiccup
-starts; it only reports. It is the supervisor's flag gated by the EN pin itself: the registers
-power up in either state and only the CK1 edges of the reset clear them, and before the gate READY
-rose to VDD for up to 26 ns of a power-up with EN low (docs/failures.md). Gating a report cannot
-cut a phase, so HOLD and DIS keep their synchronous path. A counter of periods without a SKIP is armed at every enable and every
+READY rises at the first SKIP after enable (or after a retry) and falls when EN falls, when the
+hiccup starts, or at an over-voltage stop; it only reports. It is the supervisor's flag ready_q
+gated by the EN pin itself: the registers power up in either state and only the CK1 edges of the
+reset clear them, and before the gate READY rose to VDD for up to 26 ns of a power-up with EN low
+(docs/failures.md). Gating a report cannot cut a phase, so HOLD and DIS keep their synchronous
+path. OVR clears ready_q, which is set again only by a SKIP taken while OVR is low, so READY falls
+at the CK1 edge after the one that takes OVR and stays low while the stop holds the output above
+the window. A gate on OVQ would drop READY a period sooner but could glitch when OVR lasts one
+period, because ovr_q and ready_q move at the same edge. A counter of periods without a SKIP is armed at every enable and every
 retry, whatever READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than
 any legal start, 188 periods at ss_cold; the start bench's limit is 5 us), after it 64 periods.
-Reaching the limit (an overload, a shorted output, an open divider, VREF too high) starts the
-hiccup: HOLD and DIS forced for 1024 periods, then a retry as from enable, again and again while
-the fault lasts. DIS is high during the hiccup, so the load can't drag the frozen output below
-ground. The overload and lost-feedback cases this answers: a shorted output would otherwise be
-pumped into every period; with the divider's top open or VREF above about 1.3 V the output would
-climb to about 9 V at ff_hot (hand estimate), past the MIMs' 5 V model and the photodiodes'
-rating. The datasheet will state the absolute maximum ratings and the open-feedback hazard; an
-over-voltage stop independent of VFB is a later mode.
+OVR is not a SKIP: it neither clears the count nor sets the flag seen that picks the limit, so
+with the main sense path broken the hiccup still comes. Reaching the limit (an overload, a shorted
+output, an open divider, VREF too high) starts the hiccup: HOLD and DIS forced for 1024 periods,
+then a retry as from enable, again and again while the fault lasts. DIS is high during the
+hiccup, so the load can't drag the frozen output below ground. The hiccup bounds how long a
+broken sense path lasts, not how high the output goes; the over-voltage stop bounds that.
 
 The logic's own checks (command benches in signoff/pump5v.toml, one run each, no corner):
 
 - `reset` (benches/reset/): Icarus runs the RTL from power-up, every register X, EN low for two
-  CK1 periods with CKW running and SKIP driven, then counts the outputs and register bits (read
-  hierarchically) still X or Z: `unknown_outputs = 0` (`signoff sim signoff/pump5v.toml reset`,
-  2026-12-25). It fails if the typed netlist has a flop the test does not check.
+  CK1 periods with CKW running, SKIP and OVR driven both ways, then counts the outputs and register
+  bits (read hierarchically) still X or Z: `unknown_outputs = 0` over 21 register bits (`signoff
+  sim signoff/pump5v.toml reset`, 2026-12-26). It fails if the typed netlist has a flop the test
+  does not check.
 - `logic` (benches/logic/): a self-checking bench around the real-number model (which holds the
-  RTL), built with Verilator each run, ten cases from power-up at tt: enable, disable and
+  RTL), built with Verilator each run, 18 cases from power-up at tt: enable, disable and
   re-enable at 50 uA; near ties (regeneration slowed to 600 ps) and late decisions (every one
   2.6 ns after CKC, after CKW); a slow start by a 280 uA load (first SKIP 298 periods after
   enable with k = 6/25: READY rises, no hiccup); a short at enable (hiccup 512 periods after en_sync rises,
   DIS and HOLD high 1024 periods); a short through three hiccups with the 512-period retries
-  between; an open divider (hiccup, VOUT at most 8.63 V against the ideal 9 V); VREF at 0 V while
-  regulating (the pump frozen, VOUT falling, no over-voltage, no hiccup) and at 2.5 V (hiccup,
-  VOUT bounded); READY's edges, and the 64-period limit after the last SKIP (the hiccup 65 CK1
-  edges after the period of the last SKIP taken); FULL at enable, after a load step (set again
-  FULL_PERIODS periods after the last SKIP), through the hiccup and at the retry, and AMP toggled
-  while regulating (FULL high at the next CK1 edge after AMP falls). Every case also checks that HOLD and DIS never
-  move while CK1 is low or within 2 ns of CK1 falling, and that DIS is never high at a CK1 fall
-  with HOLD low. `failures = 0` in all 14 cases (`signoff sim signoff/pump5v.toml logic`,
-  2026-12-26, on the 7-flop gate).
-  The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails six
-  cases on the two-module RTL, seven with the FULL cases added (`signoff sim signoff/pump5v.toml
-  logic` on a patched copy, 2026-12-26: slow_start, short_enable, short_three, open_divider,
-  vref_high, ready, full_hiccup).
+  between; the divider's top open from enable (the stop holds VOUT at most 5.81 V, 5.83 V after
+  the retry, the hiccup still comes at 512 periods and again after the retry, READY stays low);
+  the divider's top opening while regulating (READY falls one period after OVR is taken, the
+  hiccup 65 edges after the last SKIP, VOUT at most 5.79 V); OVR while regulating, from VREF
+  raised to 1.4 V for 40 periods (VOUT at most 5.77 V, READY falls, and rises again only at the
+  first SKIP with OVR low, the SKIPs taken while OVR is still high not counting); CKC held low at
+  the comparator (the hiccup 65 edges after the last SKIP, VOUT at most 5.78 V, READY low); VREF at 0 V while
+  regulating (the pump frozen, VOUT falling, no hiccup) and at 2.5 V (hiccup, VOUT at most 5.84 V,
+  under the stop's trip plus 0.25 V); READY's edges, and the 64-period limit after the last SKIP (the
+  hiccup 65 CK1 edges after the period of the last SKIP taken); FULL at enable, after a load step
+  (set again FULL_PERIODS periods after the last SKIP), through the hiccup and at the retry, and
+  AMP toggled while regulating (FULL high at the next CK1 edge after AMP falls). Every case also
+  checks that HOLD and DIS never move while CK1 is low or within 2 ns of CK1 falling, that DIS is
+  never high at a CK1 fall with HOLD low, and that HOLD is high whenever OVR has been taken.
+  `failures = 0` in all 18 cases (`signoff sim signoff/pump5v.toml logic`, 2026-12-26), the model
+  at its defaults, the stop's trip point 5.621 V and CKO 5.11 ns after CK1 (tt's, from the model
+  bench's `ovp_trip` run).
+  The planted fault tests/faults/hiccup_limits_swapped.patch (the two limits swapped) fails nine
+  cases (`signoff sim signoff/pump5v.toml logic` on a patched copy, 2026-12-26: slow_start,
+  short_enable, short_three, open_divider, divider_opens, ckc_stuck, vref_high, ready,
+  full_hiccup).
 - `flow` (flow/): the stock OpenROAD flow (flow/config.mk, sky130hd, a 40 x 40 um core, both the
   kit's slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty, no port buffers), then OpenSTA on the
   routed netlist and its SPEF one corner at a time (flow/sta.tcl) with the 5 % derate and that
-  corner's driver delays (CKC 3.8 and CKW 6.6 ns at slow, as ss_cold; 2.6 and 4.5 ns at fast, as
-  ff_hot; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a false path into the
-  synchroniser, SKIP from CKC plus 1 ns, HOLD, DIS, FULL and READY 2 ns before CK1 falls. Setup
-  slack +0.028 ns (slow: CKW to HOLD), hold +0.238 ns (fast), 0 route DRC and antenna violations;
-  FULL and READY have 5.88 and 5.53 ns of setup slack at slow (`signoff sim signoff/pump5v.toml
-  flow`, 2026-12-26, on the 7-flop gate).
+  corner's driver delays (CKC 3.86 and CKW 5.71 ns at slow, as ss_cold; 2.64 and 4.75 ns at fast,
+  as ff_hot, from `blk_clkdrv`; flow/pump5v_ctrl.sdc): CK1 20 ns, CKW generated from CK1, EN a
+  false path into the synchroniser, SKIP from CKC plus 1 ns, OVR from 0.5 to 12 ns after CK1,
+  HOLD, DIS, FULL and READY 2 ns before CK1 falls, and the set of hold_w timed through to HOLD
+  and checked for recovery and removal against CKW. Setup slack +0.210 ns (slow: CKW to HOLD),
+  hold +0.224 ns, 0 route DRC and antenna violations (`signoff sim signoff/pump5v.toml flow`,
+  2026-12-26). Until this cut the constraint held CKW at 6.6 ns at slow, the delay of a window
+  chain that the RC replaced ("The technique"); with the set flop the slack there read -0.630 ns
+  (docs/failures.md).
 
 ## The pump core
 
@@ -407,8 +525,8 @@ a copy with `.tran 25p` and KLU off, 2026-12-26): within the 2 mV of mean and 5 
 a change of step or solver is held to. Figures of the loop benches come from benches/loopmeas.py
 (signoff's post).
 
-The loop benches `start`, `reg`, `step` and `reenable` hold benches/loop_dut.inc: the top cell's
-blocks wired as cells/pump5v.spice wires them (tests/test_loop_dut.py holds the two equal) less
+The loop benches `start`, `reg`, `step`, `mode` and `reenable` hold benches/loop_dut.inc: the top
+cell's blocks wired as cells/pump5v.spice wires them (tests/test_loop_dut.py holds the two equal) less
 the overload supervisor pump5v_sup, whose output HIC is held low through 1 kOhm there. The
 supervisor is about two thirds of the loop's transistors (51 kit cells, about 550 transistors),
 and with it every loop run took 2.9 times as long, past the 30 min of CI (docs/failures.md,
@@ -421,21 +539,24 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles from the first release after `vddp_settled_us`), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `plate_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max` | 1.0 us at 50 uA; 1.25, 2.0 and 2.6 us at 0 uA (ss_cold, tt, ff_hot) |
-| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max` | 5.0, 2.6 and 2.0 us (ss_cold, tt, ff_hot) |
-| `step` | the loop, 5 to 50 uA with a 1 ns edge at 1 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max` | 2.5 us |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles from the first release after `vddp_settled_us`), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `plate_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max`, `ovr_periods` | 1.0 us at 50 uA; 0.9, 1.4 and 1.9 us at 0 uA (ss_cold, tt, ff_hot) |
+| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max`, `ovr_periods` | 5.0, 2.6 and 2.0 us (ss_cold, tt, ff_hot) |
+| `step` | the loop, 5 to 50 uA with a 1 ns edge at 0.7 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max`, `ovr_periods` | 1.9 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
-| `open` | drivers, regulator and core with HOLD and DIS low, the divider and comparator loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
-| `comp` | comparator, VFB through the divider's impedance (VOUT ramped 14 mV either side of the trip point at VFB, 0.96 mV a period, every node preset), VREF through 10 kOhm; run in the loop's configuration (both blocks extracted) and in signoff/pump5v_cmp.toml (the comparator extracted, the divider's schematic) | `offset_mv` a sample, `offset_pin_mv`, `vref_dip_mv`, `t_dec_ns` | 1.3 us |
+| `open` | drivers, regulator and core with HOLD and DIS low, the divider, comparator and over-voltage stop loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
+| `comp` | comparator, VFB through the divider's impedance (VOUT ramped 11 mV either side of VREF + 3 mV at VFB, 1.2 mV a period, every node preset), VREF through 10 kOhm, the over-voltage stop beside it on VREF and VOUT; run in the loop's configuration (both blocks extracted) and in signoff/pump5v_cmp.toml (the comparator extracted, the divider's schematic) | `offset_mv` a sample, `offset_pin_mv`, `vref_dip_mv`, `t_dec_ns` | 0.83 us |
 | `div_ratio` | the divider alone at VOUT = 5.0 V (signoff/pump5v_div.toml, extracted) | `ratio_err_pct` a sample, `idiv_ua` | an operating point |
-| `mode` | the loop at 50 uA, AMP falling at 1.0 us and rising at 1.8 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min` | 2.6 us |
+| `mode` | the loop at 50 uA, AMP falling at 0.9 us and rising at 1.6 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min`, `ovr_periods` | 2.3 us |
 | `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
 | `amp_ac` | pump5v_amp with each loop broken in turn at 0, 0.1, 0.2 and 0.4 mA | `phase_margin_deg` (the least), `loop_gain_db`, `unity_mhz`, `dropout_cases` | AC |
 | `powerup` | the whole top cell, the supervisor too, supply ramping from 0 in 50 ns, EN low | `ready_max_pct` (READY's highest level, percent of VDD) | 0.4 us |
 | `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
+| `ovp_trip` | pump5v_ovp alone, VOUT ramped from 5.42 to 5.86 V at 12 mV a period from presets, an idle comparator on VREF | `ovp_trip` (VOUT over the period before the deciding CKO edge), `ovr_delay_ns`, `vref_kick_mv`, `cko_delay_ns`, `offset_pin_mv` | 0.8 us |
+| `ovp_open` | the loop with the divider's top cut from VOUT (its tap falls to VSS through the lower units), VOUT preset at 5.5 V | `vout_peak`, `ovr_periods`, `skip_periods_seen` | 0.3 us |
+| `ovp_clock` | the loop with the comparator's CKC input on VSS and its latch at SKIP = 0, VOUT preset at 5.5 V | `vout_peak`, `ovr_periods`, `skip_periods_seen` | 0.3 us |
 | `blk_*` | each block alone (`make crossings` runs them at the crossings) | the block's own figures | 0.24 to 3.5 us |
 | `blk_sup` | the supervisor alone: the reset, a first SKIP, then 64 periods without one | `hic_periods`, `ready_rise_periods`, `ready_fall_lag_ns` | 1.5 us |
-| `model` | command (benches/model.py open): block runs for the model's parameters on the extracted core (with `blk_amp` and the drivers at the floor), the model and the transistors open-loop at 50 uA (as `open`), at full swing and at the floor | `open_error_pct`, `open_floor_error_pct` (printed), the parameters, `vout_model`, `vout_transistors` and their floor twins | the block runs, the model's 2 x 40 us, 2 x 4 us of transistors |
+| `model` | command (benches/model.py open): block runs for the model's parameters on the extracted core (with `blk_amp`, the drivers at the floor and `ovp_trip`), the model open-loop at 50 uA at full swing and at the floor, and the transistors open-loop at full swing (as `open`) | `open_error_pct`, the parameters, `vout_model`, `vout_transistors`, `vout_model_floor` (its transistor twin is `open` at the floor: docs/results.py prints `open_floor_error_pct`) | the block runs, the model's 2 x 40 us, 4 us of transistors |
 | `model_loop` | command (loop): the same block runs, the model closed-loop at 0 and 50 uA with AMP = 1 | `model_mean_min`, `model_mean_max` and each load's mean and ripple | the block runs, the model's 20 to 60 us |
 | `model_sweep` | command (sweep), no row: the model open-loop at 0 to 75 uA, for the datasheet | `vout_model_*ua` | |
 | `logic`, `reset`, `flow` | commands (no corners): Verilator bench around the model, Icarus reset test, OpenROAD flow | `failures`, `unknown_outputs`, `setup_slack_ns`, `hold_slack_ns`, `violations` | |
@@ -824,14 +945,19 @@ What it holds, block by block:
   the top open VFB = 0 and no current.
 - Comparator: decides at CKC on VFB - VREF - vos; SKIP moves t0 + tau ln(10 mV/|vin|) later
   (regeneration); a decision that lands after CKW is taken by the logic a period later, as in the
-  circuit.
+  circuit. With CKC held low (ckc_low) it never decides and SKIP stays 0.
+- Over-voltage stop: CKO = CK1 delayed by t_cko; at CKO's rise OVR = (VOUT > v_ov), on VOUT
+  itself, moving t0 later and held to the next decision; the RTL takes OVR at CK1 and sets HOLD.
+  Its string draws VOUT/Rovp whatever the divider does. v_ov, t_cko and Rovp come from the
+  command's own `ovp_trip` and divider runs at the corner.
 
 Its parameters come from short block runs at each corner, in the command benches `model` and
 `model_loop` (benches/model.py; each run builds the model in its own folder and shares nothing):
 the extracted core with its switches off (a 0.1 V plate step for alpha and the a-b coupling, a
 charge step into VOUT through stage 4's pfet for C), a DC run of the switches at two gate drives
 (0.85 and 1.15 VDD, 50 mV across), the drivers into the extracted core from the open-loop presets
-(plate delays, edges, swing, CKC and CKW), the comparator at 2, 5 and 50 mV, the divider at DC.
+(plate delays, edges, swing, CKC and CKW), the comparator at 2, 5 and 50 mV, the divider and the
+stop's string at DC, and `ovp_trip` as it stands (the stop's trip point and CKO's delay).
 The model's defaults are tt's from that run. `model` then runs the model open-loop at 50 uA until
 settled (40 us; the drift rule of the `open` bench) and the transistors' own open-loop run (4 us
 from the settled presets of benches/open.sp, through the same header and netlist) and prints
@@ -869,9 +995,12 @@ a 400 ns run of the drivers with FULL low gives the plates' swing over VDDP ther
 which scales that floor onto the model's full-swing vclk_ratio. `model_loop` runs the loop with
 AMP = 1, the default mode: 4.985 / 4.959 V at tt (0 / 50 uA), against the transistors' 4.969 /
 4.943 V (`reg`, AMP = 1), ripple 72 / 71 mV against 57 / 51 mV (`signoff sim signoff/pump5v.toml
-model_loop --corner tt --samples 0`, 2026-12-25). `model` compares the model with the transistors
-open-loop at the floor too (`open_floor_error_pct`, printed, target 3 %): 6.59 against 6.36 V at
-tt, 3.6 % (`signoff sim signoff/pump5v.toml model --corner tt --samples 0`, 2026-12-25). The
+model_loop --corner tt --samples 0`, 2026-12-25). `model` also runs the model open-loop at the
+floor (`vout_model_floor`); its transistor twin is the `open` bench's own run at the floor, the
+same deck, and docs/results.py sets the two side by side (`open_floor_error_pct`, target 3 %),
+so the circuit is not simulated twice in one CI run. Before that split the model bench ran it
+itself: 6.59 against 6.36 V at tt, 3.6 % (`signoff sim signoff/pump5v.toml model --corner tt
+--samples 0`, 2026-12-25). The
 switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, and the floor drives them at
 about 0.78 VDD, where the fitted Vth leaves too much overdrive (signoff/pending). model_open
 stays the full-swing comparison.
@@ -902,8 +1031,8 @@ random load 16.6 mV above the transistors' (5.0088 against 4.9923 V), its highes
 lowest 7 mV above. In the records the power-up reached 4.85 V 1.16 us after EN with no overshoot past 5.06 V; the
 short and the open divider each gave hiccups of 1024 periods every 1536, the first 64 periods
 after the fault, and READY again about 15 us after the fault cleared. With the divider's top open
-the output climbs to 8.19 V in every retry's 512 periods (the hiccup bounds how long, not how
-high): the open-feedback hazard of "The logic", listed as a failure in docs/records.md. In the
+the over-voltage stop holds the output at most 5.79 V through every retry (`make records`,
+2026-12-26), where without it the output climbed to 8.19 V in every retry's 512 periods. In the
 power-up record the load, an ideal 50 uA sink, drags VOUT to the model's -0.6 V floor while the
 supply is under the discharge NMOS's threshold (the first 31 us of the ramp), where DIS can't
 hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
@@ -926,5 +1055,7 @@ hold it; the transistor benches ramp the supply in 50 ns and do not meet this.
    configuration, row and layout fault, and both extracted in every loop bench; k centred on
    5.0 V; the plates' junctions in the well rule. (Done; the comparator's decision at 1 mV misses
    its window target at ss_cold, signoff/pending.)
-6. An over-voltage stop that reads neither the divider nor the main comparator's clocks. (Not
-   built.)
+6. An over-voltage stop that reads neither the divider nor the main comparator's clocks:
+   pump5v_ovp with its own string, clock and comparator instance, OVR into HOLD without CKW or
+   CKC, READY's rule around OVR, its rows, the model's OVP path and its planted fault. (Done; a
+   missing decision of the stop's own comparator is not watched, signoff/pending.)

@@ -405,3 +405,55 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   ff_hot -5.37 mV/us), and the error took the whole bench down with its full-swing figure. Fix:
   open_floor_error_pct has no row, so an unsettled side now leaves it out with a note; model_open
   then read 0.80, 1.31 and 0.26 % (the whole CI run of commit 773c84b).
+
+- The model's defaults all taken from the model bench at tt of 2026-12-26 (the drivers' delays
+  and the comparator's law from the drawn blocks) made the logic bench's full_hiccup case fail:
+  after the retry FULL fell one period after the first SKIP, as the rule says, then rose and fell
+  again within the 20 periods the case watches, because the model at the floor went four periods
+  without a SKIP (`signoff sim signoff/pump5v.toml logic`, 2026-12-26). The case counts every
+  fall. Kept: the defaults of 2026-12-25 with the over-voltage stop's three from the new run, on
+  which all 18 cases pass; the model bench itself runs each corner's own parameters.
+
+## Over-voltage stop (pump5v_ovp)
+
+- With 2 pF on its tap, as on VREF inside pump5v_cmp, the stop's comparator tripped 8.85 mV high
+  at its pins (`ovp_trip`, tt). Cause: VREF carries 4 pF in the top cell (both comparators' MIMs),
+  so the tail's kick moved the tap twice as far as VREF. Fix: about 4 pF on the tap; 4.4 mV on the
+  same ramp (3.5 to 5.2 mV on the final one).
+- The first `ovp_trip` run simulated the stop's comparator from its schematic. Cause: signoff puts
+  the drawn, extracted pump5v_cmp into a run only for a deck that names the cell itself, not for
+  an instance nested in a schematic cell. Fix: an idle pump5v_cmp on VREF in the bench (the
+  loop's comparator, which also gives VREF the top cell's load); the loop benches name it already.
+- Started by `uic`, the stop's comparator tail rose from 0 V at the first precharge, lifting the
+  tap by about 14 mV through the pair's gates, and the tap took more than 1 us to drain it. The
+  stop then tripped early: `ovp_open` at ff_hot, 0 uA read a peak of 5.754 V without the tail's
+  preset and 5.886 V with it. Fix: every deck that holds the stop presets its tail where it
+  floats under VREF (0.64 - 0.375 (VDD - 1.8) V) and the tap 3 mV high, where the kicks hold it.
+- CKO from an RC alone rose 5.2, 5.7 and 7.5 ns after CK1 at ss_cold, tt and ff_hot (the chain
+  run alone), because low res and cap come with the slow corner. Putting half the delay in long-L
+  inverters gave 5.5, 5.0 and 5.4 ns.
+- With 120 um units (1.6 MOhm, 3.8 uA at 6 V at tt, 4.6 uA at ss_cold) `open` at ss_cold, at the
+  floor, fell through 5.28 V at -45 mV/us at the end of its 4 us (row open_floor, at least 5.3 V),
+  where it read 5.483 V without the stop. The same run with the stop replaced by a 1.32 MOhm
+  resistor fell alike (5.27 V), and with nothing in its place settled at 5.477 V. Cause: at
+  ss_cold the plates' floor is in dropout, and the open-loop output there is steep in its load,
+  as the divider's 10 uA string had already shown ("Comparator and divider"). Fix: 460 um units
+  (6 MOhm, about 1 uA): 5.432 V at -13 mV/us at 4 us.
+- The stop's comparator, deciding 2 ns after the loop's, moved the loop's trip point as `comp`
+  sees it from -0.30 to +3.26 mV at tt (its kick is not all given back through VREF's 10 kOhm by
+  the next CKC), so the ramp of `comp`, centred on VREF, no longer had room for five sigma above
+  the mean. Fix: none in the circuit (about +13 mV at the output, inside the error budget); the
+  ramp is centred on VREF + 3 mV.
+
+## The over-voltage set on HOLD at the kit's slow Liberty (flow_setup)
+
+- HOLD settled 8.13 ns after CK1 against 7.5 ns at sky130_fd_sc_hd__ss_n40C_1v60 (setup slack
+  -0.630 ns, `signoff sim signoff/pump5v.toml flow`, 2026-12-26). Cause: hold_w became a flop with
+  an asynchronous set for the over-voltage path, and synthesis maps it to dfstp, whose
+  clock-to-Q rise is 1.49 ns against the plain flop's 0.84 ns; every kit flop that can be set
+  asynchronously is at least about 1.05 ns. The constraint also held CKW at 6.6 ns at slow, the
+  delay of the matched inverter chain that the res_high_po and MIM RC replaced, where `blk_clkdrv`
+  measures 5.71 ns at ss_cold (2.64 and 4.75 ns of CKC and CKW at ff_hot against 2.6 and 4.5).
+  Fix: the constraint takes the drivers' measured delays; +0.210 ns. The transistor benches hold
+  the margin directly: CKW to HOLD grew from 0.47 to 0.69 ns at ss_cold (`blk_ctrl`), and `tie`'s
+  HOLD margin reads 3.08 ns at ss_cold.

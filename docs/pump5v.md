@@ -44,10 +44,14 @@ Figures from the whole CI run named at the end of this sheet, in the default mod
            │     │    CKW │  └──────────────┐                  │ res_high_po │
            │  ┌──┴────────▼──┐  SKIP ┌──────▼───────────┐ VFB  │ + speed-up C│
  EN ───────┼─▶│ pump5v_gate  │◀──────│ pump5v_cmp       │◀─────└─────────────┘
-           └─▶│ + pump5v_sup │       │ StrongARM, latch,│
-     CK1      │ sky130_fd_sc │       │ 2 pF on VREF     │◀─ VREF (1.2 V)
-              │              │──▶ READY                └──────────────────┘
-              └──────────────┘
+           ├─▶│ + pump5v_sup │       │ StrongARM, latch,│
+           │  │ sky130_fd_sc │       │ 2 pF on VREF     │◀─┬─ VREF (1.2 V)
+           │  └──▲───┬───────┘       └──────────────────┘  │
+           │   OVR   └──▶ READY      ┌──────────────────┐  │
+           │     └───────────────────│ pump5v_ovp       │◀─┘
+           └────────────────────────▶│ own string, CKO, │◀──── VOUT
+                                     │ pump5v_cmp       │
+                                     └──────────────────┘
 ```
 
 - pump5v_clkdrv: P1 = CK1 OR HOLD, P2 = CK2 AND NOT HOLD, slew-limited (0.35 to 0.9 V/ns) into
@@ -62,24 +66,27 @@ Figures from the whole CI run named at the end of this sheet, in the default mod
   pair; drawn as one common-centroid row.
 - pump5v_cmp: StrongARM on CKC, NAND SR latch, 2.0 pF MIM on VREF; SKIP = 1 when VFB > VREF;
   drawn, its input pair a common-centroid array.
+- pump5v_ovp: the over-voltage stop, its own 28-unit res_high_po string (k_ov = 6/28, about
+  1 uA) with a speed-up pair, CKO made from CK1 by its own chain, and a second pump5v_cmp on
+  CKO; OVR = 1 above about 5.6 V.
 - pump5v_gate and pump5v_sup, the logic (rtl/pump5v_ctrl.sv), synthesised onto sky130_fd_sc_hd:
-  a two-flop EN synchroniser on CK1, HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW,
-  DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 4
+  a two-flop EN synchroniser on CK1, HOLD = NOT en_sync OR SKIP OR hiccup taken at CKW and set at
+  CK1's rise while OVR is taken high, DIS = NOT en_sync OR hiccup, FULL = NOT AMP OR no SKIP since enable or retry OR no SKIP for 4
   periods; the overload supervisor's no-SKIP counter, the hiccup and READY (gated by EN).
 
 ## Pins
 
 | Pin | Type | Direction | Range | What it does |
 |---|---|---|---|---|
-| VOUT | analog | output | 0 to 5.15 V regulated; see the hazard below | the regulated 5.0 V rail; 50 pF and the 0 to 50 uA photodiode load outside; discharged to VSS while disabled |
-| VREF | analog | input | 1.2 V | reference; drives only a MOSFET gate and the 2.0 pF MIM inside, so a source impedance up to 10 kOhm is simulated (the benches' source); Vout = VREF / k, k = 6/25 |
+| VOUT | analog | output | 0 to 5.15 V regulated; held under 6.0 V by the over-voltage stop if the feedback path breaks | the regulated 5.0 V rail; 50 pF and the 0 to 50 uA photodiode load outside; discharged to VSS while disabled |
+| VREF | analog | input | 1.2 V | reference; drives only the two comparators' gates and their 2.0 pF MIMs inside (4 pF), so a source impedance up to 10 kOhm is simulated (the benches' source); Vout = VREF / k, k = 6/25 |
 | CK1 | digital | input | 0 to VDD | clock phase 1, 50 MHz, high 9.5 ns; the comparator decides and the logic moves HOLD inside CK1-high |
 | CK2 | digital | input | 0 to VDD | clock phase 2, 50 MHz, high 9.5 ns, non-overlapping with CK1 by 0.5 ns at 50 % |
 | EN | digital | input | 0 to VDD | enable, asynchronous (two-flop synchroniser on CK1); low for two CK1 periods is the logic's reset; hold low through power-up |
 | AMP | digital | input | 0 to VDD | mode: high regulates the drivers' swing at the floor (the default), low is the full-swing bypass; static, but may change while regulating (taken at CK1 by FULL's own flop) |
 | VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
 | VSS | supply | - | 0 V | ground; the substrate |
-| READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser) or when the overload hiccup starts; a report only, nothing inside reads it; drives a kit-cell input |
+| READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser), when the overload hiccup starts, or a period after the over-voltage stop acts, and rises again only at a later SKIP with OVR low; a report only, nothing inside reads it; drives a kit-cell input |
 
 The overload hiccup (docs/design.md, "The logic"): a counter of periods
 without a SKIP is armed at every enable and every retry; its limit is 512 periods (10.2 us) before
@@ -141,7 +148,7 @@ Corners of the figures: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low resist
 capacitance), ff_hot (ff, 1.98 V, 85 C, high resistance and capacitance); the crossings (e.g. ss
 at 1.62 V and 85 C) are in docs/crossings.md.
 
-## Absolute maximum ratings and the open-feedback hazard
+## Absolute maximum ratings
 
 Not characterised beyond the simulated range: no stress, reliability or ESD work has been done.
 The ratings below are the edges of what was simulated and of the kit's device models.
@@ -149,17 +156,37 @@ The ratings below are the edges of what was simulated and of the kit's device mo
 | Quantity | Rating | Basis |
 |---|---|---|
 | VDD | 1.98 V | the highest supply simulated; the drivers, comparator and logic are 1.8 V devices |
-| VOUT | 5.4 V | the highest peak the specification allows (the start-up overshoot: 5.22 V simulated, ff_hot); nothing above it was simulated but the open-loop hazard below, where the output passes the MIM model's 5 V |
+| VOUT | 5.4 V in operation, 6.0 V with the feedback path broken | the highest peak the specification allows (the start-up overshoot: 5.22 V simulated, ff_hot); with the divider's top open or CKC stuck the over-voltage stop holds the output under 6.0 V (below), past the MIM model's 5 V for the last stages |
 | VREF, CK1, CK2, EN | 0 to VDD | 1.8 V gates |
 
-**The open-feedback hazard.** With the feedback lost (the divider's top open, VREF above about
-1.3 V, or the comparator stuck low) the pump runs every period and its output climbs to the
-open-loop level: 7.2 V (ss_cold) to 8.9 V (ff_hot) at 50 uA, up to 9.2 V unloaded (the curve
-below; `open` bench). That is past the MIM model's 5 V and the photodiodes' rating: those figures are
-simulation only, the MIMs across the last stages would be overstressed. The overload hiccup
-answers a lost feedback path only by time-out: with the divider's top open the model's output
-climbs to 8.19 V in each retry's 512 periods before the hiccup clamps it (docs/records.md, model
-at tt); there is no over-voltage stop independent of VFB (a later mode).
+## Over-voltage stop
+
+The loop senses its output through one path: the divider's tap, one comparator on CKC and HOLD
+taken at CKW. If that path breaks (the divider's top open, its tap shorted low, the comparator's
+latch stuck low, CKC or CKW stuck), the pump would run every period and the output would climb to
+its open-loop level, 7.0 V (ss_cold) to 8.8 V (ff_hot) at 50 uA. A second path, pump5v_ovp,
+shares only VREF, CK1 and the supplies with the first: its own string (k_ov = 6/28), its own
+comparator on its own clock CKO from CK1, and OVR into the logic, which takes it at CK1's rise and
+sets HOLD without CKW or CKC. The hiccup still comes (OVR is not a SKIP), and READY is low while
+the stop acts.
+
+| Figure | Min | Typical (tt) | Max | Unit | Run |
+|---|---|---|---|---|---|
+| Trip point, every corner | 5.621 (tt, ff_hot) | 5.621 | 5.634 (ss_cold) | V | `ovp_trip`, no mismatch |
+| Trip point, ten fixed-seed samples a corner | 5.585 | | 5.658 | V | `ovp_trip` (120 um string) |
+| Peak, the divider's top open, 0 uA | 5.62 (ss_cold) | 5.75 | 5.89 (ff_hot) | V | `ovp_open` |
+| Peak, the divider's top open, 50 uA | 5.59 (ss_cold) | 5.68 | 5.81 (ff_hot) | V | `ovp_open` |
+| Peak, CKC held low at the comparator, 50 uA | | | 5.81 (ff_hot) | V | `ovp_clock` |
+| Peak, the divider's top open, ff, 1.98 V, -40 C | | | 5.76 (50 uA) | V | `ovp_open` at the crossing, outside CI |
+| String current at 6 V | | 0.9 | 1.1 (ss_cold) | uA | `ovp_trip` |
+
+The runs are single benches of 2026-12-26 (docs/design.md, "Over-voltage stop"). It does not cover:
+
+- VREF itself too high, which moves both trip points alike; the output follows VREF up, and the
+  hiccup still acts after 512 periods.
+- An external clock that stops or sticks, which stops the stop's clock too: the chip must watch
+  its clocks.
+- A fault inside the stop itself (CKO or its latch stuck): a second fault, not watched.
 
 ## Electrical characteristics
 
@@ -313,8 +340,8 @@ settled presets, each drifting by at most 3.8 mV/us over its last microsecond): 
 (ss_cold), 8.06 V (tt) and 8.87 V (ff_hot); unloaded 7.70, 8.46 and 9.20 V. The slope is the
 pump's output resistance, about 10.8, 8.1 and 6.8 kOhm (the design equation's N / (2 f (Cp + Cs))
 gives 10.5, 9.4 and 8.3 kOhm, hand arithmetic with Cp from docs/design.md and the extracted Cs). The headroom over 5.0 V at 50 uA is at least 2.2 V, so the loop skips
-most periods. These levels are past the MIM model's 5 V: simulation only (the hazard above). The
-real-number model's points (crosses, dashed) stand beside the transistors': `signoff sim
+most periods. These levels are past the MIM model's 5 V: simulation only; in the product the
+over-voltage stop holds the output under 6.0 V. The real-number model's points (crosses, dashed) stand beside the transistors': `signoff sim
 signoff/pump5v.toml model_sweep --samples 0 -j 3` (2026-12-25, commit 882e1d7, the model's
 parameters from that run's own block runs on the extracted core): 7.25, 8.11 and 8.87 V at
 50 uA, within 0.7 % of the transistors at every load from 0 to 75 uA.
@@ -388,7 +415,8 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 - At the crossings (docs/crossings.md, outside CI, run before the regulator): the re-enable well bias 0.509 V
   at ff, 1.98 V, 85 C with low res and cap; the comparator's decision at 1 mV later than CKW at
   sf and fs at 1.62 V, -40 C (the decision waits a period).
-- Open-loop output past the MIM model's 5 V (the hazard above); no over-voltage stop.
+- With the feedback path broken the output stays under 6.0 V (the over-voltage stop), past the
+  MIM model's 5 V for the last stages; the stop is a schematic, not drawn.
 - Extraction is capacitance only, of the pump core, the comparator and the divider; the drivers,
   the regulator and the logic are schematics. Wells come out as linear capacitances.
 - The loop's transistor runs hold the logic's regulation path with the overload supervisor's
