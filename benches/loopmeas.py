@@ -37,13 +37,16 @@ or docs/design.md defines is measured here as written there:
   the drivers' output stages add.
 - skip_periods, noskip_max (start, reg, step): what the overload supervisor pump5v_sup would
   count (docs/design.md, "The logic"), read at each CK1 rising edge (the values 1 ns before it, as
-  its registers take them): over the edges at which RUN is high, skip_periods is the number of
-  edges with SKW low before the first with SKW high (its limit before the first SKIP is 512
-  periods), and noskip_max the longest run of consecutive edges with SKW low after it (its limit
-  then is 64). The loop benches hold the supervisor's output low (benches/loop_dut.inc), so these
+  its registers take them): within each span of edges with RUN high (an edge with RUN low clears
+  the supervisor), skip_periods is the number of edges with SKW low before the first with SKW high
+  (its limit before the first SKIP is 512 periods), the most over the spans, and noskip_max the
+  longest run of consecutive edges with SKW low after it (its limit then is 64). The loop benches hold the supervisor's output low (benches/loop_dut.inc), so these
   show that it would not have acted. skip_periods is not printed when no SKIP comes.
-  ovr_periods (the same benches): the CK1 rising edges at which the over-voltage stop's OVR is
-  high, as the logic takes it; a run that did not save OVR fails.
+  ovr_periods (the same benches): the CK1 rising edges with RUN high at which the over-voltage
+  stop's OVR is high, as the logic takes it; a run that did not save OVR fails. Both counts start
+  once the supply is up (95 % of its value): during the ramp of `start` the flops hold their
+  power-up states (RUN and SKW high at one edge at tt, OVR before the stop's first decision) until
+  the reset's edges clear them, with EN low.
 - vddp_mean, vddp_min (reg, start, step, mode): VDDP's mean and lowest value over the span the
   bench judges, where the run saved it; plate_slew_max_vns (reg): 80 % of VDDP's mean over the
   fastest 10-90 % plate edge, so a run that moves between full swing and the floor mixes both.
@@ -263,44 +266,69 @@ def hold_timing(t, ck1, hold, vdd, ta, tb):
     return (min(margins) if margins else None), outside
 
 
-def supervisor_counts(t, ck1, run, skw, vdd):
-    """(skip_periods, noskip_max) as docs above: skip_periods None when no edge with RUN high has
-    SKW high; noskip_max 0 then, and 0 with no run after the first SKIP."""
+def supply_up(t, edges, vdd_trace, vdd):
+    """The edges at which the supply is up (at least 95 % of its final value): during a supply
+    ramp the flops hold whatever they powered up in, before the reset's edges clear them."""
+    return edges[np.interp(edges, t, vdd_trace) >= 0.95 * vdd]
+
+
+def supervisor_counts(t, ck1, run, skw, vdd, vdd_trace=None):
+    """(skip_periods, noskip_max) as docs above, counted as the supervisor counts: an edge with RUN
+    low clears its count and its flag of a first SKIP. skip_periods is the most edges from RUN's
+    rise to a first SKIP over the spans with RUN high (None when no span has a SKIP); noskip_max
+    the longest run of edges with SKW low after a first SKIP (0 with none)."""
     edges = crossings(t, ck1, 0.5 * vdd, "rise")
     edges = edges[edges - 1e-9 >= t[0]]
+    if vdd_trace is not None:
+        edges = supply_up(t, edges, vdd_trace, vdd)
     if edges.size == 0:
         raise MeasureError("no CK1 rising edge in the run")
     r = np.interp(edges - 1e-9, t, run) > 0.5 * vdd
     s = np.interp(edges - 1e-9, t, skw) > 0.5 * vdd
-    s = s[r]
-    if not np.any(s):
-        return None, 0
-    first = int(np.argmax(s))
-    longest = cur = 0
-    for x in s[first:]:
-        cur = 0 if x else cur + 1
-        longest = max(longest, cur)
+    first, longest = None, 0
+    since, seen, cur = 0, False, 0
+    for on, x in zip(r, s):
+        if not on:
+            since, seen, cur = 0, False, 0
+            continue
+        if x:
+            if not seen:
+                first = since if first is None else max(first, since)
+            seen, cur = True, 0
+        elif seen:
+            cur += 1
+            longest = max(longest, cur)
+        since += 1
     return first, longest
 
 
-def ovr_count(t, ck1, ovr, vdd):
-    """CK1 rising edges at which OVR is high 1 ns before the edge (what the logic takes)."""
+def ovr_count(t, ck1, ovr, vdd, run=None, vdd_trace=None):
+    """CK1 rising edges at which OVR is high 1 ns before the edge (what the logic takes), counted
+    where RUN is high too when RUN is given (the pump enabled, as the supervisor counts), and only
+    once the supply is up when its trace is given."""
     edges = crossings(t, ck1, 0.5 * vdd, "rise")
     edges = edges[edges - 1e-9 >= t[0]]
+    if vdd_trace is not None:
+        edges = supply_up(t, edges, vdd_trace, vdd)
     if edges.size == 0:
         raise MeasureError("no CK1 rising edge in the run")
-    return int(np.count_nonzero(np.interp(edges - 1e-9, t, ovr) > 0.5 * vdd))
+    high = np.interp(edges - 1e-9, t, ovr) > 0.5 * vdd
+    if run is not None:
+        high &= np.interp(edges - 1e-9, t, run) > 0.5 * vdd
+    return int(np.count_nonzero(high))
 
 
 def add_supervisor(out, w, notes):
     vdd = float(np.max(col(w, "vdd")))
-    first, longest = supervisor_counts(w["time"], col(w, "ck1"), col(w, "run"), col(w, "skw"), vdd)
+    first, longest = supervisor_counts(w["time"], col(w, "ck1"), col(w, "run"), col(w, "skw"), vdd,
+                                       col(w, "vdd"))
     if first is None:
         notes.append("no SKIP while RUN was high: skip_periods is not measured")
     else:
         out["skip_periods"] = first
     out["noskip_max"] = longest
-    out["ovr_periods"] = ovr_count(w["time"], col(w, "ck1"), col(w, "ovr"), vdd)
+    out["ovr_periods"] = ovr_count(w["time"], col(w, "ck1"), col(w, "ovr"), vdd, col(w, "run"),
+                                   col(w, "vdd"))
 
 
 def add_vddp(out, w, mask, prefix="vddp"):

@@ -535,7 +535,7 @@ def deck_ovp():
 
 def deck_open(full=1):
     return open_circuit(IOPEN, full) + """.save v(vout)
-.tran 50p 4u uic
+.tran 50p 3u uic
 .control
 set wr_singlescale
 set wr_vecnames

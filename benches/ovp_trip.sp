@@ -56,33 +56,22 @@ Covrd ovr 0 1.7f
 Covrw ovr 0 3f
 
 * PRESETS
-* Every node starts where it stands at the end of a precharge, so the ramp can start after two
-* periods. The string sits at its DC levels, the tap 3 mV high: the kicks take the tap down for
-* the evaluation and give it back at the precharge, and the string (260 kOhm at the tap) hardly
-* drains them within a period, so the tap stands a few mV above k VOUT while precharged. The
-* comparator is precharged with OVR low; its tail floats at the pair's threshold under VREF,
-* 0.71, 0.64 and 0.57 V at ss_cold, tt and ff_hot, which the supply of those corners sets here
-* (preset at 0 V, the tail's first rise lifts both inputs by about 15 mV through the pair's
-* gates). The clock chain stands as with CK1 low.
+* The run starts from an operating point at VOUT = 5.42 V with CK1 low, so the string and its
+* tap stand at their true DC levels (a string preset by hand would hide a slip in its ratio: the
+* tap sits about 1 MOhm behind 4 pF and would keep a wrong preset through the whole ramp). The
+* comparators are held precharged with OVR low; the stop's tail at the level it floats to under
+* VREF, 0.71, 0.64 and 0.57 V at ss_cold, tt and ff_hot, set here by the corner's supply (from
+* 0 V its first rise lifts both inputs by about 15 mV through the pair's gates). The clock chain
+* stands as with CK1 low.
 .param vtail = {0.64 - 0.375*(vdd - 1.8)}
-.ic v(vdd)={vdd} v(vref)={vref} v(vout)={vlo} v(xovp.vov)={vlo*kov + 3m}
 .ic v(xovp.xcmp.tail)={vtail} v(xmain.tail)={vtail + 0.1}
-.ic v(xovp.t1)={vlo*(6 + 1)/28} v(xovp.t2)={vlo*(6 + 2)/28} v(xovp.t3)={vlo*(6 + 3)/28}
-+ v(xovp.t4)={vlo*(6 + 4)/28} v(xovp.t5)={vlo*(6 + 5)/28} v(xovp.t6)={vlo*(6 + 6)/28}
-+ v(xovp.t7)={vlo*(6 + 7)/28} v(xovp.t8)={vlo*(6 + 8)/28} v(xovp.t9)={vlo*(6 + 9)/28}
-+ v(xovp.t10)={vlo*(6 + 10)/28} v(xovp.t11)={vlo*(6 + 11)/28} v(xovp.t12)={vlo*(6 + 12)/28}
-+ v(xovp.t13)={vlo*(6 + 13)/28} v(xovp.t14)={vlo*(6 + 14)/28} v(xovp.t15)={vlo*(6 + 15)/28}
-+ v(xovp.t16)={vlo*(6 + 16)/28} v(xovp.t17)={vlo*(6 + 17)/28} v(xovp.t18)={vlo*(6 + 18)/28}
-+ v(xovp.t19)={vlo*(6 + 19)/28} v(xovp.t20)={vlo*(6 + 20)/28} v(xovp.t21)={vlo*(6 + 21)/28}
-+ v(xovp.b1)={vlo*1/28} v(xovp.b2)={vlo*2/28} v(xovp.b3)={vlo*3/28} v(xovp.b4)={vlo*4/28}
-+ v(xovp.b5)={vlo*5/28}
 .ic v(xmain.xp)={vdd} v(xmain.xm)={vdd} v(xmain.om)={vdd} v(xmain.op)={vdd}
 + v(xmain.sn)={vdd} v(xmain.rn)={vdd} v(xmain.qb)={vdd} v(xmain.sb)={vdd}
 .ic v(xovp.xcmp.xp)={vdd} v(xovp.xcmp.xm)={vdd} v(xovp.xcmp.om)={vdd} v(xovp.xcmp.op)={vdd}
 + v(xovp.xcmp.sn)={vdd} v(xovp.xcmp.rn)={vdd} v(xovp.xcmp.qb)={vdd} v(xovp.xcmp.sb)={vdd}
 .ic v(xovp.d1)={vdd} v(xovp.dr)={vdd} v(xovp.d5)={vdd}
 .save v(vdd) v(ck1) v(vout) v(vref) v(vrefs) v(ovr) v(xovp.cko) v(xovp.vov) i(vout)
-.tran 50p {tend} uic
+.tran 50p {tend}
 .control
 run
 let vh = 0.5*v(vdd)[length(v(vdd))-1]

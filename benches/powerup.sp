@@ -1,7 +1,8 @@
 * powerup: READY of the whole top cell while the supply ramps up with EN low
 * Every block runs as transistors, the supervisor too. The supply ramps from 0 in 50 ns with EN
 * held low and AMP high (benches/loop_sources.inc), and the clocks run from t = 0. READY must stay
-* low from the first instant, before the CK1 edges of the logic's reset clear the supervisor.
+* low from the first instant, before the CK1 edges of the logic's reset clear the supervisor. The
+* run ends 150 ns after the ramp, seven CK1 edges after the supply is up.
 .include $ROOT/cells/pump5v.spice
 .include $ROOT/benches/loop_sources.inc
 
@@ -13,11 +14,11 @@ Xtop vout vref ck1 ck2 en amp vdd 0 ready pump5v
 Cready ready 0 5f
 
 .save v(vdd) v(ready) v(vout) v(en)
-.tran 50p 400n uic
+.tran 50p 200n uic
 .control
 run
-meas tran supply find v(vdd) at=400n
-meas tran ready_max max v(ready) from=0 to=400n
+meas tran supply find v(vdd) at=200n
+meas tran ready_max max v(ready) from=0 to=200n
 let ready_max_pct = 100*ready_max/supply
 echo "ready_max_pct = $&ready_max_pct"
 quit

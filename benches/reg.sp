@@ -22,16 +22,16 @@ Iload vout 0 {iload}
 .include $ROOT/benches/loop_save.inc
 * run length: three releases (two whole cycles) after VDDP has settled at every corner and
 * mismatch sample, and a little more. At 0 uA only the divider and the over-voltage stop's string
-* (about 10 uA together) discharge 50 pF, and at the floor (AMP = 1) a cycle lasts about 0.16 us
-* at ss_cold, 0.32 us at tt and 0.4 to 0.54 us at ff_hot (`signoff sim signoff/pump5v.toml reg
-* --corner C --samples 0 --at iload=0`, 2026-12-26). The third release after VDDP settled came at
-* 0.59, 0.99 and 1.35 us; a sample whose first release falls just before VDDP settles waits about
-* three whole cycles from there, at most 0.73, 1.25 and 1.8 us, so 0.9, 1.4 and 1.9 us by the
-* corner's supply. At 50 uA a cycle is 0.05 to 0.25 us (ss_cold, where FULL takes over every 4
-* periods) and the third release came by 0.77 us: 1.0 us.
+* (about 7 uA together) discharge 50 pF: from the preset the first release comes at 0.37 to
+* 0.69 us, after VDDP has settled, and a cycle at the floor lasts about 0.2 us at ss_cold,
+* 0.44 us at tt and 0.66 us at ff_hot. In the whole CI run of commit 4ba93be the third release
+* came at 0.71 to 0.87 us (ss_cold), 1.23 to 1.37 us (tt) and 1.69 to 1.87 us (ff_hot) over the
+* nominal run and the samples that reached it; the others, whose first release came last, need
+* about 0.89, 1.43 and 2.0 us, so 1.0, 1.55 and 2.15 us by the corner's supply. At 50 uA the third
+* release came by 0.77, 0.51 and 0.59 us: 0.9, 0.65 and 0.72 us.
 * tlong > 0 sets a longer run (benches/reg_sweep.sp, for the datasheet's light-load curves)
 .param tlong = 0
-.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 0.9u : (vdd > 1.89 ? 1.9u : 1.4u)) : 1.0u)}
+.param tstop = {tlong > 0 ? tlong : (iload < 1u ? (vdd < 1.71 ? 1.0u : (vdd > 1.89 ? 2.15u : 1.55u)) : (vdd < 1.71 ? 0.9u : (vdd > 1.89 ? 0.72u : 0.65u)))}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

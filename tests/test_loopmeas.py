@@ -222,6 +222,9 @@ def test_ovr_count_is_the_edges_that_take_ovr():
     assert loopmeas.ovr_count(t, w["ck1"], w["ovr"], VDD) == 3
     got, _ = loopmeas.reg(w)
     assert got["ovr_periods"] == 3
+    # with RUN low until 130 ns only the edges of 140 and 160 ns count
+    w["run"] = np.where(t >= 130e-9, VDD, 0.0)
+    assert loopmeas.ovr_count(t, w["ck1"], w["ovr"], VDD, w["run"]) == 2
 
 
 def test_ovr_missing_fails():
@@ -620,3 +623,20 @@ def test_vddp_min_picks_the_dip_in_both_orders():
         w["xdut.vddp"] = np.where(np.abs(t - dip_at) < 5e-9, 1.25, 1.35)
         got, _ = loopmeas.reg(w)
         assert got["vddp_min"] == pytest.approx(1.25, abs=1e-9)
+
+
+def test_supervisor_counts_clear_where_run_is_low_and_skip_the_supply_ramp():
+    t = np.arange(0, 1e-6, 0.1e-9)
+    ck1 = square(t, 20e-9, 0, 9.55e-9)
+    # a power-up state: RUN and SKW high at the 40 ns edge, then RUN low until 300 ns; from there
+    # the first SKIP at the 500 ns edge and one every edge from 600 ns
+    run = np.where(((t > 30e-9) & (t < 45e-9)) | (t > 285e-9), VDD, 0.0)
+    skw = np.where(((t > 30e-9) & (t < 45e-9)) | ((t > 485e-9) & (t < 505e-9)) | (t > 585e-9), VDD, 0.0)
+    first, longest = loopmeas.supervisor_counts(t, ck1, run, skw, VDD)
+    assert (first, longest) == (10, 4)
+    # the supply ramping to 300 ns: the edge of 40 ns is not counted at all
+    ramp = np.minimum(t / 300e-9, 1.0) * VDD
+    assert loopmeas.supervisor_counts(t, ck1, run, skw, VDD, ramp) == (10, 4)
+    ovr = np.where((t > 30e-9) & (t < 45e-9), VDD, 0.0)
+    assert loopmeas.ovr_count(t, ck1, ovr, VDD, run) == 1
+    assert loopmeas.ovr_count(t, ck1, ovr, VDD, run, ramp) == 0

@@ -218,9 +218,10 @@ with its figure there and in the datasheet's known limits.
 signoff/pump5v.limits.toml is an unchanged copy of the specification's locked limits;
 signoff/pump5v.toml includes it and adds the cells (the core with its layout), benches, the
 project's own rows (the well rule, whole limit cycles, the HOLD window, the supervisor, the
-model's regulated means), the planted faults (a circuit fault on the HOLD window, a divider slip
-that moves the model's regulated mean, a logic fault that the logic bench catches) and the
-rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
+regulator, the over-voltage stop, the model's regulated means), the planted faults (a circuit
+fault on the HOLD window, a unit slip in the regulator's floor, a divider slip that moves the
+model's regulated mean, the over-voltage stop's tap one unit off, a logic fault that the logic
+bench catches) and the rebuilt-file checks. signoff/pump5v_core.limits.toml is the unchanged copy of the core's
 locked limits; signoff/pump5v_core.toml includes it and adds the drawn core, its bench core_open
 and the planted layout fault. signoff/pump5v_cmp.limits.toml is the unchanged copy of the drawn
 comparator's locked limits (its offset sigma, extracted); signoff/pump5v_cmp.toml includes it and
@@ -233,7 +234,7 @@ samples, at most 0.2 %) and a planted layout fault.
 - cells/: one block a file, hand-written SPICE (pump5v_gate.spice and pump5v_sup.spice are
   generated, and say so)
 - benches/: one plain ngspice deck a bench (reg, start, step, open, reenable, mode, powerup, comp,
-  tie, cmp_noise, amp_ac, blk_*), the loop benches' shared stimulus, harness and presets, benches/loopmeas.py,
+  tie, ovp_trip, ovp_open, ovp_clock, cmp_noise, amp_ac, blk_*), the loop benches' shared stimulus, harness and presets, benches/loopmeas.py,
   which measures the loop figures, the model's command benches (benches/model.py), and the
   logic's (benches/logic/, benches/reset/)
 - rtl/: the logic, its synthesis script, and the script that types its SPICE
