@@ -2,9 +2,9 @@
 * pump5v_cmp with VREF = {vref} through 10 kOhm (ideal source, then 10k), VFB from the real divider
 * (pump5v_div) whose VOUT ramps slowly through the trip point VREF/k and back, and the
 * over-voltage stop pump5v_ovp beside it on the same VREF and VOUT, as in the top cell. VFB runs
-* from VREF + 3 mV - 11 mV to VREF + 3 mV + 11 mV and down again at 1.2 mV of VFB a period: the
+* from VREF + 3 mV - 14 mV to VREF + 3 mV + 14 mV and down again at 1.2 mV of VFB a period: the
 * stop's own comparator, deciding 2 ns after this one, lifts the trip point as the loop sees it by
-* about 3 mV (tt, no mismatch), and 11 mV is more than 4 sigma of a 2.5 mV offset each side. CKC
+* about 3 mV (tt, no mismatch), and 14 mV is more than 4.5 sigma of a 2.5 mV offset each side. CKC
 * at 50 MHz through a kit inverter pair (the clock driver's last stages: CK1-like source through
 * 1 kOhm, inv_1, inv_2), 100 ps source edges.
 .include $ROOT/benches/comp_body.inc

@@ -24,7 +24,7 @@
 * the divider's ratio, cells/pump5v_div.spice (19 top units VOUT..T1..VFB, 6 bottom VFB..B5..VSS)
 .param kdiv = {6/25}
 .param centre = 0
-.param span = 11m
+.param span = 14m
 .param dstep = 1.2m
 .param tbeg = 100n
 .param tramp = {2*span/dstep*20n}

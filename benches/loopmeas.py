@@ -78,7 +78,7 @@ T_SETTLE = 0.3e-6                     # reg: wells and HOLD timing judged from 0
 T_RELEASE = 0.25e-6                   # reg: releases counted once the regulator's bias has settled (benches/loop_ic.inc)
 VDDP_SETTLED = 0.03                   # reg: VDDP within 30 mV of its level over the run's second half
 MIN_CYCLES = 2                        # reg: whole limit cycles a mean needs (three releases)
-T_TIE = 0.4e-6                        # tie: HOLD and SKIP judged on the ramp, from 0.4 us (benches/tie.sp)
+T_TIE = 0.15e-6                       # tie: HOLD and SKIP judged on the ramp, from 0.15 us (benches/tie.sp)
 TIE_FAR_PERIODS = 10                  # tie: 10 periods of the 0.1 mV-a-period ramp = 1 mV of input
 T_STEP = 0.7e-6                       # step: the load steps at 0.7 us (benches/step.sp)
 T_PRESET = 56e-9                      # ovp_open, ovp_clock: VOUT judged once the preset switch is open (benches/loop_ic.inc)

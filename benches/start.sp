@@ -12,11 +12,11 @@ Ven ens 0 pwl(0 0 300n 0 300.1n {vdd})
 Ren ens en 1k
 Iload vout 0 {iload}
 .include $ROOT/benches/loop_save.inc
-* run length by the corner's supply: about 1 us past the climb to 4.85 V, which took 3.71 us at
-* ss_cold, 1.39 us at tt and 0.85 us at ff_hot from EN (the whole CI run of commit 1362ef5), so the
-* first releases and the peak fall inside. A start that has not reached 4.85 V by the end prints no
-* t_reach_us, and its row fails.
-.param tstop = {vdd < 1.71 ? 5.0u : (vdd > 1.89 ? 2.0u : 2.6u)}
+* run length by the corner's supply: about 0.6 us past the climb to 4.85 V, which took 3.82 us at
+* ss_cold, 1.40 us at tt and 0.84 us at ff_hot from EN, the peak coming 0.07 to 0.43 us after it
+* (the whole CI run of commit 4ba93be), so the first releases and the peak fall inside. A start
+* that has not reached 4.85 V by the end prints no t_reach_us, and its row fails.
+.param tstop = {vdd < 1.71 ? 4.7u : (vdd > 1.89 ? 1.7u : 2.3u)}
 .tran 50p {tstop} uic
 .control
 set wr_singlescale

@@ -25,7 +25,7 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 10k
 Ven ens 0 pwl(0 0 50n {vdd})
 Ren ens en 1k
-Vout vout 0 pwl(0 {vstart} 0.4u {vstart} 1.6u {vstop})
+Vout vout 0 pwl(0 {vstart} 0.15u {vstart} 1.35u {vstop})
 
 * VDDP in the full-swing mode, as pump5v_amp's output stands in for it in benches/blk_clkdrv.sp
 Rddp vdd vddp 10
@@ -97,7 +97,9 @@ Cww ckw 0 10f
 * wire-load estimate, from the kit's layer capacitances: SKIP route to the logic, about 20 um of met1; goes when drawn
 Cskw skip 0 3f
 
-.ic v(vref)={vref} v(vout)={vstart} v(vfb)={vstart*6/25}
+.ic v(vref)={vref} v(vout)={vstart} v(vfb)={vstart*6/25 - 3m}
+.ic v(xcmp.xp)={vdd} v(xcmp.xm)={vdd} v(xcmp.om)={vdd} v(xcmp.op)={vdd} v(xcmp.sn)={vdd}
++ v(xcmp.rn)={vdd} v(xcmp.qb)={vdd} v(xcmp.sb)={vdd} v(xcmp.tail)={0.64 - 0.375*(vdd - 1.8)}
 * the divider's string at its DC levels: from 0 V the drawn string's taps settled for more than
 * 1 us at ff_hot (high resistance), and VFB's average stayed under the ramp's trip point
 .ic v(xdiv.t1)={vstart*(6 + 1)/25} v(xdiv.t2)={vstart*(6 + 2)/25} v(xdiv.t3)={vstart*(6 + 3)/25} v(xdiv.t4)={vstart*(6 + 4)/25}
@@ -107,7 +109,7 @@ Cskw skip 0 3f
 + v(xdiv.t17)={vstart*(6 + 17)/25} v(xdiv.t18)={vstart*(6 + 18)/25} v(xdiv.b1)={vstart*1/25} v(xdiv.b2)={vstart*2/25}
 + v(xdiv.b3)={vstart*3/25} v(xdiv.b4)={vstart*4/25} v(xdiv.b5)={vstart*5/25}
 .save v(vdd) v(ck1) v(ckc) v(ckw) v(hold) v(skip) v(xcmp.sn) v(xcmp.rn) v(vfb)
-.tran 20p 1.6u uic
+.tran 20p 1.35u uic
 .control
 set wr_singlescale
 set wr_vecnames

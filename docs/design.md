@@ -544,7 +544,7 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 0.7 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max`, `ovr_periods` | 1.9 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers, regulator and core with HOLD and DIS low, the divider, comparator and over-voltage stop loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
-| `comp` | comparator, VFB through the divider's impedance (VOUT ramped 11 mV either side of VREF + 3 mV at VFB, 1.2 mV a period, every node preset), VREF through 10 kOhm, the over-voltage stop beside it on VREF and VOUT, in the loop's configuration (both blocks extracted); signoff/pump5v_cmp.toml runs benches/comp_cell.sp as its `comp`, the same body (benches/comp_body.inc) without the stop, centred on VREF (the comparator extracted, the divider's schematic) | `offset_mv` a sample, `offset_pin_mv`, `vref_dip_mv`, `t_dec_ns` | 0.83 us |
+| `comp` | comparator, VFB through the divider's impedance (VOUT ramped 14 mV either side of VREF + 3 mV at VFB, 1.2 mV a period, every node preset), VREF through 10 kOhm, the over-voltage stop beside it on VREF and VOUT, in the loop's configuration (both blocks extracted); signoff/pump5v_cmp.toml runs benches/comp_cell.sp as its `comp`, the same body (benches/comp_body.inc) without the stop, centred on VREF (the comparator extracted, the divider's schematic) | `offset_mv` a sample, `offset_pin_mv`, `vref_dip_mv`, `t_dec_ns` | 1.03 us |
 | `div_ratio` | the divider alone at VOUT = 5.0 V (signoff/pump5v_div.toml, extracted) | `ratio_err_pct` a sample, `idiv_ua` | an operating point |
 | `mode` | the loop at 50 uA, AMP falling at 0.9 us and rising at 1.6 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min`, `ovr_periods` | 2.3 us |
 | `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
