@@ -3,10 +3,13 @@
 * core, the supervisor held quiet. VOUT is a source that ramps so slowly that VFB crosses the
 * comparator's trip point by 0.1 mV a clock period, so the decisions next to the trip point are
 * within 0.05 mV of a tie and resolve late.
-* VOUT starts at its start level with the divider's string preset at its DC levels, holds until
-* 0.4 us, then takes VFB from VREF - 4 mV to VREF + 2 mV in 1.2 us. The comparator's offset as the
-* loop sees it, -0.8 to +0.6 mV without mismatch (comp), lies inside that range, and a ramp that
-* misses the trip point fails the run.
+* VOUT starts at its start level with the divider's string preset at its DC levels, VFB 3 mV low
+* (the decisions' kicks lift its period average by about that much) and the comparator precharged
+* with its tail where it floats under VREF, holds until 0.15 us, then takes VFB from VREF - 4 mV to
+* VREF + 2 mV in 1.2 us. The comparator's offset as the loop sees it without the over-voltage stop,
+* -0.3 mV at tt without mismatch (comp_cell), lies inside that range, and a ramp that misses the
+* trip point fails the run. Without the comparator's presets its first decisions kicked the tap
+* 5 to 9 mV high, and a 0.4 us hold was needed for it to drain.
 * The post (benches/loopmeas.py tie) adds the run's slowest latch time to the slowest decision at
 * least 1 mV from the trip point for skip_1mv_ns. That latch time can come from a near tie.
 * the divider's ratio, cells/pump5v_div.spice (19 top, 6 bottom units)

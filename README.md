@@ -75,62 +75,71 @@ configuration (signoff/pump5v_core.toml, signoff/pump5v_cmp.toml, signoff/pump5v
 it alone: DRC, LVS, extraction, its row and a planted layout fault.
 
 <!-- results:begin -->
-Typed by docs/results.py from signoff's tables of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
+Typed by docs/results.py from signoff's tables of the whole CI run of commit 276dfa3 (`taskset -c 2-7 bash .ci/run` on a clean clone, 6 cores beside the 2-core run, 2026-12-26). Worst: the worst figure over the row's corners, loads and samples; Where: the corner (and load) where it was worst; Netlist: what the row's bench simulates (signoff's State says "on the schematic" while any block of a run is a schematic).
 
 | Row | Limit | Worst | Unit | Where | Netlist | State |
 |---|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 5.0222 | V | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 5.0294 | V | ff_hot iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 4.9548 | V | ss_cold iload=5e-05 sample 3 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.1007 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Time from enable to 4.85 V at 50 uA | at most 5 | 3.7436 | us | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Highest output from enable at 50 uA | at most 5.4 | 5.2243 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9608 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, typical corner | at least 4.85, at most 5.15 | 5.0277 | V | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner | at least 4.85, at most 5.15 | 5.0377 | V | ff_hot iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | at least 4.85, at most 5.15 | 5.0366 | V | ff_hot iload=0 sample 4 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA, 1.62 V, slow corner | at least 5.6 | 7.0838 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Time from enable to 4.85 V at 50 uA | at most 5 | 3.8226 | us | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Highest output from enable at 50 uA | at most 5.4 | 5.1761 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge | at least 4.7 | 4.9695 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Time from the load step until the output is back in 4.85 to 5.15 V | at most 1 | 0 | us | tt | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.72275 | mA | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.066299 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.054212 | V | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic (stretch) |
-| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 2.2994 | mV | tt, sigma of 30 samples | extracted comparator, divider; other blocks schematic | met on the schematic |
-| Model against transistors, open-loop output at 50 uA | at most 3 | 1.4196 | % | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's | met on the schematic |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | at most 1.2 | 0.79136 | mA | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA | at most 0.2 | 0.061719 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | at most 0.1 | 0.055759 | V | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic (stretch) |
+| Comparator input offset, sigma, fixed-seed mismatch | at most 4 | 2.3611 | mV | tt, sigma of 30 samples | extracted comparator, divider; other blocks schematic | met on the schematic |
+| Model against transistors, open-loop output at 50 uA | at most 3 | 1.4529 | % | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider; transistors extracted as the loop's | met on the schematic |
 | Self-checking bench of the logic around the model, failures | at most 0 | 0 |  | tt | RTL inside the model | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL | met on the schematic |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0278 | ns | tt | routed logic | met on the schematic |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2378 | ns | tt | routed logic | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.2096 | ns | tt | routed logic | met on the schematic |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2239 | ns | tt | routed logic | met on the schematic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | tt | routed logic | met on the schematic |
-| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.33638 | V | ss_cold iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.44325 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.35029 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Worst well forward bias while AMP toggles, 50 uA | at most 0.5 | 0.40472 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.44588 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias while regulating, 0 and 50 uA | at most 0.5 | 0.34192 | V | ss_cold iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias from enable, 50 uA | at most 0.5 | 0.46063 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias through the 5 to 50 uA load step | at most 0.5 | 0.3465 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias while AMP toggles, 50 uA | at most 0.5 | 0.39926 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | at most 0.5 | 0.44706 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Whole limit cycles in each regulation judgement, 0 and 50 uA | at least 2 | 2 |  | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 3.3037 | ns | ss_cold | extracted comparator, divider; other blocks schematic | met on the schematic |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 3.394 | ns | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest | at least 2 | 3.082 | ns | ss_cold | extracted comparator, divider; other blocks schematic | met on the schematic |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | at least 2 | 3.1488 | ns | ss_cold iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Supervisor: periods without a SKIP that start the hiccup, after the first SKIP | at least 64, at most 64 | 64 |  | tt | schematic | met on the schematic |
 | Supervisor: READY's rise, CK1 edges after the first SKIP's | at least 0, at most 0 | 0 |  | tt | schematic | met on the schematic |
-| Supervisor: READY's fall after the hiccup's start | at most 1 | 0.053 | ns | ss_cold | schematic | met on the schematic |
-| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 193 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Supervisor: READY's fall after the hiccup's start | at most 1 | 0.046 | ns | ss_cold | schematic | met on the schematic |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | at most 511 | 198 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Longest run of periods without a SKIP after the first, start run (hiccup at 64) | at most 63 | 6 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | at most 63 | 7 |  | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Longest run of periods without a SKIP through the load step (hiccup at 64) | at most 63 | 6 |  | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | at most 0.1 | 0.066299 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Open-loop output at 50 uA with the plates' supply at its floor | at least 5.3 | 5.4829 | V | ss_cold full=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | at most 0.1 | 0.061719 | V | ss_cold iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Open-loop output at 50 uA with the plates' supply at its floor | at least 5.3 | 5.4316 | V | ss_cold full=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Plate supply's sag when the drivers' draw steps from frozen to every period | at most 0.1 | 0.075243 | V | ff_hot | extracted core; other blocks schematic | met on the schematic |
 | Plate supply's floor with the pump frozen, no load | at least 1.15, at most 1.55 | 1.4458 | V | ss_cold | extracted core; other blocks schematic | met on the schematic |
 | Phase margin of the regulator's loop, average load 0 to 0.4 mA | at least 60 | 67.525 | deg | ff_hot | schematic | met on the schematic |
-| Regulated output, mean, 50 uA, AMP = 0 (full swing) | at least 4.85, at most 5.15 | 5.0507 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | at most 0.2 | 0.16713 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9847 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0703 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| AMP toggled while regulating: highest output | at most 5.4 | 5.1514 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8723 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9953 | V | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
-| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 5.0358 | V | ff_hot | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
+| Regulated output, mean, 50 uA, AMP = 0 (full swing) | at least 4.85, at most 5.15 | 5.0503 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | at most 0.2 | 0.16351 | V | ff_hot amp=0 iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9907 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0799 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| AMP toggled while regulating: highest output | at most 5.4 | 5.1609 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8702 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Over-voltage stop's trip point, VOUT ramped slowly, fixed-seed mismatch | at least 5.45, at most 5.8 | 5.6814 | V | ss_cold sample 2 | extracted comparator; other blocks schematic | met on the schematic |
+| Highest output with the main divider's top open, 0 and 50 uA | at most 6 | 5.8864 | V | ff_hot iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Highest output with CKC held low at the main comparator, 50 uA | at most 6 | 5.806 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Periods with OVR high while regulating, 0 and 50 uA | at most 0 | 0 |  | tt iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Periods with OVR high from enable, 50 uA | at most 0 | 0 |  | tt iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Periods with OVR high through the 5 to 50 uA load step | at most 0 | 0 |  | tt | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Periods with OVR high while AMP toggles, 50 uA | at most 0 | 0 |  | tt | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| Model, regulated output, lower of the means at 0 and 50 uA | at least 4.85 | 4.9981 | V | ss_cold | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
+| Model, regulated output, higher of the means at 0 and 50 uA | at most 5.15 | 5.0354 | V | ff_hot | model, its parameters from block runs on the extracted core, comparator and divider | met on the schematic |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | at least 5.6 | 7.1006 | V | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | at least -5, at most 5 | 0.15285 | mV/us | ss_cold iload=5e-05 | extracted core; other blocks schematic | met |
-| Offset sigma of the drawn comparator, extracted, fixed-seed mismatch | at most 4 | 2.368 | mV | tt, sigma of 30 samples | extracted comparator; other blocks schematic | met |
+| Offset sigma of the drawn comparator, extracted, fixed-seed mismatch | at most 4 | 2.3557 | mV | tt, sigma of 30 samples | extracted comparator; other blocks schematic | met |
 | Divider ratio, sigma of its error against 6/25, fixed-seed mismatch | at most 0.2 | 0.1331 | % | tt, sigma of 30 samples | extracted divider; other blocks schematic | met |
 
-No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows, under the keys `budget:`, `crossings:`, `records:`.
+The model against the transistors open-loop at 50 uA at the regulator's floor (`open_floor_error_pct`, no row, target 3 %; the model bench's `vout_model_floor` beside the `open` bench's run at the floor): 3.06 % at tt (model 6.601 V, transistors 6.405 V); 2.41 % at ss_cold (model 5.562 V, transistors 5.432 V, a side drifting more than 5 mV/us); 2.42 % at ff_hot (model 6.303 V, transistors 6.154 V).
+
+No row of the sign-off is pending; signoff/pending (which every CI run prints) lists what is still not met outside the rows, under the keys `budget:`, `crossings:`, `review:`.
 <!-- results:end -->
 
 The error budget of the untrimmed output (the simulated means, which hold every systematic term,

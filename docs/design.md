@@ -539,8 +539,8 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 
 | Bench | Holds | Prints | Simulated time |
 |---|---|---|---|
-| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles from the first release after `vddp_settled_us`), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `plate_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max`, `ovr_periods` | 1.0 us at 50 uA; 0.9, 1.4 and 1.9 us at 0 uA (ss_cold, tt, ff_hot) |
-| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max`, `ovr_periods` | 5.0, 2.6 and 2.0 us (ss_cold, tt, ff_hot) |
+| `reg` | the loop, regulating from the presets at the measured frozen state, VOUT just above the trip point | `cycles` (whole limit cycles from the first release after `vddp_settled_us`), and over at least two of them `vout_mean`, `ripple_pp`, `idd_ma`; `well_fwd_max`, `plate_fwd_max`, `hold_margin_ns`, `nonoverlap_ns`, plate edges, `skip_periods`, `noskip_max`, `ovr_periods` | 0.9, 0.65 and 0.72 us at 50 uA; 1.0, 1.55 and 2.15 us at 0 uA (ss_cold, tt, ff_hot) |
+| `start` | the loop, load on from the supply ramp, EN rising at 0.3 us | `t_reach_us` (to 4.85 V), `vout_peak`, `well_fwd_max`, `plate_fwd_max`, `vout_before_en`, `skip_periods`, `noskip_max`, `ovr_periods` | 4.7, 2.3 and 1.7 us (ss_cold, tt, ff_hot) |
 | `step` | the loop, 5 to 50 uA with a 1 ns edge at 0.7 us | `vout_min`, `t_back_us` (back in 4.85 to 5.15 V, and staying), `well_fwd_max`, `noskip_max`, `ovr_periods` | 1.9 us |
 | `reenable` | the loop, regulating from the presets, EN low from 0.3 to 1.3 us | `well_fwd_max` (after the re-enable), `well_fwd_t_us`, `vout_dis_end`, `well_fwd_dis` | 1.6 us |
 | `open` | drivers, regulator and core with HOLD and DIS low, the divider, comparator and over-voltage stop loading, FULL high (row vout_open) or low (row open_floor) | `vout` (mean of the last 0.5 us), `vout_drift_mv_us` (over the last 1 us) | 4 us |
@@ -549,8 +549,8 @@ and its whole behaviour, the 512 and 1024 periods included, in the logic's bench
 | `mode` | the loop at 50 uA, AMP falling at 0.9 us and rising at 1.6 us | whole-cycle means in each of the three spans (`mode_mean_min`, `mode_mean_max`), `mode_vout_max`, `well_fwd_max`, `vddp_min`, `ovr_periods` | 2.3 us |
 | `blk_amp` | pump5v_amp with the drivers and the pump core as its load: FULL high, then low with the pump frozen, then pumping every period with VOUT held at 4.9 V, then 0.4 mA frozen, then FULL high at 0.5 mA | `vddp_floor`, `vddp_floor_load`, `vddp_sag`, `vddp_dip_max`, `vddp_floor_err_mv`, `full_drop_mv`, `iq_ua` | 1.45 us |
 | `amp_ac` | pump5v_amp with each loop broken in turn at 0, 0.1, 0.2 and 0.4 mA | `phase_margin_deg` (the least), `loop_gain_db`, `unity_mhz`, `dropout_cases` | AC |
-| `powerup` | the whole top cell, the supervisor too, supply ramping from 0 in 50 ns, EN low | `ready_max_pct` (READY's highest level, percent of VDD) | 0.4 us |
-| `tie` | drivers, divider, comparator and the regulation path of the logic without the core; VOUT ramps so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | short |
+| `powerup` | the whole top cell, the supervisor too, supply ramping from 0 in 50 ns, EN low | `ready_max_pct` (READY's highest level, percent of VDD) | 0.21 us |
+| `tie` | drivers, divider, comparator and the regulation path of the logic without the core (OVR held low: the stop's kick on VREF is in `comp`); VOUT held 0.15 us, then ramped so that VFB crosses the trip point by 0.1 mV a period, through the divider's impedance, the comparator preset precharged and VFB 3 mV low for the decisions' kicks | `hold_margin_ns` (HOLD edge to the next CK1 fall), the decision times, `late_decisions`, `skip_1mv_slack_ns` | 1.35 us at 20 ps |
 | `ovp_trip` | pump5v_ovp alone, VOUT ramped from 5.42 to 5.86 V at 12 mV a period from presets, an idle comparator on VREF | `ovp_trip` (VOUT over the period before the deciding CKO edge), `ovr_delay_ns`, `vref_kick_mv`, `cko_delay_ns`, `offset_pin_mv` | 0.8 us |
 | `ovp_open` | the loop with the divider's top cut from VOUT (its tap falls to VSS through the lower units), VOUT preset at 5.5 V | `vout_peak`, `ovr_periods`, `skip_periods_seen` | 0.3 us |
 | `ovp_clock` | the loop with the comparator's CKC input on VSS and its latch at SKIP = 0, VOUT preset at 5.5 V | `vout_peak`, `ovr_periods`, `skip_periods_seen` | 0.3 us |
@@ -565,11 +565,11 @@ The rows reg_cycles (at least two whole cycles in every `reg` run), hold_window 
 hold_window_reg (`reg`, both loads; at least 2 ns from a HOLD edge to the next CK1 fall) are the
 project's own, beside the well rows.
 
-`start` runs about 1 us past its climb to 4.85 V at each corner (3.71, 1.39 and 0.85 us from EN
-at ss_cold, tt and ff_hot), so the first releases and the peak fall inside. A start that has not
-reached 4.85 V by the end of its run prints no `t_reach_us`, and its row fails; a step still
-outside the window at the end prints the run's span after the step, at least 1.2 us, a lower
-bound that fails its row. Either way a note says so.
+`start` runs about 0.6 us past its climb to 4.85 V at each corner (3.82, 1.40 and 0.84 us from EN
+at ss_cold, tt and ff_hot, the peak 0.07 to 0.43 us later), so the first releases and the peak
+fall inside. A start that has not reached 4.85 V by the end of its run prints no `t_reach_us`, and
+its row fails; a step still outside the window at the end prints the run's span after the step,
+at least 1.2 us, a lower bound that fails its row. Either way a note says so.
 
 `reg` judges the loop from the first release after VDDP has settled: the first time after
 0.25 us at which VDDP is within 30 mV of its median over the run's second half

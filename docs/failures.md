@@ -457,3 +457,30 @@ Each entry: what failed, its cause, its fix. Newest at the bottom of each block'
   Fix: the constraint takes the drivers' measured delays; +0.210 ns. The transistor benches hold
   the margin directly: CKW to HOLD grew from 0.47 to 0.69 ns at ss_cold (`blk_ctrl`), and `tie`'s
   HOLD margin reads 3.08 ns at ss_cold.
+
+## CI budget with the over-voltage stop (whole CI runs of commits 4ba93be and bfe4197)
+
+- The stop added about a quarter to every loop run's CPU time: `reg` at tt, 50 uA took 92 s
+  against 69 s side by side on the same machine, with the same number of time points (21,350
+  against 21,478). Cause: its comparator, chain and the gate's two flops are 91 more devices
+  (2,847 circuit equations against 2,291), and the matrix load and factor times grow with them.
+  No fix in the circuit: the stop's comparator is the drawn cell by design.
+- With the stop's string at 1.6 MOhm the 0 uA `reg` runs were cut to 0.9, 1.4 and 1.9 us; with the
+  6 MOhm string that the open-loop row needed, the droop was slower again and 8 of the 30 mismatch
+  runs held fewer than two whole cycles (row vout_mismatch, not measured). Fix: the lengths from
+  the release times of that run, 1.0, 1.55 and 2.15 us.
+- `comp` ramped 11 mV either side of its centre left one of 30 samples of the comparator's own
+  configuration outside the ramp (a 3.3-sigma offset, +7.3 mV; row cmp_offset_drawn, not
+  measured). Fix: 14 mV either side again, at 1.2 mV a period.
+- `start` counted one period of OVR and a first SKIP at 40 ns, during the supply's ramp with EN
+  low, where RUN, SKW and OVR held their power-up states (rows supervisor_quiet_start, 73 periods,
+  and ovr_quiet_start, 1). Cause: the counts took every edge with RUN high, where the supervisor
+  clears itself at every edge with RUN low. Fix: the counts follow the supervisor's own clearing
+  and start once the supply is up.
+- `powerup` cut to 200 ns read its supply at the run's last point, which ngspice's measure does
+  not find (row ready_powerup, not measured). Fix: the run goes on to 210 ns.
+- `tie` with its hold cut from 0.4 to 0.15 us found no trip point at tt and ff_hot: VFB's period
+  average started 5 to 9 mV above its preset, kicked by the comparator's first decisions from its
+  uic state, and drained over about 0.4 us. Fix: the comparator preset precharged with its tail
+  where it floats, VFB 3 mV low, as `comp` does; then the 0.15 us hold finds the trip point at
+  every corner.
