@@ -57,7 +57,7 @@ supervisor pump5v_sup (the reason is under "Benches").
 | `pump5v_core` | VIN VOUT P1 P2 DIS VSS | four identical cross-coupled stages (node a pumped by P1, b by P2), each with its well selectors; a g5v0d10v5 NMOS from VOUT to VSS, on while DIS is high |
 | `pump5v_div` | VOUT VFB VSS | VFB = k VOUT, k = 6/25 (19 units over 6, trip point 5.000 V), from identical res_high_po units of 33 kOhm (0.83 MOhm in all, about 6 uA), with a MIM speed-up pair so the ratio holds from DC to 100 MHz; drawn as one common-centroid row ("Drawn comparator and divider") |
 | `pump5v_cmp` | CKC VFB VREF SKIP VDD VSS | StrongARM evaluating while CKC is high, NMOS input pair sized for an offset sigma of at most 2.5 mV, NAND SR latch; SKIP = 1 when VFB > VREF; a 2.0 pF MIM from VREF to VSS, inputs drawn symmetric |
-| `pump5v_ovp` | VOUT VREF CK1 OVR VDD VSS | the over-voltage stop: its own res_high_po string from VOUT (28 units, k_ov = 6/28, trip point 5.6 V, under 5 uA), its own speed-up pair, CKO made from CK1 by its own chain, and an instance of pump5v_cmp on CKO; OVR = 1 above the trip point, held between decisions. Schematic with estimated wire loads, its comparator the drawn cell ("Over-voltage stop") |
+| `pump5v_ovp` | VOUT VREF CK1 OVR VDD VSS | the over-voltage stop: its own res_high_po string from VOUT (28 units, k_ov = 6/28, trip point 5.6 V, about 1 uA), its own speed-up pair, CKO made from CK1 by its own chain, and an instance of pump5v_cmp on CKO; OVR = 1 above the trip point, held between decisions. Schematic with estimated wire loads, its comparator the drawn cell ("Over-voltage stop") |
 | `pump5v_gate` | CK1 CKW EN AMP SKIP OVR HIC HOLD DIS FULL RUN SKW OVQ VDD VSS | SystemVerilog (rtl/pump5v_gate.sv) synthesised onto sky130_fd_sc_hd; rtl/ctrl_to_spice.py types its SPICE (cells/pump5v_gate.spice), which the loop simulates as the kit cells' transistors. The enable synchroniser, SKIP taken at CKW (SKW), OVR taken at CK1 (OVQ), HOLD, DIS and FULL; RUN = enabled, for the supervisor |
 | `pump5v_sup` | CK1 EN RUN SKW OVQ HIC READY VDD VSS | SystemVerilog (rtl/pump5v_sup.sv) synthesised and typed the same way (cells/pump5v_sup.spice): the no-SKIP counter, the hiccup HIC (HOLD and DIS forced) and READY |
 
@@ -214,11 +214,11 @@ made from CK1, and its own instance of pump5v_cmp. OVR is 1 while VOUT is above 
 | VOUT | in | the output, read through the string |
 | VREF | in | the 1.2 V reference, shared with the loop's comparator |
 | CK1 | in | the block's only clock |
-| OVR | out | 1 when VOUT > VREF / k_ov, settled 6.1 to 8.5 ns after CK1 rises |
+| OVR | out | 1 when VOUT > VREF / k_ov, settled 6.0 to 7.7 ns after CK1 rises |
 | VDD, VSS | | 1.8 V supply |
 
 - String. 28 identical units (W = 0.69, L = 460 um), 22 over 6, so k_ov = 6/28, with a dummy at
-  each end. It draws about 1 uA at 6 V (0.9 uA at tt, 1.1 uA at ss_cold in `ovp_trip`). At
+  each end. It draws about 1 uA at 6 V (0.80 to 1.22 uA over the corners in `ovp_trip`). At
   ss_cold the plates' floor is in dropout and the open-loop output at the floor falls away with
   every microampere taken from it: 120 um units (4.6 uA) left `open` at the floor falling through
   5.28 V at 45 mV/us (docs/failures.md). The inner nodes are T1..T21 and B1..B5, preset by the
@@ -239,45 +239,49 @@ made from CK1, and its own instance of pump5v_cmp. OVR is 1 while VOUT is above 
 The block is a schematic with estimated wire loads (5 fF on VOV and on CKO); it is not drawn.
 
 The stop's comparator kicks VREF too. Its evaluation ends at CK1's fall, and what VREF's 10 kOhm
-and 4 pF still hold of its kick at the next CKC is 2.5 to 2.8 mV (`ovp_trip`'s `vref_kick_mv`).
+and 4 pF still hold of its kick at the next CKC is 2.5 to 2.9 mV (`ovp_trip`'s `vref_kick_mv`).
 That moves the loop's trip point as the loop sees it from -0.30 to +3.26 mV at tt (`comp`, no
 mismatch, with and without the stop beside it, `signoff sim signoff/pump5v.toml comp --corner tt
---samples 0`, 2026-12-26), about +13 mV at the output, which the error budget takes from `comp`
-("Error budget").
+--samples 0`, 2026-12-26), about +13 mV at the output; +2.07 and +2.61 mV at ss_cold and ff_hot.
+The error budget takes it from `comp` ("Error budget").
 
 The bench `ovp_trip` holds the block with CK1 and VREF driven as in the loop benches, an idle
 pump5v_cmp on VREF (the loop's comparator, which is also how the bench reaches the drawn cell) and
-one flop input's capacitance on OVR. VOUT ramps from 5.42 to 5.86 V at 12 mV a period from
-presets, and `ovp_trip` is VOUT averaged over the 20 ns before the CKO rise that first sets OVR; a
-trip point outside the ramp prints no figure. The trip sits 9 to 34 mV above VREF / k_ov, what the
-kicks leave at the decision:
+one flop input's capacitance on OVR. It starts from an operating point at VOUT = 5.42 V, so the
+string stands at its true ratio (a string preset by hand would hide a slip in it: the tap sits
+about 1 MOhm behind 4 pF), and ramps VOUT to 5.86 V at 12 mV a period; `ovp_trip` is VOUT
+averaged over the 20 ns before the CKO rise that first sets OVR, and a trip point outside the ramp
+prints no figure. The trip sits 21 to 46 mV above VREF / k_ov, what the kicks leave at the
+decision:
 
-| Corner | ovp_trip (V) | ovr_delay_ns | vref_kick_mv | cko_delay_ns |
-|---|---|---|---|---|
-| tt | 5.621 | 6.06 | 2.83 | 5.11 |
-| ss_cold | 5.634 | 7.11 | 2.54 | 5.77 |
-| ff_hot | 5.621 | 6.18 | 2.59 | 5.46 |
+| Corner | ovp_trip, no mismatch (V) | five fixed-seed samples (V) | ovr_delay_ns | vref_kick_mv | cko_delay_ns |
+|---|---|---|---|---|---|
+| tt | 5.633 | 5.609 to 5.657 | 6.15 to 6.35 | 2.79 to 2.88 | 5.11 |
+| ss_cold | 5.646 | 5.610 to 5.681 | 7.01 to 7.74 | 2.51 to 2.57 | 5.77 |
+| ff_hot | 5.633 | 5.609 to 5.657 | 6.04 to 6.27 | 2.52 to 2.65 | 5.46 |
 
-(`signoff sim signoff/pump5v.toml ovp_trip --corner C --samples 0`, 2026-12-26, 10 to 15 s a run.)
-With fixed-seed mismatch the row ovp_trip runs five samples a corner; ten samples a corner of the
-120 um string gave 5.585 to 5.658 V, a sigma of 18 to 21 mV, mostly the comparator's offset over
-k_ov. With the main sense path broken the stop holds the output under 6.0 V at every corner:
+(The samples and their delays and kicks: row ovp_trip in the whole CI run of commit 276dfa3; the
+figures without mismatch: the same deck in that run's model bench, which reads the trip point
+and CKO's delay for the model.) The string draws 0.80 to 1.22 uA at 6 V over the corners. With
+the main sense path broken the stop holds the output under 6.0 V at every corner:
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| divider's top open, 0 uA (`ovp_open`) | 5.75 V | 5.62 V | 5.89 V |
-| divider's top open, 50 uA (`ovp_open`) | 5.68 V | 5.59 V | 5.81 V |
-| CKC held low at the comparator, 50 uA (`ovp_clock`) | | | 5.81 V |
+| divider's top open, 0 uA (`ovp_open`) | 5.755 V | 5.664 V | 5.886 V |
+| divider's top open, 50 uA (`ovp_open`) | 5.717 V | 5.639 V | 5.815 V |
+| CKC held low at the comparator, 50 uA (`ovp_clock`) | | | 5.806 V |
 
-(`signoff sim signoff/pump5v.toml ovp_open --corner C --samples 0` and `ovp_clock --corner
-ff_hot`, 2026-12-26; the tt and ss_cold figures with the 120 um string, the ff_hot ones with the
-460 um string and the comparator's tail preset.) The overshoot past the trip is the packets that
-land before the logic takes OVR: the decision at CKO sees the P1 packet of its period, and the P2
-packet of that period and the next P1 packet land before HOLD rises, which is 0.27 V at ff_hot,
-0 uA, where the packets are largest. At the crossing ff, 1.98 V, -40 C the open-divider peak is
-5.71 V at 0 uA and 5.76 V at 50 uA (`signoff sim crossings/crossings.toml ovp_open --corner
-ff_1v98_m40c --samples 0 --at iload=I`, 2026-12-26, the 120 um string, the divider and the
-comparators as schematics).
+(Rows ovp_open_peak and ovp_clock_peak in the same run.) The overshoot past the trip is the
+packets that land before the logic takes OVR: the decision at CKO sees the P1 packet of its
+period, and the P2 packet of that period and the next P1 packet land before HOLD rises, which is
+0.25 V at ff_hot, 0 uA, where the packets are largest. At the crossing ff, 1.98 V, -40 C the
+open-divider peak is 5.833 V at 0 uA and 5.765 V at 50 uA (`signoff sim crossings/crossings.toml
+ovp_open --corner ff_1v98_m40c --samples 0 --at iload=I`, 2026-12-26, the divider and the
+comparators as schematics there).
+
+The planted fault tests/faults/ovp_tap_off.patch wires the string's last unit from B2 instead of
+B1, 22 units over 5: the trip moves to about 6.5 V, and the row ovp_trip finds no trip point in
+its ramp at any sample (caught in the same run's faults).
 
 The stop does not cover two cases. VREF itself too high moves both trip points alike, so the
 output follows it up; the hiccup still acts after 512 periods. An external clock that stops or
@@ -637,8 +641,11 @@ The output is untrimmed: Vout = (VREF + Vos) / k + ripple shift, with k = 6/25 =
 (cells/pump5v_div.spice), against 4.85 to 5.15 V (rows regulate and vout_mismatch). The trip
 point VREF / k is 5.000 V. The full-swing design had it 50 mV under 5.0 V (k = 8/33), because its
 large packets put the means well above the trip point; in the default mode the packets are small
-and the ripple shift with them, so the divider is centred on 5.0 V itself: the means sit at 4.986
-to 5.029 V, and the bypass mode's at 50 uA at 4.993 to 5.051 V (`reg` in the whole CI run).
+and the ripple shift with them, so the divider is centred on 5.0 V itself: the means sat at 4.986
+to 5.029 V, and the bypass mode's at 50 uA at 4.993 to 5.051 V (`reg` in the whole CI run of
+commit 8958f1c). The over-voltage stop's comparator, beside the loop's on VREF, lifts the loop's
+trip point by about 3 mV at VFB, 10 to 13 mV at the output ("Over-voltage stop"); the block below
+takes that from `comp` with the stop beside the comparator.
 
 The terms and where each comes from:
 - Systematic, in the simulated means: `reg` at each corner and load without mismatch on the
@@ -647,7 +654,8 @@ The terms and where each comes from:
   land after a decision) and the divider's dynamic ratio error (at most 3.1 % from 1 kHz to
   100 MHz on the extracted divider, `blk_div`; about 3 mV at the output for 100 mV of ripple).
 - The comparator's systematic offset: `comp` without mismatch at each corner (offset_mv: the
-  average of VFB over the period before the deciding CKC edge, minus VREF, as the loop sees it).
+  average of VFB over the period before the deciding CKC edge, minus VREF, as the loop sees it,
+  the over-voltage stop's kick on VREF included).
   It sets the trip point (VREF + Vos) / k; the ripple shift is each mean less that trip point.
 - Random, added as 3 sigma at the output, root sum of squares at each corner: the comparator's
   offset under fixed-seed mismatch (`comp` on the extracted comparator and divider, 30 samples at
@@ -683,37 +691,37 @@ Typed by docs/budget.py from docs/budget.toml (each input with its run) and the 
 
 | Term | tt | ss_cold | ff_hot | 3 sigma at the output, largest | Run |
 |---|---|---|---|---|---|
-| Comparator offset sigma (mV) | 2.30 | 2.30 | 2.30 | 28.7 mV | the whole CI run of commit 8958f1c, the loop configuration (comp, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma and mean stand for ss_cold and ff_hot |
+| Comparator offset sigma (mV) | 2.36 | 2.36 | 2.36 | 29.5 mV | the whole CI run of commit 276dfa3, the loop configuration (comp, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma and mean stand for ss_cold and ff_hot |
 | Comparator input noise, one decision (uV rms, estimate) | 267 | 203 | 320 | 4.0 mV | `signoff sim signoff/pump5v.toml cmp_noise --corner C --samples 0` (2026-12-26, commit cab4cd9, the 21/0.5 pair; an estimate: the method is described above) |
 | Divider ratio sigma (%) | 0.133 | 0.133 | 0.133 | 20.1 mV | the whole CI run of commit 8958f1c, signoff/pump5v_div.toml (div_ratio, 30 fixed-seed samples at tt, 2026-12-26); tt's sigma stands for ss_cold and ff_hot |
-| All three, root sum of squares |  |  |  | 35.3 mV | |
-| Comparator systematic offset (mV; in the means, sets the trip point) | -0.30 | -0.79 | +0.56 | | `signoff sim signoff/pump5v.toml comp --corner C --samples 0` (2026-12-26, commit 0939227, whose comparator and divider these are), no mismatch |
+| All three, root sum of squares |  |  |  | 35.9 mV | |
+| Comparator systematic offset (mV; in the means, sets the trip point) | +3.26 | +2.07 | +2.61 | | `signoff sim signoff/pump5v.toml comp --corner C --samples 0` (2026-12-26, the benches of commit 276dfa3), no mismatch |
 
-Each corner and load (k = 0.24000, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min).
+Each corner and load (k = 0.24000, VREF = 1.2 V; trip point (VREF + Vos) / k with the systematic offset; ripple shift = mean - trip point; 3 sigma = 3 x the root sum of squares of offset / k, noise / k and ratio x mean at the corner). Means: row regulate of the whole CI run of commit 276dfa3 (`taskset -c 2-7 bash .ci/run` on a clean clone, 6 cores beside the 2-core run, 2026-12-26).
 
 | Corner, load | Mean, transistors (V) | Trip point (V) | Ripple shift (mV) | Model mean (V) | Model shift (mV) | 3 sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 uA | 5.0222 | 4.9988 | +23.4 | 5.0354 | +36.7 | 35.2 | 4.9870 | 5.0574 |
-| tt, 50 uA | 4.9912 | 4.9988 | -7.5 | 5.0082 | +9.5 | 35.1 | 4.9561 | 5.0264 |
-| ss_cold, 0 uA | 5.0054 | 4.9967 | +8.7 | 5.0129 | +16.2 | 35.1 | 4.9703 | 5.0405 |
-| ss_cold, 50 uA | 4.9862 | 4.9967 | -10.6 | 4.9953 | -1.4 | 35.1 | 4.9511 | 5.0212 |
-| ff_hot, 0 uA | 5.0294 | 5.0023 | +27.1 | 5.0358 | +33.5 | 35.3 | 4.9941 | 5.0647 |
-| ff_hot, 50 uA | 4.9920 | 5.0023 | -10.3 | 5.0106 | +8.3 | 35.2 | 4.9568 | 5.0273 |
+| tt, 0 uA | 5.0277 | 5.0136 | +14.1 | 5.0348 | +21.2 | 35.9 | 4.9918 | 5.0635 |
+| tt, 50 uA | 4.9950 | 5.0136 | -18.6 | 5.0089 | -4.7 | 35.8 | 4.9592 | 5.0308 |
+| ss_cold, 0 uA | 5.0115 | 5.0086 | +2.9 | 5.0125 | +3.8 | 35.7 | 4.9758 | 5.0473 |
+| ss_cold, 50 uA | 4.9907 | 5.0086 | -17.9 | 4.9981 | -10.5 | 35.7 | 4.9550 | 5.0264 |
+| ff_hot, 0 uA | 5.0377 | 5.0109 | +26.8 | 5.0354 | +24.5 | 35.9 | 5.0017 | 5.0736 |
+| ff_hot, 50 uA | 4.9923 | 5.0109 | -18.5 | 5.0105 | -0.3 | 35.8 | 4.9565 | 5.0282 |
 
-**Total:** 4.951 V (ss_cold, 50 uA) to 5.065 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 101 mV to spare at the bottom and 85 mV at the top.
+**Total:** 4.955 V (ss_cold, 50 uA) to 5.074 V (ff_hot, 0 uA) against 4.85 to 5.15 V: inside, 105 mV to spare at the bottom and 76 mV at the top.
 
-The loop's mismatch samples (row vout_mismatch; the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
+The loop's mismatch samples (row vout_mismatch; the whole CI run of commit 276dfa3 (`taskset -c 2-7 bash .ci/run` on a clean clone, 6 cores beside the 2-core run, 2026-12-26), its fixed-seed samples of each corner and load, the comparator and divider mismatched together) against the means without mismatch: their rms deviation beside the sigma that the offset and ratio terms predict (the loop's runs hold no noise):
 
 | Corner, load | Samples | Least (V) | Greatest (V) | Rms deviation (mV) | Predicted sigma (mV) |
 |---|---|---|---|---|---|
-| tt, 0 uA | 5 | 5.0052 | 5.0202 | 13.1 | 11.7 |
-| tt, 50 uA | 5 | 4.9734 | 4.9910 | 13.5 | 11.7 |
-| ss_cold, 0 uA | 5 | 4.9885 | 5.0068 | 12.1 | 11.7 |
-| ss_cold, 50 uA | 5 | 4.9548 | 4.9816 | 19.7 | 11.7 |
-| ff_hot, 0 uA | 5 | 5.0126 | 5.0281 | 11.9 | 11.7 |
-| ff_hot, 50 uA | 5 | 4.9726 | 4.9891 | 14.6 | 11.7 |
+| tt, 0 uA | 5 | 5.0120 | 5.0271 | 10.7 | 11.9 |
+| tt, 50 uA | 5 | 4.9797 | 4.9929 | 11.5 | 11.9 |
+| ss_cold, 0 uA | 5 | 4.9923 | 5.0121 | 14.5 | 11.9 |
+| ss_cold, 50 uA | 5 | 4.9672 | 4.9896 | 16.0 | 11.9 |
+| ff_hot, 0 uA | 5 | 5.0187 | 5.0366 | 13.0 | 11.9 |
+| ff_hot, 50 uA | 5 | 4.9769 | 4.9923 | 10.9 | 11.9 |
 
-All 30 samples: rms deviation 14.4 mV against a predicted 11.7 mV; least 4.9548 V, greatest 5.0281 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.943 to 5.073 V: inside 4.85 to 5.15 V.
+All 30 samples: rms deviation 12.9 mV against a predicted 11.9 mV; least 4.9672 V, greatest 5.0366 V. With the samples' rms deviation in place of the offset and ratio terms (and the noise beside it), the total would be 4.952 to 5.077 V: inside 4.85 to 5.15 V.
 <!-- budget:end -->
 
 In the default mode the ripple shift runs from -10.6 mV (ss_cold, 50 uA: the load pulls the
@@ -870,53 +878,57 @@ most 30 min on 8 cores, and at most 100 min on 2 cores (`taskset -c 0,1 bash .ci
 clone). Core-seconds are read by docs/cost.py as the span between the oldest and the newest file
 of each run folder in build/signoff/pump5v/spec/ (one ngspice thread a run).
 
-Measured in the whole CI run of commit 8958f1c (`bash .ci/run` on a clean clone, the lock beside
-it, an empty HOME, 8 cores, 2026-12-26; 25 min wall, SIGNOFF PASS on all four configurations):
+The over-voltage stop made every loop run about a quarter slower: its comparator, its chain and
+the gate's two flops are 91 more devices (2,847 circuit equations against 2,291), at the same time
+points (`reg` at tt, 50 uA: 92 s against 69 s side by side, docs/failures.md). The loop
+configuration took 10,810 core-seconds in the whole CI run of commit bfe4197 (8 cores, the stop in
+every loop run, 2026-12-26), against 9,437 at commit 8958f1c before the stop; the budget of 10,000
+is not met (signoff/pending). The levers taken with the stop, none of which drops a row, corner,
+mismatch sample, load or planted fault:
+
+- `reg` at each corner and load as long as the releases of the CI run of commit 4ba93be need
+  (three after VDDP has settled, with the samples whose first release came last): 1.0, 1.55 and
+  2.15 us at 0 uA, 0.9, 0.65 and 0.72 us at 50 uA (ss_cold, tt, ff_hot), against 1.25, 2.0, 2.6
+  and 1.0 us.
+- `step` at 0.7 us and 1.9 us long (2.5 us), `mode` 2.3 us (2.6 us), `start` about 0.6 us past its
+  climb (1 us), `powerup` 0.21 us (0.4 us), `tie` from presets with a 0.15 us hold (0.4 us).
+- `comp` at 1.2 mV a period (0.96 mV), 1.03 us a sample with the stop beside the comparator; the
+  comparator's own configuration runs the same body without the stop (comp_cell).
+- The model bench's transistor run at the floor dropped: the `open` bench's own run at the floor
+  is its twin, and docs/results.py sets the two side by side; its full-swing run 3 us (4 us).
+- Tried and undone: `tie` with a 0.15 us hold and no presets found no trip point at tt and
+  ff_hot; `comp` at 11 mV either side lost a 3.3-sigma sample (docs/failures.md).
+
+The final commit's whole CI on 6 cores, beside the 2-core run on the other two (`taskset -c 2-7
+bash .ci/run` on a clean clone of commit 276dfa3, 2026-12-26): 42 min, SIGNOFF PASS on all four
+configurations, the runs slowed by the machine's load:
 
 <!-- cost:begin -->
 | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|
-| `reg` | 39 | 67 to 196 | 3,972 |
-| `model` | 3 | 325 to 335 | 990 |
-| `start` | 3 | 132 to 367 | 690 |
-| `comp` | 30 | 19 to 26 | 668 |
-| `mode` | 3 | 180 to 186 | 550 |
-| `step` | 3 | 172 to 177 | 522 |
-| `tie` | 3 | 169 to 178 | 522 |
-| `open` | 4 | 118 to 123 | 480 |
-| `reenable` | 3 | 106 to 115 | 333 |
-| `model_loop` | 3 | 69 to 70 | 209 |
-| `powerup` | 3 | 62 to 71 | 202 |
-| `blk_sup` | 3 | 32 to 36 | 99 |
-| `blk_amp` | 3 | 29 to 31 | 89 |
-| `flow` | 1 | 70 to 70 | 70 |
-| `logic` | 1 | 38 to 38 | 38 |
-| `amp_ac` | 3 | 1 to 1 | 2 |
+| `reg` | 39 | 59 to 317 | 5,254 |
+| `comp` | 30 | 33 to 40 | 1,098 |
+| `start` | 3 | 185 to 503 | 948 |
+| `mode` | 3 | 243 to 259 | 755 |
+| `model` | 3 | 241 to 242 | 724 |
+| `open` | 4 | 160 to 179 | 676 |
+| `step` | 3 | 197 to 210 | 613 |
+| `tie` | 3 | 162 to 173 | 506 |
+| `reenable` | 3 | 143 to 165 | 464 |
+| `model_loop` | 3 | 94 to 95 | 283 |
+| `powerup` | 3 | 66 to 69 | 204 |
+| `ovp_open` | 6 | 27 to 33 | 185 |
+| `ovp_trip` | 15 | 10 to 12 | 156 |
+| `blk_sup` | 3 | 44 to 45 | 134 |
+| `blk_amp` | 3 | 29 to 34 | 92 |
+| `flow` | 1 | 72 to 72 | 72 |
+| `logic` | 1 | 47 to 47 | 47 |
+| `ovp_clock` | 1 | 37 to 37 | 37 |
+| `amp_ac` | 3 | 1 to 1 | 3 |
 | `reset` | 1 | 0 to 0 | 0 |
-| all | 109 | | 9,437 |
+| all | 131 | | 12,254 |
 <!-- cost:end -->
 
-The loop configuration took 9,437 core-seconds, against 13,383 at commit 34c9e40 and 15,885 to
-17,166 in the runs recorded before, with the comparator and the divider now extracted in every
-loop run. Its four planted faults took 310 s more of wall time. The drawn blocks' configurations
-ran beside it at a lower priority (the comparator's 30 extracted `comp` samples waited for cores
-until the loop's last runs, so their run folders read 4,747 s of wall time for about 700 s of
-work); the whole CI took 25 min. The levers, none of which drops a row, corner, mismatch sample,
-load or planted fault:
-
-- KLU in every transient deck: the same figures, about 16 % less CPU ("Benches").
-- pump5v_gate at 7 flops and 219 devices, where the clock-amplitude mode's FULL logic had made 10
-  and 325: 21 % less CPU in every loop run ("The logic").
-- `start` about 1 us past its climb at each corner: 9.6 us of runs against 18 us.
-- `comp` ramped 14 mV either side of the trip point at VFB, 0.96 mV a period, from presets: 19 to
-  26 s a sample against 37 to 44 s.
-- `reg` at 0 uA as long as the third release of the last CI's seeds needs, and a little more:
-  1.25, 2.0 and 2.6 us against 1.6, 2.4 and 2.9 us; every judgement still holds two whole cycles
-  (row reg_cycles).
-- The 50 ps step stays: it is converged, and 100 ps leaves the StrongARM unresolved.
-
-The whole CI on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b2229b9, the same
-machine, 2026-12-26) took 98 min, against the 100 min budget and CI's 120 min.
 The crossings (`make crossings`) and the long records (`make records`) are outside CI.
 
 ## The model

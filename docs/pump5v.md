@@ -106,13 +106,13 @@ AMP may change while regulating: FULL's own flop takes it at CK1, and the output
 an overload run at full swing in both modes, so the start-up figures are the same.
 
 <!-- modes:begin -->
-Typed by docs/modes.py from the values of the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min); do not edit by hand.
+Typed by docs/modes.py from the values of the whole CI run of commit 276dfa3 (`taskset -c 2-7 bash .ci/run` on a clean clone, 6 cores beside the 2-core run, 2026-12-26); do not edit by hand.
 
 | Corner | AMP = 1, 0 uA: mean | AMP = 1, 50 uA: mean, ripple | AMP = 0, 50 uA: mean, ripple | VDDP floor, frozen | VDDP sag | Regulator's phase margin | Open-loop output at the floor, 50 uA |
 |---|---|---|---|---|---|---|---|
-| tt | 5.022 V | 4.991 V, 54 mV | 5.023 V, 109 mV | 1.396 V | 62 mV | 70.3 deg | 6.42 V |
-| ss_cold | 5.005 V | 4.986 V, 66 mV | 4.993 V, 73 mV | 1.446 V | 52 mV | 75.8 deg | 5.48 V |
-| ff_hot | 5.029 V | 4.992 V, 57 mV | 5.051 V, 167 mV | 1.271 V | 75 mV | 67.5 deg | 6.17 V |
+| tt | 5.028 V | 4.995 V, 56 mV | 5.023 V, 106 mV | 1.396 V | 62 mV | 70.3 deg | 6.40 V |
+| ss_cold | 5.012 V | 4.991 V, 62 mV | 4.999 V, 70 mV | 1.446 V | 52 mV | 75.8 deg | 5.43 V |
+| ff_hot | 5.038 V | 4.992 V, 45 mV | 5.050 V, 164 mV | 1.271 V | 75 mV | 67.5 deg | 6.15 V |
 <!-- modes:end -->
 
 Regulation against load in both modes, each mean over whole limit cycles (`reg` in the whole CI
@@ -172,15 +172,17 @@ the stop acts.
 
 | Figure | Min | Typical (tt) | Max | Unit | Run |
 |---|---|---|---|---|---|
-| Trip point, every corner | 5.621 (tt, ff_hot) | 5.621 | 5.634 (ss_cold) | V | `ovp_trip`, no mismatch |
-| Trip point, ten fixed-seed samples a corner | 5.585 | | 5.658 | V | `ovp_trip` (120 um string) |
-| Peak, the divider's top open, 0 uA | 5.62 (ss_cold) | 5.75 | 5.89 (ff_hot) | V | `ovp_open` |
-| Peak, the divider's top open, 50 uA | 5.59 (ss_cold) | 5.68 | 5.81 (ff_hot) | V | `ovp_open` |
-| Peak, CKC held low at the comparator, 50 uA | | | 5.81 (ff_hot) | V | `ovp_clock` |
-| Peak, the divider's top open, ff, 1.98 V, -40 C | | | 5.76 (50 uA) | V | `ovp_open` at the crossing, outside CI |
-| String current at 6 V | | 0.9 | 1.1 (ss_cold) | uA | `ovp_trip` |
+| Trip point, no mismatch | 5.633 (tt, ff_hot) | 5.633 | 5.646 (ss_cold) | V | `ovp_trip` in the model bench |
+| Trip point, five fixed-seed samples a corner | 5.609 | | 5.681 (ss_cold) | V | `ovp_trip` (row ovp_trip) |
+| Peak, the divider's top open, 0 uA | 5.664 (ss_cold) | 5.755 | 5.886 (ff_hot) | V | `ovp_open` (row ovp_open_peak) |
+| Peak, the divider's top open, 50 uA | 5.639 (ss_cold) | 5.717 | 5.815 (ff_hot) | V | `ovp_open` (row ovp_open_peak) |
+| Peak, CKC held low at the comparator, 50 uA | | | 5.806 (ff_hot) | V | `ovp_clock` (row ovp_clock_peak) |
+| Peak, the divider's top open, ff, 1.98 V, -40 C | | | 5.833 (0 uA) | V | `ovp_open` at the crossing, outside CI |
+| OVR settled after CK1's rise | 6.04 | 6.15 to 6.35 | 7.74 (ss_cold) | ns | `ovp_trip` |
+| String current at 6 V | 0.80 (ff_hot) | 0.98 | 1.22 (ss_cold) | uA | `ovp_trip` |
 
-The runs are single benches of 2026-12-26 (docs/design.md, "Over-voltage stop"). It does not cover:
+The figures are of the whole CI run of commit 276dfa3, except the crossing's, a single bench of
+the same day (docs/design.md, "Over-voltage stop"). It does not cover:
 
 - VREF itself too high, which moves both trip points alike; the output follows VREF up, and the
   hiccup still acts after 512 periods.
@@ -196,66 +198,75 @@ docs/datasheet.py "RUN NAME"` types this table again from a whole sign-off run (
 and `python3 docs/results.py "RUN NAME"` the README's table.
 
 <!-- figures:begin -->
-Typed by docs/datasheet.py from the whole CI run (`bash .ci/run` on a clean clone of commit 8958f1c with the specification's lock beside it and an empty HOME, 2026-12-26, 8 cores, 25 min). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn blocks that it holds, of the core, the comparator and the divider, extracted with capacitance, the other blocks schematics).
+Typed by docs/datasheet.py from the whole CI run of commit 276dfa3 (`taskset -c 2-7 bash .ci/run` on a clean clone, 6 cores beside the 2-core run, 2026-12-26). Min and Max: the least and greatest figure over the corners the row names (and their place); Typ: the figure at tt without mismatch; for a row with mismatch samples, Min, Typ and Max are the samples' least, mean and greatest. Netlist: what the row's bench simulates (extracted: the drawn blocks that it holds, of the core, the comparator and the divider, extracted with capacitance, the other blocks schematics).
 
 | Figure | Load | Min | Typ | Max | Unit | Limit | Netlist | Bench, corners |
 |---|---|---|---|---|---|---|---|---|
-| Regulated output, mean, 0 and 50 uA, typical corner | 0 uA | 5.022 | 5.022 | 5.022 | V | 4.85 to 5.15 | extracted | reg, tt |
-| Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.991 | 4.991 | 4.991 | V | 4.85 to 5.15 | extracted | reg, tt |
-| Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 5.005 (ss_cold) | 5.022 | 5.029 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.986 (ss_cold) | 4.991 | 4.992 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.989 (ss_cold sample 3) | 5.008 | 5.028 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
-| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.955 (ss_cold sample 3) | 4.975 | 4.991 (tt sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
-| Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.101 |  | 7.101 | V | >= 5.6 | extracted | open, ss_cold |
-| Time from enable to 4.85 V at 50 uA | 50 uA | 0.85 (ff_hot) | 1.395 | 3.744 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
-| Highest output from enable at 50 uA | 50 uA | 5.029 (ss_cold) | 5.128 | 5.224 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
-| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.961 (ss_cold) | 4.973 | 4.973 (tt) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, typical corner | 0 uA | 5.028 | 5.028 | 5.028 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, typical corner | 50 uA | 4.995 | 4.995 | 4.995 | V | 4.85 to 5.15 | extracted | reg, tt |
+| Regulated output, mean, 0 and 50 uA, every corner | 0 uA | 5.012 (ss_cold) | 5.028 | 5.038 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner | 50 uA | 4.991 (ss_cold) | 4.995 | 4.995 (tt) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 0 uA | 4.992 (ss_cold sample 1) | 5.015 | 5.037 (ff_hot sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Regulated output, mean, 0 and 50 uA, every corner, with mismatch | 50 uA | 4.967 (ss_cold sample 3) | 4.981 | 4.993 (tt sample 4) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot, 15 samples in all |
+| Open-loop output at 50 uA, 1.62 V, slow corner | 50 uA | 7.084 |  | 7.084 | V | >= 5.6 | extracted | open, ss_cold |
+| Time from enable to 4.85 V at 50 uA | 50 uA | 0.8432 (ff_hot) | 1.402 | 3.823 (ss_cold) | us | <= 5 | extracted | start, tt ss_cold ff_hot |
+| Highest output from enable at 50 uA | 50 uA | 5.044 (ss_cold) | 5.123 | 5.176 (ff_hot) | V | <= 5.4 | extracted | start, tt ss_cold ff_hot |
+| Lowest output after a 5 to 50 uA step with a 1 ns edge |  | 4.97 (ss_cold) | 4.979 | 4.979 (tt) | V | >= 4.7 | extracted | step, tt ss_cold ff_hot |
 | Time from the load step until the output is back in 4.85 to 5.15 V |  | 0 (all) | 0 | 0 (all) | us | <= 1 | extracted | step, tt ss_cold ff_hot |
-| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.7227 | 0.7227 | 0.7227 | mA | <= 1.2 | extracted | reg, tt |
-| Output ripple, peak to peak, at 50 uA | 50 uA | 0.05421 (tt) | 0.05421 | 0.0663 (ss_cold) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
-| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.05421 | 0.05421 | 0.05421 | V | <= 0.1 | extracted | reg, tt |
-| Comparator input offset, sigma, fixed-seed mismatch |  | 2.299 | 2.299 | 2.299 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
-| Model against transistors, open-loop output at 50 uA |  | 0.3154 (ff_hot) | 0.8531 | 1.42 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
+| Supply current at 50 uA, 1.8 V, 27 C, typical corner | 50 uA | 0.7914 | 0.7914 | 0.7914 | mA | <= 1.2 | extracted | reg, tt |
+| Output ripple, peak to peak, at 50 uA | 50 uA | 0.04488 (ff_hot) | 0.05576 | 0.06172 (ss_cold) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
+| Output ripple, peak to peak, at 50 uA, typical corner (stretch) | 50 uA | 0.05576 | 0.05576 | 0.05576 | V | <= 0.1 | extracted | reg, tt |
+| Comparator input offset, sigma, fixed-seed mismatch |  | 2.361 | 2.361 | 2.361 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
+| Model against transistors, open-loop output at 50 uA |  | 0.3334 (ff_hot) | 0.8835 | 1.453 (ss_cold) | % | <= 3 | model | model, tt ss_cold ff_hot |
 | Self-checking bench of the logic around the model, failures |  | 0 | 0 | 0 |  | <= 0 | RTL inside the model | logic, tt |
 | Outputs unknown after reset, in Icarus |  | 0 | 0 | 0 |  | <= 0 | RTL | reset, tt |
-| Worst setup slack, slow and fast corners, 5% derate |  | 0.0278 | 0.0278 | 0.0278 | ns | >= 0 | routed logic | flow, tt |
-| Worst hold slack, slow and fast corners, 5% derate |  | 0.2378 | 0.2378 | 0.2378 | ns | >= 0 | routed logic | flow, tt |
+| Worst setup slack, slow and fast corners, 5% derate |  | 0.2096 | 0.2096 | 0.2096 | ns | >= 0 | routed logic | flow, tt |
+| Worst hold slack, slow and fast corners, 5% derate |  | 0.2239 | 0.2239 | 0.2239 | ns | >= 0 | routed logic | flow, tt |
 | Routing and antenna violations of the routed logic |  | 0 | 0 | 0 |  | <= 0 | routed logic | flow, tt |
-| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.3037 (ff_hot) | 0.3073 | 0.3364 (ss_cold) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
-| Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.2291 (ff_hot) | 0.3038 | 0.3343 (ss_cold) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
-| Worst well forward bias from enable, 50 uA | 50 uA | 0.3326 (ss_cold) | 0.4015 | 0.4433 (ff_hot) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
-| Worst well forward bias through the 5 to 50 uA load step |  | 0.3073 (tt) | 0.3073 | 0.3503 (ss_cold) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
-| Worst well forward bias while AMP toggles, 50 uA |  | 0.3097 (tt) | 0.3097 | 0.4047 (ff_hot) | V | <= 0.5 | extracted | mode, tt ss_cold ff_hot |
-| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.3368 (ss_cold) | 0.3802 | 0.4459 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
+| Worst well forward bias while regulating, 0 and 50 uA | 0 uA | 0.3077 (ff_hot) | 0.3086 | 0.3419 (ss_cold) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias while regulating, 0 and 50 uA | 50 uA | 0.2346 (ff_hot) | 0.3057 | 0.3404 (ss_cold) | V | <= 0.5 | extracted | reg, tt ss_cold ff_hot |
+| Worst well forward bias from enable, 50 uA | 50 uA | 0.418 (tt) | 0.418 | 0.4606 (ss_cold) | V | <= 0.5 | extracted | start, tt ss_cold ff_hot |
+| Worst well forward bias through the 5 to 50 uA load step |  | 0.3089 (tt) | 0.3089 | 0.3465 (ss_cold) | V | <= 0.5 | extracted | step, tt ss_cold ff_hot |
+| Worst well forward bias while AMP toggles, 50 uA |  | 0.3118 (tt) | 0.3118 | 0.3993 (ff_hot) | V | <= 0.5 | extracted | mode, tt ss_cold ff_hot |
+| Worst well forward bias after a re-enable 1 us after a disable, 50 uA | 50 uA | 0.3397 (ss_cold) | 0.3813 | 0.4471 (ff_hot) | V | <= 0.5 | extracted | reenable, tt ss_cold ff_hot |
 | Whole limit cycles in each regulation judgement, 0 and 50 uA | 0 uA | 2 (tt) | 2 | 3 (ss_cold) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 3 (ss_cold) | 12 | 12 (tt) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 3.304 (ss_cold) | 4.369 | 4.529 (ff_hot) | ns | >= 2 | extracted | tie, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 3.395 (ss_cold) | 4.442 | 4.586 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
-| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 3.394 (ss_cold) | 4.442 | 4.585 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| Whole limit cycles in each regulation judgement, 0 and 50 uA | 50 uA | 3 (ss_cold) | 4 | 5 (ff_hot) |  | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall, near-tie decisions, smallest |  | 3.082 (ss_cold) | 4.259 | 4.463 (ff_hot) | ns | >= 2 | extracted | tie, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 0 uA | 3.149 (ss_cold) | 4.318 | 4.505 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
+| HOLD edge to the next CK1 fall while regulating, 0 and 50 uA, smallest | 50 uA | 3.155 (ss_cold) | 4.31 | 4.501 (ff_hot) | ns | >= 2 | extracted | reg, tt ss_cold ff_hot |
 | Supervisor: periods without a SKIP that start the hiccup, after the first SKIP |  | 64 (all) | 64 | 64 (all) |  | 64 to 64 | schematic | blk_sup, tt ss_cold ff_hot |
 | Supervisor: READY's rise, CK1 edges after the first SKIP's |  | 0 (all) | 0 | 0 (all) |  | 0 to 0 | schematic | blk_sup, tt ss_cold ff_hot |
-| Supervisor: READY's fall after the hiccup's start |  | 0.033 (ff_hot) | 0.052 | 0.053 (ss_cold) | ns | <= 1 | schematic | blk_sup, tt ss_cold ff_hot |
-| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | 50 uA | 43 (ff_hot) | 73 | 193 (ss_cold) |  | <= 511 | extracted | start, tt ss_cold ff_hot |
+| Supervisor: READY's fall after the hiccup's start |  | 0.035 (ff_hot) | 0.045 | 0.046 (ss_cold) | ns | <= 1 | schematic | blk_sup, tt ss_cold ff_hot |
+| Periods from enable to the first SKIP in the start run, 50 uA (hiccup at 512) | 50 uA | 44 (ff_hot) | 73 | 198 (ss_cold) |  | <= 511 | extracted | start, tt ss_cold ff_hot |
 | Longest run of periods without a SKIP after the first, start run (hiccup at 64) | 50 uA | 5 (tt) | 5 | 6 (ss_cold) |  | <= 63 | extracted | start, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 0 uA | 1 (tt) | 1 | 2 (ss_cold) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 0 uA | 1 (all) | 1 | 1 (all) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
 | Longest run of periods without a SKIP while regulating, 0 and 50 uA (hiccup at 64) | 50 uA | 2 (tt) | 2 | 7 (ss_cold) |  | <= 63 | extracted | reg, tt ss_cold ff_hot |
-| Longest run of periods without a SKIP through the load step (hiccup at 64) |  | 2 (ff_hot) | 3 | 6 (ss_cold) |  | <= 63 | extracted | step, tt ss_cold ff_hot |
-| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | 50 uA | 0.05421 (tt) | 0.05421 | 0.0663 (ss_cold) | V | <= 0.1 | extracted | reg, tt ss_cold ff_hot |
-| Open-loop output at 50 uA with the plates' supply at its floor | 50 uA | 5.483 (ss_cold) | 6.418 | 6.418 (tt) | V | >= 5.3 | extracted | open, tt ss_cold ff_hot |
+| Longest run of periods without a SKIP through the load step (hiccup at 64) |  | 2 (tt) | 2 | 6 (ss_cold) |  | <= 63 | extracted | step, tt ss_cold ff_hot |
+| Output ripple, peak to peak, at 50 uA, plates at the regulated swing | 50 uA | 0.04488 (ff_hot) | 0.05576 | 0.06172 (ss_cold) | V | <= 0.1 | extracted | reg, tt ss_cold ff_hot |
+| Open-loop output at 50 uA with the plates' supply at its floor | 50 uA | 5.432 (ss_cold) | 6.405 | 6.405 (tt) | V | >= 5.3 | extracted | open, tt ss_cold ff_hot |
 | Plate supply's sag when the drivers' draw steps from frozen to every period |  | 0.05183 (ss_cold) | 0.06172 | 0.07524 (ff_hot) | V | <= 0.1 | extracted | blk_amp, tt ss_cold ff_hot |
 | Plate supply's floor with the pump frozen, no load |  | 1.271 (ff_hot) | 1.396 | 1.446 (ss_cold) | V | 1.15 to 1.55 | extracted | blk_amp, tt ss_cold ff_hot |
 | Phase margin of the regulator's loop, average load 0 to 0.4 mA |  | 67.53 (ff_hot) | 70.27 | 75.83 (ss_cold) | deg | >= 60 | schematic | amp_ac, tt ss_cold ff_hot |
-| Regulated output, mean, 50 uA, AMP = 0 (full swing) | 50 uA | 4.993 (ss_cold) | 5.023 | 5.051 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
-| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | 50 uA | 0.07267 (ss_cold) | 0.1088 | 0.1671 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
-| AMP toggled while regulating: lowest whole-cycle mean of the three spans |  | 4.985 (ss_cold) | 4.991 | 4.991 (ff_hot) | V | >= 4.85 | extracted | mode, tt ss_cold ff_hot |
-| AMP toggled while regulating: highest whole-cycle mean of the three spans |  | 5.002 (ss_cold) | 5.032 | 5.07 (ff_hot) | V | <= 5.15 | extracted | mode, tt ss_cold ff_hot |
-| AMP toggled while regulating: highest output |  | 5.03 (ss_cold) | 5.085 | 5.151 (ff_hot) | V | <= 5.4 | extracted | mode, tt ss_cold ff_hot |
-| READY's highest level before EN rises, supply ramping from 0, percent of VDD |  | 1.46 (ff_hot) | 2.041 | 2.872 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
-| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.995 (ss_cold) | 5.008 | 5.011 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
-| Model, regulated output, higher of the means at 0 and 50 uA |  | 5.013 (ss_cold) | 5.035 | 5.036 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
+| Regulated output, mean, 50 uA, AMP = 0 (full swing) | 50 uA | 4.999 (ss_cold) | 5.023 | 5.05 (ff_hot) | V | 4.85 to 5.15 | extracted | reg, tt ss_cold ff_hot |
+| Output ripple, peak to peak, 50 uA, AMP = 0 (full swing) | 50 uA | 0.06951 (ss_cold) | 0.1056 | 0.1635 (ff_hot) | V | <= 0.2 | extracted | reg, tt ss_cold ff_hot |
+| AMP toggled while regulating: lowest whole-cycle mean of the three spans |  | 4.991 (ss_cold) | 4.998 | 4.998 (tt) | V | >= 4.85 | extracted | mode, tt ss_cold ff_hot |
+| AMP toggled while regulating: highest whole-cycle mean of the three spans |  | 5.005 (ss_cold) | 5.04 | 5.08 (ff_hot) | V | <= 5.15 | extracted | mode, tt ss_cold ff_hot |
+| AMP toggled while regulating: highest output |  | 5.036 (ss_cold) | 5.09 | 5.161 (ff_hot) | V | <= 5.4 | extracted | mode, tt ss_cold ff_hot |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD |  | 1.458 (ff_hot) | 2.039 | 2.87 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
+| Over-voltage stop's trip point, VOUT ramped slowly, fixed-seed mismatch |  | 5.609 (tt sample 3) | 5.635 | 5.681 (ss_cold sample 2) | V | 5.45 to 5.8 | extracted | ovp_trip, tt ss_cold ff_hot, 15 samples in all |
+| Highest output with the main divider's top open, 0 and 50 uA | 0 uA | 5.664 (ss_cold) | 5.755 | 5.886 (ff_hot) | V | <= 6 | extracted | ovp_open, tt ss_cold ff_hot |
+| Highest output with the main divider's top open, 0 and 50 uA | 50 uA | 5.639 (ss_cold) | 5.717 | 5.815 (ff_hot) | V | <= 6 | extracted | ovp_open, tt ss_cold ff_hot |
+| Highest output with CKC held low at the main comparator, 50 uA | 50 uA | 5.806 |  | 5.806 | V | <= 6 | extracted | ovp_clock, ff_hot |
+| Periods with OVR high while regulating, 0 and 50 uA | 0 uA | 0 (all) | 0 | 0 (all) |  | <= 0 | extracted | reg, tt ss_cold ff_hot |
+| Periods with OVR high while regulating, 0 and 50 uA | 50 uA | 0 (all) | 0 | 0 (all) |  | <= 0 | extracted | reg, tt ss_cold ff_hot |
+| Periods with OVR high from enable, 50 uA | 50 uA | 0 (all) | 0 | 0 (all) |  | <= 0 | extracted | start, tt ss_cold ff_hot |
+| Periods with OVR high through the 5 to 50 uA load step |  | 0 (all) | 0 | 0 (all) |  | <= 0 | extracted | step, tt ss_cold ff_hot |
+| Periods with OVR high while AMP toggles, 50 uA |  | 0 (all) | 0 | 0 (all) |  | <= 0 | extracted | mode, tt ss_cold ff_hot |
+| Model, regulated output, lower of the means at 0 and 50 uA |  | 4.998 (ss_cold) | 5.009 | 5.011 (ff_hot) | V | >= 4.85 | model | model_loop, tt ss_cold ff_hot |
+| Model, regulated output, higher of the means at 0 and 50 uA |  | 5.012 (ss_cold) | 5.035 | 5.035 (ff_hot) | V | <= 5.15 | model | model_loop, tt ss_cold ff_hot |
 | Open-loop output of the drawn core at 50 uA, 1.62 V, slow corner, extracted | 50 uA | 7.101 |  | 7.101 | V | >= 5.6 | extracted | core_open, ss_cold |
 | Drift of the drawn core's open-loop output over the last microsecond, 50 uA | 50 uA | 0.1528 |  | 0.1528 | mV/us | -5 to 5 | extracted | core_open, ss_cold |
-| Offset sigma of the drawn comparator, extracted, fixed-seed mismatch |  | 2.368 | 2.368 | 2.368 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
+| Offset sigma of the drawn comparator, extracted, fixed-seed mismatch |  | 2.356 | 2.356 | 2.356 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
 | Divider ratio, sigma of its error against 6/25, fixed-seed mismatch |  | 0.1331 | 0.1331 | 0.1331 | % | <= 0.2 | extracted | div_ratio, tt, sigma of 30 samples |
 <!-- figures:end -->
 
@@ -359,9 +370,10 @@ The regulated mean (over whole limit cycles) and the ripple against load at each
 
 | t (ns) | Event |
 |---|---|
-| 0 | CK1 rises: P1 rises unless already high (frozen) |
+| 0 | CK1 rises: P1 rises unless already high (frozen); the logic takes OVR, and an over-voltage sets HOLD just after |
 | about 3 (CKC) | the comparator decides; its SR latch moves SKIP |
 | 4.75 (ff_hot), 4.84 (tt), 5.71 (ss_cold) | CKW rises: the logic takes SKIP; HOLD moves at least 2 ns before CK1 falls |
+| 5.11 (tt), 5.46 (ff_hot), 5.77 (ss_cold) (CKO) | the over-voltage stop decides, until CK1 falls |
 | 9.5 | CK1 falls: P1 falls unless HOLD |
 | 10 | CK2 rises: P2 rises unless HOLD |
 | 19.5 | CK2 falls |
@@ -405,11 +417,11 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 - At ss_cold the regulator's floor is 1.45 V, under its target of 1.59 V (the follower's
   headroom at 1.62 V): the floor carries about 50 uA but hardly climbs, so the loop runs a
   full-swing burst every 4 periods there.
-- The drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.29 ns at
+- The drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.09 ns at
   ss_cold (a design target; `tie`, with the slowest latch time of a near tie added): such a
   decision waits a period, which never cuts a phase.
-- Well forward bias, the plates' driver junctions included: the worst is 0.446 V at ff_hot after
-  a re-enable and 0.443 V from enable (limit 0.5 V); the plates' own part is at most 0.34 V, since
+- Well forward bias, the plates' driver junctions included: the worst is 0.461 V at ss_cold from
+  enable and 0.447 V at ff_hot after a re-enable (limit 0.5 V); the plates' own part is at most 0.34 V, since
   the output PMOS's gate is held off at VDDP. In silicon a forward-biased junction injects into the
   substrate through vertical bipolars that the models lack.
 - At the crossings (docs/crossings.md, outside CI, run before the regulator): the re-enable well bias 0.509 V
@@ -421,11 +433,14 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
   the regulator and the logic are schematics. Wells come out as linear capacitances.
 - The loop's transistor runs hold the logic's regulation path with the overload supervisor's
   output held low (it would make each run 2.9 times as long); each run prints what the supervisor
-  would have counted (at most 193 periods to the first SKIP against 512, at most 7 periods without
+  would have counted (at most 198 periods to the first SKIP against 512, at most 7 periods without
   a SKIP after it against 64), its transistors run alone in `blk_sup` at every
   corner, and its whole behaviour on the RTL in the logic's bench (docs/design.md, "Benches").
-- The logic's setup slack at the kit's slow Liberty is thin (+0.028 ns; HOLD must settle 2 ns
-  before CK1 falls, with the drivers' measured CKW delay).
+- The logic's setup slack at the kit's slow Liberty is thin (+0.21 ns; HOLD must settle 2 ns
+  before CK1 falls, with the drivers' measured CKW delay at ss_cold): HOLD's register is a flop
+  with an asynchronous set, for the over-voltage stop, and the kit's set flops are slower.
+- The open-loop output at the floor at ss_cold is read at 4 us while still falling (5.43 V,
+  -13 mV/us; about 5.33 V settled by extrapolation, against the 5.3 V row).
 - The plates' fastest full-swing edge is 1.13 and 1.25 V/ns at two ff crossings at 1.98 V,
   against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners).
 - The model leaves out the wells, body effect and weak inversion; its start-up at ss_cold is
@@ -437,21 +452,23 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 804c0ce); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, records), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 3c1c168); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, review), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
 | crossings:reenable_well | crossing ff, 1.98 V, 85 C with low res and cap (outside CI, docs/crossings.md): reenable.well_fwd_max 0.509 V against 0.5 V, 51 ns after EN rose (0.44 V at ff_hot in CI; `make crossings`, 2026-12-25) |
 | crossings:decision_time | crossings sf and fs at 1.62 V, -40 C and ss with high res and cap (outside CI, docs/crossings.md): the comparator's decision at 1 mV misses CKW - CKC - 0.5 ns by 0.23 to 2.19 ns (a design target, not a row): such a decision waits a period, never cuts a phase |
-| records:div_open_peak | the divider's top open: VOUT climbs to 8.19 V in each retry's 512 periods before the hiccup (model at tt, `make records`, docs/records.md, 2026-12-25), against 5.4 V; the hiccup bounds how long, not how high. An over-voltage stop that does not read VFB is later work (docs/design.md, "The logic"); the datasheet states the hazard |
 | crossings:slew_max | crossings ff, 1.98 V, -40 C and ff, 1.98 V, 85 C with low res and cap (outside CI, `signoff sim crossings/crossings.toml blk_clkdrv --corner C --samples 0`, 2026-12-25): the plates' fastest full-swing edge 1.13 and 1.25 V/ns against the 0.9 V/ns design target (0.66 to 0.89 V/ns at the CI corners); the res_high_po sets the edge and is lowest there. The well rows, which the ceiling protects, are met at every CI corner |
 | budget:amp_quiescent | pump5v_amp's quiescent current 140 to 206 uA against the 30 uA target (blk_amp iq_ua, `signoff sim signoff/pump5v.toml blk_amp --corner C --samples 0`, 2026-12-26): the follower's 150 uA bias holds the sag row (a 20 uA follower sagged 0.18 V at ff_hot; docs/failures.md). The supply-current row (1.2 mA at tt) is met |
 | budget:amp_area | pump5v_amp's MOS decoupling 120 pF, 14,400 um2 against the 8,000 um2 target: 60 pF alone left the sag at 0.108 V at ff_hot (docs/failures.md) |
-| budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.72 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `reg` in the whole CI run of commit 8958f1c, 2026-12-26); the regulator's bias adds about 0.2 mA and the plates' charge still comes from VDD. The output PMOS gates now charge from VDDP, which holds the plates' junctions at 0.34 V at worst |
-| budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, printed, no row): 3.01 % at tt against the 3 % target (model 6.61 V, transistors 6.42 V), 2.35 % at ff_hot (the whole CI run of commit 8958f1c, bench model); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At ss_cold the model's floor run drifts more than 5 mV/us, so the figure is not measured there (the bench says so; model 5.89 V against 5.48 V). At full swing the model agrees within 1.42 % (row model_open) |
-| crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run; none was run again with the drawn comparator and divider and the drivers' output gates held off at VDDP (2026-12-26) |
-| budget:plate_slew_loop | the loop's fastest plate edge reads 1.10 to 1.44 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 8958f1c) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at full swing at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.446 V against 0.5 V, the plates' own junctions at most 0.34 V) |
-| budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.29 ns at ss_cold (tie.skip_1mv_slack_ns -0.287 ns in the whole CI run of commit 8958f1c, the slowest latch time of a near tie added; +0.14 ns at tt, +0.66 ns at ff_hot), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.3 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
+| budget:supply_current_tt | supply current at tt, 50 uA, AMP = 1: 0.79 mA against the 0.5 mA target (row supply_current, 1.2 mA, met; `reg` in the whole CI run of commit 276dfa3, 2026-12-26); the regulator's bias adds about 0.2 mA, the plates' charge still comes from VDD, and the over-voltage stop's string and comparator add about 0.07 mA. The output PMOS gates charge from VDDP, which holds the plates' junctions at 0.34 V at worst |
+| budget:open_floor_error | the model against the transistors open-loop at 50 uA with the plates at the regulator's floor (open_floor_error_pct, no row, printed in README.md, "Results"): 3.06 % at tt against the 3 % target (model 6.601 V, transistors 6.405 V), 2.41 % at ss_cold (the transistors still falling there), 2.42 % at ff_hot (the whole CI run of commit 276dfa3); the switches' square law is fitted at gate drives of 0.85 and 1.15 VDD, above the floor's 0.78 VDD. At full swing the model agrees within 1.5 % (row model_open) |
+| crossings:regulator_run | `make crossings` has not been run whole on the design with the regulator: blk_amp at every crossing (all met: sag 0.046 to 0.066 V), blk_clkdrv at every crossing and tie at ss, 1.62 V, 85 C were run (2026-12-25, docs/design.md, "Corners, crossings and mismatch"); reenable and the other blocks' benches were not, and docs/crossings.md is still the full-swing design's run; none was run again with the drawn comparator and divider and the drivers' output gates held off at VDDP (2026-12-26). `tie` at ss, 1.62 V, 85 C no longer finds the trip point in its ramp (SKIP high from the first decision, the tap lifted about 4 mV by the decisions' kicks through the drawn divider's string), at commit 7f19e90 as with the over-voltage stop (`signoff sim crossings/crossings.toml tie --corner ss_1v62_85c --samples 0`, 2026-12-26), so its HOLD margin there is not measured |
+| budget:plate_slew_loop | the loop's fastest plate edge reads 1.13 to 1.39 V/ns (reg, plate_slew_max_vns, printed, the whole CI run of commit 276dfa3) against the drivers' 0.9 V/ns design target, which blk_clkdrv meets at full swing at every CI corner (0.66 to 0.89 V/ns). The loop figure takes 80 % of VDDP's mean over the run as the swing, so runs that move between full swing and the floor mix both, and the plates' undershoot after the other phase's edge shortens the measured edge; a per-edge measure with the local VDDP is not built. The well rows, which the ceiling protects, are met in every loop run (at most 0.461 V against 0.5 V, the plates' own junctions at most 0.34 V) |
+| budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.09 ns at ss_cold (tie.skip_1mv_slack_ns -0.092 ns in the whole CI run of commit 276dfa3, the slowest latch time of a near tie added; +0.38 ns at tt, +0.93 ns at ff_hot), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.08 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
+| review:ovp_decision_watch | a period in which the over-voltage stop's comparator makes no decision (CKO or its latch stuck) does not count as OVR: pump5v_cmp, used unchanged, gives only its latched output, so a missing decision can't be seen outside the cell. The stop covers a broken main path; a fault in the stop itself is a second fault and is not watched (docs/design.md, "Over-voltage stop") |
+| budget:open_floor_settled | the open bench's output at the floor at ss_cold, 50 uA (row open_floor, at least 5.3 V) is read at 4 us while still falling by 13 mV/us: 5.432 V in the whole CI run of commit 276dfa3. A 10 us run of the same deck read 5.38 V at 10 us, still falling by about 6 mV/us (settled near 5.33 V, extrapolated; `signoff sim signoff/pump5v.toml open --corner ss_cold --at full=0` lengthened, 2026-12-26). The presets that put the 4 us run at its settled level were set before the over-voltage stop's string (1 uA) loaded the output; its first cut (4.6 uA) collapsed the floor there (docs/failures.md) |
+| budget:ci_cost | the loop configuration's summed run time against the 10,000 core-second budget (docs/design.md, "CI budget"): 10,810 core-seconds in the whole CI run of commit bfe4197 (8 cores), 12,254 in the whole CI run of commit 276dfa3 (slowed by the 2-core run beside it); the over-voltage stop made every loop run about a quarter slower. Tried: the run lengths of reg, step, mode, start, powerup and the model's transistor run cut to what the seeds' releases and peaks need; comp's ramp at 1.2 mV a period; the model's comparison at the floor read from the open bench's own run; tie preset so its hold is 0.15 us (docs/failures.md). The whole CI took 42 min on 6 cores beside the 2-core run; the 2-core figure is in README.md, "CI" |
 <!-- pending:end -->
 
 ## The runs behind this sheet
