@@ -59,8 +59,9 @@ XRD2 VSS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=460
 * each put 2 pF: the tail's kick then moves both inputs alike, where 2 pF here took twice VREF's.
 * Ctop 2 x 14.7 um (0.87 pF) over Cbot 2 x 27.6 um (3.08 pF), a little above Rbot/Rtop = 6/22
 * because the long string's own capacitance to the substrate pulls the 1 to 10 MHz band low.
-* The ratio then stays within -2.9 % and +3.1 % of DC from 1 kHz to 100 MHz at the three corners
-* (an .ac run of the string, the pair and the extracted comparator).
+* With 120 um units the ratio stayed within -2.9 % and +3.1 % of DC from 1 kHz to 100 MHz at the
+* three corners (an .ac run of the string, the pair and the extracted comparator); the 460 um
+* units carry about four times that capacitance, and the .ac run was not made again.
 * Units of at most 30 um, the generator's limit. Ctop's bottom plates (met3) on VOUT, the stiff
 * node.
 XCT1 VOV VOUT sky130_fd_pr__cap_mim_m3_1 W=14.7 L=14.7

@@ -38,8 +38,9 @@ set_input_delay -clock CK1 -max [expr {$t_ckc + 1.0}] [get_ports SKIP]
 set_input_delay -clock CK1 -min $t_ckc [get_ports SKIP]
 
 # OVR: the over-voltage comparator's latch (pump5v_ovp), clocked by CKO, which its own short
-# chain makes from CK1. It moves a nanosecond or two after CK1 rises and is stable at least 8 ns
-# before the next rise; the minimum takes CKO's 0.5 ns with no decision time. ovr_q takes it at
+# chain makes from CK1. It settles 6.0 to 7.7 ns after CK1 rises (CKO 5.1 to 5.8 ns, then the
+# decision), at least 12 ns before the next rise; the maximum leaves margin on that, the minimum
+# is a CKO far shorter than the chain's. ovr_q takes it at
 # CK1 and sets hold_w (CKW's flop) asynchronously: OpenSTA checks the set's release against CKW
 # (recovery and removal), and flow/sta.tcl times the set through to HOLD.
 set_input_delay -clock CK1 -max 12.0 [get_ports OVR]

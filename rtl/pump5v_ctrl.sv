@@ -5,7 +5,7 @@ module pump5v_ctrl (
     input  logic EN,    // asynchronous enable, low through power-up
     input  logic AMP,   // asynchronous, static: 1 regulates the clock amplitude, 0 full swing
     input  logic SKIP,  // comparator latch output
-    input  logic OVR,   // over-voltage latch output (pump5v_ovp), moves just after CK1 rises
+    input  logic OVR,   // over-voltage latch output (pump5v_ovp), settles 6 to 8 ns after CK1 rises
     output logic HOLD,  // 1: freeze the pump in its CK1 state
     output logic DIS,   // 1: discharge VOUT to VSS
     output logic FULL,  // 1: full clock swing, 0: the amplitude regulator's floor

@@ -226,7 +226,9 @@ made from CK1, and its own instance of pump5v_cmp. OVR is 1 while VOUT is above 
 - Speed-up pair. Ctop is 2 x 14.7 um (0.87 pF) and Cbot 2 x 27.6 um (3.08 pF), about 4 pF on the
   tap, because VREF carries 4 pF in the top cell (2 pF in each comparator). With 2 pF here the tap
   took twice VREF's kick and the comparator tripped 8.9 mV high at its pins. Ctop/Cbot is 0.28,
-  a little above Rbot/Rtop = 0.27, to offset the string's own capacitance to the substrate.
+  a little above Rbot/Rtop = 0.27, to offset the string's own capacitance to the substrate
+  (set on the 120 um units, whose ratio stayed within 3.1 % of DC to 100 MHz; not run again on the
+  460 um units, which carry about four times that capacitance).
 - CKO. CK1 passes two long-L inverters and an RC (0.69 x 30 um res_high_po into a 10 x 10 um
   MIM), then a squaring inverter, a NAND with CK1 and a buffer sized as CKC's. It rises 5.1, 5.8
   and 5.5 ns after CK1 at tt, ss_cold and ff_hot and falls with CK1. The decision lands after
