@@ -274,18 +274,24 @@ samples, at most 0.2 %) and a planted layout fault.
 whole sign-off of the four configurations (the loop's on every core; the drawn blocks' beside it,
 one after another at a lower priority).
 
-The last whole CI run on 8 cores: `bash .ci/run` on a clean clone of commit 8958f1c with the
-specification's lock beside it and an empty HOME (2026-12-26): 25 min wall, pytest 181 passed,
-SIGNOFF PASS on all four configurations (pump5v: lock 2 of 2, rebuilt 7 of 7, spec 45 of 45,
-faults 4 of 4; pump5v_core, pump5v_cmp and pump5v_div: DRC, LVS, extraction, their rows and their
-layout faults). The loop configuration's runs took 9,437 core-seconds against the 10,000 budget
-(docs/design.md, "CI budget"). Its figures typed the tables above and the datasheet.
+The last whole CI run of the code: `taskset -c 2-7 bash .ci/run` on a clean clone of commit
+276dfa3 with the specification's lock beside it and an empty HOME (2026-12-26), on 6 cores while
+the 2-core run below held the other two: 42 min wall, pytest 192 passed, SIGNOFF PASS on all four
+configurations (pump5v: lock 2 of 2, rebuilt 7 of 7, spec 52 of 52, faults 5 of 5; pump5v_core,
+pump5v_cmp and pump5v_div: DRC, LVS, extraction, their rows and their layout faults). Its figures
+typed the tables above and the datasheet. With the over-voltage stop in every loop run the loop
+configuration's runs took 10,810 core-seconds on 8 cores at commit bfe4197 (its rows all run; the
+run was stopped in its planted faults, at 28 min, to free the cores for the 2-core run), over the
+10,000 budget. The last 8-core run that went to its end, commit 4ba93be, took 33 min and ended in
+SIGNOFF FAIL on three rows that the next commits mended (docs/design.md, "CI budget";
+signoff/pending, budget:ci_cost).
 
 <!-- ci2:begin -->
-The last whole CI run on 2 cores: `taskset -c 0,1 bash .ci/run` on a clean clone of commit b2229b9
-with the specification's lock beside it and an empty HOME (2026-12-26, the same machine): 98 min
-wall (5916 s), pytest 181 passed, SIGNOFF PASS on all four configurations with the same checks
-as the 8-core run. Commit b2229b9 differs from 8958f1c by the layout scripts' shared module (the same
-geometry, compared polygon by polygon, and the same planted faults) and by documents; the commits
-after it change documents and the text that docs/datasheet.py types only.
+The last whole CI run on 2 cores: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 276dfa3
+with the specification's lock beside it and an empty HOME (2026-12-26, the same machine, its first
+40 min beside the 6-core run above): 129 min wall, past CI's 120 min and the 100 min budget.
+pytest 192 passed; SIGNOFF PASS on pump5v (spec 52 of 52, faults 5 of 5), pump5v_cmp and
+pump5v_div; SIGNOFF FAIL on pump5v_core, whose core_open at ss_cold, run niced beside the loop's
+runs, had not finished after signoff's 30 min. The loop's runs ended at 119 min. On 2 cores this
+CI does not fit CI's limit (signoff/pending, budget:ci_cost).
 <!-- ci2:end -->

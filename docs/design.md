@@ -625,9 +625,9 @@ Design targets inside the locked limits.
 | Comparator decision, CKC to SKIP, 1 mV input | - | <= CKW - CKC - 0.5 ns (1.35 ns at ss_cold, CKW - CKC 1.85 ns in `tie`) | StrongARM |
 | Whole limit cycles in each `reg` judgement | - | >= 2 (three releases), every corner and load | run length, presets |
 | Open-loop figure settled | - | drift <= 5 mV/us over the last 1 us | presets, run length |
-| Whole CI on 8 cores | - | <= 30 min (25 min, "CI budget") | short runs; the loop's cost per time point |
-| Loop configuration's summed run time | - | <= 10,000 core-seconds (9,437, "CI budget") | KLU, the gate's device count, run lengths by corner |
-| Whole CI on 2 cores | CI's 120 min | <= 100 min (98 min, "CI budget") | the summed run time |
+| Whole CI on 8 cores | - | <= 30 min (33 min at commit 4ba93be with the over-voltage stop, not met; "CI budget") | short runs; the loop's cost per time point |
+| Loop configuration's summed run time | - | <= 10,000 core-seconds (10,810 with the over-voltage stop, not met; "CI budget") | KLU, the gate's device count, run lengths by corner |
+| Whole CI on 2 cores | CI's 120 min | <= 100 min (129 min with the over-voltage stop, not met; "CI budget") | the summed run time |
 
 Where the mean comes from: `vout_mean` is the time average over whole limit cycles only, from the
 first to the last release (a fall of HOLD) in the run: a mean over a window that is not whole
@@ -883,7 +883,7 @@ of each run folder in build/signoff/pump5v/spec/ (one ngspice thread a run).
 The over-voltage stop made every loop run about a quarter slower: its comparator, its chain and
 the gate's two flops are 91 more devices (2,847 circuit equations against 2,291), at the same time
 points (`reg` at tt, 50 uA: 92 s against 69 s side by side, docs/failures.md). The loop
-configuration took 10,810 core-seconds in the whole CI run of commit bfe4197 (8 cores, the stop in
+configuration took 10,810 core-seconds in the CI run of commit bfe4197 (8 cores, the stop in
 every loop run, 2026-12-26), against 9,437 at commit 8958f1c before the stop; the budget of 10,000
 is not met (signoff/pending). The levers taken with the stop, none of which drops a row, corner,
 mismatch sample, load or planted fault:
@@ -931,6 +931,11 @@ configurations, the runs slowed by the machine's load:
 | all | 131 | | 12,254 |
 <!-- cost:end -->
 
+The whole CI on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 276dfa3, the same
+machine, 2026-12-26, its first 40 min beside the 6-core run) took 129 min, against the 100 min
+budget and CI's 120 min (98 min at commit b2229b9, before the stop). Its loop runs ended at
+119 min, and the drawn core's configuration, run niced beside them, lost its core_open run at
+ss_cold to signoff's 30 min time-out. The budget is not met (signoff/pending).
 The crossings (`make crossings`) and the long records (`make records`) are outside CI.
 
 ## The model
