@@ -452,7 +452,7 @@ caught by LVS. The drivers, the regulator and the logic are not drawn.
 Every item not met or not built yet, as signoff/pending holds it (every CI run prints it):
 
 <!-- pending:begin -->
-Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 3c1c168); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, review), those without one parts not built yet.
+Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit 341216c); keys with a colon are rows of the sign-off (NAME:spec:ROW) or the project's own (budget, crossings, review), those without one parts not built yet.
 
 | Key | Reason |
 |---|---|
@@ -468,7 +468,7 @@ Typed by docs/datasheet.py from signoff/pending (as committed 2026-12-26, commit
 | budget:decision_time_drawn | the drawn comparator's decision at 1 mV of input misses CKW - CKC - 0.5 ns by 0.09 ns at ss_cold (tie.skip_1mv_slack_ns -0.092 ns in the whole CI run of commit 276dfa3, the slowest latch time of a near tie added; +0.38 ns at tt, +0.93 ns at ff_hot), a design target, not a row: such a decision waits a period and never cuts a phase, and the HOLD margin stays 3.08 ns (row hold_window). Cause: the drawn wiring (XP, XM 14 fF, TAIL 21 fF). Tried once: a 4/0.15 tail with the latch's NAND and buffers doubled (-0.15 ns); a later CKW would take the HOLD margin at ss, 1.62 V, 85 C under 2 ns (docs/failures.md) |
 | review:ovp_decision_watch | a period in which the over-voltage stop's comparator makes no decision (CKO or its latch stuck) does not count as OVR: pump5v_cmp, used unchanged, gives only its latched output, so a missing decision can't be seen outside the cell. The stop covers a broken main path; a fault in the stop itself is a second fault and is not watched (docs/design.md, "Over-voltage stop") |
 | budget:open_floor_settled | the open bench's output at the floor at ss_cold, 50 uA (row open_floor, at least 5.3 V) is read at 4 us while still falling by 13 mV/us: 5.432 V in the whole CI run of commit 276dfa3. A 10 us run of the same deck read 5.38 V at 10 us, still falling by about 6 mV/us (settled near 5.33 V, extrapolated; `signoff sim signoff/pump5v.toml open --corner ss_cold --at full=0` lengthened, 2026-12-26). The presets that put the 4 us run at its settled level were set before the over-voltage stop's string (1 uA) loaded the output; its first cut (4.6 uA) collapsed the floor there (docs/failures.md) |
-| budget:ci_cost | the loop configuration's summed run time against the 10,000 core-second budget (docs/design.md, "CI budget"): 10,810 core-seconds in the whole CI run of commit bfe4197 (8 cores), 12,254 in the whole CI run of commit 276dfa3 (slowed by the 2-core run beside it); the over-voltage stop made every loop run about a quarter slower. Tried: the run lengths of reg, step, mode, start, powerup and the model's transistor run cut to what the seeds' releases and peaks need; comp's ramp at 1.2 mV a period; the model's comparison at the floor read from the open bench's own run; tie preset so its hold is 0.15 us (docs/failures.md). The whole CI took 42 min on 6 cores beside the 2-core run; the 2-core figure is in README.md, "CI" |
+| budget:ci_cost | the CI budget (docs/design.md, "CI budget") is not met with the over-voltage stop: the loop configuration took 10,810 core-seconds on 8 cores at commit bfe4197 (budget 10,000), and the whole CI on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 276dfa3, 2026-12-26, its first 40 min beside a 6-core run of the same commit) took 129 min, past CI's 120 and the 100 min budget: its loop runs ended at 119 min, and pump5v_core's core_open at ss_cold, niced beside the loop, did not finish within signoff's 30 min and failed that configuration (SIGNOFF FAIL pump5v_core; pump5v, pump5v_cmp and pump5v_div PASS). The stop made every loop run about a quarter slower. Tried (docs/failures.md, "CI budget with the over-voltage stop"): the run lengths of reg, step, mode, start, powerup and the model's transistor run cut to what the seeds' releases and peaks need; comp at 1.2 mV a period; the model's comparison at the floor read from the open bench's own run; tie preset for a 0.15 us hold. The whole CI on 6 cores beside the 2-core run took 42 min and passed; a 2-core CI machine can't hold this CI |
 <!-- pending:end -->
 
 ## The runs behind this sheet
