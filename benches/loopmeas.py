@@ -272,17 +272,24 @@ def supply_up(t, edges, vdd_trace, vdd):
     return edges[np.interp(edges, t, vdd_trace) >= 0.95 * vdd]
 
 
-def supervisor_counts(t, ck1, run, skw, vdd, vdd_trace=None):
-    """(skip_periods, noskip_max) as docs above, counted as the supervisor counts: an edge with RUN
-    low clears its count and its flag of a first SKIP. skip_periods is the most edges from RUN's
-    rise to a first SKIP over the spans with RUN high (None when no span has a SKIP); noskip_max
-    the longest run of edges with SKW low after a first SKIP (0 with none)."""
+def clock_edges(t, ck1, vdd, vdd_trace=None):
+    """CK1's rising edges that the logic's registers take, from 1 ns into the run and, when the
+    supply's trace is given, once the supply is up; none fails."""
     edges = crossings(t, ck1, 0.5 * vdd, "rise")
     edges = edges[edges - 1e-9 >= t[0]]
     if vdd_trace is not None:
         edges = supply_up(t, edges, vdd_trace, vdd)
     if edges.size == 0:
         raise MeasureError("no CK1 rising edge in the run")
+    return edges
+
+
+def supervisor_counts(t, ck1, run, skw, vdd, vdd_trace=None):
+    """(skip_periods, noskip_max) as docs above, counted as the supervisor counts: an edge with RUN
+    low clears its count and its flag of a first SKIP. skip_periods is the most edges from RUN's
+    rise to a first SKIP over the spans with RUN high (None when no span has a SKIP); noskip_max
+    the longest run of edges with SKW low after a first SKIP (0 with none)."""
+    edges = clock_edges(t, ck1, vdd, vdd_trace)
     r = np.interp(edges - 1e-9, t, run) > 0.5 * vdd
     s = np.interp(edges - 1e-9, t, skw) > 0.5 * vdd
     first, longest = None, 0
@@ -306,12 +313,7 @@ def ovr_count(t, ck1, ovr, vdd, run=None, vdd_trace=None):
     """CK1 rising edges at which OVR is high 1 ns before the edge (what the logic takes), counted
     where RUN is high too when RUN is given (the pump enabled, as the supervisor counts), and only
     once the supply is up when its trace is given."""
-    edges = crossings(t, ck1, 0.5 * vdd, "rise")
-    edges = edges[edges - 1e-9 >= t[0]]
-    if vdd_trace is not None:
-        edges = supply_up(t, edges, vdd_trace, vdd)
-    if edges.size == 0:
-        raise MeasureError("no CK1 rising edge in the run")
+    edges = clock_edges(t, ck1, vdd, vdd_trace)
     high = np.interp(edges - 1e-9, t, ovr) > 0.5 * vdd
     if run is not None:
         high &= np.interp(edges - 1e-9, t, run) > 0.5 * vdd
