@@ -11,7 +11,7 @@ Vdd vdd 0 pwl(0 0 50n {vdd})
 Ven ens 0 0
 Ren ens en 1k
 Xtop vout vref ck1 ck2 en amp vdd 0 ready pump5v
-* READY load: a kit-cell input and its wire
+* READY load: 5 fF to ground
 Cready ready 0 5f
 
 .save v(vdd) v(ready) v(vout) v(en)

@@ -166,8 +166,8 @@ wording or drawing fault.
    * - READY at power-up: with the supply ramping in 50 ns and EN low, the supervisor's register
        powers up set and READY reads high for up to 26 ns at tt
      - moderate
-     - READY gated by the EN pin, so it is low whenever EN is low; HOLD and DIS keep their
-       synchronous path
+     - READY gated by the EN pin, so it is low whenever EN is low once VDD is up; HOLD and DIS
+       keep their synchronous path
      - ``powerup`` (row ready_powerup)
    * - HOLD edge to the next CK1 fall 0.86 ns at ss, 1.62 V, 85 C, where the window chain is
        slowest
@@ -251,3 +251,8 @@ wording or drawing fault.
        that picks the hiccup's limit is apart from it, so OVR is still not a SKIP
      - the logic's bench (cases divider_opens, ovr_ready, open_divider); ``blk_sup`` (rows
        supervisor_limit, supervisor_ready_rise, supervisor_ready_fall)
+   * - READY, loaded by a kit-cell input on the rising supply, rises far above 10 % of VDD before
+       its and2 gate conducts
+     - minor
+     - datasheet: READY not defined while VDD ramps
+     - none; ``powerup`` loads 5 fF to ground

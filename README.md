@@ -122,7 +122,7 @@ Typed by docs/results.py from signoff's tables of the whole CI run of commit 276
 | AMP toggled while regulating: lowest whole-cycle mean of the three spans | at least 4.85 | 4.9907 | V | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | AMP toggled while regulating: highest whole-cycle mean of the three spans | at most 5.15 | 5.0799 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | AMP toggled while regulating: highest output | at most 5.4 | 5.1609 | V | ff_hot | extracted core, comparator, divider; other blocks schematic | met on the schematic |
-| READY's highest level before EN rises, supply ramping from 0, percent of VDD | at most 10 | 2.8702 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD, 5 fF load to ground | at most 10 | 2.8702 | % | ss_cold | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Over-voltage stop's trip point, VOUT ramped slowly, fixed-seed mismatch | at least 5.45, at most 5.8 | 5.6814 | V | ss_cold sample 2 | extracted comparator; other blocks schematic | met on the schematic |
 | Highest output with the main divider's top open, 0 and 50 uA | at most 6 | 5.8864 | V | ff_hot iload=0 | extracted core, comparator, divider; other blocks schematic | met on the schematic |
 | Highest output with CKC held low at the main comparator, 50 uA | at most 6 | 5.806 | V | ff_hot iload=5e-05 | extracted core, comparator, divider; other blocks schematic | met on the schematic |

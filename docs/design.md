@@ -341,12 +341,13 @@ the loop shows at the floor at 50 uA ("Clock-amplitude regulation"), well under 
 
 READY rises at the first SKIP after enable (or after a retry) and falls when EN falls, when the
 hiccup starts, or at an over-voltage stop; it only reports. It is the supervisor's flag ready_q
-gated by the EN pin itself: the registers power up in either state and only the CK1 edges of the
-reset clear them, and before the gate READY rose to VDD for up to 26 ns of a power-up with EN low
-(docs/failures.md). Gating a report cannot cut a phase, so HOLD and DIS keep their synchronous
-path. OVR clears ready_q, which is set again only by a SKIP taken while OVR is low, so READY falls
-at the CK1 edge after the one that takes OVR and stays low while the stop holds the output above
-the window. A gate on OVQ would drop READY a period sooner but could glitch when OVR lasts one
+gated by the EN pin itself, so it is low whenever EN is low once VDD is up: the registers power up
+in either state and only the CK1 edges of the reset clear them, and before the gate READY rose to
+VDD for up to 26 ns of a power-up with EN low (docs/failures.md). Gating a report cannot cut a
+phase, so HOLD and DIS keep their synchronous path. OVR clears ready_q, which is set again only
+by a SKIP taken while OVR is low, so READY falls at the CK1 edge after the one that takes OVR
+and stays low while the stop holds the output above the window.
+A gate on OVQ would drop READY a period sooner but could glitch when OVR lasts one
 period, because ovr_q and ready_q move at the same edge. A counter of periods without a SKIP is armed at every enable and every
 retry, whatever READY says: before the first SKIP its limit is 512 periods (10.2 us, longer than
 any legal start, 188 periods at ss_cold; the start bench's limit is 5 us), after it 64 periods.

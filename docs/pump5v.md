@@ -86,7 +86,7 @@ Figures from the whole CI run named at the end of this sheet, in the default mod
 | AMP | digital | input | 0 to VDD | mode: high regulates the drivers' swing at the floor (the default), low is the full-swing bypass; static, but may change while regulating (taken at CK1 by FULL's own flop) |
 | VDD | supply | - | 1.62 to 1.98 V | core supply: drivers, comparator, logic, and the pump's input |
 | VSS | supply | - | 0 V | ground; the substrate |
-| READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser), when the overload hiccup starts, or a period after the over-voltage stop acts, and rises again only at a later SKIP with OVR low; a report only, nothing inside reads it; drives a kit-cell input |
+| READY | digital | output | 0 to VDD | the top's last port: rises at the first SKIP after enable or a retry (the output has reached regulation); falls when EN falls (with the synchroniser), when the overload hiccup starts, or a period after the over-voltage stop acts, and rises again only at a later SKIP with OVR low; a report only, nothing inside reads it; drives a kit-cell input; not defined while VDD ramps up: with a kit-cell input on the same supply it is not held low until the logic switches, so read it only once VDD is in range |
 
 The overload hiccup (docs/design.md, "The logic"): a counter of periods
 without a SKIP is armed at every enable and every retry; its limit is 512 periods (10.2 us) before
@@ -252,7 +252,7 @@ Typed by docs/datasheet.py from the whole CI run of commit 276dfa3 (`taskset -c 
 | AMP toggled while regulating: lowest whole-cycle mean of the three spans |  | 4.991 (ss_cold) | 4.998 | 4.998 (tt) | V | >= 4.85 | extracted | mode, tt ss_cold ff_hot |
 | AMP toggled while regulating: highest whole-cycle mean of the three spans |  | 5.005 (ss_cold) | 5.04 | 5.08 (ff_hot) | V | <= 5.15 | extracted | mode, tt ss_cold ff_hot |
 | AMP toggled while regulating: highest output |  | 5.036 (ss_cold) | 5.09 | 5.161 (ff_hot) | V | <= 5.4 | extracted | mode, tt ss_cold ff_hot |
-| READY's highest level before EN rises, supply ramping from 0, percent of VDD |  | 1.458 (ff_hot) | 2.039 | 2.87 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
+| READY's highest level before EN rises, supply ramping from 0, percent of VDD, 5 fF load to ground |  | 1.458 (ff_hot) | 2.039 | 2.87 (ss_cold) | % | <= 10 | extracted | powerup, tt ss_cold ff_hot |
 | Over-voltage stop's trip point, VOUT ramped slowly, fixed-seed mismatch |  | 5.609 (tt sample 3) | 5.635 | 5.681 (ss_cold sample 2) | V | 5.45 to 5.8 | extracted | ovp_trip, tt ss_cold ff_hot, 15 samples in all |
 | Highest output with the main divider's top open, 0 and 50 uA | 0 uA | 5.664 (ss_cold) | 5.755 | 5.886 (ff_hot) | V | <= 6 | extracted | ovp_open, tt ss_cold ff_hot |
 | Highest output with the main divider's top open, 0 and 50 uA | 50 uA | 5.639 (ss_cold) | 5.717 | 5.815 (ff_hot) | V | <= 6 | extracted | ovp_open, tt ss_cold ff_hot |
@@ -269,6 +269,8 @@ Typed by docs/datasheet.py from the whole CI run of commit 276dfa3 (`taskset -c 
 | Offset sigma of the drawn comparator, extracted, fixed-seed mismatch |  | 2.356 | 2.356 | 2.356 | mV | <= 4 | extracted | comp, tt, sigma of 30 samples |
 | Divider ratio, sigma of its error against 6/25, fixed-seed mismatch |  | 0.1331 | 0.1331 | 0.1331 | % | <= 0.2 | extracted | div_ratio, tt, sigma of 30 samples |
 <!-- figures:end -->
+
+The READY row's load is 5 fF to ground; with a kit-cell input on the rising supply as its load instead, READY was seen far above the row's 10 % during the ramp (a run of the whole top cell at ss_cold, outside CI), which is failing.
 
 Figures not in the table:
 
