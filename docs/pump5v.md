@@ -270,7 +270,7 @@ Typed by docs/datasheet.py from the whole CI run of commit 276dfa3 (`taskset -c 
 | Divider ratio, sigma of its error against 6/25, fixed-seed mismatch |  | 0.1331 | 0.1331 | 0.1331 | % | <= 0.2 | extracted | div_ratio, tt, sigma of 30 samples |
 <!-- figures:end -->
 
-The READY row's load is 5 fF to ground; with a kit-cell input on the rising supply as its load instead, READY was seen far above the row's 10 % during the ramp (a run of the whole top cell at ss_cold, outside CI), which is failing.
+With a kit-cell input on the rising supply as READY's load, in place of the row's, READY was seen far above the row's 10 % during the ramp (a run of the whole top cell at ss_cold, outside CI), which is failing.
 
 Figures not in the table:
 
